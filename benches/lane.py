@@ -1,8 +1,10 @@
-"""The lane's one bench script (architecture, Verification map), in two modes:
+"""The lane's one bench script (architecture, Verification map), in three modes:
 
     python3 benches/lane.py blocks    the leaf benches and the driver's near-end figures
     python3 benches/lane.py lane      the corner's whole transistor deck: PRBS7 through pads and
                                       channel, bits compared at the far-end pad, eye, energy
+    python3 benches/lane.py word      the serialising path alone, din to dm, with a one walking
+                                      through the 20 positions of successive words (review R1)
 
 signoff runs it once a corner (and once a mismatch sample) with SIGNOFF_HEADER (the corner's
 models), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (this run's folder) set. Figures are
@@ -33,6 +35,13 @@ WORD_BITS = 20
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 GEARBOX_NETLIST = "build/rtl/tx_gearbox.sp"
 
+# ngspice's start-up file for every run: one thread, and the kit's compiled device models
+# (the MOS, the resistor and the varactor models, as the kit's own start-up file loads them).
+KIT_OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
+    f"osdi {os.path.expandvars(KIT_OSDI)}/{name}.osdi\n"
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
+
 # Static slice codes (Ku, Kd, N) per corner: stand-ins for the logic's codes (see docstring).
 SLICE_CODES = {"tt": (11, 11, 2), "slow": (11, 11, 2), "fast": (11, 11, 2)}
 
@@ -47,6 +56,9 @@ FIRST_COMPARED_BIT = 3 * WORD_BITS
 COMPARED_BITS = 127             # one whole PRBS7 period, compared bit by bit
 DIN_EDGE_S = 100e-12
 SOURCE_OHM = 50
+# .tran step, which is also ngspice's largest step; edges get smaller steps from its error
+# control. 20 ps against 5 ps: see the design notes (Lane run time) for the comparison.
+TRAN_STEP_S = 20e-12
 
 
 def say(text):
@@ -108,17 +120,18 @@ def run_ngspice(run_dir, name, deck_text, raw=False):
     """Runs one deck in run_dir (one thread) and returns its log text; fails on any error."""
     os.makedirs(run_dir, exist_ok=True)
     with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hs\n")
+        f.write(SPICEINIT)
     deck = os.path.join(run_dir, f"{name}.sp")
     with open(deck, "w") as f:
         f.write(deck_text)
     cmd = ["ngspice", "-b", deck]
     if raw:
         cmd += ["-r", os.path.join(run_dir, f"{name}.raw")]
-    proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(run_dir, f"{name}.log"), "w") as f:
-        f.write(log)
+    log_path = os.path.join(run_dir, f"{name}.log")
+    with open(log_path, "w") as f:
+        proc = subprocess.run(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT, text=True)
+    with open(log_path) as f:
+        log = f.read()
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|\bfailed\b|singular matrix|timestep too small|aborted", l, re.I)
            and not re.search(r"warning", l, re.I)]
@@ -159,7 +172,15 @@ def run_blocks(run_dir, corner):
     ku, kd, _ = SLICE_CODES[corner]
     provided = subckts_in(env("SIGNOFF_NETLIST"))
     meas = {}
-    for name in LEAF_DECKS:
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    if seed:
+        # A mismatch sample serves the one row with samples (zout_mismatch): only the impedance
+        # deck runs; the other leaf benches and driver figures are judged on the nominal runs.
+        say(f"mismatch sample with seed {seed}: the impedance deck alone runs")
+        decks = ["driver_zout"]
+    else:
+        decks = LEAF_DECKS
+    for name in decks:
         path = os.path.join(ROOT, "benches", f"{name}.sp")
         if not os.path.exists(path):
             fail(f"bench deck benches/{name}.sp is missing")
@@ -173,6 +194,10 @@ def run_blocks(run_dir, corner):
         for n in names:
             figure(n, values[n])
         meas.update(values)
+    if seed:
+        for z in measure.zout_figures(meas):
+            figure("zout_ohm", z)
+        return
     driver = measure.driver_figures(meas, ku, kd)
     for z in driver["zout_ohm"]:
         figure("zout_ohm", z)
@@ -181,6 +206,64 @@ def run_blocks(run_dir, corner):
     for e in driver["deemph_error_db"]:
         figure("deemph_error_db", e)
     say(f"blocks at {corner}: slice codes Ku {ku}, Kd {kd} (static stand-ins for the logic's counts)")
+
+
+# --- word test (design review R1) --------------------------------------------------------
+
+WORD_TEST_WORDS = 21            # a one walking through positions 0..19, then an all-zero word
+
+
+def walking_one_bits():
+    """Word j (j = 0..19) has a one in bit j alone; word 20 is all zeros. Bit i of word j is
+    element 20 j + i, the order in which the line must carry them (bit 0 first)."""
+    bits = np.zeros(WORD_TEST_WORDS * WORD_BITS, dtype=int)
+    for j in range(WORD_BITS):
+        bits[j * WORD_BITS + j] = 1
+    return bits
+
+
+def run_word(run_dir, corner, provided):
+    """The serialising path (gearbox cells, div5, ser5, rtm, mux2) from din to dm: each one of
+    the walking-one words must leave dm in its own position. Prints word_bit_errors and
+    word_bits_compared."""
+    vdd = float(env("SIGNOFF_VDD"))
+    gearbox = os.path.join(ROOT, GEARBOX_NETLIST)
+    if not os.path.exists(gearbox):
+        fail(f"{GEARBOX_NETLIST} is missing: run `make netlist` first")
+    bits = walking_one_bits()
+    t_cap = first_wclk_rise_s()
+    t_stop = t_cap + WORD_TEST_WORDS * 10 * T_CK_S + 30 * UI_S
+    stim = ["* stimulus of the word test, written by benches/lane.py"]
+    stim += rstn_source(vdd)
+    stim += din_sources(bits, t_cap, vdd, WORD_TEST_WORDS)
+    stim.append(f".tran {TRAN_STEP_S * 1e12:.0f}p {t_stop * 1e12:.0f}p")
+    os.makedirs(run_dir, exist_ok=True)
+    with open(os.path.join(run_dir, "word_stim.sp"), "w") as f:
+        f.write("\n".join(stim) + "\n")
+    body = deck_body(os.path.join(ROOT, "benches", "word.sp"), provided)
+    text = "\n".join([f"sst-tx word test at {corner}"] + header_lines() + [
+        f".include {os.path.expandvars(STDCELL_SPICE)}",
+        f".include {gearbox}",
+        f".include {os.path.join(run_dir, 'word_stim.sp')}"] + body) + "\n"
+    run_ngspice(run_dir, "word", text, raw=True)
+    vec = read_raw(os.path.join(run_dir, "word.raw"))
+    for key in ("time", "v(dm)", "v(dmb)", "v(wclk)"):
+        if key not in vec:
+            fail(f"word.raw lacks {key}")
+    t = vec["time"]
+    v = vec["v(dm)"] - vec["v(dmb)"]
+    margin_s = din_capture_margin_s(t, vec["v(wclk)"], t_cap, vdd, WORD_TEST_WORDS)
+    if margin_s < 1.0e-9:
+        fail(f"word test: din changes {margin_s * 1e9:.2f} ns from a wclk rising edge")
+    tx = bits[:WORD_BITS * WORD_BITS]
+    t_origin = t_cap
+    n_window = int((t[-1] - t_origin) / UI_S) - 2
+    phase_s = label_free_centre_s(t, v, t_origin, n_window)
+    rx = (measure.sample_levels(t, v, t_origin, UI_S, n_window, phase_s) > 0).astype(int)
+    lag, errors, compared = measure.align_bits(rx, tx, n_window - len(tx))
+    figure("word_bit_errors", errors)
+    figure("word_bits_compared", compared)
+    figure("word_latency_ui", lag)
 
 
 # --- lane ---------------------------------------------------------------------------------
@@ -198,6 +281,13 @@ def slice_ties(ku, kd, n):
     return lines
 
 
+def rstn_source(vdd):
+    """rstn from a PWL source through 50 ohm with a 100 ps edge, released mid ck low phase."""
+    return [f"vrst rstn_src 0 pwl(0 0 {RST_RELEASE_S * 1e12:.1f}p 0 "
+            f"{(RST_RELEASE_S + 100e-12) * 1e12:.1f}p {vdd})",
+            f"rrst rstn_src rstn {SOURCE_OHM}"]
+
+
 def first_wclk_rise_s():
     """The ck300 edge that first raises wclk after reset (div5's header gives the ck rising edge
     of the first ck300 rise after rstn; the gearbox raises wclk on the first ck300 edge)."""
@@ -209,7 +299,7 @@ def first_wclk_rise_s():
 DIV5_FIRST_CK300_EDGE = 1
 
 
-def din_sources(bits, t_first_capture_s, vdd):
+def din_sources(bits, t_first_capture_s, vdd, n_words):
     """Each din pin from a PWL source through 50 ohm with 100 ps edges. Word j is held
     around the j-th capture edge (wclk rising, every 2 ck300 periods) and changes midway
     between capture edges."""
@@ -217,7 +307,7 @@ def din_sources(bits, t_first_capture_s, vdd):
     lines = []
     for i in range(WORD_BITS):
         pts = [(0.0, bits[i])]
-        for j in range(1, N_WORDS):
+        for j in range(1, n_words):
             t_change = t_first_capture_s + (j - 0.5) * word_period
             prev, new = bits[(j - 1) * WORD_BITS + i], bits[j * WORD_BITS + i]
             pts.append((t_change, prev))
@@ -239,12 +329,11 @@ def run_lane(run_dir, corner):
     t_cap = first_wclk_rise_s()
     t_stop = t_cap + N_WORDS * 10 * T_CK_S + 40 * UI_S
     stim = ["* stimulus of this run, written by benches/lane.py"]
-    stim.append(f"vrst rstn_src 0 pwl(0 0 {RST_RELEASE_S * 1e12:.1f}p 0 {(RST_RELEASE_S + 100e-12) * 1e12:.1f}p {vdd})")
-    stim.append(f"rrst rstn_src rstn {SOURCE_OHM}")
-    stim += din_sources(bits, t_cap, vdd)
+    stim += rstn_source(vdd)
+    stim += din_sources(bits, t_cap, vdd, N_WORDS)
     stim.append(f"* slice codes: Ku {ku}, Kd {kd}, N {n} (static stand-ins for the logic's codes)")
     stim += slice_ties(ku, kd, n)
-    stim.append(f".tran 1p {t_stop * 1e12:.0f}p 0 5p")
+    stim.append(f".tran {TRAN_STEP_S * 1e12:.0f}p {t_stop * 1e12:.0f}p")
     os.makedirs(run_dir, exist_ok=True)
     with open(os.path.join(run_dir, "stim.sp"), "w") as f:
         f.write("\n".join(stim) + "\n")
@@ -306,14 +395,14 @@ def run_lane(run_dir, corner):
         "(the rest of tx_logic is not built)")
 
 
-def din_capture_margin_s(t, v_wclk, t_cap, vdd):
+def din_capture_margin_s(t, v_wclk, t_cap, vdd, n_words=N_WORDS):
     """Smallest distance between a din change and a wclk rising edge over the words sent."""
     above = v_wclk > vdd / 2
     rises = t[1:][above[1:] & ~above[:-1]]
-    if len(rises) < N_WORDS:
-        fail(f"wclk rose {len(rises)} times; {N_WORDS} needed")
+    if len(rises) < n_words:
+        fail(f"wclk rose {len(rises)} times; {n_words} needed")
     word_period = 10 * T_CK_S
-    changes = [t_cap + (j - 0.5) * word_period + DIN_EDGE_S / 2 for j in range(1, N_WORDS)]
+    changes = [t_cap + (j - 0.5) * word_period + DIN_EDGE_S / 2 for j in range(1, n_words)]
     return min(np.min(np.abs(rises - c)) for c in changes)
 
 
@@ -338,8 +427,8 @@ def channel_delay_s(t, v_near, v_far):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
-        print("usage: python3 benches/lane.py blocks|lane", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "word"):
+        print("usage: python3 benches/lane.py blocks|lane|word", file=sys.stderr)
         sys.exit(2)
     corner = env("SIGNOFF_CORNER")
     if corner not in SLICE_CODES:
@@ -347,6 +436,8 @@ def main():
     run_dir = os.path.join(env("SIGNOFF_DIR"), sys.argv[1])
     if sys.argv[1] == "blocks":
         run_blocks(run_dir, corner)
+    elif sys.argv[1] == "word":
+        run_word(run_dir, corner, subckts_in(env("SIGNOFF_NETLIST")))
     else:
         run_lane(run_dir, corner)
 

@@ -13,11 +13,12 @@ vddc vddc 0 {vdd}
 vddp vddp 0 {vdd}
 vddtx vddtx 0 {vdd}
 
-* Half-rate clock: differential 1.5 GHz from the bench through 50 ohm a side,
-* rail-to-rail, 100 ps 0-100 % edges (60 ps 20-80 %), first rising edge of ckin_p at 100 ps.
-vckp ckp_src 0 pulse(0 {vdd} 100p 100p 100p 233.33p 666.67p)
+* Half-rate clock: differential 1.5 GHz from the bench through 50 ohm a side, 0.7 to 1.1 V a side
+* (0.4 V peak-to-peak, as a small-swing on-die clock reaches the AC-coupled clkbuf), 100 ps
+* 0-100 % edges (60 ps 20-80 %), first rising edge of ckin_p at 100 ps.
+vckp ckp_src 0 pulse(0.7 1.1 100p 100p 100p 233.33p 666.67p)
 rckp ckp_src ckin_p 50
-vckn ckn_src 0 pulse({vdd} 0 100p 100p 100p 233.33p 666.67p)
+vckn ckn_src 0 pulse(1.1 0.7 100p 100p 100p 233.33p 666.67p)
 rckn ckn_src ckin_n 50
 
 xlane din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15

@@ -1,0 +1,204 @@
+"""Writes benches/ser5.sp, the plain ngspice deck of the ser5 bench (run: python3 benches/gen/gen_ser5.py).
+The deck is generated: edit this script, not the deck."""
+import os
+T = 666.667; UI = T/2; S0 = 150.0
+def src_edge(k): return S0 + k*T
+LOAD_K = [7, 12, 17]
+# position signatures over the three words: E d_i carries the bits of code i+1, O d_i of code 6-i
+E = [[((i+1) >> w) & 1 for w in range(3)] for i in range(5)]   # E[i][w]
+O = [[((6-i) >> w) & 1 for w in range(3)] for i in range(5)]
+STEP_K = list(range(6, 31))            # setup copies: one step per source edge k
+SP = [310.0 - 15.0*n for n in range(len(STEP_K))]   # d edge (50 %) relative to the source edge
+FINAL_K = [31, 32]                     # two more toggles with ample set-up
+L = []; A = L.append
+A("ser5 bench: two serialisers from the real clkbuf and div5, into the real rtm, and their set-up")
+A("""* What it runs: the real clkbuf (fed like the lane: two rail-to-rail 1.5 GHz pulses, 100 ps
+* 0-100 % edges, through 50 ohm a side), the real div5 (rstn from a source through 50 ohm) for
+* ld, and the two ser5 (E and O) whose q feed the real rtm; rtm's outputs drive the two real
+* mux2 (main, post) loaded by the real pre-drivers as in the rtm_mux bench (groups of equal
+* slices as one predrv instance with a multiplier; their outputs carry one leg's gate
+* capacitance each; 52 fF of distribution wire a line). ck/ckb carry the lane's 25 fF spine
+* wire, e and o the lane's 4 fF wire.
+* Data: three words a serialiser, loaded on the ck edges of the source edges 7, 12 and 17
+* (div5 raises ld on the 4th ck rising edge after rstn, the 6th source edge). d_i of E
+* carries the bits of the code i+1 over the three words (word 0 first: 1,0,0 for d0; 0,1,0
+* for d1; ...); d_i of O the bits of 6-i. Every position thus has its own pattern in each
+* serialiser, and a swap of any two positions or a lost shift changes some sampled bit.
+* Sources through 50 ohm, 100 ps edges (the gearbox's standard-cell flops), changing 0.85 ns
+* after the source time of each load edge: held about 0.6 ns after the ck edge at the block,
+* set about 2.5 ns before the next load edge.
+* Set-up: two more copies of one ser5 stage (the block's own ser5_stage, ld tied high, so
+* each ck rising edge loads d), on the same ck/ckb, each loaded by the d input of a third
+* stage copy. Their d toggles once a ck period through 50 ohm with a 60 ps edge (about the
+* edge of a stage's q); the toggle steps 15 ps earlier each period, from 310 ps after to 50 ps
+* before the source clock edge, so the set-up at the block grows from about -30 (slow) or
+* -160 (fast) ps to about 330 (slow) or 200 (fast) ps; two last toggles with ample set-up end
+* the run. Copy 1 starts low, copy 2 high, so each step is taken by a rising and a falling d.
+* For each period the deck measures the set-up (ck at vdd/2 minus d at vdd/2) and the
+* clock-to-q (to the next q crossing); a period passes when q holds the new level at the next
+* ck falling edge and its clock-to-q is within 10 % of that of the last stepped period of the
+* same copy and edge (a d edge just after the ck edge is caught a period later: the level
+* check rejects it). ser5_setup_ps is the smallest passing set-up, worst of rising and
+* falling d (15 ps steps: exact to within one step; a period right after a failed one can
+* read as failed, so it errs towards a larger set-up).
+* Figures:
+*   ser5_order_ok   1 when all 15 bits of each serialiser leave in the order d0..d4, word after
+*                   word, sampled at the ck falling edge in the middle of each bit
+*   ser5_tcq_ps     worst clock-to-q (ck rising at vdd/2 to q at vdd/2), E and O, q rising
+*                   and falling
+*   ser5_setup_ps   measured set-up of a stage (as above)
+*   ser5_margin_ps  666.7 ps - ser5_tcq_ps - ser5_setup_ps: the shift path's window margin
+*                   (stage i+1's q to stage i's flop, one full period); budget tcq + setup <= 450
+*   ser5_ld_margin_ps  the ld path's window: next ck rising edge minus the later of the ld and
+*                   local ldb crossings after ld falls, minus ser5_setup_ps (ld launched by div5)
+.include spice/clkbuf.sp
+.include spice/div5.sp
+.include spice/ser5.sp
+.include spice/rtm.sp
+.include spice/mux2.sp
+.include spice/predrv.sp
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* clock: as the lane deck
+VCKP ckp_s 0 PULSE(0 {vdd} 100p 100p 100p 233.33p 666.67p)
+RCKP ckp_s ckin_p 50
+VCKN ckn_s 0 PULSE({vdd} 0 100p 100p 100p 233.33p 666.67p)
+RCKN ckn_s ckin_n 50
+XCLK ckin_p ckin_n ck ckb vdd vss clkbuf
+CWCK ck vss 25f    ; wire: the lane's clock spine estimate
+CWCKB ckb vss 25f  ; wire: the lane's clock spine estimate
+
+* divider: rstn rises 2.0-2.1 ns, in a ck low phase at every corner
+VRST rst_s 0 PWL(0 0 2.0n 0 2.1n {vdd})
+RRST rst_s rstn 50
+XDIV ck ckb rstn ck300 ld vdd vss div5
+CLCK300 ck300 vss 100f   ; the gearbox's clock tree stand-in (not on the paths measured here)
+""")
+def pwl(vals):
+    pts = ["0 %s" % ("{vdd}" if vals[0] else "0")]; cur = vals[0]
+    for w in range(1, len(vals)):
+        tc = src_edge(LOAD_K[w]-5) + 850.0
+        if vals[w] != cur:
+            a = "{vdd}" if cur else "0"; bb = "{vdd}" if vals[w] else "0"
+            pts.append("%.1fp %s %.1fp %s" % (tc, a, tc+100, bb)); cur = vals[w]
+    return "PWL(" + " ".join(pts) + ")"
+A("* data words: source -> 50 ohm -> ser5 input")
+for side, code in (("e", E), ("o", O)):
+    for i in range(5):
+        A("VD%s%d d%s%d_s 0 %s" % (side.upper(), i, side, i, pwl(code[i])))
+        A("RD%s%d d%s%d_s d%s%d 50" % (side.upper(), i, side, i, side, i))
+A("""XSE de0 de1 de2 de3 de4 ld ck ckb e vdd vss ser5
+XSO do0 do1 do2 do3 do4 ld ck ckb o vdd vss ser5
+CWE e vss 4f   ; wire: the lane's ser5 E to rtm estimate
+CWO o vss 4f   ; wire: the lane's ser5 O to rtm estimate
+XRTM e o ck ckb em om ep op vdd vss rtm
+XMM em om ck ckb dm dmb vdd vss mux2
+XMP op ep ck ckb dp dpb vdd vss mux2
+VEN en 0 {vdd}
+VSL sl0 0 0
+VSH sl1 0 {vdd}
+XPM dm dmb dp dpb en en sl0 pgpm ngpm vdd vss predrv m=13
+XPP dm dmb dp dpb en en sl1 pgpp ngpp vdd vss predrv m=3
+XNM dmb dm dpb dp en en sl0 pgnm ngnm vdd vss predrv m=13
+XNP dmb dm dpb dp en en sl1 pgnp ngnp vdd vss predrv m=3
+CPGPM pgpm vss 520f  ; 13 legs' PMOS gates (40 fF each)
+CNGPM ngpm vss 195f  ; 13 legs' NMOS gates (15 fF each)
+CPGPP pgpp vss 120f  ; 3 legs' PMOS gates
+CNGPP ngpp vss 45f   ; 3 legs' NMOS gates
+CPGNM pgnm vss 520f  ; as the P side
+CNGNM ngnm vss 195f
+CPGNP pgnp vss 120f
+CNGNP ngnp vss 45f
+CWDM dm vss 52f    ; wire: tx_driver's distribution estimate
+CWDMB dmb vss 52f  ; wire: as dm
+CWDP dp vss 52f    ; wire: as dm
+CWDPB dpb vss 52f  ; wire: as dm
+
+* set-up copies: stage copies with ld high (load on every edge), each loaded by a third copy
+VLDH ldh_s 0 {vdd}
+RLDH ldh_s ldh 50
+VLDL ldl_s 0 0
+RLDL ldl_s ldl 50
+""")
+def toggles(start):
+    pts = ["0 %s" % ("{vdd}" if start else "0")]; cur = start
+    for k, sp in list(zip(STEP_K, SP)) + [(kf, -300.0) for kf in FINAL_K]:
+        tc = src_edge(k) + sp - 30.0      # 60 ps linear edge centred on src + sp
+        a = "{vdd}" if cur else "0"; bb = "0" if cur else "{vdd}"
+        pts.append("%.1fp %s %.1fp %s" % (tc, a, tc+60, bb)); cur = 1-cur
+    return "PWL(" + " ".join(pts) + ")"
+for c, start in ((1, 0), (2, 1)):
+    A("VSD%d sd%d_s 0 %s" % (c, c, toggles(start)))
+    A("RSD%d sd%d_s sd%d 50" % (c, c, c))
+    A("XSC%d sd%d vss ldh ldl ck ckb sq%d vdd vss ser5_stage" % (c, c, c))
+    A("XSL%d sq%d vss ldh ldl ck ckb sqx%d vdd vss ser5_stage   ; load: the d input of a stage" % (c, c, c))
+tstop = src_edge(FINAL_K[-1]) + 800
+A(".tran 5p %.0fp" % tstop)
+A("")
+A("* --- order: q sampled at the ck falling edge in the middle of each bit")
+errs = []
+for side, code, q in (("e", E, "e"), ("o", O, "o")):
+    for w, kL in enumerate(LOAD_K):
+        for j in range(5):
+            k = kL + j          # q = d_j in the ck period after the edge at source time kL + j
+            nm = "ser5_v%s%d_%d" % (side, w, j)
+            A(".meas tran %s find v(%s) when v(ck)='0.5*vdd' fall=1 td=%.1fp" % (nm, q, src_edge(k) + 60))
+            errs.append("abs((%s > 0.5*vdd ? 1 : 0) - %d)" % (nm, code[j][w]))
+for g in range(0, len(errs), 10):
+    A(".meas tran ser5_order_err%d param='%s'" % (g//10, " + ".join(errs[g:g+10])))
+A(".meas tran ser5_order_ok param='(%s) == 0 ? 1 : 0'" % " + ".join("ser5_order_err%d" % (g//10) for g in range(0, len(errs), 10)))
+A("* --- clock-to-q of E and O, rising and falling q")
+tq = []
+def find_change(code, want_rise):
+    for w, kL in enumerate(LOAD_K):
+        for j in range(5):
+            prev = code[j-1][w] if j > 0 else (code[4][w-1] if w > 0 else None)
+            if prev is None: continue
+            cur = code[j][w]
+            if prev != cur and (cur == 1) == want_rise:
+                return kL + j
+for side, code in (("e", E), ("o", O)):
+    for rise in (True, False):
+        k = find_change(code, rise)
+        nm = "ser5_tq%s%s" % (side, "r" if rise else "f")
+        A(".meas tran %s trig v(ck) val='0.5*vdd' rise=1 td=%.1fp targ v(%s) val='0.5*vdd' %s=1 td=%.1fp" % (nm, src_edge(k) - 60, side, "rise" if rise else "fall", src_edge(k) - 60))
+        tq.append(nm)
+A(".meas tran ser5_tcq_ps param='max(max(%s, %s), max(%s, %s))*1e12'" % tuple(tq))
+A("* --- set-up copies: per period, set-up s (ck minus d) and clock-to-q t")
+for c in (1, 2):
+    for n, k in enumerate(STEP_K):
+        td = src_edge(k) - 340
+        A(".meas tran ser5_s%d_%d trig v(sd%d) val='0.5*vdd' cross=1 td=%.1fp targ v(ck) val='0.5*vdd' rise=1 td=%.1fp" % (c, n, c, td, td))
+        A(".meas tran ser5_q%d_%d find v(sq%d) when v(ck)='0.5*vdd' fall=1 td=%.1fp" % (c, n, c, src_edge(k) + 60))
+        A(".meas tran ser5_t%d_%d trig v(ck) val='0.5*vdd' rise=1 td=%.1fp targ v(sq%d) val='0.5*vdd' cross=1 td=%.1fp" % (c, n, td, c, src_edge(k) + 100))
+N = len(STEP_K)
+# for copy c, period n: d rises if (start==0 and n even) or (start==1 and n odd)
+mins = {"r": [], "f": []}
+for c, start in ((1, 0), (2, 1)):
+    for n in range(N):
+        rising = (n % 2 == 0) if start == 0 else (n % 2 == 1)
+        # reference: the last period of the same copy with the same edge
+        ref = N-1 if (N-1) % 2 == n % 2 else N-2
+        nm = "ser5_p%d_%d" % (c, n)
+        lev = (1 if n % 2 == 0 else 0) if start == 0 else (0 if n % 2 == 0 else 1)
+        A(".meas tran %s param='(ser5_t%d_%d < 1.1*ser5_t%d_%d) && ((ser5_q%d_%d > 0.5*vdd ? 1 : 0) == %d) ? ser5_s%d_%d : 1'" % (nm, c, n, c, ref, c, n, lev, c, n))
+        mins["r" if rising else "f"].append(nm)
+for e in ("r", "f"):
+    cur = mins[e][0]
+    for i, g in enumerate(mins[e][1:]):
+        A(".meas tran ser5_m%s%d param='min(%s, %s)'" % (e, i, cur, g)); cur = "ser5_m%s%d" % (e, i)
+    A(".meas tran ser5_setup_%s_ps param='%s*1e12'" % ("rise" if e == "r" else "fall", cur))
+A(".meas tran ser5_setup_ps param='max(ser5_setup_rise_ps, ser5_setup_fall_ps)'")
+A(".meas tran ser5_margin_ps param='666.7 - ser5_tcq_ps - ser5_setup_ps'")
+A("* --- ld path: ld falls after the load edge (source edge 12), the local ldb follows")
+kL = LOAD_K[1]
+A(".meas tran ser5_tldi when v(ld)='0.5*vdd' fall=1 td=%.1fp" % (src_edge(kL) - 60))
+A(".meas tran ser5_tldb when v(xse.ldb)='0.5*vdd' rise=1 td=%.1fp" % (src_edge(kL) - 60))
+A(".meas tran ser5_tckn when v(ck)='0.5*vdd' rise=1 td=%.1fp" % (src_edge(kL+1) - 60))
+A(".meas tran ser5_ld_margin_ps param='(ser5_tckn - max(ser5_tldi, ser5_tldb))*1e12 - ser5_setup_ps'")
+A(".end")
+L.insert(1, "* Generated by benches/gen/gen_ser5.py: edit that script, not this deck.")
+open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "ser5.sp"), "w").write("\n".join(L) + "\n")
+print(len(L), tstop)

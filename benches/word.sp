@@ -1,0 +1,81 @@
+sst-tx word test: the serialising path from din to dm (design review R1)
+* benches/lane.py runs it in the blocks mode, at every corner: it puts the corner's models, the
+* leaf cells, the gearbox's cell netlist and word_stim.sp (din and rstn sources: a one walking
+* through the 20 positions of 20 successive words, bit 0 first, then one all-zero word) ahead
+* of these lines, then checks that dm carries the ones in that order, bit by bit.
+* Path: clkbuf -> div5 -> tx_gearbox (kit standard cells) -> ser5 E and O -> rtm -> mux2 main
+* (a = em, b = om) and mux2 post (a = op, b = ep), wired as spice/tx_lane.sp wires them.
+* Loads: dm/dmb/dp/dpb drive the 32 pre-drivers as spice/tx_driver.sp connects them, each
+* group of equal slices one real predrv instance with a multiplier (9 main and 2 post slices a
+* side enabled, 5 disabled, as at Ku = Kd = 11, N = 2), plus tx_driver's 52 fF distribution wire;
+* the pre-drivers' outputs carry the gate capacitance of their legs (pg 40 fF, ng 15 fF a leg).
+
+vddd vddd 0 {vdd}
+vddc vdd 0 {vdd}
+
+* Half-rate clock: as the lane deck (0.7 to 1.1 V a side, 100 ps 0-100 % edges, 50 ohm a side).
+vckp ckp_src 0 pulse(0.7 1.1 100p 100p 100p 233.33p 666.67p)
+rckp ckp_src ckin_p 50
+vckn ckn_src 0 pulse(1.1 0.7 100p 100p 100p 233.33p 666.67p)
+rckn ckn_src ckin_n 50
+
+xclk ckin_p ckin_n ck ckb vdd 0 clkbuf
+xdiv ck ckb rstn ck300 ld vdd 0 div5
+xgbx ck300 rstn din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14
++ din15 din16 din17 din18 din19 dqe0 dqe1 dqe2 dqe3 dqe4 dqo0 dqo1 dqo2 dqo3 dqo4 wclk vddd 0
++ tx_gearbox
+xsere dqe0 dqe1 dqe2 dqe3 dqe4 ld ck ckb e vdd 0 ser5
+xsero dqo0 dqo1 dqo2 dqo3 dqo4 ld ck ckb o vdd 0 ser5
+xrtm e o ck ckb em om ep op vdd 0 rtm
+xmuxm em om ck ckb dm dmb vdd 0 mux2
+xmuxp op ep ck ckb dp dpb vdd 0 mux2
+cwclk wclk 0 5f      ; the receiving logic's input, as in the lane deck
+* wires between the blocks: the same estimates as spice/tx_lane.sp
+cw_ck ck 0 25f       ; wire: clock spine
+cw_ckb ckb 0 25f     ; wire: clock spine
+cw_ck300 ck300 0 20f ; wire: divider to the gearbox's clock root
+cw_ld ld 0 8f        ; wire: divider to both serialisers
+cw_e e 0 4f          ; wire: ser5 E to rtm
+cw_o o 0 4f          ; wire: ser5 O to rtm
+cw_dqe0 dqe0 0 6f    ; wire: gearbox to ser5
+cw_dqe1 dqe1 0 6f    ; wire: gearbox to ser5
+cw_dqe2 dqe2 0 6f    ; wire: gearbox to ser5
+cw_dqe3 dqe3 0 6f    ; wire: gearbox to ser5
+cw_dqe4 dqe4 0 6f    ; wire: gearbox to ser5
+cw_dqo0 dqo0 0 6f    ; wire: gearbox to ser5
+cw_dqo1 dqo1 0 6f    ; wire: gearbox to ser5
+cw_dqo2 dqo2 0 6f    ; wire: gearbox to ser5
+cw_dqo3 dqo3 0 6f    ; wire: gearbox to ser5
+cw_dqo4 dqo4 0 6f    ; wire: gearbox to ser5
+
+* Pre-driver loads (static controls through 1 kohm, as the lane's ties).
+ren en vddd 1k
+rdis dis 0 1k
+rsl0 sl0 0 1k
+rsl1 sl1 vddd 1k
+xpm dm dmb dp dpb en en sl0 pgpm ngpm vdd 0 predrv m=9
+xpp dm dmb dp dpb en en sl1 pgpp ngpp vdd 0 predrv m=2
+xpd dm dmb dp dpb dis dis sl0 pgpd ngpd vdd 0 predrv m=5
+xnm dmb dm dpb dp en en sl0 pgnm ngnm vdd 0 predrv m=9
+xnp dmb dm dpb dp en en sl1 pgnp ngnp vdd 0 predrv m=2
+xnd dmb dm dpb dp dis dis sl0 pgnd ngnd vdd 0 predrv m=5
+cpgpm pgpm 0 360f    ; 9 legs' PMOS gates (40 fF each)
+cngpm ngpm 0 135f    ; 9 legs' NMOS gates (15 fF each)
+cpgpp pgpp 0 80f     ; 2 legs' PMOS gates
+cngpp ngpp 0 30f     ; 2 legs' NMOS gates
+cpgpd pgpd 0 200f    ; 5 disabled legs' PMOS gates
+cngpd ngpd 0 75f     ; 5 disabled legs' NMOS gates
+cpgnm pgnm 0 360f    ; as the P side
+cngnm ngnm 0 135f
+cpgnp pgnp 0 80f
+cngnp ngnp 0 30f
+cpgnd pgnd 0 200f
+cngnd ngnd 0 75f
+cwdm dm 0 52f        ; wire: tx_driver's distribution estimate
+cwdmb dmb 0 52f      ; wire: tx_driver's distribution estimate
+cwdp dp 0 52f        ; wire: tx_driver's distribution estimate
+cwdpb dpb 0 52f      ; wire: tx_driver's distribution estimate
+
+.save v(dm) v(dmb) v(dp) v(dpb) v(wclk)
+* .tran is written by benches/lane.py into word_stim.sp with the run's length.
+.end

@@ -1,0 +1,78 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Newest blocks last. Figures name the bench and
+corner they came from (schematic simulations; no layout exists yet).
+
+## Channel (benches/channel.sp)
+- **9 dB variant off target.** 1.5 times the 6 dB length gave -9.11 dB. Cause: on a lossy line
+  between 50 ohm ends the loss in dB is not proportional to length. Fix: 8 ps sections, 25 a
+  side for 6 dB and 37 for 9 dB (-5.999 and -8.993 dB at 1.5 GHz).
+- **Ladder-against-line test limit.** A fixed 0.2 dB limit up to 5 GHz failed chan9db at
+  0.228 dB. Cause: the lumped-section error grows with length and frequency. Fix: the limit is
+  2 % of the line's own loss in dB; the 10 GHz difference is printed, not judged.
+
+## clkbuf and div5
+- **No operating point at fast.** The bistable latches in the loads and the cross-coupled pairs
+  gave every .op method no solution. Fix: the bench supply ramps from 0 V over 1 ns, so the
+  all-off start is unique; figures are taken after settling.
+- **clkbuf first stage too small (1u/2u).** At slow it swung 0.56 V, delay 423 ps. Fix: stages
+  1 to 3 doubled; slow delay 362 ps with full swing from stage 2.
+- **div5 clock-to-q read 90 ps high.** The reference edge was taken before clkbuf's delay had
+  settled after the supply ramp. Fix: every divider figure is taken after 3.3 ns.
+- **div5 ld decode of two gates.** Fix: states re-encoded so ck300 = C and L' = NOR(A, C); reset
+  to state 110 keeps a spurious ld pulse away from the first ck300.
+- **Slow ck300 and ld edges** (116 and 91 ps at slow). Fix: larger buffers (77 and 74 ps).
+- **Edge measure paired the wrong crossings** (645 ps at fast). Fix: each 20 % crossing is paired
+  with the next 80 % crossing.
+
+## ser5, rtm, mux2
+- **mux2 y/yb skew 6 to 10 ps at slow.** Cause: unequal rise and fall of the output stage. Fix:
+  output NMOS 16 to 24 um and an output cross-coupled pair (1 to 3 ps).
+- **ser5 ld margin 49 ps at slow.** Cause: a two-inverter local ld buffer cost 170 ps. Fix: ld
+  drives the load gates directly, one inverter for ldb (136 ps; ld input 25 fF a ser5).
+- **Main/post skew 11 ps at slow (budget 10).** Cause: in the clocked-inverter mux a data change
+  about 200 ps before the selecting edge charged the inner stack node, which dumped onto the
+  output when the clock device turned on, moving the edge by up to 15 ps with the bit history.
+  Fix: a transmission-gate mux (3.4 ps).
+- **y/yb skew 8.1 ps at slow after that fix.** Cause: the yb half's driver was fed from the y
+  half's driver. Fix: separate first inverters for the yb half (3.5 ps).
+- **Bench errors before any figure was reported.** The ser5 set-up sweep had its sign reversed
+  and counted a capture one period late as a pass (a level check was added); rtm_mux's crossing
+  searches caught the previous crossing at slow (they now start 150 ps before the expected one).
+
+## predrv, sst_out
+- **First pre-driver: 6.5 ps main/post skew, 58 ps edge at tt.** Cause: the two tri-state
+  enables were driven unequally (one from outside through 1 kohm, one from a small inverter), and
+  the final stages were small. Fix: both enables from equal local inverters; NOR, NAND and final
+  inverters enlarged (0.5 ps skew, 54 ps edge at slow).
+- **Pad capacitance with 9 legs on: 175 fF (2 um rppd).** Cause: the off legs' drain
+  capacitance seen through their rppd dominates. Fix: a 1 um rppd and transistors no wider than
+  the 15 % share needs; still 165 to 175 fF with 9 legs on (budget 150), 125 to 135 fF with
+  11 on. Open: see the datasheet, Driver.
+- **Measurement deck traps.** With a .dc and an .ac in one batch deck only the last analysis's
+  .meas ran; ir()/ii() of a source failed; .ac measures needed .save all. Fix: one .tran for
+  every figure, vr()/vi() of the branch.
+
+## Gearbox
+- **Every output undriven after synthesis.** Yosys did not know the cells' pin directions. Fix:
+  read_liberty -lib before mapping.
+- **wclk flop fanout 22 (Liberty limit 8).** abc does not buffer flop-driven nets. Fix: four
+  copies of the wclk flop in the RTL drive the 20 mux selects.
+- **Reset never applied in the RTL bench.** rstn starting at 0 gives no falling edge. Fix: rstn
+  starts unknown and falls at 1 ns.
+- **A broken copy that was not caught.** Removing the holding register's enable is equivalent at
+  the ports. Fix: that planted copy was replaced by one that swaps the halves, which is caught.
+- **Transistor test too slow** (20 walking-one words at 10 ps steps: 9.5 min). Fix: five coded
+  words, one code per bit position, and a 100 ps step (about 50 s).
+
+## Lane
+- **Lane deck could not find the rppd model.** The machine's ngspice start-up file loads only
+  the MOS model. Fix: benches/lane.py writes a start-up file that loads the kit's compiled
+  models (MOS, resistor, varactor), as the kit's own start-up file does.
+- **Bench word timing against the behavioural divider.** The behavioural twin of div5 reset into
+  a state with ck300 high, so din changed 0.54 ns from a wclk edge; lane.py's din-margin check
+  stopped the run. Fix: the twin follows div5's documented reset state; the check stays.
+- **The transistor lane took 39 CPU minutes at tt** with a 5 ps largest step (84 ns simulated,
+  about 2,500 PSP transistors, 43 ms a Newton iteration). Cause: the step limit, not the
+  edges, set most time points. Fix: a 20 ps step, which leaves the edges to ngspice's error
+  control; the eye figures of the two were compared (design notes, Lane run time).
