@@ -407,11 +407,29 @@ def din_capture_margin_s(t, v_wclk, t_cap, vdd, n_words=N_WORDS):
 
 
 def label_free_centre_s(t, v, t_origin, n):
-    """The phase in the UI where the smallest |v| over n bits is largest (the eye's centre,
-    found without knowing the bits)."""
-    phases = np.arange(64) * UI_S / 64
-    score = [np.min(np.abs(measure.sample_levels(t, v, t_origin, UI_S, n, p))) for p in phases]
-    return float(phases[int(np.argmax(score))])
+    """The eye's centre, found without knowing the bits: at each of 64 phases across the UI,
+    the smallest |v| over n bits; the centre is the middle of the longest run of phases
+    (wrapping from one UI to the next) where that smallest |v| is at least half its largest."""
+    n_phase = 64
+    phases = np.arange(n_phase) * UI_S / n_phase
+    score = np.array([np.min(np.abs(measure.sample_levels(t, v, t_origin, UI_S, n, p)))
+                      for p in phases])
+    if not np.all(np.isfinite(score)) or score.max() <= 0:
+        fail("no phase of the UI keeps every bit away from 0 V: the eye is closed")
+    ok = score >= 0.5 * score.max()
+    if ok.all():
+        return float(phases[int(np.argmax(score))])
+    start = int(np.argmin(ok))              # a phase outside the opening; runs start after it
+    best_len, best_mid, run = 0, 0, 0
+    for k in range(1, n_phase + 1):
+        idx = (start + k) % n_phase
+        if ok[idx]:
+            run += 1
+            if run > best_len:
+                best_len, best_mid = run, (start + k - (run - 1) / 2.0)
+        else:
+            run = 0
+    return float((best_mid % n_phase) * UI_S / n_phase)
 
 
 def channel_delay_s(t, v_near, v_far):

@@ -1,0 +1,223 @@
+"""Tests of the lane bench script's own measurements and readers (benches/lane.py,
+benches/spice_raw.py): known answers tight enough to catch a factor of 2 or a swapped sign,
+both orders where a best or worst is picked, and missing or garbled input, which must fail."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import lane  # noqa: E402
+from spice_raw import read_raw  # noqa: E402
+
+UI = lane.UI_S
+
+
+# --- spice_raw ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    """An RC step (1 kohm, 1 pF, tau 1 ns) run in ngspice, written as a binary raw file."""
+    d = tmp_path_factory.mktemp("raw")
+    (d / ".spiceinit").write_text("set num_threads=1\n")
+    (d / "rc.sp").write_text("rc step\nv1 a 0 pwl(0 0 1p 1)\nr1 a b 1k\nc1 b 0 1p\n"
+                             ".save v(b) i(v1)\n.tran 10p 5n 0 10p\n.end\n")
+    proc = subprocess.run(["ngspice", "-b", "rc.sp", "-r", "rc.raw"], cwd=d,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    return d / "rc.raw"
+
+
+def test_raw_known_answer(rc_raw):
+    v = read_raw(rc_raw)
+    assert set(v) == {"time", "v(b)", "i(v1)"}
+    vb = np.interp(1e-9, v["time"], v["v(b)"])
+    assert vb == pytest.approx(1 - np.exp(-1), abs=0.01)          # 0.632, not 0.865 (tau/2)
+    i0 = np.interp(2e-12, v["time"], v["i(v1)"])
+    assert i0 < 0                                                  # the source delivers current
+
+
+def test_raw_truncated_fails(rc_raw, tmp_path):
+    data = rc_raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) - 100])
+    with pytest.raises(ValueError):
+        read_raw(cut)
+
+
+def test_raw_garbled_header_fails(rc_raw, tmp_path):
+    data = rc_raw.read_bytes().replace(b"No. Points:", b"No. Pints:")
+    bad = tmp_path / "bad.raw"
+    bad.write_bytes(data)
+    with pytest.raises(ValueError):
+        read_raw(bad)
+
+
+def test_raw_missing_or_not_raw_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_raw(tmp_path / "absent.raw")
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(ValueError):
+        read_raw(text)
+
+
+# --- the eye's centre without labels ------------------------------------------------------
+
+def nrz(bits, t_first, ui, edge, phase_shift=0.0, n_per_ui=200, amp=0.5):
+    """A differential NRZ waveform: bit k in [t_first + k ui, +ui), linear edges of 'edge'."""
+    t = np.arange(0, t_first + (len(bits) + 2) * ui, ui / n_per_ui)
+    levels = np.where(np.asarray(bits) > 0, amp, -amp)
+    v = np.full_like(t, levels[0])
+    for k in range(1, len(bits)):
+        t_edge = t_first + k * ui + phase_shift
+        step = levels[k] - levels[k - 1]
+        v += step * np.clip((t - t_edge) / edge + 0.5, 0, 1)
+    return t, v
+
+
+def test_label_free_centre_finds_mid_bit():
+    bits = lane.measure.prbs7(127)
+    t_first = 2e-9
+    t, v = nrz(bits, t_first, UI, edge=60e-12)
+    p = lane.label_free_centre_s(t, v, t_first, 120)
+    assert p == pytest.approx(UI / 2, abs=UI / 32)                 # not at an edge (0 or UI)
+
+
+@pytest.mark.parametrize("shift_ui", [0.25, -0.25])
+def test_label_free_centre_follows_the_data_both_ways(shift_ui):
+    bits = lane.measure.prbs7(127)
+    t_first = 2e-9
+    t, v = nrz(bits, t_first, UI, edge=60e-12, phase_shift=shift_ui * UI)
+    p = lane.label_free_centre_s(t, v, t_first, 120)
+    expected = (0.5 + shift_ui) * UI
+    assert p == pytest.approx(expected, abs=UI / 32)
+
+
+def test_label_free_centre_wraps_across_the_ui_boundary():
+    bits = lane.measure.prbs7(127)
+    t_first = 2e-9
+    t, v = nrz(bits, t_first, UI, edge=60e-12, phase_shift=0.45 * UI)
+    p = lane.label_free_centre_s(t, v, t_first, 120)
+    # the centre sits at 0.95 UI; a distance on the circle of the UI
+    d = min(abs(p - 0.95 * UI), UI - abs(p - 0.95 * UI))
+    assert d < UI / 32
+
+
+def test_label_free_centre_dead_output_fails():
+    t = np.linspace(0, 60e-9, 10000)
+    with pytest.raises(SystemExit):
+        lane.label_free_centre_s(t, np.zeros_like(t), 2e-9, 120)
+
+
+# --- channel delay -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay_ps", [250, 500])
+def test_channel_delay_known_answer(delay_ps):
+    bits = lane.measure.prbs7(300)
+    t, near = nrz(bits, 1e-9, UI, edge=60e-12)
+    far = np.interp(t - delay_ps * 1e-12, t, near)
+    assert lane.channel_delay_s(t, near, far) == pytest.approx(delay_ps * 1e-12, abs=2e-12)
+
+
+# --- din timing check -----------------------------------------------------------------------
+
+def wclk_wave(t_cap, n_edges, late_s=0.0, vdd=1.2):
+    """wclk rising at t_cap + j * 6.667 ns (+ late_s), 50 % duty."""
+    t = np.arange(0, t_cap + (n_edges + 1) * 10 * lane.T_CK_S, 2e-12)
+    phase = ((t - t_cap - late_s) % (10 * lane.T_CK_S)) / (10 * lane.T_CK_S)
+    v = np.where((t >= t_cap + late_s) & (phase < 0.5), vdd, 0.0)
+    return t, v
+
+
+def test_din_margin_known_answer():
+    t_cap = lane.first_wclk_rise_s()
+    t, v = wclk_wave(t_cap, lane.N_WORDS + 1)
+    m = lane.din_capture_margin_s(t, v, t_cap, 1.2)
+    # din changes half a word period (3.333 ns) after a capture edge, plus half its edge
+    assert m == pytest.approx(5 * lane.T_CK_S - lane.DIN_EDGE_S / 2, abs=5e-12)
+
+
+def test_din_margin_sees_a_late_wclk():
+    t_cap = lane.first_wclk_rise_s()
+    t, v = wclk_wave(t_cap, lane.N_WORDS + 1, late_s=3.0e-9)
+    assert lane.din_capture_margin_s(t, v, t_cap, 1.2) < 0.5e-9
+
+
+def test_din_margin_too_few_edges_fails():
+    t_cap = lane.first_wclk_rise_s()
+    t, v = wclk_wave(t_cap, 3)
+    with pytest.raises(SystemExit):
+        lane.din_capture_margin_s(t, v, t_cap, 1.2)
+
+
+def test_first_capture_edge_is_the_first_ck_rise_after_reset():
+    # rstn starts rising at 3.95 ns; the clock source rises at 0.1 + k * 0.6667 ns
+    assert lane.first_wclk_rise_s() == pytest.approx(0.1e-9 + 6 * lane.T_CK_S, abs=1e-13)
+
+
+# --- reading .meas results -----------------------------------------------------------------
+
+def test_parse_meas_known_answer():
+    log = ("clkbuf_skew_ps      =  2.630000e+00\n"
+           "clkbuf_edge_ps      =  3.610000e+01 from=  1.0e-09 to=  2.0e-09\n"
+           "note: clkbuf_delay_ps is not this\n")
+    v = lane.parse_meas(log, ["clkbuf_skew_ps", "clkbuf_edge_ps"], "clkbuf")
+    assert v == {"clkbuf_skew_ps": pytest.approx(2.63), "clkbuf_edge_ps": pytest.approx(36.1)}
+
+
+def test_parse_meas_missing_or_failed_fails():
+    log = "clkbuf_skew_ps      =  2.630000e+00\nmeasure clkbuf_edge_ps failed!\n"
+    with pytest.raises(SystemExit):
+        lane.parse_meas(log, ["clkbuf_skew_ps", "clkbuf_edge_ps"], "clkbuf")
+    with pytest.raises(SystemExit):
+        lane.parse_meas("", ["clkbuf_skew_ps"], "clkbuf")
+
+
+def test_meas_names_from_a_deck():
+    lines = [".meas tran clkbuf_skew_ps param='abs(a-b)*1e12'", "* .meas tran not_this x",
+             ".MEASURE ac driver_rl_zre_ohm find vr(x) at=1.5g"]
+    assert lane.meas_names(lines) == ["clkbuf_skew_ps", "driver_rl_zre_ohm"]
+
+
+# --- slice controls and the word test's pattern ----------------------------------------------
+
+def tied_high(lines, name):
+    return [int(l.split()[1][len(name):]) for l in lines
+            if l.split()[1].startswith(name) and l.split()[2] == "vddd"]
+
+
+@pytest.mark.parametrize("ku,kd", [(12, 11), (11, 12)])
+def test_slice_ties_thermometer_and_top_post_legs(ku, kd):
+    lines = lane.slice_ties(ku, kd, 2)
+    assert tied_high(lines, "en_up") == list(range(ku))
+    assert tied_high(lines, "en_dn") == list(range(kd))
+    assert tied_high(lines, "sel") == [9, 10]        # the top 2 of the 11 enabled both ways
+
+
+def test_slice_ties_no_post_legs_at_n0():
+    assert tied_high(lane.slice_ties(11, 11, 0), "sel") == []
+
+
+def test_walking_one_pattern():
+    bits = lane.walking_one_bits()
+    assert len(bits) == lane.WORD_TEST_WORDS * 20
+    assert list(np.flatnonzero(bits)) == [21 * j for j in range(20)]
+
+
+# --- deck composition ----------------------------------------------------------------------
+
+def test_deck_body_drops_provided_leaves_and_keeps_levels(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("title\n.include spice/predrv.sp\n.include spice/tx_driver.sp\n"
+                    ".include benches/channel.sp\nx1 a b predrv\n")
+    body = lane.deck_body(str(deck), {"predrv", "sst_out"})
+    assert not any("spice/predrv.sp" in l for l in body)
+    assert f".include {os.path.join(ROOT, 'spice/tx_driver.sp')}" in body
+    assert f".include {os.path.join(ROOT, 'benches/channel.sp')}" in body
+    assert "x1 a b predrv" in body and "title" not in body

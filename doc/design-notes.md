@@ -68,8 +68,9 @@ chip all four are the lane's 1.2 V.
 The transistor lane (about 2,500 PSP transistors, 84 ns simulated) took 39 CPU minutes at tt
 with a 5 ps largest step; at 43 ms a Newton iteration the step limit set most time points. The
 bench now gives ngspice a 20 ps step (its largest) and leaves the edges to its error control.
-The two were compared on the same netlist at tt (lane bench, schematic): see the README's
-results table for the figures of each.
+On the same netlist at tt (sim lane, schematic) the two gave: eye height 520.3 mV (5 ps) and
+519.8 mV (20 ps), eye width 0.844 and 0.828 UI (one step of the 64-phase scan apart), energy
+6.020 and 6.032 pJ/bit, 0 errors in 127 bits both; CPU time 2225 s and 1075 s.
 
 ## Calibration: rules for the blocks not built yet
 From the second review of the plan (doc/design_review.rst, case 1):
