@@ -2,9 +2,11 @@
 * Ports: ck ckb rstn ck300 ld vdd vss
 * Budget (architecture revision 2, Blocks, ports and budgets): static flops on ck rising,
 * full-period paths only, clock-to-q + set-up <= 450 ps at slow (window 666.7 ps).
-* Run (div5 bench, schematic, fed by clkbuf, real loads): ck-to-D of the tightest path plus the
-* flop's set-up (10 % push-out) is 209 + 162 = 371 ps at slow (margin 295 ps), 150 + 122 at tt
-* (margin 395 ps), 108 + 92 at fast (margin 466 ps).
+* Run (div5 bench, schematic, fed by clkbuf, real loads; one run a corner): ck-to-D of the
+* tightest path (now ck -> A or C -> NOR2 -> inverter -> D of LB) plus the flop's set-up (10 %
+* push-out) is 260 + 162 = 422 ps at slow (margin 244 ps), 186 + 122 at tt (margin 358 ps),
+* 134 + 92 at fast (margin 440 ps); with L and a two-inverter ld buffer it was 371, 272 and
+* 200 ps. ck to ld (ser5 bench, the lane's loads) is 221 ps at slow (it was 256 ps).
 *
 * Counter: three flops A, B, C in a twisted ring, A' = !(B | C), B' = A, C' = B.
 * States (A,B,C) on successive ck rising edges: 110, 011, 001, 000, 100, 110 ...
@@ -13,12 +15,16 @@
 * ck300 = C through a two-inverter buffer: high in states 011 and 001, so its duty is 40 %
 * (2 of 5 ck periods) and its period 5 ck periods (3.333 ns). It comes straight from flop C,
 * so it cannot glitch.
-* ld: a fourth flop L with L' = !(A | C), which is 1 in state 000 alone, so L is high in state
-* 100 alone: ld rises on the third ck rising edge after the edge that raises ck300 (011 -> 001
-* -> 000 -> 100), stays high for one ck period, and the serialisers load on the next ck rising
-* edge, 4 ck periods after ck300 rises.
-* Every path between flops is one flop and one NOR2, a full ck period (666.7 ps).
-* Reset: rstn low (asynchronous) sets A and B and clears C and L: state 110, ck300 low, ld low.
+* ld: a fourth flop holds LB = !L with LB' = A | C (NOR2 and an inverter), L' = !(A | C) being
+* 1 in state 000 alone, so L is high in state 100 alone: ld rises on the third ck rising edge
+* after the edge that raises ck300 (011 -> 001 -> 000 -> 100), stays high for one ck period,
+* and the serialisers load on the next ck rising edge, 4 ck periods after ck300 rises.
+* ld = !LB through one inverter: two inverting stages from the flop's slave node to ld (the
+* flop's own output inverter and the ld driver) where L and a two-inverter buffer took three;
+* the inverter moved to the D side, where the window has room (div5 bench).
+* Every path between flops is one flop and one NOR2 (one NOR2 and an inverter into LB), a
+* full ck period (666.7 ps).
+* Reset: rstn low (asynchronous) sets A, B and LB and clears C: state 110, ck300 low, ld low.
 * The first ck rising edge after rstn rises raises ck300 (state 011); the fourth raises ld
 * (state 100); every fifth edge after those repeats them. No ld pulse comes before the first
 * ck300 edge. rstn is meant to be released by a reset synchroniser on ck, one clock-to-q after
@@ -28,37 +34,42 @@
 XFA da ck ckb rst qa vdd vss div5_dffs          ; A, set by reset
 XFB qa ck ckb rst qb vdd vss div5_dffs          ; B = A one ck period later, set by reset
 XFC qb ck ckb rstn qc vdd vss div5_dff          ; C = B one ck period later, cleared by reset: ck300
-XFL dl ck ckb rstn ql vdd vss div5_dff          ; L, cleared by reset: ld
-* rst = !rstn for the two set flops
-XRN rst rstn vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives 4 small gates (about 3 fF); reset is not timing-critical
-XRP rst rstn vdd vdd sg13_lv_pmos w=1u l=0.13u   ; ratio 2
+XFL dl ck ckb rst qlb vdd vss div5_dffs        ; LB = !L, set by reset: ld low
+* rst = !rstn for the three set flops
+XRN rst rstn vss vss sg13_lv_nmos w=1u l=0.13u  ; the set inputs of three flops (4.3 um of gate each, about 25 fF): 1u keeps the release well inside the period that follows rstn
+XRP rst rstn vdd vdd sg13_lv_pmos w=2u l=0.13u   ; ratio 2
 * A' = !(B | C)
 XNA1 da qb vss vss sg13_lv_nmos w=0.7u l=0.13u  ; drives one flop's D (about 8 fF with its master node); wider would load B and C more than it gains
 XNA2 da qc vss vss sg13_lv_nmos w=0.7u l=0.13u  ; parallel
 XPA1 na qc vdd vdd sg13_lv_pmos w=2.8u l=0.13u  ; two in series: 2 x 2 x the NMOS keeps the rise equal to the fall
 XPA2 da qb na vdd sg13_lv_pmos w=2.8u l=0.13u   ; series; qb (the later input in 110) next to the output
-* L' = !(A | C)
-XNL1 dl qa vss vss sg13_lv_nmos w=0.7u l=0.13u  ; as the NOR2 of A
-XNL2 dl qc vss vss sg13_lv_nmos w=0.7u l=0.13u  ; parallel
+* LB' = A | C: NOR2 into dln, inverter into dl
+XNL1 dln qa vss vss sg13_lv_nmos w=0.7u l=0.13u ; as the NOR2 of A (it drives only the 2.4 um inverter now)
+XNL2 dln qc vss vss sg13_lv_nmos w=0.7u l=0.13u ; parallel
 XPL1 nl qc vdd vdd sg13_lv_pmos w=2.8u l=0.13u  ; series pair, as the NOR2 of A
-XPL2 dl qa nl vdd sg13_lv_pmos w=2.8u l=0.13u   ; series
+XPL2 dln qa nl vdd sg13_lv_pmos w=2.8u l=0.13u  ; series
+XNL5 dl dln vss vss sg13_lv_nmos w=0.8u l=0.13u ; drives the flop's D (about 8 fF with its master node), as the bench's set-up driver
+XPL5 dl dln vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; ratio 2
 * ck300 buffer: 35 standard-cell clock pins (1.86 um of gate, about 2.8 fF each) and 300 um of
 * wire: about 175 fF with the buffer's own drains
 XNB1 cb1 qc vss vss sg13_lv_nmos w=2u l=0.13u   ; fan-out 5 toward the 10u stage; 6 um of gate (9 fF) on flop C, which also feeds both NOR2
 XPB1 cb1 qc vdd vdd sg13_lv_pmos w=4u l=0.13u   ; ratio 2
 XNB2 ck300 cb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; 175 fF: 6u gave 116 ps 20-80 % edges at slow, 10u gives 77 ps (div5 bench)
 XPB2 ck300 cb1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; ratio 2
-* ld buffer: two ser5 ld inputs (an inverter of 1u/2u each) and 100 um of wire, about 35 fF
-XNL3 lb1 ql vss vss sg13_lv_nmos w=1u l=0.13u   ; fan-out 4 toward the 4u stage; flop L drives nothing else
-XPL3 lb1 ql vdd vdd sg13_lv_pmos w=2u l=0.13u   ; ratio 2
-XNL4 ld lb1 vss vss sg13_lv_nmos w=4u l=0.13u   ; 35 fF: 0.7u/3u stages gave 91 ps edges at slow, these 74 ps (div5 bench)
-XPL4 ld lb1 vdd vdd sg13_lv_pmos w=8u l=0.13u   ; ratio 2
+* ld driver: two ser5 ld inputs (5 AOI21 of 1u/2u ld devices each, 15 um of gate and 5 fF of
+* wire, about 34 fF a ser5) and the wire to them (8 fF in the lane deck, 20 fF in the div5
+* bench): 76 to 88 fF. One inverter from LB's 1.2u/2.4u output: 4.5u/9u (about 26 fF) puts a
+* fan-out of about 3.5 on each of the two stages
+XNL4 ld qlb vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 ; 76 to 88 fF at fan-out about 3.5
+XPL4 ld qlb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4   ; ratio 2
+CWQL qlb vss 0.5f ; wire: 3 um of Metal1 from LB to the ld driver
 CWQA qa vss 1f    ; wire: 5 um of Metal1 from A to B and to the NOR2 of L
 CWQB qb vss 1f    ; wire: 5 um of Metal1 from B to C and to the NOR2 of A
 CWQC qc vss 1.5f  ; wire: 8 um of Metal1 to both NOR2 and the buffer
 CWDA da vss 0.5f  ; wire: 3 um of Metal1
 CWDL dl vss 0.5f  ; wire: 3 um of Metal1
-CWRS rst vss 1f   ; wire: 5 um of Metal1 to A and B
+CWDN dln vss 0.3f ; wire: 2 um of Metal1
+CWRS rst vss 1.5f ; wire: 8 um of Metal1 to A, B and LB
 .ends div5
 
 * div5_dff: master-slave transmission-gate flop on ck rising, asynchronous clear (rstn low: q = 0).

@@ -7,8 +7,9 @@
 * (and the four after reset, while div5 holds ld low) fill stages 1..4 with the 0 that stage 4
 * shifts in, so q1..q4 (the sh of stages 0..3) are all 0 when ld is high; stage 4's sh is vss.
 * So ld alone selects: no ldb inverter on the ld path (it cost 57 ps of the ld window at slow,
-* ser5 bench). A load closer than five edges after the last would OR the words: div5 cannot
-* make one after reset (its unused states were worked by hand, not simulated).
+* ser5 bench). A load closer than five edges after the last would OR two words: from reset on,
+* div5 makes none; without a reset its counter leaves an unused state within two edges (div5's
+* header, worked by hand, not simulated), so only the first words could be spoiled.
 * Each stage: AOI21 (dmb = !((ld & d) | sh)), a master latch of a transmission gate into an
 * inverter (mq = !dmb = D), open while ck is low, and a static clocked-inverter slave latch,
 * open while ck is high.
@@ -16,6 +17,10 @@
 * Ports: d0 d1 d2 d3 d4 ld ck ckb q vdd vss
 * Budget (architecture revision 2): clock-to-q + set-up <= 450 ps at slow (window 666.7 ps),
 * the shift path and the load path from div5's ld flop alike.
+* Run (ser5 bench, schematic, with the real clkbuf and div5; one run a corner, slow / tt / fast):
+* shift path clock-to-q + set-up 151 + 202 / 107 + 151 / 77 + 122 ps (margin 314 / 408 / 468 ps);
+* load path ck to ld + ld set-up 221 + 202 / 158 + 151 / 115 + 107 ps (margin 243 / 357 /
+* 445 ps); all 15 bits of each serialiser in order at each corner.
 * d0..d4 come from the gearbox's standard-cell flops, launched about 2.7 ns before the load edge
 * and held about 0.7 ns after it; ld comes from div5, high for one ck period.
 * q drives the rtm input latch (about 7 fF) and the wire to it (in the lane level, 4 fF).
@@ -36,14 +41,14 @@ XMNF fn q vss vss sg13_lv_nmos w=0.15u l=0.13u   ; keeper NMOS: minimum width, w
 
 * ser5_stage: load gate and flop. D = (ld & d) | sh; q changes after ck rises.
 .subckt ser5_stage d sh ld ck ckb q vdd vss
-* AOI21: dmb = !((ld & d) | sh). ld's devices sit next to dmb: ld is the late input, d and sh
-* settle a period earlier on the load path, so the inner nodes are already at their rails.
+* AOI21: dmb = !((ld & d) | sh). ld's devices sit next to dmb: ld is the late input (d settles
+* a period earlier, sh one stage clock-to-q after the edge), so the inner nodes are at their rails.
 XMNL dmb ld nx vss sg13_lv_nmos w=1.0u l=0.13u   ; ld NMOS: series pair 2x of the 0.5u sh branch; pulls dmb (about 5 fF) down when ld rises with d high
 XMND nx d vss vss sg13_lv_nmos w=1.0u l=0.13u    ; d NMOS: series with the ld NMOS, rail side
 XMNS dmb sh vss vss sg13_lv_nmos w=0.5u l=0.13u  ; sh NMOS: alone, as strong as the 1u series pair
 XMPL dmb ld px vdd sg13_lv_pmos w=2.0u l=0.13u   ; ld PMOS: raises dmb when ld falls (sh low), in series with the sh PMOS
 XMPD dmb d px vdd sg13_lv_pmos w=2.0u l=0.13u    ; d PMOS: parallel with the ld PMOS
-XMPS px sh vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; sh PMOS: rail side, series with the pair; 2u: the pull-up of a 1u PMOS
+XMPS px sh vdd vdd sg13_lv_pmos w=4.0u l=0.13u   ; sh PMOS: rail side, series with the pair; 4u (2u gave 217 and 233 ps of ld and d set-up at slow, the rising dmb the slower edge): not on ld, so ld's load stays
 * master latch, open while ck is low: transmission gate dmb -> mx, inverter mx -> mq
 XMTN dmb ckb mx vss sg13_lv_nmos w=0.8u l=0.13u  ; master gate NMOS: the clock load of the former clocked-inverter master (0.8u on ckb)
 XMTP dmb ck mx vdd sg13_lv_pmos w=1.6u l=0.13u   ; master gate PMOS: 1.6u on ck, as before

@@ -28,11 +28,12 @@ A("""* What it runs: the real clkbuf (fed like the lane: two rail-to-rail 1.5 GH
 * after the source time of each load edge: held about 0.6 ns after the ck edge at the block,
 * set about 2.5 ns before the next load edge.
 * Set-up: two more copies of one ser5 stage (the block's own ser5_stage, ld tied high and sh
-* low, so each ck rising edge loads d), on the same ck/ckb, each loaded by the d input of a
-* third stage copy; and two copies for the ld pin (d tied high, sh low, so the stage takes ld
-* itself), loaded the same way. Their d (or ld) toggles once a ck period through 50 ohm with a
-* 60 ps edge (about the edge of a stage's q; div5's ld edge is slower, about 74 ps 20-80 % at
-* slow); the toggle steps 15 ps earlier each period, from 310 ps after to 50 ps
+* low, so each ck rising edge loads d), on the same ck/ckb, each loaded by the sh input of a
+* third stage copy (a stage's q drives the next stage's sh inside the block); and two copies
+* for the ld pin (d tied high, sh low, so the stage takes ld itself), loaded the same way.
+* Their d (or ld) toggles once a ck period through 50 ohm with a 60 ps edge (about the edge of
+* a stage's q; div5's ld edge is slower, about 72 ps 20-80 % at slow); the toggle steps 15 ps
+* earlier each period, from 310 ps after to 50 ps
 * before the source clock edge, so the set-up at the block grows from about -30 (slow) or
 * -160 (fast) ps to about 330 (slow) or 200 (fast) ps; two last toggles with ample set-up end
 * the run. Copies 1 and 3 start low, 2 and 4 high, so each step is taken by a rising and a
@@ -57,8 +58,8 @@ A("""* What it runs: the real clkbuf (fed like the lane: two rail-to-rail 1.5 GH
 *                   div5's L flop): ld rising after source edge 11 and falling after edge 12
 *   ser5_ld_margin_ps  the ld path's window, worst of ld rising and falling: the next ck rising
 *                   edge minus the ld crossing, minus ser5_ld_setup_ps
-*   ser5_ldx_flop_ps, ser5_ldx_buf_ps  where ser5_ld_cq_ps goes, worst edge: ck to div5's L
-*                   flop output, and that output to ld (div5's two-inverter buffer and the load)
+*   ser5_ldx_flop_ps, ser5_ldx_buf_ps  where ser5_ld_cq_ps goes, worst edge: ck to the output
+*                   of div5's LB flop (!ld), and that output to ld (div5's ld driver and the load)
 .include spice/clkbuf.sp
 .include spice/div5.sp
 .include spice/ser5.sp
@@ -145,7 +146,7 @@ for c, start in COPIES:
         A("XSC%d sd%d vss ldh ck ckb sq%d vdd vss ser5_stage" % (c, c, c))
     else:
         A("XSC%d ldh vss sd%d ck ckb sq%d vdd vss ser5_stage   ; d high: the stage takes ld" % (c, c, c))
-    A("XSL%d sq%d vss ldh ck ckb sqx%d vdd vss ser5_stage   ; load: the d input of a stage" % (c, c, c))
+    A("XSL%d vss sq%d ldh ck ckb sqx%d vdd vss ser5_stage   ; load: the sh input of a stage, as inside the block" % (c, c, c))
 tstop = src_edge(FINAL_K[-1]) + 800
 A(".tran 5p %.0fp" % tstop)
 A("")
@@ -209,9 +210,9 @@ A("* --- ld path: ld rises after source edge 11 (captured at 12), falls after 12
 kL = LOAD_K[1]
 for e, k in (("r", kL - 1), ("f", kL)):
     edge = "rise" if e == "r" else "fall"
-    qedge = edge                        # the L flop's q has ld's polarity (two inverters)
+    qedge = "fall" if e == "r" else "rise"   # div5's LB flop holds !ld (one inverter to ld)
     A(".meas tran ser5_tck%s when v(ck)='0.5*vdd' rise=1 td=%.1fp" % (e, src_edge(k) - 60))
-    A(".meas tran ser5_tql%s when v(xdiv.ql)='0.5*vdd' %s=1 td=%.1fp" % (e, qedge, src_edge(k) - 60))
+    A(".meas tran ser5_tql%s when v(xdiv.qlb)='0.5*vdd' %s=1 td=%.1fp" % (e, qedge, src_edge(k) - 60))
     A(".meas tran ser5_tld%s when v(ld)='0.5*vdd' %s=1 td=%.1fp" % (e, edge, src_edge(k) - 60))
     A(".meas tran ser5_tcn%s when v(ck)='0.5*vdd' rise=1 td=%.1fp" % (e, src_edge(k + 1) - 60))
 A(".meas tran ser5_ld_cq_ps param='max(ser5_tldr - ser5_tckr, ser5_tldf - ser5_tckf)*1e12'")

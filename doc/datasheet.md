@@ -34,10 +34,10 @@ post slices, the top N of those enabled in both directions; slice-ratio value
 | clkbuf | duty error (50 % in) | 0.37 % | 0.48 % | 0.15 % | <= 3 % | clkbuf |
 | clkbuf | duty error (45/55 % in) | 1.1 % | 2.2 % | 0.4 % | printed | clkbuf |
 | clkbuf | 20-80 % edge into the clock load (118/124 fF) | 36 ps | 49 ps | 27 ps | <= 80 ps | clkbuf |
-| div5 | clock-to-q + set-up, tightest path | 272 ps | 371 ps | 200 ps | <= 450 ps | div5 |
-| div5 | ld delay after ck300 rise | 1.96 ns | 1.94 ns | 1.97 ns | 2 ns (3 ck) | div5 |
-| ser5 | clock-to-q + set-up | 255 ps | 364 ps | 197 ps | <= 450 ps | ser5 |
-| ser5 | ld path margin (window less clock-to-q and set-up) | 299 ps | 136 ps | 383 ps | >= 216.7 ps (450 ps) | ser5 |
+| div5 | clock-to-q + set-up, tightest path | 308 ps | 422 ps | 226 ps | <= 450 ps | div5 |
+| div5 | ld delay after ck300 rise | 1.94 ns | 1.92 ns | 1.96 ns | 2 ns (3 ck) | div5 |
+| ser5 | clock-to-q + set-up | 258 ps | 353 ps | 199 ps | <= 450 ps | ser5 |
+| ser5 | ld path margin (window less clock-to-q and set-up) | 357 ps | 243 ps | 445 ps | >= 216.7 ps (450 ps) | ser5 |
 | rtm | latch clock-to-Q | 103 ps | 143 ps | 74 ps | <= 200 ps | rtm_mux |
 | mux2 | y/yb skew | 2.4 ps | 3.5 ps | 1.1 ps | <= 8 ps | rtm_mux |
 | mux2 | main/post skew | 2.4 ps | 3.4 ps | 1.1 ps | <= 10 ps | rtm_mux |

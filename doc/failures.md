@@ -30,6 +30,17 @@ corner they came from (schematic simulations; no layout exists yet).
   output NMOS 16 to 24 um and an output cross-coupled pair (1 to 3 ps).
 - **ser5 ld margin 49 ps at slow.** Cause: a two-inverter local ld buffer cost 170 ps. Fix: ld
   drives the load gates directly, one inverter for ldb (136 ps; ld input 25 fF a ser5).
+- **The load path (div5's ld flop to ser5's load muxes) still missed its 450 ps budget at slow:
+  519 ps, a margin of 148 ps against 216.7** (ser5 bench, slow). Cause: about 250 ps in three
+  inverters after div5's L flop, sized for 40 fF against a real 76 to 88 fF, and 57 ps in ser5's
+  ldb inverter. Three recorded attempts (ser5 bench, slow): (1) an AOI21 load gate,
+  !((ld & d) | sh), that needs no ldb: 193 ps; (2) div5's flop holds !L and one inverter drives
+  ld: 228 ps; (3) the AOI21's rail-side shift PMOS 2 to 4 um: 243 ps, met. The OR form equals
+  ld ? d : sh because the shift input of every stage is 0 at a load edge (stage 4 shifts in 0
+  and loads come every fifth edge); ser5's header states that condition.
+- **The ser5 bench understated the load path.** It measured only ld falling, took the d pin's
+  set-up for ld, had no ld wire and loaded its set-up copies on d, not on the shift input. Fix:
+  both edges, the ld pin's own set-up, the lane's 8 fF wire, copies loaded as a stage is.
 - **Main/post skew 11 ps at slow (budget 10).** Cause: in the clocked-inverter mux a data change
   about 200 ps before the selecting edge charged the inner stack node, which dumped onto the
   output when the clock device turned on, moving the edge by up to 15 ps with the bit history.

@@ -17,5 +17,5 @@ A second review of the plan added cases of its own: doc/design_review.rst.
 | R7 | the clock-seen time-out runs on the clock it waits for | logic bench: no-clock case ends in a readable FAIL; reset test with ck300 still | not built yet (tx_seq, tx_regs): signoff/pending |
 | R8 | at slow a good calibration is declared failed | sst_leg bench at every corner (leg resistance and the count it needs, rppd share); rows zout at slow and fast | leg 550 / 621 / 487 ohm up at tt / slow / fast, counts 11.0 / 12.4 / 9.8, rppd 86 % at tt; zout rows wait for calibration (pending) |
 | R9 | the lane deck would simulate calibration on transistors | lane bench: the deck holds the data path only (gearbox cells and analog leaves, static slice levels); lane_sim_cpu_s printed per corner by CI | see README results (lane_sim_cpu_s per corner) |
-| R10 | half-period flop hand-offs don't close at slow | div5, ser5 and rtm_mux benches print each window's margin at every corner; rows div5_window, ser5_window, ld_window, rtm_latch, rtm_window; the PRBS row at every corner | see README results; ld_window misses its 216.7 ps at slow (pending) |
+| R10 | half-period flop hand-offs don't close at slow | div5, ser5 and rtm_mux benches print each window's margin at every corner; rows div5_window, ser5_window, ld_window, rtm_latch, rtm_window; the PRBS row at every corner | margins at slow (ser5 and div5 benches): div5 244 ps, ser5 314 ps, ld path 243 ps (after three attempts, doc/failures.md), rtm latch 143 ps clock-to-Q, rtm hand-off 189 ps; all rows at every corner in the CI run |
 | R11 | energy leaves out the replica current and the rest of the logic | lane bench: energy_pj_per_bit with its parts (gearbox, clocking and data path, pre-drivers, SST legs) at tt; row energy | parts printed; the replica and the rest of tx_logic are not built yet (pending) |
