@@ -2,9 +2,9 @@
 
 sst-tx is a 3 Gb/s half-rate source-series-terminated (SST) serial transmitter lane in IHP
 SG13G2 1.2 V CMOS, for an ADC chiplet that streams samples to a DSP die over an organic
-package. It takes 20-bit words at 150 MHz and ends at a calibrated, de-emphasised differential
-pad. It ports a published 28 nm, 16 Gb/s SST transmitter (doc/design-notes.md says what changed
-and why). Its driver is one array of 16 identical SST slices a side: the number of enabled
+package. It takes 20-bit words at 150 MHz and ends at a de-emphasised differential pad whose
+impedance a replica calibration sets (the calibration is not built yet). It ports a published
+16 Gb/s SST transmitter (the design notes say what changed and why). Its driver is one array of 16 identical SST slices a side: the number of enabled
 slices sets the output impedance, and of those, N carry the inverted post-cursor, which sets
 the 2-tap de-emphasis -20 lg(1 - N/Ku - N/Kd).
 
@@ -36,30 +36,41 @@ built yet: signoff/pending lists every open item.
 
 ## Results
 
-Every figure here is from a schematic simulation (no block is drawn yet; nothing is from an
-extracted layout, and no link model exists yet). "CI run" is `signoff run signoff/lane.toml`
-as `.ci/run` calls it on a clean clone; "sim" is `signoff sim signoff/lane.toml BENCH --corner C`
-run while designing. The slice controls are static levels, Ku = Kd = 11 and N = 2 at every
-corner, standing in for the codes the calibration will find.
+Every figure here is from a schematic simulation: no block is drawn yet, so nothing is from an
+extracted layout, and no link model exists yet. Unless marked "sim", the run is the CI run of
+commit adf5c3c (2026-12-19): `.ci/run` on a clean clone with an empty HOME, that is
+`signoff run signoff/lane.toml` with its benches lane, blocks and word; its verdict was
+SIGNOFF OPEN (19 of 29 rows met, the rest on the pending list). The slice controls are static
+levels, Ku = Kd = 11 and N = 2 at every corner, standing in for the codes the calibration
+will find.
 
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | schematic | CI run, lane bench |
-| bits compared | >= 127 | 127 | 127 | 127 | schematic | CI run, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 520 mV | 480 mV | see CI | schematic | sim lane (tt, slow) |
-| far-end inner eye width | >= 0.6 UI at slow | 0.83 UI | 0.86 UI | see CI | schematic | sim lane (tt, slow) |
-| energy per bit (gearbox, clocking and data path, pre-drivers, SST legs) | <= 10 pJ/bit at tt | 6.03 pJ/bit | 5.08 | see CI | schematic | sim lane (tt, slow) |
-| output impedance, each side high and low (Ku = Kd = 11, not calibrated) | 45..55 ohm | 50.1..50.2 | 56.9..57.2 | 44.4..45.2 | schematic | sim blocks / driver_zout |
-| differential return loss at 1.5 GHz with the pad | >= 14 dB | 22.4 dB | 19.7 dB | 20.8 dB | schematic | sim blocks / driver_rl |
-| largest de-emphasis (N = 5 of 11) | >= 6 dB | 20.8 dB | 20.8 dB | 20.8 dB | schematic | sim blocks / driver_deemph |
-| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.032 dB | 0.053 dB | 0.022 dB | schematic | sim blocks / driver_deemph |
-| word test: walking one, din to dm (design review R1) | 0 bits out of place | 0 of 400 | - | - | schematic | sim word (tt) |
-| lane simulation, CPU time (design review R9) | printed | 1075 s | 918 s | see CI | schematic | sim lane |
+| PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | schematic | CI, lane bench |
+| bits compared | >= 127 | 127 | 127 | 127 | schematic | CI, lane bench |
+| far-end inner eye height | >= 200 mV at slow | 519 mV | 480 mV | 559 mV | schematic | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.95 UI | 0.95 UI | 0.95 UI | schematic | CI, lane bench |
+| energy per bit: all four supplies | <= 10 pJ/bit at tt | 6.04 | 5.09 | 7.17 | schematic | CI, lane bench |
+| - gearbox cells | (budget 0.17) | 0.11 | 0.09 | 0.12 | schematic | CI, lane bench |
+| - clock buffer, divider, serialisers, retiming, muxes | (budget 1.0) | 1.45 | 1.25 | 1.69 | schematic | CI, lane bench |
+| - pre-drivers | (budget 1.33) | 1.41 | 1.21 | 1.63 | schematic | CI, lane bench |
+| - SST legs (includes the load current) | (budget 4.2) | 3.08 | 2.53 | 3.73 | schematic | CI, lane bench |
+| output impedance, each side high and low (Ku = Kd = 11, not calibrated) | 45..55 ohm | 50.1..50.2 | 56.9..57.2 | 44.4..45.2 | schematic | CI, blocks bench |
+| the same with mismatch, 8 fixed-seed samples | 45..55 ohm | 50.2..50.9 | - | - | schematic | CI, blocks bench |
+| differential return loss at 1.5 GHz with the pad | >= 14 dB | 22.4 dB | 19.7 dB | 20.8 dB | schematic | CI, blocks bench |
+| largest de-emphasis (N = 5 of 11) | >= 6 dB | 20.8 dB | 20.8 dB | 20.8 dB | schematic | CI, blocks bench |
+| largest |de-emphasis - slice-ratio value|, N = 0..5 | <= 0.5 dB | 0.031 dB | 0.053 dB | 0.022 dB | schematic | CI, blocks bench |
+| word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | schematic | CI, word bench |
+| post-cursor is the previous bit (R2) | 1 | 1 | 1 | 1 | schematic | CI, blocks bench |
+| tightest window margins: divider, serialiser, load path (R10) | >= 216.7 ps | 358, 408, 357 ps | 244, 314, 243 ps | 440, 468, 445 ps | schematic | CI, blocks bench |
+| lane simulation, CPU time (R9) | printed | 1040 s | 874 s | 1180 s | schematic | CI, lane bench |
 
-The figures of the last CI run, per corner, are in the `== figures ==` section that `.ci/run`
-prints; the table is brought up to date from it. Block figures (clock buffer, divider,
-serialisers, retiming, pre-driver, legs) are in doc/datasheet.md; the review findings and
-their tests in doc/review.md.
+The budgets of the energy's parts are the architecture's (22.5 mW at tt in all); the clocking
+and data-path part is over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the
+total is within the limit. Eye plots from the same run: doc/eye_tt.png and doc/eye_slow.png;
+the channel's loss: doc/channel_loss.png. Block figures (clock buffer, divider, serialisers,
+retiming, pre-driver, legs) are in the datasheet; the design-review findings and their tests in
+the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 

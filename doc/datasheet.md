@@ -51,7 +51,7 @@ post slices, the top N of those enabled in both directions; slice-ratio value
 | sst_out | pad-node capacitance, 9 legs on | 169 fF | 176 fF | 165 fF | <= 150 fF | sst_leg |
 
 The pad-node capacitance exceeds 150 fF when only 9 legs are on (no corner's count is 9: fast
-needs 10); see doc/failures.md.
+needs 10); see Design failures, predrv and sst_out.
 
 ## Driver at Ku = Kd = 11 (blocks bench, near-end pad into 100 ohm with 200 fF pads)
 
@@ -67,3 +67,5 @@ the sst_leg row above.
 
 ## Plots
 - doc/channel_loss.png: |SDD21| of the 6 dB and 9 dB channel models (benches/channel_plot.py).
+- doc/eye_tt.png, doc/eye_slow.png: far-end eyes of the lane bench in the CI run of adf5c3c
+  (benches/eye_plot.py on that run's raw files; schematic, Ku = Kd = 11, N = 2).

@@ -1,6 +1,6 @@
 # Design notes: what changed from the reference design, and why
 
-The reference design is the 16 Gb/s SerDes transmitter for ADCs in 28 nm CMOS by Han Jiali et
+The reference design is the 16 Gb/s SerDes transmitter for ADCs by Han Jiali et
 al., "A 16 Gb/s SerDes Transmitter for High-Speed and High-Precision Analog-to-Digital
 Converters" (title translated from Chinese), Journal of Xi'an Jiaotong University, 58(9),
 173-182, 2024, DOI 10.7652/xjtubxb202409017. Section numbers below are the paper's. Figures
@@ -44,7 +44,7 @@ latch of E open while ck is low, om a flop of O on ck rising, ep a latch of em o
 is high, op a latch of om open while ck is low; main mux a = em, b = om, post mux a = op, b = ep.
 The mux is a transmission-gate mux: the first clocked-inverter mux let a data change 200 ps
 before the selecting edge charge its inner stack node, which moved the edge by up to 15 ps with
-the bit history (doc/failures.md).
+the bit history (Design failures, ser5, rtm, mux2).
 
 ## Termination and pad (sec. 4)
 Dropped: the T-coil. The pad-node capacitance is held instead: sst_out adds 125 to 135 fF a side
@@ -73,7 +73,7 @@ On the same netlist at tt (sim lane, schematic) the two gave: eye height 520.3 m
 6.020 and 6.032 pJ/bit, 0 errors in 127 bits both; CPU time 2225 s and 1075 s.
 
 ## Calibration: rules for the blocks not built yet
-From the second review of the plan (doc/design_review.rst, case 1):
+From the second review of the plan (Second review of the plan: cases that held, case 1):
 - cmp = 1 means the replica's drop exceeds V(rcal), in both modes (mode 0: V(repdn) > V(rcal);
   mode 1: VDD - V(repup) > V(rcal)); the search moves up on cmp = 1, and its result is the
   smallest count with cmp = 0.
