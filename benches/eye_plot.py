@@ -34,15 +34,8 @@ def main():
     t = vec["time"]
     v = vec["v(farp)"] - vec["v(farn)"]
     ui = lane.UI_S
-    bits = measure.prbs7(lane.N_WORDS * lane.WORD_BITS)
-    tx = bits[lane.FIRST_COMPARED_BIT:lane.FIRST_COMPARED_BIT + lane.COMPARED_BITS]
-    t_cap = lane.first_wclk_rise_s()
-    t_origin = t_cap + 2 * 10 * lane.T_CK_S
-    n_window = int((t[-1] - t_origin) / ui) - 2
-    phase = lane.label_free_centre_s(t, v, t_origin, n_window)
-    rx = (measure.sample_levels(t, v, t_origin, ui, n_window, phase) > 0).astype(int)
-    lag, _, _ = measure.align_bits(rx, tx, n_window - lane.COMPARED_BITS)
-    t_first = t_origin + lag * ui + phase - ui / 2
+    tx = lane.compared_bits()
+    t_first = lane.far_end_timing(t, v, lane.first_wclk_rise_s())
     height_v, width_ui, best_phase = measure.inner_eye(t, v, tx, t_first, ui)
 
     fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)

@@ -208,6 +208,38 @@ def run_blocks(run_dir, corner):
     say(f"blocks at {corner}: slice codes Ku {ku}, Kd {kd} (static stand-ins for the logic's counts)")
 
 
+def gearbox_deck(run_dir, name, title, stim, provided):
+    """Writes the run's stimulus (stim lines) to <name>_stim.sp and returns the text of the deck
+    benches/<name>.sp behind the corner's models, the leaf cells, the kit's standard cells and
+    the gearbox's cell netlist (the decks that carry the gearbox)."""
+    gearbox = os.path.join(ROOT, GEARBOX_NETLIST)
+    if not os.path.exists(gearbox):
+        fail(f"{GEARBOX_NETLIST} is missing: run `make netlist` first")
+    os.makedirs(run_dir, exist_ok=True)
+    stim_path = os.path.join(run_dir, f"{name}_stim.sp")
+    with open(stim_path, "w") as f:
+        f.write("\n".join(stim) + "\n")
+    body = deck_body(os.path.join(ROOT, "benches", f"{name}.sp"), provided)
+    return "\n".join([title] + header_lines() + [
+        f".include {os.path.expandvars(STDCELL_SPICE)}",
+        f".include {gearbox}",
+        f".include {stim_path}"] + body) + "\n"
+
+
+def align_to_sent(t, v, tx, t_origin):
+    """Finds the sent bits tx in the differential waveform v: samples every UI from t_origin at
+    the eye's centre found without labels, then takes the lag with the fewest errors. Returns
+    (lag, bit_errors, bits_compared, t_first), t_first being the start of the UI scan that
+    centres the eye of bit tx[0] (half a UI before its centre)."""
+    n_window = int((t[-1] - t_origin) / UI_S) - 2
+    if n_window < len(tx) + 10:
+        fail("the run is too short for the compared bits")
+    phase_s = label_free_centre_s(t, v, t_origin, n_window)
+    rx = (measure.sample_levels(t, v, t_origin, UI_S, n_window, phase_s) > 0).astype(int)
+    lag, errors, compared = measure.align_bits(rx, tx, n_window - len(tx))
+    return lag, errors, compared, t_origin + lag * UI_S + phase_s - UI_S / 2
+
+
 # --- word test (design review R1) --------------------------------------------------------
 
 WORD_TEST_WORDS = 21            # a one walking through positions 0..19, then an all-zero word
@@ -227,9 +259,6 @@ def run_word(run_dir, corner, provided):
     the walking-one words must leave dm in its own position. Prints word_bit_errors and
     word_bits_compared."""
     vdd = float(env("SIGNOFF_VDD"))
-    gearbox = os.path.join(ROOT, GEARBOX_NETLIST)
-    if not os.path.exists(gearbox):
-        fail(f"{GEARBOX_NETLIST} is missing: run `make netlist` first")
     bits = walking_one_bits()
     t_cap = first_wclk_rise_s()
     t_stop = t_cap + WORD_TEST_WORDS * 10 * T_CK_S + 30 * UI_S
@@ -237,14 +266,7 @@ def run_word(run_dir, corner, provided):
     stim += rstn_source(vdd)
     stim += din_sources(bits, t_cap, vdd, WORD_TEST_WORDS)
     stim.append(f".tran {TRAN_STEP_S * 1e12:.0f}p {t_stop * 1e12:.0f}p")
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(run_dir, "word_stim.sp"), "w") as f:
-        f.write("\n".join(stim) + "\n")
-    body = deck_body(os.path.join(ROOT, "benches", "word.sp"), provided)
-    text = "\n".join([f"sst-tx word test at {corner}"] + header_lines() + [
-        f".include {os.path.expandvars(STDCELL_SPICE)}",
-        f".include {gearbox}",
-        f".include {os.path.join(run_dir, 'word_stim.sp')}"] + body) + "\n"
+    text = gearbox_deck(run_dir, "word", f"sst-tx word test at {corner}", stim, provided)
     run_ngspice(run_dir, "word", text, raw=True)
     vec = read_raw(os.path.join(run_dir, "word.raw"))
     for key in ("time", "v(dm)", "v(dmb)", "v(wclk)"):
@@ -256,11 +278,7 @@ def run_word(run_dir, corner, provided):
     if margin_s < 1.0e-9:
         fail(f"word test: din changes {margin_s * 1e9:.2f} ns from a wclk rising edge")
     tx = bits[:WORD_BITS * WORD_BITS]
-    t_origin = t_cap
-    n_window = int((t[-1] - t_origin) / UI_S) - 2
-    phase_s = label_free_centre_s(t, v, t_origin, n_window)
-    rx = (measure.sample_levels(t, v, t_origin, UI_S, n_window, phase_s) > 0).astype(int)
-    lag, errors, compared = measure.align_bits(rx, tx, n_window - len(tx))
+    lag, errors, compared, _ = align_to_sent(t, v, tx, t_cap)
     figure("word_bit_errors", errors)
     figure("word_bits_compared", compared)
     figure("word_latency_ui", lag)
@@ -322,9 +340,6 @@ def din_sources(bits, t_first_capture_s, vdd, n_words):
 def run_lane(run_dir, corner):
     ku, kd, n = SLICE_CODES[corner]
     vdd = float(env("SIGNOFF_VDD"))
-    gearbox = os.path.join(ROOT, GEARBOX_NETLIST)
-    if not os.path.exists(gearbox):
-        fail(f"{GEARBOX_NETLIST} is missing: run `make netlist` first")
     bits = measure.prbs7(N_WORDS * WORD_BITS)
     t_cap = first_wclk_rise_s()
     t_stop = t_cap + N_WORDS * 10 * T_CK_S + 40 * UI_S
@@ -334,14 +349,8 @@ def run_lane(run_dir, corner):
     stim.append(f"* slice codes: Ku {ku}, Kd {kd}, N {n} (static stand-ins for the logic's codes)")
     stim += slice_ties(ku, kd, n)
     stim.append(f".tran {TRAN_STEP_S * 1e12:.0f}p {t_stop * 1e12:.0f}p")
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(run_dir, "stim.sp"), "w") as f:
-        f.write("\n".join(stim) + "\n")
-    body = deck_body(os.path.join(ROOT, "benches", "lane.sp"), subckts_in(env("SIGNOFF_NETLIST")))
-    text = "\n".join([f"sst-tx lane at {corner}"] + header_lines() + [
-        f".include {os.path.expandvars(STDCELL_SPICE)}",
-        f".include {gearbox}",
-        f".include {os.path.join(run_dir, 'stim.sp')}"] + body) + "\n"
+    text = gearbox_deck(run_dir, "lane", f"sst-tx lane at {corner}", stim,
+                        subckts_in(env("SIGNOFF_NETLIST")))
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_ngspice(run_dir, "lane", text, raw=True)
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
@@ -360,15 +369,8 @@ def run_lane(run_dir, corner):
     if margin_s < 1.0e-9:
         fail(f"din changes {margin_s * 1e9:.2f} ns from a wclk rising edge: the bench's word timing is wrong")
 
-    tx = bits[FIRST_COMPARED_BIT:FIRST_COMPARED_BIT + COMPARED_BITS]
-    t_origin = t_cap + 2 * 10 * T_CK_S          # no compared bit can reach the far end before this
-    n_window = int((t[-1] - t_origin) / UI_S) - 2
-    if n_window < COMPARED_BITS + 10:
-        fail("the run is too short for the compared bits")
-    phase_s = label_free_centre_s(t, v_far, t_origin, n_window)
-    rx = (measure.sample_levels(t, v_far, t_origin, UI_S, n_window, phase_s) > 0).astype(int)
-    lag, _, _ = measure.align_bits(rx, tx, n_window - COMPARED_BITS)
-    t_first = t_origin + lag * UI_S + phase_s - UI_S / 2
+    tx = compared_bits()
+    t_first = far_end_timing(t, v_far, t_cap)
     height_v, width_ui, best_phase_s = measure.inner_eye(t, v_far, tx, t_first, UI_S)
     rx_c = (measure.sample_levels(t, v_far, t_first, UI_S, COMPARED_BITS, best_phase_s) > 0).astype(int)
     errors = int(np.sum(rx_c != tx))
@@ -393,6 +395,17 @@ def run_lane(run_dir, corner):
     say(f"lane at {corner}: Ku {ku}, Kd {kd}, N {n} (static stand-ins); energy counts the gearbox "
         "cells, clock buffer, divider, serialisers, retiming, muxes, pre-drivers and SST legs "
         "(the rest of tx_logic is not built)")
+
+
+def compared_bits():
+    """The 127 PRBS7 bits the lane compares: from the fourth word on (three fill the pipeline)."""
+    return measure.prbs7(N_WORDS * WORD_BITS)[FIRST_COMPARED_BIT:FIRST_COMPARED_BIT + COMPARED_BITS]
+
+
+def far_end_timing(t, v_far, t_cap):
+    """t_first of the compared bits at the far end (see align_to_sent); no compared bit can
+    reach the far end before two words after the first capture edge."""
+    return align_to_sent(t, v_far, compared_bits(), t_cap + 2 * 10 * T_CK_S)[3]
 
 
 def din_capture_margin_s(t, v_wclk, t_cap, vdd, n_words=N_WORDS):

@@ -1,6 +1,6 @@
 sst-tx lane: PRBS7 at 3 Gb/s through the transistor data path, pads and the 6 dB channel
 * The corner's whole transistor deck (architecture, Verification map). benches/lane.py runs it:
-* it puts the corner's models, the leaf cells, the gearbox's cell netlist and stim.sp (din and
+* it puts the corner's models, the leaf cells, the gearbox's cell netlist and lane_stim.sp (din and
 * rstn sources and the slice-control ties, written for this run) ahead of these lines.
 * Holds the data path only (design review R9): no calibration blocks, no tx_logic but the gearbox.
 .include spice/tx_driver.sp
@@ -43,5 +43,5 @@ rrx farp farn 100
 
 .save v(farp) v(farn) v(padp) v(padn) v(wclk) v(din0) v(rstn)
 .save i(vddd) i(vddc) i(vddp) i(vddtx)
-* .tran is written by benches/lane.py into stim.sp with the run's length.
+* .tran is written by benches/lane.py into lane_stim.sp with the run's length.
 .end

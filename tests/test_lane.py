@@ -221,3 +221,46 @@ def test_deck_body_drops_provided_leaves_and_keeps_levels(tmp_path):
     assert f".include {os.path.join(ROOT, 'spice/tx_driver.sp')}" in body
     assert f".include {os.path.join(ROOT, 'benches/channel.sp')}" in body
     assert "x1 a b predrv" in body and "title" not in body
+
+
+# --- finding the sent bits and composing the gearbox decks -----------------------------------
+
+def test_align_to_sent_known_lag_and_a_swapped_pair():
+    tx = lane.measure.prbs7(127)
+    lead = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 0])
+    sent = np.concatenate([lead, tx, lead])
+    t_first = 2e-9
+    t, v = nrz(sent, t_first, UI, edge=60e-12)
+    lag, errors, compared, t_scan = lane.align_to_sent(t, v, tx, t_first)
+    assert (lag, errors, compared) == (len(lead), 0, 127)
+    assert t_scan == pytest.approx(t_first + len(lead) * UI, abs=UI / 32)
+    swapped = sent.copy()
+    swapped[20:146:2], swapped[21:147:2] = sent[21:147:2], sent[20:146:2].copy()
+    t, v = nrz(swapped, t_first, UI, edge=60e-12)
+    assert lane.align_to_sent(t, v, tx, t_first)[1] > 10
+
+
+def test_align_to_sent_too_short_fails():
+    tx = lane.measure.prbs7(127)
+    t, v = nrz(tx[:60], 2e-9, UI, edge=60e-12)
+    with pytest.raises(SystemExit):
+        lane.align_to_sent(t, v, tx, 2e-9)
+
+
+def test_gearbox_deck_order_of_includes(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "h.spice", tmp_path / "c.spice"
+    header.write_text("* h\n")
+    netlist.write_text(".subckt predrv a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    gearbox = os.path.join(ROOT, lane.GEARBOX_NETLIST)
+    if not os.path.exists(gearbox):
+        pytest.fail("the gearbox netlist is not built (make netlist)")
+    text = lane.gearbox_deck(str(tmp_path), "word", "title line", ["vx x 0 1"], {"predrv"})
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    inc = [l.split()[1] for l in lines if l.startswith(".include")]
+    assert inc[:5] == [str(header), str(netlist), os.path.expandvars(lane.STDCELL_SPICE),
+                       gearbox, str(tmp_path / "word_stim.sp")]
+    assert (tmp_path / "word_stim.sp").read_text() == "vx x 0 1\n"
+    assert not any("spice/predrv.sp" in l for l in lines)

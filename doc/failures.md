@@ -87,3 +87,11 @@ corner they came from (schematic simulations; no layout exists yet).
   about 2,500 PSP transistors, 43 ms a Newton iteration). Cause: the step limit, not the
   edges, set most time points. Fix: a 20 ps step, which leaves the edges to ngspice's error
   control; the eye figures of the two were compared (design notes, Lane run time).
+- **Eye width read 0.86 UI at slow where the eye is 0.95 UI wide** (sim lane, slow, before the
+  CI run). Cause: the label-free search for the eye's centre took the first phase of a flat eye
+  top, so the inner-eye scan started off centre and cut the opening at its window's edge. Fix:
+  the centre is the middle of the widest run of phases whose smallest |v| is at least half its
+  largest; a known-answer test (flat-topped eye, shifted both ways and across the UI boundary)
+  came with it. The CI run's widths (0.95 UI) are from the fixed search.
+- **The word test made the blocks bench the longest run** (about 19 CPU minutes on top of
+  15 at tt). Fix: it is a bench of its own (word), run at tt in parallel with the others.
