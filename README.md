@@ -65,6 +65,10 @@ will find.
 | tightest window margins: divider, serialiser, load path (R10) | >= 216.7 ps | 358, 408, 357 ps | 244, 314, 243 ps | 440, 468, 445 ps | schematic | CI, blocks bench |
 | lane simulation, CPU time (R9) | printed | 1040 s | 874 s | 1180 s | schematic | CI, lane bench |
 
+The CI run of 8f771c7 (the bench script's shared deck composer and bit search) gave the same
+errors, eyes, energies and impedances to the digits printed; its CPU times were 1155 / 983 /
+1280 s at tt / slow / fast on a busier machine.
+
 The budgets of the energy's parts are the architecture's (22.5 mW at tt in all); the clocking
 and data-path part is over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the
 total is within the limit. Eye plots from the same run: doc/eye_tt.png and doc/eye_slow.png;
