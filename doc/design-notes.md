@@ -72,6 +72,14 @@ On the same netlist at tt (sim lane, schematic) the two gave: eye height 520.3 m
 519.8 mV (20 ps), eye width 0.844 and 0.828 UI (one step of the 64-phase scan apart), energy
 6.020 and 6.032 pJ/bit, 0 errors in 127 bits both; CPU time 2225 s and 1075 s.
 
+## Resistor-model warnings in the driver decks
+The driver decks' logs (driver_zout at tt, sim driver_zout) carry one warning per rppd of
+sst_out, "V(i1,c) voltage is greater than specified by vmax". The kit's rppd model sets no vmax,
+so the r3_cmc default of 9.9e9 V applies: the warnings come from the first, undamped Newton
+attempt at the operating point, before ngspice's dynamic gmin stepping, which then converges
+(padp 0.900 V, padn 0.299 V in the same deck run as .op alone). The sst_leg bench, which starts
+from a simpler point, shows none. They are read as harmless; no figure depends on them.
+
 ## Calibration: rules for the blocks not built yet
 From the second review of the plan (Second review of the plan: cases that held, case 1):
 - cmp = 1 means the replica's drop exceeds V(rcal), in both modes (mode 0: V(repdn) > V(rcal);
