@@ -227,13 +227,13 @@ def test_deck_body_drops_provided_leaves_and_keeps_levels(tmp_path):
 
 def test_align_to_sent_known_lag_and_a_swapped_pair():
     tx = lane.measure.prbs7(127)
-    lead = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 0])
-    sent = np.concatenate([lead, tx, lead])
+    preamble = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 0])
+    sent = np.concatenate([preamble, tx, preamble])
     t_first = 2e-9
     t, v = nrz(sent, t_first, UI, edge=60e-12)
     lag, errors, compared, t_scan = lane.align_to_sent(t, v, tx, t_first)
-    assert (lag, errors, compared) == (len(lead), 0, 127)
-    assert t_scan == pytest.approx(t_first + len(lead) * UI, abs=UI / 32)
+    assert (lag, errors, compared) == (len(preamble), 0, 127)
+    assert t_scan == pytest.approx(t_first + len(preamble) * UI, abs=UI / 32)
     swapped = sent.copy()
     swapped[20:146:2], swapped[21:147:2] = sent[21:147:2], sent[20:146:2].copy()
     t, v = nrz(swapped, t_first, UI, edge=60e-12)

@@ -1,12 +1,13 @@
 """Writes benches/rtm_mux.sp, the plain ngspice deck of the rtm_mux bench (run: python3 benches/gen/gen_rtm_mux.py).
 The deck is generated: edit this script, not the deck."""
 import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import (UI, S0, src_edge, CLOCK_AND_DIVIDER, SERIALISERS_TO_PREDRIVERS, word_pwl,
+                    fold, write_deck)
 BITS = "1100000010000011000010100011110010001011"   # 40 bits of PRBS7, 4 words of 10
 b = [int(c) for c in BITS]
-T = 666.667; UI = T/2
-S0 = 150.0        # 50 % point of the first source rising edge (source edge 100..200 ps)
 LOAD_K = [7, 12, 17, 22]   # source rising edges at which the four words are loaded
-def src_edge(k): return S0 + k*T
 def half(h): return S0 + h*UI       # source time of half-period boundary h
 H0 = 2*(LOAD_K[0]+1)                # dm bit n of the run sits in half period H0 + n
 L = []
@@ -57,83 +58,20 @@ A("""* What it runs: the real clkbuf (fed like the lane: two rail-to-rail 1.5 GH
 *                         ck rising; om, ep at ck falling). A latch whose output has switched
 *                         has closed its loop, so this is the time by which its closing edge
 *                         could come earlier.
-.include spice/clkbuf.sp
-.include spice/div5.sp
-.include spice/ser5.sp
-.include spice/rtm.sp
-.include spice/mux2.sp
-.include spice/predrv.sp
-
-VDD vdd 0 {vdd}
-VSS vss 0 0
-.param dsamp={vdd < 1.17 ? 540p : (vdd > 1.23 ? 285p : 385p)}
-
-* clock: as the lane deck
-VCKP ckp_s 0 PULSE(0 {vdd} 100p 100p 100p 233.33p 666.67p)
-RCKP ckp_s ckin_p 50
-VCKN ckn_s 0 PULSE({vdd} 0 100p 100p 100p 233.33p 666.67p)
-RCKN ckn_s ckin_n 50
-XCLK ckin_p ckin_n ck ckb vdd vss clkbuf
-CWCK ck vss 25f    ; wire: the lane's clock spine estimate
-CWCKB ckb vss 25f  ; wire: the lane's clock spine estimate
-
-* divider: rstn rises 2.0-2.1 ns, in a ck low phase at every corner
-VRST rst_s 0 PWL(0 0 2.0n 0 2.1n {vdd})
-RRST rst_s rstn 50
-XDIV ck ckb rstn ck300 ld vdd vss div5
-CLCK300 ck300 vss 100f   ; the gearbox's clock tree stand-in (not on the paths measured here)
 """)
+A(CLOCK_AND_DIVIDER)
+A(".param dsamp={vdd < 1.17 ? 540p : (vdd > 1.23 ? 285p : 385p)}")
 # data sources
-def pwl_for(bits_per_word):
-    # bits_per_word: list of 4 values; value of word w applies from change time of word w
-    pts = ["0 %s" % ("{vdd}" if bits_per_word[0] else "0")]
-    cur = bits_per_word[0]
-    for w in range(1, 4):
-        tc = src_edge(LOAD_K[w]-5) + 850.0
-        v = bits_per_word[w]
-        if v != cur:
-            a = "{vdd}" if cur else "0"; bb = "{vdd}" if v else "0"
-            pts.append("%.1fp %s %.1fp %s" % (tc, a, tc+100, bb))
-            cur = v
-    return "PWL(" + " ".join(pts) + ")"
+CHANGE = [src_edge(k - 5) + 850.0 for k in LOAD_K]   # word w set 0.85 ns after word w-1 loads
 A("* data: word w (bits 10w..10w+9) is set 0.85 ns after the source time of the edge that loads")
 A("* word w-1 (word 0 from the start); source -> 50 ohm -> ser5 input")
 for side, off in (("E", 0), ("O", 1)):
     for i in range(5):
         vals = [b[10*w + 2*i + off] for w in range(4)]
         nm = "%s%d" % (side.lower(), i)
-        A("V%s %s_s 0 %s" % (nm.upper(), nm, pwl_for(vals)))
+        A("V%s %s_s 0 %s" % (nm.upper(), nm, word_pwl(vals, CHANGE)))
         A("R%s %s_s d%s 50" % (nm.upper(), nm, nm))
-A("""CWDE ddummy vss 0f
-XSE de0 de1 de2 de3 de4 ld ck ckb e vdd vss ser5
-XSO do0 do1 do2 do3 do4 ld ck ckb o vdd vss ser5
-CWE e vss 4f   ; wire: the lane's ser5 E to rtm estimate
-CWO o vss 4f   ; wire: the lane's ser5 O to rtm estimate
-XRTM e o ck ckb em om ep op vdd vss rtm
-XMM em om ck ckb dm dmb vdd vss mux2
-XMP op ep ck ckb dp dpb vdd vss mux2
-
-* pre-driver loads, connected as tx_driver (13 main + 3 post slices a side, enables high)
-VEN en 0 {vdd}
-VSL sl0 0 0
-VSH sl1 0 {vdd}
-XPM dm dmb dp dpb en en sl0 pgpm ngpm vdd vss predrv m=13
-XPP dm dmb dp dpb en en sl1 pgpp ngpp vdd vss predrv m=3
-XNM dmb dm dpb dp en en sl0 pgnm ngnm vdd vss predrv m=13
-XNP dmb dm dpb dp en en sl1 pgnp ngnp vdd vss predrv m=3
-CPGPM pgpm vss 520f  ; 13 legs' PMOS gates (40 fF each)
-CNGPM ngpm vss 195f  ; 13 legs' NMOS gates (15 fF each)
-CPGPP pgpp vss 120f  ; 3 legs' PMOS gates
-CNGPP ngpp vss 45f   ; 3 legs' NMOS gates
-CPGNM pgnm vss 520f  ; as the P side
-CNGNM ngnm vss 195f
-CPGNP pgnp vss 120f
-CNGNP ngnp vss 45f
-CWDM dm vss 52f    ; wire: tx_driver's distribution estimate, 260 um of Metal3
-CWDMB dmb vss 52f  ; wire: as dm
-CWDP dp vss 52f    ; wire: as dm
-CWDPB dpb vss 52f  ; wire: as dm
-""".replace("CWDE ddummy vss 0f\n", ""))
+A(SERIALISERS_TO_PREDRIVERS)
 NB = len(b)
 tstop = half(H0 + NB) + 900
 A(".tran 5p %.0fp" % tstop)
@@ -185,9 +123,7 @@ for n in range(1, NB):
         else:
             A(".meas tran %s max v(dp) from='%.1fp+dsamp-120p' to='%.1fp+dsamp+120p'" % (nm, tb, tb)); gl.append(nm)
 # max chain
-cur = gl[0]
-for i, g in enumerate(gl[1:]):
-    A(".meas tran rtm_mux_gx%d param='max(%s, %s)'" % (i, cur, g)); cur = "rtm_mux_gx%d" % i
+cur = fold(A, "rtm_mux_gx", gl, "max")
 A(".meas tran rtm_mux_glitch_mv param='%s*1000'" % cur)
 # skews
 A("* --- main/post skew where dm and dp change on the same edge (always in opposite directions)")
@@ -198,9 +134,7 @@ for n in both[:6]:
     A(".meas tran rtm_mux_tsm%d when v(dm)='0.5*vdd' cross=1 td='%.1fp+dsamp-150p'" % (n, tb))
     A(".meas tran rtm_mux_tsp%d when v(dp)='0.5*vdd' cross=1 td='%.1fp+dsamp-150p'" % (n, tb))
     sk.append("abs(rtm_mux_tsm%d - rtm_mux_tsp%d)" % (n, n))
-cur = sk[0]
-for i, g in enumerate(sk[1:]):
-    A(".meas tran rtm_mux_sx%d param='max(%s, %s)'" % (i, cur, g)); cur = "rtm_mux_sx%d" % i
+cur = fold(A, "rtm_mux_sx", sk, "max")
 A(".meas tran rtm_mux_skew_ps param='%s*1e12'" % cur)
 A("* --- y/yb skew at dm and dp changes")
 yy = []
@@ -215,9 +149,7 @@ for n in tm:
         A(".meas tran rtm_mux_ty%s%d when v(%s)='0.5*vdd' cross=1 td='%.1fp+dsamp-150p'" % (s, n, s, tb2))
         A(".meas tran rtm_mux_ty%s%d when v(%s)='0.5*vdd' cross=1 td='%.1fp+dsamp-150p'" % (sb, n, sb, tb2))
         yy.append("abs(rtm_mux_ty%s%d - rtm_mux_ty%s%d)" % (s, n, sb, n))
-cur = yy[0]
-for i, g in enumerate(yy[1:]):
-    A(".meas tran rtm_mux_yx%d param='max(%s, %s)'" % (i, cur, g)); cur = "rtm_mux_yx%d" % i
+cur = fold(A, "rtm_mux_yx", yy, "max")
 A(".meas tran rtm_mux_yyb_skew_ps param='%s*1e12'" % cur)
 A("* --- 20-80 % edges, rising and falling, of each output")
 ed = []
@@ -233,9 +165,7 @@ for s, pol_r in (("dm", True), ("dmb", False), ("dp", True), ("dpb", False)):
         nm = "rtm_mux_e%s%s" % (s, kind)
         A(".meas tran %s trig v(%s) val='%s' %s=1 td='%.1fp+dsamp-150p' targ v(%s) val='%s' %s=1 td='%.1fp+dsamp-150p'" % (nm, s, lo, d, tb, s, hi, d, tb))
         ed.append(nm)
-cur = ed[0]
-for i, g in enumerate(ed[1:]):
-    A(".meas tran rtm_mux_ex%d param='max(%s, %s)'" % (i, cur, g)); cur = "rtm_mux_ex%d" % i
+cur = fold(A, "rtm_mux_ex", ed, "max")
 A(".meas tran rtm_mux_edge_ps param='%s*1e12'" % cur)
 # latch timing. e carries E bits: e = b[10w+2j] from source edge R_{L_w + j}
 A("* --- rtm latches: delay from the opening ck edge, and the window left to the closing edge")
@@ -279,15 +209,10 @@ for k in range(LOAD_K[0], LOAD_K[3] + 4):
             # op opens at F_{k+1}, closes at R_{k+2}
             A(".meas tran rtm_dq_op%d trig v(ck) val='0.5*vdd' fall=1 td=%.1fp targ v(op) val='0.5*vdd' cross=1 td=%.1fp" % (k, tF2, tF2)); dq.append("rtm_dq_op%d" % k)
             A(".meas tran rtm_w_op%d trig v(op) val='0.5*vdd' cross=1 td=%.1fp targ v(ck) val='0.5*vdd' rise=1 td=%.1fp" % (k, tF2, tF2)); mg.append("rtm_w_op%d" % k)
-cur = dq[0]
-for i, g in enumerate(dq[1:]):
-    A(".meas tran rtm_dqx%d param='max(%s, %s)'" % (i, cur, g)); cur = "rtm_dqx%d" % i
+cur = fold(A, "rtm_dqx", dq, "max")
 A(".meas tran rtm_latch_dq_ps param='%s*1e12'" % cur)
-cur = mg[0]
-for i, g in enumerate(mg[1:]):
-    A(".meas tran rtm_wx%d param='min(%s, %s)'" % (i, cur, g)); cur = "rtm_wx%d" % i
+cur = fold(A, "rtm_wx", mg, "min")
 A(".meas tran rtm_margin_ps param='%s*1e12'" % cur)
 A(".end")
-L.insert(1, "* Generated by benches/gen/gen_rtm_mux.py: edit that script, not this deck.")
-open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtm_mux.sp"), "w").write("\n".join(L) + "\n")
+write_deck(L, "gen_rtm_mux.py", "rtm_mux.sp")
 print(len(L), "lines; tstop", tstop)

@@ -1,8 +1,10 @@
 """Writes benches/ser5.sp, the plain ngspice deck of the ser5 bench (run: python3 benches/gen/gen_ser5.py).
 The deck is generated: edit this script, not the deck."""
 import os
-T = 666.667; UI = T/2; S0 = 150.0
-def src_edge(k): return S0 + k*T
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import (src_edge, CLOCK_AND_DIVIDER, SERIALISERS_TO_PREDRIVERS, word_pwl,
+                    fold, write_deck)
 LOAD_K = [7, 12, 17]
 # position signatures over the three words: E d_i carries the bits of code i+1, O d_i of code 6-i
 E = [[((i+1) >> w) & 1 for w in range(3)] for i in range(5)]   # E[i][w]
@@ -60,73 +62,16 @@ A("""* What it runs: the real clkbuf (fed like the lane: two rail-to-rail 1.5 GH
 *                   edge minus the ld crossing, minus ser5_ld_setup_ps
 *   ser5_ldx_flop_ps, ser5_ldx_buf_ps  where ser5_ld_cq_ps goes, worst edge: ck to the output
 *                   of div5's LB flop (!ld), and that output to ld (div5's ld driver and the load)
-.include spice/clkbuf.sp
-.include spice/div5.sp
-.include spice/ser5.sp
-.include spice/rtm.sp
-.include spice/mux2.sp
-.include spice/predrv.sp
-
-VDD vdd 0 {vdd}
-VSS vss 0 0
-
-* clock: as the lane deck
-VCKP ckp_s 0 PULSE(0 {vdd} 100p 100p 100p 233.33p 666.67p)
-RCKP ckp_s ckin_p 50
-VCKN ckn_s 0 PULSE({vdd} 0 100p 100p 100p 233.33p 666.67p)
-RCKN ckn_s ckin_n 50
-XCLK ckin_p ckin_n ck ckb vdd vss clkbuf
-CWCK ck vss 25f    ; wire: the lane's clock spine estimate
-CWCKB ckb vss 25f  ; wire: the lane's clock spine estimate
-
-* divider: rstn rises 2.0-2.1 ns, in a ck low phase at every corner
-VRST rst_s 0 PWL(0 0 2.0n 0 2.1n {vdd})
-RRST rst_s rstn 50
-XDIV ck ckb rstn ck300 ld vdd vss div5
-CLCK300 ck300 vss 100f   ; the gearbox's clock tree stand-in (not on the paths measured here)
-CWLD ld vss 8f           ; wire: the lane's estimate from the divider to both serialisers
 """)
-def pwl(vals):
-    pts = ["0 %s" % ("{vdd}" if vals[0] else "0")]; cur = vals[0]
-    for w in range(1, len(vals)):
-        tc = src_edge(LOAD_K[w]-5) + 850.0
-        if vals[w] != cur:
-            a = "{vdd}" if cur else "0"; bb = "{vdd}" if vals[w] else "0"
-            pts.append("%.1fp %s %.1fp %s" % (tc, a, tc+100, bb)); cur = vals[w]
-    return "PWL(" + " ".join(pts) + ")"
+A(CLOCK_AND_DIVIDER)
+CHANGE = [src_edge(k - 5) + 850.0 for k in LOAD_K]   # word w set 0.85 ns after word w-1 loads
 A("* data words: source -> 50 ohm -> ser5 input")
 for side, code in (("e", E), ("o", O)):
     for i in range(5):
-        A("VD%s%d d%s%d_s 0 %s" % (side.upper(), i, side, i, pwl(code[i])))
+        A("VD%s%d d%s%d_s 0 %s" % (side.upper(), i, side, i, word_pwl(code[i], CHANGE)))
         A("RD%s%d d%s%d_s d%s%d 50" % (side.upper(), i, side, i, side, i))
-A("""XSE de0 de1 de2 de3 de4 ld ck ckb e vdd vss ser5
-XSO do0 do1 do2 do3 do4 ld ck ckb o vdd vss ser5
-CWE e vss 4f   ; wire: the lane's ser5 E to rtm estimate
-CWO o vss 4f   ; wire: the lane's ser5 O to rtm estimate
-XRTM e o ck ckb em om ep op vdd vss rtm
-XMM em om ck ckb dm dmb vdd vss mux2
-XMP op ep ck ckb dp dpb vdd vss mux2
-VEN en 0 {vdd}
-VSL sl0 0 0
-VSH sl1 0 {vdd}
-XPM dm dmb dp dpb en en sl0 pgpm ngpm vdd vss predrv m=13
-XPP dm dmb dp dpb en en sl1 pgpp ngpp vdd vss predrv m=3
-XNM dmb dm dpb dp en en sl0 pgnm ngnm vdd vss predrv m=13
-XNP dmb dm dpb dp en en sl1 pgnp ngnp vdd vss predrv m=3
-CPGPM pgpm vss 520f  ; 13 legs' PMOS gates (40 fF each)
-CNGPM ngpm vss 195f  ; 13 legs' NMOS gates (15 fF each)
-CPGPP pgpp vss 120f  ; 3 legs' PMOS gates
-CNGPP ngpp vss 45f   ; 3 legs' NMOS gates
-CPGNM pgnm vss 520f  ; as the P side
-CNGNM ngnm vss 195f
-CPGNP pgnp vss 120f
-CNGNP ngnp vss 45f
-CWDM dm vss 52f    ; wire: tx_driver's distribution estimate
-CWDMB dmb vss 52f  ; wire: as dm
-CWDP dp vss 52f    ; wire: as dm
-CWDPB dpb vss 52f  ; wire: as dm
-
-* set-up copies: stage copies with ld high (load on every edge, d toggling: copies 1, 2) or
+A(SERIALISERS_TO_PREDRIVERS)
+A("""* set-up copies: stage copies with ld high (load on every edge, d toggling: copies 1, 2) or
 * with d high (ld toggling: copies 3, 4), sh low, each loaded by a third copy
 VLDH ldh_s 0 {vdd}
 RLDH ldh_s ldh 50
@@ -199,9 +144,7 @@ for c, start in COPIES:
         A(".meas tran %s param='(ser5_t%d_%d < 1.1*ser5_t%d_%d) && ((ser5_q%d_%d > 0.5*vdd ? 1 : 0) == %d) ? ser5_s%d_%d : 1'" % (nm, c, n, c, ref, c, n, lev, c, n))
         mins[("" if c <= 2 else "l") + ("r" if rising else "f")].append(nm)
 for e in ("r", "f", "lr", "lf"):
-    cur = mins[e][0]
-    for i, g in enumerate(mins[e][1:]):
-        A(".meas tran ser5_m%s%d param='min(%s, %s)'" % (e, i, cur, g)); cur = "ser5_m%s%d" % (e, i)
+    cur = fold(A, "ser5_m%s" % e, mins[e], "min")
     A(".meas tran ser5_%ssetup_%s_ps param='%s*1e12'" % ("ld_" if e[0] == "l" else "", "rise" if e[-1] == "r" else "fall", cur))
 A(".meas tran ser5_setup_ps param='max(ser5_setup_rise_ps, ser5_setup_fall_ps)'")
 A(".meas tran ser5_ld_setup_ps param='max(ser5_ld_setup_rise_ps, ser5_ld_setup_fall_ps)'")
@@ -220,6 +163,5 @@ A(".meas tran ser5_ldx_flop_ps param='max(ser5_tqlr - ser5_tckr, ser5_tqlf - ser
 A(".meas tran ser5_ldx_buf_ps param='max(ser5_tldr - ser5_tqlr, ser5_tldf - ser5_tqlf)*1e12'")
 A(".meas tran ser5_ld_margin_ps param='min(ser5_tcnr - ser5_tldr, ser5_tcnf - ser5_tldf)*1e12 - ser5_ld_setup_ps'")
 A(".end")
-L.insert(1, "* Generated by benches/gen/gen_ser5.py: edit that script, not this deck.")
-open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "ser5.sp"), "w").write("\n".join(L) + "\n")
+write_deck(L, "gen_ser5.py", "ser5.sp")
 print(len(L), tstop)
