@@ -29,8 +29,8 @@ A("""* What it runs: the real clkbuf (fed like the lane: two rail-to-rail 1.5 GH
 * scratch run: the same crossings to 1 ps), plus the 260 um distribution wire of tx_driver
 * (52 fF a line). The pre-drivers' outputs are loaded by capacitors equal to one leg's gates
 * (40 fF pg, 15 fF ng, predrv's own estimate) times the multiplier: those nets do not act back
-* on the mux. ck and ckb carry the lane's 25 fF spine wire; e and o the lane's 4 fF wires; the
-* divider's ck300 a 100 fF load (its clock tree).
+* on the mux. ck and ckb carry the lane's 25 fF spine wire; e and o the lane's 4 fF wires; ld
+* the lane's 8 fF wire; the divider's ck300 a 100 fF load (its clock tree).
 * Timing: the bit of half period h (boundary at the source time 150 ps + h x 333.33 ps) reaches
 * dm after the clock buffer and the mux; rtm_mux_dly_ps prints that delay (source boundary to
 * the dm crossing). Bit centres are sampled at the source boundary + UI/2 + dsamp, with dsamp

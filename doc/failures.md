@@ -95,3 +95,9 @@ corner they came from (schematic simulations; no layout exists yet).
   came with it. The CI run's widths (0.95 UI) are from the fixed search.
 - **The word test made the blocks bench the longest run** (about 19 CPU minutes on top of
   15 at tt). Fix: it is a bench of its own (word), run at tt in parallel with the others.
+- **The rtm_mux bench left out ld's wire.** Its generator wrote the clock, divider, serialiser
+  and pre-driver netlist again instead of sharing the ser5 bench's, and dropped the lane's 8 fF
+  ld wire on the way. Fix: both generators take that netlist from one module (benches/gen), and
+  a test checks that each committed deck is its generator's output. The rtm_mux figures at tt
+  after the fix (sim rtm_mux, tt): glitch 0.78 mV, main/post skew 2.46 ps, y/yb skew 2.45 ps,
+  latch clock-to-Q 103 ps, against 0.8, 2.4, 2.4 and 103 in the datasheet from before it.
