@@ -69,7 +69,10 @@ The CI run of 8f771c7 (the bench script's shared deck composer and bit search) g
 errors, eyes, energies and impedances to the digits printed; its CPU times were 1155 / 983 /
 1280 s at tt / slow / fast on a busier machine. The CI run of b90c318 (2026-12-19, clean clone,
 empty HOME, 25.5 minutes wall, 144 tests passed, SIGNOFF OPEN with 19 of 29 rows met) gave them
-again; CPU times 1093 / 941 / 1246 s.
+again; CPU times 1093 / 941 / 1246 s. The CI run of 6576421 (2026-12-19, clean clone, empty
+HOME, 25.0 minutes wall, 151 tests passed, SIGNOFF OPEN with 19 of 29 rows met), after the
+rtm_mux bench gained the lane's ld wire, gave the same lane figures; the rtm_mux skews moved by
+up to 0.2 ps (datasheet).
 
 The budgets of the energy's parts are the architecture's (22.5 mW at tt in all); the clocking
 and data-path part is over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the

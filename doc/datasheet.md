@@ -39,8 +39,8 @@ post slices, the top N of those enabled in both directions; slice-ratio value
 | ser5 | clock-to-q + set-up | 258 ps | 353 ps | 199 ps | <= 450 ps | ser5 |
 | ser5 | ld path margin (window less clock-to-q and set-up) | 357 ps | 243 ps | 445 ps | >= 216.7 ps (450 ps) | ser5 |
 | rtm | latch clock-to-Q | 103 ps | 143 ps | 74 ps | <= 200 ps | rtm_mux |
-| mux2 | y/yb skew | 2.4 ps | 3.5 ps | 1.1 ps | <= 8 ps | rtm_mux |
-| mux2 | main/post skew | 2.4 ps | 3.4 ps | 1.1 ps | <= 10 ps | rtm_mux |
+| mux2 | y/yb skew | 2.5 ps | 3.6 ps | 1.1 ps | <= 8 ps | rtm_mux (CI run of 6576421) |
+| mux2 | main/post skew | 2.5 ps | 3.5 ps | 1.2 ps | <= 10 ps | rtm_mux (CI run of 6576421) |
 | mux2 | 20-80 % edge into 32 pre-drivers | 33 ps | 46 ps | 25 ps | aim 60 ps | rtm_mux |
 | predrv | 20-80 % edge into one leg | 40 ps | 54 ps | 32 ps | <= 60 ps | predrv |
 | predrv | main/post skew | 0.5 ps | 0.6 ps | 0.4 ps | leg skew 10 ps | predrv |
