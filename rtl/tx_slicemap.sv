@@ -1,0 +1,64 @@
+module tx_slicemap #(
+  parameter int LEGS          = 16,
+  parameter int COUNT_DEFAULT = 11
+) (
+  input  logic            ck300,
+  input  logic            rstn,
+  input  logic [4:0]      count_up,
+  input  logic [4:0]      count_down,
+  input  logic [2:0]      n_post,
+  input  logic            deemph_on,
+  output logic [LEGS-1:0] en_up,
+  output logic [LEGS-1:0] en_dn,
+  output logic [LEGS-1:0] sel,
+  output logic            n_clamped,
+  output logic            deemph_applied
+);
+
+  logic [4:0]      legs_up;
+  logic [4:0]      legs_down;
+  logic [4:0]      legs_both;
+  logic [4:0]      n_limit;
+  logic [4:0]      n_request;
+  logic [4:0]      n_applied;
+  logic            clamp;
+  logic [LEGS-1:0] en_up_next;
+  logic [LEGS-1:0] en_dn_next;
+  logic [LEGS-1:0] sel_next;
+
+  // the post legs are the top n of those enabled both ways, n at most (k - 1) / 2
+  always_comb begin
+    legs_up    = (count_up > 5'(LEGS)) ? 5'(LEGS) : count_up;
+    legs_down  = (count_down > 5'(LEGS)) ? 5'(LEGS) : count_down;
+    legs_both  = (legs_up < legs_down) ? legs_up : legs_down;
+    n_limit    = (legs_both == 5'd0) ? 5'd0 : (legs_both - 5'd1) >> 1;
+    n_request  = deemph_on ? {2'b00, n_post} : 5'd0;
+    clamp      = n_request > n_limit;
+    n_applied  = clamp ? n_limit : n_request;
+    for (int i = 0; i < LEGS; i++) begin
+      en_up_next[i] = i < legs_up;
+      en_dn_next[i] = i < legs_down;
+      sel_next[i]   = i < legs_both && i + n_applied >= legs_both;
+    end
+  end
+
+  // recomputed every cycle, so a later override or N is clamped too
+  always_ff @(posedge ck300 or negedge rstn) begin
+    if (!rstn) begin
+      for (int i = 0; i < LEGS; i++) begin
+        en_up[i] <= i < COUNT_DEFAULT;
+        en_dn[i] <= i < COUNT_DEFAULT;
+      end
+      sel            <= '0;
+      n_clamped      <= 1'b0;
+      deemph_applied <= 1'b0;
+    end else begin
+      en_up          <= en_up_next;
+      en_dn          <= en_dn_next;
+      sel            <= sel_next;
+      n_clamped      <= clamp;
+      deemph_applied <= deemph_on;
+    end
+  end
+
+endmodule
