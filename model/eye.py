@@ -1,0 +1,108 @@
+"""PRBS eye of the link by superposition of the driver's far-end pulse response."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import measure  # noqa: E402
+
+UI_S = 1.0 / 3e9
+
+# the lane's record: 10 words of 20 bits sent bit 0 first, bits 60 to 186 compared
+SENT_BITS = 200
+FIRST_COMPARED_BIT = 60
+COMPARED_BITS = 127
+
+
+def _pulse(t_s, pulse_v):
+    t = measure._vector("t_s", t_s, 3)
+    p = measure._vector("pulse_v", pulse_v, 3)
+    if t.size != p.size:
+        raise ValueError(f"t_s has {t.size} points, pulse_v {p.size}")
+    step = np.diff(t)
+    if not np.all(step > 0) or np.ptp(step) > 1e-6 * step.mean():
+        raise ValueError("t_s is not a uniform increasing grid")
+    if not np.max(p) > 0.0:
+        raise ValueError("the pulse has no positive main cursor")
+    return t, p
+
+
+def prbs_waveform_v(t_s, pulse_v, bits, v_zero_v, ui_s=UI_S):
+    """Waveform of a bit sequence by superposition of the single-bit pulse response.
+
+        v(t) = v0 + sum_k b_k p(t - k UI)
+
+    p is the response to a lone 1 among zeros less the all-zeros level v0 (V), on the uniform
+    grid t_s (s) from the 50 % point of the bit's leading edge; it is taken as 0 outside the
+    record. b_k (0 or 1) is sent from t = k UI. Returns (t_s, v_v) on the pulse's grid, from 0 to
+    the end of the last bit's record."""
+    t, p = _pulse(t_s, pulse_v)
+    b = measure._bits("bits", bits)
+    v0 = measure._scalar("v_zero_v", v_zero_v)
+    ui = measure._scalar("ui_s", ui_s)
+    if not ui > 0:
+        raise ValueError("ui_s must be positive")
+    dt = t[1] - t[0]
+    t_out = t[0] + np.arange(int(np.ceil((b.size * ui + t[-1] - t[0]) / dt)) + 1) * dt
+    v = np.full(t_out.size, v0)
+    for k in np.flatnonzero(b):
+        v += np.interp(t_out - k * ui, t, p, left=0.0, right=0.0)
+    return t_out, v
+
+
+def main_cursor_time_s(t_s, pulse_v):
+    """Time of the main cursor, the middle of the pulse's peak: t_main = mean of the t where
+    p(t) = max p (one instant unless the peak is flat), s."""
+    t, p = _pulse(t_s, pulse_v)
+    return float(np.mean(t[p == p.max()]))
+
+
+def cursors_v(t_s, pulse_v, ui_s=UI_S, n_post=1):
+    """Main and post cursors: c_j = p(t_main + j UI), j = 0 .. n_post, V."""
+    t, p = _pulse(t_s, pulse_v)
+    ui = measure._scalar("ui_s", ui_s)
+    if not ui > 0:
+        raise ValueError("ui_s must be positive")
+    n = measure._count("n_post", n_post)
+    t_at = main_cursor_time_s(t, p) + np.arange(n + 1) * ui
+    if t_at[-1] > t[-1]:
+        raise ValueError(f"post cursor {n} falls after the record")
+    return np.interp(t_at, t, p)
+
+
+def inner_eye(t_s, pulse_v, v_zero_v, bits, first_compared, n_compared, ui_s=UI_S):
+    """Inner eye of the superposed waveform over the compared bits, as the lane measures its
+    transistor waveform (measure.inner_eye, 64 phases across the UI):
+
+        h(phi) = min over ones of v(t_k + phi) - max over zeros of v(t_k + phi)
+
+    bits are all those sent, bit k from t = k UI; bits first_compared .. first_compared +
+    n_compared - 1 are compared. The UI scan starts half a UI before the main cursor of the first
+    compared bit, so the eye sits in the middle of it. Returns (height_v, width_ui)."""
+    b = measure._bits("bits", bits)
+    first = measure._count("first_compared", first_compared)
+    n = measure._count("n_compared", n_compared, lo=2)
+    if first + n > b.size:
+        raise ValueError(f"bits {first} .. {first + n - 1} are not all sent ({b.size} bits)")
+    ui = measure._scalar("ui_s", ui_s)
+    t, v = prbs_waveform_v(t_s, pulse_v, b, v_zero_v, ui)
+    t_first = first * ui + main_cursor_time_s(t_s, pulse_v) - ui / 2
+    height_v, width_ui, _ = measure.inner_eye(t, v, b[first:first + n], t_first, ui)
+    return height_v, width_ui
+
+
+def prbs7_eye(t_s, pulse_v, v_zero_v, ui_s=UI_S):
+    """The lane's PRBS7 inner eye from a pulse response: measure.prbs7(200) sent bit 0 first,
+    bits 60 to 186 compared. Returns (height_v, width_ui)."""
+    bits = measure.prbs7(SENT_BITS)
+    return inner_eye(t_s, pulse_v, v_zero_v, bits, FIRST_COMPARED_BIT, COMPARED_BITS, ui_s)
+
+
+def best_n(eye_height_v):
+    """Best de-emphasis setting: N* = argmax over N of h(N), the smaller N on a tie.
+    eye_height_v[N] is the inner eye height at N post legs, N = 0, 1, ..."""
+    h = measure._vector("eye_height_v", eye_height_v)
+    return int(np.argmax(h))
