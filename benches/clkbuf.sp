@@ -68,7 +68,7 @@ C32 ck300_2 vss 150f
 
 .tran 10p 8.5n
 
-* --- instance 1: edge times after 12 ns (vdd/2 crossings)
+* --- instance 1: edge times after 6 ns (vdd/2 crossings)
 .meas tran inr when v(inp)=0.9 rise=1 td=6n
 .meas tran ckr1 when v(ck)='vdd/2' rise=1 td=6n
 .meas tran ckr2 when v(ck)='vdd/2' rise=2 td=6n
@@ -83,7 +83,8 @@ C32 ck300_2 vss 150f
 .meas tran ckf param='ckf1 > ckr1 ? ckf1 : ckf2'
 .meas tran cbf param='cbf1 > ckr1 - 100p ? cbf1 : cbf2'
 .meas tran cbr param='cbr1 > cbf ? cbr1 : (cbr2 > cbf ? cbr2 : cbr3)'
-.meas tran clkbuf_delay_ps param='(ckr1 - inr)*1e12'
+* the delay pairs ck's rise with the input rise before it, a period back if need be
+.meas tran clkbuf_delay_ps param='(ckr1 > inr ? ckr1 - inr : ckr1 - inr + ckr2 - ckr1)*1e12'
 .meas tran clkbuf_skew_ps param='max(abs(ckr1 - cbf), abs(ckf - cbr))*1e12'
 .meas tran duty_ck param='(ckf - ckr1)/(ckr2 - ckr1)'
 .meas tran duty_ckb param='(cbr - cbf)/(ckr2 - ckr1)'

@@ -48,3 +48,165 @@ def test_word_pwl_changes_only_where_the_value_changes():
     pwl = common.word_pwl([1, 1, 0, 1], [0.0, 1000.0, 2000.0, 3000.0])
     assert pwl == "PWL(0 {vdd} 2000.0p {vdd} 2100.0p 0 3000.0p 0 3100.0p {vdd})"
     assert common.word_pwl([0, 0], [0.0, 500.0]) == "PWL(0 0)"
+
+
+def pwl_points(text):
+    """(time ps, level) pairs of a PWL text, {vdd} read as 1."""
+    inner = text[text.index("(") + 1:text.rindex(")")].split()
+    inner = [w for w in inner if not w.startswith("r=")]
+    pts = []
+    for t, v in zip(inner[0::2], inner[1::2]):
+        pts.append((float(t.rstrip("p")), 1.0 if v == "{vdd}" else float(v)))
+    return pts
+
+
+def crossings(pts, level):
+    """Times where a PWL crosses level, with +1 rising and -1 falling."""
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            out.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return out
+
+
+def test_lane_clock_starts_at_mid_level_and_crosses_on_the_source_edges():
+    p = pwl_points(common.lane_clock_pwl(True))
+    n = pwl_points(common.lane_clock_pwl(False))
+    assert p[0] == (0.0, 0.9) and n[0] == (0.0, 0.9)
+    assert min(v for _, v in p) == 0.7 and max(v for _, v in p) == 1.1
+    xp = crossings(p, 0.95)
+    assert xp[0][1] == 1 and xp[1][1] == -1          # ckin_p rises first, then falls
+    assert crossings(n, 0.85)[0][1] == -1
+    # the first full edges: 50 % points one UI apart, 100 ps ramps, as the lane's pulse
+    fall = [x for x in crossings(p, 0.9) if x[1] == -1][0][0]
+    rise2 = [x for x in crossings(p, 0.9) if x[1] == 1][0][0]
+    assert fall == pytest.approx(common.S0 + common.UI, abs=0.1)
+    assert rise2 == pytest.approx(common.S0 + common.T, abs=0.1)
+    assert "r=200p" in common.lane_clock_pwl(True)
+    lines = common.lane_clock("C", "a", "b")
+    assert lines[1] == "RCKCP ckcp_s a 50" and lines[3] == "RCKCN ckcn_s b 50"
+
+
+def test_counts_answer_the_source_edge():
+    assert common.rise(0) == "rise=1" and common.rise(7) == "rise=8"
+    assert common.fall(7) == "fall=8"
+    out = []
+    conds = common.edge_checks(out.append, "x", "ck", [3, 11])
+    assert out == [".meas tran x3 when v(ck)='0.5*vdd' rise=4",
+                   ".meas tran x11 when v(ck)='0.5*vdd' rise=12"]
+    lo, hi = common.src_edge(3), common.src_edge(3) + common.T
+    assert conds[0] == "(x3 > %.1fp) && (x3 < %.1fp)" % (lo, hi)
+
+
+def test_shift_and_ld_grids_step_by_5_ps_where_the_results_lie():
+    import gen_ser5
+    g = gen_ser5.grid(0, -80)
+    assert g[:3] == [40, 0, -5] and g[-4:] == [-80, -120, -250, -300]
+    assert all(a > b for a, b in zip(g, g[1:]))
+    grids = {"rise": [1, 2, 3, 4], "fall": [10, 20, 30, 40]}
+    steps = gen_ser5.STEPS
+    gen_ser5.STEPS = 4
+    try:
+        # a copy that starts low launches a rise at step 0, a fall at step 1 ...
+        assert gen_ser5.offsets(grids, 0) == [1, 20, 3, 40]
+        assert gen_ser5.offsets(grids, 1) == [10, 2, 30, 4]
+    finally:
+        gen_ser5.STEPS = steps
+    for grids in (gen_ser5.SHIFT_GRIDS, gen_ser5.LD_GRIDS):
+        assert len(grids["rise"]) == len(grids["fall"]) == gen_ser5.STEPS
+
+
+def test_launch_clock_edges_sit_at_the_offsets():
+    import gen_ser5
+    offs = [30, -50]
+    p, n = gen_ser5.launch_clock(offs)
+    rises = [t for t, d in crossings(pwl_points(p), 0.5) if d == 1]
+    nfalls = [t for t, d in crossings(pwl_points(n), 0.5) if d == -1]
+    K0 = gen_ser5.K0
+    assert rises[K0] == pytest.approx(common.src_edge(K0) + 30, abs=0.1)
+    assert rises[K0 + 1] == pytest.approx(common.src_edge(K0 + 1) + 30, abs=0.1)
+    assert rises[K0 + 2] == pytest.approx(common.src_edge(K0 + 2) - 50, abs=0.1)
+    assert nfalls == pytest.approx(rises, abs=0.1)
+    times = [t for t, _ in pwl_points(p)]
+    assert all(a < b for a, b in zip(times[1:], times[2:]))
+
+
+def test_launch_data_toggles_once_a_step_between_launch_edges():
+    import gen_ser5
+    offs = [30, -50, 10]
+    x = crossings(pwl_points(gen_ser5.launch_data(0, offs)), 0.5)
+    assert [d for _, d in x] == [1, -1, 1]
+    K0 = gen_ser5.K0
+    assert x[0][0] == pytest.approx(common.src_edge(K0 - 1) + 30 + 200, abs=0.1)
+    assert x[1][0] == pytest.approx(common.src_edge(K0 + 1) + 30 + 200, abs=0.1)
+    assert x[2][0] == pytest.approx(common.src_edge(K0 + 3) - 50 + 200, abs=0.1)
+    assert [d for _, d in crossings(pwl_points(gen_ser5.launch_data(1, offs)), 0.5)] == [-1, 1, -1]
+
+
+def test_ld_driver_is_read_from_div5(tmp_path):
+    import gen_ser5
+    lines = gen_ser5.ld_driver_lines()
+    assert [w[1:3] for w in lines[:2]] == [["ld", "qlb"], ["ld", "qlb"]]
+    assert {w[5] for w in lines[:2]} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert lines[2][1] == "qlb"
+    bad = tmp_path / "div5.sp"
+    with open(os.path.join(ROOT, "spice", "div5.sp")) as f:
+        bad.write_text(f.read().replace("XPL4 ld qlb", "XPL4 ldx qlb"))
+    with pytest.raises(ValueError):
+        gen_ser5.ld_driver_lines(str(bad))
+    with pytest.raises(OSError):
+        gen_ser5.ld_driver_lines(str(tmp_path / "missing.sp"))
+
+
+def eval_which(expr, values):
+    import re
+    py = re.sub(r"\((\w+) == (\w+) \? (\w+) : ", r"(\3 if \1 == \2 else ", expr)
+    return eval(py, {}, dict(values))
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0, 3.0), (3.0, 1.0, 2.0), (2.0, 3.0, 1.0)])
+def test_which_gap_belongs_to_the_worst_group(order):
+    import gen_ser5
+    expr = gen_ser5.which(["ra", "rb", "rc"], ["ga", "gb", "gc"], "w")
+    values = dict(zip(["ra", "rb", "rc"], order), ga=10, gb=20, gc=30)
+    values["w"] = max(order)
+    assert eval_which(expr, values) == {0: 10, 1: 20, 2: 30}[order.index(max(order))]
+
+
+def test_rtm_mux_streams_and_transitions():
+    import gen_rtm_mux as g
+    assert [g.bit(n) for n in (-1, 0, 1, 2, 39)] == [0, 1, 1, 0, 1]
+    assert [g.bit(n) for n in range(40, 50)] == g.b[30:40]
+    tr = g.transitions(0, 5, lambda h: [0, 1, 1, 0, 0, 1][h] if h >= 0 else 0)
+    assert tr == [(1, 1), (3, 0), (5, 1)]
+    assert g.cross(16) == "cross=17"
+
+
+def test_row_figures_are_measured_by_the_decks():
+    decks = {}
+    for deck in ("div5.sp", "ser5.sp", "rtm_mux.sp"):
+        with open(os.path.join(ROOT, "benches", deck)) as f:
+            decks[deck] = f.read()
+    for deck, names in (("div5.sp", ["div5_margin_ps"]),
+                        ("ser5.sp", ["ser5_margin_ps", "ser5_ld_margin_ps", "ser5_setup_ps",
+                                     "ser5_ld_setup_ps", "ser5_tcq_ps", "ser5_edges_ok"]),
+                        ("rtm_mux.sp", ["rtm_latch_dq_ps", "rtm_margin_ps", "rtm_mux_dp_delay_ok",
+                                        "rtm_mux_glitch_mv", "rtm_mux_edges_ok"])):
+        for name in names:
+            assert ".meas tran %s " % name in decks[deck], (deck, name)
+
+
+def test_no_search_in_the_clocked_decks_starts_from_a_source_time_near_an_edge():
+    """Every td= in the ser5 and rtm_mux decks counts crossings of a data net from a still
+    stretch; no ck or ckc search has a td."""
+    import re
+    for deck in ("ser5.sp", "rtm_mux.sp"):
+        with open(os.path.join(ROOT, "benches", deck)) as f:
+            for line in f:
+                if line.startswith(".meas"):
+                    for part in re.split(r"\b(?:trig|targ)\b", line):
+                        if re.search(r"v\((ck|ckc)\)", part.split("when")[-1]):
+                            assert "td=" not in part, line
+                    assert "PULSE(0 {vdd}" not in line
+        with open(os.path.join(ROOT, "benches", deck)) as f:
+            assert "PULSE(0 {vdd} 100p" not in f.read()

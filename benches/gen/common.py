@@ -1,7 +1,7 @@
 """Parts shared by the generators of the ser5 and rtm_mux decks: the clock and divider that feed
 the serialisers as in the lane, the serialiser pair with its retimer, muxes and pre-driver
-loads, the data sources' PWL text, the chains of .meas lines that pick a worst value, and the
-writing of a deck."""
+loads, the data sources' PWL text, the counting of clock edges, the chains of .meas lines that
+pick a worst value, and the writing of a deck."""
 import os
 import sys
 
@@ -15,8 +15,48 @@ def src_edge(k):
     return S0 + k * T
 
 
-# Supplies, the bench clock as the lane deck feeds it, clkbuf with the lane's spine wire, and
-# div5 released from reset; ld carries the lane's wire to both serialisers.
+def lane_clock_pwl(level_first):
+    """PWL text of one side of the lane's clock: 0.7 V to 1.1 V, 100 ps edges, 50 % points at
+    S0 + k UI, starting at the mid-level 0.9 V; level_first is the side's level after S0."""
+    hi, lo = ("1.1", "0.7") if level_first else ("0.7", "1.1")
+    return ("PWL(0 0.9 150p 0.9 200p %s 433.33p %s 533.33p %s 766.67p %s 866.67p %s r=200p)"
+            % (hi, hi, lo, lo, hi))
+
+
+def lane_clock(tag, node_p, node_n):
+    """Source lines of the lane's differential clock into node_p/node_n through 50 ohm."""
+    t = tag.lower()
+    return ["VCK%sP ck%sp_s 0 %s" % (tag, t, lane_clock_pwl(True)),
+            "RCK%sP ck%sp_s %s 50" % (tag, t, node_p),
+            "VCK%sN ck%sn_s 0 %s" % (tag, t, lane_clock_pwl(False)),
+            "RCK%sN ck%sn_s %s 50" % (tag, t, node_n)]
+
+
+def rise(k):
+    """Count of the rising vdd/2 crossing of a clkbuf output that answers source edge k: the
+    clock starts at its mid-level, so the first rising crossing answers edge 0."""
+    return "rise=%d" % (k + 1)
+
+
+def fall(k):
+    """Count of the falling vdd/2 crossing half a period after the rising one of edge k."""
+    return "fall=%d" % (k + 1)
+
+
+def edge_checks(add, prefix, net, edges):
+    """Writes .meas lines that find the rising crossings of net for the source edges given and
+    returns the conditions that each lies less than a period after its source edge (the
+    crossing counted is the one that answers that edge)."""
+    conds = []
+    for k in edges:
+        name = "%s%d" % (prefix, k)
+        add(".meas tran %s when v(%s)='0.5*vdd' %s" % (name, net, rise(k)))
+        conds.append("(%s > %.1fp) && (%s < %.1fp)" % (name, src_edge(k), name, src_edge(k) + T))
+    return conds
+
+
+# Supplies, the lane's clock, clkbuf with the lane's spine wire, and div5 released from reset;
+# ld carries the lane's wire to both serialisers.
 CLOCK_AND_DIVIDER = """.include spice/clkbuf.sp
 .include spice/div5.sp
 .include spice/ser5.sp
@@ -27,16 +67,13 @@ CLOCK_AND_DIVIDER = """.include spice/clkbuf.sp
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* clock: as the lane deck
-VCKP ckp_s 0 PULSE(0 {vdd} 100p 100p 100p 233.33p 666.67p)
-RCKP ckp_s ckin_p 50
-VCKN ckn_s 0 PULSE({vdd} 0 100p 100p 100p 233.33p 666.67p)
-RCKN ckn_s ckin_n 50
+* clock: the lane's, from the mid-level so clkbuf's ac-coupled input starts biased
+""" + "\n".join(lane_clock("", "ckin_p", "ckin_n")) + """
 XCLK ckin_p ckin_n ck ckb vdd vss clkbuf
 CWCK ck vss 25f    ; wire: the lane's clock spine estimate
 CWCKB ckb vss 25f  ; wire: the lane's clock spine estimate
 
-* divider: rstn rises 2.0-2.1 ns, in a ck low phase at every corner
+* divider: rstn rises 2.0-2.1 ns, more than 200 ps from a ck rising edge at every corner
 VRST rst_s 0 PWL(0 0 2.0n 0 2.1n {vdd})
 RRST rst_s rstn 50
 XDIV ck ckb rstn ck300 ld vdd vss div5
