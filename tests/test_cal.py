@@ -1,0 +1,222 @@
+"""Tests of benches/cal.py: known answers, swapped signs, both orders where a worst is picked,
+and missing or garbled figures, which must fail."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import cal  # noqa: E402
+
+STAIR = [-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0]
+
+
+def shares(trip_mv, diffs=STAIR):
+    return [1.0 if d > trip_mv else 0.0 for d in diffs]
+
+
+def cmp_log(trip0_mv=-0.375, trip1_mv=0.625, settled=None, az=None):
+    """A cal_cmp log as ngspice prints it: a rail decision and a staircase in each mode."""
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+             "cal_cmp_phi1_ns     =  5.33333e+01", "cal_cmp_phi2_ns     =  8.00000e+01",
+             "cal_cmp_az_step_ns  =  1.11111e+00"]
+    j = 0
+    for mode, trip in ((0, trip0_mv), (1, trip1_mv)):
+        for d in [900.0] + STAIR:
+            share = 1.0 if d > trip else 0.0
+            ns = settled.get((mode, d), 78.0) if settled else 78.0
+            lines += [f"cal_cmp_mode_{j}       =  {mode}", f"cal_cmp_diff_mv_{j}=  {d:.4f}",
+                      f"cal_cmp_dec_{j}        =  {share:.6e}",
+                      f"cal_cmp_settled_s_{j}=   {ns * 1e-9:.6e} from=  1.0e-07 to=  1.8e-07",
+                      f"cal_cmp_settled_ns_{j}=  {ns:.6e}"]
+            j += 1
+    for mode in (0, 1):
+        samples = az[mode] if az else [0.5236] * 48
+        lines += [f"cal_cmp_az_m{mode}_{i}    =  {v:.7e}" for i, v in enumerate(samples)]
+    lines.append("cal_cmp_idle_ua     =  8.9e-03")
+    return "\n".join(lines) + "\n"
+
+
+def rep_log(leg_ohm=550.0, v_rcal=0.2999):
+    lines = [f"cal_rep_drop_dn_k{k} =  {0.006 * leg_ohm / (k + 0.5):.6e}" for k in range(17)]
+    lines += [f"cal_rep_drop_up_k{k}=  {0.006 * 1.01 * leg_ohm / (k + 0.5):.6e}" for k in range(17)]
+    lines.append(f"cal_rep_vrcal       =  {v_rcal:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_figures_forms_of_a_line():
+    text = ("cal_rep_ical_dn_ma_k8=  5.991092e+00\n"
+            "cal_cmp_idle_a      =  -9.455501e-09 from=  1.004867e-05 to=  1.014867e-05\n"
+            "Total analysis time (seconds) = 1.6\n"
+            "Stack = 0 bytes.\n"
+            "x = failed\n")
+    f = cal.read_figures(text)
+    assert f["cal_rep_ical_dn_ma_k8"] == pytest.approx(5.991092)
+    assert f["cal_cmp_idle_a"] == pytest.approx(-9.455501e-09)
+    assert set(f) == {"cal_rep_ical_dn_ma_k8", "cal_cmp_idle_a", "x"}
+    with pytest.raises(ValueError, match="not a number"):
+        cal.figure(f, "x")
+    with pytest.raises(ValueError, match="missing"):
+        cal.figure(f, "cal_rep_vrcal")
+
+
+def test_read_figures_name_twice_with_two_values_raises():
+    with pytest.raises(ValueError, match="twice"):
+        cal.read_figures("a = 1\na = 2\n")
+    assert cal.read_figures("a = 1\na = 1\n") == {"a": 1.0}
+
+
+def test_decision_levels():
+    assert cal.decision(0.9999) == 1
+    assert cal.decision(-3e-5) == 0
+    for bad in (0.5, 0.2, 0.85, math.nan):
+        with pytest.raises(ValueError):
+            cal.decision(bad)
+
+
+@pytest.mark.parametrize("trip", [-0.375, 0.125, 0.625])
+def test_trip_point_known_answer_in_both_orders(trip):
+    assert cal.trip_point_mv(STAIR, shares(trip)) == pytest.approx(trip)
+    assert cal.trip_point_mv(STAIR[::-1], shares(trip)[::-1]) == pytest.approx(trip)
+
+
+def test_trip_point_swapped_sign_raises():
+    swapped = [1.0 - s for s in shares(-0.375)]
+    with pytest.raises(ValueError, match="monotonic"):
+        cal.trip_point_mv(STAIR, swapped)
+
+
+def test_trip_point_non_monotonic_unresolved_and_outside_raise():
+    bits = shares(-0.375)
+    bits[6] = 0.0
+    with pytest.raises(ValueError, match="monotonic"):
+        cal.trip_point_mv(STAIR, bits)
+    half = shares(-0.375)
+    half[4] = 0.5
+    with pytest.raises(ValueError, match="unresolved"):
+        cal.trip_point_mv(STAIR, half)
+    with pytest.raises(ValueError, match="outside"):
+        cal.trip_point_mv(STAIR, [1.0] * len(STAIR))
+    with pytest.raises(ValueError, match="outside"):
+        cal.trip_point_mv(STAIR, [0.0] * len(STAIR))
+    with pytest.raises(ValueError, match="twice"):
+        cal.trip_point_mv([0.0, 0.0, 0.25], [0.0, 1.0, 1.0])
+    with pytest.raises(ValueError):
+        cal.trip_point_mv(STAIR, shares(0.0)[:-1])
+
+
+def test_settle_time_known_answer():
+    samples = [0.6, 0.53, 0.5240, 0.52366, 0.52364, 0.52365]
+    assert cal.settle_time_ns(1.0, samples) == pytest.approx(3.0)
+    assert cal.settle_time_ns(2.0, samples) == pytest.approx(6.0)
+    assert cal.settle_time_ns(1.0, [0.5] * 4) == 0.0
+    with pytest.raises(ValueError):
+        cal.settle_time_ns(1.0, [0.5, math.nan, 0.5])
+    with pytest.raises(ValueError):
+        cal.settle_time_ns(0.0, samples)
+
+
+def test_comparator_figures_known_answer():
+    r = cal.comparator_figures(cal.read_figures(cmp_log(-0.375, 0.625)))
+    assert r["trip_mode0_mv"] == pytest.approx(-0.375)
+    assert r["trip_mode1_mv"] == pytest.approx(0.625)
+    assert r["offset_mv"] == pytest.approx(0.625)
+    assert r["margin_phi1_ns"] == pytest.approx(53.33333)
+    assert r["margin_phi2_ns"] == pytest.approx(78.0)
+    assert r["margin_ns"] == pytest.approx(53.33333)
+
+
+def test_comparator_offset_is_the_larger_magnitude_in_both_orders():
+    a = cal.comparator_figures(cal.read_figures(cmp_log(-0.875, 0.125)))
+    b = cal.comparator_figures(cal.read_figures(cmp_log(0.125, -0.875)))
+    assert a["offset_mv"] == pytest.approx(0.875) and b["offset_mv"] == pytest.approx(0.875)
+
+
+def test_comparator_margin_picks_the_worst_far_decision_in_both_modes():
+    slow_far = {(0, 1.0): 40.0, (1, -1.0): 60.0}
+    r = cal.comparator_figures(cal.read_figures(cmp_log(settled=slow_far)))
+    assert r["margin_phi2_ns"] == pytest.approx(40.0)
+    slow_far = {(0, 1.0): 60.0, (1, -1.0): 40.0}
+    r = cal.comparator_figures(cal.read_figures(cmp_log(settled=slow_far)))
+    assert r["margin_phi2_ns"] == pytest.approx(40.0)
+    near = {(0, -0.25): 5.0}
+    r = cal.comparator_figures(cal.read_figures(cmp_log(settled=near)))
+    assert r["margin_phi2_ns"] == pytest.approx(78.0)
+
+
+def test_comparator_phi1_margin_from_the_zeroing_samples():
+    slow = [0.60] * 20 + [0.5237] * 28
+    fast = [0.60] * 10 + [0.5237] * 38
+    r = cal.comparator_figures(cal.read_figures(cmp_log(az={0: fast, 1: slow})))
+    assert r["margin_phi1_ns"] == pytest.approx(53.33333 - 20 * 1.11111, abs=1e-3)
+    assert r["margin_ns"] == r["margin_phi1_ns"]
+
+
+def test_comparator_missing_or_garbled_figure_raises():
+    text = cmp_log()
+    with pytest.raises(ValueError, match="missing"):
+        cal.comparator_figures(cal.read_figures(text.replace("cal_cmp_diff_mv_3=", "cal_cmp_dif_mv_3=")))
+    with pytest.raises(ValueError, match="not a number"):
+        cal.comparator_figures(cal.read_figures(re.sub(r"(?m)^(cal_cmp_dec_4 +=  )\S+", r"\g<1>1.0e+0x", text)))
+    with pytest.raises(ValueError, match="no decisions"):
+        cal.comparator_figures(cal.read_figures("cal_cmp_phi1_ns = 53.3\n"))
+
+
+def test_replica_table_known_answer_and_units():
+    t = cal.replica_table(cal.read_figures(rep_log(550.0)), cal.read_figures(cmp_log(-0.375, 0.625)))
+    assert t["v_rcal_v"] == pytest.approx(0.2999)
+    assert t["trip_mode0_v"] == pytest.approx(-0.375e-3)
+    assert t["trip_mode1_v"] == pytest.approx(0.625e-3)
+    assert [k for k, _, _ in t["rows"]] == list(range(17))
+    assert t["rows"][11][1] == pytest.approx(0.006 * 550 / 11.5)
+    assert t["rows"][11][2] == pytest.approx(0.006 * 1.01 * 550 / 11.5)
+
+
+def test_replica_table_missing_or_garbled_raises():
+    rep = rep_log()
+    with pytest.raises(ValueError, match="missing"):
+        cal.replica_table(cal.read_figures(rep.replace("cal_rep_drop_up_k16", "cal_rep_drop_up_k17")),
+                          cal.read_figures(cmp_log()))
+    with pytest.raises(ValueError, match="not a number"):
+        cal.replica_table(cal.read_figures(rep.replace("cal_rep_vrcal       =  2", "cal_rep_vrcal       =  z")),
+                          cal.read_figures(cmp_log()))
+
+
+def test_write_table_format(tmp_path):
+    t = cal.replica_table(cal.read_figures(rep_log(550.0)), cal.read_figures(cmp_log(-0.375, 0.625)))
+    path = tmp_path / "table.txt"
+    cal.write_table(path, t, "test")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# test"
+    assert lines[1] == "v_rcal_v 0.299900"
+    assert lines[2] == "trip_mode0_v -0.000375"
+    assert lines[3] == "trip_mode1_v 0.000625"
+    assert lines[4] == "count drop_dn_v drop_up_v"
+    assert len(lines) == 5 + 17
+    k, dn, up = lines[5 + 11].split()
+    assert int(k) == 11 and float(dn) == pytest.approx(0.006 * 550 / 11.5, abs=1e-6)
+
+
+def test_command_prints_figures_and_fails_on_a_bad_log(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text(cmp_log(-0.375, 0.625))
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py"), "cmp", str(good)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["cal_cmp_trip_mode0_mv"]) == pytest.approx(-0.375)
+    assert float(printed["cal_cmp_offset_mv"]) == pytest.approx(0.625)
+    bad = tmp_path / "bad.log"
+    bad.write_text(cmp_log().replace("cal_cmp_phi2_ns", "cal_cmp_phi3_ns"))
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py"), "cmp", str(bad)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and " = " not in run.stdout + run.stderr
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py"), "cmp",
+                          str(tmp_path / "none.log")], capture_output=True, text=True)
+    assert run.returncode != 0
