@@ -1,9 +1,11 @@
 cal_cmp: trip point in each mode, decision and zeroing margins, idle current
+.include spice/cal_rep.sp
 .include spice/cal_cmp.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 VSS vss 0 0
 VDD vdd 0 {vdd}
+VDDI vddi 0 {vdd}   ; the idle replica, apart from the block's idle current
 
 * phases as tx_cal's flops give them: 1 kohm, 100 ps edges
 Vphi1 phi1_s vss PWL(0 0 2.0000n 0 2.1000n {vdd} 55.3333n {vdd} 55.4333n 0 145.3333n 0 145.4333n {vdd} 198.6667n {vdd} 198.7667n 0 288.6667n 0 288.7667n {vdd} 342.0000n {vdd} 342.1000n 0 432.0000n 0 432.1000n {vdd} 485.3333n {vdd} 485.4333n 0 575.3333n 0 575.4333n {vdd} 628.6667n {vdd} 628.7667n 0 718.6667n 0 718.7667n {vdd} 772.0000n {vdd} 772.1000n 0 862.0000n 0 862.1000n {vdd} 915.3333n {vdd} 915.4333n 0 1005.3333n 0 1005.4333n {vdd} 1058.6667n {vdd} 1058.7667n 0 1148.6667n 0 1148.7667n {vdd} 1202.0000n {vdd} 1202.1000n 0 1292.0000n 0 1292.1000n {vdd} 1345.3333n {vdd} 1345.4333n 0 1435.3333n 0 1435.4333n {vdd} 1488.6667n {vdd} 1488.7667n 0 1578.6667n 0 1578.7667n {vdd} 1632.0000n {vdd} 1632.1000n 0 1722.0000n 0 1722.1000n {vdd} 1775.3333n {vdd} 1775.4333n 0 1865.3333n 0 1865.4333n {vdd} 1918.6667n {vdd} 1918.7667n 0 2008.6667n 0 2008.7667n {vdd} 2062.0000n {vdd} 2062.1000n 0 2152.0000n 0 2152.1000n {vdd} 2205.3333n {vdd} 2205.4333n 0 2295.3333n 0 2295.4333n {vdd} 2348.6667n {vdd} 2348.7667n 0 2438.6667n 0 2438.7667n {vdd} 2492.0000n {vdd} 2492.1000n 0 2582.0000n 0 2582.1000n {vdd} 2635.3333n {vdd} 2635.4333n 0 2725.3333n 0 2725.4333n {vdd} 2778.6667n {vdd} 2778.7667n 0 2868.6667n 0 2868.7667n {vdd} 2922.0000n {vdd} 2922.1000n 0 3012.0000n 0 3012.1000n {vdd} 3065.3333n {vdd} 3065.4333n 0 3155.3333n 0 3155.4333n {vdd} 3208.6667n {vdd} 3208.7667n 0 3298.6667n 0 3298.7667n {vdd} 3352.0000n {vdd} 3352.1000n 0 3442.0000n 0 3442.1000n {vdd} 3495.3333n {vdd} 3495.4333n 0 3585.3333n 0 3585.4333n {vdd} 3638.6667n {vdd} 3638.7667n 0 3728.6667n 0 3728.7667n {vdd} 3782.0000n {vdd} 3782.1000n 0 3872.0000n 0 3872.1000n {vdd} 3925.3333n {vdd} 3925.4333n 0 4015.3333n 0 4015.4333n {vdd} 4068.6667n {vdd} 4068.7667n 0 4158.6667n 0 4158.7667n {vdd} 4212.0000n {vdd} 4212.1000n 0 4302.0000n 0 4302.1000n {vdd} 4355.3333n {vdd} 4355.4333n 0 4445.3333n 0 4445.4333n {vdd} 4498.6667n {vdd} 4498.7667n 0 4588.6667n 0 4588.7667n {vdd} 4642.0000n {vdd} 4642.1000n 0 4732.0000n 0 4732.1000n {vdd} 4785.3333n {vdd} 4785.4333n 0 4875.3333n 0 4875.4333n {vdd} 4928.6667n {vdd} 4928.7667n 0 5018.6667n 0 5018.7667n {vdd} 5072.0000n {vdd} 5072.1000n 0 5162.0000n 0 5162.1000n {vdd} 5215.3333n {vdd} 5215.4333n 0 5305.3333n 0 5305.4333n {vdd} 5358.6667n {vdd} 5358.7667n 0 5448.6667n 0 5448.7667n {vdd} 5502.0000n {vdd} 5502.1000n 0 5592.0000n 0 5592.1000n {vdd} 5645.3333n {vdd} 5645.4333n 0 5735.3333n 0 5735.4333n {vdd} 5788.6667n {vdd} 5788.7667n 0 5878.6667n 0 5878.7667n {vdd} 5932.0000n {vdd} 5932.1000n 0 6022.0000n 0 6022.1000n {vdd} 6075.3333n {vdd} 6075.4333n 0 6165.3333n 0 6165.4333n {vdd} 6218.6667n {vdd} 6218.7667n 0 6308.6667n 0 6308.7667n {vdd} 6362.0000n {vdd} 6362.1000n 0 6452.0000n 0 6452.1000n {vdd} 6505.3333n {vdd} 6505.4333n 0 6595.3333n 0 6595.4333n {vdd} 6648.6667n {vdd} 6648.7667n 0 6738.6667n 0 6738.7667n {vdd} 6792.0000n {vdd} 6792.1000n 0 6882.0000n 0 6882.1000n {vdd} 6935.3333n {vdd} 6935.4333n 0 7025.3333n 0 7025.4333n {vdd} 7078.6667n {vdd} 7078.7667n 0 7168.6667n 0 7168.7667n {vdd} 7222.0000n {vdd} 7222.1000n 0 7312.0000n 0 7312.1000n {vdd} 7365.3333n {vdd} 7365.4333n 0 7455.3333n 0 7455.4333n {vdd} 7508.6667n {vdd} 7508.7667n 0 7598.6667n 0 7598.7667n {vdd} 7652.0000n {vdd} 7652.1000n 0 7742.0000n 0 7742.1000n {vdd} 7795.3333n {vdd} 7795.4333n 0 7885.3333n 0 7885.4333n {vdd} 7938.6667n {vdd} 7938.7667n 0 8028.6667n 0 8028.7667n {vdd} 8082.0000n {vdd} 8082.1000n 0 8172.0000n 0 8172.1000n {vdd} 8225.3333n {vdd} 8225.4333n 0 8315.3333n 0 8315.4333n {vdd} 8368.6667n {vdd} 8368.7667n 0 8458.6667n 0 8458.7667n {vdd} 8512.0000n {vdd} 8512.1000n 0 8602.0000n 0 8602.1000n {vdd} 8655.3333n {vdd} 8655.4333n 0 8745.3333n 0 8745.4333n {vdd} 8798.6667n {vdd} 8798.7667n 0 8888.6667n 0 8888.7667n {vdd} 8942.0000n {vdd} 8942.1000n 0 9032.0000n 0 9032.1000n {vdd} 9085.3333n {vdd} 9085.4333n 0 9175.3333n 0 9175.4333n {vdd} 9228.6667n {vdd} 9228.7667n 0 9318.6667n 0 9318.7667n {vdd} 9372.0000n {vdd} 9372.1000n 0 9462.0000n 0 9462.1000n {vdd} 9515.3333n {vdd} 9515.4333n 0 9605.3333n 0 9605.4333n {vdd} 9658.6667n {vdd} 9658.7667n 0)
@@ -24,7 +26,11 @@ Rrepdn repdn_s repdn 50
 Vrepup repup_s vss PWL(0 {vdd-1.20000} 144.3333n {vdd-1.20000} 145.3333n {vdd-0.29600} 287.6667n {vdd-0.29600} 288.6667n {vdd-0.29625} 431.0000n {vdd-0.29625} 432.0000n {vdd-0.29650} 574.3333n {vdd-0.29650} 575.3333n {vdd-0.29675} 717.6667n {vdd-0.29675} 718.6667n {vdd-0.29700} 861.0000n {vdd-0.29700} 862.0000n {vdd-0.29725} 1004.3333n {vdd-0.29725} 1005.3333n {vdd-0.29750} 1147.6667n {vdd-0.29750} 1148.6667n {vdd-0.29775} 1291.0000n {vdd-0.29775} 1292.0000n {vdd-0.29800} 1434.3333n {vdd-0.29800} 1435.3333n {vdd-0.29825} 1577.6667n {vdd-0.29825} 1578.6667n {vdd-0.29850} 1721.0000n {vdd-0.29850} 1722.0000n {vdd-0.29875} 1864.3333n {vdd-0.29875} 1865.3333n {vdd-0.29900} 2007.6667n {vdd-0.29900} 2008.6667n {vdd-0.29925} 2151.0000n {vdd-0.29925} 2152.0000n {vdd-0.29950} 2294.3333n {vdd-0.29950} 2295.3333n {vdd-0.29975} 2437.6667n {vdd-0.29975} 2438.6667n {vdd-0.30000} 2581.0000n {vdd-0.30000} 2582.0000n {vdd-0.30025} 2724.3333n {vdd-0.30025} 2725.3333n {vdd-0.30050} 2867.6667n {vdd-0.30050} 2868.6667n {vdd-0.30075} 3011.0000n {vdd-0.30075} 3012.0000n {vdd-0.30100} 3154.3333n {vdd-0.30100} 3155.3333n {vdd-0.30125} 3297.6667n {vdd-0.30125} 3298.6667n {vdd-0.30150} 3441.0000n {vdd-0.30150} 3442.0000n {vdd-0.30175} 3584.3333n {vdd-0.30175} 3585.3333n {vdd-0.30200} 3727.6667n {vdd-0.30200} 3728.6667n {vdd-0.30225} 3871.0000n {vdd-0.30225} 3872.0000n {vdd-0.30250} 4014.3333n {vdd-0.30250} 4015.3333n {vdd-0.30275} 4157.6667n {vdd-0.30275} 4158.6667n {vdd-0.30300} 4301.0000n {vdd-0.30300} 4302.0000n {vdd-0.30325} 4444.3333n {vdd-0.30325} 4445.3333n {vdd-0.30350} 4587.6667n {vdd-0.30350} 4588.6667n {vdd-0.30375} 4731.0000n {vdd-0.30375} 4732.0000n {vdd-0.30400} 4874.3333n {vdd-0.30400} 4875.3333n {vdd-1.20000} 5017.6667n {vdd-1.20000} 5018.6667n {vdd-0.29600} 5161.0000n {vdd-0.29600} 5162.0000n {vdd-0.29625} 5304.3333n {vdd-0.29625} 5305.3333n {vdd-0.29650} 5447.6667n {vdd-0.29650} 5448.6667n {vdd-0.29675} 5591.0000n {vdd-0.29675} 5592.0000n {vdd-0.29700} 5734.3333n {vdd-0.29700} 5735.3333n {vdd-0.29725} 5877.6667n {vdd-0.29725} 5878.6667n {vdd-0.29750} 6021.0000n {vdd-0.29750} 6022.0000n {vdd-0.29775} 6164.3333n {vdd-0.29775} 6165.3333n {vdd-0.29800} 6307.6667n {vdd-0.29800} 6308.6667n {vdd-0.29825} 6451.0000n {vdd-0.29825} 6452.0000n {vdd-0.29850} 6594.3333n {vdd-0.29850} 6595.3333n {vdd-0.29875} 6737.6667n {vdd-0.29875} 6738.6667n {vdd-0.29900} 6881.0000n {vdd-0.29900} 6882.0000n {vdd-0.29925} 7024.3333n {vdd-0.29925} 7025.3333n {vdd-0.29950} 7167.6667n {vdd-0.29950} 7168.6667n {vdd-0.29975} 7311.0000n {vdd-0.29975} 7312.0000n {vdd-0.30000} 7454.3333n {vdd-0.30000} 7455.3333n {vdd-0.30025} 7597.6667n {vdd-0.30025} 7598.6667n {vdd-0.30050} 7741.0000n {vdd-0.30050} 7742.0000n {vdd-0.30075} 7884.3333n {vdd-0.30075} 7885.3333n {vdd-0.30100} 8027.6667n {vdd-0.30100} 8028.6667n {vdd-0.30125} 8171.0000n {vdd-0.30125} 8172.0000n {vdd-0.30150} 8314.3333n {vdd-0.30150} 8315.3333n {vdd-0.30175} 8457.6667n {vdd-0.30175} 8458.6667n {vdd-0.30200} 8601.0000n {vdd-0.30200} 8602.0000n {vdd-0.30225} 8744.3333n {vdd-0.30225} 8745.3333n {vdd-0.30250} 8887.6667n {vdd-0.30250} 8888.6667n {vdd-0.30275} 9031.0000n {vdd-0.30275} 9032.0000n {vdd-0.30300} 9174.3333n {vdd-0.30300} 9175.3333n {vdd-0.30325} 9317.6667n {vdd-0.30325} 9318.6667n {vdd-0.30350} 9461.0000n {vdd-0.30350} 9462.0000n {vdd-0.30375} 9604.3333n {vdd-0.30375} 9605.3333n {vdd-0.30400})
 Rrepup repup_s repup 50
 
-* the block, loaded by tx_cal's first flop
+* the replica beside the block, idle, then the block loaded by tx_cal's first flop; the two
+* come first in every deck of a mismatch sample, so that they draw the same mismatch there
+Xrep vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vddi idle_repup idle_repdn vddi vss cal_rep
 Xc rcal repup repdn mode phi1 phi2 strobe cmp vdd vss cal_cmp
 Xflop q qn vss cmp vdd vdd vss sg13g2_dfrbp_1
 Cw_cmp cmp vss 5f   ; wire

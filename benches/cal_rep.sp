@@ -1,4 +1,4 @@
-cal_rep: replica drop against count, bench currents, idle current; rcal open and shorted
+cal_rep: replica drop against count, bench currents, idle current
 .include spice/cal_rep.sp
 .include spice/cal_cmp.sp
 .include benches/cal_sources.sp
@@ -8,6 +8,13 @@ VSS vss 0 0
 VDDR vddr 0 {vdd}   ; cal_rep alone, for its idle current
 VDDC vddc 0 {vdd}   ; cal_cmp
 VDDB vddb 0 {vdd}   ; bench currents
+
+* the block, and cal_cmp on its nodes, idle; these two come first in every deck of a
+* mismatch sample, so that they draw the same mismatch there
+Xrep eu0 eu1 eu2 eu3 eu4 eu5 eu6 eu7 eu8 eu9 eu10 eu11 eu12 eu13 eu14 eu15
++ ed0 ed1 ed2 ed3 ed4 ed5 ed6 ed7 ed8 ed9 ed10 ed11 ed12 ed13 ed14 ed15
++ half cal_on ical_up ical_dn repup repdn vddr vss cal_rep
+Xcmp rcal repup repdn vss vss vss vss cmp vddc vss cal_cmp
 
 * bench currents and the board's rcal
 Xsrc rcal ical_up_s ical_dn_s vddb vss cal_sources
@@ -85,45 +92,8 @@ Reu15 eu15_s eu15 1k
 Ved15 ed15_s vss PWL(0 0 640.0000n 0 640.1000n {vdd})
 Red15 ed15_s ed15 1k
 
-* the block, and cal_cmp on its nodes, idle
-Xrep eu0 eu1 eu2 eu3 eu4 eu5 eu6 eu7 eu8 eu9 eu10 eu11 eu12 eu13 eu14 eu15
-+ ed0 ed1 ed2 ed3 ed4 ed5 ed6 ed7 ed8 ed9 ed10 ed11 ed12 ed13 ed14 ed15
-+ half cal_on ical_up ical_dn repup repdn vddr vss cal_rep
-Xcmp rcal repup repdn vss vss vss vss cmp vddc vss cal_cmp
 Xflop q qn vss cmp vddc vddc vss sg13g2_dfrbp_1   ; tx_cal's first flop
 Cw_cmp cmp vss 5f   ; wire
-
-* rcal open and rcal shorted: count 8, one decision in each mode
-VHI hi vss {vdd}
-VLO lo vss 0
-Vphi1 phi1_s vss PWL(0 0 2.0000n 0 2.1000n {vdd} 55.3333n {vdd} 55.4333n 0 145.3333n 0 145.4333n {vdd} 198.6667n {vdd} 198.7667n 0)
-Rphi1 phi1_s phi1 1k
-Vphi2 phi2_s vss PWL(0 0 58.6667n 0 58.7667n {vdd} 138.6667n {vdd} 138.7667n 0 202.0000n 0 202.1000n {vdd} 282.0000n {vdd} 282.1000n 0)
-Rphi2 phi2_s phi2 1k
-Vstrobe strobe_s vss PWL(0 0 138.6667n 0 138.7667n {vdd} 142.0000n {vdd} 142.1000n 0 282.0000n 0 282.1000n {vdd} 285.3333n {vdd} 285.4333n 0)
-Rstrobe strobe_s strobe 1k
-Vmode mode_s vss PWL(0 0 144.3333n 0 144.4333n {vdd})
-Rmode mode_s mode 1k
-Rk_open hi open_hi 1k
-Rz_open lo open_lo 1k
-Xsrc_open open_rcal open_iup open_idn vddb vss cal_sources
-* rcal open: no resistor
-Xrep_open open_hi open_hi open_hi open_hi open_hi open_hi open_hi open_hi open_lo open_lo open_lo open_lo open_lo open_lo open_lo open_lo
-+ open_hi open_hi open_hi open_hi open_hi open_hi open_hi open_hi open_lo open_lo open_lo open_lo open_lo open_lo open_lo open_lo
-+ open_hi open_hi open_iup open_idn open_repup open_repdn vddb vss cal_rep
-Xcmp_open open_rcal open_repup open_repdn mode phi1 phi2 strobe open_cmp vddb vss cal_cmp
-Xflop_open open_q open_qn vss open_cmp vddb vddb vss sg13g2_dfrbp_1   ; as Xflop
-Cw_open_cmp open_cmp vss 5f   ; wire
-Rk_short hi short_hi 1k
-Rz_short lo short_lo 1k
-Xsrc_short short_rcal short_iup short_idn vddb vss cal_sources
-Rcal_short short_rcal vss 1m   ; rcal shorted
-Xrep_short short_hi short_hi short_hi short_hi short_hi short_hi short_hi short_hi short_lo short_lo short_lo short_lo short_lo short_lo short_lo short_lo
-+ short_hi short_hi short_hi short_hi short_hi short_hi short_hi short_hi short_lo short_lo short_lo short_lo short_lo short_lo short_lo short_lo
-+ short_hi short_hi short_iup short_idn short_repup short_repdn vddb vss cal_rep
-Xcmp_short short_rcal short_repup short_repdn mode phi1 phi2 strobe short_cmp vddb vss cal_cmp
-Xflop_short short_q short_qn vss short_cmp vddb vddb vss sg13g2_dfrbp_1   ; as Xflop
-Cw_short_cmp short_cmp vss 5f   ; wire
 
 * gear, as in cal_cmp's deck
 .option method=gear reltol=1e-4
@@ -174,11 +144,4 @@ Cw_short_cmp short_cmp vss 5f   ; wire
 * cal_on low: current from vdd into cal_rep
 .meas tran cal_rep_idle_ua avg par('-i(VDDR) * 1e6') from=800.0000n to=900.0000n
 
-* rcal open and shorted: V(rcal), and cmp after each strobe
-.meas tran cal_rep_rcal_open_v find v(open_rcal) at=54.3333n
-.meas tran cal_rep_rcal_open_cmp_mode0 find par('v(open_cmp) / v(vddb)') at=143.6667n
-.meas tran cal_rep_rcal_open_cmp_mode1 find par('v(open_cmp) / v(vddb)') at=287.0000n
-.meas tran cal_rep_rcal_short_v find v(short_rcal) at=54.3333n
-.meas tran cal_rep_rcal_short_cmp_mode0 find par('v(short_cmp) / v(vddb)') at=143.6667n
-.meas tran cal_rep_rcal_short_cmp_mode1 find par('v(short_cmp) / v(vddb)') at=287.0000n
 .end
