@@ -11,22 +11,31 @@ models), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (this run's folder) se
 printed as `name = number`; everything else it prints starts with 'lane.py:' and holds no '='.
 Any simulation error, failed .meas or unreadable result ends the run with a non-zero exit.
 
-Until tx_logic exists, the slice controls are static levels: Ku = Kd = 11 at every corner and
-N = 2 post legs (SLICE_CODES). They stand in for the codes the logic will find on the model.
+The slice controls are static levels set to the codes that the real tx_cal and tx_slicemap found
+in Icarus on this run's replica table (the model's comparator), and N is the model's best setting.
 """
 
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 
+import cal  # noqa: E402
+import driver_decks  # noqa: E402
+import logic  # noqa: E402
+import logic_energy  # noqa: E402
 import measure  # noqa: E402
+import pulse  # noqa: E402
+from model import calibration  # noqa: E402
+from model import eye as model_eye  # noqa: E402
+from model import stateye  # noqa: E402
 from spice_raw import read_raw  # noqa: E402
 
 UI_S = 1.0 / 3e9
@@ -42,12 +51,13 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
     f"osdi {os.path.expandvars(KIT_OSDI)}/{name}.osdi\n"
     for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
 
-# Static slice codes (Ku, Kd, N) per corner: stand-ins for the logic's codes (see docstring).
-SLICE_CODES = {"tt": (11, 11, 2), "slow": (11, 11, 2), "fast": (11, 11, 2)}
+CORNERS = ("tt", "slow", "fast")
 
-# Leaf benches run by the blocks mode, in order (each a plain deck in benches/).
-LEAF_DECKS = ["clkbuf", "div5", "ser5", "rtm_mux", "predrv", "sst_leg",
-              "driver_zout", "driver_rl", "driver_deemph"]
+# leaf benches of the blocks mode, each a plain deck in benches/
+LEAF_DECKS = ["clkbuf", "div5", "ser5", "rtm_mux", "predrv", "sst_leg"]
+
+# decks run side by side, each one ngspice of one thread in a folder of its own
+PARALLEL_RUNS = 3
 
 # The lane's stimulus (architecture, Channel and bench).
 RST_RELEASE_S = 3.95e-9         # rstn starts rising here (100 ps edge), mid ck low phase
@@ -118,6 +128,12 @@ def meas_names(lines):
 
 def run_ngspice(run_dir, name, deck_text, raw=False):
     """Runs one deck in run_dir (one thread) and returns its log text; fails on any error."""
+    return run_ngspice_cpu(run_dir, name, deck_text, raw)[0]
+
+
+def run_ngspice_cpu(run_dir, name, deck_text, raw=False):
+    """run_ngspice, and the CPU seconds of that ngspice alone (its own rusage, so that runs beside
+    it are not counted)."""
     os.makedirs(run_dir, exist_ok=True)
     with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
@@ -129,15 +145,17 @@ def run_ngspice(run_dir, name, deck_text, raw=False):
         cmd += ["-r", os.path.join(run_dir, f"{name}.raw")]
     log_path = os.path.join(run_dir, f"{name}.log")
     with open(log_path, "w") as f:
-        proc = subprocess.run(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT, text=True)
+        proc = subprocess.Popen(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
     with open(log_path) as f:
         log = f.read()
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|\bfailed\b|singular matrix|timestep too small|aborted", l, re.I)
            and not re.search(r"warning", l, re.I)]
-    if proc.returncode != 0 or bad:
-        fail(f"ngspice on {name} (exit {proc.returncode}): {' | '.join(bad[:5]) or 'see ' + name + '.log'}")
-    return log
+    if returncode != 0 or bad:
+        fail(f"ngspice on {name} (exit {returncode}): {' | '.join(bad[:5]) or 'see ' + name + '.log'}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def parse_meas(log, names, deck_name):
@@ -166,21 +184,118 @@ def header_lines():
     return [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
 
 
-# --- blocks -------------------------------------------------------------------------------
+# --- calibration, driver and model --------------------------------------------------------
+
+def run_parallel(jobs):
+    """Calls each job side by side and returns their results in order; a job that fails
+    (SystemExit from fail, or any exception) ends the run once all have finished."""
+    with ThreadPoolExecutor(min(PARALLEL_RUNS, len(jobs))) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [f.result() for f in futures]
+
+
+def deck_figures(run_dir, name, provided):
+    """Runs benches/<name>.sp behind the corner's models and cells and returns every
+    `name = number` figure of its log."""
+    path = os.path.join(ROOT, "benches", f"{name}.sp")
+    if not os.path.exists(path):
+        fail(f"bench deck benches/{name}.sp is missing")
+    text = "\n".join([f"sst-tx {name} deck"] + header_lines() + deck_body(path, provided)) + "\n"
+    log = run_ngspice(os.path.join(run_dir, name), name, text)
+    try:
+        return cal.read_figures(log)
+    except ValueError as err:
+        fail(f"{name}: {err}")
+
+
+def replica_table(run_dir, provided, comparator=True):
+    """The replica's drop against count and the comparator's trip points, from the cal_rep and
+    cal_cmp decks; written as this run's table file (the model's input). Returns its path.
+    With comparator false the trip points are 0 V: an ideal comparator, the sign of the
+    replica's drop less V(rcal)."""
+    if comparator:
+        rep, cmp_ = run_parallel([lambda: deck_figures(run_dir, "cal_rep", provided),
+                                  lambda: deck_figures(run_dir, "cal_cmp", provided)])
+    else:
+        rep = deck_figures(run_dir, "cal_rep", provided)
+    try:
+        if comparator:
+            table = cal.replica_table(rep, cmp_)
+        else:
+            table = {"v_rcal_v": cal.figure(rep, "cal_rep_vrcal"), "trip_mode0_v": 0.0,
+                     "trip_mode1_v": 0.0,
+                     "rows": [(k, cal.figure(rep, f"cal_rep_drop_dn_k{k}"),
+                               cal.figure(rep, f"cal_rep_drop_up_k{k}")) for k in cal.COUNTS]}
+    except ValueError as err:
+        fail(f"replica table: {err}")
+    path = os.path.join(run_dir, "replica_table.txt")
+    source = "and cal_cmp decks" if comparator else "deck, an ideal comparator"
+    cal.write_table(path, table, f"benches/lane.py from this run's cal_rep {source}")
+    figure("cal_vrcal_v", table["v_rcal_v"])
+    if comparator:
+        figure("cal_trip_mode0_mv", table["trip_mode0_v"] * 1e3)
+        figure("cal_trip_mode1_mv", table["trip_mode1_v"] * 1e3)
+    return path
+
+
+def search(run_dir, table_path, n_post):
+    """The real tx_seq, tx_cal and tx_slicemap in Icarus on the table's decisions."""
+    try:
+        return logic.search(table_path, os.path.join(run_dir, f"search_n{n_post}"), n_post)
+    except (logic.BenchError, ValueError, OSError) as err:
+        fail(f"the logic's search: {err}")
+
+
+def print_codes(codes):
+    figure("cal_found_down", codes["found_down"])
+    figure("cal_found_up", codes["found_up"])
+    figure("cal_fail", int(codes["cal_fail"]))
+    figure("cal_kd", codes["kd"])
+    figure("cal_ku", codes["ku"])
+
+
+def clamp_n(ku, kd):
+    return (min(ku, kd) - 1) // 2
+
+
+def pulse_responses(run_dir, ku, kd, n_values, channel):
+    """Far-end pulse responses at each N, the settings spread over decks run side by side.
+    Returns (t_s, pulse_v by N, v_zero_v by N)."""
+    groups = [n_values[i::PARALLEL_RUNS] for i in range(PARALLEL_RUNS) if n_values[i::PARALLEL_RUNS]]
+
+    def job(group):
+        folder = os.path.join(run_dir, f"pulse_{channel}_n{'_'.join(map(str, group))}")
+        return pulse.run_pulses(folder, "pulse", ku, kd, group, channel, header_lines())[0]
+
+    pulses, zeros, grid = {}, {}, None
+    try:
+        for t_s, p, z in run_parallel([lambda g=g: job(g) for g in groups]):
+            grid = t_s
+            pulses.update(p)
+            zeros.update(z)
+    except ValueError as err:
+        fail(f"pulse responses ({channel}): {err}")
+    return grid, pulses, zeros
+
+
+def model_eyes(t_s, pulses, zeros):
+    """The model's PRBS7 inner eye (height_v, width_ui) at each N, and the best N."""
+    try:
+        eyes = {n: model_eye.prbs7_eye(t_s, pulses[n], zeros[n], UI_S) for n in sorted(pulses)}
+        best = model_eye.best_n([eyes[n][0] for n in sorted(eyes)])
+    except ValueError as err:
+        fail(f"model eye: {err}")
+    return eyes, sorted(eyes)[best]
+
 
 def run_blocks(run_dir, corner):
-    ku, kd, _ = SLICE_CODES[corner]
     provided = subckts_in(env("SIGNOFF_NETLIST"))
-    meas = {}
     seed = os.environ.get("SIGNOFF_SEED", "").strip()
     if seed:
-        # A mismatch sample serves the one row with samples (zout_mismatch): only the impedance
-        # deck runs; the other leaf benches and driver figures are judged on the nominal runs.
-        say(f"mismatch sample with seed {seed}: the impedance deck alone runs")
-        decks = ["driver_zout"]
-    else:
-        decks = LEAF_DECKS
-    for name in decks:
+        run_sample(run_dir, seed, provided)
+        return
+
+    for name in LEAF_DECKS:
         path = os.path.join(ROOT, "benches", f"{name}.sp")
         if not os.path.exists(path):
             fail(f"bench deck benches/{name}.sp is missing")
@@ -193,19 +308,235 @@ def run_blocks(run_dir, corner):
         values = parse_meas(log, names, name)
         for n in names:
             figure(n, values[n])
+
+    # calibration on transistors, the search in Icarus
+    table = replica_table(run_dir, provided)
+    codes = search(run_dir, table, 0)
+    print_codes(codes)
+    ku, kd = codes["ku"], codes["kd"]
+    n_values = list(range(clamp_n(ku, kd) + 1))
+
+    # the driver at the calibrated counts
+    decks = {"driver_zout": driver_decks.zout_deck(ku, kd),
+             "driver_rl": driver_decks.rl_deck(ku, kd),
+             "driver_deemph": driver_decks.deemph_deck(ku, kd, n_values)}
+
+    def driver_job(name):
+        text = decks[name]
+        lines = text.splitlines()
+        text = "\n".join([lines[0]] + header_lines() + driver_body(lines[1:], provided)) + "\n"
+        log = run_ngspice(os.path.join(run_dir, name), name, text)
+        return parse_meas(log, meas_names(lines), name)
+
+    meas = {}
+    for values in run_parallel([lambda n=n: driver_job(n) for n in decks]):
         meas.update(values)
-    if seed:
-        for z in measure.zout_figures(meas):
-            figure("zout_ohm", z)
-        return
-    driver = measure.driver_figures(meas, ku, kd)
+    try:
+        driver = measure.driver_figures(meas, ku, kd, n_values)
+    except ValueError as err:
+        fail(f"driver figures: {err}")
     for z in driver["zout_ohm"]:
         figure("zout_ohm", z)
     figure("return_loss_db", driver["return_loss_db"])
     figure("deemph_max_db", driver["deemph_max_db"])
     for e in driver["deemph_error_db"]:
         figure("deemph_error_db", e)
-    say(f"blocks at {corner}: slice codes Ku {ku}, Kd {kd} (static stand-ins for the logic's counts)")
+
+    # the model at the calibrated counts: 6 dB eye and best N, 9 dB statistical eye
+    eyes = {}
+    for channel in ("chan6db", "chan9db"):
+        t_s, pulses, zeros = pulse_responses(run_dir, ku, kd, n_values, channel)
+        eyes[channel], best = model_eyes(t_s, pulses, zeros)
+        tag = "6db" if channel == "chan6db" else "9db"
+        for n in n_values:
+            figure(f"model_eye_n{n}_{tag}_mv", eyes[channel][n][0] * 1e3)
+        figure(f"model_best_n_{tag}", best)
+        if channel == "chan6db":
+            figure("model_eye_height_mv", eyes[channel][best][0] * 1e3)
+            figure("model_eye_width_ui", eyes[channel][best][1])
+        else:
+            try:
+                width = stateye.statistical_eye_width_ui(t_s, pulses[best], zeros[best], UI_S)
+            except ValueError as err:
+                fail(f"statistical eye: {err}")
+            figure("model_eye_width_1e12_ui", width)
+    say(f"blocks at {corner}: counts found on the model by tx_cal in Icarus, Ku {ku}, Kd {kd}; "
+        "the 1e-12 width is an estimate (2 ps rms jitter, 2 mV rms noise, Gaussian tails)")
+
+
+def driver_body(lines, provided):
+    """A generated driver deck's lines with include paths made absolute and the leaf cells that
+    the netlist provides dropped."""
+    out = []
+    for line in lines:
+        m = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            target = m.group(1)
+            base = os.path.splitext(os.path.basename(target))[0].lower()
+            if target.startswith("spice/") and base in provided:
+                continue
+            line = f".include {os.path.join(ROOT, target)}"
+        out.append(line)
+    return out
+
+
+def sample_prefix():
+    """cal_rep and cal_cmp, idle on nodes of their own, as the first instances of a deck (in the
+    order the cal_rep and cal_cmp decks hold them)."""
+    return ["* the sample's replica and comparator, idle: drawn first, as in its other decks",
+            "vddi vddi 0 {vdd}",
+            "xrep " + " ".join(["0"] * 32),
+            "+ 0 0 0 vddi idle_repup idle_repdn vddi 0 cal_rep",
+            "xcmp idle_rcal idle_repup idle_repdn 0 0 0 0 idle_cmp vddi 0 cal_cmp",
+            "ridle_rcal idle_rcal 0 100"]
+
+
+def run_sample(run_dir, seed, provided):
+    """One mismatch sample calibrates itself: its own replica table and comparator trip points,
+    the search on them, then the impedance at the counts it found. Every deck of the sample
+    starts with the same instances of cal_rep and cal_cmp, in the same order, so that each device
+    draws the same mismatch in each deck: one sampled chip, simulated three times."""
+    say(f"mismatch sample with seed {seed}: replica, comparator, search, impedance")
+    table = replica_table(run_dir, provided)
+    codes = search(run_dir, table, 0)
+    print_codes(codes)
+    ku, kd = codes["ku"], codes["kd"]
+    lines = driver_decks.zout_deck(ku, kd, prefix=sample_prefix()).splitlines()
+    text = "\n".join([lines[0]] + header_lines() + driver_body(lines[1:], provided)) + "\n"
+    log = run_ngspice(os.path.join(run_dir, "driver_zout"), "driver_zout", text)
+    meas = parse_meas(log, meas_names(lines), "driver_zout")
+    try:
+        for z in measure.zout_figures(meas):
+            figure("zout_ohm", z)
+    except ValueError as err:
+        fail(f"zout: {err}")
+
+
+# --- calibration decisions on transistors --------------------------------------------------
+
+# the board's rcal in each case; None is open (the 3 mA source runs into its compliance)
+RCAL_CASES = {"nominal": 100.0, "high": 120.0, "low": 80.0, "open": None, "shorted": 0.0}
+CAN_FAIL = ("open", "shorted")
+STROBE_READ_S = 2.5e-9          # cmp is read this long after strobe's rising edge
+PHASE_SOURCE_OHM = 1000         # a small cell's output
+PHASE_EDGE_S = 100e-12
+# a decision this close to the threshold may go either way within the comparator's offset budget,
+# so it is counted apart and not judged
+OFFSET_BUDGET_V = 2e-3
+
+
+def case_table(table_path, case, vdd, run_dir):
+    """The replica table with V(rcal) of this rcal case: the nominal 3 mA times the resistor,
+    the rail where the source runs out of compliance (open), 0 V shorted."""
+    with open(table_path) as f:
+        lines = f.read().splitlines()
+    nominal = float(lines[1].split()[1])
+    ohm = RCAL_CASES[case]
+    v_rcal = vdd if ohm is None else nominal * ohm / 100.0
+    lines[0] = f"# benches/lane.py: {table_path} with rcal {case}"
+    lines[1] = f"v_rcal_v {v_rcal:.6f}"
+    path = os.path.join(run_dir, f"replica_table_{case}.txt")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path, v_rcal
+
+
+def decision_deck(case, pwl_lines, strobes, t_stop_s):
+    ohm = RCAL_CASES[case]
+    lines = [f"* calibration of rcal {case}: tx_cal's own waveforms from its Icarus run",
+             "vvdd vdd 0 {vdd}", "vvddb vddb 0 {vdd}",
+             "xrep eu0 eu1 eu2 eu3 eu4 eu5 eu6 eu7 eu8 eu9 eu10 eu11 eu12 eu13 eu14 eu15",
+             "+ ed0 ed1 ed2 ed3 ed4 ed5 ed6 ed7 ed8 ed9 ed10 ed11 ed12 ed13 ed14 ed15",
+             "+ half cal_on ical_up ical_dn repup repdn vdd 0 cal_rep",
+             "xcmp rcal repup repdn mode phi1 phi2 strobe cmp vdd 0 cal_cmp",
+             "xflop q qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1   ; tx_cal's first flop",
+             "cw_cmp cmp 0 5f   ; wire",
+             "xsrc rcal ical_up ical_dn vddb 0 cal_sources"]
+    if ohm is not None:
+        lines.append(f"rcal rcal 0 {max(ohm, 1e-3):g}   ; the board's resistor")
+    lines += pwl_lines
+    lines += [".option method=gear reltol=1e-4", f".tran 0.5n {t_stop_s * 1e9:.1f}n"]
+    for j, (t, mode, count, _) in enumerate(strobes):
+        lines.append(f".meas tran cal_dec_{j} find par('v(cmp) / v(vdd)') at={(t + STROBE_READ_S) * 1e9:.4f}n")
+    lines.append(f".meas tran cal_rcal_v find v(rcal) at={(strobes[0][0] - 5e-9) * 1e9:.4f}n")
+    return lines
+
+
+def run_cal_case(run_dir, case, table_path, vdd, provided):
+    """The search in Icarus on this case's table, then the same calibration on transistors driven
+    by tx_cal's own waveforms: each strobed cmp against the model's decision."""
+    folder = os.path.join(run_dir, case)
+    os.makedirs(folder, exist_ok=True)
+    path, v_rcal = case_table(table_path, case, vdd, folder)
+    codes = search(folder, path, 0)
+    try:
+        pwl_lines, strobes = logic.trace_pwl(codes["trace"], vdd, PHASE_SOURCE_OHM, PHASE_EDGE_S)
+    except (ValueError, OSError) as err:
+        fail(f"rcal {case}: the search's trace: {err}")
+    if not strobes:
+        fail(f"rcal {case}: the search made no decision")
+    t_stop = strobes[-1][0] + 2 * STROBE_READ_S
+    body = decision_deck(case, pwl_lines, strobes, t_stop)
+    includes = [f".include {os.path.join(ROOT, 'benches', 'cal_sources.sp')}",
+                f".include {os.path.expandvars(STDCELL_SPICE)}"]
+    for cell in ("cal_rep", "cal_cmp"):
+        if cell not in provided:
+            fail(f"the netlist lacks {cell}")
+    text = "\n".join([f"sst-tx calibration decisions, rcal {case}"] + header_lines() + includes
+                     + body) + "\n"
+    log = run_ngspice(folder, "decisions", text)
+    names = [f"cal_dec_{j}" for j in range(len(strobes))] + ["cal_rcal_v"]
+    values = parse_meas(log, names, f"decisions, rcal {case}")
+    drop = calibration.read_replica_table(path)["drop_v"]
+    judged = near = errors = 0
+    seen = set()
+    for j, (t, mode, count, model_cmp) in enumerate(strobes):
+        try:
+            bit = cal.decision(values[f"cal_dec_{j}"])
+        except ValueError as err:
+            fail(f"rcal {case}, decision {j} (mode {mode}, count {count}): {err}")
+        seen.add((mode, count, model_cmp))
+        if abs(drop[mode][count] - v_rcal) <= OFFSET_BUDGET_V:
+            near += 1
+            continue
+        judged += 1
+        errors += int(bit != model_cmp)
+    return {"codes": codes, "decisions": judged, "near": near, "errors": errors, "seen": seen,
+            "v_rcal": values["cal_rcal_v"], "v_rcal_model": v_rcal}
+
+
+def run_cal(run_dir, corner):
+    """The calibration blocks driven through whole calibrations by tx_cal's own waveforms, for
+    the board's rcal at 100 ohm, 20 % high and low, open and shorted. The search runs on an ideal
+    comparator's decisions, and each decision of cal_cmp must match that sign of the replica's
+    drop less V(rcal)."""
+    provided = subckts_in(env("SIGNOFF_NETLIST"))
+    vdd = float(env("SIGNOFF_VDD"))
+    table = replica_table(run_dir, provided, comparator=False)
+    cases = list(RCAL_CASES)
+    results = dict(zip(cases, run_parallel(
+        [lambda c=c: run_cal_case(run_dir, c, table, vdd, provided) for c in cases])))
+    decisions = sum(r["decisions"] for r in results.values())
+    near = sum(r["near"] for r in results.values())
+    errors = sum(r["errors"] for r in results.values())
+    unflagged = sum(1 for c in CAN_FAIL if not results[c]["codes"]["cal_fail"])
+    for case, r in results.items():
+        figure(f"cal_{case}_found_down", r["codes"]["found_down"])
+        figure(f"cal_{case}_found_up", r["codes"]["found_up"])
+        figure(f"cal_{case}_fail", int(r["codes"]["cal_fail"]))
+        figure(f"cal_{case}_rcal_mv", r["v_rcal"] * 1e3)
+        figure(f"cal_{case}_errors", r["errors"])
+    # the nominal search must have tried its answer and the count below it in each mode
+    nominal = results["nominal"]
+    for mode, key in ((0, "found_down"), (1, "found_up")):
+        answer = nominal["codes"][key]
+        if (mode, answer, 0) not in nominal["seen"] or (mode, answer - 1, 1) not in nominal["seen"]:
+            fail(f"mode {mode}: the nominal search did not try both sides of its answer {answer}")
+    figure("cal_decisions", decisions)
+    figure("cal_decisions_near", near)
+    figure("cal_decision_errors", errors)
+    figure("cal_unflagged", unflagged)
+    say(f"cal at {corner}: {decisions} decisions of cal_cmp on cal_rep, each against the model's")
 
 
 def gearbox_deck(run_dir, name, title, stim, provided):
@@ -286,16 +617,16 @@ def run_word(run_dir, corner, provided):
 
 # --- lane ---------------------------------------------------------------------------------
 
-def slice_ties(ku, kd, n):
-    """Static slice controls: thermometer enables from leg 0; the top n legs of those enabled
-    in both directions are post legs (architecture, Counts and codes). Tied through 1 kohm to
-    vddd or ground, standing in for the static outputs of the logic's slice map."""
+def slice_ties(codes):
+    """The slice map's outputs as static levels, each tied through 1 kohm (a cell's output) to
+    vddd or ground: en_up, en_dn and sel as tx_slicemap gave them."""
     lines = []
-    both = min(ku, kd)
-    for i in range(16):
-        lines.append(f"rtu{i} en_up{i} {'vddd' if i < ku else '0'} 1k")
-        lines.append(f"rtd{i} en_dn{i} {'vddd' if i < kd else '0'} 1k")
-        lines.append(f"rts{i} sel{i} {'vddd' if both - n <= i < both else '0'} 1k")
+    for name in ("en_up", "en_dn", "sel"):
+        legs = codes[name]
+        if len(legs) != 16 or any(b not in (0, 1) for b in legs):
+            fail(f"the slice map's {name} is not 16 bits: {legs}")
+        for i, b in enumerate(legs):
+            lines.append(f"rt{name}{i} {name}{i} {'vddd' if b else '0'} 1k")
     return lines
 
 
@@ -338,7 +669,61 @@ def din_sources(bits, t_first_capture_s, vdd, n_words):
 
 
 def run_lane(run_dir, corner):
-    ku, kd, n = SLICE_CODES[corner]
+    provided = subckts_in(env("SIGNOFF_NETLIST"))
+
+    # codes: replica table, the search on the model, pulse responses, best N, the slice map
+    table = replica_table(run_dir, provided)
+    found = search(run_dir, table, 0)
+    ku, kd = found["ku"], found["kd"]
+    n_values = list(range(clamp_n(ku, kd) + 1))
+    t_p, pulses, zeros = pulse_responses(run_dir, ku, kd, n_values, "chan6db")
+    eyes, best = model_eyes(t_p, pulses, zeros)
+    codes = search(run_dir, table, best)
+    print_codes(codes)
+    n = codes["n_post"]
+    if n != best or (codes["ku"], codes["kd"]) != (ku, kd):
+        fail(f"the slice map applied Ku {codes['ku']}, Kd {codes['kd']}, N {n}; "
+             f"the searches found Ku {ku}, Kd {kd} and the model's best N is {best}")
+    figure("lane_n_post", n)
+
+    # the energy row holds at tt alone: there the rest of tx_logic in run state is simulated
+    # beside the lane deck (about 16 CPU minutes); slow and fast print the data path's part
+    if corner == "tt":
+        with ThreadPoolExecutor(1) as pool:
+            logic_part = pool.submit(logic_energy.logic_energy,
+                                     os.path.join(run_dir, "logic_energy"), header_lines(),
+                                     float(env("SIGNOFF_VDD")))
+            height_v, parts = run_lane_deck(run_dir, corner, codes, provided)
+            try:
+                rest = logic_part.result()
+            except (ValueError, RuntimeError, OSError) as err:
+                fail(f"energy of the rest of tx_logic: {err}")
+        for part in ("cells", "clocks", "cal"):
+            if rest.get(f"{part}_pj_per_bit") is None:
+                fail(f"energy of the rest of tx_logic: no {part} part")
+            figure(f"energy_logic_{part}_pj_per_bit", rest[f"{part}_pj_per_bit"])
+        figure("energy_logic_pj_per_bit", rest["energy_pj_per_bit"])
+        figure("logic_energy_cpu_s", rest["cpu_s"])
+        figure("energy_pj_per_bit", sum(parts.values()) + rest["energy_pj_per_bit"])
+    else:
+        height_v, parts = run_lane_deck(run_dir, corner, codes, provided)
+        figure("energy_data_path_pj_per_bit", sum(parts.values()))
+
+    model_height_v = eyes[n][0]
+    figure("model_eye_height_mv", model_height_v * 1e3)
+    if not height_v > 0:
+        fail("the transistor eye is closed: no agreement to compute")
+    figure("model_eye_error_pct", abs(model_height_v - height_v) / height_v * 100)
+    say(f"lane at {corner}: Ku {ku}, Kd {kd}, N {n} from the logic's search on the model and the "
+        "model's best N; the data path's energy counts the gearbox cells, clock buffer, divider, "
+        "serialisers, retiming, muxes, pre-drivers and SST legs"
+        + ("; the total adds the rest of tx_logic in run state (16 ck300 cycles) with the "
+           "calibration blocks idle" if corner == "tt" else ""))
+
+
+def run_lane_deck(run_dir, corner, codes, provided):
+    """The corner's whole transistor deck at the slice map's outputs: bit comparison, eye and the
+    data path's energy. Returns (eye height in V, energy parts in pJ/bit)."""
     vdd = float(env("SIGNOFF_VDD"))
     bits = measure.prbs7(N_WORDS * WORD_BITS)
     t_cap = first_wclk_rise_s()
@@ -346,14 +731,11 @@ def run_lane(run_dir, corner):
     stim = ["* stimulus of this run, written by benches/lane.py"]
     stim += rstn_source(vdd)
     stim += din_sources(bits, t_cap, vdd, N_WORDS)
-    stim.append(f"* slice codes: Ku {ku}, Kd {kd}, N {n} (static stand-ins for the logic's codes)")
-    stim += slice_ties(ku, kd, n)
+    stim.append(f"* slice map: Ku {codes['ku']}, Kd {codes['kd']}, N {codes['n_post']}")
+    stim += slice_ties(codes)
     stim.append(f".tran {TRAN_STEP_S * 1e12:.0f}p {t_stop * 1e12:.0f}p")
-    text = gearbox_deck(run_dir, "lane", f"sst-tx lane at {corner}", stim,
-                        subckts_in(env("SIGNOFF_NETLIST")))
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_ngspice(run_dir, "lane", text, raw=True)
-    cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
+    text = gearbox_deck(run_dir, "lane", f"sst-tx lane at {corner}", stim, provided)
+    cpu_s = run_ngspice_cpu(run_dir, "lane", text, raw=True)[1]
     vec = read_raw(os.path.join(run_dir, "lane.raw"))
     for key in ("time", "v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(wclk)",
                 "i(vddd)", "i(vddc)", "i(vddp)", "i(vddtx)"):
@@ -390,11 +772,8 @@ def run_lane(run_dir, corner):
                       ("predrivers", "i(vddp)"), ("driver", "i(vddtx)")):
         parts[part] = measure.energy_pj_per_bit(t, -vdd * vec[src], t0, t1, COMPARED_BITS)
         figure(f"energy_{part}_pj_per_bit", parts[part])
-    figure("energy_pj_per_bit", sum(parts.values()))
     figure("lane_sim_cpu_s", cpu_s)
-    say(f"lane at {corner}: Ku {ku}, Kd {kd}, N {n} (static stand-ins); energy counts the gearbox "
-        "cells, clock buffer, divider, serialisers, retiming, muxes, pre-drivers and SST legs "
-        "(the rest of tx_logic is not built)")
+    return height_v, parts
 
 
 def compared_bits():
@@ -458,17 +837,19 @@ def channel_delay_s(t, v_near, v_far):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "word"):
-        print("usage: python3 benches/lane.py blocks|lane|word", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "word", "cal"):
+        print("usage: python3 benches/lane.py blocks|lane|word|cal", file=sys.stderr)
         sys.exit(2)
     corner = env("SIGNOFF_CORNER")
-    if corner not in SLICE_CODES:
-        fail(f"no slice codes for corner {corner}")
+    if corner not in CORNERS:
+        fail(f"unknown corner {corner}")
     run_dir = os.path.join(env("SIGNOFF_DIR"), sys.argv[1])
     if sys.argv[1] == "blocks":
         run_blocks(run_dir, corner)
     elif sys.argv[1] == "word":
         run_word(run_dir, corner, subckts_in(env("SIGNOFF_NETLIST")))
+    elif sys.argv[1] == "cal":
+        run_cal(run_dir, corner)
     else:
         run_lane(run_dir, corner)
 

@@ -27,7 +27,6 @@ __all__ = [
     "inner_eye",
     "energy_pj_per_bit",
     "driver_figures",
-    "DEEMPH_N_MAX",
 ]
 
 
@@ -347,10 +346,6 @@ def energy_pj_per_bit(t_s, p_w, t0_s, t1_s, n_bits):
 
 # --- the driver's figures from its near-end decks ----------------------------------------
 
-#: de-emphasis settings measured by the de-emphasis deck: N = 0 .. 5, the clamp
-#: floor((K - 1)/2) at K = 11 (architecture, Counts and codes)
-DEEMPH_N_MAX = 5
-
 _ZOUT_ORDER = (("p", "high"), ("p", "low"), ("n", "high"), ("n", "low"))
 
 
@@ -382,7 +377,7 @@ def zout_figures(meas):
     return zout
 
 
-def driver_figures(meas, ku, kd):
+def driver_figures(meas, ku, kd, n_list):
     """The specification's driver figures from the near-end decks' printed figures.
 
     meas maps each printed name to its value (names as ngspice prints them; case is
@@ -390,9 +385,9 @@ def driver_figures(meas, ku, kd):
       zout_ohm        [P high, P low, N high, N low]: zout_ohm of the readings
                       driver_zout_v_<side>_<state>_<plus|minus> and driver_zout_i_...
       return_loss_db  return_loss_db(driver_rl_zre_ohm + j driver_rl_zim_ohm), 100 ohm
-      deemph_db       [N = 0 .. 5]: deemph_db(driver_deemph_vt_n<N>, driver_deemph_vs_n<N>)
+      deemph_db       [N of n_list]: deemph_db(driver_deemph_vt_n<N>, driver_deemph_vs_n<N>)
       deemph_max_db   the largest of deemph_db
-      deemph_error_db [N = 0 .. 5]: |deemph_db - slice_ratio_db(ku, kd, N)|
+      deemph_error_db [N of n_list]: |deemph_db - slice_ratio_db(ku, kd, N)|
     Raises ValueError on any missing or non-finite figure.
     """
     if not isinstance(meas, dict):
@@ -403,7 +398,10 @@ def driver_figures(meas, ku, kd):
     rl = return_loss_db(z, 100.0)
     deemph = []
     error = []
-    for n in range(DEEMPH_N_MAX + 1):
+    settings = [_count("n", n) for n in n_list]
+    if not settings:
+        raise ValueError("n_list names no de-emphasis setting")
+    for n in settings:
         d = deemph_db(
             _figure(low, f"driver_deemph_vt_n{n}"), _figure(low, f"driver_deemph_vs_n{n}")
         )

@@ -3,7 +3,6 @@
 link model's PRBS7 eye from them."""
 
 import os
-import resource
 import sys
 
 import numpy as np
@@ -200,9 +199,7 @@ def read_pulses(vectors, n_values, channel):
 def run_pulses(run_dir, name, ku, kd, n_values, channel, header):
     """Runs the pulse deck in run_dir; returns read_pulses' result and the CPU seconds."""
     text = pulse_deck(ku, kd, n_values, channel, header)
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lane.run_ngspice(run_dir, name, text, raw=True)
-    cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
+    cpu_s = lane.run_ngspice_cpu(run_dir, name, text, raw=True)[1]
     vectors = read_raw(os.path.join(run_dir, f"{name}.raw"))
     return read_pulses(vectors, n_values, channel), cpu_s
 

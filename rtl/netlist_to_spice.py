@@ -1,22 +1,43 @@
 #!/usr/bin/env python3
-"""Write the synthesised tx_gearbox as a SPICE subcircuit of the kit's standard cells.
+"""Write a synthesised top as a SPICE subcircuit of the kit's standard cells.
 
-Usage: netlist_to_spice.py SYN_JSON CELL_SPICE > tx_gearbox.sp
+Usage: netlist_to_spice.py SYN_JSON CELL_SPICE [TOP] > NAME.sp
 
-SYN_JSON is Yosys's JSON of the mapped netlist (rtl/synth.tcl). CELL_SPICE is the kit's
-sg13g2_stdcell.spice: each instance's nodes follow that file's .subckt pin order, with the cells'
-VDD/VSS pins on the subcircuit's vdd/vss. Bus bits get flat names (din[3] -> din3). An output pin
-left open by synthesis gets its own net nc_<instance>_<pin>. The text depends only on the two
-inputs' contents (no date, no path), so the same sources give the same file on every run.
+SYN_JSON is Yosys's JSON of the mapped netlist. TOP is tx_gearbox (the default; rtl/synth.tcl)
+or tx_logic (rtl/synth_logic.tcl, the gearbox a blackbox), written as the subcircuit
+tx_logic_rest: tx_logic's ports less the gearbox's outputs, then the nets that tx_logic hands to
+the gearbox. CELL_SPICE is the kit's sg13g2_stdcell.spice: each instance's nodes follow that
+file's .subckt pin order, with the cells' VDD/VSS pins on the subcircuit's vdd/vss. Bus bits get
+flat names (din[3] -> din3), other characters than letters, digits and '_' become '_'
+(u_seq.state -> u_seq_state). An output pin left open by synthesis gets its own net
+nc_<instance>_<pin>. The text depends only on the inputs' contents (no date, no path), so the
+same sources give the same file on every run.
 """
 import json
 import re
 import sys
 from collections import Counter
 
-TOP = "tx_gearbox"
-PORT_ORDER = ["ck300", "rstn", "din", "dq_e", "dq_o", "wclk"]   # the subcircuit's order
 SUPPLY = {"VDD": "vdd", "VSS": "vss"}
+PORTS_PER_LINE = 22
+
+# subcircuit, RTL ports in the subcircuit's order, and the blackbox (instance type, the top's
+# ports that only it drives, its input pins whose nets become ports)
+TOPS = {
+    "tx_gearbox": {
+        "subckt": "tx_gearbox",
+        "ports": ["ck300", "rstn", "din", "dq_e", "dq_o", "wclk"],
+        "blackbox": None,
+    },
+    "tx_logic": {
+        "subckt": "tx_logic_rest",
+        "ports": ["ck300", "hclk", "rstn", "din", "reg_write", "reg_address", "reg_write_data",
+                  "reg_read_data", "cmp", "eu", "ed", "half", "cal_on", "mode", "phi1", "phi2",
+                  "strobe", "en_up", "en_dn", "sel"],
+        "blackbox": {"type": "tx_gearbox", "outputs": ["dq_e", "dq_o", "wclk"],
+                     "inputs": ["din", "rstn", "ck300"]},
+    },
+}
 
 
 def cell_pin_orders(spice_text):
@@ -30,15 +51,36 @@ def cell_pin_orders(spice_text):
     return orders
 
 
+def cell_transistors(spice_text):
+    """Number of MOS devices in every .subckt of the kit's cell file."""
+    counts, current = {}, None
+    for line in spice_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            counts[current] = 0
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "XxMm" and any("_lv_" in w or "_hv_" in w for w in words):
+            counts[current] += 1
+    return counts
+
+
 def natural_key(name):
     return [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", name)]
 
 
-def flat_names(module):
+def plain(name):
+    return re.sub(r"\W", "_", name)
+
+
+def flat_names(module, port_order):
     """Bit id -> net name: ports first, then the RTL's named wires, then n<bit>."""
     names = {}
     ports = module["ports"]
-    for port in PORT_ORDER:
+    for port in port_order:
         bits = ports[port]["bits"]
         for i, bit in enumerate(bits):
             names[bit] = port if len(bits) == 1 else f"{port}{i}"
@@ -48,7 +90,7 @@ def flat_names(module):
         bits = net["bits"]
         for i, bit in enumerate(bits):
             if isinstance(bit, int) and bit not in names:
-                names[bit] = name if len(bits) == 1 else f"{name}{i}"
+                names[bit] = plain(name) if len(bits) == 1 else f"{plain(name)}{i}"
     # A net without an RTL name that feeds one cell input is named after that cell's output and
     # pin: the D of flop hi_e_q0 is hi_e_q0_d.
     sinks = {}
@@ -71,21 +113,43 @@ def flat_names(module):
     return names
 
 
-def main(json_path, spice_path):
-    module = json.load(open(json_path))["modules"][TOP]
-    orders = cell_pin_orders(open(spice_path).read())
-    if sorted(module["ports"]) != sorted(PORT_ORDER):
-        raise SystemExit(f"netlist_to_spice: ports {sorted(module['ports'])} are not {PORT_ORDER}")
-    names = flat_names(module)
+def split_blackbox(module, top):
+    """The kit cells, and the blackbox's input nets that become ports (pin, bits), for a top
+    with a blackbox; checks that its outputs are the top's ports it alone drives."""
+    box = TOPS[top]["blackbox"]
+    cells = dict(module["cells"])
+    if box is None:
+        return cells, []
+    boxes = [name for name, cell in cells.items() if cell["type"] == box["type"]]
+    if len(boxes) != 1:
+        raise SystemExit(f"netlist_to_spice: {len(boxes)} instances of {box['type']}, want 1")
+    cell = cells.pop(boxes[0])
+    for pin in box["outputs"]:
+        if cell["connections"].get(pin) != module["ports"][pin]["bits"]:
+            raise SystemExit(f"netlist_to_spice: {box['type']} pin {pin} is not the port {pin}")
+    if sorted(cell["connections"]) != sorted(box["outputs"] + box["inputs"]):
+        raise SystemExit(f"netlist_to_spice: {box['type']} pins {sorted(cell['connections'])}")
+    box_bits = {b for pin in box["outputs"] for b in cell["connections"][pin]}
+    for other in cells.values():
+        for pin, bits in other["connections"].items():
+            if other["port_directions"][pin] == "output" and box_bits & set(bits):
+                raise SystemExit(f"netlist_to_spice: a cell drives {box['type']}'s output {pin}")
+    port_bits = {b for p in module["ports"].values() for b in p["bits"]}
+    handed = []
+    for pin in box["inputs"]:
+        bits = cell["connections"][pin]
+        if any(not isinstance(b, int) for b in bits):
+            raise SystemExit(f"netlist_to_spice: constant on {box['type']} pin {pin}")
+        if not all(b in port_bits for b in bits):
+            handed.append((pin, bits))
+    return cells, handed
 
-    def net(bit):
-        if not isinstance(bit, int):
-            raise SystemExit(f"netlist_to_spice: constant {bit!r} on a cell pin (expected tie cells)")
-        return names.get(bit, f"n{bit}")
 
-    # Name each instance after the net it drives where that net has an RTL name.
+def instance_names(module, cells, names, orders):
+    """(instance, cell type, Yosys cell name, cell) for each cell, each instance named after the
+    net it drives where that net has an RTL name."""
     instances, counts = [], Counter()
-    for cell in module["cells"].values():
+    for cell_name, cell in cells.items():
         ctype = cell["type"]
         if ctype not in orders:
             raise SystemExit(f"netlist_to_spice: {ctype} has no SPICE model in the kit's cell file")
@@ -98,11 +162,67 @@ def main(json_path, spice_path):
             short = ctype.replace("sg13g2_", "")
             inst = f"X{short}_{counts[short]}"
             counts[short] += 1
-        instances.append((inst, ctype, cell))
+        instances.append((inst, ctype, cell_name, cell))
+    return sorted(instances, key=lambda t: natural_key(t[0]))
+
+
+def read_top(json_path, spice_path, top):
+    """The top's module, its kit cells, net names, instances and subcircuit port groups."""
+    if top not in TOPS:
+        raise SystemExit(f"netlist_to_spice: top {top} is none of {sorted(TOPS)}")
+    spec = TOPS[top]
+    modules = json.load(open(json_path))["modules"]
+    if top not in modules:
+        raise SystemExit(f"netlist_to_spice: {json_path} holds no module {top}")
+    module = modules[top]
+    orders = cell_pin_orders(open(spice_path).read())
+    box = spec["blackbox"]
+    want = spec["ports"] + (box["outputs"] if box else [])
+    if sorted(module["ports"]) != sorted(want):
+        raise SystemExit(f"netlist_to_spice: ports {sorted(module['ports'])} are not {want}")
+    names = flat_names(module, want)
+    written = [b for port in spec["ports"] for b in module["ports"][port]["bits"]]
+    shared = sorted({names.get(b, str(b)) for b in written if written.count(b) > 1})
+    if shared:
+        raise SystemExit(f"netlist_to_spice: ports share a net ({shared}): a subcircuit can't")
+    cells, handed = split_blackbox(module, top)
+    instances = instance_names(module, cells, names, orders)
+    groups = []
+    for port in spec["ports"]:
+        bits = module["ports"][port]["bits"]
+        groups.append([port] if len(bits) == 1 else [f"{port}{i}" for i in range(len(bits))])
+    for _, bits in handed:
+        groups.append([names[b] for b in bits])
+    groups.append(["vdd", "vss"])
+    return module, names, instances, groups, orders
+
+
+def port_lines(subckt, groups):
+    """The .subckt line and its continuations: whole port groups, at most 22 names a line."""
+    lines, current = [], []
+    for group in groups:
+        while group:
+            if current and len(current) + len(group) > PORTS_PER_LINE:
+                lines.append(current)
+                current = []
+            take = group[:PORTS_PER_LINE - len(current)]
+            current += take
+            group = group[len(take):]
+    lines.append(current)
+    return [f".subckt {subckt} " + " ".join(lines[0])] + ["+ " + " ".join(l) for l in lines[1:]]
+
+
+def main(json_path, spice_path, top="tx_gearbox"):
+    module, names, instances, groups, orders = read_top(json_path, spice_path, top)
+
+    def net(bit):
+        if not isinstance(bit, int):
+            raise SystemExit(f"netlist_to_spice: constant {bit!r} on a cell pin (expected tie cells)")
+        return names.get(bit, f"n{bit}")
 
     lines_out = []
     cell_count = Counter()
-    for inst, ctype, cell in sorted(instances, key=lambda t: natural_key(t[0])):
+    for inst, ctype, _, cell in instances:
         nodes = []
         for pin in orders[ctype]:
             if pin in SUPPLY:
@@ -116,15 +236,9 @@ def main(json_path, spice_path):
         lines_out.append(f"{inst} {' '.join(nodes)} {ctype}")
         cell_count[ctype] += 1
 
-    ports = []
-    for port in PORT_ORDER:
-        bits = module["ports"][port]["bits"]
-        ports += [port] if len(bits) == 1 else [f"{port}{i}" for i in range(len(bits))]
-    ports += ["vdd", "vss"]
-
     # Fanout of each net (cell input pins it drives), for the header.
     fanout = Counter()
-    for _, _, cell in instances:
+    for _, _, _, cell in instances:
         for pin, bits in cell["connections"].items():
             if cell["port_directions"][pin] == "input":
                 fanout[net(bits[0])] += 1
@@ -133,25 +247,37 @@ def main(json_path, spice_path):
     internal = max((c for n, c in fanout.items() if n not in inputs), default=0)
 
     out = sys.stdout
-    out.write("* tx_gearbox: generated from rtl/tx_gearbox.sv by `make netlist` (rtl/synth.tcl, "
-              "rtl/netlist_to_spice.py). Do not edit.\n")
-    out.write("* 20:10 gearbox of the sst-tx lane as the kit's standard cells (sg13g2_stdcell, "
-              "mapped with the typical 1.20 V 25 C Liberty).\n")
-    out.write("* Ports: ck300 rstn din0..din19 in; dq_e0..dq_e4 dq_o0..dq_o4 wclk out; vdd vss.\n")
-    out.write("* The deck includes sg13g2_stdcell.spice and the kit's MOS models.\n")
     total = sum(cell_count.values())
     parts = ", ".join(f"{n} {c}" for c, n in sorted(cell_count.items()))
-    out.write(f"* Cells: {total} ({parts}).\n")
-    out.write(f"* Fanout in cell inputs: ck300 {fanout['ck300']}, rstn {fanout['rstn']}, "
-              f"largest internal net {internal}.\n")
-    out.write(f".subckt {TOP} " + " ".join(ports[:22]) + "\n")
-    out.write("+ " + " ".join(ports[22:]) + "\n")
+    if top == "tx_gearbox":
+        out.write("* tx_gearbox: generated from rtl/tx_gearbox.sv by `make netlist` (rtl/synth.tcl, "
+                  "rtl/netlist_to_spice.py). Do not edit.\n")
+        out.write("* 20:10 gearbox of the sst-tx lane as the kit's standard cells (sg13g2_stdcell, "
+                  "mapped with the typical 1.20 V 25 C Liberty).\n")
+        out.write("* Ports: ck300 rstn din0..din19 in; dq_e0..dq_e4 dq_o0..dq_o4 wclk out; vdd vss.\n")
+        out.write("* The deck includes sg13g2_stdcell.spice and the kit's MOS models.\n")
+        out.write(f"* Cells: {total} ({parts}).\n")
+        out.write(f"* Fanout in cell inputs: ck300 {fanout['ck300']}, rstn {fanout['rstn']}, "
+                  f"largest internal net {internal}.\n")
+    else:
+        mos = cell_transistors(open(spice_path).read())
+        transistors = sum(mos[c] * n for c, n in cell_count.items())
+        out.write("* tx_logic_rest: generated from rtl/tx_logic.sv and its modules by `make netlist` "
+                  "(rtl/synth_logic.tcl, rtl/netlist_to_spice.py). Do not edit.\n")
+        out.write("* tx_logic less tx_gearbox as the kit's standard cells (sg13g2_stdcell, mapped "
+                  "with the typical 1.20 V 25 C Liberty).\n")
+        out.write(f"* Cells: {total} ({parts}).\n")
+        out.write(f"* Transistors: {transistors}.\n")
+        out.write(f"* Fanout in cell inputs: ck300 {fanout['ck300']}, hclk {fanout['hclk']}, "
+                  f"largest internal net {internal}.\n")
+    for line in port_lines(TOPS[top]["subckt"], groups):
+        out.write(line + "\n")
     for line in lines_out:
         out.write(line + "\n")
-    out.write(f".ends {TOP}\n")
+    out.write(f".ends {TOPS[top]['subckt']}\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:])

@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "gen"))
 import common  # noqa: E402
 
 GENERATED = [("gen_div5.py", "div5.sp"), ("gen_ser5.py", "ser5.sp"),
-             ("gen_rtm_mux.py", "rtm_mux.sp")]
+             ("gen_rtm_mux.py", "rtm_mux.sp"), ("gen_cal.py", "cal_rep.sp"),
+             ("gen_cal.py", "cal_cmp.sp")]
 
 
 @pytest.mark.parametrize("script, deck", GENERATED)

@@ -192,16 +192,38 @@ def tied_high(lines, name):
             if l.split()[1].startswith(name) and l.split()[2] == "vddd"]
 
 
+def slice_map(ku, kd, n):
+    both = min(ku, kd)
+    return {"en_up": [int(i < ku) for i in range(16)], "en_dn": [int(i < kd) for i in range(16)],
+            "sel": [int(both - n <= i < both) for i in range(16)]}
+
+
 @pytest.mark.parametrize("ku,kd", [(12, 11), (11, 12)])
-def test_slice_ties_thermometer_and_top_post_legs(ku, kd):
-    lines = lane.slice_ties(ku, kd, 2)
+def test_slice_ties_follow_the_slice_map_leg_by_leg(ku, kd):
+    lines = lane.slice_ties(slice_map(ku, kd, 2))
     assert tied_high(lines, "en_up") == list(range(ku))
     assert tied_high(lines, "en_dn") == list(range(kd))
     assert tied_high(lines, "sel") == [9, 10]        # the top 2 of the 11 enabled both ways
+    assert len(lines) == 48 and all(l.split()[3] == "1k" for l in lines)
 
 
 def test_slice_ties_no_post_legs_at_n0():
-    assert tied_high(lane.slice_ties(11, 11, 0), "sel") == []
+    assert tied_high(lane.slice_ties(slice_map(11, 11, 0)), "sel") == []
+
+
+@pytest.mark.parametrize("name, legs", [("sel", [0] * 15), ("en_up", [1] * 15 + [2]),
+                                        ("en_dn", None)])
+def test_slice_ties_refuse_a_garbled_map(name, legs):
+    codes = slice_map(11, 11, 2)
+    codes[name] = legs
+    with pytest.raises((SystemExit, TypeError)):
+        lane.slice_ties(codes)
+
+
+def test_clamp_n_from_the_smaller_count():
+    assert lane.clamp_n(11, 11) == 5
+    assert lane.clamp_n(12, 10) == 4 and lane.clamp_n(10, 12) == 4
+    assert lane.clamp_n(16, 16) == 7
 
 
 def test_walking_one_pattern():

@@ -23,6 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure as m  # noqa: E402
+import driver_decks  # noqa: E402
 
 UI = 1.0 / 3e9
 NAN = float("nan")
@@ -428,6 +429,7 @@ def test_energy_garbled_raises(kw):
 
 
 ZOUT_ORDER = (("p", "high"), ("p", "low"), ("n", "high"), ("n", "low"))
+N_LIST = [0, 1, 2, 3, 4, 5]
 
 
 def synthetic_figures(z_sides, ku, kd, z_diff=complex(99.0, -9.0)):
@@ -443,7 +445,7 @@ def synthetic_figures(z_sides, ku, kd, z_diff=complex(99.0, -9.0)):
             meas[f"driver_zout_v_{tag}_{sign}"] = v0 - z * di
     meas["driver_rl_zre_ohm"] = z_diff.real
     meas["driver_rl_zim_ohm"] = z_diff.imag
-    for n in range(m.DEEMPH_N_MAX + 1):
+    for n in N_LIST:
         meas[f"driver_deemph_vt_n{n}"] = 0.6
         meas[f"driver_deemph_vs_n{n}"] = 0.6 * (1 - n / ku - n / kd)
     return meas
@@ -451,29 +453,29 @@ def synthetic_figures(z_sides, ku, kd, z_diff=complex(99.0, -9.0)):
 
 def test_driver_figures_known_answer_and_order():
     meas = synthetic_figures([48.0, 49.0, 51.0, 52.0], 12, 13)
-    f = m.driver_figures(meas, 12, 13)
+    f = m.driver_figures(meas, 12, 13, N_LIST)
     assert f["zout_ohm"] == pytest.approx([48.0, 49.0, 51.0, 52.0], abs=1e-9)
     assert f["return_loss_db"] == pytest.approx(m.return_loss_db(complex(99, -9)), abs=1e-12)
     assert f["deemph_max_db"] == pytest.approx(m.slice_ratio_db(12, 13, 5), abs=1e-9)
     assert max(f["deemph_error_db"]) < 1e-9
     # the wrong reference (Ku = Kd = 12, the specification's form with M + N = 12) misses
-    g = m.driver_figures(meas, 12, 12)
+    g = m.driver_figures(meas, 12, 12, N_LIST)
     assert max(g["deemph_error_db"]) > 0.5
 
 
 def test_driver_figures_takes_the_largest_de_emphasis_wherever_it_is():
     meas = synthetic_figures([50.0] * 4, 11, 11)
-    assert m.driver_figures(meas, 11, 11)["deemph_max_db"] == pytest.approx(
+    assert m.driver_figures(meas, 11, 11, N_LIST)["deemph_max_db"] == pytest.approx(
         m.slice_ratio_db(11, 11, 5), abs=1e-9)                # largest at N = 5, the last
     meas["driver_deemph_vs_n0"] = 0.006                       # now largest at N = 0, the first
-    f = m.driver_figures(meas, 11, 11)
+    f = m.driver_figures(meas, 11, 11, N_LIST)
     assert f["deemph_max_db"] == pytest.approx(40.0, abs=1e-9)
     assert f["deemph_error_db"][0] == pytest.approx(40.0, abs=1e-9)
 
 
 def test_driver_figures_accepts_names_as_printed_in_any_case():
     meas = {k.upper(): v for k, v in synthetic_figures([50.0] * 4, 11, 11).items()}
-    assert m.driver_figures(meas, 11, 11)["zout_ohm"] == pytest.approx([50.0] * 4)
+    assert m.driver_figures(meas, 11, 11, N_LIST)["zout_ohm"] == pytest.approx([50.0] * 4)
 
 
 @pytest.mark.parametrize("drop", ["driver_zout_v_n_low_minus", "driver_zout_i_p_high_plus",
@@ -483,18 +485,18 @@ def test_driver_figures_missing_figure_raises(drop):
     meas = synthetic_figures([50.0] * 4, 11, 11)
     del meas[drop]
     with pytest.raises(ValueError):
-        m.driver_figures(meas, 11, 11)
+        m.driver_figures(meas, 11, 11, N_LIST)
 
 
 def test_driver_figures_garbled_raises():
     meas = synthetic_figures([50.0] * 4, 11, 11)
     meas["driver_rl_zre_ohm"] = NAN
     with pytest.raises(ValueError):
-        m.driver_figures(meas, 11, 11)
+        m.driver_figures(meas, 11, 11, N_LIST)
     with pytest.raises(ValueError):
-        m.driver_figures(list(meas.items()), 11, 11)
+        m.driver_figures(list(meas.items()), 11, 11, N_LIST)
     with pytest.raises(ValueError):
-        m.driver_figures(synthetic_figures([50.0] * 4, 11, 11), 11, 0)
+        m.driver_figures(synthetic_figures([50.0] * 4, 11, 11), 11, 0, N_LIST)
 
 
 def test_zout_figures_alone_known_answer_order_and_missing():
@@ -515,11 +517,10 @@ LEAVES = ("spice/predrv.sp", "spice/sst_out.sp")   # the transistor driver's lea
 VDD = 1.2
 
 
-def stand_in_deck(name):
-    """The deck's text with the stand-in included in place of spice/tx_driver.sp, the
+def stand_in_deck(text):
+    """A generated deck's text with the stand-in included in place of spice/tx_driver.sp, the
     transistor leaves left out, other includes made absolute, and the corner's vdd."""
-    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as f:
-        lines = f.read().splitlines()
+    lines = text.splitlines()
     out = [lines[0], f".param vdd={VDD}"]
     swapped = 0
     for line in lines[1:]:
@@ -533,18 +534,18 @@ def stand_in_deck(name):
                 continue
             else:
                 path = os.path.join(ROOT, target)
-                assert os.path.exists(path), f"{name}: included file {target} is missing"
+                assert os.path.exists(path), f"included file {target} is missing"
                 line = f".include {path}"
         out.append(line)
-    assert swapped == 1, f"{name} does not include spice/tx_driver.sp once"
+    assert swapped == 1, "the deck does not include spice/tx_driver.sp once"
     return "\n".join(out) + "\n"
 
 
-def run_deck(name, tmp_path):
-    """Runs the deck on the stand-in in plain ngspice; returns its .meas figures. A missing
-    ngspice, an error or a failed or missing .meas fails the test."""
+def run_deck(name, deck_text, tmp_path):
+    """Runs a generated deck on the stand-in in plain ngspice; returns its .meas figures. A
+    missing ngspice, an error or a failed or missing .meas fails the test."""
     assert shutil.which("ngspice"), "ngspice is not on PATH: the deck tests cannot run"
-    text = stand_in_deck(name)
+    text = stand_in_deck(deck_text)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / f"{name}.sp").write_text(text)
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path,
@@ -566,7 +567,7 @@ def run_deck(name, tmp_path):
 
 
 def test_zout_deck_on_stand_in_reads_50_ohm_not_37_5(tmp_path):
-    meas = run_deck("driver_zout", tmp_path)
+    meas = run_deck("driver_zout", driver_decks.zout_deck(12, 13), tmp_path)
     for side, state in ZOUT_ORDER:
         tag = f"{side}_{state}"
         args = [meas[f"driver_zout_{q}_{tag}_{s}"] for s in ("plus", "minus") for q in ("v", "i")]
@@ -580,7 +581,7 @@ def test_zout_deck_on_stand_in_reads_50_ohm_not_37_5(tmp_path):
 
 
 def test_rl_deck_on_stand_in_gives_the_known_network(tmp_path):
-    meas = run_deck("driver_rl", tmp_path)
+    meas = run_deck("driver_rl", driver_decks.rl_deck(12, 13), tmp_path)
     # by hand: each side is 50 ohm to ac ground with the 200 fF pad across it, so
     # Z = 2 / (1/50 + j w 200 fF) at 1.5 GHz: 99.12 - j 9.34 ohm, |Gamma| = 0.0471, 26.5 dB
     w = 2 * math.pi * 1.5e9
@@ -593,16 +594,39 @@ def test_rl_deck_on_stand_in_gives_the_known_network(tmp_path):
 
 
 def test_deemph_deck_on_stand_in_gives_the_slice_ratio(tmp_path):
-    meas = run_deck("driver_deemph", tmp_path)
-    for n in range(m.DEEMPH_N_MAX + 1):
+    n_list = [0, 1, 2, 3, 4, 5]
+    meas = run_deck("driver_deemph", driver_decks.deemph_deck(12, 13, n_list), tmp_path)
+    for n in n_list:
         assert meas[f"driver_deemph_vt_n{n}"] == pytest.approx(0.6, abs=1e-4)
         d = m.deemph_db(meas[f"driver_deemph_vt_n{n}"], meas[f"driver_deemph_vs_n{n}"])
-        assert d == pytest.approx(m.slice_ratio_db(11, 11, n), abs=0.01)
+        assert d == pytest.approx(m.slice_ratio_db(12, 13, n), abs=0.01)
     # the three decks together through driver_figures
-    meas.update(run_deck("driver_zout", tmp_path))
-    meas.update(run_deck("driver_rl", tmp_path))
-    f = m.driver_figures(meas, 11, 11)
+    meas.update(run_deck("driver_zout", driver_decks.zout_deck(12, 13), tmp_path))
+    meas.update(run_deck("driver_rl", driver_decks.rl_deck(12, 13), tmp_path))
+    f = m.driver_figures(meas, 12, 13, n_list)
     assert f["zout_ohm"] == pytest.approx([50.0] * 4, abs=0.05)
-    assert f["deemph_max_db"] == pytest.approx(m.slice_ratio_db(11, 11, 5), abs=0.01)
+    assert f["deemph_max_db"] == pytest.approx(m.slice_ratio_db(12, 13, 5), abs=0.01)
     assert max(f["deemph_error_db"]) < 0.01
     assert f["return_loss_db"] == pytest.approx(26.54, abs=0.01)
+
+
+def test_driver_decks_tie_the_slice_controls_to_the_codes():
+    up, down, sel = driver_decks.slice_nodes(12, 10, 3)
+    assert up == ["vddp"] * 12 + ["0"] * 4
+    assert down == ["vddp"] * 10 + ["0"] * 6
+    assert sel == ["0"] * 7 + ["vddp"] * 3 + ["0"] * 6      # the top 3 of the 10 on both ways
+
+
+@pytest.mark.parametrize("ku, kd, n", [(0, 11, 0), (17, 11, 0), (11, 11, 11), (11, 11, -1),
+                                       (11.0, 11, 0), (11, "11", 0)])
+def test_driver_decks_refuse_impossible_codes(ku, kd, n):
+    with pytest.raises(ValueError):
+        driver_decks.slice_nodes(ku, kd, n)
+    with pytest.raises(ValueError):
+        driver_decks.deemph_deck(ku, kd, [n])
+
+
+def test_deemph_deck_refuses_no_or_repeated_settings():
+    for n_list in ([], [0, 2, 2]):
+        with pytest.raises(ValueError):
+            driver_decks.deemph_deck(11, 11, n_list)

@@ -101,3 +101,82 @@ corner they came from (schematic simulations; no layout exists yet).
   a test checks that each committed deck is its generator's output. The rtm_mux figures at tt
   after the fix (sim rtm_mux, tt): glitch 0.78 mV, main/post skew 2.46 ps, y/yb skew 2.45 ps,
   latch clock-to-Q 103 ps, against 0.8, 2.4, 2.4 and 103 in the datasheet from before it.
+
+## Leaf benches under the lane's clock
+- **The shift path's set-up was measured through d.** The ser5 bench toggled d with ld high;
+  a stage's real shift input is sh with ld low, driven by the stage before it, and a rising sh
+  fights the rail-side sh device. Measured through sh at both word values the set-up at slow is
+  283 ps, not 202, and the ser5 window margin 237 ps against its 216.7 ps row (ser5 bench,
+  slow). No circuit change was needed.
+- **The benches fed clkbuf a rail-to-rail clock.** clkbuf's delay at slow is 239 ps with it and
+  361 ps with the lane's 0.7 to 1.1 V clock, past half a period, so edge searches that started
+  from source times could catch the wrong ck edge. Fix: every bench that carries clkbuf takes the
+  lane's clock and counts ck crossings; an edge check forces the row figures to fail when a
+  counted edge does not answer its source edge.
+- **The lane's clock started at 0.7 V lost a ck edge at slow** in the ser5 bench (ck rose at
+  0.23 ns and stayed high until 1.52 ns) because clkbuf's AC-coupled input starts unbiased. Fix:
+  the benches start the same clock at its 0.9 V mid-level; the steady clock is the lane's.
+
+## cal_rep and cal_cmp
+- **Bench source 1.6 % high.** Simple mirrors of the kit's MOS move 4 %/V even at L = 1 um.
+  Fix: a cascoded PMOS source and a regulated NMOS sink (currents within 0.2 %).
+- **Source overshoot to 7.2 mA** at count 8 at slow after losing compliance at low counts: about
+  190 pF of mirror gates fed by 0.5 mA. Fix: L = 0.5 um units, 1 mA references, 40 ns a count.
+- **Replica switch too small.** 40 um passed far less than 6 mA at 0.7 V of gate drive. Fix:
+  NMOS switches of 480 um on both sides (5.991 mA at slow, count 8).
+- **Wrong decisions from a shared node name** (the sampling phase and the flop's slave node).
+  Fix: renamed; the slave keeper also got its second inversion.
+- **"Timestep too small" from the enable's hold node.** Three series long PMOS left weakly held
+  middle nodes that coupling drove to -9.7 V. Fix: a NOR3, one weak PMOS into a 150 fF cmim.
+- **Small inputs read as 1.** The output stage was a NAND with the enable, its threshold far above
+  the last stage's zeroed level. Fix: the output stage is a copy of the last amplifier stage.
+- **Zeroing after a rail decision took 44 of 53 ns at slow.** Fix: larger zeroing and input
+  switches and 0.27 mA in the first stage; the phi1 margin is 30 ns at slow.
+- **"Timestep too small" at random points.** The output copy and the flop's master sat balanced
+  at their trip point during zeroing, a chain of gain about 1000. Fix: d is held high while
+  zeroing.
+- **Phi1 margin read 5 to 10 ns low.** The trapezoidal rule at 0.5 ns steps leaves a 50 to 80 uV
+  tail on the summing node. Fix: both decks use gear.
+- **ngspice refused the comparator deck**: at most 99 par() calls a file. Fix: a B-source probe
+  and .meas param.
+
+## Logic
+- **The next trial count reached eu/ed one cycle late.** A plain two-flop synchroniser on cmp
+  followed by the search update put the count on the legs in cycle 1 of the next decision. Fix:
+  the first flop samples cmp one cycle after strobe; the second is the search's own registers,
+  fed through one select between both outcomes computed in advance. cal_cmp must settle cmp
+  within about 2.8 ns of strobe rising (it does: cal bench).
+- **A late time-out left the found counts on the driver.** The counts were taken from tx_cal in
+  any state. Fix: tx_seq applies the found counts only in the de-emphasis and run states.
+
+## Model and pulse bench
+- **The first pulse deck took 124 s for one driver** at a uniform 2 ps step, which ngspice applies
+  to the whole run. Fix: source breakpoints every 5 ps through the edges and 20 ps in the tail,
+  checked against a 2 ps run (2.1 mV at the peak, 0.2 mV of eye).
+- **Probability lost at the top of the ISI distribution**: its voltage grid was too short. The
+  probability-sum check caught it; the grid is now sized per cursor.
+
+## Calibration bench
+- **The comparator fault crashed the bench instead of failing its row.** With cal_cmp's mode-1
+  inputs swapped, the comparator deck could not place a trip point, so the cal bench stopped
+  before any decision was compared. Cause: the bench built its model from the measured trip
+  points. Fix: the cal bench checks every decision against an ideal comparator, the sign of the
+  replica's drop less V(rcal), and leaves unjudged (printed apart) the decisions within the
+  comparator's 2 mV offset budget of the threshold, which may go either way: at slow count 12
+  sits 1.7 mV below V(rcal). The fault now reads 9 wrong decisions at tt (sim cal, tt).
+
+## Energy of the rest of tx_logic
+- **No operating point for 18,800 PSP devices.** With .ic on about 10,000 nodes (then on the 314
+  flops alone) Newton stopped on a singular matrix at flop-internal nodes and gmin stepping ran
+  for minutes. Fix: no operating point; every node starts at 0 V.
+- **uic with .ic collapsed every node towards 0 V** on the first step (a two-flop deck showed
+  it): ngspice starts the PSP charges from 0 V. Fix: each flop's slave node is set by a 200 uA
+  current from 0.2 to 1.0 ns that is exactly 0 A afterwards; the clocks start at 30 ns.
+- **Ramping the supplies with the setting currents failed** ("timestep too small" at 0.43 ns,
+  18,800 devices in subthreshold together). Fix: supplies at full value from t = 0.
+- **sel0 came out unconnected** in the subcircuit: sel0 and sel1 are constant and shared one
+  tie-cell net, and a subcircuit cannot give two ports one node. Fix: one tie cell a constant bit,
+  and the netlist writer stops on two ports sharing a net.
+- **A looser tolerance did not pay.** reltol 5e-3 stopped with "timestep too small"; 1e-2 cut the
+  CPU by 40 % and moved the energy by 1.7 %. The default stays, at about 16 CPU minutes a run;
+  so the figure is simulated at tt, where the energy row holds, beside the lane deck.
