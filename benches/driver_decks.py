@@ -62,7 +62,7 @@ def zout_deck(ku, kd, prefix=()):
              "+ 3.5n 0 3.55n 1m 4.0n 1m 4.05n -1m 4.5n -1m 4.55n 0)",
              "istep_n 0 padn pwl(0 0 1.5n 0 1.55n 1m 2.0n 1m 2.05n -1m 2.5n -1m 2.55n 0",
              "+ 4.5n 0 4.55n 1m 5.0n 1m 5.05n -1m 5.5n -1m 5.55n 0)", "",
-             ".tran 2p 5.5n", ""]
+             ".tran 10p 5.5n", ""]
     readings = [("p_high", "padp", "vsense_p", (0.95, 1.45)),
                 ("n_low", "padn", "vsense_n", (1.95, 2.45)),
                 ("p_low", "padp", "vsense_p", (3.95, 4.45)),
@@ -133,5 +133,5 @@ def deemph_deck(ku, kd, n_list):
                  f".meas tran driver_deemph_vs_n{n} find par('v(padp{n})-v(padn{n})') "
                  f"when v(last{n})=0 rise=1"]
     # rel=10 relaxes the probe lines' breakpoints, which otherwise double the run time
-    lines += ["", ".tran 2p {12*ui}", "", *meas, ".end"]
+    lines += ["", ".tran 10p {12*ui}", "", *meas, ".end"]
     return "\n".join(lines) + "\n"

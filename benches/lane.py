@@ -381,13 +381,13 @@ def driver_body(lines, provided):
 
 
 def sample_prefix():
-    """cal_rep and cal_cmp, idle on nodes of their own, as the first instances of a deck (in the
-    order the cal_rep and cal_cmp decks hold them)."""
-    return ["* the sample's replica and comparator, idle: drawn first, as in its other decks",
+    """cal_cmp and cal_rep, idle on nodes of their own, as the first instances of a deck (in the
+    order the cal_rep deck holds them; the cal_cmp deck holds cal_cmp alone, first)."""
+    return ["* the sample's comparator and replica, idle: drawn first, as in its other decks",
             "vddi vddi 0 {vdd}",
+            "xcmp idle_rcal idle_repup idle_repdn 0 0 0 0 idle_cmp vddi 0 cal_cmp",
             "xrep " + " ".join(["0"] * 32),
             "+ 0 0 0 vddi idle_repup idle_repdn vddi 0 cal_rep",
-            "xcmp idle_rcal idle_repup idle_repdn 0 0 0 0 idle_cmp vddi 0 cal_cmp",
             "ridle_rcal idle_rcal 0 100"]
 
 

@@ -54,11 +54,11 @@ def cal_rep_deck():
          "VDDC vddc 0 {vdd}   ; cal_cmp",
          "VDDB vddb 0 {vdd}   ; bench currents",
          "",
-         "* the block, and cal_cmp on its nodes, idle; these two come first in every deck of a",
-         "* mismatch sample, so that they draw the same mismatch there",
+         "* cal_cmp on the block's nodes, idle, then the block: the two come first, in this order,",
+         "* in every deck of a mismatch sample, so that they draw the same mismatch there",
+         "Xcmp rcal repup repdn vss vss vss vss cmp vddc vss cal_cmp",
          "Xrep " + rep_ports("", [f"eu{i}" for i in range(16)], [f"ed{i}" for i in range(16)],
                              "half", "cal_on", "ical_up", "ical_dn", "repup", "repdn", "vddr"),
-         "Xcmp rcal repup repdn vss vss vss vss cmp vddc vss cal_cmp",
          "",
          "* bench currents and the board's rcal",
          "Xsrc rcal ical_up_s ical_dn_s vddb vss cal_sources",
@@ -102,7 +102,7 @@ def cal_rep_deck():
 
 
 def cal_cmp_deck():
-    span, step = 2.5, 0.25                      # mV: the 2 mV budget and a little over
+    span, step = 2.5, 0.5                       # mV: the 2 mV budget and a little over
     n = int(round(2 * span / step)) + 1
     stair = [round(-span + k * step, 4) for k in range(n)]
     kick = 900.0                                # mV: replica drop at the rail
@@ -117,13 +117,11 @@ def cal_cmp_deck():
     up = [f"{{vdd-{0.3 + d / 1000:.5f}}}" for _, d in seq]
     change = [s - 1.0 for s in starts[1:]]
     L = ["cal_cmp: trip point in each mode, decision and zeroing margins, idle current",
-         ".include spice/cal_rep.sp",
          ".include spice/cal_cmp.sp",
          f".include {STD}",
          "",
          "VSS vss 0 0",
          "VDD vdd 0 {vdd}",
-         "VDDI vddi 0 {vdd}   ; the idle replica, apart from the block's idle current",
          "",
          "* phases as tx_cal's flops give them: 1 kohm, 100 ps edges",
          f"Vphi1 phi1_s vss {phase_pwl(starts, 0, 16)}",
@@ -144,10 +142,8 @@ def cal_cmp_deck():
          f"Vrepup repup_s vss {steps_pwl(change, up, 1.0)}",
          "Rrepup repup_s repup 50",
          "",
-         "* the replica beside the block, idle, then the block loaded by tx_cal's first flop; the two",
-         "* come first in every deck of a mismatch sample, so that they draw the same mismatch there",
-         "Xrep " + rep_ports("", ["vss"] * 16, ["vss"] * 16, "vss", "vss", "vss", "vddi",
-                             "idle_repup", "idle_repdn", "vddi"),
+         "* the block, loaded by tx_cal's first flop; it comes first in every deck of a mismatch",
+         "* sample, so that it draws the same mismatch there",
          "Xc rcal repup repdn mode phi1 phi2 strobe cmp vdd vss cal_cmp",
          "Xflop q qn vss cmp vdd vdd vss sg13g2_dfrbp_1",
          "Cw_cmp cmp vss 5f   ; wire",

@@ -4,7 +4,7 @@ The reference design is the 16 Gb/s SerDes transmitter for ADCs by Han Jiali et
 al., "A 16 Gb/s SerDes Transmitter for High-Speed and High-Precision Analog-to-Digital
 Converters" (title translated from Chinese), Journal of Xi'an Jiaotong University, 58(9),
 173-182, 2024, DOI 10.7652/xjtubxb202409017. Section numbers below are the paper's. Figures
-name their run; all are from schematic simulations (no block is drawn yet).
+name their run; all are from schematic simulations (no block is drawn yet) or from the model.
 
 ## Rate, kit and swing
 3 Gb/s instead of 16: the half-rate clock is 1.5 GHz and the parallel clock 300 MHz, which
@@ -19,16 +19,15 @@ and separate pull-up and pull-down counts (Ku, Kd), because at 1.2 V the PMOS an
 apart over corners; the slice-ratio value is then -20 lg(1 - N/Ku - N/Kd) (design review R4).
 - Leg: rppd w = 1 um, l = 1.57 um (473 ohm at tt, of which 70 ohm are the two contact heads),
   NMOS 9.6 um (8 fingers), PMOS 26.4 um (12 fingers), 550 ohm a leg at tt with 86 % in the
-  rppd (sst_leg bench, tt). The 1 um rppd is the one the replica will copy, so its width error
+  rppd (sst_leg bench, tt). The 1 um rppd is the one the replica copies, so its width error
   cancels in calibration; a wider one adds about 0.7 fF a leg on the pad.
-- Counts the calibration will need (sst_leg bench, leg resistance / 50 ohm): 11.0 at tt, 12.4
-  at slow, 9.8 at fast. The architecture estimated about 14 at slow and 9 at fast; the rppd
-  carries more of the leg here (86 % at tt), so the counts spread less. All stay inside 8..16.
+- Counts the calibration needs (sst_leg bench, leg resistance / 50 ohm): 11.0 at tt, 12.4
+  at slow, 9.8 at fast; the search finds 11, 12 and 10 (blocks bench). The architecture
+  estimated about 14 at slow and 9 at fast; the rppd carries more of the leg here (86 % at tt),
+  so the counts spread less. All stay inside 8..16.
 - Pre-driver: d = sel ? !post : main by two equal tri-state inverters (m and pb), then NOR2 and
   NAND2 with the enables, then inverters of 10/5 um (pg) and 4.8/2.4 um (ng); main/post skew
   0.5 ps (predrv bench).
-- Until calibration exists the lane and the driver decks run at Ku = Kd = 11 at every corner.
-  At slow and fast that count misses 45..55 ohm (see the results table and signoff/pending).
 
 ## Clock path (sec. 2.1, 2.2)
 Kept: the AC-coupled CMOS input with a feedback resistor that biases the first inverter at its
@@ -72,6 +71,11 @@ On the same netlist at tt (sim lane, schematic) the two gave: eye height 520.3 m
 519.8 mV (20 ps), eye width 0.844 and 0.828 UI (one step of the 64-phase scan apart), energy
 6.020 and 6.032 pJ/bit, 0 errors in 127 bits both; CPU time 2225 s and 1075 s.
 
+The driver's impedance and de-emphasis decks take a 10 ps largest step for the same reason. At
+tt, Ku = Kd = 11 (direct ngspice runs of the generated decks): the impedance readings agreed with
+a 2 ps run to seven digits (53 s against 16 s of CPU), and the de-emphasis levels within 0.02 mV,
+0.003 dB at N = 5 (272 s against 105 s).
+
 ## Resistor-model warnings in the driver decks
 The driver decks' logs (driver_zout at tt, sim driver_zout) carry one warning per rppd of
 sst_out, "V(i1,c) voltage is greater than specified by vmax". The kit's rppd model sets no vmax,
@@ -80,14 +84,39 @@ attempt at the operating point, before ngspice's dynamic gmin stepping, which th
 (padp 0.900 V, padn 0.299 V in the same deck run as .op alone). The sst_leg bench, which starts
 from a simpler point, shows none. They are read as harmless; no figure depends on them.
 
-## Calibration: rules for the blocks not built yet
-From the second review of the plan (Second review of the plan: cases that held, case 1):
-- cmp = 1 means the replica's drop exceeds V(rcal), in both modes (mode 0: V(repdn) > V(rcal);
-  mode 1: VDD - V(repup) > V(rcal)); the search moves up on cmp = 1, and its result is the
-  smallest count with cmp = 0.
-- Phase lengths in ck300 cycles, named parameters of tx_cal: phi1 16, gap 1, phi2 24, strobe 1,
-  gap 1 (43 cycles, 143 ns a decision, inside 200 ns). cal_cmp resolves within them at every
-  corner and its bench prints the margin.
-- cal_cmp's bench is driven by tx_cal's own waveforms and checks each decision.
-- cal_rep copies the leg exactly: rppd w = 1 um, l = 1.57 um; PMOS 26.4 um, 12 fingers;
-  NMOS 9.6 um, 8 fingers.
+## Calibration (sec. 3.3): replica, comparator and search
+Kept: the one-step self-calibration of the reference design, a replica of the driver's legs fed
+currents in a 1:2 ratio against an off-chip 100 ohm resistor, a self-zeroing switched-capacitor
+comparator and a binary search in logic. Changed:
+- Two searches, pull-down then pull-up, because at 1.2 V the PMOS and NMOS move apart over the
+  corners; the reference design calibrates the pull-down alone.
+- A half leg (the same transistors at half width and two leg resistors in series) is on during
+  the search, so the comparison trips half a count early and the search rounds to the nearest
+  count. The result is the smallest count in 0..16 whose drop is below V(rcal), or 17; a result
+  of 17 or below 8 sets cal_fail and the driver keeps 11 legs.
+- cmp = 1 means the replica's drop exceeds V(rcal) in both modes (the count is still too small).
+  Mode 1 compares vdd - V(repup) with V(rcal) through a second input capacitor that samples
+  repup and then vdd, so the supply cancels. Phases are counted in ck300 cycles: phi1 16, a gap
+  of 1, phi2 24, strobe 1, a gap of 1 (143 ns a decision).
+- The bench currents pass through 480 um NMOS switches only while cal_on is high, so the
+  replica draws nothing in run (0.04 uA at tt, 0.34 uA at slow; cal_rep deck).
+- The comparator is three zeroed inverter stages on two 1 pF MIM capacitors, a copy of the last
+  stage held high while zeroing, and a flop on strobe's rising edge; it is powered only while a
+  phase is active. Residual trip point -0.375 mV at tt and slow, -0.625 mV at fast, against a
+  2 mV budget (cal_cmp deck, sim at each corner).
+
+The kit's rppd mismatch model draws its standard-deviation multipliers from gauss(1, 1, 1),
+whose mean is one standard deviation, not zero: every mismatch sample's resistors sit about
++0.85 % above the nominal (200 rppd of the leg's size in one ngspice run: 477.4 ohm mean against
+473.4 nominal). That is why all 8 mismatch samples of the first lane read at or above the nominal
+impedance. Calibration follows it only by whole counts: the replica shifts with the legs, but
++0.85 % is a fifth of a count step at 11 legs, so the count stays 11 and the shift stays in the
+samples' impedance (sample with seed 1, tt: 50.5 to 50.8 ohm against 50.1 to 50.2 nominal).
+
+## Model
+The link model (model/) takes this corner's transistor pulse responses of the driver at the
+calibrated counts, one for each N up to the clamp, through the 6 dB and the 9 dB channels. The
+PRBS7 eye by superposition is measured exactly as the lane measures its transistor waveform
+(same bits, same 64-phase inner eye), and the best N is the one with the largest inner eye. At
+Ku = Kd = 11 the best N through 6 dB is 1 at every corner; N = 2, the static setting of the first
+lane, over-equalises (post cursor -79 mV against +75 mV at N = 0, pulse bench at tt).
