@@ -189,6 +189,8 @@ def header_lines():
 def run_parallel(jobs):
     """Calls each job side by side and returns their results in order; a job that fails
     (SystemExit from fail, or any exception) ends the run once all have finished."""
+    if not jobs:
+        return []
     with ThreadPoolExecutor(min(PARALLEL_RUNS, len(jobs))) as pool:
         futures = [pool.submit(job) for job in jobs]
     return [f.result() for f in futures]
@@ -295,7 +297,7 @@ def run_blocks(run_dir, corner):
         run_sample(run_dir, seed, provided)
         return
 
-    for name in LEAF_DECKS:
+    def leaf_job(name):
         path = os.path.join(ROOT, "benches", f"{name}.sp")
         if not os.path.exists(path):
             fail(f"bench deck benches/{name}.sp is missing")
@@ -305,7 +307,10 @@ def run_blocks(run_dir, corner):
             fail(f"benches/{name}.sp has no .meas")
         text = "\n".join([f"sst-tx leaf bench {name} at {corner}"] + header_lines() + body) + "\n"
         log = run_ngspice(os.path.join(run_dir, name), name, text)
-        values = parse_meas(log, names, name)
+        return names, parse_meas(log, names, name)
+
+    # the leaf decks side by side, their figures printed in the list's order
+    for names, values in run_parallel([lambda n=n: leaf_job(n) for n in LEAF_DECKS]):
         for n in names:
             figure(n, values[n])
 

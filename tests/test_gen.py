@@ -89,14 +89,21 @@ def test_lane_clock_starts_at_mid_level_and_crosses_on_the_source_edges():
 
 
 def test_counts_answer_the_source_edge():
-    assert common.rise(0) == "rise=1" and common.rise(7) == "rise=8"
-    assert common.fall(7) == "fall=8"
+    t2 = common.src_edge(2)
+    assert common.rise(2) == "rise=1 td=%.1fp" % t2 and common.rise(7) == "rise=6 td=%.1fp" % t2
+    assert common.fall(7) == "fall=6 td=%.1fp" % (t2 + common.T / 2)
     out = []
     conds = common.edge_checks(out.append, "x", "ck", [3, 11])
-    assert out == [".meas tran x3 when v(ck)='0.5*vdd' rise=4",
-                   ".meas tran x11 when v(ck)='0.5*vdd' rise=12"]
+    assert out == [".meas tran x3 when v(ck)='0.5*vdd' rise=2 td=%.1fp" % t2,
+                   ".meas tran x11 when v(ck)='0.5*vdd' rise=10 td=%.1fp" % t2]
     lo, hi = common.src_edge(3), common.src_edge(3) + common.T
     assert conds[0] == "(x3 > %.1fp) && (x3 < %.1fp)" % (lo, hi)
+
+
+def test_no_count_of_ck_before_the_clock_has_settled():
+    for f in (common.rise, common.fall):
+        with pytest.raises(ValueError):
+            f(1)
 
 
 def test_shift_and_ld_grids_step_by_5_ps_where_the_results_lie():
@@ -180,7 +187,7 @@ def test_rtm_mux_streams_and_transitions():
     assert [g.bit(n) for n in range(40, 50)] == g.b[30:40]
     tr = g.transitions(0, 5, lambda h: [0, 1, 1, 0, 0, 1][h] if h >= 0 else 0)
     assert tr == [(1, 1), (3, 0), (5, 1)]
-    assert g.cross(16) == "cross=17"
+    assert g.cross(16) == common.rise(8) and g.cross(17) == common.fall(8)
 
 
 def test_row_figures_are_measured_by_the_decks():
@@ -199,15 +206,20 @@ def test_row_figures_are_measured_by_the_decks():
 
 def test_no_search_in_the_clocked_decks_starts_from_a_source_time_near_an_edge():
     """Every td= in the ser5 and rtm_mux decks counts crossings of a data net from a still
-    stretch; no ck or ckc search has a td."""
+    stretch, or of ck or ckc from source edge 2 (rising) or half a period after it (falling):
+    a crossing lags its source edge by 0 to T at every corner, so neither start lies near the
+    crossing counted."""
     import re
+    starts = {"%.1fp" % common.src_edge(common.K_COUNT),
+              "%.1fp" % (common.src_edge(common.K_COUNT) + common.T / 2)}
     for deck in ("ser5.sp", "rtm_mux.sp"):
         with open(os.path.join(ROOT, "benches", deck)) as f:
             for line in f:
                 if line.startswith(".meas"):
                     for part in re.split(r"\b(?:trig|targ)\b", line):
-                        if re.search(r"v\((ck|ckc)\)", part.split("when")[-1]):
-                            assert "td=" not in part, line
+                        if re.search(r"v\((ck|ckc)\)\s*(=|val=)", part.split("when")[-1]):
+                            td = re.search(r"td=(\S+)", part)
+                            assert td and td.group(1) in starts, line
                     assert "PULSE(0 {vdd}" not in line
         with open(os.path.join(ROOT, "benches", deck)) as f:
             assert "PULSE(0 {vdd} 100p" not in f.read()

@@ -286,3 +286,22 @@ def test_gearbox_deck_order_of_includes(tmp_path, monkeypatch):
                        gearbox, str(tmp_path / "word_stim.sp")]
     assert (tmp_path / "word_stim.sp").read_text() == "vx x 0 1\n"
     assert not any("spice/predrv.sp" in l for l in lines)
+
+
+# --- run_parallel ---------------------------------------------------------------------------
+
+def test_run_parallel_keeps_the_order_of_its_jobs():
+    import time
+    jobs = [lambda: (time.sleep(0.2), "slow")[1], lambda: "fast", lambda: "third"]
+    assert lane.run_parallel(jobs) == ["slow", "fast", "third"]
+
+
+def test_run_parallel_of_no_jobs_is_empty():
+    assert lane.run_parallel([]) == []
+
+
+def test_run_parallel_fails_when_one_job_fails():
+    def bad():
+        lane.fail("a deck failed")
+    with pytest.raises(SystemExit):
+        lane.run_parallel([lambda: 1, bad, lambda: 3])

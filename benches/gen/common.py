@@ -32,15 +32,25 @@ def lane_clock(tag, node_p, node_n):
             "RCK%sN ck%sn_s %s 50" % (tag, t, node_n)]
 
 
+# ck's crossings are counted from source edge K_COUNT on: before it, clkbuf's AC-coupled input is
+# still settling from power-up, and at ss, 1.14 V and -40 C it drops the first rising edge of the
+# clock (crossed corners). A crossing answers its source edge within (0, T) at every corner, so
+# the first rising crossing after source edge K_COUNT answers that edge.
+K_COUNT = 2
+
+
 def rise(k):
-    """Count of the rising vdd/2 crossing of a clkbuf output that answers source edge k: the
-    clock starts at its mid-level, so the first rising crossing answers edge 0."""
-    return "rise=%d" % (k + 1)
+    """Rising vdd/2 crossing of a clkbuf output that answers source edge k (k >= K_COUNT)."""
+    if k < K_COUNT:
+        raise ValueError("ck's crossings are counted from source edge %d, not %d" % (K_COUNT, k))
+    return "rise=%d td=%.1fp" % (k - K_COUNT + 1, src_edge(K_COUNT))
 
 
 def fall(k):
-    """Count of the falling vdd/2 crossing half a period after the rising one of edge k."""
-    return "fall=%d" % (k + 1)
+    """Falling vdd/2 crossing half a period after the rising one of edge k (k >= K_COUNT)."""
+    if k < K_COUNT:
+        raise ValueError("ck's crossings are counted from source edge %d, not %d" % (K_COUNT, k))
+    return "fall=%d td=%.1fp" % (k - K_COUNT + 1, src_edge(K_COUNT) + T / 2)
 
 
 def edge_checks(add, prefix, net, edges):

@@ -3,7 +3,7 @@ The deck is generated: edit this script, not the deck."""
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import (T, UI, S0, src_edge, edge_checks, CLOCK_AND_DIVIDER,
+from common import (T, UI, S0, src_edge, rise, fall, edge_checks, CLOCK_AND_DIVIDER,
                     SERIALISERS_TO_PREDRIVERS, word_pwl, fold, write_deck)
 
 BITS = "1100000010000011000010100011110010001011"   # 40 bits of PRBS7, 4 words of 10
@@ -32,8 +32,8 @@ def half(h):
 
 
 def cross(h):
-    """Count of ck's vdd/2 crossing that starts half period h (rising for even h)."""
-    return "cross=%d" % (h + 1)
+    """ck's vdd/2 crossing that starts half period h: rising for even h, falling for odd."""
+    return rise(h // 2) if h % 2 == 0 else fall(h // 2)
 
 
 def transitions(first, last, value):
@@ -53,9 +53,11 @@ def build():
 * loads: dm, dmb, dp, dpb drive the 32 pre-drivers as tx_driver connects them (groups of equal
 * slices as one predrv instance with a multiplier), their outputs one leg's gates each, and
 * tx_driver's 260 um distribution wire (52 fF a line).
-* edges are counted: clkbuf starts biased, so ck's crossing h+1 starts half period h at every
-* corner (checked, with div5's reset phase, in rtm_mux_edges_ok); a data net's crossings are
-* counted from a time where it holds the flushed zeros. no search starts from a source time.
+* edges are counted: ck's crossings from source edge 2 on (clkbuf settles from power-up before
+* it, and drops its first rising edge at ss, 1.14 V, -40 C), so that the crossing that starts
+* half period h is known at every corner (checked, with div5's reset phase, in
+* rtm_mux_edges_ok); a data net's crossings are counted from a time where it holds the flushed
+* zeros.
 * figures:
 *   rtm_mux_order_ok      1 when dm is low before bit 0 and each of its changes through bit 43
 *                         falls in the half period that begins at the ck crossing selecting it

@@ -145,10 +145,11 @@ def build():
 * bits of the code i+1 over the words, d_i of O those of 6-i, so a swap of two positions or a
 * lost shift changes some bit. sources through 50 ohm, 100 ps edges, changing 0.85 ns after the
 * source time of a load edge.
-* clock edges are counted: clkbuf starts biased, so rising crossing k+1 of ck (and of ckc)
-* answers source edge k at every corner, which ser5_edges_ok checks along with div5's reset
-* phase. data nets' crossings are counted from a time where the net has been still for more
-* than half a nanosecond at every corner. no search starts from a source time.
+* clock edges are counted: rising crossing k - 1 of ck (and of ckc) after source edge 2
+* answers source edge k at every corner (clkbuf settles from power-up before edge 2, and drops
+* its first rising edge at ss, 1.14 V, -40 C), which ser5_edges_ok checks along with div5's
+* reset phase. data nets' crossings are counted from a time where the net has been still for
+* more than half a nanosecond at every corner.
 * set-up copies run on ckc, a second clkbuf on the lane's clock carrying about the lane's clock
 * load (the copies' 28 stages), so ck keeps the lane's load. each copy is launched by a flop on
 * a clock of its own whose edge moves by the step (5 ps where the results lie at every corner):

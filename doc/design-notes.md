@@ -102,8 +102,9 @@ comparator and a binary search in logic. Changed:
   replica draws nothing in run (0.04 uA at tt, 0.34 uA at slow; cal_rep deck).
 - The comparator is three zeroed inverter stages on two 1 pF MIM capacitors, a copy of the last
   stage held high while zeroing, and a flop on strobe's rising edge; it is powered only while a
-  phase is active. Residual trip point -0.375 mV at tt and slow, -0.625 mV at fast, against a
-  2 mV budget (cal_cmp deck, sim at each corner).
+  phase is active. Residual trip point -0.25 mV at tt and slow, -0.75 mV at fast (a staircase
+  of 0.5 mV steps), against a 2 mV budget (cal_cmp deck, make cal-tables, schematic); over the 8
+  mismatch samples at tt, -0.75 to -0.25 mV in mode 1 (blocks bench, sim at tt).
 
 The kit's rppd mismatch model draws its standard-deviation multipliers from gauss(1, 1, 1),
 whose mean is one standard deviation, not zero: every mismatch sample's resistors sit about

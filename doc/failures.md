@@ -180,3 +180,14 @@ corner they came from (schematic simulations; no layout exists yet).
 - **A looser tolerance did not pay.** reltol 5e-3 stopped with "timestep too small"; 1e-2 cut the
   CPU by 40 % and moved the energy by 1.7 %. The default stays, at about 16 CPU minutes a run;
   so the figure is simulated at tt, where the energy row holds, beside the lane deck.
+
+## Crossed corners
+- **The ser5 and rtm_mux benches failed at ss, 1.14 V, -40 C (slow_cold) with the circuits
+  working.** clkbuf's AC-coupled input was still settling from power-up and dropped the first
+  rising edge of the clock (ck rose at 0.33 and 1.94 ns against source edges at 0.15, 0.82 and
+  1.48 ns; side run), so every ck crossing counted from t = 0 answered the next source edge:
+  ser5_edges_ok read 0 and both window rows -666.7 ps, and the rtm_mux deck's last counted
+  crossing fell after its stop time. The edge checks caught it as a bench failure, not a false
+  pass. Fix: the benches count ck's crossings from source edge 2 on (rising from that edge,
+  falling from half a period after it); a crossing lags its source edge by 0 to T at every
+  corner, so each count is unambiguous (sim rtm_mux at slow_cold: edges_ok 1, rows met).
