@@ -99,9 +99,10 @@ cal-tables: setup
 	done
 
 # The crossed corners (slow and cold, fast and hot at low supply, typical transistors with the
-# passives at either extreme), run once outside CI: every bench but lane and logic at each, in
-# about two and a half hours. benches/crossed.py generates build/crossed/crossed.toml, which
-# includes signoff/lane.toml, and writes build/crossed/summary.md.
+# passives at either extreme), run once outside CI: every plain deck, the pulse and cal benches
+# and the blocks bench's calibration, driver and model at each, in about an hour.
+# benches/crossed.py generates build/crossed/crossed.toml, which includes signoff/lane.toml, and
+# writes build/crossed/summary.md.
 .PHONY: crossed
 crossed: setup
 	$(PYTHON) benches/crossed.py
