@@ -460,7 +460,10 @@ def decision_deck(case, pwl_lines, strobes, t_stop_s):
     if ohm is not None:
         lines.append(f"rcal rcal 0 {max(ohm, 1e-3):g}   ; the board's resistor")
     lines += pwl_lines
-    lines += [".option method=gear reltol=1e-4", f".tran 0.5n {t_stop_s * 1e9:.1f}n"]
+    # cal_on starts low, so calb is high and calt low: the guess that lets the first time point
+    # converge at ss, 1.14 V, -40 C (the solver gave up on calb there without it)
+    lines += [".option method=gear reltol=1e-4", ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0",
+              f".tran 0.5n {t_stop_s * 1e9:.1f}n"]
     for j, (t, mode, count, _) in enumerate(strobes):
         lines.append(f".meas tran cal_dec_{j} find par('v(cmp) / v(vdd)') at={(t + STROBE_READ_S) * 1e9:.4f}n")
     lines.append(f".meas tran cal_rcal_v find v(rcal) at={(strobes[0][0] - 5e-9) * 1e9:.4f}n")

@@ -191,3 +191,9 @@ corner they came from (schematic simulations; no layout exists yet).
   pass. Fix: the benches count ck's crossings from source edge 2 on (rising from that edge,
   falling from half a period after it); a crossing lags its source edge by 0 to T at every
   corner, so each count is unambiguous (sim rtm_mux at slow_cold: edges_ok 1, rows met).
+- **The cal bench stopped at slow_cold before its first time point** in two of its five rcal
+  cases: "timestep too small, trouble with node xrep.calb", after gmin and source stepping. At
+  t = 0 cal_on is low and the bench current sources sit out of compliance against the rail; the
+  solver lost cal_rep's cal_on buffer on the way. Fix: the decision decks give ngspice the DC
+  state of that buffer as a .nodeset (calb at vdd, calt at 0 V); the same deck then ran through
+  (side run of the nominal case at slow_cold).
