@@ -320,7 +320,7 @@ def input_hashes():
     return hashes
 
 
-def write_summary(records, rows, wall_s, cpu_s, state, name):
+def write_summary(records, rows, wall_s, cpu_s, state, summary_name):
     judged = []
     lines = ["# Crossed corners of sst-tx", "",
              f"Configuration {CONFIG} (includes {BASE_CONFIG}); "
@@ -353,9 +353,9 @@ def write_summary(records, rows, wall_s, cpu_s, state, name):
                          f"{j['unit']} against {j['limit']}")
     if lines[-1] == "":
         lines.append("None.")
-    with open(os.path.join(ROOT, OUT, f"{name}.md"), "w") as f:
+    with open(os.path.join(ROOT, OUT, f"{summary_name}.md"), "w") as f:
         f.write("\n".join(lines) + "\n")
-    with open(os.path.join(ROOT, OUT, f"{name}.csv"), "w", newline="") as f:
+    with open(os.path.join(ROOT, OUT, f"{summary_name}.csv"), "w", newline="") as f:
         writer = csv.DictWriter(f, ["corner", "bench", "row", "limit", "worst", "unit", "values", "status"])
         writer.writeheader()
         writer.writerows(judged)
