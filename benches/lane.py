@@ -419,8 +419,10 @@ def run_sample(run_dir, seed, provided):
 
 # --- calibration decisions on transistors --------------------------------------------------
 
-# the board's rcal in each case; None is open (the 3 mA source runs into its compliance)
-RCAL_CASES = {"nominal": 100.0, "high": 120.0, "low": 80.0, "open": None, "shorted": 0.0}
+# the board's rcal in each case; None is open (the 3 mA source runs into its compliance).
+# shorted is 1 ohm, a solder bridge: 3 mV on rcal, far below any count's drop. At 1 mohm the
+# solver found no operating point at ss, 1.14 V, -40 C (every node NaN), at 1 ohm it did.
+RCAL_CASES = {"nominal": 100.0, "high": 120.0, "low": 80.0, "open": None, "shorted": 1.0}
 CAN_FAIL = ("open", "shorted")
 STROBE_READ_S = 2.5e-9          # cmp is read this long after strobe's rising edge
 PHASE_SOURCE_OHM = 1000         # a small cell's output
@@ -432,7 +434,7 @@ OFFSET_BUDGET_V = 2e-3
 
 def case_table(table_path, case, vdd, run_dir):
     """The replica table with V(rcal) of this rcal case: the nominal 3 mA times the resistor,
-    the rail where the source runs out of compliance (open), 0 V shorted."""
+    the rail where the source runs out of compliance (open), 3 mV shorted."""
     with open(table_path) as f:
         lines = f.read().splitlines()
     nominal = float(lines[1].split()[1])

@@ -197,3 +197,8 @@ corner they came from (schematic simulations; no layout exists yet).
   solver lost cal_rep's cal_on buffer on the way. Fix: the decision decks give ngspice the DC
   state of that buffer as a .nodeset (calb at vdd, calt at 0 V); the same deck then ran through
   (side run of the nominal case at slow_cold).
+- **With rcal shorted (1 mohm) the cal bench found no operating point at slow_cold**: gmin and
+  source stepping failed and every node read NaN, with or without the nodeset; at 1 ohm and at
+  100 ohm the same deck ran (side runs at slow_cold). Fix: the shorted case is 1 ohm, a solder
+  bridge, which puts 3 mV on rcal, 1 % of the nominal drop and far below any count's replica
+  drop, so the search still ends at 17 with cal_fail.
