@@ -3,97 +3,110 @@
 sst-tx is a 3 Gb/s half-rate source-series-terminated (SST) serial transmitter lane in IHP
 SG13G2 1.2 V CMOS, for an ADC chiplet that streams samples to a DSP die over an organic
 package. It takes 20-bit words at 150 MHz and ends at a de-emphasised differential pad whose
-impedance a replica calibration sets (the calibration is not built yet). It ports a published
-16 Gb/s SST transmitter (the design notes say what changed and why). Its driver is one array of 16 identical SST slices a side: the number of enabled
-slices sets the output impedance, and of those, N carry the inverted post-cursor, which sets
-the 2-tap de-emphasis -20 lg(1 - N/Ku - N/Kd).
+impedance it calibrates itself against one off-chip resistor. It ports a published 16 Gb/s SST
+transmitter (the design notes say what changed and why). Its driver is one array of 16
+identical SST slices a side: the number of enabled slices sets the output impedance, and of
+those, N carry the inverted post-cursor, which sets the 2-tap de-emphasis
+-20 lg(1 - N/Ku - N/Kd).
 
-State: the whole data path is on transistors (schematic) and carries PRBS7 through pads and
-the 6 dB channel at tt, slow and fast. The calibration (replica, comparator, searches), the rest
-of the logic, the link model, the layout of the output stage, the flow and the faults are not
-built yet: signoff/pending lists every open item.
+State: every block is on transistors (schematic) or in synthesisable RTL. The calibration
+(replica cal_rep, comparator cal_cmp, the search in tx_cal) finds the slice counts at each
+corner; the lane carries PRBS7 through pads and the 6 dB channel at tt, slow and fast on the
+counts and de-emphasis that the logic found; the link model (pulse responses from the
+transistor driver, peak-distortion and statistical eyes) agrees with the lane's eye within 4 %.
+Not built yet: the layout of the output stage, the OpenROAD flow of the logic and their
+faults. signoff/pending lists every open item.
 
 ## Block diagram
 
 ```
- din[19:0] 150 MHz                          ckin_p/n 1.5 GHz (0.4 V a side, AC-coupled)
-   |                                              |
- [tx_gearbox 20:10, RTL -> kit cells, 300 MHz]  [clkbuf] --ck/ckb--+--> ser5 x2, rtm, mux2 x2
-   | dq_e[4:0]  dq_o[4:0]          wclk out           |             |
-   v            v                                     +--> [div5] --> ck300 (gearbox), ld
- [ser5 E]    [ser5 O]     5:1, 1.5 Gb/s each
-   |            |
- [rtm: em = latch(E, ck low), om = flop(O, ck rise), ep = latch(em, ck high), op = latch(om, ck low)]
+ din[19:0] 150 MHz   hclk, register port (8 registers)      ckin_p/n 1.5 GHz (0.4 V a side, AC-coupled)
+   |                   |                                           |
+ [tx_logic, RTL -> kit cells, ck300 = 300 MHz]                  [clkbuf] --ck/ckb--+--> ser5 x2, rtm, mux2 x2
+   tx_gearbox 20:10, tx_prbs (PRBS7/15/31), tx_regs,              |               |
+   tx_seq (watchdog, sequence), tx_cal (searches), tx_slicemap    +--> [div5] --> ck300, ld
+   | dq_e[4:0] dq_o[4:0]        | eu ed half mode phi1 phi2 strobe cal_on     ^ cmp
+   v                            v                                             |
+ [ser5 E] [ser5 O]  5:1       [cal_rep: replica leg, half leg, 3 mA sources] -> repup/repdn
+   |        |                                    rcal (100 ohm, off chip) --> [cal_cmp: self-zeroing
+ [rtm: em = latch(E, ck low), om = flop(O, ck rise), ep = latch(em, ck high), op = latch(om, ck low)]   switched-capacitor comparator]
    |                                   |
  [mux2 main a=em b=om] -> dm/dmb     [mux2 post a=op b=ep] -> dp/dpb  (dp = dm one UI earlier)
    |                                   |
- [predrv x32: per slice off / main / inverted post, enables en_up, en_dn, sel]
+ [predrv x32: per slice off / main / inverted post; en_up, en_dn, sel from tx_slicemap]
    |
  [sst_out: 16 legs a side, each PMOS + NMOS + rppd (550 ohm at tt)] -> padp/padn
    |
- bench: 200 fF pad -> 6 dB RLGC channel -> 200 fF pad -> 100 ohm receiver
+ bench: 200 fF pad -> 6 dB (or 9 dB) RLGC channel -> 200 fF pad -> 100 ohm receiver
 ```
 
 ## Results
 
-Every figure here is from a schematic simulation: no block is drawn yet, so nothing is from an
-extracted layout, and no link model exists yet. Unless marked "sim", the run is the CI run of
-commit adf5c3c (2026-12-19): `.ci/run` on a clean clone with an empty HOME, that is
-`signoff run signoff/lane.toml` with its benches lane, blocks and word; its verdict was
-SIGNOFF OPEN (19 of 29 rows met, the rest on the pending list). The slice controls are static
-levels, Ku = Kd = 11 and N = 2 at every corner, standing in for the codes the calibration
-will find.
+Every figure is from a schematic simulation with estimated wire loads: no block is drawn yet,
+so nothing is from an extracted layout. "CI" is the CI run of commit 49bb238 on 2026-12-20, on
+a clean clone with an empty HOME (`.ci/run`, that is `make test`: 353 pytest tests passed, then
+`signoff run signoff/lane.toml`), 1965 s wall; its verdict was SIGNOFF OPEN, 30 of 33 rows met,
+the three flow rows failing and on the pending list, and 3 of 3 faults caught. The
+counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep and
+cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
+counts. The specification holds the slow eye on the extracted output stage; it is met here on
+the schematic one, and the layout stays on the pending list.
 
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
+| counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 12 / 12, N 1 | 10 / 10, N 0 | schematic + RTL | CI, lane bench |
 | PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | schematic | CI, lane bench |
 | bits compared | >= 127 | 127 | 127 | 127 | schematic | CI, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 519 mV | 480 mV | 559 mV | schematic | CI, lane bench |
-| far-end inner eye width | >= 0.6 UI at slow | 0.95 UI | 0.95 UI | 0.95 UI | schematic | CI, lane bench |
-| energy per bit: all four supplies | <= 10 pJ/bit at tt | 6.04 | 5.09 | 7.17 | schematic | CI, lane bench |
-| - gearbox cells | (budget 0.17) | 0.11 | 0.09 | 0.12 | schematic | CI, lane bench |
-| - clock buffer, divider, serialisers, retiming, muxes | (budget 1.0) | 1.45 | 1.25 | 1.69 | schematic | CI, lane bench |
-| - pre-drivers | (budget 1.33) | 1.41 | 1.21 | 1.63 | schematic | CI, lane bench |
-| - SST legs (includes the load current) | (budget 4.2) | 3.08 | 2.53 | 3.73 | schematic | CI, lane bench |
-| output impedance, each side high and low (Ku = Kd = 11, not calibrated) | 45..55 ohm | 50.1..50.2 | 56.9..57.2 | 44.4..45.2 | schematic | CI, blocks bench |
-| the same with mismatch, 8 fixed-seed samples | 45..55 ohm | 50.2..50.9 | - | - | schematic | CI, blocks bench |
-| differential return loss at 1.5 GHz with the pad | >= 14 dB | 22.4 dB | 19.7 dB | 20.8 dB | schematic | CI, blocks bench |
-| largest de-emphasis (N = 5 of 11) | >= 6 dB | 20.8 dB | 20.8 dB | 20.8 dB | schematic | CI, blocks bench |
-| largest |de-emphasis - slice-ratio value|, N = 0..5 | <= 0.5 dB | 0.031 dB | 0.053 dB | 0.022 dB | schematic | CI, blocks bench |
+| far-end inner eye height | >= 200 mV at slow | 629.8 mV | 577.9 mV | 645.0 mV | schematic | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.922 UI | 0.922 UI | schematic | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 635.6 mV, 0.91 % | 598.1 mV, 3.49 % | 660.4 mV, 2.39 % | model on schematic pulses | CI, lane bench |
+| energy per bit at tt, all supplies and the logic | <= 10 pJ/bit | 6.36 | - | - | schematic | CI, lane bench |
+| - gearbox cells (budget 0.17) | | 0.107 | | | schematic | CI, lane bench |
+| - clock buffer, divider, serialisers, retiming, muxes (budget 1.0) | | 1.446 | | | schematic | CI, lane bench |
+| - pre-drivers (budget 1.33) | | 1.406 | | | schematic | CI, lane bench |
+| - SST legs, with the load current (budget 4.2) | | 2.697 | | | schematic | CI, lane bench |
+| - rest of tx_logic in run state, calibration blocks idle | | 0.708 | | | schematic | CI, lane bench |
+| energy of the data path (all but the rest of the logic) | printed | 5.66 | 4.98 | 5.81 | schematic | CI, lane bench |
+| output impedance at the counts found, each side high and low | 45..55 ohm | 50.07..50.21 ohm | 52.14..52.36 ohm | 48.85..49.73 ohm | schematic | CI, blocks bench |
+| the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.08..50.89 ohm | - | - | schematic | CI, blocks bench |
+| differential return loss at 1.5 GHz with the pad | >= 14 dB | 22.39 dB | 22.30 dB | 21.99 dB | schematic | CI, blocks bench |
+| largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 15.50 dB (N = 5 of 12) | 13.96 dB (N = 4 of 10) | schematic | CI, blocks bench |
+| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.034 dB | 0.059 dB | 0.019 dB | schematic | CI, blocks bench |
+| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.6 mV, 0.781 UI (N 1) | 598.1 mV, 0.813 UI (N 1) | 660.4 mV, 0.766 UI (N 0) | model on schematic pulses | CI, blocks bench |
+| model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.761 UI | 0.767 UI | 0.757 UI | model on schematic pulses | CI, blocks bench |
+| calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 40 (4 within 2 mV, not judged) | 0 of 44 | schematic + RTL | CI, cal bench |
+| rcal open and shorted flagged by cal_fail | both | both | both | both | schematic + RTL | CI, cal bench |
+| logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | schematic | CI, word bench |
-| post-cursor is the previous bit (R2) | 1 | 1 | 1 | 1 | schematic | CI, blocks bench |
-| tightest window margins: divider, serialiser, load path (R10) | >= 216.7 ps | 358, 408, 357 ps | 244, 314, 243 ps | 440, 468, 445 ps | schematic | CI, blocks bench |
-| lane simulation, CPU time (R9) | printed | 1040 s | 874 s | 1180 s | schematic | CI, lane bench |
+| lane simulation, CPU time (design review R9) | printed | 714 s | 617 s | 835 s | schematic | CI, lane bench |
+| faults planted and caught | all | 3 of 3 | | | | CI, faults |
 
-The CI run of 8f771c7 (the bench script's shared deck composer and bit search) gave the same
-errors, eyes, energies and impedances to the digits printed; its CPU times were 1155 / 983 /
-1280 s at tt / slow / fast on a busier machine. The CI run of b90c318 (2026-12-19, clean clone,
-empty HOME, 25.5 minutes wall, 144 tests passed, SIGNOFF OPEN with 19 of 29 rows met) gave them
-again; CPU times 1093 / 941 / 1246 s. The CI run of 6576421 (2026-12-19, clean clone, empty
-HOME, 25.0 minutes wall, 151 tests passed, SIGNOFF OPEN with 19 of 29 rows met), after the
-rtm_mux bench gained the lane's ld wire, gave the same lane figures; the rtm_mux skews moved by
-up to 0.2 ps (datasheet).
-
-The budgets of the energy's parts are the architecture's (22.5 mW at tt in all); the clocking
-and data-path part is over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the
-total is within the limit. Eye plots from the same run: doc/eye_tt.png and doc/eye_slow.png;
-the channel's loss: doc/channel_loss.png. Block figures (clock buffer, divider, serialisers,
-retiming, pre-driver, legs) are in the datasheet; the design-review findings and their tests in
-the review table.
+The budgets of the energy's parts are the architecture's; the clocking and data-path part is
+over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the total is within the
+limit. Eye plots: doc/eye_tt.png and doc/eye_slow.png; the channel's loss:
+doc/channel_loss.png; the training trace of the calibration: doc/training_trace.png. Block
+figures, the register map and the calibration are in the datasheet; the crossed corners in
+doc/crossed-corners.md; the design-review findings and their tests in the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 
-Run the lane at typical on transistors and print its figures (about 20 CPU minutes):
+Run the lane at typical on transistors and print its figures (about 30 CPU minutes: the lane
+deck and the logic's energy run side by side):
 
     make lane
 
-Pass the tests (builds the gearbox netlist from source, runs pytest, then `signoff run` on
-every configuration in signoff/):
+Pass the tests (builds the gearbox and logic netlists from source, runs pytest, then
+`signoff run` on every configuration in signoff/):
 
     make test
 
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
-`.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end.
+`.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
+on this machine's 8 cores it took 33 (1965 s) minutes.
+
+Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
+the crossed corners, doc/crossed-corners.md), `make cal-tables` (the logic bench's replica
+tables from the transistor decks) and `make training-plot`.
 
 ## Tools the project needs
 - `signoff`, the machine's tested sign-off command (`signoff help`): it runs the benches at
@@ -103,12 +116,17 @@ Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requiremen
   read_slang), Icarus Verilog 13, GNU make, Python 3.11.
 
 ## Layout of the repository
-- spice/: one block a file (clkbuf, div5, ser5, rtm, mux2, predrv, sst_out), the levels above
-  them (tx_driver.sp, tx_lane.sp) and the gearbox's generated cell netlist (tx_gearbox.sp).
-- benches/: the leaf benches, the driver's near-end decks, the lane and word decks, the channel,
-  the bench script lane.py and the measurement code measure.py; benches/gen/ generates the
-  longer decks.
-- rtl/: the gearbox and its synthesis. tests/: pytest, with tests/cases/ written here.
+- spice/: one block a file (clkbuf, div5, ser5, rtm, mux2, predrv, sst_out, cal_rep, cal_cmp),
+  the levels above them (tx_driver.sp, tx_lane.sp) and the gearbox's generated cell netlist
+  (tx_gearbox.sp).
+- rtl/: tx_logic and its blocks (gearbox, PRBS, registers, sequencer, calibration search, slice
+  map, synchronisers) and their synthesis.
+- benches/: the leaf benches, the calibration decks, the driver's near-end decks (generated by
+  driver_decks.py), the lane and word decks, the channel, the bench script lane.py, the logic
+  bench logic.py, the measurement code measure.py; benches/gen/ generates the longer decks.
+- model/: the channel, the pulse-response eye, the statistical eye and the calibration search.
+- tests/: pytest, the logic's SystemVerilog benches, tests/cases/ (written here) and
+  tests/faults/ (the planted faults, each a patch).
 - signoff/: lane.toml (the configuration), lane.limits.toml (the specification's locked rows),
   pending (the open items).
-- doc/: datasheet, design notes, failures, review table, second-review cases, plots.
+- doc/: datasheet, design notes, failures, review table, crossed corners, plots.

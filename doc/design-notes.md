@@ -47,8 +47,9 @@ the bit history (Design failures, ser5, rtm, mux2).
 
 ## Termination and pad (sec. 4)
 Dropped: the T-coil. The pad-node capacitance is held instead: sst_out adds 125 to 135 fF a side
-with 11 legs on (sst_leg bench), and the near-end return loss is 22.4 / 19.7 / 20.8 dB at
-tt / slow / fast (blocks bench, Ku = Kd = 11) against the 14 dB limit.
+with 11 legs on (sst_leg bench), and the near-end return loss is 22.4 / 22.3 / 22.0 dB at
+tt / slow / fast at the counts the calibration found, 11 / 12 / 10 (CI run of 49bb238, blocks
+bench, schematic), against the 14 dB limit.
 
 ## Channel (bench model)
 Each side a 50 ohm odd-mode RLGC ladder of 8 ps sections with skin (four R-L cells) and
