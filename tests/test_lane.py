@@ -305,3 +305,23 @@ def test_run_parallel_fails_when_one_job_fails():
         lane.fail("a deck failed")
     with pytest.raises(SystemExit):
         lane.run_parallel([lambda: 1, bad, lambda: 3])
+
+
+# --- calibration decision decks -------------------------------------------------------------
+
+def test_decision_deck_starts_from_the_cal_on_buffer_s_dc_state():
+    """The guess that lets the first time point converge at ss, 1.14 V, -40 C (crossed corners):
+    cal_on starts low, so calb is high and calt low."""
+    strobes = [(145e-9, 0, 8, 1)]
+    lines = lane.decision_deck("nominal", [], strobes, 200e-9)
+    assert ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0" in lines
+    assert lines.index(".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0") < next(
+        i for i, l in enumerate(lines) if l.startswith(".tran"))
+
+
+def test_shorted_rcal_is_a_bridge_far_below_any_count_s_drop():
+    """1 ohm: 3 mV at the nominal 3 mA, which the solver handles at slow_cold where 1 mohm gave
+    no operating point; a count's replica drop is 200 mV or more."""
+    lines = lane.decision_deck("shorted", [], [(145e-9, 0, 8, 1)], 200e-9)
+    assert "rcal rcal 0 1   ; the board's resistor" in lines
+    assert not any(l.startswith("rcal ") for l in lane.decision_deck("open", [], [(145e-9, 0, 8, 1)], 200e-9))
