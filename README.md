@@ -86,7 +86,7 @@ over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the total is
 limit. Eye plots: doc/eye_tt.png and doc/eye_slow.png; the channel's loss:
 doc/channel_loss.png; the training trace of the calibration: doc/training_trace.png. Block
 figures, the register map and the calibration are in the datasheet; the crossed corners in
-doc/crossed-corners.md; the design-review findings and their tests in the review table.
+Crossed corners; the design-review findings and their tests in the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 
@@ -105,7 +105,7 @@ Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requiremen
 on this machine's 8 cores it took 33 (1965 s) minutes.
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
-the crossed corners, doc/crossed-corners.md), `make cal-tables` (the logic bench's replica
+the crossed corners, recorded in Crossed corners), `make cal-tables` (the logic bench's replica
 tables from the transistor decks) and `make training-plot`.
 
 ## Tools the project needs
@@ -129,4 +129,4 @@ tables from the transistor decks) and `make training-plot`.
   tests/faults/ (the planted faults, each a patch).
 - signoff/: lane.toml (the configuration), lane.limits.toml (the specification's locked rows),
   pending (the open items).
-- doc/: datasheet, design notes, failures, review table, crossed corners, plots.
+- doc/: the datasheet, Design notes, Design failures, the review table, Crossed corners, plots.

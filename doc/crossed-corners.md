@@ -21,12 +21,13 @@ with estimated wire loads.
 
 ## Runs
 
-make crossed on 2026-12-20, in three parts: the plain decks and the pulse bench at commit
-080e8d5 (36 runs, 1119 s wall, 3896 CPU s, no failure); the cal and blocks benches at the
-three corners other than slow_cold, started from the tree of 3731a51 with benches/crossed.py
-changed (the cal decision decks then had no nodeset, and rcal shorted was 1 mohm); the cal bench
-at slow_cold at commit 49bb238, after the two mends below. The first try at slow_cold failed in
-ser5, rtm_mux and cal; doc/failures.md (Crossed corners) gives each cause and fix.
+make crossed (benches/crossed.py) on 2026-12-20, in three parts, each from the tree of commit
+3731a51 with benches/crossed.py as committed in 080e8d5: the plain decks and the pulse bench
+(36 runs, 1119 s wall, 3896 CPU s, no failure); the cal bench and the rest of the blocks bench
+(8 runs, 1718 s wall; the cal decision decks then had no nodeset and rcal shorted was 1 mohm,
+which failed at slow_cold only); and the cal bench at slow_cold again at commit 49bb238, after
+the two mends below (93 s wall). The first try at slow_cold failed in ser5, rtm_mux and cal;
+Design failures (Crossed corners) gives each cause and fix.
 
 ## Rows
 

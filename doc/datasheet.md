@@ -84,12 +84,12 @@ cal benches; schematic with the search in Icarus):
 
 The mismatch samples read 0.1 to 0.7 ohm above the nominal: the kit's rppd mismatch model draws
 its multipliers with a mean of one standard deviation (design notes, Calibration), a fifth of a
-count step at 11 legs, which whole counts do not take up. Crossed corners: doc/crossed-corners.md.
+count step at 11 legs, which whole counts do not take up. The crossed corners are in Crossed corners.
 
 ## Blocks and their figures (schematic)
 
 From the CI run's blocks bench (leaf decks; each block loaded by its next stage, the lane's
-clock through 50 ohm), and at the crossed corners from make crossed (doc/crossed-corners.md):
+clock through 50 ohm), and at the crossed corners from make crossed (Crossed corners, Runs):
 
 | block | figure | tt | slow | fast | slow_cold | fast_hot | budget |
 |---|---|---|---|---|---|---|---|
