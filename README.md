@@ -46,7 +46,9 @@ Every figure is from a schematic simulation with estimated wire loads: no block 
 so nothing is from an extracted layout. "CI" is the CI run of commit 49bb238 on 2026-12-20, on
 a clean clone with an empty HOME (`.ci/run`, that is `make test`: 353 pytest tests passed, then
 `signoff run signoff/lane.toml`), 1965 s wall; its verdict was SIGNOFF OPEN, 30 of 33 rows met,
-the three flow rows failing and on the pending list, and 3 of 3 faults caught. The
+the three flow rows failing and on the pending list, and 3 of 3 faults caught. The CI run of
+e625121 (two tests added, 355 passed; 2005 s wall) gave the same figures to the digits printed,
+CPU times aside. The
 counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep and
 cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts. The specification holds the slow eye on the extracted output stage; it is met here on
