@@ -1,5 +1,5 @@
 * channel: bench model of the organic-package trace between the transmitter's pads and the
-* receiver (architecture, Channel and bench; specification, The IP).
+* receiver.
 *
 * Subcircuits
 *   chan6db np nn fp fn vss   near-end p/n to far-end p/n; |SDD21| = -6.0 dB at 1.5 GHz, pads
@@ -51,7 +51,7 @@
 * and 0.23 dB (chan9db) up to 5 GHz, 0.8 dB (1.2 dB) more loss at 10 GHz, the lumped
 * sections' price.  The pads are not in these figures.
 
-* --- one section: series branch a -> b, then the shunt branch at b
+* one section: series branch a -> b, then the shunt branch at b
 .subckt chan_sec a b vss
 R0 a s1 0.905       ; Rdc of 8 ps of trace: 22.6 ohm in 25 sections, sets -6.0 dB at 1.5 GHz
 L0 s1 s2 0.4n       ; external inductance Z0 * td = 50 ohm * 8 ps
@@ -72,7 +72,7 @@ Rd3 b d3 1.224k     ; Debye branch 3: 1/R = 1.625 * 2 pi 25 GHz * C0 * 0.02
 Cd3 d3 vss 5.201f   ; corner 25 GHz
 .ends chan_sec
 
-* --- the half shunt that ends the ladder: C0 / 2 and Debye branches of half the admittance
+* the half shunt that ends the ladder: C0 / 2 and Debye branches of half the admittance
 .subckt chan_shunt_half a vss
 C0 a vss 0.08p      ; C0 / 2
 Rd1 a d1 120.0k     ; 2 x Rd1 of a section
@@ -83,7 +83,7 @@ Rd3 a d3 2.448k     ; 2 x Rd3
 Cd3 d3 vss 2.600f   ; Cd3 / 2, corner 25 GHz
 .ends chan_shunt_half
 
-* --- last section: series branch a -> b, half shunt at b
+* last section: series branch a -> b, half shunt at b
 .subckt chan_end a b vss
 R0 a s1 0.905       ; as chan_sec
 L0 s1 s2 0.4n
@@ -98,7 +98,7 @@ L4 s5 b 0.08936n
 Xh b vss chan_shunt_half
 .ends chan_end
 
-* --- one side of the 6 dB trace: 25 sections, 200 ps
+* one side of the 6 dB trace: 25 sections, 200 ps
 .subckt chan_line6db a b vss
 Xh a vss chan_shunt_half
 X1 a n1 vss chan_sec
@@ -128,7 +128,7 @@ X24 n23 n24 vss chan_sec
 X25 n24 b vss chan_end
 .ends chan_line6db
 
-* --- one side of the 9 dB trace: 37 sections, 296 ps
+* one side of the 9 dB trace: 37 sections, 296 ps
 .subckt chan_line9db a b vss
 Xh a vss chan_shunt_half
 X1 a n1 vss chan_sec
@@ -170,7 +170,7 @@ X36 n35 n36 vss chan_sec
 X37 n36 b vss chan_end
 .ends chan_line9db
 
-* --- the differential channels: two uncoupled odd-mode lines
+* the differential channels: two uncoupled odd-mode lines
 .subckt chan6db np nn fp fn vss
 Xp np fp vss chan_line6db   ; p side
 Xn nn fn vss chan_line6db   ; n side, identical
@@ -181,7 +181,7 @@ Xp np fp vss chan_line9db   ; p side
 Xn nn fn vss chan_line9db   ; n side, identical
 .ends chan9db
 
-* --- pad and ESD at one pad (the kit's bondpad model is empty)
+* pad and ESD at one pad (the kit's bondpad model is empty)
 .subckt pad_esd pad vss
 C1 pad vss 200f     ; bond pad and ESD diodes together, the architecture's 200 fF a pad
 .ends pad_esd

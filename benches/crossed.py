@@ -32,16 +32,15 @@ CROSSED_CORNERS = [
      "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 ]
 
-# plain decks and the pulse bench run two at a time; cal and blocks start up to three
+# plain decks and the pulse bench run side by side; cal and blocks_rest start up to three
 # ngspice runs of their own, so each runs alone
 PAIRED_BENCHES = ["clkbuf", "div5", "ser5", "rtm_mux", "predrv", "sst_leg", "cal_rep", "cal_cmp",
                   "pulse"]
-LANE_MODES = ("cal", "blocks")
-# blocks without its leaf decks, which run as benches of their own: calibration, the driver at
-# the counts found and the model
+# the blocks mode without its leaf decks, which run as benches of their own: calibration, the
+# driver at the counts found and the model
 REST_MODE = "blocks_rest"
-ALONE_BENCHES = ["cal", "blocks", REST_MODE]
-DEFAULT_BENCHES = PAIRED_BENCHES + ["cal", REST_MODE]
+ALONE_BENCHES = ["cal", REST_MODE]
+DEFAULT_BENCHES = PAIRED_BENCHES + ALONE_BENCHES
 PAIRED_RUNS = 2
 
 # figures of the benches that no row judges, kept in the summary
@@ -62,11 +61,9 @@ HEADLINE = {
     "cal": ["cal_nominal_found_down", "cal_nominal_found_up", "cal_nominal_fail",
             "cal_high_found_down", "cal_high_found_up", "cal_low_found_down", "cal_low_found_up",
             "cal_open_fail", "cal_shorted_fail", "cal_decisions_near"],
-    "blocks": ["cal_trip_mode0_mv", "cal_trip_mode1_mv", "cal_found_down", "cal_found_up",
+    REST_MODE: ["cal_trip_mode0_mv", "cal_trip_mode1_mv", "cal_found_down", "cal_found_up",
                "cal_fail", "cal_ku", "cal_kd", "model_best_n_6db", "model_best_n_9db"],
 }
-
-HEADLINE[REST_MODE] = HEADLINE["blocks"]
 
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$",
                          re.I)
@@ -110,16 +107,17 @@ def extra_tables(base):
     """Benches and rows that the crossed configuration adds to the base one.
 
     cal and blocks are lane.py modes, which refuse a corner outside lane.CORNERS: each gets a
-    stand-in bench (this script's mode, which runs lane.py's own function for that mode) and a
-    copy of its rows. Rows on blocks figures that a plain deck prints are copied onto that deck,
-    so that the deck's own run is judged too, except a figure that the blocks bench lists in
-    as_printed and the deck's bench does not (signoff would take it for a missing prefix)."""
+    stand-in bench (this script's mode, which runs lane.py's own function; blocks without its
+    leaf decks) and a copy of its rows. Rows on blocks figures that a plain deck prints are
+    copied onto that deck, the rest onto the stand-in, except a figure that the blocks bench
+    lists in as_printed and the deck's bench does not (signoff would take it for a missing
+    prefix)."""
     benches = {b["name"]: b for b in base.get("bench", [])}
     rows = base.get("spec", [])
     names = {r["name"] for r in rows}
     new_benches, new_rows = [], []
 
-    for mode in LANE_MODES + (REST_MODE,):
+    for mode in ALONE_BENCHES:
         source = "blocks" if mode == REST_MODE else mode
         if source not in benches:
             raise SystemExit(f"crossed.py: {BASE_CONFIG} has no bench {source}")
@@ -140,8 +138,8 @@ def extra_tables(base):
 
     for row in rows:
         bench_name, _, figure = row["figure"].partition(".")
-        if bench_name in LANE_MODES:
-            copy_row(row, standin_name(bench_name), figure)
+        if bench_name == "cal":
+            copy_row(row, standin_name("cal"), figure)
         if bench_name == "blocks":
             decks = [d for d in PAIRED_BENCHES
                      if "deck" in benches.get(d, {}) and figure in deck_meas(benches[d])]
@@ -193,18 +191,13 @@ def write_config():
     return base
 
 
-def bench_to_run(bench, corner):
-    import lane
-    if bench == REST_MODE:
-        return standin_name(REST_MODE)
-    if bench in LANE_MODES and corner not in lane.CORNERS:
-        return standin_name(bench)
-    return bench
+def bench_to_run(bench):
+    return standin_name(bench) if bench in ALONE_BENCHES else bench
 
 
-def run_one(corner, bench, name=None):
+def run_one(corner, bench):
     """One signoff sim of one bench at one corner; returns its record."""
-    name = name or bench_to_run(bench, corner)
+    name = bench_to_run(bench)
     out = f"{OUT}/{corner}/{bench}"
     log = f"{OUT}/logs/{corner}.{bench}.log"
     os.makedirs(os.path.join(ROOT, OUT, "logs"), exist_ok=True)
@@ -221,19 +214,6 @@ def run_one(corner, bench, name=None):
     say(f"done {corner} {bench}: exit {proc.returncode}, wall {wall:.0f} s, cpu {cpu:.0f} s")
     return {"corner": corner, "bench": bench, "ran": name, "exit": proc.returncode,
             "wall_s": wall, "cpu_s": cpu, "log": log, "out": out}
-
-
-def stopped_in_leaf(record):
-    """The leaf deck in which a failed blocks run stopped, or None."""
-    import lane
-    if record["bench"] != "blocks" or record["exit"] == 0:
-        return None
-    path = os.path.join(ROOT, record["out"], "spec", record["ran"], record["corner"], "command.log")
-    if not os.path.exists(path):
-        return None
-    with open(path) as f:
-        m = re.search(r"FAILED: ngspice on (\w+)", f.read())
-    return m.group(1) if m and m.group(1) in lane.LEAF_DECKS else None
 
 
 def table_cells(line):
@@ -377,10 +357,6 @@ def run_all(corners, benches, name, paired_runs=PAIRED_RUNS):
         records = list(pool.map(lambda job: run_one(*job), jobs))
     for c, b in alone:
         records.append(run_one(c, b))
-        deck = stopped_in_leaf(records[-1])
-        if deck:
-            say(f"{c} blocks stopped in its {deck} deck: the rest of blocks runs on its own")
-            records.append(run_one(c, REST_MODE, standin_name(REST_MODE)))
     wall = time.monotonic() - start
     cpu1 = os.times()
     cpu = (cpu1.children_user - cpu0.children_user) + (cpu1.children_system - cpu0.children_system)
@@ -398,16 +374,15 @@ def run_all(corners, benches, name, paired_runs=PAIRED_RUNS):
 
 
 def run_mode(mode):
-    """lane.py's cal or blocks mode at any corner that signoff names."""
+    """lane.py's cal mode, or its blocks mode without the leaf decks, at any corner that signoff
+    names (lane.py itself takes only the locked ones)."""
     import lane
     corner = lane.env("SIGNOFF_CORNER")
-    run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "blocks" if mode == REST_MODE else mode)
     if mode == "cal":
-        lane.run_cal(run_dir, corner)
+        lane.run_cal(os.path.join(lane.env("SIGNOFF_DIR"), "cal"), corner)
         return
-    if mode == REST_MODE:
-        lane.LEAF_DECKS = []
-    lane.run_blocks(run_dir, corner)
+    lane.LEAF_DECKS = []
+    lane.run_blocks(os.path.join(lane.env("SIGNOFF_DIR"), "blocks"), corner)
 
 
 def main():
@@ -418,8 +393,8 @@ def main():
     run.add_argument("--bench", default=",".join(DEFAULT_BENCHES))
     run.add_argument("--summary", default="summary", help="name of the summary files in build/crossed")
     run.add_argument("--jobs", type=int, default=PAIRED_RUNS, help="plain decks run side by side")
-    mode = sub.add_parser("mode", help="lane.py's cal or blocks mode, as a stand-in bench")
-    mode.add_argument("mode", choices=LANE_MODES + (REST_MODE,))
+    mode = sub.add_parser("mode", help="lane.py's cal mode or the rest of its blocks mode")
+    mode.add_argument("mode", choices=ALONE_BENCHES)
     args = parser.parse_args(sys.argv[1:] or ["run"])
     if args.what == "mode":
         run_mode(args.mode)

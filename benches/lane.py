@@ -420,8 +420,8 @@ def run_sample(run_dir, seed, provided):
 # --- calibration decisions on transistors --------------------------------------------------
 
 # the board's rcal in each case; None is open (the 3 mA source runs into its compliance).
-# shorted is 1 ohm, a solder bridge: 3 mV on rcal, far below any count's drop. At 1 mohm the
-# solver found no operating point at ss, 1.14 V, -40 C (every node NaN), at 1 ohm it did.
+# shorted is a 1 ohm bridge, 3 mV on rcal and far below any count's drop: at 1 mohm ngspice
+# found no operating point at ss, 1.14 V, -40 C
 RCAL_CASES = {"nominal": 100.0, "high": 120.0, "low": 80.0, "open": None, "shorted": 1.0}
 CAN_FAIL = ("open", "shorted")
 STROBE_READ_S = 2.5e-9          # cmp is read this long after strobe's rising edge
@@ -460,7 +460,7 @@ def decision_deck(case, pwl_lines, strobes, t_stop_s):
              "cw_cmp cmp 0 5f   ; wire",
              "xsrc rcal ical_up ical_dn vddb 0 cal_sources"]
     if ohm is not None:
-        lines.append(f"rcal rcal 0 {max(ohm, 1e-3):g}   ; the board's resistor")
+        lines.append(f"rcal rcal 0 {ohm:g}   ; the board's resistor")
     lines += pwl_lines
     # cal_on starts low, so calb is high and calt low: the guess that lets the first time point
     # converge at ss, 1.14 V, -40 C (the solver gave up on calb there without it)

@@ -1,5 +1,5 @@
 // tx_gearbox: 20:10 gearbox of the sst-tx lane, 150 MHz words in, two 5-bit half-words out at
-// 300 MHz for the even and odd 5:1 serialisers (architecture, Logic: tx_gearbox).
+// 300 MHz for the even and odd 5:1 serialisers.
 //
 // Ports: ck300 rstn din[19:0] dq_e[4:0] dq_o[4:0] wclk
 //

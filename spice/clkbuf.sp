@@ -1,6 +1,6 @@
 * clkbuf: differential 1.5 GHz clock input to the lane's CMOS clock pair ck/ckb.
 * Ports: ckin_p ckin_n ck ckb vdd vss
-* Budget (architecture revision 2, Blocks, ports and budgets), at every corner, into the whole
+* Budget, at every corner, into the whole
 * clock load (div5, two ser5, rtm, two mux2 and 200 um of spine: 118 fF on ck and 124 fF on ckb
 * at tt, from the charge of one edge into those blocks' files in a side run):
 *   ck/ckb skew <= 10 ps; duty-cycle error <= 3 % (20 ps); 20-80 % edges <= 80 ps.

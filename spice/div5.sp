@@ -1,6 +1,6 @@
 * div5: divide-by-5 of ck (1.5 GHz -> 300 MHz ck300) and the serialisers' load pulse ld.
 * Ports: ck ckb rstn ck300 ld vdd vss
-* Budget (architecture revision 2, Blocks, ports and budgets): static flops on ck rising,
+* Budget: static flops on ck rising,
 * full-period paths only, clock-to-q + set-up <= 450 ps at slow (window 666.7 ps).
 * Run (div5 bench, schematic, fed by clkbuf, real loads; one run a corner): ck-to-D of the
 * tightest path (now ck -> A or C -> NOR2 -> inverter -> D of LB) plus the flop's set-up (10 %

@@ -1,8 +1,8 @@
-* mux2: CMOS 2:1 half-rate mux with complementary outputs, y = ck ? a : b, yb = !y
-* (architecture, Blocks, ports and budgets). Two identical instances: main (a = em, b = om) and
+* mux2: CMOS 2:1 half-rate mux with complementary outputs, y = ck ? a : b, yb = !y.
+* Two identical instances: main (a = em, b = om) and
 * post (a = op, b = ep), so main and post edges are set by the same ck edge.
 * Ports: a b ck ckb y yb vdd vss
-* Budget (architecture revision 2): y/yb skew <= 8 ps; main/post skew <= 10 ps; 20-80 % edges
+* Budget: y/yb skew <= 8 ps; main/post skew <= 10 ps; 20-80 % edges
 * <= 60 ps at slow into the load. Load of each of y and yb: the 32 pre-driver inputs on its line,
 * of which 16 are used (predrv takes m and pb only, about 5 fF each) and the distribution wire
 * across the 32 slices (about 52 fF of Metal3, estimated in the driver level): about 130 fF.

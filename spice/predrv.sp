@@ -3,7 +3,7 @@
 *   so the leg's PMOS pulls the pad up when d & en_up, its NMOS pulls down when !d & en_dn, and a
 *   slice with both enables low is tri-stated (pg high, ng low).
 * Ports: m mb p pb en_up en_dn sel pg ng vdd vss
-* Budget (architecture revision 2, Blocks and Budgets): 20-80 % edges <= 60 ps into one leg's
+* Budget: 20-80 % edges <= 60 ps into one leg's
 *   gates of sst_out at slow; main and post paths matched (leg skew budget 10 ps); modest input
 *   capacitance, since each mux2 output line drives 16 of these inputs.
 * Structure, three stages from the data input to each gate of the leg:

@@ -1,5 +1,4 @@
-* rtm: retiming between the two 5:1 serialisers and the two 2:1 muxes (architecture, Blocks,
-* ports and budgets, rows R1, R2 and R10 of the design review).
+* rtm: retiming between the two 5:1 serialisers and the two 2:1 muxes.
 *   em = latch of e, open while ck is low   (holds bit 2k while ck is high; main mux input a)
 *   om = flop of o on ck rising             (holds bit 2k+1 while ck is low; main mux input b)
 *   ep = latch of em, open while ck is high (holds bit 2k while ck is low;  post mux input b)
@@ -8,7 +7,7 @@
 * phase opposite to its launch, so each path has a full period (666.7 ps) from launch to close.
 * The om flop is a master latch open while ck is low and a slave latch open while ck is high.
 * Ports: e o ck ckb em om ep op vdd vss
-* Budget (architecture revision 2): D-to-Q of a latch <= 200 ps at slow.
+* Budget: D-to-Q of a latch <= 200 ps at slow.
 * Loads: em, om, ep, op each drive one mux2 data input (about 12 fF, see mux2) and, for em and om,
 * one more rtm latch input (about 7 fF), plus about 40 um of Metal2 between the blocks.
 * The latch is sized for clock-to-Q well under the budget: each output is selected by a mux2

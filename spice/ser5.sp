@@ -1,4 +1,4 @@
-* ser5: 5:1 shift-register serialiser on ck rising (architecture, Blocks, ports and budgets).
+* ser5: 5:1 shift-register serialiser on ck rising.
 * On the ck rising edge where ld is high it loads d0..d4, else it shifts towards q; d0 leaves
 * first: q = d0 for the ck period after the load edge, then d1, d2, d3, d4. Stage 4 shifts in 0.
 * Load without ldb: each stage's flop takes D = (ld & d) | sh, an AOI21 ahead of a
@@ -15,7 +15,7 @@
 * open while ck is high.
 * Two instances, E (bits 0,2,4,6,8) and O (bits 1,3,5,7,9), launched on the same ck edge.
 * Ports: d0 d1 d2 d3 d4 ld ck ckb q vdd vss
-* Budget (architecture revision 2): clock-to-q + set-up <= 450 ps at slow (window 666.7 ps),
+* Budget: clock-to-q + set-up <= 450 ps at slow (window 666.7 ps),
 * the shift path and the load path from div5's ld flop alike.
 * Run (ser5 bench, schematic, with the real clkbuf and div5; one run a corner, slow / tt / fast):
 * shift path clock-to-q + set-up 151 + 202 / 107 + 151 / 77 + 122 ps (margin 314 / 408 / 468 ps);

@@ -3,7 +3,7 @@
 *   one rppd from d_<s><i> to the pad.  A leg pulls the pad up with pg low, down with ng high,
 *   and is off (tri-stated) with pg high and ng low.
 * Ports: pg_p0..15 ng_p0..15 pg_n0..15 ng_n0..15 padp padn vdd vss
-* Budget (architecture revision 2, Blocks and Budgets; design review R8):
+* Budget:
 *   leg resistance 550 ohm at tt at the driver's operating point (vdd/4, about 0.3 V, across
 *   the leg, 0.55 mA), the rppd (heads included) carrying >= 85 % of it; pad-node capacitance
 *   of the block <= 150 fF per side.

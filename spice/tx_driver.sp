@@ -4,7 +4,7 @@
 *   lane's 1.2 V.
 *   Slice i of the P side: m=dm mb=dmb p=dp pb=dpb, outputs pg_p<i>, ng_p<i>.
 *   Slice i of the N side: m=dmb mb=dm p=dpb pb=dp, outputs pg_n<i>, ng_n<i>.
-*   Both sides share en_up<i>, en_dn<i> and sel<i> (architecture revision 2, Counts and codes).
+*   Both sides share en_up<i>, en_dn<i> and sel<i>.
 * Ports: dm dmb dp dpb en_up0..15 en_dn0..15 sel0..15 padp padn vddp vddtx vss
 * Load on each of dm, dmb, dp, dpb: 16 predrv data inputs (each predrv uses m and pb only),
 *   about 6 fF each (predrv bench), plus the distribution wire below: about 150 fF a line.

@@ -10,9 +10,8 @@
 *   wclk       150 MHz word clock out (ck300 / 2)
 *   vddd       gearbox cells; vddc clock buffer, divider, serialisers, retiming and muxes;
 *   vddp       the 32 pre-drivers; vddtx the SST output legs. Four pins so that a bench can
-*              print each part's energy (architecture, Budgets); on chip all are the lane's 1.2 V.
-* Blocks and wiring as architecture revision 2 (Block diagram; Blocks, ports and budgets):
-* main mux a = em, b = om; post mux a = op, b = ep (crossed), design review R1, R2, R10.
+*              print each part's energy; on chip all are the lane's 1.2 V.
+* main mux a = em, b = om; post mux a = op, b = ep (crossed).
 .subckt tx_lane din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 din16 din17 din18 din19 ckin_p ckin_n rstn
 + en_up0 en_up1 en_up2 en_up3 en_up4 en_up5 en_up6 en_up7 en_up8 en_up9 en_up10 en_up11 en_up12 en_up13 en_up14 en_up15
 + en_dn0 en_dn1 en_dn2 en_dn3 en_dn4 en_dn5 en_dn6 en_dn7 en_dn8 en_dn9 en_dn10 en_dn11 en_dn12 en_dn13 en_dn14 en_dn15

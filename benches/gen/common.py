@@ -32,10 +32,9 @@ def lane_clock(tag, node_p, node_n):
             "RCK%sN ck%sn_s %s 50" % (tag, t, node_n)]
 
 
-# ck's crossings are counted from source edge K_COUNT on: before it, clkbuf's AC-coupled input is
-# still settling from power-up, and at ss, 1.14 V and -40 C it drops the first rising edge of the
-# clock (crossed corners). A crossing answers its source edge within (0, T) at every corner, so
-# the first rising crossing after source edge K_COUNT answers that edge.
+# ck's crossings are counted from source edge K_COUNT on: before it clkbuf's ac-coupled input is
+# still settling, and at ss, 1.14 V, -40 C it drops the clock's first rising edge. a crossing
+# lags its source edge by 0 to T at every corner, so the first one after edge K_COUNT answers it
 K_COUNT = 2
 
 

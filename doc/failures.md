@@ -202,3 +202,11 @@ corner they came from (schematic simulations; no layout exists yet).
   100 ohm the same deck ran (side runs at slow_cold). Fix: the shorted case is 1 ohm, a solder
   bridge, which puts 3 mV on rcal, 1 % of the nominal drop and far below any count's replica
   drop, so the search still ends at 17 with cal_fail.
+
+## CI run time
+- **The blocks bench ran out of its 30-minute time-out at tt in CI** once the calibration, the
+  driver at the counts found, the model's pulses and 8 self-calibrating mismatch samples were in
+  it: its six leaf decks ran one after another while CI's other benches held every core. Fix:
+  the leaf decks run side by side (three at a time, as the bench's other decks), and the
+  blocks, lane and cal benches have a 60-minute time-out. In the CI run of e625121 blocks took
+  23 minutes at tt and the lane 28.5; the whole of CI 2005 s.
