@@ -47,8 +47,9 @@ so nothing is from an extracted layout. "CI" is the CI run of commit 49bb238 on 
 a clean clone with an empty HOME (`.ci/run`, that is `make test`: 353 pytest tests passed, then
 `signoff run signoff/lane.toml`), 1965 s wall; its verdict was SIGNOFF OPEN, 30 of 33 rows met,
 the three flow rows failing and on the pending list, and 3 of 3 faults caught. The CI run of
-e625121 (two tests added, 355 passed; 2005 s wall) gave the same figures to the digits printed,
-CPU times aside. The
+e625121 (two tests added, 355 passed; 2005 s wall) and that of e35f66f (comments and the
+crossed-corner script only; 2036 s wall) gave the same figures to the digits printed, CPU times
+aside. The
 counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep and
 cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts. The specification holds the slow eye on the extracted output stage; it is met here on
