@@ -16,7 +16,7 @@ RTL_BUILD  ?= build/rtl
 PYTHON     := .venv/bin/python
 VENV_STAMP := .venv/.requirements-installed
 
-.PHONY: setup lane test pytest signoff netlist netlist-commit test-gearbox plots clean
+.PHONY: setup lane test pytest signoff netlist netlist-commit test-gearbox plots clean layout layout-plot
 
 # Python packages the project imports, in a venv of the repository's own.
 setup: $(VENV_STAMP)
@@ -27,16 +27,16 @@ $(VENV_STAMP): requirements.txt
 	touch $@
 
 # The main job: the corner's whole transistor deck at typical (PRBS7 through pads and channel).
-lane: setup netlist
+lane: setup netlist layout
 	signoff sim signoff/lane.toml lane --corner tt
 
 # The README's test command.
-test: setup netlist pytest signoff
+test: setup netlist layout pytest signoff
 
 pytest: setup netlist
 	.venv/bin/pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg; \
@@ -62,6 +62,22 @@ $(RTL_BUILD)/tx_logic_rest.sp: $(LOGIC_RTL) rtl/synth_logic.tcl rtl/netlist_to_s
 	RTL_BUILD=$(RTL_BUILD) yosys -q -l $(RTL_BUILD)/synth_logic.log -c rtl/synth_logic.tcl
 	python3 rtl/netlist_to_spice.py $(RTL_BUILD)/tx_logic_rest_syn.json $(CELL_SPICE) tx_logic > $@.tmp
 	mv $@.tmp $@
+
+# sst_out's layout: layout/sst_out.tcl in Magic with the kit's device generators, then
+# layout/extblock.py draws the EXTBlock that Magic leaves out of rppd. build/gds is never committed.
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/sst_out.gds
+
+build/gds/sst_out.gds: layout/sst_out.tcl layout/extblock.py
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sst_out.tcl > build/gds/magic.log 2>&1 </dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # The committed copy (signoff's rebuilt check compares it with the one just built).
 netlist-commit: $(RTL_BUILD)/tx_gearbox.sp

@@ -1,5 +1,6 @@
-"""The generated bench decks (benches/div5.sp, ser5.sp, rtm_mux.sp) are what their generators in
-benches/gen/ write today, and the shared helpers of those generators do what they say."""
+"""The generated bench decks (benches/div5.sp, ser5.sp, rtm_mux.sp, cal_rep.sp, cal_cmp.sp,
+sst_pad.sp) are what their generators in benches/gen/ write today, and the shared helpers of
+those generators do what they say."""
 import os
 import subprocess
 import sys
@@ -12,7 +13,7 @@ import common  # noqa: E402
 
 GENERATED = [("gen_div5.py", "div5.sp"), ("gen_ser5.py", "ser5.sp"),
              ("gen_rtm_mux.py", "rtm_mux.sp"), ("gen_cal.py", "cal_rep.sp"),
-             ("gen_cal.py", "cal_cmp.sp")]
+             ("gen_cal.py", "cal_cmp.sp"), ("gen_sst_pad.py", "sst_pad.sp")]
 
 
 @pytest.mark.parametrize("script, deck", GENERATED)

@@ -4,7 +4,8 @@ The reference design is the 16 Gb/s SerDes transmitter for ADCs by Han Jiali et
 al., "A 16 Gb/s SerDes Transmitter for High-Speed and High-Precision Analog-to-Digital
 Converters" (title translated from Chinese), Journal of Xi'an Jiaotong University, 58(9),
 173-182, 2024, DOI 10.7652/xjtubxb202409017. Section numbers below are the paper's. Figures
-name their run; all are from schematic simulations (no block is drawn yet) or from the model.
+name their run and say whether they come from the model, the schematic or the extracted layout
+of sst_out, the one block drawn.
 
 ## Rate, kit and swing
 3 Gb/s instead of 16: the half-rate clock is 1.5 GHz and the parallel clock 300 MHz, which
@@ -50,6 +51,38 @@ Dropped: the T-coil. The pad-node capacitance is held instead: sst_out adds 125 
 with 11 legs on (sst_leg bench), and the near-end return loss is 22.4 / 22.3 / 22.0 dB at
 tt / slow / fast at the counts the calibration found, 11 / 12 / 10 (CI run of 49bb238, blocks
 bench, schematic), against the 14 dB limit.
+
+## Output stage layout (layout/sst_out.tcl)
+sst_out is drawn by one Magic script from the kit's device generators; `make layout` builds it
+from source (build/gds, not committed) and layout/extblock.py adds the EXTBlock that Magic
+leaves out of rppd. Plot: doc/sst_out_layout.png.
+- Floorplan: 16 legs a side in one row at an 8.8 um pitch (the PMOS in its ntap ring is
+  8.06 um wide, neighbouring nwells 0.74 um apart). A leg is a column: the NMOS in its ptap
+  ring at the bottom, the PMOS in its ntap ring above, the rppd above that, then the pad bus.
+  Side n is side p mirrored about the gap between the two buses, so both sides carry the same
+  wiring. The block is 146.8 x 39.0 um, 5725 um2 (signoff's area figure).
+- Matching: the 32 legs are one generated NMOS, one PMOS and one rppd placed 32 times in one
+  orientation with the same wiring, so legs differ only by their place along the row and the
+  two row ends. The rppd has the replica's size (1 x 1.57 um), so the replica's and the legs'
+  resistors share their systematic width error; cal_rep itself is not drawn.
+- Wiring: each source strip reaches Metal2 at one end of its finger and each drain strip at
+  the other, so no source and drain pieces of Metal2 run side by side; Metal3 bars join them
+  (a vss and a vdd bar along each row, a drain bar on each device); a Metal4 strap joins the
+  two drain bars to the rppd's lower head, and the upper head rises through Via2 to Via4 to
+  the Metal5 pad bus (1.5 by 133 um). The supplies are TopMetal1 stripes of 1.8 um over the
+  rows (vss over the NMOS, vdd over the PMOS), fed down to the bars at every ring tap and
+  joined by the straps at the left (vss) and right (vdd) edges that carry the pins. Gate pins
+  are Metal2 at the outer edge beside their leg (side p at the bottom, side n at the top).
+- Resistance is not extracted (signoff extracts capacitance only). By hand from the kit's
+  sheet resistances: the pad bus is 7.8 ohm end to end, about 0.7 ohm in series with a side's
+  50 ohm if the pad joins the bus at its middle and the on legs spread along it; the supply
+  stripes 1.6 ohm end to end. Electromigration is not checked; the pad bus carries up to about
+  6 mA, reversing with the data.
+- Pad-node capacitance: the off legs' drain junctions dominate it, and each drain adds about
+  6 fF of wiring on the extracted layout against the 1 fF the schematic had estimated. The
+  150 fF budget a side is met at slow, missed by 2 fF at tt and by 22 fF at fast (six legs
+  off); Design failures, sst_out layout, records the three layouts and why the rest is out of
+  reach within the leg's other budgets.
 
 ## Channel (bench model)
 Each side a 50 ohm odd-mode RLGC ladder of 8 ps sections with skin (four R-L cells) and

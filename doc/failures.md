@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry: what failed, its cause, its fix. Newest blocks last. Figures name the bench and
-corner they came from (schematic simulations; no layout exists yet).
+corner they came from, from schematic simulations unless an entry says extracted.
 
 ## Channel (benches/channel.sp)
 - **9 dB variant off target.** 1.5 times the 6 dB length gave -9.11 dB. Cause: on a lossy line
@@ -210,3 +210,33 @@ corner they came from (schematic simulations; no layout exists yet).
   the leaf decks run side by side (three at a time, as the bench's other decks), and the
   blocks, lane and cal benches have a 60-minute time-out. In the CI run of e625121 blocks took
   23 minutes at tt and the lane 28.5; the whole of CI 2005 s.
+
+## sst_out layout (layout/sst_out.tcl)
+Pad-node capacitance, the worse side, with the count that calibration finds on (the pad bench
+of signoff/sst_out.toml, extracted; its budget is 150 fF a side). The schematic with no wiring
+gives 108.6 / 95.0 / 123.8 fF at tt / slow / fast: the drain junctions of the legs that are off
+(5, 4 and 6) are most of it. Three layouts:
+- **First draw: 200.3 fF at tt** (schematic with its estimated wires: 129). Each drain node
+  carried 14.9 fF of wiring against the 1 fF estimated. Cause: the generator's full-length
+  Metal1 and Metal2 on every source and drain strip, so each drain strip ran beside a source
+  strip on two layers over the whole finger (0.15 fF a um a layer at that spacing), and a
+  4 um pad bus (21.4 fF). Fix: no generator vias on the strips; each source strip reaches
+  Metal2 at its upper end and each drain strip at its lower end, so no source piece of Metal2
+  runs beside a drain piece; pad bus 2 um.
+- **Second: 172.3 fF at tt**, drain wiring 9.9 fF, of which the Metal1 strips side by side
+  were 5. Fix: contacts on half of each nmos finger and a third of each pmos one (two to three
+  a strip), which halves that length; the Metal2 pieces kept 0.38 um from the gate bars; a
+  1.5 um pad bus spanning only the rppd heads.
+- **Third: 149.8 / 131.7 / 169.2 fF** at tt / slow / fast, drain wiring 5.7 fF. Then the
+  supplies: the vdd and vss bars were Metal3 of 0.29 and 0.34 um along the whole 141 um row,
+  36 to 43 ohm end to end for the driver's 6 mA (found by hand from the kit's sheet resistance; signoff's
+  extraction is capacitance only, so no simulation shows it). Fix: TopMetal1 stripes of 1.8 um
+  over each row with a Via3-to-TopVia1 stack at every ring tap, 1.6 ohm end to end; they add
+  0.3 fF to each drain: 151.9 / 133.6 / 171.6 fF (pad bench, extracted).
+- **Open at fast (and by 2 fF at tt).** At fast the six off legs' junctions alone take 124 fF,
+  which leaves 26 fF for the pad bus (about 11 fF) and six drains (about 6 fF each, of which
+  about 2 fF is the Metal1 of contacted fingers side by side, 1.4 fF their coupling to the gate
+  bars, the rest its bars and strap). Reaching 150 needs less drain per leg or fewer legs off: smaller transistors (against
+  the rppd's 85 % share of the leg) or a higher leg resistance (against the 550 ohm leg). Both
+  are the architecture's budgets; the row stays open with its figures.
+
