@@ -47,7 +47,8 @@ def main():
     ax.axvline(ui / 2 * 1e12, color="k", lw=0.6, ls=":")
     ax.set_xlabel("time in the UI pair (ps)")
     ax.set_ylabel("far-end differential (mV)")
-    ax.set_title(f"lane at {corner}: {lane.COMPARED_BITS} bits of PRBS7, schematic\n"
+    ax.set_title(f"lane at {corner}: {lane.COMPARED_BITS} bits of PRBS7, "
+                 f"schematic with sst_out extracted\n"
                  f"inner eye {height_v * 1e3:.0f} mV, {width_ui:.2f} UI", fontsize=9)
     ax.grid(True, lw=0.3)
     fig.tight_layout()

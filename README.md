@@ -9,13 +9,15 @@ identical SST slices a side: the number of enabled slices sets the output impeda
 those, N carry the inverted post-cursor, which sets the 2-tap de-emphasis
 -20 lg(1 - N/Ku - N/Kd).
 
-State: every block is on transistors (schematic) or in synthesisable RTL. The calibration
-(replica cal_rep, comparator cal_cmp, the search in tx_cal) finds the slice counts at each
-corner; the lane carries PRBS7 through pads and the 6 dB channel at tt, slow and fast on the
-counts and de-emphasis that the logic found; the link model (pulse responses from the
-transistor driver, peak-distortion and statistical eyes) agrees with the lane's eye within 4 %.
-Not built yet: the layout of the output stage, the OpenROAD flow of the logic and their
-faults. signoff/pending lists every open item.
+State: every block is on transistors or in synthesisable RTL, and the output stage sst_out is
+drawn (Magic, from the kit's device generators), DRC-clean, LVS-matched and extracted back into
+every bench that carries it; the other blocks are schematics. The calibration (replica cal_rep,
+comparator cal_cmp, the search in tx_cal) finds the slice counts at each corner; the lane
+carries PRBS7 through pads and the 6 dB channel at tt, slow and fast on the counts and
+de-emphasis that the logic found; the link model (pulse responses from the transistor driver,
+peak-distortion and statistical eyes) agrees with the lane's eye within 4 %. Not built yet: the
+OpenROAD flow of the logic. Open: sst_out's pad-node capacitance at fast. signoff/pending lists
+every open item.
 
 ## Block diagram
 
@@ -42,51 +44,69 @@ faults. signoff/pending lists every open item.
 
 ## Results
 
-Every figure is from a schematic simulation with estimated wire loads: no block is drawn yet,
-so nothing is from an extracted layout. "CI" is the CI run of commit 49bb238 on 2026-12-20, on
-a clean clone with an empty HOME (`.ci/run`, that is `make test`: 353 pytest tests passed, then
-`signoff run signoff/lane.toml`), 1965 s wall; its verdict was SIGNOFF OPEN, 30 of 33 rows met,
-the three flow rows failing and on the pending list, and 3 of 3 faults caught. The CI run of
-e625121 (two tests added, 355 passed; 2005 s wall) and that of e35f66f (comments and the
-crossed-corner script only; 2036 s wall) gave the same figures to the digits printed, CPU times
-aside. The
-counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep and
-cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
-counts. The specification holds the slow eye on the extracted output stage; it is met here on
-the schematic one, and the layout stays on the pending list.
+"Extracted" marks a figure simulated with sst_out's extracted netlist (Magic, capacitance only)
+and every other block as a schematic with estimated wire loads; "schematic" one in which no
+drawn block takes part. "CI" is the CI run of commit 8c92043 on 2026-12-20, on a clean clone
+with an empty HOME (`.ci/run`, that is `make test`: the layout built from source, 362 pytest
+tests passed, then `signoff run` on signoff/lane.toml and signoff/sst_out.toml), 2971 s wall.
+Its verdicts: lane SIGNOFF OPEN, 30 of 33 rows met, the three flow rows failing and on the
+pending list, 3 of 3 faults caught; sst_out SIGNOFF OPEN, DRC clean, LVS matched, extraction
+passed, its pad-capacitance row missed at fast and tt and on the pending list, its layout fault
+caught. The counts are those that tx_cal found in Icarus on the replica table of the corner's
+cal_rep and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at
+those counts.
 
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
 | counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 12 / 12, N 1 | 10 / 10, N 0 | schematic + RTL | CI, lane bench |
-| PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | schematic | CI, lane bench |
-| bits compared | >= 127 | 127 | 127 | 127 | schematic | CI, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 629.8 mV | 577.9 mV | 645.0 mV | schematic | CI, lane bench |
-| far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.922 UI | 0.922 UI | schematic | CI, lane bench |
-| model eye height, error against the lane's | <= 20 % | 635.6 mV, 0.91 % | 598.1 mV, 3.49 % | 660.4 mV, 2.39 % | model on schematic pulses | CI, lane bench |
-| energy per bit at tt, all supplies and the logic | <= 10 pJ/bit | 6.36 | - | - | schematic | CI, lane bench |
-| - gearbox cells (budget 0.17) | | 0.107 | | | schematic | CI, lane bench |
-| - clock buffer, divider, serialisers, retiming, muxes (budget 1.0) | | 1.446 | | | schematic | CI, lane bench |
-| - pre-drivers (budget 1.33) | | 1.406 | | | schematic | CI, lane bench |
-| - SST legs, with the load current (budget 4.2) | | 2.697 | | | schematic | CI, lane bench |
+| PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | extracted | CI, lane bench |
+| bits compared | >= 127 | 127 | 127 | 127 | extracted | CI, lane bench |
+| far-end inner eye height | >= 200 mV at slow | 629.1 mV | 574.9 mV | 643.3 mV | extracted | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.922 UI | 0.922 UI | extracted | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 635.5 mV, 1.03 % | 596.1 mV, 3.68 % | 658.9 mV, 2.43 % | model on extracted pulses | CI, lane bench |
+| energy per bit at tt, all supplies and the logic | <= 10 pJ/bit | 6.36 | - | - | extracted | CI, lane bench |
+| - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
+| - clock buffer, divider, serialisers, retiming, muxes (budget 1.0) | | 1.446 | | | extracted | CI, lane bench |
+| - pre-drivers (budget 1.33) | | 1.432 | | | extracted | CI, lane bench |
+| - SST legs, with the load current (budget 4.2) | | 2.670 | | | extracted | CI, lane bench |
 | - rest of tx_logic in run state, calibration blocks idle | | 0.708 | | | schematic | CI, lane bench |
-| energy of the data path (all but the rest of the logic) | printed | 5.66 | 4.98 | 5.81 | schematic | CI, lane bench |
-| output impedance at the counts found, each side high and low | 45..55 ohm | 50.07..50.21 ohm | 52.14..52.36 ohm | 48.85..49.73 ohm | schematic | CI, blocks bench |
-| the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.08..50.89 ohm | - | - | schematic | CI, blocks bench |
-| differential return loss at 1.5 GHz with the pad | >= 14 dB | 22.39 dB | 22.30 dB | 21.99 dB | schematic | CI, blocks bench |
-| largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 15.50 dB (N = 5 of 12) | 13.96 dB (N = 4 of 10) | schematic | CI, blocks bench |
-| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.034 dB | 0.059 dB | 0.019 dB | schematic | CI, blocks bench |
-| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.6 mV, 0.781 UI (N 1) | 598.1 mV, 0.813 UI (N 1) | 660.4 mV, 0.766 UI (N 0) | model on schematic pulses | CI, blocks bench |
-| model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.761 UI | 0.767 UI | 0.757 UI | model on schematic pulses | CI, blocks bench |
+| energy of the data path (all but the rest of the logic) | printed | 5.65 | 4.99 | 5.80 | extracted | CI, lane bench |
+| output impedance at the counts found, each side high and low | 45..55 ohm | 50.07..50.21 ohm | 52.14..52.36 ohm | 48.85..49.73 ohm | extracted | CI, blocks bench |
+| the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 49.89..50.88 ohm | - | - | extracted | CI, blocks bench |
+| differential return loss at 1.5 GHz with the pad | >= 14 dB | 21.74 dB | 21.78 dB | 21.27 dB | extracted | CI, blocks bench |
+| largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 15.50 dB (N = 5 of 12) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |
+| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.034 dB | 0.060 dB | 0.020 dB | extracted | CI, blocks bench |
+| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.5 mV, 0.781 UI (N 1) | 596.1 mV, 0.813 UI (N 1) | 658.9 mV, 0.750 UI (N 0) | model on extracted pulses | CI, blocks bench |
+| model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.755 UI | 0.766 UI | 0.748 UI | model on extracted pulses | CI, blocks bench |
+| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | 151.9 fF (11 on) | 133.6 fF (12 on) | 171.6 fF (10 on) | extracted | CI, sst_out pad bench |
+| sst_out DRC errors, LVS, area | 0, match | 0, match, 5725 um2 | | | layout | CI, sst_out.toml |
 | calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 40 (4 within 2 mV, not judged) | 0 of 44 | schematic + RTL | CI, cal bench |
 | rcal open and shorted flagged by cal_fail | both | both | both | both | schematic + RTL | CI, cal bench |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
-| word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | schematic | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 714 s | 617 s | 835 s | schematic | CI, lane bench |
-| faults planted and caught | all | 3 of 3 | | | | CI, faults |
+| word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
+| lane simulation, CPU time (design review R9) | printed | 1059 s | 930 s | 1166 s | extracted | CI, lane bench |
+| faults planted and caught | all | 3 of 3 (lane), 1 of 1 (sst_out) | | | | CI, faults |
+
+What the extracted output stage moved, against the schematic one with estimated wire loads (CI
+run of e35f66f, the last before the layout):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| far-end inner eye height, schematic -> extracted | 629.8 -> 629.1 mV | 577.9 -> 574.9 mV | 645.0 -> 643.3 mV |
+| far-end inner eye width | 0.938 -> 0.953 UI | 0.922 -> 0.922 UI | 0.922 -> 0.922 UI |
+| output impedance | 50.07..50.21 -> 50.07..50.21 ohm | 52.14..52.36 -> 52.14..52.36 ohm | 48.85..49.73 -> 48.85..49.73 ohm |
+| differential return loss at 1.5 GHz | 22.39 -> 21.74 dB | 22.30 -> 21.78 dB | 21.99 -> 21.27 dB |
+| pad-node capacitance, worse side, 11 legs on (sst_leg bench) | 129 -> 152 fF | 135 -> 159 fF | 125 -> 147 fF |
+| energy per bit at tt | 6.364 -> 6.363 pJ | | |
+
+The extraction is capacitance only, so the output impedance cannot move; the wiring's resistance
+is estimated by hand in the design notes (Output stage layout). The pad-node capacitance grew
+by about 22 fF a side: each drain carries about 6 fF of wiring against the 1 fF estimated.
 
 The budgets of the energy's parts are the architecture's; the clocking and data-path part is
 over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the total is within the
-limit. Eye plots: doc/eye_tt.png and doc/eye_slow.png; the channel's loss:
+limit. Eye plots (extracted): doc/eye_tt.png and doc/eye_slow.png; sst_out's layout:
+doc/sst_out_layout.png; the channel's loss:
 doc/channel_loss.png; the training trace of the calibration: doc/training_trace.png. Block
 figures, the register map and the calibration are in the datasheet; the crossed corners in
 Crossed corners; the design-review findings and their tests in the review table.
@@ -105,7 +125,9 @@ pytest, then `signoff run` on every configuration in signoff/):
 
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
 `.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
-on this machine's 8 cores it took 33 (1965 s) minutes.
+on this machine's 8 cores it took 50 minutes (2971 s), over its 30-minute aim: the extracted
+output stage made the lane and blocks benches about half as slow again (Design failures, CI run
+time).
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
 the crossed corners, recorded in Crossed corners), `make cal-tables` (the logic bench's replica

@@ -1,10 +1,12 @@
 # sst-tx datasheet (preliminary)
 
 A 3 Gb/s half-rate source-series-terminated transmitter lane in IHP SG13G2 1.2 V CMOS: 20-bit
-words at 150 MHz in, a calibrated, de-emphasised differential pad out. Every figure here is from
-a schematic simulation with estimated wire loads (no block is drawn yet) or from the RTL in
-Icarus, and names its bench; "CI" is the CI run of 2026-12-20 that the README's results table
-names, "sim" one bench at one corner with `signoff sim signoff/lane.toml BENCH --corner C`.
+words at 150 MHz in, a calibrated, de-emphasised differential pad out. Every figure names its
+bench and its source: "extracted" where the output stage sst_out is its extracted layout (the
+other blocks schematics with estimated wire loads), "schematic" where no drawn block takes part,
+RTL for the logic in Icarus. "CI" is the CI run of commit 8c92043 on 2026-12-20 that the
+README's results table names, "sim" one bench at one corner with
+`signoff sim signoff/lane.toml BENCH --corner C`.
 
 ## Pins
 
@@ -86,10 +88,11 @@ The mismatch samples read 0.1 to 0.7 ohm above the nominal: the kit's rppd misma
 its multipliers with a mean of one standard deviation (design notes, Calibration), a fifth of a
 count step at 11 legs, which whole counts do not take up. The crossed corners are in Crossed corners.
 
-## Blocks and their figures (schematic)
+## Blocks and their figures
 
 From the CI run's blocks bench (leaf decks; each block loaded by its next stage, the lane's
-clock through 50 ohm), and at the crossed corners from make crossed (Crossed corners, Runs):
+clock through 50 ohm; sst_out's rows extracted, the rest schematic), and at the crossed corners
+from make crossed before the layout (Crossed corners, Runs; schematic throughout):
 
 | block | figure | tt | slow | fast | slow_cold | fast_hot | budget |
 |---|---|---|---|---|---|---|---|
@@ -112,15 +115,16 @@ clock through 50 ohm), and at the crossed corners from make crossed (Crossed cor
 | mux2 | glitch at a ck edge (mux_glitch) | 0.66 mV | 0.51 mV | 0.82 mV | 0.56 mV | 0.63 mV | <= 100 mV |
 | predrv | 20-80 % edge into one leg | 40 ps | 54 ps | 32 ps | 46 ps | 43 ps | <= 60 ps |
 | predrv | main/post skew | 0.5 ps | 0.6 ps | 0.4 ps | 0.7 ps | 0.5 ps | leg skew 10 ps |
-| sst_out | leg, pulling up / down | 550 / 548 ohm | 621 / 622 ohm | 487 / 495 ohm | 603 / 595 ohm | 502 / 531 ohm | 550 ohm at tt |
+| sst_out | leg, pulling up / down | 550 / 547 ohm | 621 / 622 ohm | 487 / 495 ohm | 603 / 595 ohm | 502 / 531 ohm | 550 ohm at tt |
 | sst_out | rppd share of the leg, up / down | 86.1 / 86.5 % | 83.1 / 83.1 % | 89.1 / 87.6 % | 85.2 / 86.4 % | 86.2 / 82.2 % | >= 85 % at tt |
 | sst_out | count needed (leg / 50 ohm), up / down | 11.0 / 11.0 | 12.4 / 12.4 | 9.7 / 9.9 | 12.1 / 11.9 | 10.0 / 10.6 | 8..16 |
-| sst_out | pad-node capacitance, 11 legs on | 129 fF | 135 fF | 125 fF | 131 fF | 130 fF | <= 150 fF |
+| sst_out | pad-node capacitance, 11 legs on | 152 fF | 159 fF | 147 fF | 131 fF | 130 fF | <= 150 fF |
 
-The pad-node capacitance exceeds 150 fF when only 9 legs are on (169 fF at tt, sst_leg bench);
-no corner's count is 9 (fast finds 10); see Design failures, predrv and sst_out.
+With 9 legs on the pad-node capacitance is 201 fF at tt (sst_leg bench, extracted). At the
+count that calibration finds (sst_out's pad bench) it is 151.9 / 133.6 / 171.6 fF at tt / slow
+/ fast: over the 150 fF budget at tt and fast, and open (Output stage layout, below).
 
-## Driver at the counts found (blocks bench, near-end pad into 100 ohm with 200 fF pads)
+## Driver at the counts found (blocks bench, near-end pad into 100 ohm with 200 fF pads, extracted)
 
 
 CI run's blocks bench, at the counts that tx_cal found at each corner:
@@ -128,35 +132,61 @@ CI run's blocks bench, at the counts that tx_cal found at each corner:
 | figure | tt (11 / 11) | slow (12 / 12) | fast (10 / 10) | limit |
 |---|---|---|---|---|
 | output impedance, P and N side, driving high and low | 50.21, 50.07 ohm | 52.14, 52.36 ohm | 48.85, 49.73 ohm | 45..55 ohm |
-| differential return loss at 1.5 GHz | 22.39 dB | 22.30 dB | 21.99 dB | >= 14 dB |
+| differential return loss at 1.5 GHz | 21.74 dB | 21.78 dB | 21.27 dB | >= 14 dB |
 | de-emphasis at the largest N (clamp) | 20.79 dB (N 5) | 15.50 dB (N 5) | 13.96 dB (N 4) | span >= 6 dB |
-| largest |error| against the slice-ratio value, N = 0 to the clamp | 0.034 dB | 0.059 dB | 0.019 dB | <= 0.5 dB |
-| model PRBS7 eye through 6 dB at N = 0, 1, 2 | 623.5, 635.6, 515.2 mV | 574.9, 598.1, 498.6 mV | 660.4, 656.9, 524.2 mV | |
+| largest |error| against the slice-ratio value, N = 0 to the clamp | 0.034 dB | 0.060 dB | 0.020 dB | <= 0.5 dB |
+| model PRBS7 eye through 6 dB at N = 0, 1, 2 | 621.7, 635.5, 515.9 mV | 572.4, 596.1, 498.7 mV | 658.9, 656.9, 525.0 mV | |
 | best N through 6 dB / 9 dB (model) | 1 / 1 | 1 / 2 | 0 / 1 | |
-| model eye at the best N, 6 dB: height, width | 635.6 mV, 0.781 UI | 598.1 mV, 0.813 UI | 660.4 mV, 0.766 UI | >= 200 mV, >= 0.6 UI |
-| model eye width at 1e-12 through 9 dB (estimate) | 0.761 UI | 0.767 UI | 0.757 UI | >= 0.3 UI (stretch) |
+| model eye at the best N, 6 dB: height, width | 635.5 mV, 0.781 UI | 596.1 mV, 0.813 UI | 658.9 mV, 0.750 UI | >= 200 mV, >= 0.6 UI |
+| model eye width at 1e-12 through 9 dB (estimate) | 0.755 UI | 0.766 UI | 0.748 UI | >= 0.3 UI (stretch) |
 
 The 1e-12 width is an estimate from the statistical eye with 2 ps rms jitter and 2 mV rms
 noise, both Gaussian; the transistor runs compare 127 bits and prove no error rate.
 
-## Lane (CI run, lane bench: PRBS7 through pads and the 6 dB channel)
+## Lane (CI run, lane bench: PRBS7 through pads and the 6 dB channel, extracted)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | bit errors in 127 compared | 0 | 0 | 0 | 0 |
-| inner eye height, width | 629.8 mV, 0.938 UI | 577.9 mV, 0.922 UI | 645.0 mV, 0.922 UI | >= 200 mV, 0.6 UI at slow |
+| inner eye height, width | 629.1 mV, 0.953 UI | 574.9 mV, 0.922 UI | 643.3 mV, 0.922 UI | >= 200 mV, 0.6 UI at slow |
 | bench din changes, nearest wclk rising edge | 2.67 ns | 2.42 ns | 2.85 ns | |
 | latency, wclk capture to the far-end pad (channel included) | 13.1 UI | 13.9 UI | 12.6 UI | |
-| energy per bit: gearbox, clocking and data path, pre-drivers, legs | 0.107, 1.446, 1.406, 2.697 pJ | 0.095, 1.251, 1.298, 2.339 pJ | 0.122, 1.686, 1.515, 2.491 pJ | |
+| energy per bit: gearbox, clocking and data path, pre-drivers, legs | 0.107, 1.446, 1.432, 2.670 pJ | 0.095, 1.251, 1.334, 2.306 pJ | 0.122, 1.686, 1.529, 2.458 pJ | |
 | rest of tx_logic in run state | 0.708 pJ | - | - | |
-| total | 6.364 pJ/bit | 4.983 (data path) | 5.814 (data path) | <= 10 pJ/bit at tt |
+| total | 6.363 pJ/bit | 4.985 (data path) | 5.795 (data path) | <= 10 pJ/bit at tt |
 
 The lane bench releases rstn 3.95 ns after the clock starts. At ss, 1.14 V, -40 C clkbuf drops
 the first rising edge after the clock starts while its AC-coupled input settles, and runs
 steadily from the third (crossed corners); rstn should be released after the clock has run.
 
+## Output stage layout (sst_out, extracted)
+
+Drawn by layout/sst_out.tcl (Magic, the kit's device generators); signoff/sst_out.toml in the
+CI run: DRC 0 errors (the kit's KLayout deck; antenna and density rules not run), LVS matched
+(netgen, 164 devices and ports, 100 nets), extraction capacitance only.
+
+| figure | value |
+|---|---|
+| size, area | 146.8 x 39.0 um, 5725 um2 |
+| legs | 16 a side in one row, 8.8 um pitch; side n the mirror of side p |
+| pins | pg_*, ng_*: Metal2 at the outer edge beside their leg (side p at the bottom, side n at the top); padp, padn: Metal5 pad buses, 1.5 x 133 um; vss, vdd: TopMetal1 straps at the left and right edges, joined to 1.8 um stripes over the NMOS and PMOS rows |
+| wiring on each leg's drain node, on each pad bus | about 6 fF; 16.7 fF |
+| pad bus resistance (by hand, not extracted) | 7.8 ohm end to end; about 0.7 ohm in series with a side fed at the bus's middle |
+
+| pad-node capacitance, worse side, calibrated count on (pad bench) | tt (11 on) | slow (12 on) | fast (10 on) | limit |
+|---|---|---|---|---|
+| extracted | 151.9 fF | 133.6 fF | 171.6 fF | <= 150 fF |
+| schematic with no wiring (sim of the pad bench with --schematic) | 108.6 fF | 95.0 fF | 123.8 fF | |
+
+The row is open at tt and fast: the off legs' drain junctions take most of the budget (Design
+failures, sst_out layout). The extracted figures elsewhere in this datasheet are from the same
+layout.
+
 ## Plots
 - doc/channel_loss.png: |SDD21| of the 6 dB and 9 dB channel models (benches/channel_plot.py).
-- doc/eye_tt.png, doc/eye_slow.png: far-end eyes of the lane bench (benches/eye_plot.py).
+- doc/eye_tt.png, doc/eye_slow.png: far-end eyes of the lane bench, extracted (benches/eye_plot.py
+  on the CI run's lane.raw).
+- doc/sst_out_layout.png: sst_out's layout, both sides, with its pins (layout/plot.py, make
+  layout-plot).
 - doc/training_trace.png: the two searches of tx_cal in the logic bench on the replica table of
   each corner (benches/training_plot.py).

@@ -47,10 +47,10 @@ before the selecting edge charge its inner stack node, which moved the edge by u
 the bit history (Design failures, ser5, rtm, mux2).
 
 ## Termination and pad (sec. 4)
-Dropped: the T-coil. The pad-node capacitance is held instead: sst_out adds 125 to 135 fF a side
-with 11 legs on (sst_leg bench), and the near-end return loss is 22.4 / 22.3 / 22.0 dB at
-tt / slow / fast at the counts the calibration found, 11 / 12 / 10 (CI run of 49bb238, blocks
-bench, schematic), against the 14 dB limit.
+Dropped: the T-coil. The pad-node capacitance is held instead: the extracted sst_out adds 147
+to 159 fF a side with 11 legs on (sst_leg bench), and the near-end return loss is 21.7 / 21.8 /
+21.3 dB at tt / slow / fast at the counts the calibration found, 11 / 12 / 10 (CI run of
+8c92043, blocks bench, extracted), against the 14 dB limit.
 
 ## Output stage layout (layout/sst_out.tcl)
 sst_out is drawn by one Magic script from the kit's device generators; `make layout` builds it

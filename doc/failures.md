@@ -210,6 +210,11 @@ corner they came from, from schematic simulations unless an entry says extracted
   the leaf decks run side by side (three at a time, as the bench's other decks), and the
   blocks, lane and cal benches have a 60-minute time-out. In the CI run of e625121 blocks took
   23 minutes at tt and the lane 28.5; the whole of CI 2005 s.
+- **CI took 2971 s (50 minutes) once sst_out was extracted**, against 2036 s before and the
+  30-minute aim. The lane deck's CPU time at tt rose from 714 to 1059 s with the extracted
+  output stage (its 758 capacitors, many between nets), and the lane and blocks benches, which
+  run side by side on the 8 cores, took 39 and 34 minutes of wall time (CI run of 8c92043). Not
+  mended: no bench nears its 60-minute time-out; the wall time is written in the README.
 
 ## sst_out layout (layout/sst_out.tcl)
 Pad-node capacitance, the worse side, with the count that calibration finds on (the pad bench
