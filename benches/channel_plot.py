@@ -1,17 +1,4 @@
-"""Channel loss plot and the channel's measurements.
-
-Running this script generates doc/channel_loss.png: |SDD21| in dB against frequency in GHz for
-chan6db and chan9db (benches/channel.sp, pads not included), 100 ohm differential reference,
-with 1.5 GHz marked.  It runs ngspice .ac on small decks written to a temporary folder.
-
-The functions below are also the channel's measurements that its test uses:
-  sdd21 = 2 V(fp, fn) / (Vp - Vn)          differential source of 100 ohm, load of 100 ohm
-  v_out(t) = IFFT( H(f) * FFT(v_src(t)) )   H = V(fp, fn) / (Vp - Vn) from .ac, same source
-                                             and load as the transient
-  pulse mismatch: |peak(v_sim) - peak(v_ref)| / peak(v_ref) and
-                  rms(v_sim - v_ref) / peak(v_ref) over a window of whole UIs.
-A missing or garbled ngspice output raises; it never yields a number.
-"""
+"""Channel loss plot and the channel's measurements."""
 
 from __future__ import annotations
 

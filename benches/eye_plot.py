@@ -1,12 +1,4 @@
-"""Writes doc/eye_<corner>.png, the far-end differential eye of a lane run, from that run's
-ngspice raw file (benches/lane.py lane leaves it in its run folder):
-
-    python3 benches/eye_plot.py build/signoff/lane/spec/lane/slow/lane/lane.raw slow
-
-It folds the 127 compared bits over two UI, with the bit timing found as the lane bench finds
-it, and marks the inner eye's height and width at its best phase. The plot is generated: rerun
-this script on a new run rather than editing the picture.
-"""
+"""Writes doc/eye_<corner>.png, the far-end differential eye of a lane run, from its raw file."""
 
 import os
 import sys

@@ -1,19 +1,4 @@
-"""The lane's one bench script (architecture, Verification map), in three modes:
-
-    python3 benches/lane.py blocks    the leaf benches and the driver's near-end figures
-    python3 benches/lane.py lane      the corner's whole transistor deck: PRBS7 through pads and
-                                      channel, bits compared at the far-end pad, eye, energy
-    python3 benches/lane.py word      the serialising path alone, din to dm, with a one walking
-                                      through the 20 positions of successive words (review R1)
-
-signoff runs it once a corner (and once a mismatch sample) with SIGNOFF_HEADER (the corner's
-models), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (this run's folder) set. Figures are
-printed as `name = number`; everything else it prints starts with 'lane.py:' and holds no '='.
-Any simulation error, failed .meas or unreadable result ends the run with a non-zero exit.
-
-The slice controls are static levels set to the codes that the real tx_cal and tx_slicemap found
-in Icarus on this run's replica table (the model's comparator), and N is the model's best setting.
-"""
+"""The lane's bench script under signoff, in its blocks, cal, word and lane modes."""
 
 import os
 import re
@@ -44,8 +29,7 @@ WORD_BITS = 20
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 GEARBOX_NETLIST = "build/rtl/tx_gearbox.sp"
 
-# ngspice's start-up file for every run: one thread, and the kit's compiled device models
-# (the MOS, the resistor and the varactor models, as the kit's own start-up file loads them).
+# ngspice start-up file: one thread, the kit's compiled device models
 KIT_OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
     f"osdi {os.path.expandvars(KIT_OSDI)}/{name}.osdi\n"
@@ -59,15 +43,15 @@ LEAF_DECKS = ["clkbuf", "div5", "ser5", "rtm_mux", "predrv", "sst_leg"]
 # decks run side by side, each one ngspice of one thread in a folder of its own
 PARALLEL_RUNS = 3
 
-# The lane's stimulus (architecture, Channel and bench).
+# lane stimulus
 RST_RELEASE_S = 3.95e-9         # rstn starts rising here (100 ps edge), mid ck low phase
 N_WORDS = 10                    # 3 words fill the pipeline, then 7 words = 140 bits of PRBS7
 FIRST_COMPARED_BIT = 3 * WORD_BITS
 COMPARED_BITS = 127             # one whole PRBS7 period, compared bit by bit
 DIN_EDGE_S = 100e-12
 SOURCE_OHM = 50
-# .tran step, which is also ngspice's largest step; edges get smaller steps from its error
-# control. 20 ps against 5 ps: see the design notes (Lane run time) for the comparison.
+# also ngspice's largest step: its error control shortens the step at the edges; against 5 ps
+# it moved the eye 0.5 mV and halved the cpu time
 TRAN_STEP_S = 20e-12
 
 
@@ -184,7 +168,7 @@ def header_lines():
     return [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
 
 
-# --- calibration, driver and model --------------------------------------------------------
+# calibration, driver and model
 
 def run_parallel(jobs):
     """Calls each job side by side and returns their results in order; a job that fails
@@ -417,11 +401,10 @@ def run_sample(run_dir, seed, provided):
         fail(f"zout: {err}")
 
 
-# --- calibration decisions on transistors --------------------------------------------------
+# calibration decisions on transistors
 
-# the board's rcal in each case; None is open (the 3 mA source runs into its compliance).
-# shorted is a 1 ohm bridge, 3 mV on rcal and far below any count's drop: at 1 mohm ngspice
-# found no operating point at ss, 1.14 V, -40 C
+# the board's rcal, None for open; shorted is 1 ohm, far below any count's drop, because at
+# 1 mohm ngspice found no operating point at ss, 1.14 V, -40 C
 RCAL_CASES = {"nominal": 100.0, "high": 120.0, "low": 80.0, "open": None, "shorted": 1.0}
 CAN_FAIL = ("open", "shorted")
 STROBE_READ_S = 2.5e-9          # cmp is read this long after strobe's rising edge
@@ -581,7 +564,7 @@ def align_to_sent(t, v, tx, t_origin):
     return lag, errors, compared, t_origin + lag * UI_S + phase_s - UI_S / 2
 
 
-# --- word test (design review R1) --------------------------------------------------------
+# word test
 
 WORD_TEST_WORDS = 21            # a one walking through positions 0..19, then an all-zero word
 
@@ -625,7 +608,7 @@ def run_word(run_dir, corner, provided):
     figure("word_latency_ui", lag)
 
 
-# --- lane ---------------------------------------------------------------------------------
+# lane
 
 def slice_ties(codes):
     """The slice map's outputs as static levels, each tied through 1 kohm (a cell's output) to
@@ -648,13 +631,13 @@ def rstn_source(vdd):
 
 
 def first_wclk_rise_s():
-    """The ck300 edge that first raises wclk after reset (div5's header gives the ck rising edge
-    of the first ck300 rise after rstn; the gearbox raises wclk on the first ck300 edge)."""
+    """The ck300 edge that first raises wclk after reset: div5's first ck300 rise comes on ck
+    rising edge DIV5_FIRST_CK300_EDGE after rstn, and the gearbox raises wclk on it."""
     first_ck_rise_after_release = np.ceil((RST_RELEASE_S - 100e-12) / T_CK_S) * T_CK_S + 100e-12
     return first_ck_rise_after_release + (DIV5_FIRST_CK300_EDGE - 1) * T_CK_S
 
 
-# The ck rising edge (counted from 1 after rstn rises) that brings div5's first ck300 rise.
+# ck rising edge after rstn rises, counted from 1, that brings div5's first ck300 rise
 DIV5_FIRST_CK300_EDGE = 1
 
 
@@ -681,7 +664,7 @@ def din_sources(bits, t_first_capture_s, vdd, n_words):
 def run_lane(run_dir, corner):
     provided = subckts_in(env("SIGNOFF_NETLIST"))
 
-    # codes: replica table, the search on the model, pulse responses, best N, the slice map
+    # codes and the best N
     table = replica_table(run_dir, provided)
     found = search(run_dir, table, 0)
     ku, kd = found["ku"], found["kd"]
@@ -755,7 +738,7 @@ def run_lane_deck(run_dir, corner, codes, provided):
     v_far = vec["v(farp)"] - vec["v(farn)"]
     v_near = vec["v(padp)"] - vec["v(padn)"]
 
-    # din must change midway between wclk's rising edges: check it from the waveform.
+    # din timing from the waveform
     margin_s = din_capture_margin_s(t, vec["v(wclk)"], t_cap, vdd)
     figure("lane_din_margin_ns", margin_s * 1e9)
     if margin_s < 1.0e-9:
@@ -773,7 +756,7 @@ def run_lane_deck(run_dir, corner, codes, provided):
     latency_ui = (t_first - t_cap) / UI_S - FIRST_COMPARED_BIT
     figure("lane_latency_ui", latency_ui)
 
-    # Energy: the IP's four supplies over the 127 UI in which the compared bits left the pads.
+    # energy: the four supplies while the compared bits leave the pads
     delay_s = channel_delay_s(t, v_near, v_far)
     t0 = t_first - delay_s
     t1 = t0 + COMPARED_BITS * UI_S

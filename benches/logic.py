@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""tx_logic's self-checking Icarus bench, its comparator the model's decisions.
-
-    python3 benches/logic.py [--tables tt=PATH slow=PATH fast=PATH] [--rtl DIR] [--run-dir DIR]
-
-Also imported by the lane's bench script: search() and trace_pwl().
-"""
+"""tx_logic's self-checking Icarus bench, its comparator the model's decisions."""
 
 import argparse
 import os
@@ -234,7 +229,6 @@ def main(argv=None):
     return 0
 
 
-# ----------------------------------------------------------------------------------------------
 # for the lane's bench script
 
 def search(table_path, run_dir, n_post, override=None):

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Energy of tx_logic less the gearbox in its run state, as the kit's standard cells.
-
-    python3 benches/logic_energy.py [--header PATH --vdd V] [--run-dir DIR] [--step-ps PS]
-                                    [--max-step-ps PS]
-
-Called by the lane's bench script: logic_energy_pj_per_bit(run_dir, header_lines, vdd).
-"""
+"""Energy of tx_logic less the gearbox in its run state, as the kit's standard cells."""
 
 import argparse
 import os

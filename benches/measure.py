@@ -1,15 +1,4 @@
-"""Measurements of the sst-tx lane: one function a quantity, named after it.
-
-Each function takes numbers or numpy arrays and returns numbers. Bad input (missing,
-non-finite, wrong length, out of range) raises ValueError; no function returns 0 or a
-pass-like value for input it cannot measure.
-
-Conventions (architecture, Budgets and Counts and codes; design review R3 and R4):
-- a pad's branch current is the current out of the driver's pad pin into the pad node, as
-  ngspice reports it for a 0 V sense source written `Vs pin pad 0`;
-- differential levels are V(padp) - V(padn);
-- UI = 333.3 ps; bit k of a record occupies [t_first + k*ui, t_first + (k+1)*ui).
-"""
+"""Measurements of the sst-tx lane: one function a quantity, named after it."""
 
 import math
 import numbers
@@ -30,7 +19,7 @@ __all__ = [
 ]
 
 
-# --- input checks ------------------------------------------------------------------------
+# input checks
 
 
 def _scalar(name, x):
@@ -99,11 +88,11 @@ def _waveform(t_s, v_v, name="v_v"):
     return t, v
 
 
-# --- driver figures ----------------------------------------------------------------------
+# driver figures
 
 
 def zout_ohm(v_pad_a_v, i_branch_a_a, v_pad_b_v, i_branch_b_a):
-    """Output impedance of one side from two operating points (design review R3).
+    """Output impedance of one side from two operating points.
 
         Zout = |dV / dI| = |(V_a - V_b) / (I_a - I_b)|
 
@@ -134,13 +123,12 @@ def zout_ohm(v_pad_a_v, i_branch_a_a, v_pad_b_v, i_branch_b_a):
 
 
 def slice_ratio_db(ku, kd, n):
-    """De-emphasis that the slice array gives with N post slices (design review R4).
+    """De-emphasis that the slice array gives with N post slices.
 
         D = -20 lg(1 - N/Ku - N/Kd)
 
     Each differential level mixes the P side's pull-ups (Ku legs) and the N side's
-    pull-downs (Kd legs). With Ku = Kd = M + N it equals the specification's
-    -20 lg((M - N)/(M + N)). Raises ValueError for counts below 1, N < 0, non-integral
+    pull-downs (Kd legs). With Ku = Kd = M + N it equals -20 lg((M - N)/(M + N)). Raises ValueError for counts below 1, N < 0, non-integral
     counts, or an N that leaves no steady level (1 - N/Ku - N/Kd <= 0).
     """
     ku_ = _count("ku", ku, lo=1)
@@ -198,7 +186,7 @@ def return_loss_db(z_diff_ohm, z_ref_ohm=100.0):
     return -20.0 * math.log10(gamma)
 
 
-# --- bit streams -------------------------------------------------------------------------
+# bit streams
 
 
 def prbs7(n_bits, seed=0x7F):
@@ -344,7 +332,7 @@ def energy_pj_per_bit(t_s, p_w, t0_s, t1_s, n_bits):
     return e_j / n * 1e12
 
 
-# --- the driver's figures from its near-end decks ----------------------------------------
+# the driver's figures from its near-end decks
 
 _ZOUT_ORDER = (("p", "high"), ("p", "low"), ("n", "high"), ("n", "low"))
 
@@ -378,7 +366,7 @@ def zout_figures(meas):
 
 
 def driver_figures(meas, ku, kd, n_list):
-    """The specification's driver figures from the near-end decks' printed figures.
+    """The driver figures from the near-end decks' printed figures.
 
     meas maps each printed name to its value (names as ngspice prints them; case is
     ignored). ku, kd are the counts the decks ran at.

@@ -1,11 +1,4 @@
-"""Read an ngspice binary raw file (one real transient plot) into numpy arrays.
-
-    vectors = read_raw(path)       # {'time': array, 'v(fp)': array, 'i(vddtx)': array, ...}
-
-Names are lower-cased as ngspice writes them. Anything that is not one complete real plot of
-the stated size (a missing file, a truncated body, a missing header line, complex data) raises
-ValueError: a raw file that can't be read is never an empty result.
-"""
+"""Read an ngspice binary raw file (one real transient plot) into numpy arrays."""
 
 import numpy as np
 

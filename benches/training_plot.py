@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
 """Generator of doc/training_trace.png: the trial count of each decision of tx_cal's two searches.
-
-    python3 benches/training_plot.py [--tables tt=PATH slow=PATH fast=PATH] [--output PNG]
-
-The searches run in Icarus (benches/logic.py, search) on each corner's replica table.
 """
 
 import argparse

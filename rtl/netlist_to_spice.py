@@ -2,16 +2,6 @@
 """Write a synthesised top as a SPICE subcircuit of the kit's standard cells.
 
 Usage: netlist_to_spice.py SYN_JSON CELL_SPICE [TOP] > NAME.sp
-
-SYN_JSON is Yosys's JSON of the mapped netlist. TOP is tx_gearbox (the default; rtl/synth.tcl)
-or tx_logic (rtl/synth_logic.tcl, the gearbox a blackbox), written as the subcircuit
-tx_logic_rest: tx_logic's ports less the gearbox's outputs, then the nets that tx_logic hands to
-the gearbox. CELL_SPICE is the kit's sg13g2_stdcell.spice: each instance's nodes follow that
-file's .subckt pin order, with the cells' VDD/VSS pins on the subcircuit's vdd/vss. Bus bits get
-flat names (din[3] -> din3), other characters than letters, digits and '_' become '_'
-(u_seq.state -> u_seq_state). An output pin left open by synthesis gets its own net
-nc_<instance>_<pin>. The text depends only on the inputs' contents (no date, no path), so the
-same sources give the same file on every run.
 """
 import json
 import re
@@ -91,8 +81,8 @@ def flat_names(module, port_order):
         for i, bit in enumerate(bits):
             if isinstance(bit, int) and bit not in names:
                 names[bit] = plain(name) if len(bits) == 1 else f"{plain(name)}{i}"
-    # A net without an RTL name that feeds one cell input is named after that cell's output and
-    # pin: the D of flop hi_e_q0 is hi_e_q0_d.
+    # a net without an rtl name that feeds one cell input is named after that cell's output and
+    # pin: the d of flop hi_e_q0 is hi_e_q0_d
     sinks = {}
     for cell in module["cells"].values():
         dirs = cell["port_directions"]
@@ -236,7 +226,7 @@ def main(json_path, spice_path, top="tx_gearbox"):
         lines_out.append(f"{inst} {' '.join(nodes)} {ctype}")
         cell_count[ctype] += 1
 
-    # Fanout of each net (cell input pins it drives), for the header.
+    # fanout in cell inputs, for the header
     fanout = Counter()
     for _, _, _, cell in instances:
         for pin, bits in cell["connections"].items():

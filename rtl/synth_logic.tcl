@@ -1,7 +1,3 @@
-# tx_logic less tx_gearbox to the kit's standard cells (typical Liberty, 1.20 V 25 C), with the
-# flow of rtl/synth.tcl. Run from the repository root by `make netlist`, PDK_ROOT and RTL_BUILD
-# in the environment, TMPDIR=/tmp for abc.
-
 set lib  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out  $::env(RTL_BUILD)
 set rtl  {tx_reset_sync tx_sync_bit tx_sync_bus tx_cal tx_seq tx_slicemap tx_prbs tx_regs

@@ -78,9 +78,8 @@ module tx_seq #(
     $error("at the fastest hclk the watchdog would expire before a running ck300 is seen");
   end
 
-  // ck300 seen from hclk: a slow square wave, counted only while waiting for the clock.
-  // Its half period (16 ck300 cycles, 53 ns) is longer than the slowest hclk period (40 ns),
-  // so hclk samples each level at least once whatever the ratio.
+  // ck300 seen from hclk as a slow square wave: its half period, 53 ns, outlasts the slowest
+  // hclk period, 40 ns, so hclk samples every level whatever the ratio
   tx_sync_bit u_indicator_sync (
     .clock (hclk),
     .rstn  (rstn_hclk),

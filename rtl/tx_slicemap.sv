@@ -22,6 +22,12 @@ module tx_slicemap #(
   logic [4:0]      n_request;
   logic [4:0]      n_applied;
   logic            clamp;
+  logic [4:0]      legs_up_q;
+  logic [4:0]      legs_down_q;
+  logic [4:0]      legs_both_q;
+  logic [4:0]      n_applied_q;
+  logic            clamp_q;
+  logic            deemph_q;
   logic [LEGS-1:0] en_up_next;
   logic [LEGS-1:0] en_dn_next;
   logic [LEGS-1:0] sel_next;
@@ -35,10 +41,32 @@ module tx_slicemap #(
     n_request  = deemph_on ? {2'b00, n_post} : 5'd0;
     clamp      = n_request > n_limit;
     n_applied  = clamp ? n_limit : n_request;
+  end
+
+  // counts and n registered first: the count selection and the clamp fill a ck300 period at slow
+  always_ff @(posedge ck300 or negedge rstn) begin
+    if (!rstn) begin
+      legs_up_q   <= 5'(COUNT_DEFAULT);
+      legs_down_q <= 5'(COUNT_DEFAULT);
+      legs_both_q <= 5'(COUNT_DEFAULT);
+      n_applied_q <= 5'd0;
+      clamp_q     <= 1'b0;
+      deemph_q    <= 1'b0;
+    end else begin
+      legs_up_q   <= legs_up;
+      legs_down_q <= legs_down;
+      legs_both_q <= legs_both;
+      n_applied_q <= n_applied;
+      clamp_q     <= clamp;
+      deemph_q    <= deemph_on;
+    end
+  end
+
+  always_comb begin
     for (int i = 0; i < LEGS; i++) begin
-      en_up_next[i] = i < legs_up;
-      en_dn_next[i] = i < legs_down;
-      sel_next[i]   = i < legs_both && i + n_applied >= legs_both;
+      en_up_next[i] = i < legs_up_q;
+      en_dn_next[i] = i < legs_down_q;
+      sel_next[i]   = i < legs_both_q && i + n_applied_q >= legs_both_q;
     end
   end
 
@@ -56,8 +84,8 @@ module tx_slicemap #(
       en_up          <= en_up_next;
       en_dn          <= en_dn_next;
       sel            <= sel_next;
-      n_clamped      <= clamp;
-      deemph_applied <= deemph_on;
+      n_clamped      <= clamp_q;
+      deemph_applied <= deemph_q;
     end
   end
 

@@ -1,20 +1,3 @@
-// tb_tx_gearbox: self-checking Icarus bench of tx_gearbox (the RTL or its gate netlist).
-//
-// Reset with ck300 held still (as div5 holds it in the lane), release, then 300 MHz on ck300.
-// din changes midway between wclk edges (mid-way through a ck300 cycle) and is valid only from
-// half a ck300 period before a capture edge to half a period after it; the bench drives it to x
-// for the rest of the word, so an output that took din at any other edge would show unknown.
-// Words: a walking one through the 20 positions, then PRBS7 words (x^7 + x^6 + 1, bit 0 of a
-// word first). A capture edge is a ck300 rising edge at which wclk rises; the word on din there
-// must come out on dq_e/dq_o from that same edge on (latency 0 ck300 cycles, as the RTL header
-// states), low half first. The bench samples dq_e/dq_o where the 5:1 serialisers do, 2.67 ns after
-// ck300 rises, and reads them in line order dq_e[0] dq_o[0] dq_e[1] ... dq_o[4], which must be
-// bits 0..9 of the word and then, one ck300 cycle later, bits 10..19.
-// Also checked: outputs known (0) while rstn is low, no unknown output after reset, wclk toggling
-// on every ck300 rising edge and rising on the first one after reset, and the received line
-// stream of the PRBS7 words obeying the PRBS7 recurrence b[n] = b[n-7] ^ b[n-6] (a check that
-// uses no word boundary at all).
-// Prints `failures = N` and the counts checked.
 `timescale 1ns / 1ps
 
 module tb_tx_gearbox;
@@ -57,7 +40,7 @@ module tb_tx_gearbox;
   logic [6:0]  prbs_hist;                     // last 7 received PRBS7 line bits
   int          prbs_seen = 0;
 
-  // Word list: walking one, then PRBS7 from the all-ones state, bit 0 of each word first.
+  // words: walking one, then PRBS7 from all ones, bit 0 first
   initial begin : make_words
     logic [6:0] s;
     s = 7'h7f;
@@ -70,8 +53,8 @@ module tb_tx_gearbox;
     end
   end
 
-  // An output bit that is x or z makes the reduction x. (Icarus 13's $isunknown is wrong on a
-  // concatenation, so the bench does not use it.)
+  // an x or z output bit makes the reduction x; icarus 13's $isunknown is wrong on a
+  // concatenation
   function automatic bit outputs_unknown();
     return (^{dq_e, dq_o, wclk}) === 1'bx;
   endfunction
@@ -81,7 +64,7 @@ module tb_tx_gearbox;
     if (failures <= 20) $display("FAIL at %0t ps: %s", $time, what);
   endtask
 
-  // Reset with the clock still, check the outputs are cleared, release, start ck300.
+  // reset with ck300 still, as div5 holds it, then the clock
   initial begin : run
     #1 rstn = 1'b0;                            // power-up: x -> 0 is the reset's falling edge
     #9;
@@ -99,9 +82,8 @@ module tb_tx_gearbox;
     forever #(T_CK300_NS / 2) ck300 = ~ck300;
   end
 
-  // One process a ck300 cycle, so that nothing races the clock edge. At the rising edge it uses
-  // wclk as it stood mid-way through the cycle before (wclk_mid): low there means this edge
-  // raises wclk and captures the word on din (din moves only mid-cycle, never at an edge).
+  // one process a cycle, so that nothing races the edge: wclk low mid-way through the cycle
+  // before (wclk_mid) means this edge raises wclk and captures din
   int   next_word = 1;
   always @(posedge ck300) begin : cycle
     logic [9:0] want;
@@ -117,7 +99,7 @@ module tb_tx_gearbox;
     #(T_CK300_NS / 2 - 0.2);                   // mid-cycle, midway between wclk edges
     wclk_mid = wclk;
     if (capture_edge) begin
-      din = 'x;                                // not sampled at the next (non-capture) edge
+      din = 'x;                                // x where the gearbox must not sample it
     end else if (next_word < N_WORDS) begin
       din = words[next_word];                  // valid half a period before its capture edge
       next_word++;
@@ -140,7 +122,7 @@ module tb_tx_gearbox;
       if (n_captured <= N_WALK && line[k] === 1'b1) pos_ones[base + k]++;
     end
     if (!capture_edge) words_checked++;
-    // PRBS7 recurrence on the received line stream of the PRBS7 words.
+    // PRBS7 recurrence on the line
     if (n_captured > N_WALK) begin
       for (int k = 0; k < 10; k++) begin
         if (prbs_seen >= 7) begin
@@ -165,7 +147,7 @@ module tb_tx_gearbox;
     end
   end
 
-  // Cycle limit (by count): the run must end well within this many ck300 periods.
+  // cycle limit
   initial begin
     #(T_CK300_NS * (2 * N_WORDS + 50));
     fail("cycle limit reached before all words were checked");

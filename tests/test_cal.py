@@ -1,5 +1,4 @@
-"""Tests of benches/cal.py: known answers, swapped signs, both orders where a worst is picked,
-and missing or garbled figures, which must fail."""
+"""Tests of benches/cal.py: known answers, swapped signs, worst cases in both orders, bad input."""
 
 import math
 import os

@@ -1,15 +1,4 @@
-"""Tests of the channel model (benches/channel.sp) and of its measurements.
-
-Plain ngspice in batch mode on small decks in a temporary folder; no kit models are needed.
-  - |SDD21| at 1.5 GHz, pads not included, 50 ohm source and load each side:
-    chan6db -6.0 +/- 0.2 dB, chan9db -9.0 +/- 0.3 dB (architecture, Channel and bench).
-  - the transient single-UI pulse (333.3 ps, 40 ps edges, 1 V differential through 50 ohm a
-    side) against the inverse FFT of H = V(fp, fn) / (Vp - Vn) from .ac times the spectrum of
-    the same source: peak within PEAK_TOL of the reference peak, RMS difference over the first
-    20 UI within RMS_TOL of the reference peak.
-  - known answers for the comparison (a pulse scaled by 2, shifted by one UI or inverted must
-    fail) and for the FFT path, and a missing or garbled ngspice output must raise.
-"""
+"""Tests of the channel model (benches/channel.sp) and of its measurements."""
 
 import sys
 from pathlib import Path
@@ -61,7 +50,7 @@ def pulse_pair(request, tmp_path_factory):
     return channel, t_s, v_sim, v_ref
 
 
-# --- loss at the half-rate frequency ---------------------------------------------------------
+# loss at the half-rate frequency
 
 @pytest.mark.parametrize("channel, target_db, tol_db",
                          [("chan6db", -6.0, 0.2), ("chan9db", -9.0, 0.3)])
@@ -165,7 +154,7 @@ def test_group_delay_at_1g5(tmp_path):
         assert lo_s < delay_s < hi_s
 
 
-# --- transient pulse against the inverse FFT of S21 --------------------------------------------
+# transient pulse against the inverse FFT of S21
 
 def test_pulse_matches_inverse_fft_of_s21(pulse_pair):
     channel, t_s, v_sim, v_ref = pulse_pair
@@ -189,7 +178,7 @@ def test_comparison_rejects_wrong_pulses_on_the_simulated_pulse(pulse_pair):
     assert not pulses_agree(t_s, -v_sim, v_ref)
 
 
-# --- known answers for the measurement functions -----------------------------------------------
+# known answers for the measurement functions
 
 def test_pulse_from_s21_known_answers():
     t_s = np.arange(N_SAMPLES) * DT_S
@@ -248,7 +237,7 @@ def test_comparison_rejects_garbled_input():
         cp.pulse_mismatch(t_s, np.array([]), np.array([]), window)
 
 
-# --- missing or garbled ngspice output raises -------------------------------------------------
+# missing or garbled ngspice output raises
 
 def test_missing_raw_raises(tmp_path):
     with pytest.raises(cp.NgspiceOutputError):

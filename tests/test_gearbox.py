@@ -1,16 +1,4 @@
-"""Tests of the gearbox (tx_gearbox): RTL, synthesised gate netlist, committed SPICE netlist.
-
-- The self-checking Icarus bench tests/tb_tx_gearbox.sv on the RTL and on Yosys's gate netlist
-  (simulated with the kit's standard-cell Verilog models): it must print `failures = 0`.
-- Deliberately broken copies of the RTL (din bits swapped in pairs; the even halves sent in the
-  wrong order), made in the test's temporary folder, must make the bench fail.
-- The committed spice/tx_gearbox.sp must be exactly what `make netlist` writes from the sources.
-- One ngspice transient at tt on that SPICE netlist (kit MOS models and standard cells): reset
-  with ck300 still, then five words that give each bit position its own code; dq_e/dq_o are read
-  where the serialisers load them, 2.67 ns after each ck300 rising edge, and must carry bits
-  0..9 then 10..19 of each word in line order, at full logic levels.
-Synthesis runs once a session into a temporary folder (make netlist RTL_BUILD=...).
-"""
+"""Tests of the gearbox: RTL, synthesised gate netlist, committed SPICE netlist."""
 import os
 import re
 import subprocess
@@ -142,13 +130,10 @@ def test_netlist_cells_and_pins(synth):
         assert nodes[pins.index("VDD")] == "vdd" and nodes[pins.index("VSS")] == "vss", w
 
 
-# ----------------------------------------------------------------------------------------------
-# Transistor check: ngspice at tt on the committed SPICE netlist.
+# transistors at tt, the committed netlist
 
-# Five words in which bit position p carries bit j of p + 1 (word j): every position has its own
-# nonzero 5-bit code, so a bit landing in any wrong position or cycle shows. (A one walking
-# through 20 words costs about 3 CPU s a ck300 cycle here, two minutes in all; the gate-level
-# bench runs that walk and PRBS7.)
+# bit position p of word j carries bit j of p + 1, a nonzero code of its own in each position;
+# a walking one would take two cpu minutes here, so the gate-level bench runs it instead
 WORDS = [sum((((p + 1) >> j) & 1) << p for p in range(20)) for j in range(5)]
 T_RESET_END = 2e-9           # rstn released at 2 ns, ck300 still until T_CK_START
 T_CK_START = 4e-9

@@ -1,6 +1,4 @@
-"""The generated bench decks (benches/div5.sp, ser5.sp, rtm_mux.sp, cal_rep.sp, cal_cmp.sp,
-sst_pad.sp) are what their generators in benches/gen/ write today, and the shared helpers of
-those generators do what they say."""
+"""The generated bench decks are what their generators in benches/gen/ write today."""
 import os
 import subprocess
 import sys

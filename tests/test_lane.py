@@ -1,6 +1,4 @@
-"""Tests of the lane bench script's own measurements and readers (benches/lane.py,
-benches/spice_raw.py): known answers tight enough to catch a factor of 2 or a swapped sign,
-both orders where a best or worst is picked, and missing or garbled input, which must fail."""
+"""Tests of the lane bench script's own measurements and readers."""
 
 import os
 import subprocess
@@ -18,7 +16,7 @@ from spice_raw import read_raw  # noqa: E402
 UI = lane.UI_S
 
 
-# --- spice_raw ----------------------------------------------------------------------------
+# spice_raw
 
 @pytest.fixture(scope="module")
 def rc_raw(tmp_path_factory):
@@ -67,7 +65,7 @@ def test_raw_missing_or_not_raw_fails(tmp_path):
         read_raw(text)
 
 
-# --- the eye's centre without labels ------------------------------------------------------
+# the eye's centre without labels
 
 def nrz(bits, t_first, ui, edge, phase_shift=0.0, n_per_ui=200, amp=0.5):
     """A differential NRZ waveform: bit k in [t_first + k ui, +ui), linear edges of 'edge'."""
@@ -115,7 +113,7 @@ def test_label_free_centre_dead_output_fails():
         lane.label_free_centre_s(t, np.zeros_like(t), 2e-9, 120)
 
 
-# --- channel delay -------------------------------------------------------------------------
+# channel delay
 
 @pytest.mark.parametrize("delay_ps", [250, 500])
 def test_channel_delay_known_answer(delay_ps):
@@ -125,7 +123,7 @@ def test_channel_delay_known_answer(delay_ps):
     assert lane.channel_delay_s(t, near, far) == pytest.approx(delay_ps * 1e-12, abs=2e-12)
 
 
-# --- din timing check -----------------------------------------------------------------------
+# din timing check
 
 def wclk_wave(t_cap, n_edges, late_s=0.0, vdd=1.2):
     """wclk rising at t_cap + j * 6.667 ns (+ late_s), 50 % duty."""
@@ -161,7 +159,7 @@ def test_first_capture_edge_is_the_first_ck_rise_after_reset():
     assert lane.first_wclk_rise_s() == pytest.approx(0.1e-9 + 6 * lane.T_CK_S, abs=1e-13)
 
 
-# --- reading .meas results -----------------------------------------------------------------
+# reading .meas results
 
 def test_parse_meas_known_answer():
     log = ("clkbuf_skew_ps      =  2.630000e+00\n"
@@ -185,7 +183,7 @@ def test_meas_names_from_a_deck():
     assert lane.meas_names(lines) == ["clkbuf_skew_ps", "driver_rl_zre_ohm"]
 
 
-# --- slice controls and the word test's pattern ----------------------------------------------
+# slice controls and the word test's pattern
 
 def tied_high(lines, name):
     return [int(l.split()[1][len(name):]) for l in lines
@@ -232,7 +230,7 @@ def test_walking_one_pattern():
     assert list(np.flatnonzero(bits)) == [21 * j for j in range(20)]
 
 
-# --- deck composition ----------------------------------------------------------------------
+# deck composition
 
 def test_deck_body_drops_provided_leaves_and_keeps_levels(tmp_path):
     deck = tmp_path / "d.sp"
@@ -245,7 +243,7 @@ def test_deck_body_drops_provided_leaves_and_keeps_levels(tmp_path):
     assert "x1 a b predrv" in body and "title" not in body
 
 
-# --- finding the sent bits and composing the gearbox decks -----------------------------------
+# finding the sent bits and composing the gearbox decks
 
 def test_align_to_sent_known_lag_and_a_swapped_pair():
     tx = lane.measure.prbs7(127)
@@ -288,7 +286,7 @@ def test_gearbox_deck_order_of_includes(tmp_path, monkeypatch):
     assert not any("spice/predrv.sp" in l for l in lines)
 
 
-# --- run_parallel ---------------------------------------------------------------------------
+# run_parallel
 
 def test_run_parallel_keeps_the_order_of_its_jobs():
     import time
@@ -307,7 +305,7 @@ def test_run_parallel_fails_when_one_job_fails():
         lane.run_parallel([lambda: 1, bad, lambda: 3])
 
 
-# --- calibration decision decks -------------------------------------------------------------
+# calibration decision decks
 
 def test_decision_deck_starts_from_the_cal_on_buffer_s_dc_state():
     """The guess that lets the first time point converge at ss, 1.14 V, -40 C (crossed corners):

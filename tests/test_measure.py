@@ -1,13 +1,4 @@
-"""Tests of benches/measure.py, and of the driver's near-end decks on an ideal stand-in.
-
-Each measurement gets a known-answer signal tight enough to catch a factor of 2 and a swapped
-edge or sign, unequal values in both orders wherever it picks a worst or a best, and missing or
-garbled input, which must raise. The deck tests run benches/driver_zout.sp, driver_rl.sp and
-driver_deemph.sp in plain ngspice (one thread, a temporary folder) with
-tests/cases/ideal_tx_driver.sp, a 50 ohm Thevenin stand-in, included in place of the
-transistor tx_driver, and check the figures measure.py takes from them against answers worked
-out here. ngspice must be on PATH: without it those tests fail.
-"""
+"""Tests of benches/measure.py, and of the driver's near-end decks on an ideal stand-in."""
 
 import math
 import os
@@ -29,7 +20,7 @@ UI = 1.0 / 3e9
 NAN = float("nan")
 
 
-# --- zout_ohm ------------------------------------------------------------------------------
+# zout_ohm
 
 
 def ideal_pair_readings(r_side, inject_a, side="p"):
@@ -51,7 +42,7 @@ def test_zout_r3_known_answer_50_not_37_5(side):
     va, ia = ideal_pair_readings(50.0, +1e-3, side)
     vb, ib = ideal_pair_readings(50.0, -1e-3, side)
     assert m.zout_ohm(va, ia, vb, ib) == pytest.approx(50.0, abs=1e-9)
-    # what R3 warns of: dV over the injected current reads 50 // 150
+    # dV over the injected current would read 50 // 150
     assert abs((va - vb) / 2e-3) == pytest.approx(37.5, abs=1e-9)
 
 
@@ -84,13 +75,13 @@ def test_zout_garbled_raises(args):
         m.zout_ohm(*args)
 
 
-# --- slice_ratio_db ------------------------------------------------------------------------
+# slice_ratio_db
 
 
 def test_slice_ratio_r4_known_answer():
     d = m.slice_ratio_db(12, 13, 3)
     assert d == pytest.approx(5.69, abs=0.005)
-    assert abs(d - 6.02) > 0.3 and abs(d - 5.38) > 0.3   # the two wrong references of R4
+    assert abs(d - 6.02) > 0.3 and abs(d - 5.38) > 0.3   # the two wrong references
     assert m.slice_ratio_db(13, 12, 3) == pytest.approx(d, abs=1e-12)
 
 
@@ -114,7 +105,7 @@ def test_slice_ratio_garbled_raises(args):
         m.slice_ratio_db(*args)
 
 
-# --- deemph_db -----------------------------------------------------------------------------
+# deemph_db
 
 
 def test_deemph_known_answer_and_swapped_order():
@@ -131,7 +122,7 @@ def test_deemph_garbled_raises(args):
         m.deemph_db(*args)
 
 
-# --- return_loss_db ------------------------------------------------------------------------
+# return_loss_db
 
 
 def test_return_loss_known_answers():
@@ -151,7 +142,7 @@ def test_return_loss_garbled_raises(z, zref):
         m.return_loss_db(z, zref)
 
 
-# --- prbs7 ---------------------------------------------------------------------------------
+# prbs7
 
 
 def runs(bits):
@@ -192,7 +183,7 @@ def test_prbs7_garbled_raises(args):
         m.prbs7(*args)
 
 
-# --- sample_levels -------------------------------------------------------------------------
+# sample_levels
 
 
 def test_sample_levels_known_answer():
@@ -231,7 +222,7 @@ def test_sample_levels_bad_records_raise():
         m.sample_levels(None, t, 0.0, UI, 3, 0.0)
 
 
-# --- align_bits ----------------------------------------------------------------------------
+# align_bits
 
 
 @pytest.mark.parametrize("lag", [2, 8])
@@ -276,7 +267,7 @@ def test_align_bits_garbled_raises(rx, tx, lag):
         m.align_bits(rx, tx, lag)
 
 
-# --- inner_eye -----------------------------------------------------------------------------
+# inner_eye
 
 PH = 64
 
@@ -395,7 +386,7 @@ def test_inner_eye_garbled_raises():
         m.inner_eye(t, v2, bits, 1e-9, UI)
 
 
-# --- energy_pj_per_bit ---------------------------------------------------------------------
+# energy_pj_per_bit
 
 
 def test_energy_known_answers():
@@ -425,7 +416,7 @@ def test_energy_garbled_raises(kw):
         m.energy_pj_per_bit(**args)
 
 
-# --- driver_figures ------------------------------------------------------------------------
+# driver_figures
 
 
 ZOUT_ORDER = (("p", "high"), ("p", "low"), ("n", "high"), ("n", "low"))
@@ -458,7 +449,7 @@ def test_driver_figures_known_answer_and_order():
     assert f["return_loss_db"] == pytest.approx(m.return_loss_db(complex(99, -9)), abs=1e-12)
     assert f["deemph_max_db"] == pytest.approx(m.slice_ratio_db(12, 13, 5), abs=1e-9)
     assert max(f["deemph_error_db"]) < 1e-9
-    # the wrong reference (Ku = Kd = 12, the specification's form with M + N = 12) misses
+    # the wrong reference, Ku = Kd = 12, misses
     g = m.driver_figures(meas, 12, 12, N_LIST)
     assert max(g["deemph_error_db"]) > 0.5
 
@@ -510,7 +501,7 @@ def test_zout_figures_alone_known_answer_order_and_missing():
         m.zout_figures(None)
 
 
-# --- the driver's decks on the ideal stand-in ----------------------------------------------
+# the driver's decks on the ideal stand-in
 
 STAND_IN = os.path.join(ROOT, "tests", "cases", "ideal_tx_driver.sp")
 LEAVES = ("spice/predrv.sp", "spice/sst_out.sp")   # the transistor driver's leaves
@@ -572,7 +563,7 @@ def test_zout_deck_on_stand_in_reads_50_ohm_not_37_5(tmp_path):
         tag = f"{side}_{state}"
         args = [meas[f"driver_zout_{q}_{tag}_{s}"] for s in ("plus", "minus") for q in ("v", "i")]
         assert m.zout_ohm(*args) == pytest.approx(50.0, abs=0.05)
-        # the bench's own step is +/-1 mA: dV over it is the 37.5 ohm of R3
+        # the bench's own step is +/-1 mA: dV over it reads 50 // 150 = 37.5 ohm
         dv = meas[f"driver_zout_v_{tag}_plus"] - meas[f"driver_zout_v_{tag}_minus"]
         assert dv / 2e-3 == pytest.approx(37.5, abs=0.05)
     # each side driving high sits above each side driving low (the states are not swapped)

@@ -28,7 +28,7 @@ def knot_pulse(cursors, t_main_ui=2.0, length_ui=12):
     return t, np.interp(t, knots_t, knots_v, left=0.0, right=0.0)
 
 
-# --- superposition
+# superposition
 
 def test_waveform_places_each_bit_later():
     t, p = knot_pulse([0.4, -0.1])
@@ -48,7 +48,7 @@ def test_waveform_all_zeros_is_the_zero_level():
     assert np.allclose(v, -0.25)
 
 
-# --- inner eye: known answers
+# inner eye: known answers
 
 @pytest.mark.parametrize("c1", [-0.08, 0.08])
 def test_eye_height_is_main_less_post(c1):
@@ -110,7 +110,7 @@ def test_cursors_from_the_peak():
     assert np.allclose(eye.cursors_v(t, p, UI, 2), [0.4, -0.1, 0.03])
 
 
-# --- best N
+# best N
 
 @pytest.mark.parametrize("heights, best", [
     ([0.30, 0.42, 0.35], 1),
@@ -124,7 +124,7 @@ def test_best_n(heights, best):
     assert eye.best_n(heights) == best
 
 
-# --- bad input
+# bad input
 
 @pytest.mark.parametrize("heights", [[], None, "0.4", [0.3, np.nan], [[0.1, 0.2]]])
 def test_best_n_rejects_garbled(heights):
@@ -150,7 +150,7 @@ def test_eye_rejects_garbled_pulses():
         eye.inner_eye(t, p, -0.2, [0, 1] * 10, 15, 10)  # compared bits beyond those sent
 
 
-# --- the pulse bench's deck and reader
+# the pulse bench's deck and reader
 
 def deck_lines(ku, kd, n_values, channel="chan6db"):
     return pulse.pulse_deck(ku, kd, n_values, channel, ["* models", "* cells"]).splitlines()

@@ -24,7 +24,7 @@ def rectangle_pulse(height_v, start_s, width_s, dt_s=0.1e-12, length_s=3 * UI):
     return t, p
 
 
-# --- ISI distribution
+# ISI distribution
 
 def test_isi_distribution_two_cursors():
     y, prob = stateye.isi_distribution([0.010, -0.020], 0.5e-3)
@@ -47,7 +47,7 @@ def test_isi_distribution_without_cursors():
     assert prob[0] == 1.0 and y[0] == 0.0 and prob.sum() == 1.0
 
 
-# --- bit error ratio: a lone main cursor A about the threshold (levels +A and -A)
+# bit error ratio: a lone main cursor A about the threshold (levels +A and -A)
 
 @pytest.mark.parametrize("ratio", [3.0, 5.0, 7.034])
 def test_ber_of_a_lone_cursor_is_q(ratio):
@@ -85,7 +85,7 @@ def test_bathtub_of_a_lone_cursor():
     assert ber.max() == pytest.approx(0.5, rel=1e-6)
 
 
-# --- jitter widening a known edge
+# jitter widening a known edge
 
 def test_jitter_closes_the_eye_by_its_tails():
     """Noise far below the cursor: the noise-free BER is 0 inside [start, start + W) and 1/2
@@ -128,7 +128,7 @@ def test_width_of_the_basin_with_the_lowest_ber(order):
     assert 19 / 200 <= width <= 21 / 200
 
 
-# --- the statistical eye on a pulse with ISI
+# the statistical eye on a pulse with ISI
 
 def test_width_shrinks_with_noise_and_jitter():
     t = np.arange(6 * 640 + 1) * UI / 640
@@ -139,7 +139,7 @@ def test_width_shrinks_with_noise_and_jitter():
     assert 0 < noisier < noisy < quiet < 1
 
 
-# --- bad input
+# bad input
 
 def test_garbled_inputs_raise():
     t, p = rectangle_pulse(0.2, 0.7 * UI, 0.6 * UI, dt_s=1e-12)
