@@ -1,12 +1,3 @@
-# sst-tx make targets. Run from the repository root; PDK_ROOT comes from the environment.
-#
-#   make lane       set-up, then the lane at typical on transistors (prints its figures)
-#   make test       set-up, the gearbox netlist from source, pytest, then `signoff run` on every
-#                   configuration in signoff/ (the README's test command; CI runs it)
-#   make netlist    the gearbox's cell netlist from rtl/tx_gearbox.sv (build/rtl/tx_gearbox.sp)
-#                   and the rest of tx_logic's (build/rtl/tx_logic_rest.sp)
-#   make plots      regenerates the committed plots in doc/
-
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
@@ -18,7 +9,7 @@ VENV_STAMP := .venv/.requirements-installed
 
 .PHONY: setup lane test pytest signoff netlist netlist-commit test-gearbox plots clean layout layout-plot
 
-# Python packages the project imports, in a venv of the repository's own.
+# python packages, in the repository's own venv
 setup: $(VENV_STAMP)
 
 $(VENV_STAMP): requirements.txt
@@ -26,11 +17,11 @@ $(VENV_STAMP): requirements.txt
 	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-# The main job: the corner's whole transistor deck at typical (PRBS7 through pads and channel).
+# the lane at typical
 lane: setup netlist layout
 	signoff sim signoff/lane.toml lane --corner tt
 
-# The README's test command.
+# the README's test command
 test: setup netlist layout pytest signoff
 
 pytest: setup netlist
@@ -42,8 +33,7 @@ signoff: setup netlist layout
 	  echo "== signoff run $$cfg"; signoff run $$cfg; \
 	done
 
-# Gearbox: Yosys maps rtl/tx_gearbox.sv to the kit's standard cells (rtl/synth.tcl writes a gate
-# Verilog netlist and a JSON one); rtl/netlist_to_spice.py turns the JSON into the SPICE subcircuit.
+# gearbox and the rest of tx_logic as kit cells
 netlist: $(RTL_BUILD)/tx_gearbox.sp $(RTL_BUILD)/tx_logic_rest.sp
 
 $(RTL_BUILD)/tx_gearbox.sp: rtl/tx_gearbox.sv rtl/synth.tcl rtl/netlist_to_spice.py
@@ -52,8 +42,6 @@ $(RTL_BUILD)/tx_gearbox.sp: rtl/tx_gearbox.sv rtl/synth.tcl rtl/netlist_to_spice
 	python3 rtl/netlist_to_spice.py $(RTL_BUILD)/tx_gearbox_syn.json $(CELL_SPICE) > $@.tmp
 	mv $@.tmp $@
 
-# The rest of tx_logic: rtl/synth_logic.tcl maps tx_logic with the gearbox a blackbox (its cells
-# are in tx_gearbox.sp), to gate Verilog, JSON and the SPICE subcircuit tx_logic_rest.
 LOGIC_RTL := $(addprefix rtl/,tx_reset_sync.sv tx_sync_bit.sv tx_sync_bus.sv tx_cal.sv tx_seq.sv \
                tx_slicemap.sv tx_prbs.sv tx_regs.sv tx_gearbox.sv tx_logic.sv)
 
@@ -63,8 +51,7 @@ $(RTL_BUILD)/tx_logic_rest.sp: $(LOGIC_RTL) rtl/synth_logic.tcl rtl/netlist_to_s
 	python3 rtl/netlist_to_spice.py $(RTL_BUILD)/tx_logic_rest_syn.json $(CELL_SPICE) tx_logic > $@.tmp
 	mv $@.tmp $@
 
-# sst_out's layout: layout/sst_out.tcl in Magic with the kit's device generators, then
-# layout/extblock.py draws the EXTBlock that Magic leaves out of rppd. build/gds is never committed.
+# sst_out's layout; magic leaves EXTBlock out of rppd, so extblock.py draws it
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -79,21 +66,26 @@ build/gds/sst_out.gds: layout/sst_out.tcl layout/extblock.py
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
 
-# The committed copy (signoff's rebuilt check compares it with the one just built).
+# tx_logic through the stock OpenROAD flow, as the flow bench runs it
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# the committed copy, which signoff's rebuilt check compares
 netlist-commit: $(RTL_BUILD)/tx_gearbox.sp
 	cp $(RTL_BUILD)/tx_gearbox.sp spice/tx_gearbox.sp
 
 test-gearbox: setup netlist
 	.venv/bin/pytest -q tests/test_gearbox.py
 
-# Committed plots, each from its generator.
+# committed plots
 plots: setup
 	$(PYTHON) benches/channel_plot.py
 
 clean:
 	rm -rf build
 
-# tx_logic's self-checking bench on the replica tables in tests/cases/, and the training trace
+# the logic bench and the training trace
 .PHONY: logic training-plot
 
 logic: setup
@@ -102,8 +94,7 @@ logic: setup
 training-plot: setup
 	$(PYTHON) benches/training_plot.py
 
-# The logic bench's replica tables, tests/cases/replica_{tt,slow,fast}.txt, from the cal_rep and
-# cal_cmp decks at each corner (generated files, committed; the first line of each names this).
+# replica tables from the cal_rep and cal_cmp decks, committed
 .PHONY: cal-tables
 cal-tables: setup
 	@set -e; for c in tt slow fast; do \
@@ -114,11 +105,7 @@ cal-tables: setup
 	    tests/cases/replica_$$c.txt; \
 	done
 
-# The crossed corners (slow and cold, fast and hot at low supply, typical transistors with the
-# passives at either extreme), run once outside CI: every plain deck, the pulse and cal benches
-# and the blocks bench's calibration, driver and model at each, in about an hour.
-# benches/crossed.py generates build/crossed/crossed.toml, which includes signoff/lane.toml, and
-# writes build/crossed/summary.md.
+# crossed corners, about an hour
 .PHONY: crossed
 crossed: setup
 	$(PYTHON) benches/crossed.py
