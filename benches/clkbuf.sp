@@ -1,37 +1,24 @@
 clkbuf bench: 1.5 GHz differential clock to ck/ckb into the whole clock load
-* What it runs: two clkbuf instances, each loaded with the whole clock load of the lane (div5,
-* two ser5, rtm, two mux2 from their own files, their data inputs tied static) and 200 um of
-* clock spine. Instance 1 is fed a 50 % differential clock, instance 2 the same clock at
-* 55 % / 45 % (ckin_p high 55 % of the period, ckin_n its exact complement).
-* Source: a CML-like on-die clock, 0.7 V to 1.1 V on each side (0.4 V peak-to-peak a side,
-* 0.8 V differential), 100 ps 0-100 % ramps (60 ps 20-80 %), through 50 ohm a side into the
-* block's AC-coupled inputs. 8.5 ns simulated; figures are taken from the cycle after 6 ns,
-* when the input bias has settled (clkbuf's delay is within 0.3 ps of its final value by 3.2 ns).
-* Figures: clkbuf_delay_ps (ckin_p crossing 0.9 V rising to ck crossing vdd/2 rising),
-* clkbuf_skew_ps (worst of |ck rise - ckb fall| and |ck fall - ckb rise| at vdd/2),
-* clkbuf_duty_err_pct (worst of ck and ckb, |high time / period - 50 %|, 50 % input),
-* clkbuf_duty_err_4555_pct (|high time of ck / period - 50 %|, 55/45 % input; no budget;
-* clkbuf_duty_4555_pct is the duty itself),
-* clkbuf_edge_ps (worst 20-80 % edge of ck and ckb, both directions).
 .include spice/clkbuf.sp
 .include spice/div5.sp
 .include spice/ser5.sp
 .include spice/rtm.sp
 .include spice/mux2.sp
 
-* The supply ramps up over the first 1 ns: with it at 0 V the operating point is all-off and
-* unique, where at full supply the latches of the loads (and the chains' cross-coupled pairs,
-* with no clock) are bistable and the solver fails at fast. Everything has settled long before 6 ns.
+* supply ramp
+* the supply rises over the first 1 ns so that the operating point is the unique all-off one: at
+* full supply the loads' latches and the pairs are bistable and the solver fails at fast
 VDD vdd 0 PWL(0 0 1n {vdd})
 VSS vss 0 0
 
-* --- instance 1: 50 % input
+* 50 % input
 VCP sp 0 PULSE(0.7 1.1 100p 100p 100p 233.333p 666.667p)   ; ckin_p: 50 % duty at the 0.9 V crossings
 VCN sn 0 PULSE(1.1 0.7 100p 100p 100p 233.333p 666.667p)   ; ckin_n: complement
-RSP sp inp 50   ; source impedance, ckin_p
-RSN sn inn 50   ; source impedance, ckin_n
+RSP sp inp 50   ; source impedance
+RSN sn inn 50   ; source impedance
 X1 inp inn ck ckb vdd vss clkbuf
-* whole clock load on ck/ckb
+
+* whole clock load
 XL1DIV ck ckb vdd ck300_1 ld_1 vdd vss div5           ; divider, running (rstn high)
 XL1SE vss vdd vss vdd vss vss ck ckb qe_1 vdd vss ser5  ; serialiser E, data static, ld low: shifting
 XL1SO vdd vss vdd vss vdd vss ck ckb qo_1 vdd vss ser5  ; serialiser O, data static, ld low: shifting
@@ -39,27 +26,29 @@ XL1RT qe_1 qo_1 ck ckb em_1 om_1 ep_1 op_1 vdd vss rtm  ; retiming, fed by the s
 XL1MM em_1 om_1 ck ckb ym_1 ymb_1 vdd vss mux2          ; main mux
 XL1MP op_1 ep_1 ck ckb yp_1 ypb_1 vdd vss mux2          ; post mux
 CWS1 ck vss 40f    ; wire: 200 um of Metal2/3 clock spine at 0.2 fF/um
-CWS1B ckb vss 40f  ; wire: 200 um of Metal2/3 clock spine at 0.2 fF/um
-CLM1 ym_1 vss 150f   ; mux output load: 32 pre-driver inputs and wire (stand-in, off the clock path)
-CLM1B ymb_1 vss 150f ; as above
-CLP1 yp_1 vss 150f   ; as above
-CLP1B ypb_1 vss 150f ; as above
-C31 ck300_1 vss 150f ; ck300 load stand-in (off the clock path)
+CWS1B ckb vss 40f  ; wire: as CWS1
+CLM1 ym_1 vss 150f   ; 32 pre-driver inputs and wire, off the clock path
+CLM1B ymb_1 vss 150f ; as CLM1
+CLP1 yp_1 vss 150f   ; as CLM1
+CLP1B ypb_1 vss 150f ; as CLM1
+C31 ck300_1 vss 150f ; ck300 load, off the clock path
 
-* --- instance 2: 55 / 45 % input
+* 55 % input
 VDP dp 0 PULSE(0.7 1.1 100p 100p 100p 266.667p 666.667p)   ; ckin_p: high 366.7 ps of 666.7 ps (55 %)
 VDN dn 0 PULSE(1.1 0.7 100p 100p 100p 266.667p 666.667p)   ; ckin_n: low 366.7 ps (its complement)
 RDP dp inp2 50   ; source impedance
 RDN dn inn2 50   ; source impedance
 X2 inp2 inn2 ck2 ckb2 vdd vss clkbuf
+
+* whole clock load, as above
 XL2DIV ck2 ckb2 vdd ck300_2 ld_2 vdd vss div5
 XL2SE vss vdd vss vdd vss vss ck2 ckb2 qe_2 vdd vss ser5
 XL2SO vdd vss vdd vss vdd vss ck2 ckb2 qo_2 vdd vss ser5
 XL2RT qe_2 qo_2 ck2 ckb2 em_2 om_2 ep_2 op_2 vdd vss rtm
 XL2MM em_2 om_2 ck2 ckb2 ym_2 ymb_2 vdd vss mux2
 XL2MP op_2 ep_2 ck2 ckb2 yp_2 ypb_2 vdd vss mux2
-CWS2 ck2 vss 40f    ; wire: 200 um of Metal2/3 clock spine
-CWS2B ckb2 vss 40f  ; wire: 200 um of Metal2/3 clock spine
+CWS2 ck2 vss 40f    ; wire: as CWS1
+CWS2B ckb2 vss 40f  ; wire: as CWS1
 CLM2 ym_2 vss 150f
 CLM2B ymb_2 vss 150f
 CLP2 yp_2 vss 150f
@@ -68,7 +57,7 @@ C32 ck300_2 vss 150f
 
 .tran 10p 8.5n
 
-* --- instance 1: edge times after 6 ns (vdd/2 crossings)
+* edges after 6 ns
 .meas tran inr when v(inp)=0.9 rise=1 td=6n
 .meas tran ckr1 when v(ck)='vdd/2' rise=1 td=6n
 .meas tran ckr2 when v(ck)='vdd/2' rise=2 td=6n
@@ -90,7 +79,8 @@ C32 ck300_2 vss 150f
 .meas tran duty_ckb param='(cbr - cbf)/(ckr2 - ckr1)'
 .meas tran clkbuf_duty_err_pct param='max(abs(1 - (ckf - ckr1)/(ckr2 - ckr1)*2), abs(1 - (cbr - cbf)/(ckr2 - ckr1)*2))*50'
 .meas tran clkbuf_period_ps param='(ckr2 - ckr1)*1e12'
-* --- 20-80 % edges of instance 1
+
+* 20-80 % edges
 * each edge pairs its 20 % crossing with the next 80 % crossing (an edge under way at 6 ns is skipped)
 .meas tran ck_r20 when v(ck)='0.2*vdd' rise=1 td=6n
 .meas tran ck_r80a when v(ck)='0.8*vdd' rise=1 td=6n
@@ -110,7 +100,7 @@ C32 ck300_2 vss 150f
 .meas tran ef_ckb param='ckb_f20a > ckb_f80 ? ckb_f20a - ckb_f80 : ckb_f20b - ckb_f80'
 .meas tran clkbuf_edge_ps param='max(max(abs(er_ck), abs(ef_ck)), max(abs(er_ckb), abs(ef_ckb)))*1e12'
 
-* --- instance 2: duty error from a 55 / 45 % input
+* duty from the 55 % input
 .meas tran dr1 when v(ck2)='vdd/2' rise=1 td=6n
 .meas tran dr2 when v(ck2)='vdd/2' rise=2 td=6n
 .meas tran df1 when v(ck2)='vdd/2' fall=1 td=6n

@@ -1,28 +1,14 @@
 predrv: edges, delay, main/post skew and input capacitance of one slice's pre-driver
-* Two predrv, each driving one real leg of sst_out (instance xsst):
-*   xmain  sel low, en_up and en_dn high: the main path, d = m; drives leg 0 of the P side.
-*   xpost  sel high, en_up and en_dn high: the post path, d = pb; drives leg 0 of the N side.
-* Both are fed the same waveform on the input their path uses (m for xmain, pb for xpost), so
-* their outputs should coincide: the difference of delays is the main/post skew.  The other
-* input of each complementary pair carries the complement.
-* Data source: as from mux2, a 1010 pattern at 3 Gb/s (one UI = 333.33 ps), 40 ps 20-80 %
-* edges (66.7 ps linear ramps, 0 to 100 %), each input through 200 ohm.  Enables and sel are
-* static levels through 1 kohm.
-* Load: each leg into its share of the driver's load, 11 legs making 50 ohm at tt: 550 ohm to
-* the differential midpoint (vdd/2) and 200 fF / 11 = 18 fF of pad.  The other 30 legs of
-* sst_out are off, their gates held through 200 ohm (pg at vdd, ng at vss).
-* Edges are 20-80 % of vdd at pg and ng, delays from the input's 50 % to the output's 50 %,
-* on the third period (after 1.33 ns); the worst of rise and fall is printed.  Input
-* capacitance of m: charge into xmain's m pin over one full input edge, divided by vdd.
 .include spice/predrv.sp
 .include spice/sst_out.sp
+
 VDDP vddp 0 {vdd}
 VDDT vddt 0 {vdd}
 VHI ghi 0 {vdd}
 VLO glo 0 0
 VCM vcm 0 {vdd/2}
 
-* data: in is the waveform, inb its complement
+* data, 1010 at 3 Gb/s
 VIN in_s 0 PULSE(0 {vdd} 100p 66.67p 66.67p 266.67p 666.67p)
 VINB inb_s 0 PULSE({vdd} 0 100p 66.67p 66.67p 266.67p 666.67p)
 VM m_s in_s 0
@@ -45,7 +31,7 @@ RED ghi en_dn 1k
 XMAIN m mb p pb en_up en_dn sel0 pg_p0 ng_p0 vddp 0 predrv
 XPOST m2 mb2 p2 pb2 en_up en_dn sel1 pg_n0 ng_n0 vddp 0 predrv
 
-* sst_out: leg 0 of each side driven above, the rest off through 200 ohm
+* output stage, other legs off
 RPGP1 ghi pg_p1 200
 RPGP2 ghi pg_p2 200
 RPGP3 ghi pg_p3 200
@@ -111,7 +97,7 @@ XSST pg_p0 pg_p1 pg_p2 pg_p3 pg_p4 pg_p5 pg_p6 pg_p7 pg_p8 pg_p9 pg_p10 pg_p11 p
 + pg_n0 pg_n1 pg_n2 pg_n3 pg_n4 pg_n5 pg_n6 pg_n7 pg_n8 pg_n9 pg_n10 pg_n11 pg_n12 pg_n13 pg_n14 pg_n15
 + ng_n0 ng_n1 ng_n2 ng_n3 ng_n4 ng_n5 ng_n6 ng_n7 ng_n8 ng_n9 ng_n10 ng_n11 ng_n12 ng_n13 ng_n14 ng_n15
 + padp padn vddt 0 sst_out
-* each leg's share of the load: 550 ohm to the midpoint, 18 fF of pad
+* one leg's share of the load
 RLP padp vcm 550
 CLP padp 0 18f
 RLN padn vcm 550
@@ -119,19 +105,20 @@ CLN padn 0 18f
 
 .tran 0.5p 2.8n 0 0.5p
 
-* 20-80 % edges of the main slice's gates (third period); intermediate figures in seconds
+* 20-80 % edges, main slice
 .meas tran predrv_e_pgm_fall trig v(pg_p0) val={0.8*vdd} fall=3 targ v(pg_p0) val={0.2*vdd} fall=3
 .meas tran predrv_e_pgm_rise trig v(pg_p0) val={0.2*vdd} rise=3 targ v(pg_p0) val={0.8*vdd} rise=3
 .meas tran predrv_e_ngm_fall trig v(ng_p0) val={0.8*vdd} fall=3 targ v(ng_p0) val={0.2*vdd} fall=3
 .meas tran predrv_e_ngm_rise trig v(ng_p0) val={0.2*vdd} rise=3 targ v(ng_p0) val={0.8*vdd} rise=3
-* and of the post slice's
+
+* 20-80 % edges, post slice
 .meas tran predrv_e_pgp_fall trig v(pg_n0) val={0.8*vdd} fall=3 targ v(pg_n0) val={0.2*vdd} fall=3
 .meas tran predrv_e_pgp_rise trig v(pg_n0) val={0.2*vdd} rise=3 targ v(pg_n0) val={0.8*vdd} rise=3
 .meas tran predrv_e_ngp_fall trig v(ng_n0) val={0.8*vdd} fall=3 targ v(ng_n0) val={0.2*vdd} fall=3
 .meas tran predrv_e_ngp_rise trig v(ng_n0) val={0.2*vdd} rise=3 targ v(ng_n0) val={0.8*vdd} rise=3
 .meas tran predrv_edge_ps param='1e12*max(max(max(predrv_e_pgm_fall, predrv_e_pgm_rise), max(predrv_e_ngm_fall, predrv_e_ngm_rise)), max(max(predrv_e_pgp_fall, predrv_e_pgp_rise), max(predrv_e_ngp_fall, predrv_e_ngp_rise)))'
 
-* delays, input 50 % to gate 50 % (input m rising gives pg and ng falling)
+* delays, 50 % to 50 %
 .meas tran predrv_dm_pgf trig v(m) val={0.5*vdd} rise=3 targ v(pg_p0) val={0.5*vdd} fall=3
 .meas tran predrv_dm_pgr trig v(m) val={0.5*vdd} fall=3 targ v(pg_p0) val={0.5*vdd} rise=3
 .meas tran predrv_dm_ngf trig v(m) val={0.5*vdd} rise=3 targ v(ng_p0) val={0.5*vdd} fall=3
@@ -143,8 +130,7 @@ CLN padn 0 18f
 .meas tran predrv_delay_ps param='1e12*max(max(predrv_dm_pgf, predrv_dm_pgr), max(predrv_dm_ngf, predrv_dm_ngr))'
 .meas tran predrv_post_skew_ps param='1e12*max(max(abs(predrv_dm_pgf - predrv_dp_pgf), abs(predrv_dm_pgr - predrv_dp_pgr)), max(abs(predrv_dm_ngf - predrv_dp_ngf), abs(predrv_dm_ngr - predrv_dp_ngr)))'
 
-* input capacitance of m: charge through VM over the third rising input edge (the ramp starts
-* at 1433.33 ps; 250 ps later the pin has settled), over vdd
+* input capacitance of m
 .meas tran predrv_qm integ i(VM) from=1420p to=1690p
 .meas tran predrv_input_ff param='abs(predrv_qm)/vdd*1e15'
 .end

@@ -1,30 +1,11 @@
 sst_leg: leg resistance, rppd share and pad-node capacitance of sst_out
-* Four copies of sst_out, every gate static, each gate driven from a static level through
-* 200 ohm (about the output resistance of the predriver's last stage).  A leg is on with pg low
-* (pull-up) or ng high (pull-down), off with pg high and ng low.  One transient, 1.7 ns.
-*  xl  one leg on a side (P leg 0 pulling up, N leg 0 pulling down), the rest off.  Each side
-*      drives its share of the 100 ohm differential load: one leg of the 11 that make 50 ohm at
-*      tt sees 11 x 100 = 1100 ohm differential, so it stands at the whole driver's operating
-*      point (vdd/4, about 0.3 V, across the leg, 0.55 mA at tt); 200 fF pad on each side.
-*      Leg resistance = voltage across the leg / its current, read through a 0 V source between
-*      sst_out's pin and the pad node; rppd share from the leg's internal drain node.
-*  xc  11 legs on a side (the count at tt and the default count): the operating state after
-*      calibration.  Each pin is driven by a triangle of +/-30 mV about its operating level
-*      (3/4 vdd on the P side, 1/4 vdd on the N side), 333 ps a ramp, so one period is one
-*      1.5 GHz period.  At the middle of a rising and of a falling ramp the pin is at the same
-*      voltage, so the legs' conductance draws the same current there and the difference is the
-*      capacitive current: C = (I_rise - I_fall) / (2 dV/dt).  The worse side is printed.
-*      (An earlier sizing of this block, measured both this way and as Im(I/V)/(2 pi f) from an
-*      .ac at 1.5 GHz in a separate ad-hoc run, agreed within 1.5 %.)
-*  xk  the same with 9 legs on a side (the fewest that calibration is expected to give at any
-*      corner, R8): the most legs off, printed as sst_pad_cap_k9_ff.
-*  xo  all 16 legs off (tri-stated) on both sides, pins driven by the same triangle about
-*      vdd/2: printed for information (a lane that is not driving).
 .include spice/sst_out.sp
+
 VDD vdd 0 {vdd}
 VHI ghi 0 {vdd}
 VLO glo 0 0
 
+* one leg on a side
 Rxl_pgp0 glo xl_pg_p0 200
 Rxl_ngp0 glo xl_ng_p0 200
 Rxl_pgp1 ghi xl_pg_p1 200
@@ -94,11 +75,15 @@ Xxl xl_pg_p0 xl_pg_p1 xl_pg_p2 xl_pg_p3 xl_pg_p4 xl_pg_p5 xl_pg_p6 xl_pg_p7 xl_p
 + xl_pg_n0 xl_pg_n1 xl_pg_n2 xl_pg_n3 xl_pg_n4 xl_pg_n5 xl_pg_n6 xl_pg_n7 xl_pg_n8 xl_pg_n9 xl_pg_n10 xl_pg_n11 xl_pg_n12 xl_pg_n13 xl_pg_n14 xl_pg_n15
 + xl_ng_n0 xl_ng_n1 xl_ng_n2 xl_ng_n3 xl_ng_n4 xl_ng_n5 xl_ng_n6 xl_ng_n7 xl_ng_n8 xl_ng_n9 xl_ng_n10 xl_ng_n11 xl_ng_n12 xl_ng_n13 xl_ng_n14 xl_ng_n15
 + xl_pinp xl_pinn vdd 0 sst_out
+
+* leg current and load
 VSLP xl_pinp xl_padp 0
 VSLN xl_pinn xl_padn 0
 RLL xl_padp xl_padn 1100
 CLP xl_padp 0 200f
 CLN xl_padn 0 200f
+
+* 11 legs on a side
 Rxc_pgp0 glo xc_pg_p0 200
 Rxc_ngp0 glo xc_ng_p0 200
 Rxc_pgp1 glo xc_pg_p1 200
@@ -168,8 +153,12 @@ Xxc xc_pg_p0 xc_pg_p1 xc_pg_p2 xc_pg_p3 xc_pg_p4 xc_pg_p5 xc_pg_p6 xc_pg_p7 xc_p
 + xc_pg_n0 xc_pg_n1 xc_pg_n2 xc_pg_n3 xc_pg_n4 xc_pg_n5 xc_pg_n6 xc_pg_n7 xc_pg_n8 xc_pg_n9 xc_pg_n10 xc_pg_n11 xc_pg_n12 xc_pg_n13 xc_pg_n14 xc_pg_n15
 + xc_ng_n0 xc_ng_n1 xc_ng_n2 xc_ng_n3 xc_ng_n4 xc_ng_n5 xc_ng_n6 xc_ng_n7 xc_ng_n8 xc_ng_n9 xc_ng_n10 xc_ng_n11 xc_ng_n12 xc_ng_n13 xc_ng_n14 xc_ng_n15
 + xc_pinp xc_pinn vdd 0 sst_out
+
+* pin triangles
 VTCP xc_pinp 0 PWL(0p {0.75*vdd-0.03} 300p {0.75*vdd-0.03} 633.33p {0.75*vdd+0.03} 966.67p {0.75*vdd-0.03} 1300p {0.75*vdd+0.03} 1633.33p {0.75*vdd-0.03})
 VTCN xc_pinn 0 PWL(0p {0.25*vdd-0.03} 300p {0.25*vdd-0.03} 633.33p {0.25*vdd+0.03} 966.67p {0.25*vdd-0.03} 1300p {0.25*vdd+0.03} 1633.33p {0.25*vdd-0.03})
+
+* 9 legs on a side
 Rxk_pgp0 glo xk_pg_p0 200
 Rxk_ngp0 glo xk_ng_p0 200
 Rxk_pgp1 glo xk_pg_p1 200
@@ -239,8 +228,12 @@ Xxk xk_pg_p0 xk_pg_p1 xk_pg_p2 xk_pg_p3 xk_pg_p4 xk_pg_p5 xk_pg_p6 xk_pg_p7 xk_p
 + xk_pg_n0 xk_pg_n1 xk_pg_n2 xk_pg_n3 xk_pg_n4 xk_pg_n5 xk_pg_n6 xk_pg_n7 xk_pg_n8 xk_pg_n9 xk_pg_n10 xk_pg_n11 xk_pg_n12 xk_pg_n13 xk_pg_n14 xk_pg_n15
 + xk_ng_n0 xk_ng_n1 xk_ng_n2 xk_ng_n3 xk_ng_n4 xk_ng_n5 xk_ng_n6 xk_ng_n7 xk_ng_n8 xk_ng_n9 xk_ng_n10 xk_ng_n11 xk_ng_n12 xk_ng_n13 xk_ng_n14 xk_ng_n15
 + xk_pinp xk_pinn vdd 0 sst_out
+
+* pin triangles
 VTKP xk_pinp 0 PWL(0p {0.75*vdd-0.03} 300p {0.75*vdd-0.03} 633.33p {0.75*vdd+0.03} 966.67p {0.75*vdd-0.03} 1300p {0.75*vdd+0.03} 1633.33p {0.75*vdd-0.03})
 VTKN xk_pinn 0 PWL(0p {0.25*vdd-0.03} 300p {0.25*vdd-0.03} 633.33p {0.25*vdd+0.03} 966.67p {0.25*vdd-0.03} 1300p {0.25*vdd+0.03} 1633.33p {0.25*vdd-0.03})
+
+* all legs off
 Rxo_pgp0 ghi xo_pg_p0 200
 Rxo_ngp0 glo xo_ng_p0 200
 Rxo_pgp1 ghi xo_pg_p1 200
@@ -310,12 +303,14 @@ Xxo xo_pg_p0 xo_pg_p1 xo_pg_p2 xo_pg_p3 xo_pg_p4 xo_pg_p5 xo_pg_p6 xo_pg_p7 xo_p
 + xo_pg_n0 xo_pg_n1 xo_pg_n2 xo_pg_n3 xo_pg_n4 xo_pg_n5 xo_pg_n6 xo_pg_n7 xo_pg_n8 xo_pg_n9 xo_pg_n10 xo_pg_n11 xo_pg_n12 xo_pg_n13 xo_pg_n14 xo_pg_n15
 + xo_ng_n0 xo_ng_n1 xo_ng_n2 xo_ng_n3 xo_ng_n4 xo_ng_n5 xo_ng_n6 xo_ng_n7 xo_ng_n8 xo_ng_n9 xo_ng_n10 xo_ng_n11 xo_ng_n12 xo_ng_n13 xo_ng_n14 xo_ng_n15
 + xo_pinp xo_pinn vdd 0 sst_out
+
+* pin triangle, both pins
 VTOP xo_pinp 0 PWL(0p {0.5*vdd-0.03} 300p {0.5*vdd-0.03} 633.33p {0.5*vdd+0.03} 966.67p {0.5*vdd-0.03} 1300p {0.5*vdd+0.03} 1633.33p {0.5*vdd-0.03})
 VTON xo_pinn xo_pinp 0
 
 .tran 0.5p 1.7n 0 0.5p
 
-* one leg at the operating point (static since t = 0; read at 1.6 ns)
+* one leg at the operating point
 .meas tran sst_leg_i_up find i(VSLP) at=1.6n
 .meas tran sst_leg_i_dn find i(VSLN) at=1.6n
 .meas tran sst_leg_vpadp find v(xl_pinp) at=1.6n
@@ -334,9 +329,8 @@ VTON xo_pinn xo_pinp 0
 .meas tran sst_count_up param='sst_leg_up_ohm/50'
 .meas tran sst_count_dn param='sst_leg_dn_ohm/50'
 
-* pad-node capacitance: second period, middle of the rising ramp (1133.33 ps) and of the
-* falling ramp (1466.67 ps); dV/dt = 0.06 V / 333.33 ps = 1.8e8 V/s.  i(V) runs from the pin
-* into the source, so the block's own current is -i(V).
+* pad-node capacitance, second triangle
+* i(V) runs from the pin into the source, so the block's own current is -i(V)
 .meas tran sst_cp_ir find i(VTCP) at=1133.33p
 .meas tran sst_cp_if find i(VTCP) at=1466.67p
 .meas tran sst_cn_ir find i(VTCN) at=1133.33p

@@ -1,24 +1,16 @@
-sst-tx word test: the serialising path from din to dm (design review R1)
-* benches/lane.py runs it in the blocks mode, at every corner: it puts the corner's models, the
-* leaf cells, the gearbox's cell netlist and word_stim.sp (din and rstn sources: a one walking
-* through the 20 positions of 20 successive words, bit 0 first, then one all-zero word) ahead
-* of these lines, then checks that dm carries the ones in that order, bit by bit.
-* Path: clkbuf -> div5 -> tx_gearbox (kit standard cells) -> ser5 E and O -> rtm -> mux2 main
-* (a = em, b = om) and mux2 post (a = op, b = ep), wired as spice/tx_lane.sp wires them.
-* Loads: dm/dmb/dp/dpb drive the 32 pre-drivers as spice/tx_driver.sp connects them, each
-* group of equal slices one real predrv instance with a multiplier (9 main and 2 post slices a
-* side enabled, 5 disabled, as at Ku = Kd = 11, N = 2), plus tx_driver's 52 fF distribution wire;
-* the pre-drivers' outputs carry the gate capacitance of their legs (pg 40 fF, ng 15 fF a leg).
+sst-tx word test: the serialising path from din to dm
 
+* supplies
 vddd vddd 0 {vdd}
 vddc vdd 0 {vdd}
 
-* Half-rate clock: as the lane deck (0.7 to 1.1 V a side, 100 ps 0-100 % edges, 50 ohm a side).
+* half-rate clock, as the lane deck
 vckp ckp_src 0 pulse(0.7 1.1 100p 100p 100p 233.33p 666.67p)
 rckp ckp_src ckin_p 50
 vckn ckn_src 0 pulse(1.1 0.7 100p 100p 100p 233.33p 666.67p)
 rckn ckn_src ckin_n 50
 
+* data path as tx_lane wires it
 xclk ckin_p ckin_n ck ckb vdd 0 clkbuf
 xdiv ck ckb rstn ck300 ld vdd 0 div5
 xgbx ck300 rstn din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14
@@ -30,7 +22,8 @@ xrtm e o ck ckb em om ep op vdd 0 rtm
 xmuxm em om ck ckb dm dmb vdd 0 mux2
 xmuxp op ep ck ckb dp dpb vdd 0 mux2
 cwclk wclk 0 5f      ; the receiving logic's input, as in the lane deck
-* wires between the blocks: the same estimates as spice/tx_lane.sp
+
+* wires, as tx_lane
 cw_ck ck 0 25f       ; wire: clock spine
 cw_ckb ckb 0 25f     ; wire: clock spine
 cw_ck300 ck300 0 20f ; wire: divider to the gearbox's clock root
@@ -48,7 +41,9 @@ cw_dqo2 dqo2 0 6f    ; wire: gearbox to ser5
 cw_dqo3 dqo3 0 6f    ; wire: gearbox to ser5
 cw_dqo4 dqo4 0 6f    ; wire: gearbox to ser5
 
-* Pre-driver loads (static controls through 1 kohm, as the lane's ties).
+* pre-driver loads, Ku = Kd = 11, N = 2
+* one predrv with a multiplier stands for each group of equal slices, its outputs loaded by
+* the gates of its legs
 ren en vddd 1k
 rdis dis 0 1k
 rsl0 sl0 0 1k
@@ -77,5 +72,5 @@ cwdp dp 0 52f        ; wire: tx_driver's distribution estimate
 cwdpb dpb 0 52f      ; wire: tx_driver's distribution estimate
 
 .save v(dm) v(dmb) v(dp) v(dpb) v(wclk)
-* .tran is written by benches/lane.py into word_stim.sp with the run's length.
+* benches/lane.py writes .tran, with the run's length, into the stimulus file
 .end

@@ -18,9 +18,9 @@ export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
 export HOLD_SLACK_MARGIN = 0.1
 
-# liberty's fanout limit of 8 binds the clock tree too
+# liberty's fanout limit of 8 binds the clock tree too; at 100 um the hclk root drove 16
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 40
 
 # tracks on the cells' grid; no decap cells in the fill (they break M1.b)
 export MAKE_TRACKS   = $(SST_ROOT)/flow/make_tracks.tcl

@@ -15,6 +15,10 @@ module tx_slicemap #(
   output logic            deemph_applied
 );
 
+  logic [4:0]      count_up_q;
+  logic [4:0]      count_down_q;
+  logic [2:0]      n_post_q;
+  logic            deemph_on_q;
   logic [4:0]      legs_up;
   logic [4:0]      legs_down;
   logic [4:0]      legs_both;
@@ -32,18 +36,32 @@ module tx_slicemap #(
   logic [LEGS-1:0] en_dn_next;
   logic [LEGS-1:0] sel_next;
 
+  // inputs, counts and n registered in turn: selection, clamp and codes each get a ck300 period
+  always_ff @(posedge ck300 or negedge rstn) begin
+    if (!rstn) begin
+      count_up_q   <= 5'(COUNT_DEFAULT);
+      count_down_q <= 5'(COUNT_DEFAULT);
+      n_post_q     <= 3'd0;
+      deemph_on_q  <= 1'b0;
+    end else begin
+      count_up_q   <= count_up;
+      count_down_q <= count_down;
+      n_post_q     <= n_post;
+      deemph_on_q  <= deemph_on;
+    end
+  end
+
   // the post legs are the top n of those enabled both ways, n at most (k - 1) / 2
   always_comb begin
-    legs_up    = (count_up > 5'(LEGS)) ? 5'(LEGS) : count_up;
-    legs_down  = (count_down > 5'(LEGS)) ? 5'(LEGS) : count_down;
+    legs_up    = (count_up_q > 5'(LEGS)) ? 5'(LEGS) : count_up_q;
+    legs_down  = (count_down_q > 5'(LEGS)) ? 5'(LEGS) : count_down_q;
     legs_both  = (legs_up < legs_down) ? legs_up : legs_down;
     n_limit    = (legs_both == 5'd0) ? 5'd0 : (legs_both - 5'd1) >> 1;
-    n_request  = deemph_on ? {2'b00, n_post} : 5'd0;
+    n_request  = deemph_on_q ? {2'b00, n_post_q} : 5'd0;
     clamp      = n_request > n_limit;
     n_applied  = clamp ? n_limit : n_request;
   end
 
-  // counts and n registered first: the count selection and the clamp fill a ck300 period at slow
   always_ff @(posedge ck300 or negedge rstn) begin
     if (!rstn) begin
       legs_up_q   <= 5'(COUNT_DEFAULT);
@@ -58,7 +76,7 @@ module tx_slicemap #(
       legs_both_q <= legs_both;
       n_applied_q <= n_applied;
       clamp_q     <= clamp;
-      deemph_q    <= deemph_on;
+      deemph_q    <= deemph_on_q;
     end
   end
 

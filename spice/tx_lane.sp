@@ -1,35 +1,23 @@
-* tx_lane: the data path of the sst-tx lane, 20-bit words at 150 MHz in, differential pad out.
-* A level above the leaves: decks .include it; it is never listed as a cell.
-* Ports: din0..din19 ckin_p ckin_n rstn en_up0..15 en_dn0..15 sel0..15 wclk padp padn
-*        vddd vddc vddp vddtx vss
-*   din*       the sample word, captured on wclk's rising edge (bit 0 leaves first)
-*   ckin_p/n   the bench's differential 1.5 GHz half-rate clock
-*   rstn       asynchronous reset of the divider and the gearbox (ck300 is still while it is low)
-*   en_up*, en_dn*, sel*   slice controls (thermometer enables from leg 0; sel marks post slices),
-*              static levels from the logic's slice map
-*   wclk       150 MHz word clock out (ck300 / 2)
-*   vddd       gearbox cells; vddc clock buffer, divider, serialisers, retiming and muxes;
-*   vddp       the 32 pre-drivers; vddtx the SST output legs. Four pins so that a bench can
-*              print each part's energy; on chip all are the lane's 1.2 V.
-* main mux a = em, b = om; post mux a = op, b = ep (crossed).
 .subckt tx_lane din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 din16 din17 din18 din19 ckin_p ckin_n rstn
 + en_up0 en_up1 en_up2 en_up3 en_up4 en_up5 en_up6 en_up7 en_up8 en_up9 en_up10 en_up11 en_up12 en_up13 en_up14 en_up15
 + en_dn0 en_dn1 en_dn2 en_dn3 en_dn4 en_dn5 en_dn6 en_dn7 en_dn8 en_dn9 en_dn10 en_dn11 en_dn12 en_dn13 en_dn14 en_dn15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + wclk padp padn vddd vddc vddp vddtx vss
+
 xclk ckin_p ckin_n ck ckb vddc vss clkbuf
 xdiv ck ckb rstn ck300 ld vddc vss div5
 xgbx ck300 rstn din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 din16 din17 din18 din19 dqe0 dqe1 dqe2 dqe3 dqe4 dqo0 dqo1 dqo2 dqo3 dqo4 wclk vddd vss tx_gearbox
 xsere dqe0 dqe1 dqe2 dqe3 dqe4 ld ck ckb e vddc vss ser5
 xsero dqo0 dqo1 dqo2 dqo3 dqo4 ld ck ckb o vddc vss ser5
 xrtm e o ck ckb em om ep op vddc vss rtm
-xmuxm em om ck ckb dm dmb vddc vss mux2
-xmuxp op ep ck ckb dp dpb vddc vss mux2
+xmuxm em om ck ckb dm dmb vddc vss mux2           ; main: a = em, b = om
+xmuxp op ep ck ckb dp dpb vddc vss mux2           ; post: a = op, b = ep, crossed
 xdrv dm dmb dp dpb en_up0 en_up1 en_up2 en_up3 en_up4 en_up5 en_up6 en_up7 en_up8 en_up9 en_up10 en_up11 en_up12 en_up13 en_up14 en_up15
 + en_dn0 en_dn1 en_dn2 en_dn3 en_dn4 en_dn5 en_dn6 en_dn7 en_dn8 en_dn9 en_dn10 en_dn11 en_dn12 en_dn13 en_dn14 en_dn15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + padp padn vddp vddtx vss tx_driver
-* wires between the blocks (estimates until a layout exists)
+
+* wires between the blocks, estimated
 cw_ck ck vss 25f      ; wire: 120 um of Metal3 clock spine from clkbuf to the serialiser row
 cw_ckb ckb vss 25f    ; wire: the matched spine of ckb
 cw_ck300 ck300 vss 20f ; wire: 100 um from the divider to the gearbox's clock root

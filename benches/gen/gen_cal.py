@@ -1,5 +1,5 @@
 """Writes benches/cal_rep.sp and benches/cal_cmp.sp, the plain ngspice decks of the calibration
-blocks (run: python3 benches/gen/gen_cal.py). The decks are generated: edit this script, not them."""
+blocks."""
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -66,9 +66,9 @@ def cal_rep_deck():
          "Vsense_dn ical_dn_s ical_dn 0",
          "Rcal rcal vss 100   ; board resistor",
          "",
-         "* codes from tx_cal: counts 0 to 16 in both arrays, 40 ns a count; 1 kohm is a small cell's output",
+         "* codes from tx_cal, counts 0 to 16, 40 ns a count",
          f"Vcal_on cal_on_s vss {steps_pwl([1.0, t_off], ['0', '{vdd}', '0'])}",
-         "Rcal_on cal_on_s cal_on 1k",
+         "Rcal_on cal_on_s cal_on 1k   ; a small cell's output",
          f"Vhalf half_s vss {steps_pwl([1.0], ['0', '{vdd}'])}",
          "Rhalf half_s half 1k"]
     for i in range(16):

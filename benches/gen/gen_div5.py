@@ -1,5 +1,4 @@
-"""Writes benches/div5.sp, the plain ngspice deck of the div5 bench (run: python3 benches/gen/gen_div5.py).
-The deck is generated: edit this script, not the deck."""
+"""Writes benches/div5.sp, the plain ngspice deck of the div5 bench."""
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -10,42 +9,6 @@ steps = [220 - 12*k for k in range(16)]   # intended set-up at D, ps: 220 .. 40
 L = []
 A = L.append
 A("""div5 bench: divide-by-5 from a real clkbuf into its whole loads; reset phase; set-up margin
-* What it runs (9 ns, supply ramped 0 -> vdd over the first 1 ns so that the operating point is
-* the unique all-off one; clkbuf's delay settles to 0.3 ps by 3.2 ns, so every divider figure is
-* taken after 3.3 ns):
-* - Clock: a CML-like differential 1.5 GHz clock, 0.7 V to 1.1 V a side, 60 ps 20-80 % edges,
-*   through 50 ohm a side into clkbuf (spice/clkbuf.sp), whose ck/ckb carry the whole clock
-*   load of the lane: this div5, two ser5, rtm and two mux2 from their own files (data inputs
-*   tied static, mux outputs loaded with 150 fF each as their pre-driver load) and 200 um of
-*   Metal2/3 spine a phase.
-* - ck300 drives the clock pins of 35 standard-cell flops of the kit (sg13g2_dfrbpq_1, the
-*   gearbox's) and 300 um of Metal2; ld drives the ld inputs of the two ser5 and 100 um of Metal2.
-* - rstn: released as a reset synchroniser releases it, by a kit standard-cell flop
-*   (sg13g2_dfrbpq_1) on ck with D high, whose asynchronous clear is the bench's reset request
-*   (through 50 ohm, 50 ps edge, released at 3.9 ns). rstn thus rises one clock-to-q after a ck
-*   rising edge; the header of div5 says the next ck rising edge raises ck300 and the fourth ld.
-* - Set-up of the block's two flops (div5_dff, clear; div5_dffs, set): for each, 16 copies with
-*   D rising and 16 with D falling, each D driven by an inverter of the NOR2's drive (0.8u/1.4u)
-*   from its own source through 50 ohm, arriving about 220 ps down to 40 ps before the capture
-*   edge in 12 ps steps (the inverter's delay moves the whole grid by up to 25 ps with the corner;
-*   each copy's own D crossing is measured; a set-up under the grid's end is reported as the
-*   grid's end, which only makes the fast corner's margin look smaller). They are
-*   clocked by a differential source through 50 ohm with 48 ps 20-80 % edges (clkbuf's edge at
-*   slow is 48 to 52 ps), so the capture edge sits at 4.0 ns at every corner. A copy counts as
-*   captured when its clock-to-q is within 1.1 x that of the earliest copy (10 % push-out); a
-*   copy that misses takes the data one period later, so every measure has its crossing.
-* Figures:
-*   div5_period_ns      ck300 rising to rising
-*   div5_ld_width_ps    ld high time at vdd/2 (one ck period: 666.7 ps)
-*   div5_ld_delay_ns    ck300 rising to ld rising (3 ck periods: 2.0 ns)
-*   div5_ck300_edge_ps  worst 20-80 % edge of ck300 into its load (no budget; clean edges)
-*   div5_ld_edge_ps     worst 20-80 % edge of ld into its load (no budget)
-*   div5_cq_ps          worst clock-to-D of the tightest full-period paths, ck rising at vdd/2 to
-*                       the D of A or of L (each after its NOR2) at vdd/2, both directions
-*   div5_setup_ps       worst set-up of the two flops, D rising or falling (10 % push-out)
-*   div5_margin_ps      666.7 - div5_cq_ps - div5_setup_ps (R10 of the design review)
-*   div5_reset_ok       1 when ck300 first rises within half a period after the first ck rising
-*                       edge after rstn rises, and ld first rises 3 to 3.5 ck periods after it
 .include spice/clkbuf.sp
 .include spice/div5.sp
 .include spice/ser5.sp
@@ -53,20 +16,22 @@ A("""div5 bench: divide-by-5 from a real clkbuf into its whole loads; reset phas
 .include spice/mux2.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-VDD vdd 0 PWL(0 0 1n {vdd})   ; supply ramp, see above
+* supply ramp
+* the supply rises over the first 1 ns so that the operating point is the unique all-off one
+VDD vdd 0 PWL(0 0 1n {vdd})
 VSS vss 0 0
 
-* --- clock source and clkbuf
+* clock source and clkbuf
 VCP sp 0 PULSE(0.7 1.1 100p 100p 100p 233.333p 666.667p)   ; ckin_p: 50 % duty at the 0.9 V crossings
 VCN sn 0 PULSE(1.1 0.7 100p 100p 100p 233.333p 666.667p)   ; ckin_n: complement
 RSP sp inp 50   ; source impedance
 RSN sn inn 50   ; source impedance
 XCB inp inn ck ckb vdd vss clkbuf
 
-* --- the block
+* the block
 XD ck ckb rstn ck300 ld vdd vss div5
 
-* --- rest of the clock load; ser5 also load ld
+* rest of the clock load, ser5 also on ld
 XSE vss vdd vss vdd vss ld ck ckb qe vdd vss ser5    ; serialiser E, data static
 XSO vdd vss vdd vss vdd ld ck ckb qo vdd vss ser5    ; serialiser O, data static
 XRT qe qo ck ckb em om ep op vdd vss rtm             ; retiming
@@ -81,24 +46,24 @@ CWSB ckb vss 40f   ; wire: 200 um of Metal2/3 clock spine at 0.2 fF/um
 CWL ld vss 20f     ; wire: 100 um of Metal2 to the two ser5
 CW3 ck300 vss 60f  ; wire: 300 um of Metal2 to the gearbox's clock pins
 
-* --- reset: request through 50 ohm, released on ck by a kit standard-cell flop
+* reset synchroniser, a kit flop on ck
 VRQ rq 0 PWL(0 0 3.9n 0 3.95n {vdd})   ; reset request, released at 3.9 ns
 RRQ rq rqi 50                           ; source impedance
 XRS rstn ck vdd rqi vdd vss sg13g2_dfrbpq_1   ; Q=rstn, CLK=ck, D high, RESET_B=request
 
-* --- ck300 load: clock pins of 35 gearbox flops (the kit's sg13g2_dfrbpq_1), D low, no clear""")
+* ck300 load, 35 gearbox flops""")
 for k in range(35):
     A(f"XG{k} gq{k} ck300 vss vdd vdd vss sg13g2_dfrbpq_1")
 A("""
-* --- set-up copies: clock from a source, capture edge at 4.0 ns (vdd/2 crossing)
+* set-up copies, capture edge at 4.0 ns
 VKC kc 0 PULSE(0 {vdd} 0.626667n 80p 80p 253.333p 666.667p)   ; 48 ps 20-80 %, rising through vdd/2 at 0.667 ns + k T
 VKB kb 0 PULSE({vdd} 0 0.626667n 80p 80p 253.333p 666.667p)   ; complement
 RKC kc ckc 50   ; source impedance
 RKB kb ckbc 50  ; source impedance
 CKC ckc vss 40f   ; wire: 200 um of spine, as the lane's clock
 CKB ckbc vss 40f  ; wire: 200 um of spine
-* copy k: its D crosses vdd/2 about (150 - 10 k) ps before the capture edge; the source edge
-* starts 55 ps earlier still (30 ps to mid-ramp, about 25 ps of inverter)""")
+* copy k's source ramp starts (305 - 12 k) ps before the capture edge, and its D crosses vdd/2
+* about (250 - 12 k) ps before it at tt; each copy's own crossing is measured""")
 for typ, tag, rport in (("div5_dff", "", "vdd"), ("div5_dffs", "s", "vss")):
     for pol in ("r", "f"):
         g = tag + pol
@@ -117,7 +82,7 @@ for typ, tag, rport in (("div5_dff", "", "vdd"), ("div5_dffs", "s", "vss")):
 A("""
 .tran 10p 9n
 
-* --- divider figures
+* divider figures
 .meas tran t300a when v(ck300)='vdd/2' rise=1 td=3.5n
 .meas tran t300b when v(ck300)='vdd/2' rise=2 td=3.5n
 .meas tran tldr when v(ld)='vdd/2' rise=1 td=3.5n
@@ -125,7 +90,7 @@ A("""
 .meas tran div5_period_ns param='(t300b - t300a)*1e9'
 .meas tran div5_ld_width_ps param='(tldf - tldr)*1e12'
 .meas tran div5_ld_delay_ns param='(tldr - t300a)*1e9'
-* --- output edges, 20-80 % (both nets are low and still at 3.5 ns: reset)
+* output edges, 20-80 %; both nets are still low at 3.5 ns
 .meas tran c3r20 when v(ck300)='0.2*vdd' rise=1 td=3.5n
 .meas tran c3r80 when v(ck300)='0.8*vdd' rise=1 td=3.5n
 .meas tran c3f80 when v(ck300)='0.8*vdd' fall=1 td=3.5n
@@ -136,12 +101,13 @@ A("""
 .meas tran ldf80 when v(ld)='0.8*vdd' fall=1 td=3.5n
 .meas tran ldf20 when v(ld)='0.2*vdd' fall=1 td=3.5n
 .meas tran div5_ld_edge_ps param='max(ldr80 - ldr20, ldf20 - ldf80)*1e12'
-* --- reset phase: ck rises at tck0 + n T; te1 is the first ck rising edge after rstn rises
+* reset phase
+* ck rises at tck0 + n T; te1 is the first ck rising edge after rstn rises
 .meas tran tck0 when v(ck)='vdd/2' rise=1 td=3.3n
 .meas tran trst when v(rstn)='vdd/2' rise=1 td=3n
 .meas tran te1 param='tck0 + ceil((trst - tck0)/666.667p)*666.667p'
 .meas tran div5_reset_ok param='(t300a > te1) && (t300a - te1 < 333.333p) && (tldr - te1 > 2000p) && (tldr - te1 < 2333.333p) ? 1 : 0'
-* --- tightest full-period paths in the block: ck rising to D of A and of L, both directions
+* tightest paths, ck to D of A and L
 .meas tran tdaf when v(xd.da)='vdd/2' fall=1 td=3.5n
 .meas tran tdar when v(xd.da)='vdd/2' rise=1 td=3.5n
 .meas tran tdlr when v(xd.dl)='vdd/2' rise=1 td=3.5n
@@ -151,7 +117,7 @@ A("""
 .meas tran cqlr param='(tdlr - tck0) - floor((tdlr - tck0)/666.667p)*666.667p'
 .meas tran cqlf param='(tdlf - tck0) - floor((tdlf - tck0)/666.667p)*666.667p'
 .meas tran div5_cq_ps param='max(max(cqaf, cqar), max(cqlr, cqlf))*1e12'
-* --- set-up of the flop from the copies
+* set-up from the copies
 .meas tran te when v(ckc)='vdd/2' rise=1 td=3.8n""")
 names = []
 for tag in ("", "s"):

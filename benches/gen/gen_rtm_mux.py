@@ -1,5 +1,4 @@
-"""Writes benches/rtm_mux.sp, the plain ngspice deck of the rtm_mux bench (run: python3 benches/gen/gen_rtm_mux.py).
-The deck is generated: edit this script, not the deck."""
+"""Writes benches/rtm_mux.sp, the plain ngspice deck of the rtm_mux bench."""
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -46,42 +45,7 @@ def build():
     L = []
     A = L.append
     A("rtm_mux bench: ser5 pair -> rtm -> mux2 main and post, loaded by the real pre-drivers")
-    A("""* data: four 10-bit halves of words (40 bits of PRBS7, """ + BITS + """, bit 0 first)
-* from PWL sources through 50 ohm with 100 ps edges, changing 0.85 ns after each load edge's
-* source time, as from the gearbox's standard-cell flops; E carries bits 0,2,4,6,8 of each half,
-* O bits 1,3,5,7,9. ser5 -> rtm -> mux2 main (a = em, b = om) and post (a = op, b = ep).
-* loads: dm, dmb, dp, dpb drive the 32 pre-drivers as tx_driver connects them (groups of equal
-* slices as one predrv instance with a multiplier), their outputs one leg's gates each, and
-* tx_driver's 260 um distribution wire (52 fF a line).
-* edges are counted: ck's crossings from source edge 2 on (clkbuf settles from power-up before
-* it, and drops its first rising edge at ss, 1.14 V, -40 C), so that the crossing that starts
-* half period h is known at every corner (checked, with div5's reset phase, in
-* rtm_mux_edges_ok); a data net's crossings are counted from a time where it holds the flushed
-* zeros.
-* figures:
-*   rtm_mux_order_ok      1 when dm is low before bit 0 and each of its changes through bit 43
-*                         falls in the half period that begins at the ck crossing selecting it
-*   rtm_mux_dp_delay_ok   1 when, besides, dp is low before bit 1 and each of dp's changes
-*                         falls in the half period after dm's: dp = dm one UI later (43 UI)
-*   rtm_mux_ck_dm_ps      worst delay from the selecting ck crossing to dm's crossing
-*   rtm_mux_glitch_mv     largest excursion of dm or dp toward the other rail in the half
-*                         period after a ck crossing where the bit does not change and did not
-*                         change at the crossing before (the half period after a change holds
-*                         that change's own settling at slow, where the mux takes about a UI);
-*                         the half period is ck's own, picked out of a window that holds it
-*                         for any clkbuf delay from 115 to 430 ps
-*   rtm_mux_skew_ps       main/post: worst |t(dm) - t(dp)| where both change on one crossing
-*   rtm_mux_yyb_skew_ps   worst |t(dm) - t(dmb)|, |t(dp) - t(dpb)|
-*   rtm_mux_edge_ps       worst 20-80 % edge of dm, dmb, dp, dpb, rising and falling
-*   rtm_latch_dq_ps       worst delay through an rtm latch (em, om master, om, ep, op) from its
-*                         opening ck crossing: its data arrive while it is closed, so this is
-*                         its clock-to-Q
-*   rtm_margin_ps         tightest window in rtm: each latch's closing ck crossing less its
-*                         output's crossing after it opened
-*   rtm_mux_edges_ok      1 when every counted ck edge answers its source edge, div5 starts as
-*                         its header says and every latch delay lies within a period; the row
-*                         figures read 1000 (delays, mV) or -1000 (margins) otherwise
-""")
+    A("")
     A(CLOCK_AND_DIVIDER)
     change = [src_edge(k - 5) + 850.0 for k in LOAD_K]   # word w set 0.85 ns after word w-1 loads
     A("* data: word w is set 0.85 ns after the source time of the edge that loads word w-1")

@@ -1,5 +1,4 @@
-"""Writes benches/ser5.sp, the plain ngspice deck of the ser5 bench (run: python3 benches/gen/gen_ser5.py).
-The deck is generated: edit this script, not the deck."""
+"""Writes benches/ser5.sp, the plain ngspice deck of the ser5 bench."""
 import os
 import re
 import sys
@@ -140,44 +139,7 @@ def build():
     L = []
     A = L.append
     A("ser5 bench: two serialisers from the real clkbuf and div5, into the real rtm, and their set-up")
-    A("""* data: three words a serialiser, loaded on the ck edges of source edges 7, 12 and 17 (div5
-* raises ld on the 4th ck rising edge after rstn, that of source edge 6). d_i of E carries the
-* bits of the code i+1 over the words, d_i of O those of 6-i, so a swap of two positions or a
-* lost shift changes some bit. sources through 50 ohm, 100 ps edges, changing 0.85 ns after the
-* source time of a load edge.
-* clock edges are counted: rising crossing k - 1 of ck (and of ckc) after source edge 2
-* answers source edge k at every corner (clkbuf settles from power-up before edge 2, and drops
-* its first rising edge at ss, 1.14 V, -40 C), which ser5_edges_ok checks along with div5's
-* reset phase. data nets' crossings are counted from a time where the net has been still for
-* more than half a nanosecond at every corner.
-* set-up copies run on ckc, a second clkbuf on the lane's clock carrying about the lane's clock
-* load (the copies' 28 stages), so ck keeps the lane's load. each copy is launched by a flop on
-* a clock of its own whose edge moves by the step (5 ps where the results lie at every corner):
-* - shift path: a ser5_stage with ld high launches its q into the sh input of the stage
-*   measured (ld low, d at 0 or at 1), whose q drives a third stage's sh, as inside the block;
-* - ld: div5's ld flop (div5_dffs) and div5's own ld driver, copied from spice/div5.sp, drive
-*   the ld pins of two serialisers and the lane's 8 fF wire; stage 0 of one of them takes ld.
-* each copy's launched net toggles every second period, so a capture that misses takes it one
-* period late and the crossings stay one a step. a step passes when the measured stage's q has
-* the new level half a period after the edge and its clock-to-q is within 10 % of that of the
-* same copy and edge with ample set-up. copies start low and high: each step has both edges.
-* figures:
-*   ser5_order_ok       1 when all 15 bits of each serialiser leave in order, sampled at the ck
-*                       falling edge in the middle of each bit
-*   ser5_tcq_ps         worst clock-to-q of E and O, q rising and falling
-*   ser5_setup_ps       worst set-up of the shift path (through sh, ld low), d at 0 and at 1,
-*                       sh rising and falling: the smallest passing set-up of each
-*   ser5_setup_step_ps  its resolution: the gap to the largest failing set-up below it
-*   ser5_margin_ps      666.7 - ser5_tcq_ps - ser5_setup_ps: the shift path's window margin
-*   ser5_ld_setup_ps    set-up of the ld pin from div5's ld edge, ld rising and falling
-*   ser5_ld_cq_ps       worst delay from the ck rising edge to ld (div5's ld flop and driver)
-*   ser5_ld_margin_ps   the load path's window: the next ck rising edge less ld's crossing,
-*                       less ser5_ld_setup_ps, worst of ld rising and falling
-*   ser5_ld_edge_ps, ser5_ldc_edge_ps  20-80 % edges of ld and of the copies' ld
-*   ser5_ckc_lag_ps     ckc's rising crossing less ck's, for one source edge
-*   ser5_edges_ok       1 when every counted clock edge answers its source edge and div5
-*                       starts as its header says; the two margins read -666.7 otherwise
-""")
+    A("")
     A(CLOCK_AND_DIVIDER)
     change = [src_edge(k - 5) + 850.0 for k in LOAD_K]   # word w set 0.85 ns after word w-1 loads
     A("* data words")
@@ -187,11 +149,11 @@ def build():
             A("RD%s%d d%s%d_s d%s%d 50" % (side.upper(), i, side, i, side, i))
     A(SERIALISERS_TO_PREDRIVERS)
 
-    A("* copies' clock")
+    A("* copies' clock\n* a second clkbuf carries the copies' clock load, so that ck keeps the lane's")
     L.extend(lane_clock("C", "ckcin_p", "ckcin_n"))
     A("XCLKC ckcin_p ckcin_n ckc ckbc vdd vss clkbuf")
     A("")
-    A("* launch clocks, one for the copies that start low and one for those that start high")
+    A("* launch clocks, for copies starting low and high")
     for tag, grids in (("s", SHIFT_GRIDS), ("l", LD_GRIDS)):
         for start in (0, 1):
             p, n = launch_clock(offsets(grids, start))

@@ -1,5 +1,4 @@
-"""Writes benches/sst_pad.sp, the plain ngspice deck of sst_out's pad-node capacitance
-(run: python3 benches/gen/gen_sst_pad.py). The deck is generated: edit this script, not the deck."""
+"""Writes benches/sst_pad.sp, the plain ngspice deck of sst_out's pad-node capacitance."""
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -8,15 +7,8 @@ from common import write_deck
 L = []
 A = L.append
 A("""sst_pad: pad-node capacitance of sst_out, each side, with the calibrated count of legs on
-* The count is the corner's parameter legs (the count that calibration finds there).  Every
-* gate is static, driven through 200 ohm (about the predriver's last stage): on the P side the
-* first legs legs pull up (pg low), on the N side they pull down (ng high), the rest are off
-* (pg high, ng low).  Each pad pin is driven by a triangle of +/-30 mV about its operating level
-* (3/4 vdd on P, 1/4 vdd on N), 333.33 ps a ramp, one 1.5 GHz period a triangle.  At the middle
-* of a rising and of a falling ramp the pin stands at the same voltage, so the legs draw the
-* same conductive current and the difference is the capacitive one:
-* C = (I_fall - I_rise) / (2 dV/dt), dV/dt = 0.06 V / 333.33 ps.  The worse side is judged.
 .include spice/sst_out.sp
+
 VDD vdd 0 {vdd}
 VHI ghi 0 {vdd}
 VLO glo 0 0""")
@@ -43,8 +35,8 @@ A(f"VTN padn 0 {tri(0.25)}")
 A("""
 .tran 0.5p 1.7n 0 0.5p
 
-* second triangle: rising ramp's middle 1133.33 ps, falling ramp's 1466.67 ps; i(V) runs from
-* the pin into the source, so the block's own current is -i(V)
+* pad-node capacitance, second triangle
+* i(V) runs from the pin into the source, so the block's own current is -i(V)
 .meas tran ip_rise find i(VTP) at=1133.33p
 .meas tran ip_fall find i(VTP) at=1466.67p
 .meas tran in_rise find i(VTN) at=1133.33p

@@ -1,12 +1,17 @@
-# sst-tx datasheet (preliminary)
+# sst-tx datasheet
 
-A 3 Gb/s half-rate source-series-terminated transmitter lane in IHP SG13G2 1.2 V CMOS: 20-bit
-words at 150 MHz in, a calibrated, de-emphasised differential pad out. Every figure names its
-bench and its source: "extracted" where the output stage sst_out is its extracted layout (the
-other blocks schematics with estimated wire loads), "schematic" where no drawn block takes part,
-RTL for the logic in Icarus. "CI" is the CI run of commit 8c92043 on 2026-12-20 that the
-README's results table names, "sim" one bench at one corner with
-`signoff sim signoff/lane.toml BENCH --corner C`.
+sst-tx is a 3 Gb/s half-rate source-series-terminated transmitter lane in IHP SG13G2 1.2 V CMOS:
+20-bit words at 150 MHz in, a calibrated, de-emphasised differential pad out. One array of 16
+SST legs a side sets both the output impedance (the number of legs enabled) and a 2-tap
+de-emphasis (N of them carry the inverted previous bit); a replica, a comparator and a binary
+search in the logic set the counts against one off-chip resistor.
+
+Every figure names its bench and its source: "extracted" where the output stage sst_out is its
+extracted layout (the other blocks schematics with estimated wire loads), "schematic" where no
+drawn block takes part, RTL for the logic in Icarus. "CI" is the CI run of commit 8c92043 on
+2026-12-20 that the README's results table names, "sim" one bench at one corner with
+`signoff sim signoff/lane.toml BENCH --corner C`, and "flow" the flow run of 2026-12-20,
+flow/run.sh, whose figures the final CI run will repeat.
 
 ## Pins
 
@@ -21,57 +26,153 @@ Analog part (spice/tx_lane.sp with cal_rep and cal_cmp beside it):
 | vddd, vddc, vddp, vddtx | supply | 1.2 V: logic cells; clock buffer, divider, serialisers, retiming and muxes; pre-drivers; SST legs |
 | vss | supply | ground |
 
+tx_lane.sp also carries the gearbox's cell netlist, so its din, wclk and slice-control pins are
+those of the logic below. Its rstn also holds div5 in reset, so ck300 is still while rstn is
+low. sst_out's layout pins are listed under Output stage layout.
+
 Logic (rtl/tx_logic.sv, synthesised to the kit's standard cells):
 
 | pin | dir | clock | what |
 |---|---|---|---|
-| din[19:0] | in | wclk | sample word, captured on wclk's rising edge; bit 0 leaves first |
-| wclk | out | | 150 MHz word clock (ck300 / 2) |
-| rstn | in | async | reset: asserts at once, releases through a synchroniser in each clock domain |
+| din[19:0] | in | ck300 | sample word; bit 0 leaves first |
+| wclk | out | ck300 | 150 MHz word clock (ck300 / 2) |
+| rstn | in | async | reset, low active |
 | hclk | in | | host clock, 25 to 100 MHz; registers and watchdog |
 | reg_write, reg_address[2:0], reg_write_data[7:0], reg_read_data[7:0] | in/out | hclk | register port |
 | ck300 | in | | 300 MHz from div5 |
 | dq_e[4:0], dq_o[4:0] | out | ck300 | even and odd 5-bit halves of the word, to the two ser5 |
 | en_up[15:0], en_dn[15:0], sel[15:0] | out | ck300 | slice controls: thermometer enables from leg 0, post-slice select |
 | eu[15:0], ed[15:0], half, mode, cal_on, phi1, phi2, strobe | out | ck300 | replica counts and the comparator's phases |
-| cmp | in | ck300 | comparator decision, taken through two flops |
+| cmp | in | async | comparator decision, taken through two ck300 flops |
+
+## Modes
+
+Data. Register 1 at 0 sends din. Each word goes out bit 0 first: dq_e[i] carries din[2i] and
+dq_o[i] din[2i+1] from the capture edge, then din[10+2i] and din[11+2i] from the next ck300 edge,
+and the line carries e0 o0 e1 o1 ... e4 o4 of each half.
+
+PRBS. Register 1 at 1, 2 or 3 replaces din with PRBS7 (x^7 + x^6 + 1), PRBS15 (x^15 + x^14 + 1)
+or PRBS31 (x^31 + x^28 + 1); din is ignored. The generator gives one 20-bit word per wclk period,
+oldest bit at bit 0, so the line carries the sequence in order. A change of mode reseeds it from
+all ones, advanced by one word, so the first word sent already belongs to the sequence.
+
+De-emphasis. The slices take Ku legs pulling up (en_up) and Kd pulling down (en_dn), each a
+thermometer code from leg 0 and each count limited to 16. Of the k = min(Ku, Kd) legs enabled both
+ways, the top N carry the inverted previous bit (sel). The N requested in register 2 is clamped
+on every ck300 cycle to floor((k - 1) / 2), and status bit n_clamped reports a clamp:
+
+| k | 8 | 9, 10 | 11, 12 | 13, 14 | 15, 16 |
+|---|---|---|---|---|---|
+| largest N | 3 | 4 | 5 | 6 | 7 |
+
+The de-emphasis at the near-end pad is then the slice-ratio value -20 lg(1 - N/Ku - N/Kd) dB
+(measured against it under Driver at the counts found). N is 0 until the sequencer applies the
+de-emphasis; from then on a new N takes effect as soon as it reaches the ck300 side, in RUN too.
+
+Override. Control bit 1 replaces the counts with registers 3 (Ku) and 4 (Kd) in every state,
+RESET and FAIL included; the limit of 16 and the clamp of N apply to them, and no other range
+check does. With start, the sequencer goes from RESET to RUN once ck300 is seen, with the
+requested N and no search. Clearing the bit returns the counts found (in DEEMPH or RUN after
+searches that passed) or the default of 11 legs a side.
 
 ## Register map (hclk)
 
-| address | name | bits | reset | what |
-|---|---|---|---|---|
-| 0 | control | [0] start, [1] override | 0 | start runs the bring-up; override skips calibration and applies registers 3 and 4 |
-| 1 | prbs | [1:0] | 0 | 0 din, 1 PRBS7 (x^7 + x^6 + 1), 2 PRBS15, 3 PRBS31, in place of din |
-| 2 | n_post | [2:0] | 0 | de-emphasis N requested; clamped every cycle to floor((min(Ku, Kd) - 1) / 2) |
-| 3 | override_up | [4:0] | 0 | Ku under override |
-| 4 | override_down | [4:0] | 0 | Kd under override |
-| 5 | status | [0] cal_done, [1] cal_fail, [2] n_clamped, [3] running, [4] failed, [7:5] step | 0 | step of a failure: 1 clock, 2 pull-down search, 3 pull-up search, 4 de-emphasis |
-| 6 | found_up | [4:0] | 0 | Ku found (17: no count reached 50 ohm) |
-| 7 | found_down | [4:0] | 0 | Kd found |
+Registers 0 to 4 are read and write; each is written whole, and the bits above its field are
+ignored and read 0. Registers 5 to 7 are read only; writes to them are ignored. Every register
+resets to 0.
+
+| address | name | bits | field | reset | access | meaning |
+|---|---|---|---|---|---|---|
+| 0 | control | [0] | start | 0 | R/W | runs the bring-up; keep it at 1 until status reads running or failed |
+| 0 | control | [1] | override | 0 | R/W | the slices take registers 3 and 4 as Ku and Kd; no search runs (Modes) |
+| 1 | prbs | [1:0] | prbs | 0 | R/W | 0 din, 1 PRBS7, 2 PRBS15, 3 PRBS31 |
+| 2 | n_post | [2:0] | n_post | 0 | R/W | de-emphasis N requested; the slices apply it clamped (Modes) |
+| 3 | override_up | [4:0] | override_up | 0 | R/W | Ku under override |
+| 4 | override_down | [4:0] | override_down | 0 | R/W | Kd under override |
+| 5 | status | [0] | cal_done | 0 | R | both searches have ended |
+| 5 | status | [1] | cal_fail | 0 | R | a search result lies outside 8..16 |
+| 5 | status | [2] | n_clamped | 0 | R | the N applied is less than the N requested |
+| 5 | status | [3] | running | 0 | R | the sequencer is in RUN |
+| 5 | status | [4] | failed | 0 | R | the sequencer is in FAIL, or the watchdog saw no ck300 |
+| 5 | status | [7:5] | step | 0 | R | the step that failed: 0 none or cal_fail, 1 clock, 2 pull-down search, 3 pull-up search, 4 de-emphasis |
+| 6 | found_up | [4:0] | found_up | 0 | R | Ku found by the pull-up search, 0..17 (17: no count reached 50 ohm) |
+| 7 | found_down | [4:0] | found_down | 0 | R | Kd found by the pull-down search, 0..17 |
 
 Status and found counts read 0 until the ck300 side has sent its first value; with no ck300 the
-watchdog alone writes status failed, step 1.
+watchdog alone sets status to failed, step 1, with every other bit 0.
 
 ## Bring-up sequence
 
-1. Reset: the driver holds 11 legs a side, N = 0.
-2. Clock seen: 4 edges of ck300 / 32 seen from hclk; a watchdog of 256 hclk cycles (2.56 us at
-   100 MHz, 10.24 us at 25 MHz) ends in FAIL, step 1, if none come.
-3. Pull-down search, then pull-up search (tx_cal), with cal_on high: each decision is phi1 16
+1. Reset: the driver holds 11 legs a side, N = 0; the replica is off (eu, ed, half, mode, cal_on
+   and the comparator's phases low); dq_e, dq_o and wclk are 0.
+2. The host writes N, the PRBS mode and, if wanted, the override counts, then sets start.
+3. Clock seen: 4 edges of ck300 / 32 seen from hclk; a watchdog of 256 hclk cycles from start
+   (2.56 us at 100 MHz, 10.24 us at 25 MHz) ends in FAIL, step 1, if none come. With override
+   set the sequencer now goes to RUN.
+4. Pull-down search, then pull-up search (tx_cal), with cal_on high: each decision is phi1 16
    ck300 cycles (the comparator zeroes on V(rcal)), a gap of 1, phi2 24 (it samples the replica's
-   drop), strobe 1 and a gap of 1, 143 ns in all; a binary search over 0..17 takes 5 decisions.
+   drop), strobe 1 and a gap of 1, 143 ns in all; a binary search over 0..17 takes four or five
+   decisions.
    The result is the smallest count whose replica drop is below V(rcal) (a half leg on during
    the search rounds it to the nearest count); 17 or a count below 8 sets cal_fail, and the
-   driver keeps 11 legs. Each step times out after 2400 ck300 cycles (8 us) into FAIL.
-4. De-emphasis: the requested N, clamped, applied on the counts found; then RUN.
+   driver keeps 11 legs.
+5. De-emphasis: cal_on falls and the requested N, clamped, is applied on the counts found; when
+   the slice map confirms it the sequencer enters RUN. After searches that set cal_fail it goes
+   on to FAIL with step 0, and the driver keeps 11 legs a side with the requested N, clamped.
 
-cmp = 1 means the replica's drop exceeds V(rcal) (the count is still too small), in both modes.
+RUN and FAIL are left only through reset. cmp = 1 means the replica's drop exceeds V(rcal) (the
+count is still too small), in both modes.
+
+Time-outs. One timer covers steps 4 and 5: it counts ck300 cycles from the start of the
+pull-down search through the pull-up search and the de-emphasis step and is not cleared between
+them. At 2400 cycles (8 us) the sequencer goes to FAIL, drops cal_on and reports the step it was
+in. The longest calibration in the logic bench, cal_on high to low, took 1446.7 ns (CI, logic
+bench). The watchdog of step 3 runs on hclk and is final until reset; if ck300 starts later, the
+sequencer goes to FAIL, step 1, as well.
+
+Status at the end of the bring-up (register 5, n_clamped as N requires where N is applied):
+
+| outcome | step | failed | running | cal_fail | cal_done | slices |
+|---|---|---|---|---|---|---|
+| calibrated | 0 | 0 | 1 | 0 | 1 | counts found, N |
+| override | 0 | 0 | 1 | 0 | 0 | registers 3 and 4, N |
+| searches ended with cal_fail | 0 | 1 | 0 | 1 | 1 | 11 a side, N |
+| no ck300 (watchdog) | 1 | 1 | 0 | 0 | 0 | 11 a side, N = 0 |
+| pull-down search timed out | 2 | 1 | 0 | 0 | 0 | 11 a side, N = 0 |
+| pull-up search timed out | 3 | 1 | 0 | 0 | 0 | 11 a side, N = 0 |
+| de-emphasis not confirmed in time | 4 | 1 | 0 | as found | 1 | 11 a side, N |
+
+With the override bit set the slices carry registers 3 and 4 in every row. The logic bench runs
+each row as a case (24 cases, 63808 checks, 0 failed; CI, logic bench, on the RTL before the
+slice map gained its register stage; the final CI run repeats it).
+
+## Timing at the logic's ports
+
+ck300 is 3.333 ns and wclk 6.67 ns; hclk is asynchronous to both, and every signal between the
+two domains passes a synchroniser.
+
+| port | timing |
+|---|---|
+| din[19:0] | sampled at the capture edge, the ck300 rising edge that raises wclk, and at no other edge: set-up and hold apply at that edge only. wclk follows the capture edge by one flop's clock-to-q, so a source that launches din on wclk's rising edge meets hold by wclk's clock-to-q and has one wclk period, less that clock-to-q, its own delay and the set-up time, for set-up |
+| wclk | a flop toggled by every ck300 rising edge; its first rise after reset is on the third ck300 rising edge after rstn rises (the ck300 reset synchroniser takes two), and that edge captures the first word. In the lane bench, whose gearbox netlist takes rstn directly, it is the first |
+| dq_e, dq_o | from flops: din[9:0] one clock-to-q after its capture edge (a latency of 0 ck300 cycles), din[19:10] from the next ck300 edge; the serialisers load them at div5's ld |
+| cmp | asynchronous; its first flop samples it at the ck300 edge on which strobe falls, so the comparator has one ck300 period, 3.33 ns less set-up, from strobe's rising edge to resolve |
+| eu, ed, half, mode, cal_on, phi1, phi2, strobe | from ck300 flops; a trial count is on eu or ed from the decision's first cycle, when phi1 rises, to its last |
+| en_up, en_dn, sel | from ck300 flops; they change only when a count or N changes |
+| reg_write, reg_address, reg_write_data | a write takes effect on the hclk rising edge at which reg_write is high |
+| reg_read_data | follows reg_address through logic alone; the host samples it at its next hclk edge |
+| rstn | asynchronous; asserts at once and releases on the second rising edge of each clock |
+
+Settings reach the ck300 side, and the status the register port, through a handshake of a few
+cycles of each clock; a value that changes during a handshake follows when it ends, and the last
+value always arrives.
 
 ## Calibration accuracy
 
 The search ends on whole counts, so the impedance after calibration sits within half a count
 step of 50 ohm plus the comparator's offset and the replica's match to the legs (CI, blocks and
-cal benches; schematic with the search in Icarus):
+cal benches: replica and comparator schematic, the search in Icarus, and the impedance rows with
+sst_out extracted):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -79,14 +180,16 @@ cal benches; schematic with the search in Icarus):
 | comparator trip point, mode 0 / mode 1 (staircase of 0.5 mV steps) | -0.25 / -0.25 mV | -0.25 / -0.25 mV | -0.75 / -0.75 mV | within 2 mV |
 | counts found, Kd / Ku | 11 / 11 | 12 / 12 | 10 / 10 | 8..16 |
 | output impedance at those counts, each side high and low | 50.07..50.21 ohm | 52.14..52.36 ohm | 48.85..49.73 ohm | 45..55 ohm |
-| 8 mismatch samples, each calibrating itself (seeds 1..8) | 50.08..50.89 ohm, all at 11 / 11 | - | - | 45..55 ohm |
+| 8 mismatch samples, each calibrating itself (seeds 1..8) | 49.89..50.88 ohm, all at 11 / 11 | - | - | 45..55 ohm |
 | rcal 120 / 80 ohm: counts found | 9 / 14 | 10 / 16 | 8 / 12 | |
 | rcal open, shorted (1 ohm) | cal_fail, 11 legs | cal_fail, 11 legs | cal_fail, 11 legs | flagged |
 | decisions of cal_cmp on cal_rep against the replica's sign, wrong | 0 of 44 | 0 of 40 (4 within 2 mV, not judged) | 0 of 44 | 0 |
 
-The mismatch samples read 0.1 to 0.7 ohm above the nominal: the kit's rppd mismatch model draws
-its multipliers with a mean of one standard deviation (design notes, Calibration), a fifth of a
-count step at 11 legs, which whole counts do not take up. The crossed corners are in Crossed corners.
+The mismatch samples read from 0.18 ohm below to 0.67 ohm above the nominal of the same side and
+level, and every sample's mean lies above it: the kit's rppd mismatch model draws its
+multipliers with a mean of one standard deviation (design notes, Calibration), a fifth of a
+count step at 11 legs, which whole counts do not take up. The crossed corners are in Crossed
+corners.
 
 ## Blocks and their figures
 
@@ -126,7 +229,6 @@ count that calibration finds (sst_out's pad bench) it is 151.9 / 133.6 / 171.6 f
 
 ## Driver at the counts found (blocks bench, near-end pad into 100 ohm with 200 fF pads, extracted)
 
-
 CI run's blocks bench, at the counts that tx_cal found at each corner:
 
 | figure | tt (11 / 11) | slow (12 / 12) | fast (10 / 10) | limit |
@@ -152,7 +254,7 @@ noise, both Gaussian; the transistor runs compare 127 bits and prove no error ra
 | bench din changes, nearest wclk rising edge | 2.67 ns | 2.42 ns | 2.85 ns | |
 | latency, wclk capture to the far-end pad (channel included) | 13.1 UI | 13.9 UI | 12.6 UI | |
 | energy per bit: gearbox, clocking and data path, pre-drivers, legs | 0.107, 1.446, 1.432, 2.670 pJ | 0.095, 1.251, 1.334, 2.306 pJ | 0.122, 1.686, 1.529, 2.458 pJ | |
-| rest of tx_logic in run state | 0.708 pJ | - | - | |
+| rest of tx_logic in run state (schematic, the kit's cells) | 0.708 pJ | - | - | |
 | total | 6.363 pJ/bit | 4.985 (data path) | 5.795 (data path) | <= 10 pJ/bit at tt |
 
 The lane bench releases rstn 3.95 ns after the clock starts. At ss, 1.14 V, -40 C clkbuf drops
@@ -182,11 +284,47 @@ The row is open at tt and fast: the off legs' drain junctions take most of the b
 failures, sst_out layout). The extracted figures elsewhere in this datasheet are from the same
 layout.
 
+## Logic implementation (tx_logic, flow run of 2026-12-20, flow/run.sh)
+
+tx_logic goes through the kit's stock OpenROAD flow (flow/config.mk: Yosys with the slang
+front end, floorplan at 40 % utilisation, placement, clock-tree synthesis, repair at both
+corners, global and detailed routing, fill). The constraints (flow/tx_logic.sdc) set ck300 to
+3.333 ns and hclk to 10 ns, asynchronous to each other, with a 5 % derate (early 0.95, late
+1.05) and 50 ps of clock uncertainty; din has 2.0 ns of maximum and 0.3 ns of minimum input delay
+after ck300 and two ck300 periods for set-up; rstn and cmp are false paths. flow/timing.tcl
+times the routed design with the flow's extracted parasitics at the Liberty corners slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C).
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack | 0.0638 ns | 1.6949 ns | >= 0 |
+| worst hold slack | 0.1728 ns | 0.0994 ns | >= 0 |
+| detailed-route DRC, antenna nets, unrouted nets | 0, 0, 0 | | 0 |
+
+| figure | value |
+|---|---|
+| cells after synthesis (the flow's synthesis statistics) | 1886, 33083 um2, of which 361 flops |
+| standard cells after routing, fill left out (the flow's final report) | 2125, 37698 um2, 46 % of the core |
+| die | 322.6 x 322.6 um |
+| flow run time | 4 minutes |
+
+The tightest setup path runs from the sequencer's state to the slice map's N register at slow;
+the tightest hold paths are din into the gearbox at slow and the wclk flop at fast. The flow's
+finish report lists no slew or capacitance violations and one fanout violation: the root buffer
+of the hclk tree drives 16 loads against the Liberty's limit of 8. The router's DRC, the
+antenna check and the count of unrouted nets are the only physical checks run on the routed
+logic; the kit's KLayout DRC and an LVS of it were not run. The lane benches use the logic's
+separate Yosys netlists on the typical Liberty (make netlist), not this routed one. The CI run
+of 8c92043 predates the flow and reports its three rows as not measured; the final CI run will
+repeat the flow.
+
 ## Plots
-- doc/channel_loss.png: |SDD21| of the 6 dB and 9 dB channel models (benches/channel_plot.py).
-- doc/eye_tt.png, doc/eye_slow.png: far-end eyes of the lane bench, extracted (benches/eye_plot.py
-  on the CI run's lane.raw).
+- doc/channel_loss.png: |SDD21| of the 6 dB and 9 dB channel models, the channel bench's RLGC
+  ladders in ngspice (benches/channel_plot.py, make plots).
+- doc/eye_tt.png, doc/eye_slow.png, doc/eye_fast.png: far-end eyes of the lane bench, extracted
+  (benches/eye_plot.py on the CI run's lane.raw at each corner).
 - doc/sst_out_layout.png: sst_out's layout, both sides, with its pins (layout/plot.py, make
   layout-plot).
-- doc/training_trace.png: the two searches of tx_cal in the logic bench on the replica table of
-  each corner (benches/training_plot.py).
+- doc/training_trace.png: the two searches of tx_cal in the logic bench (RTL in Icarus) on the
+  replica table of each corner, which make cal-tables writes from the cal_rep and cal_cmp decks,
+  schematic (benches/training_plot.py, make training-plot).

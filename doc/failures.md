@@ -245,3 +245,19 @@ gives 108.6 / 95.0 / 123.8 fF at tt / slow / fast: the drain junctions of the le
   the rppd's 85 % share of the leg) or a higher leg resistance (against the 550 ohm leg). Both
   are the architecture's budgets; the row stays open with its figures.
 
+
+## Logic through the OpenROAD flow (flow/)
+- **First flow run: worst setup slack -0.81 ns at slow** (1.08 V, 125 C, 5 % derate), on
+  u_slicemap.sel[11]: the path ran from tx_cal's cal_fail through tx_seq's count selection,
+  the slice map's clamp of N and its thermometer comparisons into the sel flops, 14 cells and
+  4.3 ns. Fix: tx_slicemap registers the counts, the clamped N and the clamp flag first and
+  forms the enables from those registers a cycle later; the outputs move one ck300 cycle later,
+  which the logic bench accepts unchanged (0 failures of 63808 checks). Slack then +0.064 ns at
+  slow (flow run, flow/run.sh), and +0.037 ns once the clock tree below was mended, on a path from
+  tx_seq's state through the count selection into the clamp. Fix: the slice map registers its
+  inputs too, so selection, clamp and codes each have a ck300 period; the enables move two
+  cycles after a count changes (logic bench: 0 failures). Slack +0.354 ns at slow, +1.709 ns at
+  fast (flow run, flow/run.sh).
+- **The hclk tree's root buffer drove 16 loads** against the Liberty's fanout limit of 8 (the
+  flow's finish report), with CTS_BUF_DISTANCE at 100 um. Fix: 40 um; a side run of the flow
+  then had no fanout violation and +0.04 ns of setup slack at slow in its finish report.

@@ -1,0 +1,376 @@
+# Benches
+
+The benches are plain ngspice decks in benches/. Each one drives a block, or the whole lane, from
+sources with a real impedance and real edges into the next stage as its load, and prints its
+figures as `name = value` lines from `.meas`; the unit is the name's suffix (`_ps`, `_ns`,
+`_mv`, `_ff`, `_ohm`, `_pct`, `_ma`, `_ua`), and a name ending in `_ok` is a flag, 1 when its
+check holds. Intermediate `.meas` values are printed too and are in seconds, volts or amperes.
+
+A leaf deck runs alone at one corner with `signoff sim signoff/lane.toml NAME --corner C` (the
+pad deck with `signoff sim signoff/sst_out.toml pad --corner C`); the blocks bench runs every
+leaf deck at every corner. The decks div5, ser5, rtm_mux, cal_rep, cal_cmp and sst_pad are
+written by the scripts in benches/gen/ (`python3 benches/gen/gen_NAME.py`); the lane and word
+decks are completed by benches/lane.py, which puts the corner's models, the leaf cells, the
+gearbox's cell netlist and the run's stimulus ahead of them. The datasheet gives the results
+(Blocks and their figures, Lane).
+
+## Common sources
+
+**Half-rate clock.** Every deck that holds clkbuf feeds it the lane's clock: 1.5 GHz
+differential, 0.7 to 1.1 V a side (0.4 V peak-to-peak a side, 0.8 V differential), 100 ps
+0-100 % ramps (60 ps 20-80 %), through 50 ohm a side into clkbuf's AC-coupled inputs. The
+clkbuf, div5, lane and word decks use pulse sources whose first ckin_p rising edge starts at
+100 ps. The ser5 and rtm_mux decks use the same clock as a PWL source that starts at the
+mid-level 0.9 V, so that clkbuf's input starts biased; its 50 % points fall at 150 ps + k x
+333.3 ps, and rising edge k of the source is called source edge k.
+
+**Supply.** The clkbuf and div5 decks ramp the supply from 0 to vdd over the first 1 ns, so
+that the operating point is the unique all-off one; at full supply the loads' latches and
+clkbuf's cross-coupled pairs are bistable and the solver fails at fast. Their figures are read
+long after the ramp.
+
+**Counted edges.** In the ser5 and rtm_mux decks a `.meas` finds a crossing by its count. ck's
+vdd/2 crossings are counted from source edge 2 on: by then clkbuf's AC-coupled input has
+settled (at ss, 1.14 V, -40 C clkbuf drops the clock's first rising edge), and rising crossing
+k - 1 after source edge 2 answers source edge k at every corner, since a crossing lags its
+source edge by 0 to one period. A data net's crossings are counted from a time where it has
+been still for more than half a nanosecond at every corner. Each deck checks its counts in an
+`_edges_ok` flag, and the row figures that depend on them read an impossible value when it is 0.
+
+## clkbuf
+
+Two clkbuf instances, each into the whole clock load of the lane: div5 running (rstn high), two
+ser5 shifting (data static, ld low), rtm fed by the serialisers, the main and post mux2 with
+150 fF on each output (32 pre-driver inputs and wire), 150 fF on ck300, and 40 fF a phase for
+200 um of clock spine. Instance 1 is fed a 50 % clock; instance 2 the same clock with ckin_p
+high for 55 % of the period and ckin_n its complement. The run is 8.5 ns; every figure is taken
+from the cycle after 6 ns, when the input bias has settled (the delay is within 0.3 ps of its
+final value by 3.2 ns). Crossings are at vdd/2 unless given.
+
+| figure | definition |
+|---|---|
+| clkbuf_delay_ps | ckin_p rising through 0.9 V (after its 50 ohm) to ck rising |
+| clkbuf_skew_ps | worse of \|ck rise - ckb fall\| and \|ck fall - ckb rise\| |
+| clkbuf_duty_err_pct | worse of ck and ckb, \|high time / period - 50 %\|, 50 % input |
+| clkbuf_duty_4555_pct, clkbuf_duty_err_4555_pct | ck's duty from the 55 % input, and its distance from 50 % |
+| clkbuf_edge_ps | worst 20-80 % edge of ck and ckb, rising and falling |
+| clkbuf_period_ps, duty_ck, duty_ckb | the period and each phase's duty (as a fraction), 50 % input |
+
+## div5
+
+One div5 fed by a real clkbuf from the lane's clock, with the clock load of the clkbuf deck
+(its ser5 instances also take div5's ld). ck300 drives the clock pins of 35 of the kit's
+sg13g2_dfrbpq_1 flops (the gearbox's) and 60 fF for 300 um of Metal2; ld drives the ld inputs of
+the two ser5 and 20 fF for 100 um. rstn comes from a kit flop (sg13g2_dfrbpq_1) on ck with D
+high, as a reset synchroniser gives it; its clear is the bench's reset request, through 50 ohm
+with a 50 ps edge, released at 3.9 ns, so rstn rises one clock-to-q after a ck rising edge. The
+run is 9 ns with the supply ramp; every divider figure is read after 3.3 ns.
+
+The set-up of the block's two flops (div5_dff with clear, div5_dffs with set) comes from copies
+beside the block: for each flop, 16 copies with D rising and 16 with D falling. Each D is
+driven by an inverter of the NOR2's drive (0.8 / 1.4 um) from its own 60 ps source ramp through
+50 ohm; copy k's ramp starts (305 - 12 k) ps before 4.0 ns, so its D crosses vdd/2 about 255
+down to 75 ps before the capture edge at tt, in 12 ps steps; each copy's own D crossing is
+measured. The copies are clocked by a differential source through 50 ohm with 48 ps 20-80 % edges
+(clkbuf's edge at slow is 48 to 52 ps) and 40 fF a phase, so the capture edge lies at about
+4.0 ns at every corner. A copy has captured when its clock-to-q is within 1.1 times that of the
+earliest copy (10 % push-out); one that misses takes the data a period later, so every `.meas`
+finds its crossing. A set-up below the grid's end reads as the grid's end.
+
+| figure | definition |
+|---|---|
+| div5_period_ns | ck300 rising to rising |
+| div5_ld_width_ps | ld's high time (one ck period: 666.7 ps) |
+| div5_ld_delay_ns | ck300 rising to ld rising (three ck periods: 2.0 ns) |
+| div5_ck300_edge_ps, div5_ld_edge_ps | worse 20-80 % edge of ck300 and of ld into their loads |
+| div5_cq_ps | worst clock-to-D of the tightest full-period paths: ck rising to the D of flop A (after its NOR2) or of flop LB (after its NOR2 and inverter), both directions |
+| div5_setup_clr_rise_ps ... div5_setup_set_fall_ps | smallest set-up that captured, by flop and D direction (capture edge less the copy's D crossing) |
+| div5_setup_ps | the worst of those four |
+| div5_margin_ps | 666.7 ps - div5_cq_ps - div5_setup_ps (row div5_window) |
+| div5_reset_ok | 1 when ck300 first rises within half a period after the first ck rising edge after rstn rises, and ld first rises 3 to 3.5 ck periods after that edge |
+
+## ser5
+
+The lane's clock through 50 ohm a side into clkbuf, whose ck and ckb carry 25 fF of spine wire
+each, and div5, with rstn from a 50 ohm source rising at 2.0 to 2.1 ns (more than 200 ps from a
+ck rising edge at every corner); ck300 carries 100 fF for the gearbox's clock tree, ld the
+lane's 8 fF of wire to both serialisers. Each of E and O is loaded with three words, on the ck
+edges of source edges 7, 12 and 17 (div5 raises ld on the fourth ck rising edge after rstn,
+that of source edge 6). Input d_i of E carries the bits of the number i + 1 over the three
+words, d_i of O those of 6 - i, so a swap of two positions or a lost shift changes some bit.
+The data sources drive through 50 ohm with 100 ps edges; word w is set 0.85 ns after the source
+time of the edge that loads word w - 1, as the gearbox's standard-cell flops would set it.
+
+E and O feed rtm through 4 fF each, rtm the main and post mux2, and the muxes the pre-drivers as
+tx_driver connects them: a side's 13 main slices (sel low) and 3 post slices (sel high) as two
+predrv instances with multipliers, enables high, their outputs loaded by one leg's gates a slice
+(40 fF on pg, 15 fF on ng), and 52 fF of distribution wire a line.
+
+The set-up copies run on ckc, from a second clkbuf on the lane's clock that carries the copies'
+28 stages, so that ck keeps the lane's load. Each copy is launched by a flop on a clock of its
+own (rail to rail, 80 ps ramps, 50 ohm, 10 fF of wire) whose edge moves by a step:
+
+- shift path: a ser5_stage with ld high launches its q into the sh input of the stage measured
+  (ld low, d at 0 or at 1), whose q drives a third stage's sh, as inside the block;
+- load path: a copy of div5's ld flop (div5_dffs) and of its ld driver, taken from div5's
+  netlist by the generator, drives the ld pins of two serialisers and 8 fF of wire; stage 0 of
+  one serialiser is measured, each output loaded by 11 fF (rtm's input latch and 4 fF of wire).
+
+Step n's launch edge lies at source edge 8 + 2n plus an offset, and ckc's crossing that answers
+the same source edge, a clkbuf delay later, captures it. The offsets step by 5 ps where the
+results lie at every corner, take one 40 ps step on each side of that range, and end with two
+steps of ample set-up that give the clock-to-q reference. Rising and falling launches have
+offset grids of their own, and copies start both low and high, so every step has both
+edges. A copy's launched net toggles every second period, so a capture that misses takes it a
+period late and the crossings stay one a step. A step passes when the measured stage's q holds
+the new level half a period after the edge and its clock-to-q is within 10 % of the reference.
+The set-up of a step is the capturing ckc edge less the launched net's crossing.
+
+| figure | definition |
+|---|---|
+| ser5_order_ok | 1 when all 15 bits of each serialiser leave in order, q sampled at the ck falling edge in the middle of each bit |
+| ser5_tcq_ps | worst clock-to-q of E and O, q rising and falling |
+| ser5_setup_ps | worst set-up of the shift path (through sh, ld low) over d at 0 and 1 and sh rising and falling, each the smallest passing set-up |
+| ser5_setup_step_ps | its resolution: the gap to the largest failing set-up below it |
+| ser5_margin_ps | 666.7 ps - ser5_tcq_ps - ser5_setup_ps (row ser5_window; -666.7 when ser5_edges_ok is 0) |
+| ser5_ld_setup_ps, ser5_ld_setup_step_ps | set-up of the ld pin from the ld flop's edge, worse of ld rising and falling, and its resolution |
+| ser5_ld_cq_ps | worst delay from ck rising to ld, through div5's ld flop and driver (ser5_ldx_flop_ps and ser5_ldx_buf_ps split it) |
+| ser5_ld_margin_ps | next ck rising edge less ld's crossing, less ser5_ld_setup_ps, worse of ld rising and falling (row ld_window) |
+| ser5_ld_edge_ps, ser5_ldc_edge_ps | 20-80 % edges of ld and of a copy's ld |
+| ser5_ckc_lag_ps | ckc's rising crossing less ck's, for one source edge |
+| ser5_edges_ok | 1 when every counted ck and ckc crossing lies within a period after its source edge, ck300 first rises between the ck edges of source edges 3 and 4, and ld between those of 6 and 7 |
+
+## rtm_mux
+
+The clock, divider and loads of the ser5 deck, without the set-up copies: ser5 E and O, rtm,
+the main mux (a = em, b = om) and the post mux (a = op, b = ep), the pre-drivers as loads. The
+data are 40 bits of PRBS7, 1100000010000011000010100011110010001011, bit 0 first, as four
+10-bit halves of words loaded on the ck edges of source edges 7, 12, 17 and 22; E carries bits
+0, 2, 4, 6 and 8 of each half, O bits 1, 3, 5, 7 and 9. The serialisers then reload the last
+half, so bits 30 to 39 repeat. The sources are those of the ser5 deck.
+
+| figure | definition |
+|---|---|
+| rtm_mux_order_ok | 1 when dm is low before bit 0 and each of its changes through bit 43 falls in the half period that begins at the ck crossing that selects it |
+| rtm_mux_dp_delay_ok | 1 when, besides, dp is low before bit 1 and each of its changes falls in the half period after dm's: dp is dm one UI later (row post_is_previous_bit) |
+| rtm_mux_ck_dm_ps | worst delay from the selecting ck crossing to dm's crossing |
+| rtm_mux_glitch_mv | largest excursion of dm or dp toward the other rail in the half period after a ck crossing where the bit does not change and did not change at the crossing before (the half period after a change holds that change's own settling at slow, where the mux takes about a UI); the half period is ck's own, picked out of a window that holds it for any clkbuf delay from 115 to 430 ps (row mux_glitch) |
+| rtm_mux_skew_ps | main/post skew: worst \|t(dm) - t(dp)\| where both change on one crossing |
+| rtm_mux_yyb_skew_ps | worst \|t(dm) - t(dmb)\| and \|t(dp) - t(dpb)\| |
+| rtm_mux_edge_ps | worst 20-80 % edge of dm, dmb, dp and dpb, rising and falling |
+| rtm_latch_dq_ps | worst delay through an rtm latch (em, om's master, om, ep, op) from its opening ck crossing; its data arrive while it is closed, so this is its clock-to-Q (row rtm_latch) |
+| rtm_margin_ps | tightest window in rtm: each latch's closing ck crossing less its output's crossing after it opened (row rtm_window) |
+| rtm_mux_edges_ok | 1 when every counted ck edge answers its source edge, div5 starts as in the ser5 deck and every latch delay lies within a period; otherwise the row figures read 1000 (delays, mV) or -1000 (margins) |
+
+## predrv
+
+Two pre-drivers, each driving one real leg of sst_out: xmain with sel low (the main path,
+d = m) drives leg 0 of the P side, xpost with sel high (the post path, d = pb) leg 0 of the N
+side; en_up and en_dn are high on both. Both are fed the same waveform on the input their path
+uses, so their outputs should coincide and the difference of their delays is the main/post
+skew; the other input of each complementary pair carries the complement. The data are 1010 at
+3 Gb/s, as from mux2: 40 ps 20-80 % edges (66.7 ps linear ramps), each input through 200 ohm;
+xpost has its own resistors, so the charge into m is xmain's alone. sel, en_up and en_dn are
+static levels through 1 kohm.
+
+Each driven leg sees its share of the driver's load, one leg of the 11 that make 50 ohm at tt:
+550 ohm to vdd/2 and 18 fF (200 fF of pad over 11 legs). The other 30 legs of sst_out are off,
+their gates held through 200 ohm. Figures come from the third period, after 1.33 ns.
+
+| figure | definition |
+|---|---|
+| predrv_edge_ps | worst 20-80 % edge at pg and ng of both slices, rising and falling |
+| predrv_delay_ps | worst delay of the main slice, input 50 % to pg or ng 50 % |
+| predrv_post_skew_ps | worst difference between the main and the post slice's delays, edge by edge |
+| predrv_input_ff | input capacitance of m: the charge into xmain's m over the third rising input edge (1420 to 1690 ps), over vdd |
+
+## sst_leg
+
+Four copies of sst_out with every gate static, each gate driven from a static level through 200
+ohm (about the output resistance of the pre-driver's last stage). A leg is on with pg low
+(pulling up) or ng high (pulling down), off with pg high and ng low. One transient of 1.7 ns.
+
+- xl: one leg on a side, P leg 0 pulling up and N leg 0 pulling down, the rest off. The pads
+  carry 200 fF each and 1100 ohm between them, the share of the 100 ohm differential load that
+  one of 11 legs sees, so the leg stands at the whole driver's operating point (about vdd / 4
+  across it, 0.55 mA at tt). Its current is read through a 0 V source between sst_out's pin and
+  the pad node, 1.6 ns into the run; the rppd's share from the leg's internal drain node.
+- xc: 11 legs on a side, the count at tt and the count after reset: the operating state after
+  calibration.
+- xk: 9 legs on a side, the fewest that calibration is expected to find at any corner: the most
+  legs off.
+- xo: all 16 legs off on both sides, both pins driven together about vdd / 2: a lane that is not
+  driving.
+
+**Pad-node capacitance.** In xc, xk and xo each pin is driven by a triangle of +/-30 mV about
+its operating level (3/4 vdd on the P side, 1/4 vdd on the N side, vdd / 2 in xo), 333.33 ps a
+ramp, so that one triangle is one 1.5 GHz period. At the middle of a rising and of a falling
+ramp the pin stands at the same voltage, so the legs draw the same conductive current there and
+the difference is the capacitive one: C = (I_rise - I_fall) / (2 dV/dt), with I the current
+into the block and dV/dt = 0.06 V / 333.33 ps = 1.8e8 V/s, read at 1133.33 and 1466.67 ps on the
+second triangle. An earlier sizing of the block measured it both this way and as Im(I/V) /
+(2 pi f) from an .ac at 1.5 GHz, and the two agreed within 1.5 %.
+
+| figure | definition |
+|---|---|
+| sst_leg_up_ohm, sst_leg_dn_ohm | voltage across the leg over its current, pulling up and pulling down |
+| sst_leg_rppd_up_pct, sst_leg_rppd_dn_pct, sst_leg_rppd_share_pct | the rppd's share of the leg's voltage, each direction, and the smaller |
+| sst_leg_updn_diff_pct | difference of the two leg resistances over their mean |
+| sst_count_up, sst_count_dn | leg resistance over 50 ohm: the count that makes 50 ohm |
+| sst_pad_cap_p_ff, sst_pad_cap_n_ff, sst_pad_cap_ff | pad-node capacitance with 11 legs on, each side and the worse |
+| sst_pad_cap_k9_ff | the same with 9 legs on, the worse side |
+| sst_pad_cap_off_ff | one side's capacitance with all legs off |
+
+## sst_pad
+
+sst_out's pad-node capacitance with the count of legs that calibration finds at the corner on,
+given as the corner's parameter legs (11 at tt, 12 at slow, 10 at fast). Every gate is static
+through 200 ohm: on the P side the first legs pull up (pg low), on the N side they pull down
+(ng high), and the rest are off. The pins are driven by the triangles of the sst_leg deck and
+the capacitance is measured as there. sst_out is the extracted layout where signoff has one,
+the schematic with `--schematic`.
+
+| figure | definition |
+|---|---|
+| pad_cap_p_ff, pad_cap_n_ff | pad-node capacitance of each side |
+| pad_cap_ff | the worse side (row pad_cap) |
+| pad_legs_on | the count of legs on |
+
+## cal_rep
+
+cal_rep with the bench currents and the board's 100 ohm rcal. The bench currents come from
+cal_sources: a cascoded PMOS mirror sources 3 mA into rcal and 6 mA into ical_dn, and an NMOS
+mirror with a regulated cascode sinks 6 mA out of ical_up, each from 1 mA bench references;
+0 V sources in ical_up and ical_dn read the currents. cal_cmp sits idle on the block's nodes.
+cal_cmp and cal_rep are the first two instances, in that order, so that they draw the same
+mismatch in every deck of a mismatch sample. cal_rep, cal_cmp and the sources have supplies of
+their own, so that cal_rep's idle current is read alone.
+
+The codes come as tx_cal gives them, each through 1 kohm (a small cell's output): cal_on and
+half rise at 1 ns, the counts of both arrays rise together from 0 to 16 legs, 40 ns a count, and
+cal_on falls at 700 ns; half stays high, so each reading includes the half leg. cmp is loaded by
+tx_cal's first flop (the kit's sg13g2_dfrbp_1) and 5 fF of wire. The transient uses gear
+integration (reltol 1e-4, 0.5 ns steps), as the cal_cmp deck.
+
+| figure | definition |
+|---|---|
+| cal_rep_drop_dn_k0 ... k16 | V(repdn) with count k on, 1 ns before the next count |
+| cal_rep_drop_up_k0 ... k16 | vdd - V(repup), likewise |
+| cal_rep_vrcal, cal_rep_ircal_ma | V(rcal) and its current, V(rcal) / 100 ohm |
+| cal_rep_ical_dn_ma_k8, _k16, cal_rep_ical_up_ma_k8, _k16 | the bench currents at counts 8 and 16 |
+| cal_rep_idle_ua | mean current from cal_rep's supply over the last 100 ns, cal_on low |
+
+## cal_cmp
+
+cal_cmp alone, loaded by tx_cal's first flop and 5 fF. The phases come as tx_cal's flops give
+them, through 1 kohm with 100 ps edges; a decision is 43 ck300 cycles (143.3 ns): phi1 for 16
+cycles, a gap of 1, phi2 for 24, strobe for 1 and a gap of 1. The mode input changes 1 ns
+before a decision starts. rcal is 0.3 V through 100 ohm; repdn and repup come through 50 ohm (the
+replica's node impedance) at 0.3 V + d and vdd - (0.3 V + d), changing in 1 ns ramps between
+decisions. In each mode, 0 and then 1, one decision with the replica drop at the rail (d = 900
+mV) is followed by a staircase of d from -2.5 to +2.5 mV in 0.5 mV steps. Gear integration with
+0.5 ns steps: the trapezoidal rule leaves a slow tail of some 50 uV on the summing node that
+0.05 ns steps of either rule do not show.
+
+| figure | definition |
+|---|---|
+| cal_cmp_phi1_ns, cal_cmp_phi2_ns | the phases' lengths |
+| cal_cmp_mode_j, cal_cmp_diff_mv_j | decision j's mode and its replica drop less V(rcal), in mV |
+| cal_cmp_dec_j | cmp after the strobe as a share of vdd (cal_cmp_cmp_v_j in volts) |
+| cal_cmp_settled_ns_j | time in phi2 with the comparator's output node d within 10 % of a rail |
+| cal_cmp_az_m0_i, cal_cmp_az_m1_i, cal_cmp_az_step_ns | the summing node, 48 samples through phi1 after each mode's rail decision, and their step |
+| cal_cmp_idle_ua | mean supply current over the last 100 ns, phases low |
+
+benches/cal.py reads the log and prints the comparator's figures from these:
+
+| figure | definition |
+|---|---|
+| cal_cmp_trip_mode0_mv, cal_cmp_trip_mode1_mv | each mode's trip point, midway between the largest difference read 0 and the smallest read 1 (cmp = 1 when the drop less V(rcal) exceeds it) |
+| cal_cmp_offset_mv | the larger trip point, in magnitude |
+| cal_cmp_margin_phi2_ns | the least time in phi2 with d settled, over the decisions at least 0.5 mV from their mode's trip point |
+| cal_cmp_margin_phi1_ns | phi1 less the time the summing node takes to settle within 50 uV after the rail decision, worse mode |
+| cal_cmp_margin_ns | the smaller margin |
+
+## lane
+
+The corner's whole transistor data path: tx_lane (clkbuf, div5, the gearbox's cells, two ser5,
+rtm, two mux2 and tx_driver with its 32 pre-drivers and sst_out) with the lane's clock and four
+supplies at the corner's vdd (gearbox cells; clocking and data path; pre-drivers; legs), one
+source each so that each part's energy is read. It holds no calibration blocks and no logic but
+the gearbox. tx_lane and tx_driver include none of their leaf cells: benches/lane.py provides
+them, and the deck includes tx_driver, tx_lane and the channel.
+
+benches/lane.py writes the stimulus: rstn from 50 ohm with a 100 ps edge, released 3.95 ns after
+the clock starts, in a ck low phase; din0 to din19 from 50 ohm with 100 ps edges and 5 fF each,
+ten words of PRBS7, each changing midway between two wclk rising edges; en_up, en_dn and sel
+tied through 1 kohm to the levels the slice map gives at the counts that the logic's search finds
+on the corner's replica table and the model's best N. wclk is loaded by 5 fF, a kit buffer's
+input. Each pad carries 200 fF of pad and ESD, the pads feed the 6 dB channel, and the far end
+carries 200 fF a pad and 100 ohm differential, the bench's receiver. ngspice's largest step is
+20 ps.
+
+| figure | definition |
+|---|---|
+| bit_errors, bits_compared | the 127 bits after the three words that fill the pipeline, sampled from the far-end differential voltage at the eye's best phase and compared with those sent |
+| eye_height_mv, eye_width_ui | inner eye of the far-end differential voltage over those bits: at 64 phases across the UI, the lowest one less the highest zero; the height is the largest, the width the run of phases around it where it is positive |
+| lane_latency_ui | wclk's first capture edge to the first compared bit at the far end, in UI, less the 60 bits sent ahead of it |
+| lane_din_margin_ns | the least time between a din change and a wclk rising edge |
+| energy_gearbox_pj_per_bit, energy_clock_data_pj_per_bit, energy_predrivers_pj_per_bit, energy_driver_pj_per_bit | each supply's energy while the compared bits leave the pads, over 127 bits |
+
+## word
+
+The serialising path alone, din to dm, at every corner: clkbuf, div5, the gearbox's cells, ser5
+E and O, rtm and the two mux2, wired and with the wire estimates of tx_lane, from the lane's
+clock. The muxes drive the pre-drivers as tx_driver connects them at Ku = Kd = 11, N = 2: a
+side's 9 main, 2 post and 5 disabled slices as three predrv instances with multipliers, their
+outputs loaded by their legs' gates (40 fF on pg, 15 fF on ng a leg), 52 fF of distribution wire
+a line. Controls are tied through 1 kohm. benches/lane.py writes rstn as in the lane deck and
+din as a one walking through the 20 positions of 20 successive words, bit 0 first, then one
+all-zero word.
+
+| figure | definition |
+|---|---|
+| word_bit_errors, word_bits_compared | dm - dmb sampled at the eye's centre, found without the bits, and compared with the 400 bits sent at the lag with the fewest errors (rows word_order and word_bits) |
+| word_latency_ui | that lag, in UI |
+
+## Channel and pads
+
+The lane and driver decks include the channel model: chan6db and chan9db (ports near-end p and
+n, far-end p and n, vss) and pad_esd (pad, vss), 200 fF for a bond pad and its ESD diodes, since
+the kit's bondpad model is empty. Benches put a pad_esd at each end of each side and 100 ohm
+differential at the far end.
+
+Each side is the odd-mode line of the differential trace, a 50 ohm RLGC ladder referenced to
+vss. The two sides are not coupled, so the even mode equals the odd mode and only SDD21 and the
+differential pulse are meant to be read from the model. It has R, L and C elements only: LTRA
+stalls the transient, and TXL and CPL have no valid ac. The ladder is a half shunt, n - 1 full
+sections and a last section with a half shunt.
+
+- Section: 8 ps, about 1.3 mm of build-up stripline at 6.1 ps/mm. L0 = Z0 td = 0.4 nH and C0 =
+  td / Z0 = 0.16 pF are the external values; the section resonates at 1/(pi td) = 40 GHz, four
+  times above the 10 GHz that a 333 ps pulse with 40 ps edges still carries.
+- chan6db: 25 sections, 200 ps (about 33 mm), |SDD21| = -6.0 dB at 1.5 GHz. chan9db: 37
+  sections, 296 ps (about 49 mm), the whole count nearest -9.0 dB; the loss in dB is not quite
+  proportional to length, since the lossy line's impedance at 1.5 GHz is above the terminations'
+  50 ohm. The internal inductance makes the group delay at 1.5 GHz 253 ps and 362 ps.
+- Skin loss: R(f) = Rdc sqrt(1 + f / 100 MHz), the onset of a 13 um thick copper trace. Four
+  series R-L cells with corners R_k / (2 pi L_k) of 0.1, 0.6, 3.6 and 21.6 GHz; their R_k
+  (0.737, 1.631, 4.859 and 13.396 Rdc) are the non-negative least-squares fit of Rdc + sum R_k
+  (f/f_k)^2 / (1 + (f/f_k)^2) to R(f), within 2.3 % from 0.1 to 20 GHz. The L_k add 1.74 nH a
+  section at dc and vanish at high frequency. Rdc = 0.905 ohm a section (22.6 ohm a side in
+  chan6db) is the one free value, set for -6.0 dB at 1.5 GHz; over 33 mm that is a narrow trace,
+  lossier than most package routes.
+- Dielectric loss: G(f) = 2 pi f C0 tan(delta) with tan(delta) = 0.02, the upper end of organic
+  build-up films at a few GHz (a round value, not a vendor's). Three shunt series-R-C branches
+  with corners 1 / (2 pi R_k C_k) at 0.5, 3.5 and 25 GHz and 1/R_k = x_k 2 pi f_k C0 tan(delta),
+  x_k = 1.657, 1.103 and 1.625, the non-negative least-squares fit to G(f), within 2.3 % from 1
+  to 20 GHz; below 1 GHz the dielectric loss is under 0.1 dB. The C_k add 14 fF a section at low
+  frequency.
+
+The channel's tests (ngspice 45) give |SDD21| at 1.5 GHz of -5.999 dB (chan6db) and -8.993 dB
+(chan9db). A transient single-UI pulse (333.3 ps, 40 ps edges, 50 ohm a side) matches the
+inverse FFT of the .ac response within 0.005 % of its peak for both. One section's R(f) and
+G(f) follow the laws above within 3 %. Against a continuous line with the same Z and Y a
+section, the ladder is within 0.16 dB (chan6db) and 0.23 dB (chan9db) up to 5 GHz and has 0.8
+dB (1.2 dB) more loss at 10 GHz, the price of lumped sections. The pads are in none of these
+figures.
