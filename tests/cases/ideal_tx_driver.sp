@@ -2,14 +2,13 @@
 * (behavioural sources, no kit devices) so that the driver's near-end decks have known answers:
 * tests/test_measure.py runs each deck with this file included in place of the transistor
 * tx_driver and checks the figures that the measurement code takes from it.
-* Ports as tx_driver: dm dmb dp dpb en_up0..15 en_dn0..15 sel0..15 padp padn vddp vddtx vss
 * What it does, per side: a Thevenin source of exactly 50 ohm whose open-circuit voltage is
 *   V(padp side) = vddtx/2 * (1 + x),  V(padn side) = vddtx/2 * (1 - x),
 *   x = (sm - c*sp) / (1 + c),  c = (1 - r) / (1 + r),  r = 1 - N/Ku - N/Kd
 * with sm, sp = +1 or -1 the main and post data (dm - dmb, dp - dpb, clamped), Ku, Kd and N the
 * counts of enable and sel pins above vddp/2.  So the level of the first bit after a transition
 * (sm = -sp) is vddtx/2 into 100 ohm and that of a steady bit (sm = sp) is r times it: the
-* de-emphasis is the slice-ratio value -20 lg(1 - N/Ku - N/Kd) exactly (design review R4).
+* de-emphasis is the slice-ratio value -20 lg(1 - N/Ku - N/Kd) exactly.
 * The sources have no small-signal part, so in .ac each side is 50 ohm to ground.
 .subckt tx_driver dm dmb dp dpb
 + en_up0 en_up1 en_up2 en_up3 en_up4 en_up5 en_up6 en_up7 en_up8 en_up9 en_up10 en_up11 en_up12 en_up13 en_up14 en_up15
