@@ -105,6 +105,8 @@ cal-tables: setup
 	    tests/cases/replica_$$c.txt; \
 	done
 
+include sweeps.mk
+
 # crossed corners, about an hour
 .PHONY: crossed
 crossed: setup
