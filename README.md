@@ -47,15 +47,18 @@ budgets (Design failures, sst_out layout). signoff/pending lists every open item
 
 "Extracted" marks a figure simulated with sst_out's extracted netlist (Magic, capacitance only)
 and every other block as a schematic with estimated wire loads; "schematic" one in which no
-drawn block takes part. "CI" is the CI run of commit 8c92043 on 2026-12-20, on a clean clone
-with an empty HOME (`.ci/run`, that is `make test`: the layout built from source, 362 pytest
-tests passed, then `signoff run` on signoff/lane.toml and signoff/sst_out.toml), 2971 s wall.
-Its verdicts: lane SIGNOFF OPEN, 30 of 33 rows met, the three flow rows failing and on the
-pending list, 3 of 3 faults caught; sst_out SIGNOFF OPEN, DRC clean, LVS matched, extraction
-passed, its pad-capacitance row missed at fast and tt and on the pending list, its layout fault
-caught. The counts are those that tx_cal found in Icarus on the replica table of the corner's
-cal_rep and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at
-those counts.
+drawn block takes part. "CI" is the CI run of commit 46f6e3c on 2026-12-20, on a clean clone
+with an empty HOME (`.ci/run`, that is `make test`: the layout built from source, 366 pytest
+tests passed, then `signoff run` on signoff/lane.toml), 3780 s wall. Its lane verdict: all 33
+rows met, the flow's three among them; its faults check failed because one planted fault
+(post_wrong_side) no longer applied to the driver file after a comment pass, so CI stopped
+before signoff/sst_out.toml. The fault was remade against the new lines in 20008b5, a test now
+checks that every fault applies, and on a clean clone of 20008b5 `signoff run
+signoff/lane.toml --only faults` and `signoff run signoff/sst_out.toml` gave the figures in the
+rows marked "check of 20008b5" (sst_out: SIGNOFF OPEN, DRC 0, LVS matched, its pad-capacitance
+row open as the pending list says, its layout fault caught). The counts are those that tx_cal found in Icarus on the
+replica table of the corner's cal_rep and cal_cmp decks; N is the de-emphasis that gave the
+model's largest 6 dB inner eye at those counts.
 
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
@@ -65,12 +68,12 @@ those counts.
 | far-end inner eye height | >= 200 mV at slow | 629.1 mV | 574.9 mV | 643.3 mV | extracted | CI, lane bench |
 | far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.922 UI | 0.922 UI | extracted | CI, lane bench |
 | model eye height, error against the lane's | <= 20 % | 635.5 mV, 1.03 % | 596.1 mV, 3.68 % | 658.9 mV, 2.43 % | model on extracted pulses | CI, lane bench |
-| energy per bit at tt, all supplies and the logic | <= 10 pJ/bit | 6.36 | - | - | extracted | CI, lane bench |
+| energy per bit at tt, all supplies and the logic | <= 10 pJ/bit | 6.45 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
 | - clock buffer, divider, serialisers, retiming, muxes (budget 1.0) | | 1.446 | | | extracted | CI, lane bench |
 | - pre-drivers (budget 1.33) | | 1.432 | | | extracted | CI, lane bench |
 | - SST legs, with the load current (budget 4.2) | | 2.670 | | | extracted | CI, lane bench |
-| - rest of tx_logic in run state, calibration blocks idle | | 0.708 | | | schematic | CI, lane bench |
+| - rest of tx_logic in run state, calibration blocks idle | | 0.797 | | | schematic | CI, lane bench |
 | energy of the data path (all but the rest of the logic) | printed | 5.65 | 4.99 | 5.80 | extracted | CI, lane bench |
 | output impedance at the counts found, each side high and low | 45..55 ohm | 50.07..50.21 ohm | 52.14..52.36 ohm | 48.85..49.73 ohm | extracted | CI, blocks bench |
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 49.89..50.88 ohm | - | - | extracted | CI, blocks bench |
@@ -79,17 +82,22 @@ those counts.
 | largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.034 dB | 0.060 dB | 0.020 dB | extracted | CI, blocks bench |
 | model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.5 mV, 0.781 UI (N 1) | 596.1 mV, 0.813 UI (N 1) | 658.9 mV, 0.750 UI (N 0) | model on extracted pulses | CI, blocks bench |
 | model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.755 UI | 0.766 UI | 0.748 UI | model on extracted pulses | CI, blocks bench |
-| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | 151.9 fF (11 on) | 133.6 fF (12 on) | 171.6 fF (10 on) | extracted | CI, sst_out pad bench |
-| sst_out DRC errors, LVS, area | 0, match | 0, match, 5725 um2 | | | layout | CI, sst_out.toml |
+| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | 151.9 fF (11 on) | 133.6 fF (12 on) | 171.6 fF (10 on) | extracted | check of 20008b5, sst_out pad bench |
+| sst_out DRC errors, LVS, area | 0, match | 0, match, 5725 um2 | | | layout | check of 20008b5, sst_out.toml |
 | calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 40 (4 within 2 mV, not judged) | 0 of 44 | schematic + RTL | CI, cal bench |
 | rcal open and shorted flagged by cal_fail | both | both | both | both | schematic + RTL | CI, cal bench |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 1059 s | 930 s | 1166 s | extracted | CI, lane bench |
-| faults planted and caught | all | 3 of 3 (lane), 1 of 1 (sst_out) | | | | CI, faults |
+| lane simulation, CPU time (design review R9) | printed | 1099 s | 1000 s | 1194 s | extracted | CI, lane bench |
+| logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.354 ns (1.08 V, 125 C) | 1.709 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
+| the same, worst hold slack | >= 0 | - | 0.142 ns | 0.111 ns | routed logic, flow's parasitics | CI, flow bench |
+| detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
+| faults planted and caught | all | sst_out: 1 of 1; lane: each of the 3 patched runs failed its row, the check's clean comparison run unfinished when this was written | | | | check of 20008b5, faults |
 
-What the extracted output stage moved, against the schematic one with estimated wire loads (CI
-run of e35f66f, the last before the layout):
+What the extracted output stage moved, against the schematic one with estimated wire loads: the
+CI run of 8c92043, the first with the layout, against that of e35f66f, the last before it (the
+analog figures of 46f6e3c equal those of 8c92043; only the logic's energy moved, by the slice
+map's added registers):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -106,7 +114,8 @@ by about 22 fF a side: each drain carries about 6 fF of wiring against the 1 fF 
 
 The budgets of the energy's parts are the architecture's; the clocking and data-path part is
 over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the total is within the
-limit. Eye plots (extracted): doc/eye_tt.png and doc/eye_slow.png; sst_out's layout:
+limit. Eye plots (extracted): doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png; the
+bathtub of the statistical eye at slow (model): doc/bathtub_slow.png; sst_out's layout:
 doc/sst_out_layout.png; the channel's loss:
 doc/channel_loss.png; the training trace of the calibration: doc/training_trace.png. Block
 figures, the register map and the calibration are in the datasheet; the crossed corners in
@@ -126,13 +135,15 @@ pytest, then `signoff run` on every configuration in signoff/):
 
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
 `.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
-on this machine's 8 cores it took 50 minutes (2971 s), over its 30-minute aim: the extracted
-output stage made the lane and blocks benches about half as slow again (Design failures, CI run
-time).
+on this machine's 8 cores it took 63 minutes (3780 s), over its 30-minute aim: the extracted
+output stage made the lane and blocks benches about half as slow again, and the logic's flow
+takes 11 minutes beside them (4 alone) (Design failures, CI run time).
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
-the crossed corners, recorded in Crossed corners), `make cal-tables` (the logic bench's replica
-tables from the transistor decks) and `make training-plot`.
+the crossed corners, recorded in Crossed corners), the sweeps of sweeps.mk (`make
+sweep-deemphasis`, `sweep-rate`, `sweep-mismatch`, `sweep-bathtub`, recorded in Sweeps), `make
+cal-tables` (the logic bench's replica tables from the transistor decks), `make training-plot`
+and `make layout-plot`.
 
 ## Tools the project needs
 - `signoff`, the machine's tested sign-off command (`signoff help`): it runs the benches at

@@ -9,9 +9,10 @@ search in the logic set the counts against one off-chip resistor.
 Every figure names its bench and its source: "extracted" where the output stage sst_out is its
 extracted layout (the other blocks schematics with estimated wire loads), "schematic" where no
 drawn block takes part, RTL for the logic in Icarus. "CI" is the CI run of commit 8c92043 on
-2026-12-20 that the README's results table names, "sim" one bench at one corner with
-`signoff sim signoff/lane.toml BENCH --corner C`, and "flow" the flow run of 2026-12-20,
-flow/run.sh, whose figures the final CI run will repeat.
+2026-12-20, the first with the extracted output stage; the CI run of 46f6e3c repeated every
+analog figure to the digits printed and adds the logic's flow and its energy after the slice
+map's added registers (README, Results). "sim" is one bench at one corner with
+`signoff sim signoff/lane.toml BENCH --corner C`.
 
 ## Pins
 
@@ -143,8 +144,8 @@ Status at the end of the bring-up (register 5, n_clamped as N requires where N i
 | de-emphasis not confirmed in time | 4 | 1 | 0 | as found | 1 | 11 a side, N |
 
 With the override bit set the slices carry registers 3 and 4 in every row. The logic bench runs
-each row as a case (24 cases, 63808 checks, 0 failed; CI, logic bench, on the RTL before the
-slice map gained its register stage; the final CI run repeats it).
+each row as a case (24 cases, 63808 checks, 0 failed; logic bench in the CI runs of 8c92043 and
+of 46f6e3c, before and after the slice map gained its registers).
 
 ## Timing at the logic's ports
 
@@ -254,8 +255,8 @@ noise, both Gaussian; the transistor runs compare 127 bits and prove no error ra
 | bench din changes, nearest wclk rising edge | 2.67 ns | 2.42 ns | 2.85 ns | |
 | latency, wclk capture to the far-end pad (channel included) | 13.1 UI | 13.9 UI | 12.6 UI | |
 | energy per bit: gearbox, clocking and data path, pre-drivers, legs | 0.107, 1.446, 1.432, 2.670 pJ | 0.095, 1.251, 1.334, 2.306 pJ | 0.122, 1.686, 1.529, 2.458 pJ | |
-| rest of tx_logic in run state (schematic, the kit's cells) | 0.708 pJ | - | - | |
-| total | 6.363 pJ/bit | 4.985 (data path) | 5.795 (data path) | <= 10 pJ/bit at tt |
+| rest of tx_logic in run state (schematic, the kit's cells; CI run of 46f6e3c) | 0.797 pJ | - | - | |
+| total (CI run of 46f6e3c) | 6.452 pJ/bit | 4.985 (data path) | 5.795 (data path) | <= 10 pJ/bit at tt |
 
 The lane bench releases rstn 3.95 ns after the clock starts. At ss, 1.14 V, -40 C clkbuf drops
 the first rising edge after the clock starts while its AC-coupled input settles, and runs
@@ -284,7 +285,7 @@ The row is open at tt and fast: the off legs' drain junctions take most of the b
 failures, sst_out layout). The extracted figures elsewhere in this datasheet are from the same
 layout.
 
-## Logic implementation (tx_logic, flow run of 2026-12-20, flow/run.sh)
+## Logic implementation (tx_logic, flow bench of the CI run of 46f6e3c)
 
 tx_logic goes through the kit's stock OpenROAD flow (flow/config.mk: Yosys with the slang
 front end, floorplan at 40 % utilisation, placement, clock-tree synthesis, repair at both
@@ -297,26 +298,23 @@ times the routed design with the flow's extracted parasitics at the Liberty corn
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack | 0.0638 ns | 1.6949 ns | >= 0 |
-| worst hold slack | 0.1728 ns | 0.0994 ns | >= 0 |
+| worst setup slack | 0.3542 ns | 1.7087 ns | >= 0 |
+| worst hold slack | 0.1418 ns | 0.1112 ns | >= 0 |
 | detailed-route DRC, antenna nets, unrouted nets | 0, 0, 0 | | 0 |
 
 | figure | value |
 |---|---|
-| cells after synthesis (the flow's synthesis statistics) | 1886, 33083 um2, of which 361 flops |
-| standard cells after routing, fill left out (the flow's final report) | 2125, 37698 um2, 46 % of the core |
-| die | 322.6 x 322.6 um |
-| flow run time | 4 minutes |
+| cells after synthesis (the flow's synthesis statistics) | 1941, 34244 um2, of which 375 flops |
+| standard-cell area after routing (the flow's final report) | 39714 um2, 47 % of the core |
+| die area (the flow's floorplan) | 107325 um2 |
+| flow run time | 4 minutes alone, 11 minutes beside CI's other benches |
 
-The tightest setup path runs from the sequencer's state to the slice map's N register at slow;
-the tightest hold paths are din into the gearbox at slow and the wclk flop at fast. The flow's
-finish report lists no slew or capacitance violations and one fanout violation: the root buffer
-of the hclk tree drives 16 loads against the Liberty's limit of 8. The router's DRC, the
-antenna check and the count of unrouted nets are the only physical checks run on the routed
-logic; the kit's KLayout DRC and an LVS of it were not run. The lane benches use the logic's
-separate Yosys netlists on the typical Liberty (make netlist), not this routed one. The CI run
-of 8c92043 predates the flow and reports its three rows as not measured; the final CI run will
-repeat the flow.
+The tightest setup path at slow runs inside tx_cal, from its trial count to the replica code
+eu (flow/timing.tcl's report at slow). The flow's finish report lists no slew, capacitance or
+fanout violations. The router's DRC, the antenna check and the count of unrouted nets are the
+only physical checks run on the routed logic; the kit's KLayout DRC and an LVS of it were not
+run. The lane benches use the logic's separate Yosys netlists on the typical Liberty (make
+netlist), not this routed one.
 
 ## Plots
 - doc/channel_loss.png: |SDD21| of the 6 dB and 9 dB channel models, the channel bench's RLGC

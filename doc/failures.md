@@ -214,7 +214,9 @@ corner they came from, from schematic simulations unless an entry says extracted
   30-minute aim. The lane deck's CPU time at tt rose from 714 to 1059 s with the extracted
   output stage (its 758 capacitors, many between nets), and the lane and blocks benches, which
   run side by side on the 8 cores, took 39 and 34 minutes of wall time (CI run of 8c92043). Not
-  mended: no bench nears its 60-minute time-out; the wall time is written in the README.
+  mended: no bench nears its 60-minute time-out; the wall time is written in the README. With
+  the logic's flow added (11 minutes beside the other benches, 4 alone) the CI run of 46f6e3c
+  took 3780 s.
 
 ## sst_out layout (layout/sst_out.tcl)
 Pad-node capacitance, the worse side, with the count that calibration finds on (the pad bench
