@@ -116,6 +116,20 @@ def slice_controls(suffix, ku, kd, n):
     return lines
 
 
+def driver_to_receiver(s, channel):
+    """Lines of one tx_driver (suffix s) with its pads, the channel, the far-end pads and the
+    100 ohm receiver."""
+    return [f"xdrv{s} dm{s} dmb{s} dp{s} dpb{s}",
+            "+ " + " ".join(f"up{s}_{i}" for i in range(16)),
+            "+ " + " ".join(f"dn{s}_{i}" for i in range(16)),
+            "+ " + " ".join(f"sel{s}_{i}" for i in range(16)),
+            f"+ padp{s} padn{s} vddp vddtx 0 tx_driver",
+            f"xpadp{s} padp{s} 0 pad_esd", f"xpadn{s} padn{s} 0 pad_esd",
+            f"xch{s} padp{s} padn{s} farp{s} farn{s} 0 {channel}",
+            f"xfarp{s} farp{s} 0 pad_esd", f"xfarn{s} farn{s} 0 pad_esd",
+            f"rrx{s} farp{s} farn{s} 100"]
+
+
 def pulse_deck(ku, kd, n_values, channel, header):
     """Text of the pulse-response deck: one tx_driver for each N of n_values at the counts ku, kd,
     each fed the single one through its own 200 ohm, with 200 fF at its pads, the channel
@@ -133,16 +147,7 @@ def pulse_deck(ku, kd, n_values, channel, header):
         lines += ["", f"* n = {n}",
                   f"rdm{s} sdm dm{s} {SOURCE_OHM}", f"rdmb{s} sdmb dmb{s} {SOURCE_OHM}",
                   f"rdp{s} sdp dp{s} {SOURCE_OHM}", f"rdpb{s} sdpb dpb{s} {SOURCE_OHM}",
-                  *slice_controls(s, ku, kd, n),
-                  f"xdrv{s} dm{s} dmb{s} dp{s} dpb{s}",
-                  "+ " + " ".join(f"up{s}_{i}" for i in range(16)),
-                  "+ " + " ".join(f"dn{s}_{i}" for i in range(16)),
-                  "+ " + " ".join(f"sel{s}_{i}" for i in range(16)),
-                  f"+ padp{s} padn{s} vddp vddtx 0 tx_driver",
-                  f"xpadp{s} padp{s} 0 pad_esd", f"xpadn{s} padn{s} 0 pad_esd",
-                  f"xch{s} padp{s} padn{s} farp{s} farn{s} 0 {channel}",
-                  f"xfarp{s} farp{s} 0 pad_esd", f"xfarn{s} farn{s} 0 pad_esd",
-                  f"rrx{s} farp{s} farn{s} 100"]
+                  *slice_controls(s, ku, kd, n), *driver_to_receiver(s, channel)]
     lines += ["", ".save " + " ".join(f"v(farp{n}) v(farn{n})" for n in n_values),
               f".tran {TRAN_STEP_S * 1e12:g}p {stop_time_s(channel) * 1e12:.3f}p", ".end"]
     return "\n".join(lines) + "\n"

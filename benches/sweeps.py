@@ -349,16 +349,7 @@ def edge_deck(ku, kd, channel, header):
         lines += ["", f"* {'rising' if rising else 'falling'} edge", *edge_sources(s, rising),
                   f"rdm{s} sdm{s} dm{s} {pulse.SOURCE_OHM}", f"rdmb{s} sdmb{s} dmb{s} {pulse.SOURCE_OHM}",
                   f"rdp{s} sdp{s} dp{s} {pulse.SOURCE_OHM}", f"rdpb{s} sdpb{s} dpb{s} {pulse.SOURCE_OHM}",
-                  *pulse.slice_controls(s, ku, kd, 0),
-                  f"xdrv{s} dm{s} dmb{s} dp{s} dpb{s}",
-                  "+ " + " ".join(f"up{s}_{i}" for i in range(16)),
-                  "+ " + " ".join(f"dn{s}_{i}" for i in range(16)),
-                  "+ " + " ".join(f"sel{s}_{i}" for i in range(16)),
-                  f"+ padp{s} padn{s} vddp vddtx 0 tx_driver",
-                  f"xpadp{s} padp{s} 0 pad_esd", f"xpadn{s} padn{s} 0 pad_esd",
-                  f"xch{s} padp{s} padn{s} farp{s} farn{s} 0 {channel}",
-                  f"xfarp{s} farp{s} 0 pad_esd", f"xfarn{s} farn{s} 0 pad_esd",
-                  f"rrx{s} farp{s} farn{s} 100"]
+                  *pulse.slice_controls(s, ku, kd, 0), *pulse.driver_to_receiver(s, channel)]
     lines += ["", ".save v(farpr) v(farnr) v(farpf) v(farnf)",
               f".tran {pulse.TRAN_STEP_S * 1e12:g}p {pulse.stop_time_s(channel) * 1e12:.3f}p", ".end"]
     return "\n".join(lines) + "\n"
