@@ -51,16 +51,23 @@ $(RTL_BUILD)/tx_logic_rest.sp: $(LOGIC_RTL) rtl/synth_logic.tcl rtl/netlist_to_s
 	python3 rtl/netlist_to_spice.py $(RTL_BUILD)/tx_logic_rest_syn.json $(CELL_SPICE) tx_logic > $@.tmp
 	mv $@.tmp $@
 
-# sst_out's layout; magic leaves EXTBlock out of rppd, so extblock.py draws it
+# sst_out's and cal_rep's layouts, both from leg.tcl's leg; magic leaves EXTBlock out of rppd, so
+# extblock.py draws it
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/gds/sst_out.gds
+layout: build/gds/sst_out.gds build/gds/cal_rep.gds
 
-build/gds/sst_out.gds: layout/sst_out.tcl layout/extblock.py
+build/gds/sst_out.gds: layout/sst_out.tcl layout/leg.tcl layout/extblock.py
 	mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sst_out.tcl > build/gds/magic.log 2>&1 </dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/gds/cal_rep.gds: layout/cal_rep.tcl layout/leg.tcl layout/extblock.py
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cal_rep.tcl > build/gds/magic_cal_rep.log 2>&1 </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
 layout-plot: layout

@@ -62,7 +62,7 @@ def zout_deck(ku, kd, prefix=()):
              "+ 3.5n 0 3.55n 1m 4.0n 1m 4.05n -1m 4.5n -1m 4.55n 0)",
              "istep_n 0 padn pwl(0 0 1.5n 0 1.55n 1m 2.0n 1m 2.05n -1m 2.5n -1m 2.55n 0",
              "+ 4.5n 0 4.55n 1m 5.0n 1m 5.05n -1m 5.5n -1m 5.55n 0)", "",
-             ".tran 10p 5.5n", ""]
+             ".options klu", ".tran 10p 5.5n", ""]
     readings = [("p_high", "padp", "vsense_p", (0.95, 1.45)),
                 ("n_low", "padn", "vsense_n", (1.95, 2.45)),
                 ("p_low", "padp", "vsense_p", (3.95, 4.45)),
@@ -89,7 +89,7 @@ def rl_deck(ku, kd):
              "xpad_p padp 0 pad_esd", "xpad_n padn 0 pad_esd", "",
              "* the 100 ohm differential port",
              "rport padp port_a 100", "vport port_a padn dc 0 ac 1", "",
-             ".save v(padp) v(padn)", ".ac lin 3 1.4g 1.6g", "",
+             ".save v(padp) v(padn)", ".options klu", ".ac lin 3 1.4g 1.6g", "",
              ".meas ac driver_rl_vp_re_v find vr(padp) at=1.5g",
              ".meas ac driver_rl_vp_im_v find vi(padp) at=1.5g",
              ".meas ac driver_rl_vn_re_v find vr(padn) at=1.5g",
@@ -133,5 +133,5 @@ def deemph_deck(ku, kd, n_list):
                  f".meas tran driver_deemph_vs_n{n} find par('v(padp{n})-v(padn{n})') "
                  f"when v(last{n})=0 rise=1"]
     # rel=10 relaxes the probe lines' breakpoints, which otherwise double the run time
-    lines += ["", ".tran 10p {12*ui}", "", *meas, ".end"]
+    lines += ["", ".options klu", ".tran 10p {12*ui}", "", *meas, ".end"]
     return "\n".join(lines) + "\n"

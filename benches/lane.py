@@ -376,7 +376,7 @@ def sample_prefix():
             "vddi vddi 0 {vdd}",
             "xcmp idle_rcal idle_repup idle_repdn 0 0 0 0 idle_cmp vddi 0 cal_cmp",
             "xrep " + " ".join(["0"] * 32),
-            "+ 0 0 0 vddi idle_repup idle_repdn vddi 0 cal_rep",
+            "+ 0 0 0 vddi vddi idle_rcal idle_repup idle_repdn vddi 0 cal_rep",
             "ridle_rcal idle_rcal 0 100"]
 
 
@@ -413,6 +413,10 @@ PHASE_EDGE_S = 100e-12
 # a decision this close to the threshold may go either way within the comparator's offset budget,
 # so it is counted apart and not judged
 OFFSET_BUDGET_V = 2e-3
+# run state: the currents are read 100 ns after cal_on falls, for 100 ns, as in the cal_rep deck.
+# the replica's floating nodes still move tens of nA in or out of its supply 30 ns after the fall
+RUN_SETTLE_S = 100e-9
+RUN_WINDOW_S = 100e-9
 
 
 def case_table(table_path, case, vdd, run_dir):
@@ -431,45 +435,125 @@ def case_table(table_path, case, vdd, run_dir):
     return path, v_rcal
 
 
-def decision_deck(case, pwl_lines, strobes, t_stop_s):
+def cal_on_fall_s(levels):
+    """Time at which cal_on falls after the calibration, from the trace's level lines, on the
+    time axis of trace_pwl (0 one ck300 period before cal_on rises). Raises ValueError where
+    cal_on never rises or never falls again: the reference currents would stay on."""
+    rises = [t for (t, node), (_, before) in zip(levels[1:], levels) if node["cal_on"]
+             and not before["cal_on"]]
+    if not rises:
+        raise ValueError("cal_on never rises")
+    falls = [t for (t, node), (_, before) in zip(levels[1:], levels) if before["cal_on"]
+             and not node["cal_on"] and t > rises[0]]
+    if not falls:
+        raise ValueError("cal_on stays high after the calibration")
+    return falls[0] - (rises[0] - logic.T_CK300_S)
+
+
+def decision_deck(case, pwl_lines, strobes, t_cal_off_s):
+    """Deck of one calibration: cal_rep and cal_cmp driven by the trace's sources, each strobe's
+    cmp read, then the run state after cal_on falls at t_cal_off_s."""
     ohm = RCAL_CASES[case]
+    t_run = t_cal_off_s + RUN_SETTLE_S
+    t_stop = max(strobes[-1][0] + 2 * STROBE_READ_S, t_run + RUN_WINDOW_S)
     lines = [f"* calibration of rcal {case}: tx_cal's own waveforms from its Icarus run",
-             "vvdd vdd 0 {vdd}", "vvddb vddb 0 {vdd}",
+             "vvdd vdd 0 {vdd}", "vvddr vddr 0 {vdd}", "vvddb vddb 0 {vdd}",
              "xrep eu0 eu1 eu2 eu3 eu4 eu5 eu6 eu7 eu8 eu9 eu10 eu11 eu12 eu13 eu14 eu15",
              "+ ed0 ed1 ed2 ed3 ed4 ed5 ed6 ed7 ed8 ed9 ed10 ed11 ed12 ed13 ed14 ed15",
-             "+ half cal_on ical_up ical_dn repup repdn vdd 0 cal_rep",
+             "+ half cal_on ical_up ical_dn irc rcal repup repdn vddr 0 cal_rep",
              "xcmp rcal repup repdn mode phi1 phi2 strobe cmp vdd 0 cal_cmp",
              "xflop q qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1   ; tx_cal's first flop",
              "cw_cmp cmp 0 5f   ; wire",
-             "xsrc rcal ical_up ical_dn vddb 0 cal_sources"]
+             "xsrc irc ical_up ical_dn vddb 0 cal_sources"]
     if ohm is not None:
         lines.append(f"rcal rcal 0 {ohm:g}   ; the board's resistor")
     lines += pwl_lines
     # cal_on starts low, so calb is high and calt low: the guess that lets the first time point
     # converge at ss, 1.14 V, -40 C (the solver gave up on calb there without it)
     lines += [".option method=gear reltol=1e-4", ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0",
-              f".tran 0.5n {t_stop_s * 1e9:.1f}n"]
+              f".tran 0.5n {t_stop * 1e9:.1f}n"]
     for j, (t, mode, count, _) in enumerate(strobes):
         lines.append(f".meas tran cal_dec_{j} find par('v(cmp) / v(vdd)') at={(t + STROBE_READ_S) * 1e9:.4f}n")
     lines.append(f".meas tran cal_rcal_v find v(rcal) at={(strobes[0][0] - 5e-9) * 1e9:.4f}n")
+    window = f"from={t_run * 1e9:.4f}n to={(t_run + RUN_WINDOW_S) * 1e9:.4f}n"
+    lines.append(f".meas tran cal_rep_run_ua avg par('-i(vvddr) * 1e6') {window}")
+    if ohm is not None:
+        lines.append(f".meas tran cal_rcal_run_ua avg par('v(rcal) / {ohm:g} * 1e6') {window}")
     return lines
+
+
+def judge_case(log, strobes, drop_v, v_rcal_model, has_resistor):
+    """One calibration's decisions on transistors against the model's, from its deck's log.
+
+    Each strobe is (time, mode, trial count, the model's cmp: the sign of drop less V(rcal)).
+    A decision is judged where |drop_v[mode, count] - V(rcal)| > OFFSET_BUDGET_V, and counted
+    as near otherwise; a judged decision whose cmp differs from the model's is an error.
+
+    Returns decisions (judged), near, errors, seen {(mode, count, model's cmp)}, V(rcal) read
+    before the first decision, and the run-state currents (rcal's None with no resistor).
+    Raises ValueError on a missing, garbled or unresolved decision or figure.
+    """
+    figures = cal.read_figures(log)
+    judged = near = errors = 0
+    seen = set()
+    for j, (_, mode, count, model_cmp) in enumerate(strobes):
+        try:
+            bit = cal.decision(cal.figure(figures, f"cal_dec_{j}"))
+        except ValueError as err:
+            raise ValueError(f"decision {j} (mode {mode}, count {count}): {err}") from None
+        seen.add((mode, count, model_cmp))
+        if abs(drop_v[mode][count] - v_rcal_model) <= OFFSET_BUDGET_V:
+            near += 1
+            continue
+        judged += 1
+        errors += int(bit != model_cmp)
+    return {"decisions": judged, "near": near, "errors": errors, "seen": seen,
+            "v_rcal": cal.figure(figures, "cal_rcal_v"),
+            "rep_run_ua": cal.figure(figures, "cal_rep_run_ua"),
+            "rcal_run_ua": cal.figure(figures, "cal_rcal_run_ua") if has_resistor else None}
+
+
+def cal_totals(results):
+    """Sums over the cases: decisions judged, near, errors, and the cases of CAN_FAIL that did
+    not end in cal_fail; the largest run-state currents into the replica and into rcal."""
+    missing = [c for c in CAN_FAIL if c not in results]
+    if missing:
+        raise ValueError(f"no result for rcal {', '.join(missing)}")
+    rcal_run = [r["rcal_run_ua"] for r in results.values() if r["rcal_run_ua"] is not None]
+    if not rcal_run:
+        raise ValueError("no case with a board resistor")
+    return {"decisions": sum(r["decisions"] for r in results.values()),
+            "near": sum(r["near"] for r in results.values()),
+            "errors": sum(r["errors"] for r in results.values()),
+            "unflagged": sum(1 for c in CAN_FAIL if not results[c]["codes"]["cal_fail"]),
+            "rep_run_ua": max(r["rep_run_ua"] for r in results.values()),
+            "rcal_run_ua": max(rcal_run)}
+
+
+def check_both_sides(codes, seen):
+    """The search must have tried its answer (cmp 0) and the count below it (cmp 1) in each
+    mode; raises ValueError where it did not."""
+    for mode, key in ((0, "found_down"), (1, "found_up")):
+        answer = codes[key]
+        if (mode, answer, 0) not in seen or (mode, answer - 1, 1) not in seen:
+            raise ValueError(f"mode {mode}: the search did not try both sides of its answer {answer}")
 
 
 def run_cal_case(run_dir, case, table_path, vdd, provided):
     """The search in Icarus on this case's table, then the same calibration on transistors driven
-    by tx_cal's own waveforms: each strobed cmp against the model's decision."""
+    by tx_cal's own waveforms: each strobed cmp against the model's decision, then the run state."""
     folder = os.path.join(run_dir, case)
     os.makedirs(folder, exist_ok=True)
     path, v_rcal = case_table(table_path, case, vdd, folder)
     codes = search(folder, path, 0)
     try:
         pwl_lines, strobes = logic.trace_pwl(codes["trace"], vdd, PHASE_SOURCE_OHM, PHASE_EDGE_S)
+        t_cal_off = cal_on_fall_s(logic.read_trace(codes["trace"])[0])
     except (ValueError, OSError) as err:
         fail(f"rcal {case}: the search's trace: {err}")
     if not strobes:
         fail(f"rcal {case}: the search made no decision")
-    t_stop = strobes[-1][0] + 2 * STROBE_READ_S
-    body = decision_deck(case, pwl_lines, strobes, t_stop)
+    body = decision_deck(case, pwl_lines, strobes, t_cal_off)
     includes = [f".include {os.path.join(ROOT, 'benches', 'cal_sources.sp')}",
                 f".include {os.path.expandvars(STDCELL_SPICE)}"]
     for cell in ("cal_rep", "cal_cmp"):
@@ -478,58 +562,49 @@ def run_cal_case(run_dir, case, table_path, vdd, provided):
     text = "\n".join([f"sst-tx calibration decisions, rcal {case}"] + header_lines() + includes
                      + body) + "\n"
     log = run_ngspice(folder, "decisions", text)
-    names = [f"cal_dec_{j}" for j in range(len(strobes))] + ["cal_rcal_v"]
-    values = parse_meas(log, names, f"decisions, rcal {case}")
     drop = calibration.read_replica_table(path)["drop_v"]
-    judged = near = errors = 0
-    seen = set()
-    for j, (t, mode, count, model_cmp) in enumerate(strobes):
-        try:
-            bit = cal.decision(values[f"cal_dec_{j}"])
-        except ValueError as err:
-            fail(f"rcal {case}, decision {j} (mode {mode}, count {count}): {err}")
-        seen.add((mode, count, model_cmp))
-        if abs(drop[mode][count] - v_rcal) <= OFFSET_BUDGET_V:
-            near += 1
-            continue
-        judged += 1
-        errors += int(bit != model_cmp)
-    return {"codes": codes, "decisions": judged, "near": near, "errors": errors, "seen": seen,
-            "v_rcal": values["cal_rcal_v"], "v_rcal_model": v_rcal}
+    try:
+        result = judge_case(log, strobes, drop, v_rcal, RCAL_CASES[case] is not None)
+    except ValueError as err:
+        fail(f"rcal {case}: {err}")
+    result.update({"codes": codes, "v_rcal_model": v_rcal})
+    return result
 
 
 def run_cal(run_dir, corner):
     """The calibration blocks driven through whole calibrations by tx_cal's own waveforms, for
     the board's rcal at 100 ohm, 20 % high and low, open and shorted. The search runs on an ideal
     comparator's decisions, and each decision of cal_cmp must match that sign of the replica's
-    drop less V(rcal)."""
+    drop less V(rcal). After each calibration cal_on falls and the currents left in the replica's
+    supply and in rcal are read."""
     provided = subckts_in(env("SIGNOFF_NETLIST"))
     vdd = float(env("SIGNOFF_VDD"))
     table = replica_table(run_dir, provided, comparator=False)
     cases = list(RCAL_CASES)
     results = dict(zip(cases, run_parallel(
         [lambda c=c: run_cal_case(run_dir, c, table, vdd, provided) for c in cases])))
-    decisions = sum(r["decisions"] for r in results.values())
-    near = sum(r["near"] for r in results.values())
-    errors = sum(r["errors"] for r in results.values())
-    unflagged = sum(1 for c in CAN_FAIL if not results[c]["codes"]["cal_fail"])
     for case, r in results.items():
         figure(f"cal_{case}_found_down", r["codes"]["found_down"])
         figure(f"cal_{case}_found_up", r["codes"]["found_up"])
         figure(f"cal_{case}_fail", int(r["codes"]["cal_fail"]))
         figure(f"cal_{case}_rcal_mv", r["v_rcal"] * 1e3)
         figure(f"cal_{case}_errors", r["errors"])
-    # the nominal search must have tried its answer and the count below it in each mode
-    nominal = results["nominal"]
-    for mode, key in ((0, "found_down"), (1, "found_up")):
-        answer = nominal["codes"][key]
-        if (mode, answer, 0) not in nominal["seen"] or (mode, answer - 1, 1) not in nominal["seen"]:
-            fail(f"mode {mode}: the nominal search did not try both sides of its answer {answer}")
-    figure("cal_decisions", decisions)
-    figure("cal_decisions_near", near)
-    figure("cal_decision_errors", errors)
-    figure("cal_unflagged", unflagged)
-    say(f"cal at {corner}: {decisions} decisions of cal_cmp on cal_rep, each against the model's")
+    try:
+        check_both_sides(results["nominal"]["codes"], results["nominal"]["seen"])
+    except ValueError as err:
+        fail(f"nominal rcal: {err}")
+    try:
+        totals = cal_totals(results)
+    except ValueError as err:
+        fail(f"calibration cases: {err}")
+    figure("cal_decisions", totals["decisions"])
+    figure("cal_decisions_near", totals["near"])
+    figure("cal_decision_errors", totals["errors"])
+    figure("cal_unflagged", totals["unflagged"])
+    figure("cal_rcal_run_ua", totals["rcal_run_ua"])
+    figure("cal_rep_run_ua", totals["rep_run_ua"])
+    say(f"cal at {corner}: {totals['decisions']} decisions of cal_cmp on cal_rep, each against the "
+        f"model's; run-state currents after cal_on falls")
 
 
 def gearbox_deck(run_dir, name, title, stim, provided):
@@ -704,6 +779,8 @@ def run_lane(run_dir, corner):
 
     model_height_v = eyes[n][0]
     figure("model_eye_height_mv", model_height_v * 1e3)
+    # the model's width beside the transistors' eye_width_ui, at the same codes and N
+    figure("model_eye_width_ui", eyes[n][1])
     if not height_v > 0:
         fail("the transistor eye is closed: no agreement to compute")
     figure("model_eye_error_pct", abs(model_height_v - height_v) / height_v * 100)

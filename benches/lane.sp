@@ -34,6 +34,7 @@ xpadfp farp 0 pad_esd
 xpadfn farn 0 pad_esd
 rrx farp farn 100
 
+.options klu
 .save v(farp) v(farn) v(padp) v(padn) v(wclk) v(din0) v(rstn)
 .save i(vddd) i(vddc) i(vddp) i(vddtx)
 * benches/lane.py writes .tran, with the run's length, into the stimulus file

@@ -475,9 +475,9 @@ def deck_text(header_lines, vdd, state, flops, words, t_stop_s, step_s, max_step
                   "the board's rcal",
                   f"vcal vcal 0 {vdd:g}"]
         lines += wrap("xrep " + " ".join(bit_list("eu", LEGS) + bit_list("ed", LEGS))
-                      + " half cal_on ical_up ical_dn repup repdn vcal 0 cal_rep")
+                      + " half cal_on ical_up ical_dn irc rcal repup repdn vcal 0 cal_rep")
         lines += ["xcmp rcal repup repdn mode phi1 phi2 strobe cmp vcal 0 cal_cmp",
-                  "xsources rcal ical_up ical_dn vbench 0 cal_sources",
+                  "xsources irc ical_up ical_dn vbench 0 cal_sources",
                   f"rrcal rcal 0 {RCAL_OHM}"]
 
     nodes = [{"vdd": "vlogic", "vss": "0"}.get(p, p) for p in ports]

@@ -148,7 +148,7 @@ def pulse_deck(ku, kd, n_values, channel, header):
                   f"rdm{s} sdm dm{s} {SOURCE_OHM}", f"rdmb{s} sdmb dmb{s} {SOURCE_OHM}",
                   f"rdp{s} sdp dp{s} {SOURCE_OHM}", f"rdpb{s} sdpb dpb{s} {SOURCE_OHM}",
                   *slice_controls(s, ku, kd, n), *driver_to_receiver(s, channel)]
-    lines += ["", ".save " + " ".join(f"v(farp{n}) v(farn{n})" for n in n_values),
+    lines += ["", ".save " + " ".join(f"v(farp{n}) v(farn{n})" for n in n_values), ".options klu",
               f".tran {TRAN_STEP_S * 1e12:g}p {stop_time_s(channel) * 1e12:.3f}p", ".end"]
     return "\n".join(lines) + "\n"
 

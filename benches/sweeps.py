@@ -621,8 +621,8 @@ def read_corner(run_dir, corner, channel):
 
 def deemphasis_rows(runs, channel):
     """One channel's eyes at each corner and N: the model's PRBS7 height and width as the blocks
-    bench computes them (the scan centred on the main cursor), the width with the scan on the
-    eye, and the 1e-12 width from stateye (scan of +/- UI/2) and from the +/- 1 UI scan. The
+    bench computes them (the scan centred on the eye), the width with the scan started at each of
+    SCAN_SHIFTS_UI, and the 1e-12 width from stateye (scan of +/- UI/2) and from the +/- 1 UI scan. The
     best N is the blocks bench's, the largest height."""
     rows = []
     for corner, run_dir in runs.items():

@@ -1,5 +1,6 @@
-"""Writes doc/sst_out_layout.png from build/gds/sst_out.gds (make layout-plot): the whole block in
-the kit's layer colours, with its port labels."""
+"""Writes doc/sst_out_layout.png (make layout-plot) from build/gds/sst_out.gds, the block as
+layout/sst_out.tcl and layout/leg.tcl draw it (make layout): the whole block in the kit's layer
+colours, with its port labels."""
 import os
 import sys
 import klayout.db as db

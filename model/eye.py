@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import measure  # noqa: E402
 
 UI_S = 1.0 / 3e9
+PHASES_PER_UI = 64
 
 # the lane's record: 10 words of 20 bits sent bit 0 first, bits 60 to 186 compared
 SENT_BITS = 200
@@ -73,6 +74,46 @@ def cursors_v(t_s, pulse_v, ui_s=UI_S, n_post=1):
     return np.interp(t_at, t, p)
 
 
+def widest_open_run(heights_v):
+    """The widest run of consecutive phases with an open eye, h > 0, in a scan that does not wrap.
+    Returns (first, length) in phases, the earlier run on a tie; (0, 0) where no phase is open."""
+    h = measure._vector("heights_v", heights_v)
+    best_first, best_length, first = 0, 0, None
+    for k, is_open in enumerate(np.append(h > 0.0, False)):
+        if is_open and first is None:
+            first = k
+        elif not is_open and first is not None:
+            if k - first > best_length:
+                best_first, best_length = first, k - first
+            first = None
+    return best_first, best_length
+
+
+def eye_centre_phase(t_s, v_v, bits, t_main_s, ui_s=UI_S):
+    """Centre of the eye, in phase steps of UI / 64 from the main cursor, over a scan of
+    +/- 1 UI about it:
+
+        h(j) = min over ones of v(t_main + k UI + j UI/64) - max over zeros of the same,
+        j = -64 .. 63
+
+    bit k of bits is sent from t = k UI, so t_main is the first bit's main cursor. The centre is
+    the middle of the widest run of phases with h > 0 (widest_open_run), rounded up to a whole
+    step; 0 where no phase is open."""
+    b = measure._bits("bits", bits)
+    ui = measure._scalar("ui_s", ui_s)
+    t_main = measure._scalar("t_main_s", t_main_s)
+    steps = np.arange(-PHASES_PER_UI, PHASES_PER_UI)
+    ones = b == 1
+    heights = np.empty(steps.size)
+    for i, j in enumerate(steps):
+        v = measure.sample_levels(t_s, v_v, t_main, ui, b.size, j * ui / PHASES_PER_UI)
+        heights[i] = v[ones].min() - v[~ones].max()
+    first, length = widest_open_run(heights)
+    if length == 0:
+        return 0
+    return int(steps[first + length // 2])
+
+
 def inner_eye(t_s, pulse_v, v_zero_v, bits, first_compared, n_compared, ui_s=UI_S):
     """Inner eye of the superposed waveform over the compared bits, as the lane measures its
     transistor waveform (measure.inner_eye, 64 phases across the UI):
@@ -80,8 +121,9 @@ def inner_eye(t_s, pulse_v, v_zero_v, bits, first_compared, n_compared, ui_s=UI_
         h(phi) = min over ones of v(t_k + phi) - max over zeros of v(t_k + phi)
 
     bits are all those sent, bit k from t = k UI; bits first_compared .. first_compared +
-    n_compared - 1 are compared. The UI scan starts half a UI before the main cursor of the first
-    compared bit, so the eye sits in the middle of it. Returns (height_v, width_ui)."""
+    n_compared - 1 are compared. The UI scan is centred on the eye (eye_centre_phase), not on
+    the main cursor: the eye of a slow pulse opens well before its peak. Its phases stay on the
+    main cursor's grid of UI / 64. Returns (height_v, width_ui)."""
     b = measure._bits("bits", bits)
     first = measure._count("first_compared", first_compared)
     n = measure._count("n_compared", n_compared, lo=2)
@@ -89,8 +131,11 @@ def inner_eye(t_s, pulse_v, v_zero_v, bits, first_compared, n_compared, ui_s=UI_
         raise ValueError(f"bits {first} .. {first + n - 1} are not all sent ({b.size} bits)")
     ui = measure._scalar("ui_s", ui_s)
     t, v = prbs_waveform_v(t_s, pulse_v, b, v_zero_v, ui)
-    t_first = first * ui + main_cursor_time_s(t_s, pulse_v) - ui / 2
-    height_v, width_ui, _ = measure.inner_eye(t, v, b[first:first + n], t_first, ui)
+    compared = b[first:first + n]
+    t_main = first * ui + main_cursor_time_s(t_s, pulse_v)
+    centre = eye_centre_phase(t, v, compared, t_main, ui)
+    t_first = t_main + (centre - PHASES_PER_UI // 2) * ui / PHASES_PER_UI
+    height_v, width_ui, _ = measure.inner_eye(t, v, compared, t_first, ui, PHASES_PER_UI)
     return height_v, width_ui
 
 

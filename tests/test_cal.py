@@ -149,12 +149,33 @@ def test_comparator_margin_picks_the_worst_far_decision_in_both_modes():
     assert r["margin_phi2_ns"] == pytest.approx(78.0)
 
 
-def test_comparator_phi1_margin_from_the_zeroing_samples():
+@pytest.mark.parametrize("slow_mode", [0, 1])
+def test_comparator_phi1_margin_from_the_zeroing_samples(slow_mode):
     slow = [0.60] * 20 + [0.5237] * 28
     fast = [0.60] * 10 + [0.5237] * 38
-    r = cal.comparator_figures(cal.read_figures(cmp_log(az={0: fast, 1: slow})))
+    az = {slow_mode: slow, 1 - slow_mode: fast}
+    r = cal.comparator_figures(cal.read_figures(cmp_log(az=az)))
     assert r["margin_phi1_ns"] == pytest.approx(53.33333 - 20 * 1.11111, abs=1e-3)
     assert r["margin_ns"] == r["margin_phi1_ns"]
+
+
+@pytest.mark.parametrize("slow_mode", [0, 1])
+def test_comparator_margin_is_the_slower_phase_of_the_slower_mode(slow_mode):
+    """phi2 settles last in one mode (40 ns against 60 in the other) while phi1's zeroing leaves
+    31.1 and 42.2 ns: the margin is phi2's 40 ns, whichever mode is slower."""
+    settled = {(slow_mode, 1.0): 40.0, (1 - slow_mode, 1.0): 60.0}
+    az = {slow_mode: [0.60] * 10 + [0.5237] * 38, 1 - slow_mode: [0.60] * 20 + [0.5237] * 28}
+    r = cal.comparator_figures(cal.read_figures(cmp_log(-0.375, -0.375, settled=settled, az=az)))
+    assert r["margin_phi2_ns"] == pytest.approx(40.0)
+    assert r["margin_phi1_ns"] == pytest.approx(53.33333 - 20 * 1.11111, abs=1e-3)
+    assert r["margin_ns"] == pytest.approx(r["margin_phi1_ns"])
+    quick = {(slow_mode, 1.0): 70.0, (1 - slow_mode, 1.0): 75.0}
+    r = cal.comparator_figures(cal.read_figures(cmp_log(-0.375, -0.375, settled=quick, az=az)))
+    assert r["margin_phi2_ns"] == pytest.approx(70.0)
+    assert r["margin_ns"] == pytest.approx(53.33333 - 20 * 1.11111, abs=1e-3)
+    short = {(slow_mode, 1.0): 20.0, (1 - slow_mode, 1.0): 60.0}
+    r = cal.comparator_figures(cal.read_figures(cmp_log(-0.375, -0.375, settled=short, az=az)))
+    assert r["margin_ns"] == pytest.approx(20.0)
 
 
 def test_comparator_missing_or_garbled_figure_raises():
@@ -206,7 +227,7 @@ def test_command_prints_figures_and_fails_on_a_bad_log(tmp_path):
     good = tmp_path / "good.log"
     good.write_text(cmp_log(-0.375, 0.625))
     run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py"), "cmp", str(good)],
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(printed["cal_cmp_trip_mode0_mv"]) == pytest.approx(-0.375)
@@ -214,8 +235,40 @@ def test_command_prints_figures_and_fails_on_a_bad_log(tmp_path):
     bad = tmp_path / "bad.log"
     bad.write_text(cmp_log().replace("cal_cmp_phi2_ns", "cal_cmp_phi3_ns"))
     run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py"), "cmp", str(bad)],
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, timeout=60)
     assert run.returncode != 0 and " = " not in run.stdout + run.stderr
     run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py"), "cmp",
-                          str(tmp_path / "none.log")], capture_output=True, text=True)
+                          str(tmp_path / "none.log")], capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
+
+
+# the replica's ports in the decks that hold it
+
+def subckt_ports(path, name):
+    """Port names of a subcircuit, continuation lines joined."""
+    text = open(path).read().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    assert match, f"{path} holds no subcircuit {name}"
+    return match[1].split()
+
+
+def instance_nodes(lines, prefix, cell):
+    """Nodes of the one instance of cell whose line starts with prefix, continuation lines joined."""
+    text = "\n".join(lines).replace("\n+", " ")
+    found = [l.split()[1:] for l in text.splitlines() if l.lower().startswith(prefix)
+             and l.split()[-1] == cell]
+    assert len(found) == 1, f"{len(found)} instances of {cell} starting {prefix}"
+    return found[0][:-1]
+
+
+def test_replica_ports_and_the_cal_rep_deck():
+    ports = subckt_ports(os.path.join(ROOT, "spice", "cal_rep.sp"), "cal_rep")
+    assert ports[32:] == ["half", "cal_on", "ical_up", "ical_dn", "irc", "rcal", "repup", "repdn",
+                          "vdd", "vss"]
+    deck = open(os.path.join(ROOT, "benches", "cal_rep.sp")).read().splitlines()
+    nodes = instance_nodes(deck, "xrep ", "cal_rep")
+    assert len(nodes) == len(ports)
+    assert nodes[ports.index("irc")] == "irc" and nodes[ports.index("rcal")] == "rcal"
+    assert instance_nodes(deck, "xsrc ", "cal_sources")[0] == "irc_s"
+    assert subckt_ports(os.path.join(ROOT, "benches", "cal_sources.sp"), "cal_sources")[0] == "irc"
+    assert "Rcal rcal vss 100   ; board resistor" in deck

@@ -26,7 +26,7 @@ def rc_raw(tmp_path_factory):
     (d / "rc.sp").write_text("rc step\nv1 a 0 pwl(0 0 1p 1)\nr1 a b 1k\nc1 b 0 1p\n"
                              ".save v(b) i(v1)\n.tran 10p 5n 0 10p\n.end\n")
     proc = subprocess.run(["ngspice", "-b", "rc.sp", "-r", "rc.raw"], cwd=d,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, timeout=120)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     return d / "rc.raw"
 
@@ -311,7 +311,7 @@ def test_decision_deck_starts_from_the_cal_on_buffer_s_dc_state():
     """The guess that lets the first time point converge at ss, 1.14 V, -40 C (crossed corners):
     cal_on starts low, so calb is high and calt low."""
     strobes = [(145e-9, 0, 8, 1)]
-    lines = lane.decision_deck("nominal", [], strobes, 200e-9)
+    lines = lane.decision_deck("nominal", [], strobes, 160e-9)
     assert ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0" in lines
     assert lines.index(".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0") < next(
         i for i, l in enumerate(lines) if l.startswith(".tran"))
@@ -320,6 +320,200 @@ def test_decision_deck_starts_from_the_cal_on_buffer_s_dc_state():
 def test_shorted_rcal_is_a_bridge_far_below_any_count_s_drop():
     """1 ohm: 3 mV at the nominal 3 mA, which the solver handles at slow_cold where 1 mohm gave
     no operating point; a count's replica drop is 200 mV or more."""
-    lines = lane.decision_deck("shorted", [], [(145e-9, 0, 8, 1)], 200e-9)
+    lines = lane.decision_deck("shorted", [], [(145e-9, 0, 8, 1)], 160e-9)
     assert "rcal rcal 0 1   ; the board's resistor" in lines
-    assert not any(l.startswith("rcal ") for l in lane.decision_deck("open", [], [(145e-9, 0, 8, 1)], 200e-9))
+    assert not any(l.startswith("rcal ") for l in lane.decision_deck("open", [], [(145e-9, 0, 8, 1)], 160e-9))
+
+
+def cal_rep_ports():
+    with open(os.path.join(ROOT, "spice", "cal_rep.sp")) as f:
+        text = f.read().replace("\n+", " ")
+    return next(l for l in text.splitlines() if l.startswith(".subckt cal_rep ")).split()[2:]
+
+
+def instance(lines, name):
+    text = "\n".join(lines).replace("\n+", " ")
+    found = [l.split() for l in text.splitlines() if l.split()[:1] == [name]]
+    assert len(found) == 1
+    return found[0][1:]
+
+
+@pytest.mark.parametrize("lines", [lane.decision_deck("nominal", [], [(145e-9, 0, 8, 1)], 160e-9),
+                                   lane.sample_prefix()], ids=["decision_deck", "sample_prefix"])
+def test_replica_instances_follow_cal_rep_s_ports(lines):
+    ports = cal_rep_ports()
+    nodes = instance(lines, "xrep")
+    assert nodes[-1] == "cal_rep" and len(nodes) - 1 == len(ports)
+    at = dict(zip(ports, nodes))
+    rcal = instance(lines, "xcmp")[0]
+    assert at["rcal"] == rcal and at["irc"] != rcal       # cal_cmp senses the pin, not the source
+    if "xsrc" in " ".join(lines):
+        assert instance(lines, "xsrc")[0] == at["irc"] == "irc"
+        assert at["vdd"] == "vddr"                          # the replica's own supply
+
+
+def test_decision_deck_reads_the_run_state_after_cal_on_falls():
+    strobes = [(145e-9, 0, 8, 1), (288e-9, 0, 4, 0)]
+    lines = lane.decision_deck("high", [], strobes, 300e-9)
+    tran = next(l for l in lines if l.startswith(".tran"))
+    run = [l for l in lines if "_run_ua" in l]
+    assert tran == ".tran 0.5n 500.0n"                     # fall + 100 ns settling + 100 ns window
+    assert run == [".meas tran cal_rep_run_ua avg par('-i(vvddr) * 1e6') from=400.0000n to=500.0000n",
+                   ".meas tran cal_rcal_run_ua avg par('v(rcal) / 120 * 1e6') from=400.0000n to=500.0000n"]
+    lines = lane.decision_deck("open", [], strobes, 300e-9)
+    assert [l.split()[2] for l in lines if "_run_ua" in l] == ["cal_rep_run_ua"]
+    lines = lane.decision_deck("nominal", [], [(145e-9, 0, 8, 1), (600e-9, 0, 4, 0)], 200e-9)
+    assert next(l for l in lines if l.startswith(".tran")) == ".tran 0.5n 605.0n"
+
+
+def level(cal_on):
+    return {"cal_on": cal_on}
+
+
+def test_cal_on_fall_on_the_deck_s_time_axis():
+    levels = [(0.0, level(0)), (100e-9, level(1)), (150e-9, level(1)), (2000e-9, level(0)),
+              (2100e-9, level(1))]
+    assert lane.cal_on_fall_s(levels) == pytest.approx(2000e-9 - (100e-9 - 10e-9 / 3))
+    with pytest.raises(ValueError, match="stays high"):
+        lane.cal_on_fall_s(levels[:3])
+    with pytest.raises(ValueError, match="never rises"):
+        lane.cal_on_fall_s([(0.0, level(0)), (1e-6, level(0))])
+
+
+# judging a calibration
+
+V_RCAL = 0.300
+
+
+def drops():
+    """Replica drops, V: near V(rcal) at count 11 in mode 0 and count 10 in mode 1 (1.5 mV), and
+    2.5 mV or more away at every other trial; the modes differ at 10 and 11."""
+    drop = np.full((2, 17), 0.5)
+    drop[:, 8] = 0.400
+    drop[0, 10], drop[0, 11] = 0.3050, 0.2985
+    drop[1, 10], drop[1, 11] = 0.3015, 0.2950
+    return drop
+
+
+# (mode, count, model's cmp, cmp read on transistors as a share of vdd)
+TRIALS = [(0, 8, 1, 0.998), (0, 10, 1, 0.999), (0, 11, 0, 0.997),
+          (1, 8, 1, 0.999), (1, 10, 1, 0.001), (1, 11, 0, 0.998)]
+
+
+def decision_log(trials=TRIALS, rcal_run_ua=0.0412, rep_run_ua=0.35):
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", ""]
+    lines += [f"cal_dec_{j:<14d}=  {share:.6e}" for j, (_, _, _, share) in enumerate(trials)]
+    lines.append(f"cal_rcal_v          =  {V_RCAL:.6e}")
+    lines.append(f"cal_rep_run_ua      =  {rep_run_ua:.6e} from=  3.3e-07 to=  3.5e-07")
+    if rcal_run_ua is not None:
+        lines.append(f"cal_rcal_run_ua     =  {rcal_run_ua:.6e} from=  3.3e-07 to=  3.5e-07")
+    return "\n".join(lines) + "\n"
+
+
+def strobes(trials=TRIALS):
+    return [(145e-9 * (j + 1), mode, count, model) for j, (mode, count, model, _) in enumerate(trials)]
+
+
+def test_judge_case_counts_near_decisions_apart_and_one_error():
+    """Near: mode 0 count 11 (-1.5 mV, read 1 against the model's 0, not judged) and mode 1
+    count 10 (+1.5 mV, read 0 against 1, not judged). Judged: four; mode 1 count 11 (-5 mV)
+    reads 1 against the model's 0, the one error."""
+    r = lane.judge_case(decision_log(), strobes(), drops(), V_RCAL, True)
+    assert (r["decisions"], r["near"], r["errors"]) == (4, 2, 1)
+    assert r["seen"] == {(0, 8, 1), (0, 10, 1), (0, 11, 0), (1, 8, 1), (1, 10, 1), (1, 11, 0)}
+    assert r["v_rcal"] == pytest.approx(V_RCAL)
+    assert r["rcal_run_ua"] == pytest.approx(0.0412) and r["rep_run_ua"] == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_judge_case_band_edges_in_each_mode(mode):
+    """2.5 mV from V(rcal) is judged in either mode, 1.5 mV is not, on either side."""
+    drop = np.full((2, 17), 0.5)
+    drop[mode, 9], drop[mode, 10] = V_RCAL + 0.0025, V_RCAL - 0.0025
+    drop[mode, 11], drop[mode, 12] = V_RCAL + 0.0015, V_RCAL - 0.0015
+    drop[1 - mode, 9:13] = V_RCAL + 0.0015                  # the other mode's drops are near
+    trials = [(mode, 9, 1, 0.001), (mode, 10, 0, 0.999), (mode, 11, 1, 0.999), (mode, 12, 0, 0.001)]
+    r = lane.judge_case(decision_log(trials), strobes(trials), drop, V_RCAL, True)
+    assert (r["decisions"], r["near"], r["errors"]) == (2, 2, 2)
+    right = [(m, k, b, 0.999 if b else 0.001) for m, k, b, _ in trials]
+    r = lane.judge_case(decision_log(right), strobes(right), drop, V_RCAL, True)
+    assert (r["decisions"], r["near"], r["errors"]) == (2, 2, 0)
+
+
+def test_judge_case_without_a_resistor_reads_no_rcal_current():
+    r = lane.judge_case(decision_log(rcal_run_ua=None), strobes(), drops(), V_RCAL, False)
+    assert r["rcal_run_ua"] is None
+    with pytest.raises(ValueError, match="cal_rcal_run_ua is missing"):
+        lane.judge_case(decision_log(rcal_run_ua=None), strobes(), drops(), V_RCAL, True)
+
+
+def test_judge_case_missing_garbled_or_unresolved_decision_fails():
+    log = decision_log()
+    with pytest.raises(ValueError, match="decision 2 .*missing"):
+        lane.judge_case(log.replace("cal_dec_2 ", "cal_dex_2 "), strobes(), drops(), V_RCAL, True)
+    garbled = "\n".join(l.replace("e-03", "e-0x") if l.startswith("cal_dec_4 ") else l
+                        for l in log.splitlines())
+    with pytest.raises(ValueError, match="decision 4 .*not a number"):
+        lane.judge_case(garbled, strobes(), drops(), V_RCAL, True)
+    with pytest.raises(ValueError, match="decision 1 .*unresolved"):
+        lane.judge_case(decision_log([TRIALS[0], (0, 10, 1, 0.5)] + TRIALS[2:]), strobes(), drops(),
+                        V_RCAL, True)
+    with pytest.raises(ValueError, match="cal_rep_run_ua"):
+        lane.judge_case(log.replace("cal_rep_run_ua ", "cal_rep_run "), strobes(), drops(), V_RCAL, True)
+
+
+def case_result(cal_fail, decisions=4, near=1, errors=0, rcal_run_ua=0.04, rep_run_ua=0.3):
+    return {"codes": {"cal_fail": cal_fail}, "decisions": decisions, "near": near,
+            "errors": errors, "rcal_run_ua": rcal_run_ua, "rep_run_ua": rep_run_ua}
+
+
+def results(open_flagged=True, shorted_flagged=True):
+    return {"nominal": case_result(False, errors=1), "high": case_result(False, near=0),
+            "low": case_result(False), "open": case_result(open_flagged, rcal_run_ua=None),
+            "shorted": case_result(shorted_flagged)}
+
+
+def test_cal_totals_sum_the_cases():
+    t = lane.cal_totals(results())
+    assert (t["decisions"], t["near"], t["errors"], t["unflagged"]) == (20, 4, 1, 0)
+
+
+@pytest.mark.parametrize("open_flagged, shorted_flagged, unflagged",
+                         [(False, True, 1), (True, False, 1), (False, False, 2)])
+def test_cal_totals_count_an_open_or_shorted_rcal_left_unflagged(open_flagged, shorted_flagged,
+                                                                 unflagged):
+    assert lane.cal_totals(results(open_flagged, shorted_flagged))["unflagged"] == unflagged
+
+
+def test_cal_totals_a_good_case_that_fails_is_not_unflagged():
+    r = results()
+    r["nominal"]["codes"]["cal_fail"] = True
+    assert lane.cal_totals(r)["unflagged"] == 0
+
+
+@pytest.mark.parametrize("worst", ["nominal", "shorted"])
+def test_cal_totals_take_the_largest_run_currents_in_either_order(worst):
+    r = results()
+    r[worst]["rcal_run_ua"] = 2.5
+    r[worst]["rep_run_ua"] = 0.9
+    t = lane.cal_totals(r)
+    assert t["rcal_run_ua"] == pytest.approx(2.5) and t["rep_run_ua"] == pytest.approx(0.9)
+
+
+def test_cal_totals_missing_case_fails():
+    r = results()
+    del r["shorted"]
+    with pytest.raises(ValueError, match="shorted"):
+        lane.cal_totals(r)
+
+
+def test_search_must_try_both_sides_of_its_answer():
+    codes = {"found_down": 11, "found_up": 12}
+    seen = {(0, 8, 1), (0, 12, 0), (0, 10, 1), (0, 11, 0), (1, 8, 1), (1, 12, 0), (1, 11, 1)}
+    lane.check_both_sides(codes, seen)
+    with pytest.raises(ValueError, match="mode 1"):
+        lane.check_both_sides(codes, seen - {(1, 11, 1)})
+    with pytest.raises(ValueError, match="mode 0"):
+        lane.check_both_sides(codes, seen - {(0, 11, 0)})
+    with pytest.raises(ValueError, match="mode 0"):
+        lane.check_both_sides({"found_down": 12, "found_up": 12}, seen)

@@ -22,7 +22,7 @@ T = le.T_CK300_S
 
 def run(cmd, cwd):
     res = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
-                         env={**os.environ, "TMPDIR": "/tmp"})
+                         env={**os.environ, "TMPDIR": "/tmp"}, timeout=900)
     assert res.returncode == 0, f"{cmd[0]} exited {res.returncode}:\n{(res.stdout + res.stderr)[-4000:]}"
     return res.stdout + res.stderr
 
@@ -330,6 +330,26 @@ def test_deck_sets_every_flop_and_ties_the_inputs(built):
         assert re.search(r"^\.tran .* uic$", text, re.M)
 
 
+def test_deck_s_replica_follows_cal_rep_s_ports(built):
+    """irc takes the bench's 3 mA, rcal carries the board's resistor and cal_cmp's sense."""
+    flops = le.rest_cells(str(built / "tx_logic_rest_syn.json"))
+    state = {"flop": {f[2]: (0, 0) for f in flops},
+             "port": {**{n: 0 for n in list(le.OUTPUT_BUSES) + list(le.OUTPUT_BITS)},
+                      "rstn": 1, "reg_write": 0, "reg_address": 5, "reg_write_data": 0, "cmp": 0}}
+    text = le.deck_text([".include header.spice"], 1.2, state, flops, le.din_words(4), 1e-7,
+                        20e-12, 200e-12, [".include cal.sp"], str(built / "tx_logic_rest.sp"),
+                        str(built / "tx_gearbox.sp"))
+    lines = text.replace("\n+", " ").splitlines()
+    ports = (REPO / "spice" / "cal_rep.sp").read_text().replace("\n+", " ").splitlines()[0].split()[2:]
+    rep = next(l.split()[1:] for l in lines if l.startswith("xrep "))
+    assert rep[-1] == "cal_rep" and len(rep) - 1 == len(ports)
+    at = dict(zip(ports, rep))
+    assert (at["irc"], at["rcal"], at["vdd"], at["vss"]) == ("irc", "rcal", "vcal", "0")
+    assert next(l for l in lines if l.startswith("xsources ")).split()[1] == "irc"
+    assert next(l for l in lines if l.startswith("xcmp ")).split()[1] == "rcal"
+    assert f"rrcal rcal 0 {le.RCAL_OHM}" in lines
+
+
 def test_netlist_writer_refuses_ports_on_one_net(built, tmp_path):
     """Two outputs on one net (one tie cell for both) would leave a port of the subcircuit
     unconnected: the writer must stop."""
@@ -339,12 +359,13 @@ def test_netlist_writer_refuses_ports_on_one_net(built, tmp_path):
     broken = tmp_path / "shared.json"
     broken.write_text(json.dumps(data))
     res = subprocess.run([sys.executable, str(REPO / "rtl" / "netlist_to_spice.py"), str(broken),
-                          str(le.CELL_SPICE), "tx_logic"], capture_output=True, text=True)
+                          str(le.CELL_SPICE), "tx_logic"], capture_output=True, text=True,
+                         timeout=120)
     assert res.returncode != 0 and "share a net" in res.stderr
 
 
 def test_netlist_writer_gearbox_default_top(built, tmp_path):
     res = subprocess.run([sys.executable, str(REPO / "rtl" / "netlist_to_spice.py"),
                           str(built / "tx_gearbox_syn.json"), str(le.CELL_SPICE)],
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, timeout=120)
     assert res.returncode == 0 and res.stdout == (REPO / "spice" / "tx_gearbox.sp").read_text()

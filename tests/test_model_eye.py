@@ -95,6 +95,59 @@ def test_eye_doubles_with_the_pulse():
     assert w2 == w1
 
 
+def lopsided_pulse(peak_late):
+    """One lobe of 0.3 V over 49 phases (0.766 UI), its one peak of 0.4 V at the lobe's last
+    phase or its first, and -0.05 V at the phase either side, so that a scan about the peak
+    holds only 33 or 32 of the open phases. It is shorter than a UI, so it carries no ISI and
+    h(phi) = p(phi)."""
+    t = np.arange(12 * STEPS + 1) * DT
+    p = np.zeros(t.size)
+    p[64:113] = 0.3
+    p[112 if peak_late else 64] = 0.4
+    p[63] = p[113] = -0.05
+    return t, p
+
+
+@pytest.mark.parametrize("peak_late", [True, False])
+def test_eye_width_is_scanned_on_the_eye_not_the_peak(peak_late):
+    t, p = lopsided_pulse(peak_late)
+    height, width = eye.prbs7_eye(t, p, -0.2)
+    assert height == pytest.approx(0.4, abs=1e-9)
+    assert width == pytest.approx(49 / 64)
+
+
+@pytest.mark.parametrize("peak_late, centre", [(True, -24), (False, 24)])
+def test_eye_centre_from_the_main_cursor(peak_late, centre):
+    t, p = lopsided_pulse(peak_late)
+    bits = measure.prbs7(eye.SENT_BITS)
+    t_wave, v_wave = eye.prbs_waveform_v(t, p, bits, -0.2)
+    first = eye.FIRST_COMPARED_BIT
+    compared = bits[first:first + eye.COMPARED_BITS]
+    t_main = first * UI + eye.main_cursor_time_s(t, p)
+    assert eye.eye_centre_phase(t_wave, v_wave, compared, t_main) == centre
+
+
+def test_eye_centre_of_a_closed_eye_is_the_main_cursor():
+    t, p = knot_pulse([0.2, 0.3, 0.2])
+    bits = measure.prbs7(eye.SENT_BITS)
+    t_wave, v_wave = eye.prbs_waveform_v(t, p, bits, -0.3)
+    assert eye.eye_centre_phase(t_wave, v_wave, bits[60:187], 63 * UI) == 0
+    assert eye.prbs7_eye(t, p, -0.3) == pytest.approx((-0.1, 0.0))
+
+
+@pytest.mark.parametrize("heights, run", [
+    ([-1, 1, 1, 1, -1, 1, 1, 1, 1, 1, -1], (5, 5)),
+    ([-1, 1, 1, 1, 1, 1, -1, 1, 1, 1, -1], (1, 5)),
+    ([1, 1, -1, 0, 1, 1, 1], (4, 3)),
+    ([1, 1, 1, 0, 1, 1], (0, 3)),
+    ([0.2, -0.1, 0.3], (0, 1)),
+    ([0, 0.1, 0], (1, 1)),
+    ([0, -0.1, 0], (0, 0)),
+])
+def test_widest_open_run(heights, run):
+    assert eye.widest_open_run(heights) == run
+
+
 def test_eye_is_the_lanes_bits():
     assert eye.SENT_BITS == lane.N_WORDS * lane.WORD_BITS
     assert eye.FIRST_COMPARED_BIT == lane.FIRST_COMPARED_BIT
@@ -130,6 +183,8 @@ def test_best_n(heights, best):
 def test_best_n_rejects_garbled(heights):
     with pytest.raises(ValueError):
         eye.best_n(heights)
+    with pytest.raises(ValueError):
+        eye.widest_open_run(heights)
 
 
 def test_eye_rejects_garbled_pulses():
@@ -148,6 +203,11 @@ def test_eye_rejects_garbled_pulses():
         eye.prbs_waveform_v(t, p, [0, 1, 2], -0.2)
     with pytest.raises(ValueError):
         eye.inner_eye(t, p, -0.2, [0, 1] * 10, 15, 10)  # compared bits beyond those sent
+    t_wave, v_wave = eye.prbs_waveform_v(t, p, [0, 1] * 10, -0.2)
+    with pytest.raises(ValueError):
+        eye.eye_centre_phase(t_wave, v_wave, [0, 1, 2], 2 * UI)
+    with pytest.raises(ValueError):
+        eye.eye_centre_phase(t_wave, v_wave, [0, 1] * 10, 0.5 * UI)   # scan before the record
 
 
 # the pulse bench's deck and reader

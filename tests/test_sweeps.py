@@ -38,6 +38,17 @@ def test_counts_found_on_the_replica_tables(corner, counts):
     assert sweeps.counts_found(os.path.join(ROOT, f"tests/cases/replica_{corner}.txt")) == counts
 
 
+def test_counts_found_keep_ku_and_kd_apart_both_ways_round(tmp_path):
+    """Pull-up drops 8 % above the pull-down's: Ku = 12, Kd = 11; with the columns swapped the
+    counts swap too."""
+    path = os.path.join(ROOT, "tests/cases/replica_unequal.txt")
+    assert sweeps.counts_found(path) == (12, 11)
+    lines = open(path).read().splitlines()
+    swapped = lines[:5] + [" ".join([k, up, dn]) for k, dn, up in (r.split() for r in lines[5:])]
+    (tmp_path / "swapped.txt").write_text("\n".join(swapped) + "\n")
+    assert sweeps.counts_found(str(tmp_path / "swapped.txt")) == (11, 12)
+
+
 def test_counts_of_a_garbled_table_fail(tmp_path):
     bad = tmp_path / "replica.txt"
     lines = open(os.path.join(ROOT, "tests/cases/replica_tt.txt")).read().splitlines()
@@ -330,13 +341,14 @@ def test_corner_runs():
 @pytest.mark.parametrize("what", ["deemphasis", "rate", "channel-rate", "formation"])
 def test_a_sweep_without_its_run_fails(tmp_path, what):
     proc = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "sweeps.py"), what,
-                           f"tt={tmp_path}"], capture_output=True, text=True)
+                           f"tt={tmp_path}"], capture_output=True, text=True, timeout=120)
     assert proc.returncode != 0 and "FAILED" in proc.stderr
 
 
 def test_the_bathtub_plot_without_its_run_fails(tmp_path):
     proc = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "bathtub_plot.py"),
-                           str(tmp_path), "--out", str(tmp_path / "b.png")], capture_output=True, text=True)
+                           str(tmp_path), "--out", str(tmp_path / "b.png")], capture_output=True, text=True,
+                          timeout=120)
     assert proc.returncode != 0 and not (tmp_path / "b.png").exists()
 
 
@@ -358,7 +370,8 @@ def test_prbs7_eye_centred_keeps_an_eye_that_opens_before_the_scan():
     height, width = sweeps.prbs7_eye_centred(t, p, -0.1, UI)
     assert width == pytest.approx(0.8, abs=1.5 / 64)
     assert height == pytest.approx(0.21, abs=1e-9)                # the bump less the zeros
-    assert eye.prbs7_eye(t, p, -0.1, UI)[1] < 0.65
+    # the model's own scan is centred on the eye too, so it reads the same width
+    assert eye.prbs7_eye(t, p, -0.1, UI)[1] == pytest.approx(width, abs=1e-12)
 
 
 def test_pulse_rate_restores_pulse_py():

@@ -35,15 +35,16 @@ def steps_pwl(times, levels, edge=TR):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def rep_ports(prefix, eu, ed, half, cal_on, ical_up, ical_dn, repup, repdn, vdd):
-    return (" ".join(eu) + "\n+ " + " ".join(ed) + f"\n+ {half} {cal_on} {ical_up} {ical_dn} {repup} {repdn} {vdd} vss cal_rep")
+def rep_ports(prefix, eu, ed, half, cal_on, ical_up, ical_dn, irc, rcal, repup, repdn, vdd):
+    return (" ".join(eu) + "\n+ " + " ".join(ed)
+            + f"\n+ {half} {cal_on} {ical_up} {ical_dn} {irc} {rcal} {repup} {repdn} {vdd} vss cal_rep")
 
 
 def cal_rep_deck():
     step = 40.0           # ns a count
     t_off = 17 * step + 20
     t_end = t_off + 200
-    L = ["cal_rep: replica drop against count, bench currents, idle current",
+    L = ["cal_rep: replica drop against count, bench currents, rcal switch, idle currents",
          ".include spice/cal_rep.sp",
          ".include spice/cal_cmp.sp",
          ".include benches/cal_sources.sp",
@@ -58,12 +59,14 @@ def cal_rep_deck():
          "* in every deck of a mismatch sample, so that they draw the same mismatch there",
          "Xcmp rcal repup repdn vss vss vss vss cmp vddc vss cal_cmp",
          "Xrep " + rep_ports("", [f"eu{i}" for i in range(16)], [f"ed{i}" for i in range(16)],
-                             "half", "cal_on", "ical_up", "ical_dn", "repup", "repdn", "vddr"),
+                             "half", "cal_on", "ical_up", "ical_dn", "irc", "rcal", "repup", "repdn",
+                             "vddr"),
          "",
          "* bench currents and the board's rcal",
-         "Xsrc rcal ical_up_s ical_dn_s vddb vss cal_sources",
+         "Xsrc irc_s ical_up_s ical_dn_s vddb vss cal_sources",
          "Vsense_up ical_up ical_up_s 0",
          "Vsense_dn ical_dn_s ical_dn 0",
+         "Vsense_rc irc_s irc 0",
          "Rcal rcal vss 100   ; board resistor",
          "",
          "* codes from tx_cal, counts 0 to 16, 40 ns a count",
@@ -88,15 +91,20 @@ def cal_rep_deck():
         L.append(f".meas tran cal_rep_drop_dn_k{k} find v(repdn) at={ns(t)}")
         L.append(f".meas tran cal_rep_drop_up_k{k} find par('v(vddr) - v(repup)') at={ns(t)}")
     t8 = 9 * step - 1.0
-    L += [f".meas tran cal_rep_vrcal find v(rcal) at={ns(17 * step - 1.0)}",
-          f".meas tran cal_rep_ircal_ma find par('v(rcal) / 100 * 1e3') at={ns(17 * step - 1.0)}",
+    t16 = 17 * step - 1.0
+    L += [f".meas tran cal_rep_vrcal find v(rcal) at={ns(t16)}",
+          f".meas tran cal_rep_ircal_ma find par('v(rcal) / 100 * 1e3') at={ns(t16)}",
+          f".meas tran cal_rep_irc_ma find par('i(Vsense_rc) * 1e3') at={ns(t16)}",
+          f".meas tran cal_rep_virc find v(irc) at={ns(t16)}",
+          f".meas tran cal_rep_switch_drop_mv find par('(v(irc) - v(rcal)) * 1e3') at={ns(t16)}",
           f".meas tran cal_rep_ical_dn_ma_k8 find par('i(Vsense_dn) * 1e3') at={ns(t8)}",
           f".meas tran cal_rep_ical_up_ma_k8 find par('i(Vsense_up) * 1e3') at={ns(t8)}",
           f".meas tran cal_rep_ical_dn_ma_k16 find par('i(Vsense_dn) * 1e3') at={ns(17 * step - 1.0)}",
           f".meas tran cal_rep_ical_up_ma_k16 find par('i(Vsense_up) * 1e3') at={ns(17 * step - 1.0)}",
           "",
-          "* cal_on low: current from vdd into cal_rep",
-          f".meas tran cal_rep_idle_ua avg par('-i(VDDR) * 1e6') from={ns(t_end - 100)} to={ns(t_end)}"]
+          "* cal_on low: current from vdd into cal_rep, and into the board's rcal",
+          f".meas tran cal_rep_idle_ua avg par('-i(VDDR) * 1e6') from={ns(t_end - 100)} to={ns(t_end)}",
+          f".meas tran cal_rep_ircal_run_ua avg par('v(rcal) / 100 * 1e6') from={ns(t_end - 100)} to={ns(t_end)}"]
     L.append(".end")
     return "\n".join(L) + "\n"
 

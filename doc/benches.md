@@ -239,7 +239,8 @@ the schematic with `--schematic`.
 ## cal_rep
 
 cal_rep with the bench currents and the board's 100 ohm rcal. The bench currents come from
-cal_sources: a cascoded PMOS mirror sources 3 mA into rcal and 6 mA into ical_dn, and an NMOS
+cal_sources: a cascoded PMOS mirror sources 3 mA into irc, which cal_rep passes to rcal while
+cal_on is high, and 6 mA into ical_dn, and an NMOS
 mirror with a regulated cascode sinks 6 mA out of ical_up, each from 1 mA bench references;
 0 V sources in ical_up and ical_dn read the currents. cal_cmp sits idle on the block's nodes.
 cal_cmp and cal_rep are the first two instances, in that order, so that they draw the same
@@ -259,6 +260,11 @@ integration (reltol 1e-4, 0.5 ns steps), as the cal_cmp deck.
 | cal_rep_vrcal, cal_rep_ircal_ma | V(rcal) and its current, V(rcal) / 100 ohm |
 | cal_rep_ical_dn_ma_k8, _k16, cal_rep_ical_up_ma_k8, _k16 | the bench currents at counts 8 and 16 |
 | cal_rep_idle_ua | mean current from cal_rep's supply over the last 100 ns, cal_on low |
+
+The cal bench (benches/lane.py, cal mode) also reads the run state after each calibration's
+cal_on falls: the mean current into rcal (cal_rcal_run_ua, the largest over the four cases with a
+resistor; row cal_rcal_off) and from cal_rep's supply (cal_rep_run_ua), 100 to 200 ns after the
+fall, when the replica's floating nodes have settled.
 
 ## cal_cmp
 
@@ -290,6 +296,58 @@ benches/cal.py reads the log and prints the comparator's figures from these:
 | cal_cmp_margin_phi2_ns | the least time in phi2 with d settled, over the decisions at least 0.5 mV from their mode's trip point |
 | cal_cmp_margin_phi1_ns | phi1 less the time the summing node takes to settle within 50 uV after the rail decision, worse mode |
 | cal_cmp_margin_ns | the smaller margin |
+
+## wiring (signoff/sst_out.toml)
+
+benches/wiring.py reads the built GDS of sst_out and solves its wiring as a resistor network:
+each metal polygon is cut into tiles of at most 0.25 um along its own edges and its cuts'
+edges, tiles are joined by the layer's sheet resistance, and each cut is one resistor. The
+figures are the kit's (SG13G2 Process Specification, sections 2.13 to 2.15), at target and at
+maximum. Transistors are found as Activ under GatPoly, rppd as PolyRes under pSD and SalBlock,
+legs by connectivity, and they are named from their gate pins. A transistor's source and drain
+contacts carry the contact resistance; an rppd's head contacts are ideal terminals, because the
+rppd's model holds its heads. A pin is its whole labelled shape.
+
+| figure | definition |
+|---|---|
+| leg_NAME_PART_LEVEL_ohm | one leg's wiring: supply and drain side of the pull-up and pull-down paths, pad end, and the sums up and down; LEVEL is target or max |
+| leg_largest_LEVEL_ohm | the largest leg sum (row leg_wiring at target) |
+| leg_spread_LEVEL_ohm | largest less smallest leg of a side and direction (row leg_match at target) |
+| common_PAD_PART_LEVEL_ohm, common_largest_LEVEL_ohm | the path that a side's legs share, from the pad pin and from the supply pins to the farthest leg (row common_path at target) |
+| rc_leg_NAME_PART_ohm | the same leg paths in signoff's rc netlist (Magic's resistance at the kit's target figures), for comparison |
+| em_leg_current_largest_ma | the largest leg current in the electromigration case |
+| em_LAYER_ma_per_cut, em_LAYER_ma_per_um, em_LAYER_narrow_ma, em_LAYER_ratio | worst current per cut, per um of metal, or in a line narrower than the kit's width for the per-um figure, and its ratio to the kit's limit |
+| em_cont_head_ratio, em_rppd_ratio | the rppd heads' contacts (the leg current shared equally) and the rppd's current per um of width |
+| em_worst_ratio | the largest of all ratios (row electromigration) |
+
+The electromigration case is the largest DC leg current: N = 1, a held bit, every leg on
+(Ku = Kd = 16), VDD at 1.26 V at the corner's process and temperature, into 100 ohm with the
+pads. One operating point of tx_driver with the extracted sst_out, a 0 V source in each
+transistor's source in the run's copy of the netlist, gives each leg's current; the network
+carries those currents.
+
+## wired (signoff/sst_out.toml)
+
+benches/wired.py runs the calibration and the impedance with the wiring's resistance in the
+replica and in the driver alike, on signoff's rc extraction of both cells. Two DC sweeps of the
+count (0 to 16, through 1 kohm gate sources) give the replica's drops with the bench currents
+and rcal, half leg on and off; the half-on table goes to the logic's search in Icarus (the real
+tx_cal and tx_slicemap) with an ideal comparator, the sign of the drop less V(rcal). At the
+counts found, the driver's zout deck (the same deck as the blocks bench's) gives each side's
+impedance, and a DC deck forces the replica's 6 mA into each pad pin to read the driver's
+resistance there. All of it runs twice: on the rc netlist (the kit's target via resistance) and
+on a copy with every wiring resistor scaled by 20/9, the ratio of the kit's maximum Via1 to
+Via4 resistance to its target; every other layer's maximum is closer to its target, so that
+copy bounds the maximum from above. Magic's rc extraction also counts the rppd head contacts,
+which the rppd's model holds, so both levels read about 5 ohm a leg high in replica and driver
+alike.
+
+| figure | definition |
+|---|---|
+| wired_ku, wired_kd (_max) | the counts that the search found on the wired replica |
+| wired_zout_ohm (_max) | each side driving high and low, as zout_ohm (rows wired_zout, wired_zout_max) |
+| wired_diff_SIDE_STATE_ohm (_max) | the driver's resistance at the pad pin with 6 mA, less the replica's at the same count with the half leg off |
+| wired_replica_diff_ohm (_max) | the largest of those in magnitude (row replica_tracking) |
 
 ## lane
 

@@ -139,6 +139,14 @@ corner they came from, from schematic simulations unless an entry says extracted
   tail on the summing node. Fix: both decks use gear.
 - **ngspice refused the comparator deck**: at most 99 par() calls a file. Fix: a B-source probe
   and .meas param.
+- **rcal switch out of the source's compliance.** A 48 um NMOS between irc and rcal dropped
+  0.6 V at 3 mA into 120 ohm at ss, 1.14 V, -40 C, and the source gave 2.73 mA (its 1 % point is
+  0.60 V there). Cause: the threshold at ss and cold, raised by the 0.36 V on its source. Fix:
+  144 um, 45 mV of drop into 100 ohm there (cal_rep deck, slow at -40 C) and 80 mV into 120 ohm.
+- **rcal open read a threshold below the rail.** With the NMOS switch alone rcal stopped at
+  0.86 V at ss, -40 C (DC, 1 Gohm load), below the pull-up replica's drop at small counts, where
+  the model takes V(rcal) at the rail. Fix: a 4 um PMOS beside it on calb; rcal open reads
+  1140 mV at slow and 1200 mV at tt (sim cal).
 
 ## Logic
 - **The next trial count reached eu/ed one cycle late.** A plain two-flop synchroniser on cmp
@@ -155,6 +163,15 @@ corner they came from, from schematic simulations unless an entry says extracted
   checked against a 2 ps run (2.1 mV at the peak, 0.2 mV of eye).
 - **Probability lost at the top of the ISI distribution**: its voltage grid was too short. The
   probability-sum check caught it; the grid is now sized per cursor.
+- **The model's PRBS7 eye width read 0.1 to 0.17 UI below the lane's** (blocks bench, every
+  corner: 0.781 UI at tt against the lane's 0.953 UI at the same codes). Cause: its UI scan ran
+  from half a UI before the pulse's peak, while the far-end eye opens about 0.66 UI before the
+  peak and closes 0.25 UI after it (pulse bench, tt, sst_out extracted), so the scan cut off the
+  eye's early part. Fix: the scan is centred on the middle of the widest run of open phases
+  within a UI of the peak, on the peak's grid of UI/64; a known-answer test with a lobe 49
+  phases wide and its peak at either end (the old scan read 0.516 and 0.500 UI for 0.766 UI).
+  The pulse bench at tt now reads 0.922 and 0.953 UI at N = 0 and 2, against 0.766 UI at both
+  before.
 
 ## Calibration bench
 - **The comparator fault crashed the bench instead of failing its row.** With cal_cmp's mode-1
@@ -164,6 +181,11 @@ corner they came from, from schematic simulations unless an entry says extracted
   replica's drop less V(rcal), and leaves unjudged (printed apart) the decisions within the
   comparator's 2 mV offset budget of the threshold, which may go either way: at slow count 12
   sits 1.7 mV below V(rcal). The fault now reads 9 wrong decisions at tt (sim cal, tt).
+- **The replica's run-state current read negative.** 30 to 50 ns after cal_on fell, the
+  replica's supply took back 22 nA at tt. Cause: its floating nodes (repup, repdn and the legs'
+  drains, all switched off) still drifted through leakage. Fix: the run state is read 100 to
+  200 ns after the fall, as in the cal_rep deck: -0.9 nA at tt, within a nA of zero, and
+  0.20 uA at slow (sim cal).
 
 ## Energy of the rest of tx_logic
 - **No operating point for 18,800 PSP devices.** With .ic on about 10,000 nodes (then on the 314
@@ -218,7 +240,7 @@ corner they came from, from schematic simulations unless an entry says extracted
   the logic's flow added (11 minutes beside the other benches, 4 alone) the CI run of 46f6e3c
   took 3780 s.
 
-## sst_out layout (layout/sst_out.tcl)
+## sst_out layout (layout/sst_out.tcl, layout/leg.tcl)
 Pad-node capacitance, the worse side, with the count that calibration finds on (the pad bench
 of signoff/sst_out.toml, extracted; its budget is 150 fF a side). The schematic with no wiring
 gives 108.6 / 95.0 / 123.8 fF at tt / slow / fast: the drain junctions of the legs that are off
@@ -247,6 +269,88 @@ gives 108.6 / 95.0 / 123.8 fF at tt / slow / fast: the drain junctions of the le
   the rppd's 85 % share of the leg) or a higher leg resistance (against the 550 ohm leg). Both
   are the architecture's budgets; the row stays open with its figures.
 
+Wiring resistance and current density, from an rc extraction of sst_out (signoff extract with
+parasitics = "rc" in a scratch configuration, at the kit's target figures: 9 ohm a Via1 to Via4
+cut, 2.2 a TopVia1 cut, 17 a contact), reduced to each leg's resistance from its transistor
+terminals and rppd ends to the pins. The budgets are 11 ohm a leg in each direction, legs within
+1 ohm, 0.5 ohm of common path a side, and at the 1.8 mA post-leg current 0.3 mA a contact and
+0.4 mA a Via1 to Via4 cut. Cuts were counted in the built GDS.
+- **The capacitance layout above: 86 to 96 ohm a leg** (pad end 37 to 41, drain side 42 to 45,
+  supply 6 to 10). Cause: one cut at Via2, Via3 and Via4 on each rppd head and at Via3 on each
+  drain bar, single-cut supply drops, a 1 um rppd with three contacts a head; 1.8 mA through one
+  cut is 4.5 times the kit's 0.4 mA. Fix: the leg drawn once (layout/leg.tcl) with arrays on every
+  path, the strap in Metal2 (two Via1 levels on the drain side instead of Via1 to Via3 twice), the
+  pad bus and supplies on TopMetal1 with a tap in the middle of each bus and supply straps at both
+  ends.
+- **First redraw: DRC failed.** An rppd of 1.6 um with two more rows of head contacts broke Rppd.c
+  (contacts only at 0.2 um from the salicide block, so one row a head), and gates contacted at the
+  lower end only brought the generators' guard-ring implant within 0.22 um of the gates (pSD.i,
+  pSD.j). Fix: rppd 2.0 x 3.4 um (six contacts a head, 0.30 mA each, 0.9 mA/um), no guard rings:
+  a ptap strip under the vss bar and an ntap strip under the vdd bar.
+- **Second: 12.9 to 13.4 ohm down, 9.6 to 10.2 up, pad 220.5 fF at tt** (pad bench, extracted).
+  Both transistors contacted over the whole finger, pad buses 1.7 um apart (15.6 fF between them)
+  and a pad stack 3 um wide. Fix for the capacitance: pmos contacts on 70 % of each finger, buses
+  6.7 um apart, pad stack 2.4 um wide, supply stripes widened over the transistor rows.
+- **Third, as committed: 13.0 to 13.5 ohm down, 10.4 to 10.9 up**, spread 0.48 and 0.51 ohm, pad
+  end 4.14 to 4.52 ohm (0.38 of it along the bus from the tap to the end legs), supply 2.47 to
+  2.74 (vss) and 1.64 to 2.03 (vdd) ohm along the stripes. Worst currents at 1.8 mA: rppd head
+  contacts 0.30 mA (six), nmos contacts 0.15 mA, nmos drain Via1 0.23 mA (two a strip), pmos drain
+  Via1 0.10 mA, pad-stack TopVia1 0.20 mA (nine), strap 1.4 mA/um of Metal2. Pad node: 201.3 / 177.5 /
+  226.4 fF at tt / slow / fast (pad bench of signoff/sst_out.toml with its rc extraction; 209.9 at
+  tt with capacitance only). Leg: 550.9 / 630.0 / 482.2 ohm up and 548.4 / 630.2 / 490.2 down at
+  tt / slow / fast, rppd 86.1 % at tt (sst_leg bench, extracted, capacitance only).
+- **Open: the pull-down path misses 11 ohm by 2.0 to 2.5 ohm.** Of its 13 ohm, 5.7 are the two
+  rppd heads' contacts (the kit's one row of six at 17 ohm each), 2.7 the nmos's contacts (three a
+  strip on fingers of 1.2 um) and 1.1 its drain Via1 (two a strip); the rest is about 0.3 ohm a
+  via level. A wider rppd (3 um: eight contacts a head, 1.4 ohm less) or fewer, longer nmos
+  fingers (about 1 ohm less) would close most of it, against more pad capacitance and a taller
+  leg.
+- **Open: the inner nmos source strips carry 0.45 mA in 0.26 um of Metal1** from the diffusion up
+  to the vss bar, against 0.36 mA for lines under 0.36 um.
+- **Open: pad node 201.3 fF at tt against 150.** Each drain node carries 12.3 fF of wiring (5.7
+  before, capacitance-only extraction: the Metal2 plates over the fingers, 5.7 fF of it to vdd), and padp 39 fF (16 pad stacks
+  of 30 cuts a level and the 2.9 um TopMetal1 bus, which holds the bus under 0.5 ohm).
+
+Electromigration at the project's current case (benches/wiring.py in the wiring bench of
+signoff/sst_out.toml: N = 1, a held bit, every leg on, 1.26 V; the post leg carries 1.97 mA at
+fast), then pad capacitance again (pad bench, rc extraction). Each layout passed DRC and LVS.
+- **The layout above: worst ratio 1.34 at fast** (1.18 tt, 1.02 slow). Cause: two fingers' current
+  of the 8 x 1.2 um nmos, 0.48 mA, in each 0.26 um source strip (0.36 mA allowed), and no strip
+  between gates 0.51 um apart can be wider than 0.40 um (0.4 mA); six contacts a rppd head at
+  0.33 mA (0.3 allowed); 1.93 mA across the 0.99 um of nmos plate where it turns into the strap.
+  Fix: nmos of 12 x 0.8 um (same width, 0.33 mA a strip) with 0.40 um source strips, rppd
+  2.8 um wide (eight head contacts), the nmos plate taken down over its gate bar beside the strap
+  (the gate bar without Metal2, its lane in Metal1 under the plate).
+- **First redraw: 0.93 at fast.** The pmos's 12 fingers put 0.335 mA through its 0.26 um source
+  strips. Fix: those strips 0.40 um over their upper 0.85 um only, because M1.e asks 0.22 um
+  beside a wide line that runs for more than 1 um. Then 0.84 at fast (0.40 um pmos strip, rppd
+  head contacts 0.25 mA, nmos drain Via1 0.32 mA); leg wiring 8.15 ohm. Pad node 223.1 fF at tt,
+  drain wiring 15.2 fF a leg. The rppd at l = 4.76 (the 2 x 3.4 um one scaled) gave a leg of
+  541.7 / 542.0 ohm at tt (sst_leg, extracted): its heads are 70/w ohm and do not scale with
+  l, so l = 4.84 restores 473 ohm.
+- **Second: 193.7 fF at tt, 0.82 at fast.** The strap at the left crossed both supply bars
+  between Metal1 and Metal3 of the supply and ran beside the next leg's gate lane. Fix: the pmos
+  over the nmos and one 1.2 um Metal2 strap up the middle from the nmos plate through the pmos
+  plate to the rppd (both gate bars without Metal2), the supply bars' Metal2 to TopMetal1 in two
+  stacks 1 um clear of it, two pmos contacts a strip (35 % of the finger) for less drain Metal1
+  beside the sources, the rppd 0.8 um from the vdd bar. Drain wiring 9.2 fF a leg.
+- **Third, as drawn: 186.9 fF at tt, 0.82 at fast.** Pad end: the head Metal1 1.6 um beyond
+  each head with two rows of Via1, Metal2 and the pad stack 0.2 um inside it (their fringe ends
+  on their own Metal1): padp 39.6 fF, drain wiring 8.1 fF a leg (rc extraction). The smaller
+  stacks cost resistance: leg wiring 9.84 ohm (p15 down), leg match 0.33, common path 0.39 ohm at
+  fast; the electromigration ratio is 0.82 / 0.71 / 0.62 at fast / tt / slow, its worst a pmos
+  source strip, then the rppd head contacts (0.25 mA) and the nmos drain Via1 (0.32 mA). Leg:
+  549.0 / 630.1 / 478.8 ohm up and 549.4 / 635.4 / 488.6 down at tt / slow / fast, rppd 86.0 % at
+  tt (sst_leg bench, extracted). A leg pitch of 8.2 um (about 1 fF of bus) broke NBL.b, wells
+  1.16 um apart against 1.5; the pitch stays 8.8 um.
+- **Open: pad node at 186.9 / 166.4 / 208.6 fF at tt / slow / fast** against 150 (pad bench,
+  extracted with resistance). The devices alone give 110.9 at tt (the first redraw's netlist
+  without its wiring capacitors, a scratch run). Of the rest, the
+  TopMetal1 bus is about 13 fF (its edges' fringe to the substrate, 10 fF, does not shrink with
+  its width, and 0.5 ohm of common path holds the width), and each fF of drain wiring costs about
+  5 fF at the pad: the Metal1 drain strips beside the source strips (about 3 fF a leg, set by
+  two contacts a strip) and the strap where it crosses the supply bars' Metal1 are most of the
+  8.1 fF.
 
 ## Logic through the OpenROAD flow (flow/)
 - **First flow run: worst setup slack -0.81 ns at slow** (1.08 V, 125 C, 5 % derate), on
@@ -263,3 +367,36 @@ gives 108.6 / 95.0 / 123.8 fF at tt / slow / fast: the drain junctions of the le
 - **The hclk tree's root buffer drove 16 loads** against the Liberty's fanout limit of 8 (the
   flow's finish report), with CTS_BUF_DISTANCE at 100 um. Fix: 40 um; a side run of the flow
   then had no fanout violation and +0.04 ns of setup slack at slow in its finish report.
+
+## cal_rep layout (layout/cal_rep.tcl)
+The replica places the driver's leg from layout/leg.tcl 32 times at sst_out's pitch, with sst_out's
+TopMetal1 stripes and pad buses one pitch longer for the half leg. Each bus's tap sits where padp
+sits on sst_out's; the switch's TopMetal1 plate reaches it by a 2 um stub and the sense leaves it
+through TopVia1 on a Metal5 wire of its own. The script was drawn on two versions of the leg
+(rppd 2 x 3.4 um with the pmos beside the nmos, then rppd 2.8 x 4.84 um with the pmos over it), and
+takes the half leg's fingers, head plates and the middle's height from leg.tcl's variables. Its
+gate ties reach vdd on Metal5 under the right vdd strap, clear of both legs' supply bars. Layouts
+and checks that failed on the way, each run with `signoff run signoff/cal_rep.toml --only drc,lvs`:
+- **Every row of the script failed at once** (`wrong # args`): a procedure named switch replaced
+  Tcl's own, which leg::band uses. Fix: the procedure is current_switch.
+- **942 TopVia1 with 0.18 um of TopMetal1 around them** (TV1.d, 0.42): leg.tcl's stacks stop
+  TopMetal1 0.05 um beyond the via area, which the driver's stripes and bus cover, but the
+  switches' plates and the half leg's first pad stack stand alone. Fix: the switches' stacks put
+  TopVia1 0.35 um inside their TopMetal1, and the first rppd's pad stack gets 0.3 um of TopMetal1
+  around it; the half leg's second rppd moved to 4.7 um from the first to keep 1.75 um of
+  TopMetal1 between that stack and the bus.
+- **nBuLay 0.69 um from the inverters' nmos** (NBL.e, 1.0): Magic writes nBuLay under any well
+  that holds a tap. Fix: 1.4 um from each nmos to its pmos.
+- **LVS found a pnpMPA in place of the rcal switch's pmos**: a well under 2.28 um wide with a tap
+  reads back from GDS as a pnp's. Fix: its well is 2.4 um wide.
+- **LVS opens at the inverters' drains, the gate ties and the supply jumpers**: Magic writes no cut
+  for a Via1 area 0.19 um wide, nor a TopVia1 for an area under about 0.66 um. Fix: Via1 areas
+  0.2 um wide or more and TopVia1 areas of at least 0.85 um.
+- **calt open to the pull-up and rcal switches**: the Metal4 riser was drawn in the lower frame to
+  the mirrored coordinate of the upper gate line. Fix: drawn to 2 ymid less that line.
+- **ntap outside the well** (NW.d, NW.e) where a vdd rail ran on to the supply strap. Fix: the
+  tap stops inside the well, the Metal1 rail goes on.
+- **The half legs' pmos wells open from vdd** (LVS) on the leg whose supply stacks keep 1.0 um
+  from the drain column: at half the fingers each piece of a supply bar is 0.52 um wide, too
+  narrow for TopVia1. Fix: a 1.7 um stack beside each bar's outer end, its cuts 0.3 um from the
+  bar's own (a first try that overlapped them made arrays of more than 3 x 3, V1.b1 to V4.b1).

@@ -131,14 +131,24 @@ The 1e-12 width is widest at N = 2 in five of the six cases (at fast on the 6 dB
 is 0.005 UI wider). On the 9 dB channel that is worth 0.06 UI at tt (0.770 UI at N = 1 against
 0.831 UI at N = 2) and 0.05 UI at fast; the lane picks N by height and gives them away.
 
-The blocks bench's widths are low. Its PRBS7 scan starts half a UI before the pulse's peak,
-while the eye opens about 0.55 UI before the peak (see the bathtub below), so the part before
-the scan is lost: 0.781, 0.812 and 0.750 UI at the best N against 0.953, 0.953 and 0.906 UI with
-the scan on the eye. The transistor lane's own widths (0.953, 0.922 and 0.922 UI) are close to
-the latter. Its 1e-12 width is cut the same way: at the 9 dB channel's best N, the figure that
-the blocks bench prints, 0.755, 0.766 and 0.748 UI against 0.770, 0.790 and 0.786 UI, and up to
-0.16 UI at large N (tt, 6 dB, N = 4: 0.648 against 0.812 UI). Both figures err low, so no row's
-verdict changes; with the scan placed on the eye the model's width would agree with the lane's.
+The widths in the first width column are low. The blocks bench's PRBS7 scan then started half
+a UI before the pulse's peak, while the eye opens about 0.66 UI before the peak and closes
+0.25 UI after it, so the part before the scan was lost: 0.781, 0.812 and 0.750 UI at the best N
+against 0.953, 0.953 and 0.906 UI with the scan on the eye. The transistor lane's own widths
+(0.953, 0.922 and 0.922 UI) are close to the latter. The model's scan is now centred on the
+eye, on the middle of the widest run of open phases within a UI of the peak, and keeps the
+peak's grid of UI/64. At tt it gives the second width column of both tables exactly, for every
+N, from the blocks bench's pulses (`signoff sim signoff/lane.toml blocks --corner tt` on
+20 December 2026, commit 956de87 with the centred scan, model on transistor pulses, sst_out
+extracted): the bench's width at the best N, N = 1, is 0.953 UI (0.781 UI before), and the
+lane at tt reads 0.953 UI on transistors at the same codes (`signoff sim signoff/lane.toml lane
+--corner tt`, the same day and tree, sst_out extracted). The heights are the same
+except at N = 5, whose highest phase lay before the old scan: 92.7 mV instead of 91.4 mV on the
+6 dB channel, 84.4 instead of 84.1 mV on the 9 dB channel. Slow and fast were not rerun. The
+1e-12 width is still cut the same way, because stateye's bathtub still scans the main cursor
++/- UI/2: at the 9 dB channel's best N, the figure that the blocks bench prints, 0.755, 0.766
+and 0.748 UI against 0.770, 0.790 and 0.786 UI, and up to 0.16 UI at large N (tt, 6 dB, N = 4:
+0.648 against 0.812 UI). It errs low, so no row's verdict changes.
 
 ## Bit rate
 
