@@ -71,7 +71,8 @@ build/gds/cal_rep.gds: layout/cal_rep.tcl layout/leg.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py sst_out
+	$(PYTHON_EXE) layout/plot.py cal_rep
 
 # tx_logic through the stock OpenROAD flow, as the flow bench runs it
 .PHONY: flow

@@ -76,6 +76,11 @@ REPLICA_LINES = ["xrep eu0 eu1 eu2 eu3 eu4 eu5 eu6 eu7 eu8 eu9 eu10 eu11 eu12 eu
 # cal_on starts low, so calb is high and calt low, as in the calibration's decision decks
 START_GUESS = ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0"
 
+# klu with a 1 Tohm shunt on every node (1.2 pA at the rail against the 6 mA read): without the
+# shunt klu found the extracted replica singular, gmin and source stepping failed and ngspice
+# fell back to a transient ramp, over 24 minutes a corner; the default solver took 224 CPU s
+REPLICA_OPTIONS = ".options klu rshunt=1e12"
+
 
 def replica_deck():
     """The wired replica's drops against count with the half leg on, as the search sees them, a
@@ -88,7 +93,7 @@ def replica_deck():
              *enable_sources("eu", "vdd"), *enable_sources("ed", "vdd"),
              "bcal_on cal_on 0 v = v(vdd) * min(1, max(0, v(count) + 1))",
              "vhalf half 0 {vdd}", "", *REPLICA_LINES, "",
-             ".options klu", START_GUESS, ".dc vcount -1 16 1"]
+             REPLICA_OPTIONS, START_GUESS, ".dc vcount -1 16 1"]
     for k in COUNTS:
         lines += [f".meas dc wired_rep_dn_v_k{k} find v(repdn) at={k}",
                   f".meas dc wired_rep_up_v_k{k} find par('v(vdd) - v(repup)') at={k}",
@@ -111,7 +116,7 @@ def replica_point_deck(ku, kd):
                       f"r{prefix}{i} {prefix}{i}_s {prefix}{i} 1k"]
     lines += ["* cal_on raised by the sweep, from low as in the table's deck",
               "von on 0 0", "bcal_on cal_on 0 v = v(vdd) * v(on)", "vhalf half 0 0", "",
-              *REPLICA_LINES, "", ".options klu", START_GUESS, ".dc von 0 1 0.5",
+              *REPLICA_LINES, "", REPLICA_OPTIONS, START_GUESS, ".dc von 0 1 0.5",
               ".meas dc wired_pt_dn_v find v(repdn) at=1",
               ".meas dc wired_pt_up_v find par('v(vdd) - v(repup)') at=1",
               ".meas dc wired_pt_dn_i find i(vsense_dn) at=1",
@@ -193,13 +198,15 @@ def worst_magnitude(values):
 
 def run_decks(run_dir, netlist_path, provided):
     """The replica sweeps, the search, the zout deck and the DC comparison on one netlist.
-    Returns a dict of the level's results."""
+    Returns a dict of the level's results, with the CPU seconds of its ngspice runs."""
     header = [f".include {lane.env('SIGNOFF_HEADER')}", f".include {netlist_path}"]
+    cpu_s = []
 
     def deck_job(name, text):
         lines = text.splitlines()
         full = "\n".join([lines[0]] + header + lane.driver_body(lines[1:], provided)) + "\n"
-        log = lane.run_ngspice(os.path.join(run_dir, name), name, full)
+        log, cpu = lane.run_ngspice_cpu(os.path.join(run_dir, name), name, full)
+        cpu_s.append(cpu)
         return lane.parse_meas(log, lane.meas_names(lines), name)
 
     on = deck_job("replica", replica_deck())
@@ -222,7 +229,8 @@ def run_decks(run_dir, netlist_path, provided):
         diff = replica_driver_difference_ohm(*replica_point_ohm(point), drv_meas)
     except ValueError as err:
         lane.fail(f"figures: {err}")
-    return {"ku": ku, "kd": kd, "zout": zout, "diff": diff, "v_rcal": on["wired_rep_vrcal"]}
+    return {"ku": ku, "kd": kd, "zout": zout, "diff": diff, "v_rcal": on["wired_rep_vrcal"],
+            "cpu_s": sum(cpu_s)}
 
 
 def main():
@@ -259,6 +267,7 @@ def main():
         for name, d in zip(("p_high", "p_low", "n_high", "n_low"), r["diff"]):
             lane.figure(f"wired_diff_{name}{tag}_ohm", d)
         lane.figure(f"wired_replica_diff{tag}_ohm", worst_magnitude(r["diff"]))
+    lane.figure("wired_sim_cpu_s", sum(r["cpu_s"] for r in results.values()))
     say(f"{corner}: {n} wiring resistors of the rc extraction; max scales each by "
         f"{MAX_OVER_TARGET:.3f}, a bound above the kit's maximum; the search runs on an ideal "
         "comparator (the sign of the replica's drop less V(rcal))")

@@ -3,11 +3,16 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation (R1 to R11, and
 a second review whose case 1 held), and the first lane was reviewed once by reading its netlists
-and running four short decks (R12 to R14). Each finding has one row: the case that fails, its
-severity, the fix, the test or run that covers it, and the latest result. Results are from
-schematic simulations; "CI" is ``signoff run signoff/lane.toml`` as ``.ci/run`` calls it, here
-the run of commit 49bb238 on 2026-12-20, and "sim" a single bench run with
-``signoff sim signoff/lane.toml BENCH --corner CORNER``.
+and running four short decks (R12 to R14). The complete lane was reviewed once (R15 to R18), the
+architecture's revision 4 once by reading (R19 to R22), the tests once (R23, R24), and the drawn
+replica and wiring once (R25 to R29). Each
+finding has one row: the case that fails, its severity, the fix, the test or run that covers
+it, and the latest result. Results of R1 to R14 are from schematic simulations, "CI" being
+``signoff run signoff/lane.toml`` as ``.ci/run`` calls it in the run of commit 49bb238 on
+2026-12-20; "sim" is a single bench run with ``signoff sim CONFIG BENCH --corner CORNER``.
+R15 onwards name their runs in the row. R19 to R21 and R24 to R28 are not yet covered (the CI
+budget, the duty-cycle loop, the rebalanced leg and the repairs to the wiring measurement come
+with later work) and have no row yet.
 
 Severity: *high* breaks the link or a binding row at some corner; *medium* misstates a figure or
 leaves a failure unseen; *low* costs margin only.
@@ -164,3 +169,85 @@ leaves a failure unseen; *low* costs margin only.
      - CI: 44 / 40 / 44 decisions judged at tt / slow / fast, none wrong (4 within 2 mV at slow,
        printed apart); the fault with mode 1's inputs swapped gives 9 to 11 wrong decisions and is
        caught.
+   * - R15
+     - The calibration could not see the drawn output stage's wiring: one cut a level on each
+       leg's path (about 90 ohm a leg), a schematic replica, so the search still found 12 legs at
+       slow; zout with that wiring 58.6 to 60.2 ohm at every corner. Capacitance-only extraction
+       hid it.
+     - high
+     - The leg drawn once (layout/leg.tcl) with via arrays on every path, TopMetal1 supplies fed
+       from both ends, one pad tap a side; cal_rep drawn from the same leg and bus, force and
+       sense meeting at the tap's place; the zout bench runs on signoff's rc extraction of both,
+       which serves (it splits each leg's path, 12 s for sst_out), and on a copy with every wiring
+       resistor scaled by 20/9, a bound above the kit's maximum.
+     - signoff/sst_out.toml at tt, slow and fast: wired bench (rows wired_zout, wired_zout_max,
+       replica_tracking), wiring bench (rows leg_wiring, leg_match, common_path).
+     - sim of 9f3bee0: wired zout 51.4 to 51.7 / 49.9 to 50.6 / 49.4 to 50.6 ohm at tt / slow /
+       fast (counts 11, 13, 10), at the bound 48.9 to 49.2 / 48.6 to 51.6 / 48.0 to 51.5; driver
+       less replica at most 0.09 ohm (0.21 at the bound). The old layout and the schematic replica
+       gave 59.5 ohm at tt in the same bench. Leg wiring 9.84 ohm, spread 0.33, common path
+       0.39 ohm.
+   * - R16
+     - Single cuts carried a leg's 0.5 to 0.6 mA against the kit's 0.4 mA a cut; the pad bus and
+       supply stripes were never checked.
+     - high
+     - Via arrays sized on the current case of R22, wires from the kit's mA/um figures, the
+       nmos as 12 fingers of 0.8 um (0.33 mA a source strip), the rppd 2.8 um wide (eight
+       contacts a head, 0.7 mA/um); benches/wiring.py solves the drawn wiring as a network and
+       reports the worst current per contact, cut and um of metal and rppd.
+     - Row electromigration of signoff/sst_out.toml at every corner and of signoff/cal_rep.toml
+       (the replica's 6 mA and 3 mA paths); tests/test_wiring.py on drawn structures of known
+       cuts.
+     - sim of 9f3bee0: sst_out worst ratio 0.71 / 0.62 / 0.82 at tt / slow / fast (a pmos source
+       strip); the old layout gave 4.4 / 3.8 / 4.9. cal_rep 0.34 at every corner.
+   * - R17
+     - The 3 mA into rcal ran after calibration and the bench mirrors' references were not
+       counted: about 2.6 pJ/bit left out of the energy.
+     - medium
+     - cal_rep passes irc to rcal through a switch on cal_on (force at irc, sense at the rcal
+       pin, so the comparison does not see it); the README and the datasheet say what the energy
+       counts and that the bench's own bias references are outside the IP.
+     - cal bench at every corner: the run-state rcal current (row cal_rcal_off); cal_rep.toml
+       rows idle_current and rcal_current.
+     - sim of the cal bench: rcal current in run state 0.005 uA at tt, 0.041 uA at slow (3 mA
+       before); counts and decisions unchanged.
+   * - R18
+     - The model's eye width was scanned about the pulse's peak: 0.78 UI at tt against the
+       transistors' 0.95 at the same codes.
+     - low
+     - The scan is centred on the middle of the widest run of open phases, as the lane's
+       measurement is.
+     - tests/test_model_eye.py: a known-answer lobe with its peak at either end, which the old
+       scan fails; the lane bench prints model_eye_width_ui beside eye_width_ui.
+     - sim, blocks and lane at tt: model 0.953 UI, lane 0.953 UI (the old scan 0.781).
+   * - R22
+     - R16's largest leg current was understated: with N = 1 and a held bit a post leg pulls
+       against the main legs, 1.5 to 1.8 mA against 0.5 to 0.6.
+     - high
+     - Cuts, wires and the rppd sized on that case at 1.26 V.
+     - wiring bench: the case simulated at every corner on the extracted driver (N = 1, every leg
+       on, 1.26 V), each leg's current into the network; row electromigration.
+     - sim of 9f3bee0: the post leg carries 1.71 / 1.49 / 1.97 mA at tt / slow / fast.
+   * - R23
+     - The calibration's judges were untested or tested one way round: ``CAN_FAIL = ("open",)``,
+       ``margins[-1]`` for ``min`` and the sweeps' counts swapped all passed.
+     - medium
+     - The judging pulled out of the cal bench into plain functions; known-answer tests on fake
+       logs, the comparator's margin with the slower phase in each mode, a replica table of
+       unequal counts (tests/cases/replica_unequal.txt) both ways round.
+     - tests/test_lane.py (judge_case, cal_totals, check_both_sides), tests/test_cal.py,
+       tests/test_sweeps.py.
+     - Each named mutation, applied to a copy, fails at least one test (CAN_FAIL: 3 tests;
+       either margin's ``[-1]`` or ``[0]``: 2; counts swapped: 1).
+   * - R29
+     - The wired bench's replica decks hit a singular matrix under KLU (a gate fragment of the
+       extracted legs), gmin and source stepping failed and ngspice fell back to a transient
+       ramp: over 24 minutes a corner, so in a clean-clone CI run of 9f3bee0 on 6 cores the bench
+       passed its 30-minute time-out at every corner and sst_out ended SIGNOFF FAIL.
+     - medium
+     - The replica's decks keep KLU and add a 1 Tohm shunt on every node (``rshunt=1e12``, 1.2 pA
+       at the rail against the 6 mA read), with which dynamic gmin stepping finds each operating
+       point; the bench prints its CPU (wired_sim_cpu_s) and its time-out is twice its CPU on one
+       core, 12 minutes.
+     - signoff/sst_out.toml, wired bench at tt, slow and fast under ``taskset -c 0,1``.
+     - RESULT_R29

@@ -1,13 +1,14 @@
-"""Writes doc/sst_out_layout.png (make layout-plot) from build/gds/sst_out.gds, the block as
-layout/sst_out.tcl and layout/leg.tcl draw it (make layout): the whole block in the kit's layer
-colours, with its port labels."""
+"""Writes doc/CELL_layout.png (make layout-plot) from build/gds/CELL.gds, the block as
+layout/CELL.tcl and layout/leg.tcl draw it (make layout): the whole block in the kit's layer
+colours, with its port labels. CELL is sst_out unless given."""
 import os
 import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/gds/sst_out.gds"
-PNG = "doc/sst_out_layout.png"
+CELL = sys.argv[1] if len(sys.argv) > 1 else "sst_out"
+GDS = f"build/gds/{CELL}.gds"
+PNG = f"doc/{CELL}_layout.png"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 

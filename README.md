@@ -9,16 +9,19 @@ identical SST slices a side: the number of enabled slices sets the output impeda
 those, N carry the inverted post-cursor, which sets the 2-tap de-emphasis
 -20 lg(1 - N/Ku - N/Kd).
 
-State: every block is on transistors or in synthesisable RTL, and the output stage sst_out is
-drawn (Magic, from the kit's device generators), DRC-clean, LVS-matched and extracted back into
-every bench that carries it; the other blocks are schematics. The calibration (replica cal_rep,
-comparator cal_cmp, the search in tx_cal) finds the slice counts at each corner; the lane
-carries PRBS7 through pads and the 6 dB channel at tt, slow and fast on the counts and
-de-emphasis that the logic found; the link model (pulse responses from the transistor driver,
-peak-distortion and statistical eyes) agrees with the lane's eye within 4 %; the logic goes
-through the kit's stock OpenROAD flow with no violation and positive slack at its slow and fast
-corners. Open: sst_out's pad-node capacitance at tt and fast, out of reach within the leg's other
-budgets (Design failures, sst_out layout). signoff/pending lists every open item.
+State: every block is on transistors or in synthesisable RTL. The output stage sst_out and the
+replica cal_rep are drawn (Magic, from the kit's device generators) from one leg, drawn once, so
+that the replica carries exactly the driver's leg and via stacks; both are DRC-clean,
+LVS-matched and extracted back into every bench that carries them; the other blocks are
+schematics. The calibration (replica cal_rep, comparator cal_cmp, the search in tx_cal) finds the
+slice counts at each corner, also with the drawn wiring's resistance in replica and driver
+alike; the lane carries PRBS7 through pads and the 6 dB channel at tt, slow and fast on the
+counts and de-emphasis that the logic found; the link model (pulse responses from the
+transistor driver, peak-distortion and statistical eyes) agrees with the lane's eye within 4 %
+in height and 0.04 UI in width; the logic goes through the kit's stock OpenROAD flow with no
+violation and positive slack at its slow and fast corners. Open: sst_out's pad-node
+capacitance, over its 150 fF budget at every corner since the leg was re-drawn for the kit's
+current densities (Design failures, sst_out layout). signoff/pending lists every open item.
 
 ## Block diagram
 
@@ -30,8 +33,8 @@ budgets (Design failures, sst_out layout). signoff/pending lists every open item
    tx_seq (watchdog, sequence), tx_cal (searches), tx_slicemap    +--> [div5] --> ck300, ld
    | dq_e[4:0] dq_o[4:0]        | eu ed half mode phi1 phi2 strobe cal_on     ^ cmp
    v                            v                                             |
- [ser5 E] [ser5 O]  5:1       [cal_rep: replica leg, half leg, 3 mA sources] -> repup/repdn
-   |        |                                    rcal (100 ohm, off chip) --> [cal_cmp: self-zeroing
+ [ser5 E] [ser5 O]  5:1       [cal_rep: 16 + 16 of sst_out's legs, half legs, switches] -> repup/repdn
+   |        |              irc (3 mA) -> switch -> rcal (100 ohm, off chip) --> [cal_cmp: self-zeroing
  [rtm: em = latch(E, ck low), om = flop(O, ck rise), ep = latch(em, ck high), op = latch(om, ck low)]   switched-capacitor comparator]
    |                                   |
  [mux2 main a=em b=om] -> dm/dmb     [mux2 post a=op b=ep] -> dp/dpb  (dp = dm one UI earlier)
@@ -45,86 +48,97 @@ budgets (Design failures, sst_out layout). signoff/pending lists every open item
 
 ## Results
 
-"Extracted" marks a figure simulated with sst_out's extracted netlist (Magic, capacitance only)
-and every other block as a schematic with estimated wire loads; "schematic" one in which no
-drawn block takes part. "CI" is the CI run of commit 46f6e3c on 2026-12-20, on a clean clone
-with an empty HOME (`.ci/run`, that is `make test`: the layout built from source, 366 pytest
-tests passed, then `signoff run` on signoff/lane.toml), 3780 s wall. Its lane verdict: all 33
-rows met, the flow's three among them; its faults check failed because one planted fault
-(post_wrong_side) no longer applied to the driver file after a comment pass, so CI stopped
-before signoff/sst_out.toml. The fault was remade against the new lines in 20008b5, a test now
-checks that every fault applies, and on a clean clone of 20008b5 `signoff run
-signoff/lane.toml --only faults` and `signoff run signoff/sst_out.toml` gave the figures in the
-rows marked "check of 20008b5" (sst_out: SIGNOFF OPEN, DRC 0, LVS matched, its pad-capacitance
-row open as the pending list says, its layout fault caught). The counts are those that tx_cal found in Icarus on the
-replica table of the corner's cal_rep and cal_cmp decks; N is the de-emphasis that gave the
-model's largest 6 dB inner eye at those counts.
+"Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
+and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
+signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
+estimated wire loads. "CI" is the CI run of commit 9f3bee0 on 2026-12-21, on a clean clone with
+an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 520 pytest tests
+passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml).
+The counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep
+and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
+counts.
 
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 12 / 12, N 1 | 10 / 10, N 0 | schematic + RTL | CI, lane bench |
+| counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 13 / 13, N 1 | 10 / 10, N 0 | extracted + RTL | CI, lane bench |
 | PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | extracted | CI, lane bench |
 | bits compared | >= 127 | 127 | 127 | 127 | extracted | CI, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 629.1 mV | 574.9 mV | 643.3 mV | extracted | CI, lane bench |
-| far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.922 UI | 0.922 UI | extracted | CI, lane bench |
-| model eye height, error against the lane's | <= 20 % | 635.5 mV, 1.03 % | 596.1 mV, 3.68 % | 658.9 mV, 2.43 % | model on extracted pulses | CI, lane bench |
-| energy per bit at tt, all supplies and the logic | <= 10 pJ/bit | 6.45 | - | - | extracted | CI, lane bench |
+| far-end inner eye height | >= 200 mV at slow | 627.9 mV | 584.9 mV | 645.7 mV | extracted | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.906 UI | 0.922 UI | extracted | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 635.4 mV, 1.19 % | 606.8 mV, 3.75 % | 660.1 mV, 2.23 % | model on extracted pulses | CI, lane bench |
+| model eye width beside the lane's | printed | 0.953 UI | 0.938 UI | 0.906 UI | model on extracted pulses | CI, lane bench |
+| energy per bit at tt (parts below) | <= 10 pJ/bit | 6.43 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
-| - clock buffer, divider, serialisers, retiming, muxes (budget 1.0) | | 1.446 | | | extracted | CI, lane bench |
-| - pre-drivers (budget 1.33) | | 1.432 | | | extracted | CI, lane bench |
-| - SST legs, with the load current (budget 4.2) | | 2.670 | | | extracted | CI, lane bench |
-| - rest of tx_logic in run state, calibration blocks idle | | 0.797 | | | schematic | CI, lane bench |
-| energy of the data path (all but the rest of the logic) | printed | 5.65 | 4.99 | 5.80 | extracted | CI, lane bench |
-| output impedance at the counts found, each side high and low | 45..55 ohm | 50.07..50.21 ohm | 52.14..52.36 ohm | 48.85..49.73 ohm | extracted | CI, blocks bench |
-| the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 49.89..50.88 ohm | - | - | extracted | CI, blocks bench |
-| differential return loss at 1.5 GHz with the pad | >= 14 dB | 21.74 dB | 21.78 dB | 21.27 dB | extracted | CI, blocks bench |
-| largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 15.50 dB (N = 5 of 12) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |
-| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.034 dB | 0.060 dB | 0.020 dB | extracted | CI, blocks bench |
-| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.5 mV, 0.781 UI (N 1) | 596.1 mV, 0.813 UI (N 1) | 658.9 mV, 0.750 UI (N 0) | model on extracted pulses | CI, blocks bench |
-| model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.755 UI | 0.766 UI | 0.748 UI | model on extracted pulses | CI, blocks bench |
-| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | 151.9 fF (11 on) | 133.6 fF (12 on) | 171.6 fF (10 on) | extracted | check of 20008b5, sst_out pad bench |
-| sst_out DRC errors, LVS, area | 0, match | 0, match, 5725 um2 | | | layout | check of 20008b5, sst_out.toml |
-| calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 40 (4 within 2 mV, not judged) | 0 of 44 | schematic + RTL | CI, cal bench |
-| rcal open and shorted flagged by cal_fail | both | both | both | both | schematic + RTL | CI, cal bench |
+| - clock buffer, divider, serialisers, retiming, muxes (budget 1.0) | | 1.447 | | | extracted | CI, lane bench |
+| - pre-drivers (budget 1.33) | | 1.386 | | | extracted | CI, lane bench |
+| - SST legs, with the load current (budget 4.2) | | 2.692 | | | extracted | CI, lane bench |
+| - rest of tx_logic in run state, calibration blocks idle | | 0.797 | | | schematic + extracted cal_rep | CI, lane bench |
+| energy of the data path (all but the rest of the logic) | printed | 5.63 | 5.12 | 5.80 | extracted | CI, lane bench |
+| output impedance at the counts found, each side high and low | 45..55 ohm | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | extracted | CI, blocks bench |
+| the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.17..50.55 ohm | - | - | extracted | CI, blocks bench |
+| output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | WIRED_TT | WIRED_SLOW | WIRED_FAST | extracted with resistance | CI, wired bench of sst_out.toml |
+| the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | WIREDMAX_TT | WIREDMAX_SLOW | WIREDMAX_FAST | extracted with resistance | CI, wired bench |
+| driver less replica at the counts found, largest | <= 1 ohm | DIFF_TT | DIFF_SLOW | DIFF_FAST | extracted with resistance | CI, wired bench |
+| differential return loss at 1.5 GHz with the pad | >= 14 dB | 20.59 dB | 21.66 dB | 20.10 dB | extracted | CI, blocks bench |
+| largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 22.22 dB (N = 6 of 13) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |
+| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.039 dB | 0.068 dB | 0.022 dB | extracted | CI, blocks bench |
+| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.4 mV, 0.953 UI (N 1) | 606.8 mV, 0.938 UI (N 1) | 660.1 mV, 0.906 UI (N 0) | model on extracted pulses | CI, blocks bench |
+| model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.756 UI | 0.777 UI | 0.749 UI | model on extracted pulses | CI, blocks bench |
+| leg wiring, largest; spread between legs; common path (sst_out) | <= 11, 1, 0.5 ohm | LEGW | | | extracted layout (own network) | CI, wiring bench of sst_out.toml |
+| electromigration, worst ratio to the kit's limit (sst_out; post leg current) | <= 1 | EM_TT | EM_SLOW | EM_FAST | extracted layout at the simulated currents | CI, wiring bench |
+| electromigration, worst ratio (cal_rep: 6 mA and 3 mA paths) | <= 1 | 0.338 | 0.338 | 0.338 | extracted layout | CI, cal_rep.toml |
+| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | PADCAP_TT | PADCAP_SLOW | PADCAP_FAST | extracted with resistance | CI, pad bench of sst_out.toml |
+| sst_out, cal_rep: DRC errors, LVS, area | 0, match | SST_AREA | | | layout | CI, sst_out.toml, cal_rep.toml |
+| calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 41 (1 within 2 mV, not judged) | 0 of 43 (1 within 2 mV) | extracted + RTL | CI, cal bench |
+| rcal open and shorted flagged by cal_fail | both | both | both | both | extracted + RTL | CI, cal bench |
+| current into rcal in run state, after calibration | <= 10 uA | 0.005 uA | 0.041 uA | 0.001 uA | extracted | CI, cal bench |
+| cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | CALREP_IDLE | | | extracted with resistance | CI, cal_rep.toml |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 1099 s | 1000 s | 1194 s | extracted | CI, lane bench |
+| lane simulation, CPU time (design review R9) | printed | 1192 s | 1020 s | 1285 s | extracted | CI, lane bench |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.354 ns (1.08 V, 125 C) | 1.709 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.142 ns | 0.111 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
-| faults planted and caught | all | sst_out: 1 of 1; lane: each of the 3 patched runs failed its row, the check's clean comparison run unfinished when this was written | | | | check of 20008b5, faults |
+| faults planted and caught | all | FAULTS | | | | CI, faults |
 
-What the extracted output stage moved, against the schematic one with estimated wire loads: the
-CI run of 8c92043, the first with the layout, against that of e35f66f, the last before it (the
-analog figures of 46f6e3c equal those of 8c92043; only the logic's energy moved, by the slice
-map's added registers):
+What the output stage and replica drawn for resistance and current density moved, against the
+layout before them (the CI run of 46f6e3c, whose replica was a schematic):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| far-end inner eye height, schematic -> extracted | 629.8 -> 629.1 mV | 577.9 -> 574.9 mV | 645.0 -> 643.3 mV |
-| far-end inner eye width | 0.938 -> 0.953 UI | 0.922 -> 0.922 UI | 0.922 -> 0.922 UI |
-| output impedance | 50.07..50.21 -> 50.07..50.21 ohm | 52.14..52.36 -> 52.14..52.36 ohm | 48.85..49.73 -> 48.85..49.73 ohm |
-| differential return loss at 1.5 GHz | 22.39 -> 21.74 dB | 22.30 -> 21.78 dB | 21.99 -> 21.27 dB |
-| pad-node capacitance, worse side, 11 legs on (sst_leg bench) | 129 -> 152 fF | 135 -> 159 fF | 125 -> 147 fF |
-| energy per bit at tt | 6.364 -> 6.363 pJ | | |
+| counts found | 11 -> 11 | 12 -> 13 | 10 -> 10 |
+| far-end inner eye height | 629.1 -> 627.9 mV | 574.9 -> 584.9 mV | 643.3 -> 645.7 mV |
+| far-end inner eye width | 0.953 -> 0.938 UI | 0.922 -> 0.906 UI | 0.922 -> 0.922 UI |
+| output impedance (capacitance-only extraction) | 50.07..50.21 -> 50.12..50.28 ohm | 52.14..52.36 -> 48.76..49.39 ohm | 48.85..49.73 -> 48.00..49.08 ohm |
+| differential return loss at 1.5 GHz | 21.74 -> 20.59 dB | 21.78 -> 21.66 dB | 21.27 -> 20.10 dB |
+| pad-node capacitance at the calibrated count | 151.9 -> PADCAP_TT fF | 133.6 -> PADCAP_SLOW fF | 171.6 -> PADCAP_FAST fF |
+| energy per bit at tt | 6.452 -> 6.429 pJ | | |
 
-The extraction is capacitance only, so the output impedance cannot move; the wiring's resistance
-is estimated by hand in the design notes (Output stage layout). The pad-node capacitance grew
-by about 22 fF a side: each drain carries about 6 fF of wiring against the 1 fF estimated.
+At slow the leg reads 630 / 635 ohm (it read 621), so the search takes 13 legs, which brings the
+impedance down from 52.4 to 49.4 ohm. The output impedance in lane.toml is still measured on a
+capacitance-only extraction; the wired rows of sst_out.toml carry the resistance.
 
-The budgets of the energy's parts are the architecture's; the clocking and data-path part is
-over its 1.0 pJ/bit and the pre-drivers a little over theirs, while the total is within the
-limit. Eye plots (extracted): doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png; the
-bathtub of the statistical eye at slow (model): doc/bathtub_slow.png; sst_out's layout:
-doc/sst_out_layout.png; the channel's loss:
+The energy counts every supply of the IP in run state, through the compared bits: the gearbox's
+cells, the clock buffer and data path, the pre-drivers, the legs with their share of the load's
+current, and the rest of tx_logic (its cells and clock tree, simulated for 16 ck300 cycles)
+with the calibration blocks idle. No reference current flows in run state: cal_rep switches the
+bench's 6 mA currents and the 3 mA into rcal off with cal_on (0.005 uA into rcal at tt, above).
+It leaves out the bench's own bias references (the mirrors' 1 mA diode currents of
+benches/cal_sources.sp), which lie outside the IP, and the channel and receiver. The budgets of
+the parts are the architecture's; the clocking and data-path part is over its 1.0 pJ/bit and the
+pre-drivers a little over theirs, while the total is within the limit. Eye plots (extracted):
+doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png (from the CI run of 46f6e3c, before the
+re-drawn leg); the bathtub of the statistical eye at slow (model): doc/bathtub_slow.png; the
+layouts: doc/sst_out_layout.png and doc/cal_rep_layout.png; the channel's loss:
 doc/channel_loss.png; the training trace of the calibration: doc/training_trace.png. Block
 figures, the register map and the calibration are in the datasheet; the crossed corners in
 Crossed corners; the design-review findings and their tests in the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 
-Run the lane at typical on transistors and print its figures (about 30 CPU minutes: the lane
-deck and the logic's energy run side by side):
+Run the lane at typical on transistors and print its figures (about 50 CPU minutes: the
+replica and pulse decks, then the lane deck, 20 CPU minutes with KLU, and the logic's energy,
+25, side by side):
 
     make lane
 
@@ -162,15 +176,18 @@ and `make layout-plot`.
   map, synchronisers) and their synthesis.
 - benches/: the leaf benches, the calibration decks, the driver's near-end decks (generated by
   driver_decks.py), the lane and word decks, the channel, the bench script lane.py, the logic
-  bench logic.py, the measurement code measure.py; benches/gen/ generates the longer decks.
+  bench logic.py, the measurement code measure.py, the drawn wiring's network (wiring.py) and
+  the calibration with that wiring (wired.py); benches/gen/ generates the longer decks.
 - flow/: tx_logic through the kit's stock OpenROAD flow (config.mk, the SDC, the run script and
   the routed timing at each corner); `make flow` runs it in about 5 minutes.
-- layout/: sst_out's layout script (Magic, the kit's device generators), the EXTBlock step
-  and the layout plot's generator.
+- layout/: the leg drawn once (leg.tcl), the layout scripts of sst_out and cal_rep that place it
+  (Magic, the kit's device generators), the EXTBlock step and the layout plots' generator.
 - model/: the channel, the pulse-response eye, the statistical eye and the calibration search.
 - tests/: pytest, the logic's SystemVerilog benches, tests/cases/ (written here) and
   tests/faults/ (the planted faults, each a patch).
 - signoff/: lane.toml (the lane's configuration), lane.limits.toml (the specification's locked
-  rows), sst_out.toml (the drawn output stage: DRC, LVS, extraction, its pad-capacitance row
-  and its layout fault), pending (the open items).
+  rows), sst_out.toml (the drawn output stage: DRC, LVS, rc extraction, its pad-capacitance,
+  wiring, electromigration and wired-impedance rows, its layout fault), cal_rep.toml (the
+  drawn replica: DRC, LVS, its run-state currents and electromigration), pending (the open
+  items).
 - doc/: the datasheet, Design notes, Design failures, the review table, Crossed corners, plots.

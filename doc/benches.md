@@ -329,18 +329,20 @@ carries those currents.
 ## wired (signoff/sst_out.toml)
 
 benches/wired.py runs the calibration and the impedance with the wiring's resistance in the
-replica and in the driver alike, on signoff's rc extraction of both cells. Two DC sweeps of the
-count (0 to 16, through 1 kohm gate sources) give the replica's drops with the bench currents
-and rcal, half leg on and off; the half-on table goes to the logic's search in Icarus (the real
-tx_cal and tx_slicemap) with an ideal comparator, the sign of the drop less V(rcal). At the
-counts found, the driver's zout deck (the same deck as the blocks bench's) gives each side's
-impedance, and a DC deck forces the replica's 6 mA into each pad pin to read the driver's
-resistance there. All of it runs twice: on the rc netlist (the kit's target via resistance) and
+replica and in the driver alike, on signoff's rc extraction of both cells. A DC sweep of the
+count (0 to 16, through 1 kohm gate sources) gives the replica's drops with the bench currents,
+rcal and the half leg on; that table goes to the logic's search in Icarus (the real tx_cal and
+tx_slicemap) with an ideal comparator, the sign of the drop less V(rcal). At the counts found,
+the driver's zout deck (the same deck as the blocks bench's) gives each side's impedance, a DC
+deck forces the replica's 6 mA into each pad pin to read the driver's resistance there, and an
+operating point of the replica with the half leg off gives its side of that comparison. All of it runs twice: on the rc netlist (the kit's target via resistance) and
 on a copy with every wiring resistor scaled by 20/9, the ratio of the kit's maximum Via1 to
 Via4 resistance to its target; every other layer's maximum is closer to its target, so that
 copy bounds the maximum from above. Magic's rc extraction also counts the rppd head contacts,
 which the rppd's model holds, so both levels read about 5 ohm a leg high in replica and driver
-alike.
+alike. The replica's decks run KLU with a 1 Tohm shunt on every node (`rshunt`), which lets
+dynamic gmin stepping find each operating point; without the shunt KLU found the extracted
+replica singular and ngspice fell back to a transient ramp that took over 24 minutes a corner.
 
 | figure | definition |
 |---|---|
@@ -348,6 +350,7 @@ alike.
 | wired_zout_ohm (_max) | each side driving high and low, as zout_ohm (rows wired_zout, wired_zout_max) |
 | wired_diff_SIDE_STATE_ohm (_max) | the driver's resistance at the pad pin with 6 mA, less the replica's at the same count with the half leg off |
 | wired_replica_diff_ohm (_max) | the largest of those in magnitude (row replica_tracking) |
+| wired_sim_cpu_s | CPU seconds of the bench's ngspice runs, both levels |
 
 ## lane
 

@@ -22,7 +22,8 @@ Analog part (spice/tx_lane.sp with cal_rep and cal_cmp beside it):
 |---|---|---|
 | ckin_p, ckin_n | in | differential 1.5 GHz half-rate clock, AC-coupled inside (0.4 V peak-to-peak a side in the benches) |
 | padp, padn | out | differential pad, 50 ohm a side at the calibrated counts |
-| rcal | analog | off-chip 100 ohm 1 % resistor to vss, fed the bench's 3 mA; its drop is the calibration's reference |
+| irc | analog | the bench's 3 mA reference current, passed to rcal by a switch in cal_rep while cal_on is high; no current flows outside calibration |
+| rcal | analog | off-chip 100 ohm 1 % resistor to vss; its drop, sensed at this pin apart from the switch's current path, is the calibration's reference |
 | ical_up, ical_dn | analog | 6 mA bench currents into the pull-up replica and out of the pull-down replica (sources whose compliance ends at the rail), switched in cal_rep while cal_on is high |
 | vddd, vddc, vddp, vddtx | supply | 1.2 V: logic cells; clock buffer, divider, serialisers, retiming and muxes; pre-drivers; SST legs |
 | vss | supply | ground |

@@ -240,6 +240,17 @@ corner they came from, from schematic simulations unless an entry says extracted
   the logic's flow added (11 minutes beside the other benches, 4 alone) the CI run of 46f6e3c
   took 3780 s.
 
+- **The wired bench passed its 30-minute time-out at every corner** in a clean-clone CI run of
+  9f3bee0 on 6 cores, so sst_out ended SIGNOFF FAIL (the landing's run, on a quieter machine,
+  had finished). Cause: under KLU the extracted replica's first operating point met a singular
+  matrix at a gate fragment, gmin and source stepping failed, and ngspice fell back to a
+  transient ramp over the 18 counts. The default solver converges, but its sweep at tt took 289
+  CPU s here. Fix: KLU with a 1 Tohm shunt on every node (rshunt), with which dynamic gmin
+  stepping converges at each count: the tt sweep took 37 CPU s and read the default solver's
+  69 figures within 1 ppm. The whole bench then took 232 / 228 / 295 CPU s of
+  ngspice at tt / slow / fast (`signoff sim signoff/sst_out.toml wired`, one corner each), wired
+  zout 49.38 to 51.67 ohm, and its time-out is 12 minutes.
+
 ## sst_out layout (layout/sst_out.tcl, layout/leg.tcl)
 Pad-node capacitance, the worse side, with the count that calibration finds on (the pad bench
 of signoff/sst_out.toml, extracted; its budget is 150 fF a side). The schematic with no wiring
