@@ -182,11 +182,11 @@ leaves a failure unseen; *low* costs margin only.
        resistor scaled by 20/9, a bound above the kit's maximum.
      - signoff/sst_out.toml at tt, slow and fast: wired bench (rows wired_zout, wired_zout_max,
        replica_tracking), wiring bench (rows leg_wiring, leg_match, common_path).
-     - sim of 9f3bee0: wired zout 51.4 to 51.7 / 49.9 to 50.6 / 49.4 to 50.6 ohm at tt / slow /
+     - CI of 95855e6: wired zout 51.4 to 51.7 / 49.9 to 50.6 / 49.4 to 50.6 ohm at tt / slow /
        fast (counts 11, 13, 10), at the bound 48.9 to 49.2 / 48.6 to 51.6 / 48.0 to 51.5; driver
-       less replica at most 0.09 ohm (0.21 at the bound). The old layout and the schematic replica
-       gave 59.5 ohm at tt in the same bench. Leg wiring 9.84 ohm, spread 0.33, common path
-       0.39 ohm.
+       less replica at most 0.09 ohm (0.21 at the bound); leg wiring 9.84 ohm, spread 0.33, common
+       path 0.39 ohm. The old layout with the schematic replica gave 59.5 ohm at tt in the same
+       bench (a sim before 9f3bee0).
    * - R16
      - Single cuts carried a leg's 0.5 to 0.6 mA against the kit's 0.4 mA a cut; the pad bus and
        supply stripes were never checked.
@@ -198,7 +198,7 @@ leaves a failure unseen; *low* costs margin only.
      - Row electromigration of signoff/sst_out.toml at every corner and of signoff/cal_rep.toml
        (the replica's 6 mA and 3 mA paths); tests/test_wiring.py on drawn structures of known
        cuts.
-     - sim of 9f3bee0: sst_out worst ratio 0.71 / 0.62 / 0.82 at tt / slow / fast (a pmos source
+     - CI of 95855e6: sst_out worst ratio 0.71 / 0.62 / 0.82 at tt / slow / fast (a pmos source
        strip); the old layout gave 4.4 / 3.8 / 4.9. cal_rep 0.34 at every corner.
    * - R17
      - The 3 mA into rcal ran after calibration and the bench mirrors' references were not
@@ -227,7 +227,7 @@ leaves a failure unseen; *low* costs margin only.
      - Cuts, wires and the rppd sized on that case at 1.26 V.
      - wiring bench: the case simulated at every corner on the extracted driver (N = 1, every leg
        on, 1.26 V), each leg's current into the network; row electromigration.
-     - sim of 9f3bee0: the post leg carries 1.71 / 1.49 / 1.97 mA at tt / slow / fast.
+     - CI of 95855e6: the post leg carries 1.71 / 1.48 / 1.97 mA at tt / slow / fast.
    * - R23
      - The calibration's judges were untested or tested one way round: ``CAN_FAIL = ("open",)``,
        ``margins[-1]`` for ``min`` and the sweeps' counts swapped all passed.
@@ -250,4 +250,8 @@ leaves a failure unseen; *low* costs margin only.
        point; the bench prints its CPU (wired_sim_cpu_s) and its time-out is twice its CPU on one
        core, 12 minutes.
      - signoff/sst_out.toml, wired bench at tt, slow and fast under ``taskset -c 0,1``.
-     - RESULT_R29
+     - ``taskset -c 0,1 signoff run signoff/sst_out.toml`` on 95855e6: the wired bench took 183 /
+       208 / 223 s wall at slow / tt / fast, 12-minute time-out, every row met (the whole
+       configuration 15.7 minutes); CI of 95855e6 on 8 cores: wired_sim_cpu_s 318 / 210 / 287 at
+       tt / slow / fast, wired zout 49.38 to 51.67 ohm, 47.98 to 51.61 at the bound, tracking
+       within 0.093 ohm.

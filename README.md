@@ -20,7 +20,7 @@ counts and de-emphasis that the logic found; the link model (pulse responses fro
 transistor driver, peak-distortion and statistical eyes) agrees with the lane's eye within 4 %
 in height and 0.04 UI in width; the logic goes through the kit's stock OpenROAD flow with no
 violation and positive slack at its slow and fast corners. Open: sst_out's pad-node
-capacitance, over its 150 fF budget at every corner since the leg was re-drawn for the kit's
+capacitance, over its 150 fF budget at tt and fast since the leg was re-drawn for the kit's
 current densities (Design failures, sst_out layout). signoff/pending lists every open item.
 
 ## Block diagram
@@ -51,9 +51,12 @@ current densities (Design failures, sst_out layout). signoff/pending lists every
 "Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
 and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
 signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
-estimated wire loads. "CI" is the CI run of commit 9f3bee0 on 2026-12-21, on a clean clone with
+estimated wire loads. "CI" is the CI run of commit 95855e6 on 2026-12-21, on a clean clone with
 an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 520 pytest tests
-passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml).
+passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
+5773 s wall on 8 cores. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS, 34 of 34 rows
+met and 3 of 3 faults caught; sst_out SIGNOFF OPEN, every row met but the pending pad
+capacitance. The lane's figures repeat those of the CI run of 9f3bee0 to the digits printed.
 The counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep
 and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts.
@@ -76,30 +79,31 @@ counts.
 | energy of the data path (all but the rest of the logic) | printed | 5.63 | 5.12 | 5.80 | extracted | CI, lane bench |
 | output impedance at the counts found, each side high and low | 45..55 ohm | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | extracted | CI, blocks bench |
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.17..50.55 ohm | - | - | extracted | CI, blocks bench |
-| output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | WIRED_TT | WIRED_SLOW | WIRED_FAST | extracted with resistance | CI, wired bench of sst_out.toml |
-| the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | WIREDMAX_TT | WIREDMAX_SLOW | WIREDMAX_FAST | extracted with resistance | CI, wired bench |
-| driver less replica at the counts found, largest | <= 1 ohm | DIFF_TT | DIFF_SLOW | DIFF_FAST | extracted with resistance | CI, wired bench |
+| output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.42..51.67 ohm (Ku = Kd = 11) | 49.91..50.64 ohm (13 / 13) | 49.38..50.56 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
+| the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | 48.91..49.24 ohm (12 / 12) | 48.63..51.61 ohm (13 / 14) | 47.98..51.49 ohm (10 / 11) | extracted with resistance | CI, wired bench |
+| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 12 minutes | 318 s | 210 s | 287 s | extracted with resistance | CI, wired bench |
+| driver less replica at the counts found, largest | <= 1 ohm | 0.089 ohm (0.196 at x 20/9) | 0.093 ohm (0.207) | 0.086 ohm (0.190) | extracted with resistance | CI, wired bench |
 | differential return loss at 1.5 GHz with the pad | >= 14 dB | 20.59 dB | 21.66 dB | 20.10 dB | extracted | CI, blocks bench |
 | largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 22.22 dB (N = 6 of 13) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |
 | largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.039 dB | 0.068 dB | 0.022 dB | extracted | CI, blocks bench |
 | model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.4 mV, 0.953 UI (N 1) | 606.8 mV, 0.938 UI (N 1) | 660.1 mV, 0.906 UI (N 0) | model on extracted pulses | CI, blocks bench |
 | model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.756 UI | 0.777 UI | 0.749 UI | model on extracted pulses | CI, blocks bench |
-| leg wiring, largest; spread between legs; common path (sst_out) | <= 11, 1, 0.5 ohm | LEGW | | | extracted layout (own network) | CI, wiring bench of sst_out.toml |
-| electromigration, worst ratio to the kit's limit (sst_out; post leg current) | <= 1 | EM_TT | EM_SLOW | EM_FAST | extracted layout at the simulated currents | CI, wiring bench |
+| leg wiring, largest; spread between legs; common path (sst_out) | <= 11, 1, 0.5 ohm | 9.84, 0.33, 0.39 ohm (17.61, 0.39, 0.45 at the kit's maximum figures) | the same | the same | extracted layout (own network) | CI, wiring bench of sst_out.toml |
+| electromigration, worst ratio to the kit's limit (sst_out; post leg current) | <= 1 | 0.712 (post leg 1.71 mA) | 0.616 (1.48 mA) | 0.820 (1.97 mA) | extracted layout at the simulated currents | CI, wiring bench |
 | electromigration, worst ratio (cal_rep: 6 mA and 3 mA paths) | <= 1 | 0.338 | 0.338 | 0.338 | extracted layout | CI, cal_rep.toml |
-| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | PADCAP_TT | PADCAP_SLOW | PADCAP_FAST | extracted with resistance | CI, pad bench of sst_out.toml |
-| sst_out, cal_rep: DRC errors, LVS, area | 0, match | SST_AREA | | | layout | CI, sst_out.toml, cal_rep.toml |
+| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | 186.9 fF (11 on) | 139.2 fF (13 on; 166.4 with 12 on in CI) | 208.6 fF (10 on) | extracted with resistance | CI, pad bench of sst_out.toml; slow with 13 on: sim of 95855e6 |
+| sst_out, cal_rep: DRC errors, LVS, area | 0, match | 0, match (both); sst_out 6690 um2, cal_rep 10508 um2 | | | layout | CI, sst_out.toml, cal_rep.toml |
 | calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 41 (1 within 2 mV, not judged) | 0 of 43 (1 within 2 mV) | extracted + RTL | CI, cal bench |
 | rcal open and shorted flagged by cal_fail | both | both | both | both | extracted + RTL | CI, cal bench |
 | current into rcal in run state, after calibration | <= 10 uA | 0.005 uA | 0.041 uA | 0.001 uA | extracted | CI, cal bench |
-| cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | CALREP_IDLE | | | extracted with resistance | CI, cal_rep.toml |
+| cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | 0.043 uA, 0.005 uA | 0.336 uA, 0.040 uA | 0.034 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 1192 s | 1020 s | 1285 s | extracted | CI, lane bench |
+| lane simulation, CPU time (design review R9) | printed | 1010 s | 871 s | 1091 s | extracted | CI, lane bench |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.354 ns (1.08 V, 125 C) | 1.709 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.142 ns | 0.111 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
-| faults planted and caught | all | FAULTS | | | | CI, faults |
+| faults planted and caught | all | lane: 3 of 3 (post_wrong_side, cal_cmp_mode1_swapped, tx_cal_wrong_way); sst_out: 1 of 1 (strap_missing) | | | | CI, faults |
 
 What the output stage and replica drawn for resistance and current density moved, against the
 layout before them (the CI run of 46f6e3c, whose replica was a schematic):
@@ -111,7 +115,7 @@ layout before them (the CI run of 46f6e3c, whose replica was a schematic):
 | far-end inner eye width | 0.953 -> 0.938 UI | 0.922 -> 0.906 UI | 0.922 -> 0.922 UI |
 | output impedance (capacitance-only extraction) | 50.07..50.21 -> 50.12..50.28 ohm | 52.14..52.36 -> 48.76..49.39 ohm | 48.85..49.73 -> 48.00..49.08 ohm |
 | differential return loss at 1.5 GHz | 21.74 -> 20.59 dB | 21.78 -> 21.66 dB | 21.27 -> 20.10 dB |
-| pad-node capacitance at the calibrated count | 151.9 -> PADCAP_TT fF | 133.6 -> PADCAP_SLOW fF | 171.6 -> PADCAP_FAST fF |
+| pad-node capacitance at the calibrated count | 151.9 -> 186.9 fF | 133.6 -> 139.2 fF (13 on) | 171.6 -> 208.6 fF |
 | energy per bit at tt | 6.452 -> 6.429 pJ | | |
 
 At slow the leg reads 630 / 635 ohm (it read 621), so the search takes 13 legs, which brings the
@@ -149,9 +153,9 @@ pytest, then `signoff run` on every configuration in signoff/):
 
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
 `.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
-on this machine's 8 cores it took 63 minutes (3780 s), over its 30-minute aim: the extracted
-output stage made the lane and blocks benches about half as slow again, and the logic's flow
-takes 11 minutes beside them (4 alone) (Design failures, CI run time).
+on this machine's 8 cores it took 96 minutes (5773 s wall, 569 CPU minutes), far over its
+30-minute aim, and a 2-core machine would need several hours: the lane's rows took 3371 s of
+it and the planted faults, which rerun the cal bench, 1730 s (Design failures, CI run time).
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
 the crossed corners, recorded in Crossed corners), the sweeps of sweeps.mk (`make

@@ -11,8 +11,10 @@ extracted layout (the other blocks schematics with estimated wire loads), "schem
 drawn block takes part, RTL for the logic in Icarus. "CI" is the CI run of commit 8c92043 on
 2026-12-20, the first with the extracted output stage; the CI run of 46f6e3c repeated every
 analog figure to the digits printed and adds the logic's flow and its energy after the slice
-map's added registers (README, Results). "sim" is one bench at one corner with
-`signoff sim signoff/lane.toml BENCH --corner C`.
+map's added registers. The driver, the lane, the output stage's layout and the replica's are
+from the CI run of 95855e6 on 2026-12-21, after sst_out was re-drawn for its wiring's
+resistance and current density and cal_rep drawn from the same leg (README, Results). "sim" is
+one bench at one corner with `signoff sim CONFIG BENCH --corner C`.
 
 ## Pins
 
@@ -172,23 +174,25 @@ value always arrives.
 ## Calibration accuracy
 
 The search ends on whole counts, so the impedance after calibration sits within half a count
-step of 50 ohm plus the comparator's offset and the replica's match to the legs (CI, blocks and
-cal benches: replica and comparator schematic, the search in Icarus, and the impedance rows with
-sst_out extracted):
+step of 50 ohm plus the comparator's offset and the replica's match to the legs (CI run of
+95855e6, blocks and cal benches: cal_rep and sst_out extracted, the comparator a schematic, the
+search in Icarus):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| V(rcal), 3 mA into 100 ohm | 299.9 mV | 299.9 mV | 300.0 mV | |
+| V(rcal), 3 mA into 100 ohm | 299.9 mV | 299.8 mV | 300.0 mV | |
 | comparator trip point, mode 0 / mode 1 (staircase of 0.5 mV steps) | -0.25 / -0.25 mV | -0.25 / -0.25 mV | -0.75 / -0.75 mV | within 2 mV |
-| counts found, Kd / Ku | 11 / 11 | 12 / 12 | 10 / 10 | 8..16 |
-| output impedance at those counts, each side high and low | 50.07..50.21 ohm | 52.14..52.36 ohm | 48.85..49.73 ohm | 45..55 ohm |
-| 8 mismatch samples, each calibrating itself (seeds 1..8) | 49.89..50.88 ohm, all at 11 / 11 | - | - | 45..55 ohm |
-| rcal 120 / 80 ohm: counts found | 9 / 14 | 10 / 16 | 8 / 12 | |
-| rcal open, shorted (1 ohm) | cal_fail, 11 legs | cal_fail, 11 legs | cal_fail, 11 legs | flagged |
-| decisions of cal_cmp on cal_rep against the replica's sign, wrong | 0 of 44 | 0 of 40 (4 within 2 mV, not judged) | 0 of 44 | 0 |
+| counts found, Kd / Ku | 11 / 11 | 13 / 13 | 10 / 10 | 8..16 |
+| output impedance at those counts, each side high and low | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | 45..55 ohm |
+| 8 mismatch samples, each calibrating itself (seeds 1..8) | 50.17..50.55 ohm, all at 11 / 11 | - | - | 45..55 ohm |
+| rcal 120 / 80 ohm: counts found | 9 / 14 | 11 / 16 | 8 / 12 | |
+| rcal open, shorted (1 ohm) | cal_fail | cal_fail | cal_fail | flagged |
+| decisions of cal_cmp on cal_rep against the replica's sign, wrong | 0 of 44 | 0 of 41 (1 within 2 mV, not judged) | 0 of 43 (1 within 2 mV) | 0 |
+| current into rcal in run state (cal_on low) | 0.005 uA | 0.041 uA | 0.001 uA | 10 uA |
 
-The mismatch samples read from 0.18 ohm below to 0.67 ohm above the nominal of the same side and
-level, and every sample's mean lies above it: the kit's rppd mismatch model draws its
+The impedance with the wiring's resistance in replica and driver is in Output stage and replica
+layout, below. The mismatch samples read 50.17 to 50.55 ohm against the nominal's 50.12 to
+50.28, and every sample's mean lies above the nominal's: the kit's rppd mismatch model draws its
 multipliers with a mean of one standard deviation (design notes, Calibration), a fifth of a
 count step at 11 legs, which whole counts do not take up. The crossed corners are in Crossed
 corners.
@@ -225,66 +229,93 @@ from make crossed before the layout (Crossed corners, Runs; schematic throughout
 | sst_out | count needed (leg / 50 ohm), up / down | 11.0 / 11.0 | 12.4 / 12.4 | 9.7 / 9.9 | 12.1 / 11.9 | 10.0 / 10.6 | 8..16 |
 | sst_out | pad-node capacitance, 11 legs on | 152 fF | 159 fF | 147 fF | 131 fF | 130 fF | <= 150 fF |
 
-With 9 legs on the pad-node capacitance is 201 fF at tt (sst_leg bench, extracted). At the
-count that calibration finds (sst_out's pad bench) it is 151.9 / 133.6 / 171.6 fF at tt / slow
-/ fast: over the 150 fF budget at tt and fast, and open (Output stage layout, below).
+The sst_out rows are of the first layout. With 9 legs on its pad-node capacitance is 201 fF at
+tt (sst_leg bench, extracted). The re-drawn leg reads 549.0 / 630.1 / 478.8 ohm pulling up and
+549.4 / 635.4 / 488.6 ohm pulling down at tt / slow / fast, rppd 86.0 % at tt (sst_leg bench,
+extracted, a sim of 9f3bee0), so slow needs 13 legs. Its pad node at the calibrated count is in
+Output stage layout, below.
 
 ## Driver at the counts found (blocks bench, near-end pad into 100 ohm with 200 fF pads, extracted)
 
-CI run's blocks bench, at the counts that tx_cal found at each corner:
+Blocks bench of the CI run of 95855e6, at the counts that tx_cal found at each corner. Its
+output stage is extracted with capacitance only; the impedance with the wiring's resistance is
+in Output stage layout, below.
 
-| figure | tt (11 / 11) | slow (12 / 12) | fast (10 / 10) | limit |
+| figure | tt (11 / 11) | slow (13 / 13) | fast (10 / 10) | limit |
 |---|---|---|---|---|
-| output impedance, P and N side, driving high and low | 50.21, 50.07 ohm | 52.14, 52.36 ohm | 48.85, 49.73 ohm | 45..55 ohm |
-| differential return loss at 1.5 GHz | 21.74 dB | 21.78 dB | 21.27 dB | >= 14 dB |
-| de-emphasis at the largest N (clamp) | 20.79 dB (N 5) | 15.50 dB (N 5) | 13.96 dB (N 4) | span >= 6 dB |
-| largest |error| against the slice-ratio value, N = 0 to the clamp | 0.034 dB | 0.060 dB | 0.020 dB | <= 0.5 dB |
-| model PRBS7 eye through 6 dB at N = 0, 1, 2 | 621.7, 635.5, 515.9 mV | 572.4, 596.1, 498.7 mV | 658.9, 656.9, 525.0 mV | |
+| output impedance, P and N side, driving high and low | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | 45..55 ohm |
+| differential return loss at 1.5 GHz | 20.59 dB | 21.66 dB | 20.10 dB | >= 14 dB |
+| de-emphasis at the largest N (clamp) | 20.79 dB (N 5) | 22.22 dB (N 6) | 13.96 dB (N 4) | span >= 6 dB |
+| largest |error| against the slice-ratio value, N = 0 to the clamp | 0.039 dB | 0.068 dB | 0.022 dB | <= 0.5 dB |
+| model PRBS7 eye through 6 dB at N = 0, 1, 2 | 619.4, 635.4, 515.2 mV | 584.3, 606.8, 523.5 mV | 660.1, 659.7, 527.3 mV | |
 | best N through 6 dB / 9 dB (model) | 1 / 1 | 1 / 2 | 0 / 1 | |
-| model eye at the best N, 6 dB: height, width | 635.5 mV, 0.781 UI | 596.1 mV, 0.813 UI | 658.9 mV, 0.750 UI | >= 200 mV, >= 0.6 UI |
-| model eye width at 1e-12 through 9 dB (estimate) | 0.755 UI | 0.766 UI | 0.748 UI | >= 0.3 UI (stretch) |
+| model eye at the best N, 6 dB: height, width | 635.4 mV, 0.953 UI | 606.8 mV, 0.938 UI | 660.1 mV, 0.906 UI | >= 200 mV, >= 0.6 UI |
+| model eye width at 1e-12 through 9 dB (estimate) | 0.756 UI | 0.777 UI | 0.749 UI | >= 0.3 UI (stretch) |
 
 The 1e-12 width is an estimate from the statistical eye with 2 ps rms jitter and 2 mV rms
 noise, both Gaussian; the transistor runs compare 127 bits and prove no error rate.
 
-## Lane (CI run, lane bench: PRBS7 through pads and the 6 dB channel, extracted)
+## Lane (lane bench of the CI run of 95855e6: PRBS7 through pads and the 6 dB channel, extracted)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | bit errors in 127 compared | 0 | 0 | 0 | 0 |
-| inner eye height, width | 629.1 mV, 0.953 UI | 574.9 mV, 0.922 UI | 643.3 mV, 0.922 UI | >= 200 mV, 0.6 UI at slow |
+| inner eye height, width | 627.9 mV, 0.938 UI | 584.9 mV, 0.906 UI | 645.7 mV, 0.922 UI | >= 200 mV, 0.6 UI at slow |
+| model eye width beside it (the scan centred on the eye) | 0.953 UI | 0.938 UI | 0.906 UI | |
 | bench din changes, nearest wclk rising edge | 2.67 ns | 2.42 ns | 2.85 ns | |
 | latency, wclk capture to the far-end pad (channel included) | 13.1 UI | 13.9 UI | 12.6 UI | |
-| energy per bit: gearbox, clocking and data path, pre-drivers, legs | 0.107, 1.446, 1.432, 2.670 pJ | 0.095, 1.251, 1.334, 2.306 pJ | 0.122, 1.686, 1.529, 2.458 pJ | |
-| rest of tx_logic in run state (schematic, the kit's cells; CI run of 46f6e3c) | 0.797 pJ | - | - | |
-| total (CI run of 46f6e3c) | 6.452 pJ/bit | 4.985 (data path) | 5.795 (data path) | <= 10 pJ/bit at tt |
+| energy per bit: gearbox, clocking and data path, pre-drivers, legs | 0.107, 1.447, 1.386, 2.692 pJ | 0.095, 1.251, 1.376, 2.397 pJ | 0.122, 1.687, 1.483, 2.505 pJ | |
+| rest of tx_logic in run state (the kit's cells, calibration blocks idle) | 0.797 pJ | - | - | |
+| total | 6.429 pJ/bit | 5.119 (data path) | 5.797 (data path) | <= 10 pJ/bit at tt |
+
+The energy counts every supply of the IP in run state. No reference current flows then: cal_rep
+switches the bench's 6 mA currents and the 3 mA into rcal off with cal_on (0.005 / 0.041 /
+0.001 uA into rcal at tt / slow / fast, cal bench). The bench's own bias references, which lie
+outside the IP, are not counted.
 
 The lane bench releases rstn 3.95 ns after the clock starts. At ss, 1.14 V, -40 C clkbuf drops
 the first rising edge after the clock starts while its AC-coupled input settles, and runs
 steadily from the third (crossed corners); rstn should be released after the clock has run.
 
-## Output stage layout (sst_out, extracted)
+## Output stage and replica layout (sst_out, cal_rep, extracted)
 
-Drawn by layout/sst_out.tcl (Magic, the kit's device generators); signoff/sst_out.toml in the
-CI run: DRC 0 errors (the kit's KLayout deck; antenna and density rules not run), LVS matched
-(netgen, 164 devices and ports, 100 nets), extraction capacitance only.
+One leg is drawn once (layout/leg.tcl) and placed by both layout/sst_out.tcl and
+layout/cal_rep.tcl (Magic, the kit's device generators), with via arrays on every path that
+carries a leg's current. signoff/sst_out.toml and signoff/cal_rep.toml in the CI run of 95855e6:
+DRC 0 errors for both (the kit's KLayout deck; antenna and density rules not run), LVS matched
+(netgen: sst_out 164 devices and 100 nets, cal_rep 186 devices and 95 nets), extraction with
+the wiring's resistance.
 
-| figure | value |
-|---|---|
-| size, area | 146.8 x 39.0 um, 5725 um2 |
-| legs | 16 a side in one row, 8.8 um pitch; side n the mirror of side p |
-| pins | pg_*, ng_*: Metal2 at the outer edge beside their leg (side p at the bottom, side n at the top); padp, padn: Metal5 pad buses, 1.5 x 133 um; vss, vdd: TopMetal1 straps at the left and right edges, joined to 1.8 um stripes over the NMOS and PMOS rows |
-| wiring on each leg's drain node, on each pad bus | about 6 fF; 16.7 fF |
-| pad bus resistance (by hand, not extracted) | 7.8 ohm end to end; about 0.7 ohm in series with a side fed at the bus's middle |
+| figure | sst_out | cal_rep |
+|---|---|---|
+| size, area | 150.4 x 44.5 um, 6690 um2 | 158.9 x 66.1 um, 10508 um2 |
+| legs | 16 a side in one row, 8.8 um pitch; side n the mirror of side p | 32 of sst_out's legs, 16 a row on its pitch, and a half leg at the end of each row |
+| pad connection | one tap at the middle of each TopMetal1 pad bus (padp, padn) | force and sense meet at the tap's place on each bus (repup, repdn) |
+| supplies | TopMetal1 stripes over the nmos and pmos rows, fed from both ends | the same |
 
-| pad-node capacitance, worse side, calibrated count on (pad bench) | tt (11 on) | slow (12 on) | fast (10 on) | limit |
+| figure (wiring bench, kit's target figures) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| extracted | 151.9 fF | 133.6 fF | 171.6 fF | <= 150 fF |
-| schematic with no wiring (sim of the pad bench with --schematic) | 108.6 fF | 95.0 fF | 123.8 fF | |
+| largest leg wiring; spread between legs; common path | 9.84, 0.33, 0.39 ohm | the same | the same | 11, 1, 0.5 ohm |
+| the same at the kit's maximum figures | 17.61, 0.39, 0.45 ohm | the same | the same | |
+| largest DC leg current (N = 1, a held bit, 1.26 V) | 1.71 mA | 1.48 mA | 1.97 mA | |
+| worst current over the kit's limit, sst_out; cal_rep | 0.712; 0.338 | 0.616; 0.338 | 0.820; 0.338 | 1 |
 
-The row is open at tt and fast: the off legs' drain junctions take most of the budget (Design
-failures, sst_out layout). The extracted figures elsewhere in this datasheet are from the same
-layout.
+| figure (wired bench, rc extraction of both cells) | tt | slow | fast | limit |
+|---|---|---|---|---|
+| counts found on the wired replica | 11 / 11 | 13 / 13 | 10 / 10 | 8..16 |
+| output impedance, each side high and low | 51.42..51.67 ohm | 49.91..50.64 ohm | 49.38..50.56 ohm | 45..55 ohm |
+| the same with every wiring resistor x 20/9 (counts) | 48.91..49.24 ohm (12 / 12) | 48.63..51.61 ohm (13 / 14) | 47.98..51.49 ohm (10 / 11) | 45..55 ohm |
+| driver less replica at the counts found, largest | 0.089 ohm | 0.093 ohm | 0.086 ohm | 1 ohm |
+
+| pad-node capacitance, worse side, calibrated count on (pad bench) | tt (11 on) | slow (13 on) | fast (10 on) | limit |
+|---|---|---|---|---|
+| extracted with resistance | 186.9 fF | 139.2 fF | 208.6 fF | <= 150 fF |
+
+The pad-node capacitance at tt and fast is from the CI run of 95855e6; at slow from a sim of
+the pad bench with 13 legs on, the count that calibration now finds there (the CI run, with 12
+on, read 166.4 fF). The row is open at tt and fast: the off legs' drain junctions and the
+wiring that the current densities need take more than the budget (Design failures, sst_out
+layout).
 
 ## Logic implementation (tx_logic, flow bench of the CI run of 46f6e3c)
 
@@ -322,8 +353,8 @@ netlist), not this routed one.
   ladders in ngspice (benches/channel_plot.py, make plots).
 - doc/eye_tt.png, doc/eye_slow.png, doc/eye_fast.png: far-end eyes of the lane bench, extracted
   (benches/eye_plot.py on the CI run's lane.raw at each corner).
-- doc/sst_out_layout.png: sst_out's layout, both sides, with its pins (layout/plot.py, make
-  layout-plot).
+- doc/sst_out_layout.png, doc/cal_rep_layout.png: the layouts of sst_out and cal_rep with
+  their pins (layout/plot.py, make layout-plot).
 - doc/training_trace.png: the two searches of tx_cal in the logic bench (RTL in Icarus) on the
   replica table of each corner, which make cal-tables writes from the cal_rep and cal_cmp decks,
   schematic (benches/training_plot.py, make training-plot).

@@ -249,7 +249,10 @@ corner they came from, from schematic simulations unless an entry says extracted
   stepping converges at each count: the tt sweep took 37 CPU s and read the default solver's
   69 figures within 1 ppm. The whole bench then took 232 / 228 / 295 CPU s of
   ngspice at tt / slow / fast (`signoff sim signoff/sst_out.toml wired`, one corner each), wired
-  zout 49.38 to 51.67 ohm, and its time-out is 12 minutes.
+  zout 49.38 to 51.67 ohm, and its time-out is 12 minutes. Under `taskset -c 0,1` the whole of
+  signoff/sst_out.toml took 15.7 minutes, the wired bench 183 to 223 s a corner. The clean-clone
+  CI run of 95855e6 took 5773 s on 8 cores (the lane's rows 3371 s, its faults 1730 s), against
+  6886 s for 9f3bee0.
 
 ## sst_out layout (layout/sst_out.tcl, layout/leg.tcl)
 Pad-node capacitance, the worse side, with the count that calibration finds on (the pad bench
@@ -355,7 +358,8 @@ fast), then pad capacitance again (pad bench, rc extraction). Each layout passed
   tt (sst_leg bench, extracted). A leg pitch of 8.2 um (about 1 fF of bus) broke NBL.b, wells
   1.16 um apart against 1.5; the pitch stays 8.8 um.
 - **Open: pad node at 186.9 / 166.4 / 208.6 fF at tt / slow / fast** against 150 (pad bench,
-  extracted with resistance). The devices alone give 110.9 at tt (the first redraw's netlist
+  extracted with resistance). The slow figure had 12 legs on; with the 13 that calibration finds
+  there since the redraw it is 139.2 fF (sim of 95855e6), so tt and fast stay open. The devices alone give 110.9 at tt (the first redraw's netlist
   without its wiring capacitors, a scratch run). Of the rest, the
   TopMetal1 bus is about 13 fF (its edges' fringe to the substrate, 10 fF, does not shrink with
   its width, and 0.5 ohm of common path holds the width), and each fF of drain wiring costs about
