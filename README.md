@@ -56,7 +56,7 @@ an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 5
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
 5773 s wall on 8 cores. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS, 34 of 34 rows
 met and 3 of 3 faults caught; sst_out SIGNOFF OPEN, every row met but the pending pad
-capacitance. The lane's figures repeat those of the CI run of 9f3bee0 to the digits printed.
+capacitance.
 The counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep
 and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts.
