@@ -53,6 +53,11 @@ def scaled_netlist(text, factor):
     return "\n".join(out) + "\n", n
 
 
+def fell_back_to_transient(log):
+    """True where the log shows ngspice's transient ramp in place of an operating point."""
+    return TRANSIENT_FALLBACK.lower() in log.lower()
+
+
 def enable_sources(prefix, vdd_node):
     """Thermometer enables from the swept count, each through 1 kohm (a cell's output): leg i is
     off at counts up to i and on from i + 1, rising linearly between. A step would be the same at
@@ -78,8 +83,11 @@ START_GUESS = ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0"
 
 # klu with a 1 Tohm shunt on every node (1.2 pA at the rail against the 6 mA read): without the
 # shunt klu found the extracted replica singular, gmin and source stepping failed and ngspice
-# fell back to a transient ramp, over 24 minutes a corner; the default solver took 224 CPU s
+# fell back to a transient ramp, over 24 minutes a corner; the default solver took 289 CPU s at tt
 REPLICA_OPTIONS = ".options klu rshunt=1e12"
+
+# ngspice's note when no stepping method found the operating point
+TRANSIENT_FALLBACK = "Transient op started"
 
 
 def replica_deck():
@@ -207,6 +215,8 @@ def run_decks(run_dir, netlist_path, provided):
         full = "\n".join([lines[0]] + header + lane.driver_body(lines[1:], provided)) + "\n"
         log, cpu = lane.run_ngspice_cpu(os.path.join(run_dir, name), name, full)
         cpu_s.append(cpu)
+        if fell_back_to_transient(log):
+            lane.fail(f"{name}: no operating point converged; ngspice fell back to a transient ramp")
         return lane.parse_meas(log, lane.meas_names(lines), name)
 
     on = deck_job("replica", replica_deck())

@@ -247,8 +247,8 @@ leaves a failure unseen; *low* costs margin only.
      - medium
      - The replica's decks keep KLU and add a 1 Tohm shunt on every node (``rshunt=1e12``, 1.2 pA
        at the rail against the 6 mA read), with which dynamic gmin stepping finds each operating
-       point; the bench prints its CPU (wired_sim_cpu_s) and its time-out is twice its CPU on one
-       core, 12 minutes.
+       point; a deck whose log shows ngspice's transient ramp fails the bench; the bench prints
+       its CPU (wired_sim_cpu_s) and its time-out is twice its CPU on one core, 12 minutes.
      - signoff/sst_out.toml, wired bench at tt, slow and fast under ``taskset -c 0,1``.
      - ``taskset -c 0,1 signoff run signoff/sst_out.toml`` on 95855e6: the wired bench took 183 /
        208 / 223 s wall at slow / tt / fast, 12-minute time-out, every row met (the whole

@@ -194,3 +194,15 @@ def test_driver_dc_deck_on_stand_in_reads_50_ohm(tmp_path):
     meas = run_deck("driver_dc", stand_in_deck(wired.driver_dc_deck(11, 12), False), tmp_path)
     for name in ("p_high", "p_low", "n_high", "n_low"):
         assert meas[f"wired_drv_{name}"] / wired.FORCE_A == pytest.approx(50.0, rel=1e-3), name
+
+
+# operating point
+
+def test_transient_fallback_is_seen():
+    log = "Warning: singular matrix:  check node x1.n5\nNote: Transient op started\n"
+    assert wired.fell_back_to_transient(log)
+
+
+def test_gmin_stepping_is_no_fallback():
+    log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert not wired.fell_back_to_transient(log)

@@ -342,7 +342,8 @@ copy bounds the maximum from above. Magic's rc extraction also counts the rppd h
 which the rppd's model holds, so both levels read about 5 ohm a leg high in replica and driver
 alike. The replica's decks run KLU with a 1 Tohm shunt on every node (`rshunt`), which lets
 dynamic gmin stepping find each operating point; without the shunt KLU found the extracted
-replica singular and ngspice fell back to a transient ramp that took over 24 minutes a corner.
+replica singular and ngspice fell back to a transient ramp that took over 24 minutes a corner. A
+deck whose log shows that ramp ("Transient op started") fails the bench.
 
 | figure | definition |
 |---|---|
