@@ -70,9 +70,11 @@ build/gds/cal_rep.gds: layout/cal_rep.tcl layout/leg.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cal_rep.tcl > build/gds/magic_cal_rep.log 2>&1 </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
-layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py sst_out
-	$(PYTHON_EXE) layout/plot.py cal_rep
+layout-plot: layout setup
+	@set -e; for c in sst_out cal_rep; do \
+	  $(PYTHON_EXE) layout/plot.py draw $$c; \
+	  $(PYTHON) layout/plot.py frame $$c --run "$(PLOT_RUN)"; \
+	done
 
 # tx_logic through the stock OpenROAD flow, as the flow bench runs it
 .PHONY: flow
@@ -86,9 +88,25 @@ netlist-commit: $(RTL_BUILD)/tx_gearbox.sp
 test-gearbox: setup netlist
 	.venv/bin/pytest -q tests/test_gearbox.py
 
-# committed plots
+# committed plots; each names in its footer its generator and PLOT_RUN, the run it is drawn from
+PLOT_RUN    ?= a local run
+LANE_SPEC   ?= build/signoff/lane/spec
+BATHTUB_RUN ?= $(SWEEP_OUT)/pulses/slow
+
+.PHONY: eye-plots bathtub-plot
+
 plots: setup
-	$(PYTHON) benches/channel_plot.py
+	$(PYTHON) benches/channel_plot.py --run "$(PLOT_RUN)"
+
+# the lane bench's far-end eyes, from a signoff run's lane.raw at each corner
+eye-plots: setup
+	@set -e; for c in tt slow fast; do \
+	  $(PYTHON) benches/eye_plot.py $(LANE_SPEC)/lane/$$c/lane/lane.raw $$c --run "$(PLOT_RUN)"; \
+	done
+
+# the statistical eye's bathtub at slow, from a pulse_sweep run (make sweep-pulses)
+bathtub-plot: setup
+	$(PYTHON) benches/bathtub_plot.py $(BATHTUB_RUN) --corner slow --run "$(PLOT_RUN)"
 
 clean:
 	rm -rf build
@@ -100,7 +118,7 @@ logic: setup
 	$(PYTHON) benches/logic.py
 
 training-plot: setup
-	$(PYTHON) benches/training_plot.py
+	$(PYTHON) benches/training_plot.py --run "$(PLOT_RUN)"
 
 # replica tables from the cal_rep and cal_cmp decks, committed
 .PHONY: cal-tables
@@ -119,3 +137,8 @@ include sweeps.mk
 .PHONY: crossed
 crossed: setup
 	$(PYTHON) benches/crossed.py
+
+# the leaf decks whose figures no row reads (the datasheet's), at every corner, outside CI
+.PHONY: leaf-figures
+leaf-figures: setup netlist layout
+	signoff sim signoff/lane.toml clkbuf predrv sst_leg --corner tt,slow,fast --out build/leaf-figures

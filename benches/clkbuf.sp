@@ -55,6 +55,7 @@ CLP2 yp_2 vss 150f
 CLP2B ypb_2 vss 150f
 C32 ck300_2 vss 150f
 
+.options klu
 .tran 10p 8.5n
 
 * edges after 6 ns

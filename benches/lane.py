@@ -2,8 +2,11 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -37,17 +40,27 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
 
 CORNERS = ("tt", "slow", "fast")
 
-# leaf benches of the blocks mode, each a plain deck in benches/
-LEAF_DECKS = ["clkbuf", "div5", "ser5", "rtm_mux", "predrv", "sst_leg"]
+# leaf benches of the blocks mode, each a plain deck in benches/: those whose figures rows read.
+# clkbuf, predrv and sst_leg, whose figures no row reads, run in `make leaf-figures`
+LEAF_DECKS = ["div5", "ser5", "rtm_mux"]
 
-# decks run side by side, each one ngspice of one thread in a folder of its own
-PARALLEL_RUNS = 3
+# decks run side by side, each one ngspice of one thread in a folder of its own: at most one a
+# core of the process's set (a sweep may set fewer), and past the first only while a core of
+# the machine is idle, since signoff runs as many benches as there are cores and gives each one
+PARALLEL_RUNS = None
+LOADAVG = "/proc/loadavg"
+IDLE_POLL_S = 2.0
 
 # lane stimulus
 RST_RELEASE_S = 3.95e-9         # rstn starts rising here (100 ps edge), mid ck low phase
 N_WORDS = 10                    # 3 words fill the pipeline, then 7 words = 140 bits of PRBS7
 FIRST_COMPARED_BIT = 3 * WORD_BITS
 COMPARED_BITS = 127             # one whole PRBS7 period, compared bit by bit
+# the run ends this long after the last compared bit is sent: din capture to the far end is 12.6
+# to 13.9 UI at the corners (lane_latency_ui), then the last bit's UI and the two UI that the
+# label-free centre leaves out. the run once went on 32 UI longer; the figures of the CI run of
+# 95855e6 read again on its records cut here are the same to the last digit (Benches, CPU)
+LATENCY_ALLOWANCE_UI = 21
 DIN_EDGE_S = 100e-12
 SOURCE_OHM = 50
 # also ngspice's largest step: its error control shortens the step at the edges; against 5 ps
@@ -129,8 +142,12 @@ def run_ngspice_cpu(run_dir, name, deck_text, raw=False):
         cmd += ["-r", os.path.join(run_dir, f"{name}.raw")]
     log_path = os.path.join(run_dir, f"{name}.log")
     with open(log_path, "w") as f:
-        proc = subprocess.Popen(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
+        with _slot_start():
+            proc = subprocess.Popen(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            _slot_end()
     returncode = os.waitstatus_to_exitcode(status)
     with open(log_path) as f:
         log = f.read()
@@ -139,7 +156,84 @@ def run_ngspice_cpu(run_dir, name, deck_text, raw=False):
            and not re.search(r"warning", l, re.I)]
     if returncode != 0 or bad:
         fail(f"ngspice on {name} (exit {returncode}): {' | '.join(bad[:5]) or 'see ' + name + '.log'}")
-    return log, usage.ru_utime + usage.ru_stime
+    cpu_s = usage.ru_utime + usage.ru_stime
+    with _slots:
+        NGSPICE_CPU_S[0] += cpu_s
+    return log, cpu_s
+
+
+# the bench's ngspice runs: their CPU seconds summed, and how many are running
+NGSPICE_CPU_S = [0.0]
+_slots = threading.Condition()
+_running = [0]
+
+
+def cores():
+    """The cores of this process's set (signoff's own count)."""
+    return len(os.sched_getaffinity(0))
+
+
+def idle_cores(loadavg_text, n_cores):
+    """Cores that no runnable task holds, from /proc/loadavg's text: its fourth field is
+    running/total, and the running count includes the task that reads it."""
+    fields = loadavg_text.split()
+    if len(fields) < 4 or "/" not in fields[3]:
+        raise ValueError(f"not a loadavg line: {loadavg_text!r}")
+    running = int(fields[3].split("/")[0])
+    if running < 1:
+        raise ValueError(f"no running task in {loadavg_text!r}")
+    return n_cores - (running - 1)
+
+
+class _Slot:
+    def __enter__(self):
+        with _slots:
+            while _running[0] > 0 and not self._may_start():
+                _slots.wait(IDLE_POLL_S)
+            _running[0] += 1
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    @staticmethod
+    def _may_start():
+        cap = PARALLEL_RUNS or cores()
+        if _running[0] >= cap:
+            return False
+        with open(LOADAVG) as f:
+            return idle_cores(f.read(), cores()) >= 1
+
+
+def _slot_start():
+    """Waits for a core: the bench's first ngspice starts at once (signoff gave the bench its
+    core), each further one while a core is idle and the cap is not reached."""
+    return _Slot()
+
+
+def in_slot(function, *args):
+    """function(*args) holding one of the bench's ngspice places (for a run started elsewhere)."""
+    with _slot_start():
+        pass
+    try:
+        return function(*args)
+    finally:
+        _slot_end()
+
+
+def _slot_end():
+    with _slots:
+        _running[0] -= 1
+        _slots.notify_all()
+
+
+def print_cpu(bench):
+    """The bench's CPU: its ngspice runs (each one's own rusage) and the whole, this script and
+    every process it waited for (ngspice, Icarus, Yosys)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure(f"{bench}_ngspice_cpu_s", NGSPICE_CPU_S[0])
+    figure(f"{bench}_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
 
 
 def parse_meas(log, names, deck_name):
@@ -175,7 +269,7 @@ def run_parallel(jobs):
     (SystemExit from fail, or any exception) ends the run once all have finished."""
     if not jobs:
         return []
-    with ThreadPoolExecutor(min(PARALLEL_RUNS, len(jobs))) as pool:
+    with ThreadPoolExecutor(min(PARALLEL_RUNS or cores(), len(jobs))) as pool:
         futures = [pool.submit(job) for job in jobs]
     return [f.result() for f in futures]
 
@@ -245,9 +339,9 @@ def clamp_n(ku, kd):
 
 
 def pulse_responses(run_dir, ku, kd, n_values, channel):
-    """Far-end pulse responses at each N, the settings spread over decks run side by side.
-    Returns (t_s, pulse_v by N, v_zero_v by N)."""
-    groups = [n_values[i::PARALLEL_RUNS] for i in range(PARALLEL_RUNS) if n_values[i::PARALLEL_RUNS]]
+    """Far-end pulse responses at each N, one driver a deck (two drivers in one deck cost 2.4
+    times one), the decks run side by side. Returns (t_s, pulse_v by N, v_zero_v by N)."""
+    groups = [[n] for n in n_values]
 
     def job(group):
         folder = os.path.join(run_dir, f"pulse_{channel}_n{'_'.join(map(str, group))}")
@@ -264,14 +358,48 @@ def pulse_responses(run_dir, ku, kd, n_values, channel):
     return grid, pulses, zeros
 
 
-def model_eyes(t_s, pulses, zeros):
-    """The model's PRBS7 inner eye (height_v, width_ui) at each N, and the best N."""
-    try:
-        eyes = {n: model_eye.prbs7_eye(t_s, pulses[n], zeros[n], UI_S) for n in sorted(pulses)}
-        best = model_eye.best_n([eyes[n][0] for n in sorted(eyes)])
-    except ValueError as err:
-        fail(f"model eye: {err}")
-    return eyes, sorted(eyes)[best]
+# the model's best N: its eye rises with N to one peak and falls past it (CI run of 95855e6, both
+# channels at every corner: at tt 619, 635, 515, 392, 249, 93 mV for N = 0 to 5 at 6 dB), so the
+# search simulates N = 0 to FIRST_N and then one N more while the last one's eye is the higher
+FIRST_N = 2
+
+
+def climb_best_n(run_dir, ku, kd, channels):
+    """For each channel: the pulse responses and model eyes of N = 0, 1, ... up to where the eye
+    stops rising, and the best N among them (model.eye.best_n). The decks of all channels run
+    side by side. Returns {channel: (t_s, pulses by N, zeros by N, eyes by N, best N)}."""
+    n_max = clamp_n(ku, kd)
+    found = {ch: ({}, {}, {}) for ch in channels}
+    grids = {}
+    todo = {ch: list(range(min(FIRST_N, n_max) + 1)) for ch in channels}
+    while any(todo.values()):
+        jobs = [(ch, n) for ch in channels for n in todo[ch]]
+        runs = run_parallel([lambda ch=ch, n=n: pulse_responses(run_dir, ku, kd, [n], ch)
+                             for ch, n in jobs])
+        for (ch, n), (t_s, pulses, zeros) in zip(jobs, runs):
+            grids[ch] = t_s
+            found[ch][0][n] = pulses[n]
+            found[ch][1][n] = zeros[n]
+            try:
+                found[ch][2][n] = model_eye.prbs7_eye(t_s, pulses[n], zeros[n], UI_S)
+            except ValueError as err:
+                fail(f"model eye: {err}")
+        for ch in channels:
+            eyes = found[ch][2]
+            last = max(eyes)
+            rising = last > 0 and eyes[last][0] > eyes[last - 1][0]
+            todo[ch] = [last + 1] if rising and last < n_max else []
+    result = {}
+    for ch in channels:
+        pulses, zeros, eyes = found[ch]
+        if sorted(eyes) != list(range(len(eyes))):
+            fail(f"the search left a gap in N: {sorted(eyes)}")
+        try:
+            best = model_eye.best_n([eyes[n][0] for n in sorted(eyes)])
+        except ValueError as err:
+            fail(f"model eye: {err}")
+        result[ch] = (grids[ch], pulses, zeros, eyes, best)
+    return result
 
 
 def run_blocks(run_dir, corner):
@@ -332,17 +460,16 @@ def run_blocks(run_dir, corner):
         figure("deemph_error_db", e)
 
     # the model at the calibrated counts: 6 dB eye and best N, 9 dB statistical eye
-    eyes = {}
+    climbed = climb_best_n(run_dir, ku, kd, ("chan6db", "chan9db"))
     for channel in ("chan6db", "chan9db"):
-        t_s, pulses, zeros = pulse_responses(run_dir, ku, kd, n_values, channel)
-        eyes[channel], best = model_eyes(t_s, pulses, zeros)
+        t_s, pulses, zeros, eyes, best = climbed[channel]
         tag = "6db" if channel == "chan6db" else "9db"
-        for n in n_values:
-            figure(f"model_eye_n{n}_{tag}_mv", eyes[channel][n][0] * 1e3)
+        for n in sorted(eyes):
+            figure(f"model_eye_n{n}_{tag}_mv", eyes[n][0] * 1e3)
         figure(f"model_best_n_{tag}", best)
         if channel == "chan6db":
-            figure("model_eye_height_mv", eyes[channel][best][0] * 1e3)
-            figure("model_eye_width_ui", eyes[channel][best][1])
+            figure("model_eye_height_mv", eyes[best][0] * 1e3)
+            figure("model_eye_width_ui", eyes[best][1])
         else:
             try:
                 width = stateye.statistical_eye_width_ui(t_s, pulses[best], zeros[best], UI_S)
@@ -470,8 +597,11 @@ def decision_deck(case, pwl_lines, strobes, t_cal_off_s):
     lines += pwl_lines
     # cal_on starts low, so calb is high and calt low: the guess that lets the first time point
     # converge at ss, 1.14 V, -40 C (the solver gave up on calb there without it)
-    lines += [".option method=gear reltol=1e-4", ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0",
-              f".tran 0.5n {t_stop * 1e9:.1f}n"]
+    # gear as in the cal_rep and cal_cmp decks; the default reltol, klu and a 1 ns largest step
+    # decide as reltol 1e-4 and 0.5 ns did (every decision alike, the rcal current within
+    # 0.01 %, at 0.42 of the CPU: Benches, CPU)
+    lines += [".option method=gear klu", ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0",
+              f".tran 0.5n {t_stop * 1e9:.1f}n 0 1n"]
     for j, (t, mode, count, _) in enumerate(strobes):
         lines.append(f".meas tran cal_dec_{j} find par('v(cmp) / v(vdd)') at={(t + STROBE_READ_S) * 1e9:.4f}n")
     lines.append(f".meas tran cal_rcal_v find v(rcal) at={(strobes[0][0] - 5e-9) * 1e9:.4f}n")
@@ -738,14 +868,22 @@ def din_sources(bits, t_first_capture_s, vdd, n_words):
 
 def run_lane(run_dir, corner):
     provided = subckts_in(env("SIGNOFF_NETLIST"))
+    # the energy row holds at tt alone: there the rest of tx_logic in run state (at fixed counts,
+    # so it needs nothing of this run) is simulated from the start, beside the lane's own decks
+    with ThreadPoolExecutor(1) as pool:
+        logic_part = (pool.submit(in_slot, logic_energy.logic_energy,
+                                  os.path.join(run_dir, "logic_energy"), header_lines(),
+                                  float(env("SIGNOFF_VDD")))
+                      if corner == "tt" else None)
+        run_lane_parts(run_dir, corner, provided, logic_part)
 
+
+def run_lane_parts(run_dir, corner, provided, logic_part):
     # codes and the best N
     table = replica_table(run_dir, provided)
     found = search(run_dir, table, 0)
     ku, kd = found["ku"], found["kd"]
-    n_values = list(range(clamp_n(ku, kd) + 1))
-    t_p, pulses, zeros = pulse_responses(run_dir, ku, kd, n_values, "chan6db")
-    eyes, best = model_eyes(t_p, pulses, zeros)
+    _, _, _, eyes, best = climb_best_n(run_dir, ku, kd, ("chan6db",))["chan6db"]
     codes = search(run_dir, table, best)
     print_codes(codes)
     n = codes["n_post"]
@@ -754,18 +892,15 @@ def run_lane(run_dir, corner):
              f"the searches found Ku {ku}, Kd {kd} and the model's best N is {best}")
     figure("lane_n_post", n)
 
-    # the energy row holds at tt alone: there the rest of tx_logic in run state is simulated
-    # beside the lane deck (about 16 CPU minutes); slow and fast print the data path's part
-    if corner == "tt":
-        with ThreadPoolExecutor(1) as pool:
-            logic_part = pool.submit(logic_energy.logic_energy,
-                                     os.path.join(run_dir, "logic_energy"), header_lines(),
-                                     float(env("SIGNOFF_VDD")))
-            height_v, parts = run_lane_deck(run_dir, corner, codes, provided)
-            try:
-                rest = logic_part.result()
-            except (ValueError, RuntimeError, OSError) as err:
-                fail(f"energy of the rest of tx_logic: {err}")
+    # slow and fast print the data path's part of the energy
+    if logic_part is not None:
+        height_v, parts = run_lane_deck(run_dir, corner, codes, provided)
+        try:
+            rest = logic_part.result()
+        except (ValueError, RuntimeError, OSError) as err:
+            fail(f"energy of the rest of tx_logic: {err}")
+        with _slots:
+            NGSPICE_CPU_S[0] += rest["cpu_s"]
         for part in ("cells", "clocks", "cal"):
             if rest.get(f"{part}_pj_per_bit") is None:
                 fail(f"energy of the rest of tx_logic: no {part} part")
@@ -797,7 +932,7 @@ def run_lane_deck(run_dir, corner, codes, provided):
     vdd = float(env("SIGNOFF_VDD"))
     bits = measure.prbs7(N_WORDS * WORD_BITS)
     t_cap = first_wclk_rise_s()
-    t_stop = t_cap + N_WORDS * 10 * T_CK_S + 40 * UI_S
+    t_stop = t_cap + (FIRST_COMPARED_BIT + COMPARED_BITS + LATENCY_ALLOWANCE_UI) * UI_S
     stim = ["* stimulus of this run, written by benches/lane.py"]
     stim += rstn_source(vdd)
     stim += din_sources(bits, t_cap, vdd, N_WORDS)
@@ -922,7 +1057,10 @@ def main():
         run_cal(run_dir, corner)
     else:
         run_lane(run_dir, corner)
+    print_cpu(sys.argv[1])
 
 
 if __name__ == "__main__":
-    main()
+    # run as the module that pulse.py imports, so that the ngspice count and CPU are one
+    import lane
+    lane.main()

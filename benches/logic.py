@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -226,6 +227,8 @@ def main(argv=None):
         print(f"{name} = {totals[name]}")
     print(f"cal_time_max_ns = {totals['cal_time_max_ns']:.1f}")
     print(f"bench_time_s = {time.monotonic() - start:.1f}")
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"logic_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

@@ -103,6 +103,7 @@ CLP padp 0 18f
 RLN padn vcm 550
 CLN padn 0 18f
 
+.options klu
 .tran 0.5p 2.8n 0 0.5p
 
 * 20-80 % edges, main slice

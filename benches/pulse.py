@@ -25,7 +25,10 @@ TAIL_UI = {"chan6db": 40, "chan9db": 48}
 TAIL_LIMIT = 0.01           # of the main cursor, over the record's last UI
 ZERO_SPREAD_LIMIT = 1e-3    # of the main cursor, over the UI before the one
 FINE_STEP_S = 5e-12
-FINE_UI = (-0.25, 5.0)      # from the one's leading edge: the edges pass the far end in this window
+# from the one's leading edge: the edges pass the far end in this window (main and post edges at
+# the near end by 2.3 UI, 0.6 UI of channel after them). against (-0.25, 5.0) it moved the model
+# eye by at most 0.02 mV and cut the CPU by a quarter (Benches, CPU)
+FINE_UI = (-0.25, 3.5)
 TRAN_STEP_S = 20e-12
 
 BENCH_CODES = (11, 11)
@@ -223,8 +226,14 @@ def main():
     run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "pulse")
     ku, kd = BENCH_CODES
     try:
-        (t_s, pulses, zeros), cpu_s = run_pulses(run_dir, "pulse", ku, kd, BENCH_N,
-                                                 BENCH_CHANNEL, lane.header_lines())
+        # one driver a deck, side by side
+        runs = lane.run_parallel([lambda n=n: run_pulses(os.path.join(run_dir, f"n{n}"), "pulse", ku,
+                                                         kd, [n], BENCH_CHANNEL, lane.header_lines())
+                                  for n in BENCH_N])
+        t_s = runs[0][0][0]
+        pulses = {n: r[0][1][n] for n, r in zip(BENCH_N, runs)}
+        zeros = {n: r[0][2][n] for n, r in zip(BENCH_N, runs)}
+        cpu_s = sum(r[1] for r in runs)
         eyes = {n: eye.prbs7_eye(t_s, pulses[n], zeros[n], UI_S) for n in BENCH_N}
         cursors = {n: eye.cursors_v(t_s, pulses[n], UI_S, 1) for n in BENCH_N}
     except ValueError as err:
@@ -236,6 +245,7 @@ def main():
         figure(f"pulse_main_n{n}_mv", cursors[n][0] * 1e3)
         figure(f"pulse_post_n{n}_mv", cursors[n][1] * 1e3)
     figure("pulse_sim_cpu_s", cpu_s)
+    lane.print_cpu("pulse")
     say(f"{corner}: Ku {ku}, Kd {kd}, {BENCH_CHANNEL}; model eye from the transistor pulses, "
         "bits 60 to 186 of the lane's PRBS7")
 

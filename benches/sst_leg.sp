@@ -308,6 +308,7 @@ Xxo xo_pg_p0 xo_pg_p1 xo_pg_p2 xo_pg_p3 xo_pg_p4 xo_pg_p5 xo_pg_p6 xo_pg_p7 xo_p
 VTOP xo_pinp 0 PWL(0p {0.5*vdd-0.03} 300p {0.5*vdd-0.03} 633.33p {0.5*vdd+0.03} 966.67p {0.5*vdd-0.03} 1300p {0.5*vdd+0.03} 1633.33p {0.5*vdd-0.03})
 VTON xo_pinn xo_pinp 0
 
+.options klu
 .tran 0.5p 1.7n 0 0.5p
 
 * one leg at the operating point

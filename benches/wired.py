@@ -278,6 +278,7 @@ def main():
             lane.figure(f"wired_diff_{name}{tag}_ohm", d)
         lane.figure(f"wired_replica_diff{tag}_ohm", worst_magnitude(r["diff"]))
     lane.figure("wired_sim_cpu_s", sum(r["cpu_s"] for r in results.values()))
+    lane.print_cpu("wired")
     say(f"{corner}: {n} wiring resistors of the rc extraction; max scales each by "
         f"{MAX_OVER_TARGET:.3f}, a bound above the kit's maximum; the search runs on an ideal "
         "comparator (the sign of the replica's drop less V(rcal))")

@@ -1443,6 +1443,7 @@ def main(argv=None):
         say(f"FAILED: {err}")
         return 1
     say(f"{time.process_time() - started:.1f} CPU s in this script")
+    lane.print_cpu("wiring")
     return 0
 
 

@@ -72,5 +72,6 @@ cwdp dp 0 52f        ; wire: tx_driver's distribution estimate
 cwdpb dpb 0 52f      ; wire: tx_driver's distribution estimate
 
 .save v(dm) v(dmb) v(dp) v(dpb) v(wclk)
+.options klu
 * benches/lane.py writes .tran, with the run's length, into the stimulus file
 .end

@@ -17,7 +17,8 @@ GENERATED = [("gen_div5.py", "div5.sp"), ("gen_ser5.py", "ser5.sp"),
 @pytest.mark.parametrize("script, deck", GENERATED)
 def test_committed_deck_is_its_generators_output(script, deck, tmp_path):
     subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen", script), str(tmp_path)],
-                   check=True, capture_output=True, cwd=ROOT)
+                   check=True, capture_output=True, cwd=ROOT,
+                   timeout=60)  # measured 0.03 to 0.08 s
     with open(tmp_path / deck) as f:
         fresh = f.read()
     with open(os.path.join(ROOT, "benches", deck)) as f:

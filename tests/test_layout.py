@@ -28,7 +28,7 @@ def run_pad_deck(tmp_path, block, drop=None):
     path = tmp_path / "sst_pad.sp"
     path.write_text(deck)
     out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                         cwd=tmp_path, timeout=120)
+                         cwd=tmp_path, timeout=60)  # measured 0.1 s
     return dict((m.group(1), float(m.group(2))) for m in
                 re.finditer(r"^(pad_cap\w*)\s*=\s*([-+0-9.eE]+)", out.stdout, re.M)), out.stdout
 
@@ -50,7 +50,7 @@ def test_pad_cap_without_its_triangle_fails(tmp_path):
 
 def run_extblock(gds):
     return subprocess.run([PYTHON_EXE, os.path.join(ROOT, "layout", "extblock.py"), str(gds)],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, timeout=60)  # measured 0.3 s
 
 
 def write_gds(path, cells):
@@ -63,7 +63,8 @@ def write_gds(path, cells):
               "    c.shapes(ly.layer(14, 0)).insert(db.Box(0, 0, 1400, 2790))\n"
               "    top.insert(db.CellInstArray(c.cell_index(), db.Trans(i * 5000, 0)))\n"
               "ly.write(sys.argv[1])\n")
-    subprocess.run([PYTHON_EXE, "-c", script, str(path)] + cells, check=True, timeout=120)
+    subprocess.run([PYTHON_EXE, "-c", script, str(path)] + cells, check=True,
+                   timeout=60)  # measured 0.3 s
 
 
 def layer_boxes(path, layer, datatype):
@@ -74,7 +75,7 @@ def layer_boxes(path, layer, datatype):
               "    for s in (c.shapes(li).each() if li is not None else []):\n"
               "        print(c.name, s.box)\n")
     out = subprocess.run([PYTHON_EXE, "-c", script, str(path), str(layer), str(datatype)],
-                         check=True, capture_output=True, text=True, timeout=120)
+                         check=True, capture_output=True, text=True, timeout=60)  # measured 0.4 s
     return sorted(out.stdout.split("\n")[:-1])
 
 

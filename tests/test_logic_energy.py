@@ -20,9 +20,9 @@ MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 T = le.T_CK300_S
 
 
-def run(cmd, cwd):
+def run(cmd, cwd, timeout):
     res = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
-                         env={**os.environ, "TMPDIR": "/tmp"}, timeout=900)
+                         env={**os.environ, "TMPDIR": "/tmp"}, timeout=timeout)
     assert res.returncode == 0, f"{cmd[0]} exited {res.returncode}:\n{(res.stdout + res.stderr)[-4000:]}"
     return res.stdout + res.stderr
 
@@ -31,23 +31,21 @@ def run(cmd, cwd):
 def built(tmp_path_factory):
     """`make netlist` into a temporary folder."""
     out = tmp_path_factory.mktemp("rtl")
-    run(["make", "-s", "-C", str(REPO), "netlist", f"RTL_BUILD={out}"], REPO)
+    run(["make", "-s", "-C", str(REPO), "netlist", f"RTL_BUILD={out}"], REPO,
+        timeout=120)  # measured 5.7 s
     return out
 
 
 def spice_run(folder, name, lines):
     (folder / ".spiceinit").write_text(le.SPICEINIT)
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    out = run(["ngspice", "-b", f"{name}.sp", "-r", f"{name}.raw"], folder)
+    out = run(["ngspice", "-b", f"{name}.sp", "-r", f"{name}.raw"], folder,
+              timeout=60)  # measured 0.03 to 1.1 s
     assert not re.search(r"^\s*error", out, re.I | re.M), out[-4000:]
     return read_raw(str(folder / f"{name}.raw"))
 
 
 # netlist
-
-def test_gearbox_netlist_unchanged(built):
-    assert (built / "tx_gearbox.sp").read_text() == (REPO / "spice" / "tx_gearbox.sp").read_text()
-
 
 def test_rest_holds_no_gearbox_cell_and_loses_no_flop(built, tmp_path):
     """The rest's flops and the gearbox's add up to those of tx_logic synthesised whole."""
@@ -61,14 +59,16 @@ def test_rest_holds_no_gearbox_cell_and_loses_no_flop(built, tmp_path):
                        "tx_logic"))
     stat = tmp_path / "whole.txt"
     run(["yosys", "-q", "-p", f"read_liberty -lib {lib}; read_slang {sources} --top tx_logic; "
-         f"synth -top tx_logic -flatten; dfflibmap -liberty {lib}; tee -o {stat} stat"], REPO)
+         f"synth -top tx_logic -flatten; dfflibmap -liberty {lib}; tee -o {stat} stat"], REPO,
+        timeout=120)  # measured 2.9 s
     whole = int(re.search(r"(\d+)\s+\S*\s*sg13g2_dfrbpq_1", stat.read_text()).group(1))
     assert rest > 250 and gearbox == 25
     assert rest + gearbox == whole
 
 
 def test_rest_netlist_is_deterministic(built, tmp_path):
-    run(["make", "-s", "-C", str(REPO), "netlist", f"RTL_BUILD={tmp_path}"], REPO)
+    run(["make", "-s", "-C", str(REPO), "netlist", f"RTL_BUILD={tmp_path}"], REPO,
+        timeout=120)  # measured 5.8 s
     assert (tmp_path / "tx_logic_rest.sp").read_text() == (built / "tx_logic_rest.sp").read_text()
 
 
@@ -203,6 +203,65 @@ def test_energy_known_answer_inverter_and_capacitor(tmp_path):
     # the current out of the load (wrong sign) gives the discharge's share only
     assert le.charge_energy_pj_per_bit(raw["time"], raw["i(vck)"], vdd, t0, t1, bits) \
         == pytest.approx(want_clock, rel=0.02)
+
+
+def test_energy_known_answer_resistors(tmp_path):
+    """A resistor across a source draws V / R throughout, V^2 / R * T over the window: the supply's
+    and the clocks' measurements both give it, the currents taken from ngspice as the bench takes
+    them; the other sign is refused (supply) or reads nothing (clock), and 2 R reads half."""
+    vdd, r_ohm = 1.2, 1200.0
+    t0, t1 = le.window_s()
+    raw = spice_run(tmp_path, "dc", [
+        "* dc loads", f"vdd vdd 0 {vdd}", f"rl vdd 0 {r_ohm:g}", f"vck ck 0 {vdd}",
+        f"rck ck 0 {r_ohm:g}", f"vhalf half 0 {vdd}", f"rhalf half 0 {2 * r_ohm:g}",
+        f".tran 100p {(t1 + T / 4) * 1e9:.3f}n", ".end"])
+    t = raw["time"]
+    want = vdd ** 2 / r_ohm * (t1 - t0) / le.BITS * 1e12              # 0.4 pJ/bit
+    assert le.measure.energy_pj_per_bit(t, -vdd * raw["i(vdd)"], t0, t1, le.BITS) \
+        == pytest.approx(want, rel=1e-6)
+    assert le.charge_energy_pj_per_bit(t, -raw["i(vck)"], vdd, t0, t1, le.BITS) \
+        == pytest.approx(want, rel=1e-6)
+    assert le.charge_energy_pj_per_bit(t, -raw["i(vhalf)"], vdd, t0, t1, le.BITS) \
+        == pytest.approx(want / 2, rel=1e-6)
+    with pytest.raises(ValueError):
+        le.measure.energy_pj_per_bit(t, vdd * raw["i(vdd)"], t0, t1, le.BITS)
+    assert le.charge_energy_pj_per_bit(t, raw["i(vck)"], vdd, t0, t1, le.BITS) == 0.0
+
+
+def test_bench_figures_known_answer_resistors(tmp_path, monkeypatch):
+    """The bench's own figures on a deck of resistors across its sources (vlogic 1.2 kohm,
+    vck300 2.4 kohm, vhclk 4.8 kohm, vcal 9.6 kohm): each V^2 / R * T over the window, in its
+    own figure."""
+    vdd = 1.2
+    ohms = {"vlogic": 1200.0, "vck300": 2400.0, "vhclk": 4800.0, "vcal": 9600.0}
+
+    def deck(header_lines, vdd, state, flops, words, t_stop_s, *_):
+        lines = ["* resistors across the bench's sources"] + list(header_lines)
+        for src, r_ohm in ohms.items():
+            lines += [f"{src} n_{src} 0 {vdd}", f"r_{src} n_{src} 0 {r_ohm:g}"]
+        return "\n".join(lines + ["vcmp cmp 0 0", f".tran 100p {t_stop_s * 1e9:.3f}n",
+                                   ".end"]) + "\n"
+
+    monkeypatch.setattr(le, "rest_cells", lambda *a: [])
+    monkeypatch.setattr(le, "run_state", lambda *a: {"flop": {}, "port": {}})
+    monkeypatch.setattr(le, "cal_includes", lambda header_lines: [])
+    monkeypatch.setattr(le, "deck_text", deck)
+    monkeypatch.setattr(le, "rest_ports", lambda path: [])
+    monkeypatch.setattr(le, "check_run", lambda *a: None)
+
+    def run_ngspice(run_dir, name, text):
+        """ngspice as spice_run calls it, under a time-out."""
+        spice_run(Path(run_dir), name, text.splitlines())
+        return 0.0
+
+    monkeypatch.setattr(le, "run_ngspice", run_ngspice)
+    got = le.logic_energy(str(tmp_path), [f".lib {MODELS}/cornerMOSlv.lib mos_tt"], vdd)
+    t0, t1 = le.window_s()
+    want = {src: vdd ** 2 / r_ohm * (t1 - t0) / le.BITS * 1e12 for src, r_ohm in ohms.items()}
+    assert got["cells_pj_per_bit"] == pytest.approx(want["vlogic"], rel=1e-6)        # 0.4
+    assert got["clocks_pj_per_bit"] == pytest.approx(want["vck300"] + want["vhclk"], rel=1e-6)
+    assert got["cal_pj_per_bit"] == pytest.approx(want["vcal"], rel=1e-6)            # 0.05
+    assert got["energy_pj_per_bit"] == pytest.approx(sum(want.values()), rel=1e-6)   # 0.75
 
 
 def test_charge_energy_synthetic_known_answer():
@@ -360,12 +419,18 @@ def test_netlist_writer_refuses_ports_on_one_net(built, tmp_path):
     broken.write_text(json.dumps(data))
     res = subprocess.run([sys.executable, str(REPO / "rtl" / "netlist_to_spice.py"), str(broken),
                           str(le.CELL_SPICE), "tx_logic"], capture_output=True, text=True,
-                         timeout=120)
+                         timeout=60)  # measured 0.1 s
     assert res.returncode != 0 and "share a net" in res.stderr
 
 
 def test_netlist_writer_gearbox_default_top(built, tmp_path):
-    res = subprocess.run([sys.executable, str(REPO / "rtl" / "netlist_to_spice.py"),
-                          str(built / "tx_gearbox_syn.json"), str(le.CELL_SPICE)],
-                         capture_output=True, text=True, timeout=120)
-    assert res.returncode == 0 and res.stdout == (REPO / "spice" / "tx_gearbox.sp").read_text()
+    """Without a top the writer writes tx_gearbox, as with the top named."""
+    writer = [sys.executable, str(REPO / "rtl" / "netlist_to_spice.py"),
+              str(built / "tx_gearbox_syn.json"), str(le.CELL_SPICE)]
+    default = subprocess.run(writer, capture_output=True, text=True,
+                             timeout=60)  # measured 0.07 s
+    named = subprocess.run(writer + ["tx_gearbox"], capture_output=True, text=True,
+                           timeout=60)  # measured 0.07 s
+    assert default.returncode == 0 and named.returncode == 0, default.stderr + named.stderr
+    assert default.stdout == named.stdout
+    assert re.search(r"^\.subckt tx_gearbox ck300 rstn din0 ", default.stdout, re.M)

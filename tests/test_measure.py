@@ -540,7 +540,7 @@ def run_deck(name, deck_text, tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / f"{name}.sp").write_text(text)
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, timeout=60)  # measured 0.02 to 0.3 s
     log = proc.stdout + proc.stderr
     assert proc.returncode == 0, log[-2000:]
     assert not re.search(r"^\s*(error|fatal)\b|failed", log, re.I | re.M), log[-2000:]

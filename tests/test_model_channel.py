@@ -44,7 +44,7 @@ write {name}.raw v(fp) v(fn)
 """
     (folder / f"{name}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=300)
+                          text=True, timeout=60)  # measured 0.06 s
     if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
         raise RuntimeError(f"ngspice failed on {name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     vectors = read_ascii_raw(folder / f"{name}.raw")

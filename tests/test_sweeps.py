@@ -341,14 +341,15 @@ def test_corner_runs():
 @pytest.mark.parametrize("what", ["deemphasis", "rate", "channel-rate", "formation"])
 def test_a_sweep_without_its_run_fails(tmp_path, what):
     proc = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "sweeps.py"), what,
-                           f"tt={tmp_path}"], capture_output=True, text=True, timeout=120)
+                           f"tt={tmp_path}"], capture_output=True, text=True,
+                          timeout=60)  # measured 0.8 to 1.1 s
     assert proc.returncode != 0 and "FAILED" in proc.stderr
 
 
 def test_the_bathtub_plot_without_its_run_fails(tmp_path):
     proc = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "bathtub_plot.py"),
                            str(tmp_path), "--out", str(tmp_path / "b.png")], capture_output=True, text=True,
-                          timeout=120)
+                          timeout=60)  # measured 0.8 s
     assert proc.returncode != 0 and not (tmp_path / "b.png").exists()
 
 

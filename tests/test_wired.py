@@ -157,7 +157,7 @@ def run_deck(name, text, tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / f"{name}.sp").write_text(text)
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120)
+                          text=True, timeout=60)  # measured 0.02 s
     log = proc.stdout + proc.stderr
     assert proc.returncode == 0, log[-2000:]
     names = [mt.group(1).lower() for mt in

@@ -36,7 +36,7 @@ for drawing in json.load(sys.stdin):
 def write_gds(drawings):
     """Writes each drawing ({path, boxes, texts}) as a GDS through $PYTHON_EXE's klayout.db."""
     done = subprocess.run([PYTHON_EXE, "-c", WRITER], input=json.dumps(drawings), text=True,
-                          capture_output=True, timeout=60)
+                          capture_output=True, timeout=60)  # measured 0.3 s
     assert done.returncode == 0, done.stderr
 
 
@@ -199,7 +199,7 @@ def test_missing_and_garbled_gds_fail(tmp_path):
 def test_cli_fails_on_a_missing_file(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "wiring.py"),
                            str(tmp_path / "none.gds"), "--pads", "padp", "padn", "--supplies", "vdd", "vss"],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=60)  # measured 1.5 s
     assert done.returncode != 0
     assert "FAILED" in done.stderr
     assert " = " not in done.stdout
@@ -396,7 +396,7 @@ def test_rc_netlist_reads_the_named_cell_alone(tmp_path):
 def run_cli(path, *extra, env=None):
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "wiring.py"), path,
                            "--pads", "pad", "--supplies", "vdd", "vss", *extra],
-                          capture_output=True, text=True, timeout=120, env=env)
+                          capture_output=True, text=True, timeout=60, env=env)  # measured 1.3 s
 
 
 def test_cli_prints_the_leg_figures(drawn):

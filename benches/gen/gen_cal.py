@@ -83,8 +83,9 @@ def cal_rep_deck():
     L += ["",
           "Xflop q qn vss cmp vddc vddc vss sg13g2_dfrbp_1   ; tx_cal's first flop",
           "Cw_cmp cmp vss 5f   ; wire"]
-    L += ["", "* gear, as in cal_cmp's deck",
-          ".option method=gear reltol=1e-4",
+    L += ["", "* gear, as in cal_cmp's deck; klu, the sparse solver; the default reltol moved the",
+          "* drops by 2.4 uV at most against 1e-4, for three quarters of the CPU (Benches, CPU)",
+          ".option method=gear klu",
           f".tran 0.5n {ns(t_end)}", "", "* one settled reading a count, 1 ns before the next"]
     for k in range(17):
         t = (k + 1) * step - 1.0
@@ -160,8 +161,8 @@ def cal_cmp_deck():
          "Bsettled settled vss V = 0.5 * (1 + tanh((abs(v(xc.d) - {0.5*vdd}) - {0.4*vdd}) / 0.005))",
          "",
          "* gear: with 0.5 ns steps the trapezoidal rule leaves a slow tail of some 50 uV on the summing",
-         "* node that 0.05 ns steps of either rule do not show",
-         ".option method=gear reltol=1e-4",
+         "* node that 0.05 ns steps of either rule do not show; klu, the sparse solver",
+         ".option method=gear reltol=1e-4 klu",
          f".tran 0.5n {ns(t_end)}",
          "",
          f".meas tran cal_cmp_phi1_ns param='{16 * T:.4f}'",

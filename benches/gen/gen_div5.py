@@ -80,6 +80,7 @@ for typ, tag, rport in (("div5_dff", "", "vdd"), ("div5_dffs", "s", "vss")):
             A(f"XIP{g}{k} d{g}{k} i{g}{k} vdd vdd sg13_lv_pmos w=1.4u l=0.13u   ; as the NOR2's two 2.8u PMOS in series")
             A(f"XF{g}{k} d{g}{k} ckc ckbc {rport} q{g}{k} vdd vss {typ}")
 A("""
+.options klu
 .tran 10p 9n
 
 * divider figures

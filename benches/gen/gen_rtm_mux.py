@@ -58,6 +58,7 @@ def build():
     A(SERIALISERS_TO_PREDRIVERS)
     hmax = H0 + NX + 2
     tstop = half(hmax) + 700
+    A(".options klu")
     A(".tran 5p %.0fp" % tstop)
     A("")
 

@@ -197,6 +197,7 @@ def build():
         A("CLQ%s lq%s vss 11f    ; rtm's input latch (7 fF) and the 4 fF wire" % (c, c))
         A("CLQB%s lqb%s vss 11f  ; as lq%s" % (c, c, c))
     tstop = src_edge(K0 + 2 * STEPS) + 300
+    A(".options klu")
     A(".tran 5p %.0fp" % tstop)
     A("")
 

@@ -33,6 +33,7 @@ def tri(level):
 A(f"VTP padp 0 {tri(0.75)}")
 A(f"VTN padn 0 {tri(0.25)}")
 A("""
+.options klu
 .tran 0.5p 1.7n 0 0.5p
 
 * pad-node capacitance, second triangle

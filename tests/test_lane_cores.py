@@ -1,0 +1,127 @@
+import os
+import sys
+import threading
+import time
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import lane  # noqa: E402
+
+
+def test_idle_cores_counts_the_reader_out():
+    assert lane.idle_cores("0.50 0.40 0.30 1/456 1234", 8) == 8
+    assert lane.idle_cores("0.50 0.40 0.30 3/456 1234", 8) == 6
+    assert lane.idle_cores("7.9 7.0 6.0 9/456 1234", 8) == 0
+    assert lane.idle_cores("2.0 2.0 2.0 4/120 99", 2) == -1
+
+
+@pytest.mark.parametrize("text", ["", "0.5 0.4 0.3", "0.5 0.4 0.3 x 12", "0.5 0.4 0.3 0/4 12"])
+def test_idle_cores_garbled_fails(text):
+    with pytest.raises(ValueError):
+        lane.idle_cores(text, 8)
+
+
+def loadavg_file(tmp_path, running):
+    path = tmp_path / "loadavg"
+    path.write_text(f"1.0 1.0 1.0 {running}/300 4242\n")
+    return str(path)
+
+
+def test_second_run_waits_for_an_idle_core(tmp_path, monkeypatch):
+    # a busy machine: the first run starts, the second waits until a core is idle
+    busy = loadavg_file(tmp_path, lane.cores() + 1)
+    monkeypatch.setattr(lane, "LOADAVG", busy)
+    monkeypatch.setattr(lane, "IDLE_POLL_S", 0.05)
+    monkeypatch.setattr(lane, "PARALLEL_RUNS", None)
+    started = []
+
+    def run(tag):
+        with lane._slot_start():
+            started.append(tag)
+        time.sleep(0.3 if tag == "first" else 0.0)
+        lane._slot_end()
+
+    first = threading.Thread(target=run, args=("first",))
+    first.start()
+    time.sleep(0.1)
+    second = threading.Thread(target=run, args=("second",))
+    second.start()
+    time.sleep(0.15)
+    assert started == ["first"]
+    first.join()
+    second.join(timeout=5)
+    assert started == ["first", "second"]
+
+
+def test_runs_start_together_on_an_idle_machine(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
+    monkeypatch.setattr(lane, "PARALLEL_RUNS", 2)
+    for _ in range(2):
+        lane._slot_start().__enter__()
+    assert lane._running[0] == 2
+    for _ in range(2):
+        lane._slot_end()
+    assert lane._running[0] == 0
+
+
+def test_missing_loadavg_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "LOADAVG", str(tmp_path / "none"))
+    lane._slot_start().__enter__()
+    try:
+        with pytest.raises(OSError):
+            lane._slot_start().__enter__()
+    finally:
+        lane._slot_end()
+
+
+def climb(monkeypatch, heights, ku=11, kd=11, channels=("chan6db",)):
+    asked = []
+
+    def fake_pulses(run_dir, ku_, kd_, n_values, channel):
+        asked.append((channel, tuple(n_values)))
+        return "grid", {n: n for n in n_values}, {n: 0.0 for n in n_values}
+
+    monkeypatch.setattr(lane, "pulse_responses", fake_pulses)
+    monkeypatch.setattr(lane.model_eye, "prbs7_eye", lambda t, p, z, ui: (heights[p], 0.9))
+    return lane.climb_best_n("unused", ku, kd, channels), asked
+
+
+def test_climb_stops_where_the_eye_falls(monkeypatch):
+    result, asked = climb(monkeypatch, [0.619, 0.635, 0.515, 0.392, 0.249, 0.093])
+    assert sorted(n for _, (n,) in asked) == [0, 1, 2]
+    assert result["chan6db"][4] == 1
+    assert sorted(result["chan6db"][3]) == [0, 1, 2]
+
+
+def test_climb_goes_on_while_the_eye_rises(monkeypatch):
+    result, asked = climb(monkeypatch, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6])
+    assert sorted(n for _, (n,) in asked) == [0, 1, 2, 3, 4, 5]
+    assert result["chan6db"][4] == 5
+
+
+def test_climb_peak_at_the_first_round_end_and_after_it(monkeypatch):
+    result, _ = climb(monkeypatch, [0.411, 0.438, 0.455, 0.380, 0.282, 0.179])
+    assert result["chan6db"][4] == 2 and sorted(result["chan6db"][3]) == [0, 1, 2, 3]
+    result, _ = climb(monkeypatch, [0.455, 0.380, 0.282, 0.179, 0.1, 0.05])
+    assert result["chan6db"][4] == 0 and sorted(result["chan6db"][3]) == [0, 1, 2]
+
+
+def test_climb_tie_keeps_the_smaller_n(monkeypatch):
+    result, asked = climb(monkeypatch, [0.5, 0.5, 0.5, 0.5, 0.5, 0.5])
+    assert result["chan6db"][4] == 0
+    assert len(asked) == 3
+
+
+def test_climb_each_channel_its_own_way(monkeypatch):
+    heights = [0.1, 0.2, 0.3, 0.25, 0.2, 0.1]
+    result, asked = climb(monkeypatch, heights, channels=("chan6db", "chan9db"))
+    assert result["chan6db"][4] == 2 and result["chan9db"][4] == 2
+    assert len(asked) == 8
+
+
+def test_climb_stops_at_the_largest_n(monkeypatch):
+    result, asked = climb(monkeypatch, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8], ku=9, kd=11)
+    assert sorted(n for _, (n,) in asked) == [0, 1, 2, 3, 4]
+    assert result["chan6db"][4] == 4

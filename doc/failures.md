@@ -253,6 +253,25 @@ corner they came from, from schematic simulations unless an entry says extracted
   signoff/sst_out.toml took 15.7 minutes, the wired bench 183 to 223 s a corner. The clean-clone
   CI run of 95855e6 took 5773 s on 8 cores (the lane's rows 3371 s, its faults 1730 s), against
   6886 s for 9f3bee0.
+- **Pulse decks without their step guides moved the model eye by 17 mV.** The pulse deck's dm
+  source carries a corner every 5 ps through the edges, and ngspice restarts its step at each
+  corner, so 1450 of a deck's 2180 time points fall in that window. With no guides (ngspice's
+  own error control, 20 ps largest step) a one-driver deck at tt took 46 CPU s against 110, but
+  the N = 0 eye read 17.1 mV low and its width 1/64 UI wide; guides every 10 ps read 0.93 mV low
+  (too near the 1 mV tolerance); a 10 ps or 5 ps largest step without guides read 5.8 mV low or
+  cost more than the guides. Kept: 5 ps guides over a shorter window (-0.25 to 3.5 UI from the
+  leading edge, where the far end's edges pass), 85 CPU s and the eye within 0.01 mV; a 40 ps
+  largest step in the tail saved 8 % more but moved the pulse by 0.11 mV, and was not kept.
+  Also not kept: a shorter tail (28 UI against 40 at 6 dB), 6 % less CPU for 0.1 to 0.3 mV.
+- **Two drivers in one pulse deck cost 2.4 times one** (271 against 114 CPU s at tt, the same
+  time points), so each N is now a deck of its own.
+- **The comparator deck at ngspice's default reltol read other figures**: its settled times
+  came out unread and its output levels moved by tens of nV, so cal_cmp keeps reltol 1e-4 (with
+  KLU); the replica and decision decks, whose drops moved by 2.4 uV at most and whose decisions
+  came out alike at tt, slow and fast, take the default.
+- **A shorter window for the logic's energy was not kept.** Twelve ck300 cycles (two whole hclk
+  periods) in place of sixteen would save about a sixth of that deck's 21 CPU minutes, but moved
+  the rest of the logic's energy by 0.6 % (0.005 pJ/bit of the 6.43), and its definition with it.
 
 ## sst_out layout (layout/sst_out.tcl, layout/leg.tcl)
 Pad-node capacitance, the worse side, with the count that calibration finds on (the pad bench
