@@ -10,9 +10,9 @@ finding has one row: the case that fails, its severity, the fix, the test or run
 it, and the latest result. Results of R1 to R14 are from schematic simulations, "CI" being
 ``signoff run signoff/lane.toml`` as ``.ci/run`` calls it in the run of commit 49bb238 on
 2026-12-20; "sim" is a single bench run with ``signoff sim CONFIG BENCH --corner CORNER``.
-R15 onwards name their runs in the row. R19 to R21 and R24 to R28 are not yet covered (the CI
-budget, the duty-cycle loop, the rebalanced leg and the repairs to the wiring measurement come
-with later work) and have no row yet.
+R15 onwards name their runs in the row. R20, R21 and R25 to R28 are not yet covered (the
+duty-cycle loop, the rebalanced leg and the repairs to the wiring measurement come with later
+work) and have no row yet.
 
 Severity: *high* breaks the link or a binding row at some corner; *medium* misstates a figure or
 leaves a failure unseen; *low* costs margin only.
@@ -239,6 +239,48 @@ leaves a failure unseen; *low* costs margin only.
        tests/test_sweeps.py.
      - Each named mutation, applied to a copy, fails at least one test (CAN_FAIL: 3 tests;
        either margin's ``[-1]`` or ``[0]``: 2; counts swapped: 1).
+   * - R19
+     - The CI budget had no arithmetic that reaches it: the lane deck cost 4 to 4.8 CPU s a UI
+       for 252 UI, KLU alone would leave 5.4 to 6.7 of the measured 8 to 10 CPU hours, 150 to
+       190 minutes on 2 cores against CI's 120.
+     - medium
+     - Each bench prints its CPU and CI its total; KLU in every transient deck; one pulse driver
+       a deck over a shorter fine-step window; the model's best N found by climbing; the lane
+       deck ends 21 UI after its last compared bit; the calibration decks at the default reltol
+       and 1 ns steps; the leaf decks that no row reads moved to ``make leaf-figures``; a bench
+       starts a further ngspice only on an idle core; time-outs twice the one-core CPU. No row
+       left CI; every figure within its tolerance (Benches, CPU).
+     - CI prints each bench's CPU and its own total CPU and wall time; a whole run under
+       ``taskset -c 0,1``.
+     - CI run of 606a2e9 on 8 cores: 4317 s wall, 25608 CPU s (426 minutes), against 5773 s and
+       about 569 CPU minutes in the CI run of 95855e6; the benches' ngspice time 24373 s against
+       50367 s. Still 2.4 times the 3-hour goal and over the 30-minute aim. Under ``taskset -c
+       0,1`` a clean-clone run of 606a2e9 was stopped at 120 minutes with about 11500 CPU s
+       left (some 215 minutes in all); every bench it ran stayed within its time-out. Open in
+       signoff/pending, a target a bench.
+   * - R24
+     - Tests copied signoff's own checks (the committed gearbox netlist against a rebuild, the
+       planted faults applied and expected to fail), tests/test_gearbox.py planted RTL bugs by
+       string replacement with no patch or header, ngspice and make in tests had no time-out,
+       the logic-energy sign test passed with the sign flipped, and five committed plots did not
+       say what generated them.
+     - low
+     - The copies deleted (tests/test_faults.py, the netlist comparisons of tests/test_gearbox.py
+       and tests/test_logic_energy.py, the logic fault's run in tests/test_logic.py); the two RTL
+       bugs are patches, tests/faults/gearbox_pairs_swapped.patch and
+       gearbox_halves_swapped.patch, each opening with its deliberate-test-bug lines, applied to
+       a copy with ``patch --fuzz=0``; every subprocess in tests/ has a time-out, several times its
+       measured length, whose expiry fails the test; the energy is tested on resistors with DC
+       currents (V^2/R T), through the bench's own deck reader; each committed plot carries a
+       footer with its generator and run, and each has a make target (plots, eye-plots,
+       bathtub-plot, training-plot, layout-plot).
+     - pytest in CI (tests/test_gearbox.py, tests/test_logic_energy.py, every test file's
+       subprocesses).
+     - CI run of 606a2e9: 536 pytest tests passed in 157 s. On a copy outside CI, a flipped
+       sign in each of the four energy parts, and a factor of 2, failed the new tests; the old
+       inverter test had passed the clock's flipped sign. bathtub_slow.png was not redrawn
+       (its sweep's records were not at hand): its generator draws the footer, the committed
+       plot names its generator and source commit only.
    * - R29
      - The wired bench's replica decks hit a singular matrix under KLU (a gate fragment of the
        extracted legs), gmin and source stepping failed and ngspice fell back to a transient

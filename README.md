@@ -51,12 +51,14 @@ current densities (Design failures, sst_out layout). signoff/pending lists every
 "Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
 and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
 signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
-estimated wire loads. "CI" is the CI run of commit 95855e6 on 2026-12-21, on a clean clone with
-an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 520 pytest tests
+estimated wire loads. "CI" is the CI run of commit 606a2e9 on 2026-12-21, on a clean clone with
+an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 536 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-5773 s wall on 8 cores. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS, 34 of 34 rows
-met and 3 of 3 faults caught; sst_out SIGNOFF OPEN, every row met but the pending pad
-capacitance.
+4317 s wall and 25608 CPU s on 8 cores. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS,
+34 of 34 rows met and 3 of 3 faults caught; sst_out SIGNOFF OPEN, every row met but the pending
+pad capacitance. Against the CI run of 95855e6, before the benches were made to simulate only
+what their rows read, every figure below printed the same digits but the model's eyes (within
+0.05 mV, its error against the lane's within 0.01 %) and the CPU figures (Benches, CPU).
 The counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep
 and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts.
@@ -68,7 +70,7 @@ counts.
 | bits compared | >= 127 | 127 | 127 | 127 | extracted | CI, lane bench |
 | far-end inner eye height | >= 200 mV at slow | 627.9 mV | 584.9 mV | 645.7 mV | extracted | CI, lane bench |
 | far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.906 UI | 0.922 UI | extracted | CI, lane bench |
-| model eye height, error against the lane's | <= 20 % | 635.4 mV, 1.19 % | 606.8 mV, 3.75 % | 660.1 mV, 2.23 % | model on extracted pulses | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 635.4 mV, 1.18 % | 606.8 mV, 3.74 % | 660.1 mV, 2.23 % | model on extracted pulses | CI, lane bench |
 | model eye width beside the lane's | printed | 0.953 UI | 0.938 UI | 0.906 UI | model on extracted pulses | CI, lane bench |
 | energy per bit at tt (parts below) | <= 10 pJ/bit | 6.43 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
@@ -81,7 +83,7 @@ counts.
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.17..50.55 ohm | - | - | extracted | CI, blocks bench |
 | output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.42..51.67 ohm (Ku = Kd = 11) | 49.91..50.64 ohm (13 / 13) | 49.38..50.56 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
 | the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | 48.91..49.24 ohm (12 / 12) | 48.63..51.61 ohm (13 / 14) | 47.98..51.49 ohm (10 / 11) | extracted with resistance | CI, wired bench |
-| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 12 minutes | 318 s | 210 s | 287 s | extracted with resistance | CI, wired bench |
+| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 12 minutes | 271 s | 256 s | 361 s | extracted with resistance | CI, wired bench |
 | driver less replica at the counts found, largest | <= 1 ohm | 0.089 ohm (0.196 at x 20/9) | 0.093 ohm (0.207) | 0.086 ohm (0.190) | extracted with resistance | CI, wired bench |
 | differential return loss at 1.5 GHz with the pad | >= 14 dB | 20.59 dB | 21.66 dB | 20.10 dB | extracted | CI, blocks bench |
 | largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 22.22 dB (N = 6 of 13) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |
@@ -99,7 +101,8 @@ counts.
 | cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | 0.043 uA, 0.005 uA | 0.336 uA, 0.040 uA | 0.034 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 1010 s | 871 s | 1091 s | extracted | CI, lane bench |
+| lane simulation, CPU time (design review R9) | printed | 1068 s | 893 s | 1136 s | extracted | CI, lane bench |
+| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 426 CPU minutes, 4317 s wall on 8 cores; the lane bench at tt 3057 CPU s | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.354 ns (1.08 V, 125 C) | 1.709 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.142 ns | 0.111 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
@@ -131,18 +134,21 @@ It leaves out the bench's own bias references (the mirrors' 1 mA diode currents 
 benches/cal_sources.sp), which lie outside the IP, and the channel and receiver. The budgets of
 the parts are the architecture's; the clocking and data-path part is over its 1.0 pJ/bit and the
 pre-drivers a little over theirs, while the total is within the limit. Eye plots (extracted):
-doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png (from the CI run of 46f6e3c, before the
-re-drawn leg); the bathtub of the statistical eye at slow (model): doc/bathtub_slow.png; the
-layouts: doc/sst_out_layout.png and doc/cal_rep_layout.png; the channel's loss:
-doc/channel_loss.png; the training trace of the calibration: doc/training_trace.png. Block
-figures, the register map and the calibration are in the datasheet; the crossed corners in
+doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png (`make eye-plots` on the lane records of
+the CI run of 95855e6, whose eyes the CI run of 606a2e9 repeated to the digit); the bathtub of
+the statistical eye at slow (model): doc/bathtub_slow.png (`make bathtub-plot`); the layouts:
+doc/sst_out_layout.png and doc/cal_rep_layout.png (`make layout-plot`); the channel's loss:
+doc/channel_loss.png (`make plots`); the training trace of the calibration:
+doc/training_trace.png (`make training-plot`). Each plot's footer names its generator and run.
+Block figures, the register map and the calibration are in the datasheet; the crossed corners in
 Crossed corners; the design-review findings and their tests in the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 
-Run the lane at typical on transistors and print its figures (about 50 CPU minutes: the
-replica and pulse decks, then the lane deck, 20 CPU minutes with KLU, and the logic's energy,
-25, side by side):
+Run the lane at typical on transistors and print its figures (about 51 CPU minutes: the
+replica and three to four pulse decks, then the lane deck, 18 CPU minutes, and beside them the
+logic's energy, 25, side by side where cores are free; lane bench at tt in the CI run of
+606a2e9):
 
     make lane
 
@@ -153,15 +159,20 @@ pytest, then `signoff run` on every configuration in signoff/):
 
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
 `.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
-on this machine's 8 cores it took 96 minutes (5773 s wall, 569 CPU minutes), far over its
-30-minute aim, and a 2-core machine would need several hours: the lane's rows took 3371 s of
-it and the planted faults, which rerun the cal bench, 1730 s (Design failures, CI run time).
+its last lines are its total CPU and wall time. On this machine's 8 cores it took 72 minutes
+(4317 s wall, 426 CPU minutes; the lane's rows 2912 s of it, the planted faults, which rerun
+the cal and pulse benches, 608 s), against 96 minutes and about 569 CPU minutes before the
+benches were trimmed (CI run of 95855e6). That is still over its 30-minute aim and the budget of
+3 CPU hours, 100 minutes on 2 cores (signoff/pending; Benches, CPU): under `taskset -c 0,1` a
+clean-clone run of 606a2e9 was stopped at 120 minutes with about 11500 of its CPU seconds left
+(some 215 minutes in all), every bench it had run within its time-out.
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
 the crossed corners, recorded in Crossed corners), the sweeps of sweeps.mk (`make
 sweep-deemphasis`, `sweep-rate`, `sweep-mismatch`, `sweep-bathtub`, recorded in Sweeps), `make
-cal-tables` (the logic bench's replica tables from the transistor decks), `make training-plot`
-and `make layout-plot`.
+cal-tables` (the logic bench's replica tables from the transistor decks), `make leaf-figures`
+(the clkbuf, predrv and sst_leg decks at every corner, whose figures the datasheet quotes and no
+row reads), and the plots' targets.
 
 ## Tools the project needs
 - `signoff`, the machine's tested sign-off command (`signoff help`): it runs the benches at

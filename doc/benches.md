@@ -7,10 +7,11 @@ figures as `name = value` lines from `.meas`; the unit is the name's suffix (`_p
 check holds. Intermediate `.meas` values are printed too and are in seconds, volts or amperes.
 
 A leaf deck runs alone at one corner with `signoff sim signoff/lane.toml NAME --corner C` (the
-pad deck with `signoff sim signoff/sst_out.toml pad --corner C`); the blocks bench runs every
-leaf deck at every corner. The decks div5, ser5, rtm_mux, cal_rep, cal_cmp and sst_pad are
-written by the scripts in benches/gen/ (`python3 benches/gen/gen_NAME.py`); the lane and word
-decks are completed by benches/lane.py, which puts the corner's models, the leaf cells, the
+pad deck with `signoff sim signoff/sst_out.toml pad --corner C`); the blocks bench runs the leaf
+decks whose figures rows read (div5, ser5, rtm_mux) at every corner, and `make leaf-figures` the
+other three (clkbuf, predrv, sst_leg), whose figures only the datasheet quotes. The decks div5,
+ser5, rtm_mux, cal_rep, cal_cmp and sst_pad are written by the scripts in benches/gen/
+(`python3 benches/gen/gen_NAME.py`); the lane and word decks are completed by benches/lane.py, which puts the corner's models, the leaf cells, the
 gearbox's cell netlist and the run's stimulus ahead of them. The datasheet gives the results
 (Blocks and their figures, Lane).
 
@@ -369,7 +370,9 @@ tied through 1 kohm to the levels the slice map gives at the counts that the log
 on the corner's replica table and the model's best N. wclk is loaded by 5 fF, a kit buffer's
 input. Each pad carries 200 fF of pad and ESD, the pads feed the 6 dB channel, and the far end
 carries 200 fF a pad and 100 ohm differential, the bench's receiver. ngspice's largest step is
-20 ps.
+20 ps. The run ends 21 UI after the last compared bit is sent (the latency, 12.6 to 13.9 UI at the
+corners, that bit's UI and the two UI that the label-free centre leaves out): the pipeline's
+fill, the compared bits and the channel's delay, no more.
 
 | figure | definition |
 |---|---|
@@ -436,3 +439,108 @@ G(f) follow the laws above within 3 %. Against a continuous line with the same Z
 section, the ladder is within 0.16 dB (chan6db) and 0.23 dB (chan9db) up to 5 GHz and has 0.8
 dB (1.2 dB) more loss at 10 GHz, the price of lumped sections. The pads are in none of these
 figures.
+
+## CPU
+
+Every bench script prints its CPU: `BENCH_ngspice_cpu_s`, the sum of its ngspice runs' own
+rusage, and `BENCH_cpu_s`, the script with every process it waited for (ngspice, Icarus, Yosys,
+OpenROAD in the flow bench). `.ci/run` prints these for every bench run and fault rerun, then
+its own total CPU (bash's `times`: every process it ran and waited for) and its wall time.
+`python3 benches/cpu_table.py build/signoff --faults` sums a build tree's runs into the rows
+below.
+
+**Parallel runs.** signoff runs as many bench runs at once as the process has cores, one core
+each. A bench script starts its first ngspice at once and each further one only while a core is
+idle (the running count of /proc/loadavg, less the reader, below the cores of the process's
+set), at most one a core, so a 2-core machine carries two ngspice runs, not six, and a machine
+with idle cores lends them to the benches still running. The flow bench gives OpenROAD four
+threads, or as many as the process has cores where that is fewer.
+
+**Time-outs** are twice a bench's CPU on one core (signoff/lane.toml, signoff/sst_out.toml,
+written beside each): blocks 75 minutes (about 2100 s of CPU at tt), lane 110 (3057 s at tt,
+where the logic's energy runs), cal 32, word 35, pulse 7, pad 4, wired 12.
+
+**Where the CPU goes.** Before: the clean-clone CI run of 95855e6 on 8 cores (5773 s wall,
+about 569 CPU minutes in all), whose benches printed no CPU of their own; the column is the sum
+of ngspice's own elapsed time over each bench's runs, with 14 or more ngspice runs on the 8 cores
+at a time, so above their CPU (the lane deck at tt: 1585 s elapsed, 1010 CPU s). After: the
+clean-clone CI run of 606a2e9 on 8 cores (4317 s wall, 25608 CPU s in all, 426 CPU minutes), in
+which no more ngspice runs than cores ran at once, so elapsed and CPU agree within 6 %; the
+script's CPU is BENCH_cpu_s. Seconds, summed over the corners where a bench runs at more than
+one.
+
+| configuration, bench | corners | before: ngspice elapsed | after: ngspice elapsed | after: script CPU |
+|---|---|---|---|---|
+| lane, blocks | tt, slow, fast | 5958, 6098, 5516 | 2096, 2207, 2025 | 1990, 2095, 1926 |
+| lane, blocks, 8 mismatch samples | tt | 3851 | 2057 | 1993 |
+| lane, lane | tt, slow, fast | 5648, 3617, 3575 | 3205, 1459, 1686 | 3057, 1387, 1610 |
+| lane, cal | tt, slow, fast | 1936, 1749, 1785 | 1050, 966, 1042 | 1016, 939, 1021 |
+| lane, word | tt | 1435 | 1041 | 986 |
+| lane, pulse | tt, slow, fast | 424, 324, 281 | 195, 222, 269 | 190, 216, 250 |
+| lane, flow | (its own) | - | - | 830 |
+| lane, logic | (RTL) | - | - | 5 |
+| lane, fault cal_cmp_mode1_swapped (cal) | tt, slow, fast | 1812, 1758, 2057 | 1026, 949, 922 | 1003, 923, 922 |
+| lane, fault post_wrong_side (pulse) | tt, slow, fast | 236, 213, 274 | 239, 262, 205 | 235, 258, 202 |
+| sst_out, pad (a deck) | tt, slow, fast | 304, 305, 310 | 117, 117, 114 | - |
+| sst_out, wired | tt, slow, fast | 349, 246, 306 | 276, 260, 367 | 272, 257, 363 |
+| sst_out, wiring | tt, slow, fast | - | - | 53, 57, 59 |
+| cal_rep, wiring | tt, slow, fast | - | - | 172, 141, 192 |
+| all benches | | 50367 | 24373 | 24625 |
+
+The rest of CI's CPU is the set-up, the layouts and netlists, pytest (536 tests, 157 s wall) and
+signoff's own DRC, LVS and extraction. signoff's spec phase of signoff/lane.toml took 2912 s
+(3371 before) and its faults 608 s (1730); the lane bench at tt was the longest (50 minutes
+wall): its logic-energy deck holds the bench's first place from the start, so on a full machine
+its other decks waited for idle cores.
+
+What changed, each kept only where the bench's figures stayed within the stated tolerances of
+the run before (below):
+
+- KLU in every transient deck that lacked it: the leaf decks (clkbuf, div5, ser5, rtm_mux,
+  predrv, sst_leg, sst_pad), the word deck and the calibration decks (none runs .noise or an HBT
+  operating point). The pad deck went from 304 to 107 s, the leaf decks by 40 to 58 %, every
+  figure of theirs the same to the digits printed.
+- Pulse decks: one driver a deck (two in one cost 2.4 times one), the 5 ps step guides over
+  -0.25 to 3.5 UI from the one's leading edge in place of 5.0 UI (85 against 110 CPU s a driver
+  at tt, the model eye within 0.05 mV); the model's best N found by climbing from N = 0 to 2 and
+  one more while the eye still rises, as the eyes of every corner rise to one peak and fall (3 or
+  4 decks a channel in place of 5 to 7).
+- The lane deck ends 21 UI after the last compared bit is sent, 32 UI sooner: the figures of
+  the CI run of 95855e6 read again on its records cut there were the same to the last digit.
+- The calibration decks: the replica's and the decisions' at ngspice's default reltol (the
+  drops within 2.4 uV, every decision alike at tt, slow and fast), the decisions' with a 1 ns
+  largest step; the comparator's keeps reltol 1e-4.
+- clkbuf, predrv and sst_leg, whose figures no row reads, left the blocks bench for `make
+  leaf-figures`; their figures there at 606a2e9 were those of the CI run of 95855e6.
+
+Figures with a tolerance, the CI run of 95855e6 against that of 606a2e9. Every other figure of
+the lane, blocks, cal, word and pulse benches and of the wired and wiring benches printed the
+same digits in both; cal_rep's idle currents moved by 1e-6 of themselves, a wire that carries no
+current read 7.3e-16 and then 6.8e-16 mA, and the pad bench at slow runs with 13 legs on since
+f5248c8 (the count that calibration finds there), so its figures there differ by design.
+
+| figure (tolerance) | tt | slow | fast |
+|---|---|---|---|
+| far-end eye height (1 mV), width (0.005 UI) | 627.928 mV, 0.9375 UI, both | 584.901 mV, 0.9062 UI, both | 645.748 mV, 0.9219 UI, both |
+| model eye height at the best N, lane and blocks (1 mV) | 635.375 -> 635.365 mV | 606.809 -> 606.778 mV | 660.135 -> 660.147 mV |
+| model eye width at the best N (0.005 UI) | 0.953 UI, both | 0.938 UI, both | 0.906 UI, both |
+| model 1e-12 width, 9 dB (0.005 UI) | 0.755848 -> 0.755853 UI | 0.777014 -> 0.776649 UI | 0.748930, both |
+| pulse bench's model eye (1 mV) | 515.221 -> 515.178 mV | 465.855 -> 465.807 mV | 558.237 -> 558.265 mV |
+| zout (0.02 ohm), wired zout | the same | the same | the same |
+| de-emphasis error and span (0.01 dB) | the same | the same | the same |
+| energy per bit (0.2 %) | 6.42931 pJ, both | | |
+| div5, ser5, ld and rtm windows (2 ps) | the same | the same | the same |
+| current into rcal in run state | 4.85679 -> 4.85662 nA | 41.0487 -> 41.0489 nA | 1.06172 -> 1.06149 nA |
+
+**Two cores.** `taskset -c 0,1 bash .ci/run` on a clean clone of 606a2e9 with an empty HOME,
+stopped unfinished at 120 minutes, CI's limit. By then: set-up, the layouts and pytest (536
+passed, 163 s) and signoff/cal_rep.toml (SIGNOFF PASS) in 12 minutes; in signoff/lane.toml the
+lane bench at its three corners, two at a time, in 66 minutes (tt 54 minutes wall and 3249 CPU
+s, inside its 110-minute time-out; slow 1391, fast 1846 CPU s), the blocks bench at tt and slow
+in 35 and 38 minutes (2120 and 2280 CPU s) and three of the eight mismatch samples (270 to 307
+CPU s each). Left: the blocks bench at fast and five samples, the cal, pulse, word, logic and
+flow benches, the faults' reruns and signoff/sst_out.toml, about 11500 CPU s by the 8-core run's
+figures, so the whole would take about 215 minutes on 2 cores. Each bench ran within its
+time-out; their CPU was 0.3 to 21 % above the 8-core run's (the lane bench at fast 1846 against
+1610 s, a sample 307 against 253 s; single decks ran on the other six cores for the first 20
+minutes).

@@ -13,8 +13,11 @@ drawn block takes part, RTL for the logic in Icarus. "CI" is the CI run of commi
 analog figure to the digits printed and adds the logic's flow and its energy after the slice
 map's added registers. The driver, the lane, the output stage's layout and the replica's are
 from the CI run of 95855e6 on 2026-12-21, after sst_out was re-drawn for its wiring's
-resistance and current density and cal_rep drawn from the same leg (README, Results). "sim" is
-one bench at one corner with `signoff sim CONFIG BENCH --corner C`.
+resistance and current density and cal_rep drawn from the same leg (README, Results); the CI run
+of 606a2e9, which simulates only what the rows read (Benches, CPU), repeated them to the digits
+printed but the model's eyes, within 0.05 mV. Since then clkbuf, predrv and sst_leg run in `make
+leaf-figures`, whose run at 606a2e9 printed the figures of the CI run of 95855e6. "sim" is one
+bench at one corner with `signoff sim CONFIG BENCH --corner C`.
 
 ## Pins
 
@@ -199,8 +202,9 @@ corners.
 
 ## Blocks and their figures
 
-From the CI run's blocks bench (leaf decks; each block loaded by its next stage, the lane's
-clock through 50 ohm; sst_out's rows extracted, the rest schematic), and at the crossed corners
+From the leaf decks (the CI run's blocks bench for div5, ser5 and rtm_mux, `make leaf-figures`
+for clkbuf, predrv and sst_leg; each block loaded by its next stage, the lane's clock through 50
+ohm; sst_out's rows extracted, the rest schematic), and at the crossed corners
 from make crossed before the layout (Crossed corners, Runs; schematic throughout):
 
 | block | figure | tt | slow | fast | slow_cold | fast_hot | budget |

@@ -253,6 +253,24 @@ corner they came from, from schematic simulations unless an entry says extracted
   signoff/sst_out.toml took 15.7 minutes, the wired bench 183 to 223 s a corner. The clean-clone
   CI run of 95855e6 took 5773 s on 8 cores (the lane's rows 3371 s, its faults 1730 s), against
   6886 s for 9f3bee0.
+- **CI still took 72 minutes and 426 CPU minutes on 8 cores** (clean-clone CI run of 606a2e9,
+  4317 s wall, 25608 CPU s; every row met, every figure within its tolerance) after KLU in every
+  deck, one pulse driver a deck, N found by climbing, the lane deck ended after its compared
+  bits, the calibration decks at 1 ns steps and three leaf decks moved out: a quarter less CPU
+  than the 569 CPU minutes of 95855e6, not the two thirds that 3 CPU hours need. The lane bench
+  at tt was the longest, 50 minutes: its logic-energy deck, started first so that it runs beside
+  the rest, held the bench's first ngspice place, and on the full machine the bench's own decks
+  then waited for idle cores and ran after it. Not mended yet: each bench's share and what is
+  left are in signoff/pending (budget rows); the logic-energy deck should start without taking
+  the bench's first place only where its own decks can still run.
+- **Measured after that run, not yet in CI** (single decks of that run's folders at tt, on spare
+  cores beside the 2-core run): a 10 ps largest step in the ser5 deck (441 CPU s; its windows
+  365.699 and 364.847 ps against 365.933 and 365.174) and in the rtm_mux deck (86 CPU s; the
+  latch 102.857 ps against 102.662, the hand-off 229.848 against 229.994); a 1 ns largest step
+  in the cal_rep deck (79 CPU s, its drops within 9 uV) and the cal_cmp deck (76 CPU s; its
+  settling times within 0.15 ns). Together about 1000 CPU s of CI, a twentieth. The flow bench
+  with one OpenROAD thread took 804 CPU s and 812 s wall against 830 CPU s with four: the flow
+  itself, not its threads, is the cost.
 - **Pulse decks without their step guides moved the model eye by 17 mV.** The pulse deck's dm
   source carries a corner every 5 ps through the edges, and ngspice restarts its step at each
   corner, so 1450 of a deck's 2180 time points fall in that window. With no guides (ngspice's
