@@ -27,7 +27,7 @@ ZERO_SPREAD_LIMIT = 1e-3    # of the main cursor, over the UI before the one
 FINE_STEP_S = 5e-12
 # from the one's leading edge: the edges pass the far end in this window (main and post edges at
 # the near end by 2.3 UI, 0.6 UI of channel after them). against (-0.25, 5.0) it moved the model
-# eye by at most 0.02 mV and cut the CPU by a quarter (Benches, CPU)
+# eye by at most 0.05 mV and cut the CPU by a quarter (Benches, CPU)
 FINE_UI = (-0.25, 3.5)
 TRAN_STEP_S = 20e-12
 

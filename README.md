@@ -83,7 +83,7 @@ counts.
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.17..50.55 ohm | - | - | extracted | CI, blocks bench |
 | output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.42..51.67 ohm (Ku = Kd = 11) | 49.91..50.64 ohm (13 / 13) | 49.38..50.56 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
 | the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | 48.91..49.24 ohm (12 / 12) | 48.63..51.61 ohm (13 / 14) | 47.98..51.49 ohm (10 / 11) | extracted with resistance | CI, wired bench |
-| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 12 minutes | 271 s | 256 s | 361 s | extracted with resistance | CI, wired bench |
+| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 13 minutes | 271 s | 256 s | 361 s | extracted with resistance | CI, wired bench |
 | driver less replica at the counts found, largest | <= 1 ohm | 0.089 ohm (0.196 at x 20/9) | 0.093 ohm (0.207) | 0.086 ohm (0.190) | extracted with resistance | CI, wired bench |
 | differential return loss at 1.5 GHz with the pad | >= 14 dB | 20.59 dB | 21.66 dB | 20.10 dB | extracted | CI, blocks bench |
 | largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 22.22 dB (N = 6 of 13) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |

@@ -457,8 +457,11 @@ with idle cores lends them to the benches still running. The flow bench gives Op
 threads, or as many as the process has cores where that is fewer.
 
 **Time-outs** are twice a bench's CPU on one core (signoff/lane.toml, signoff/sst_out.toml,
-written beside each): blocks 75 minutes (about 2100 s of CPU at tt), lane 110 (3057 s at tt,
-where the logic's energy runs), cal 32, word 35, pulse 7, pad 4, wired 12.
+written beside each, from the CPU of the CI run of 606a2e9 and its 2-core run): blocks 80
+minutes (2280 s of CPU at slow), lane 110 (3249 s at tt, where the logic's energy runs), cal 35,
+word 35, pulse 9, pad 5, wired 13, flow 40 (830 s). The commit that ran first had them from
+single-bench runs, some a few percent under twice the CPU that CI then measured (blocks 75, cal
+32, pulse 7, pad 4, wired 12); no bench came near them in either run.
 
 **Where the CPU goes.** Before: the clean-clone CI run of 95855e6 on 8 cores (5773 s wall,
 about 569 CPU minutes in all), whose benches printed no CPU of their own; the column is the sum
