@@ -57,7 +57,7 @@ HEADLINE = {
                 "cal_rep_switch_drop_mv", "cal_rep_idle_ua", "cal_rep_ircal_run_ua"],
     "cal_cmp": ["cal_cmp_trip_mode0_mv", "cal_cmp_trip_mode1_mv", "cal_cmp_offset_mv",
                 "cal_cmp_margin_ns"],
-    "pulse": ["pulse_model_eye_n0_mv", "pulse_main_n0_mv", "pulse_post_n0_mv"],
+    "pulse": ["pulse_model_eye_mv", "pulse_main_n2_mv", "pulse_post_n2_mv"],
     "cal": ["cal_nominal_found_down", "cal_nominal_found_up", "cal_nominal_fail",
             "cal_high_found_down", "cal_high_found_up", "cal_low_found_down", "cal_low_found_up",
             "cal_open_fail", "cal_shorted_fail", "cal_decisions_near", "cal_rep_run_ua"],

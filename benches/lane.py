@@ -165,6 +165,7 @@ def run_ngspice_cpu(run_dir, name, deck_text, raw=False):
 NGSPICE_CPU_S = [0.0]
 _slots = threading.Condition()
 _running = [0]
+_background = [0]
 
 
 def cores():
@@ -185,11 +186,16 @@ def idle_cores(loadavg_text, n_cores):
 
 
 class _Slot:
+    def __init__(self, background=False):
+        self.background = background
+
     def __enter__(self):
         with _slots:
-            while _running[0] > 0 and not self._may_start():
+            while not ((_running[0] == _background[0] and not self.background)
+                       or self._may_start()):
                 _slots.wait(IDLE_POLL_S)
             _running[0] += 1
+            _background[0] += int(self.background)
         return self
 
     def __exit__(self, *exc):
@@ -204,25 +210,27 @@ class _Slot:
             return idle_cores(f.read(), cores()) >= 1
 
 
-def _slot_start():
+def _slot_start(background=False):
     """Waits for a core: the bench's first ngspice starts at once (signoff gave the bench its
-    core), each further one while a core is idle and the cap is not reached."""
-    return _Slot()
+    core), each further one while a core is idle and the cap is not reached. A background run
+    only ever starts on an idle core, and does not count as the bench's first."""
+    return _Slot(background)
 
 
-def in_slot(function, *args):
+def in_slot(function, *args, background=False):
     """function(*args) holding one of the bench's ngspice places (for a run started elsewhere)."""
-    with _slot_start():
+    with _slot_start(background):
         pass
     try:
         return function(*args)
     finally:
-        _slot_end()
+        _slot_end(background)
 
 
-def _slot_end():
+def _slot_end(background=False):
     with _slots:
         _running[0] -= 1
+        _background[0] -= int(background)
         _slots.notify_all()
 
 
@@ -420,11 +428,18 @@ def run_blocks(run_dir, corner):
         log = run_ngspice(os.path.join(run_dir, name), name, text)
         return names, parse_meas(log, names, name)
 
-    # the leaf decks side by side, their figures printed in the list's order
-    for names, values in run_parallel([lambda n=n: leaf_job(n) for n in LEAF_DECKS]):
-        for n in names:
-            figure(n, values[n])
+    # the leaf decks side by side and beside the rest, which needs nothing of them; their
+    # figures printed last, in the list's order
+    with ThreadPoolExecutor(1) as pool:
+        leaves = pool.submit(run_parallel, [lambda n=n: leaf_job(n) for n in LEAF_DECKS])
+        run_blocks_driver(run_dir, corner, provided)
+        for names, values in leaves.result():
+            for n in names:
+                figure(n, values[n])
 
+
+def run_blocks_driver(run_dir, corner, provided):
+    """The calibration, the driver at the counts it finds and the model's eyes."""
     # calibration on transistors, the search in Icarus
     table = replica_table(run_dir, provided)
     codes = search(run_dir, table, 0)
@@ -444,9 +459,13 @@ def run_blocks(run_dir, corner):
         log = run_ngspice(os.path.join(run_dir, name), name, text)
         return parse_meas(log, meas_names(lines), name)
 
-    meas = {}
-    for values in run_parallel([lambda n=n: driver_job(n) for n in decks]):
-        meas.update(values)
+    # the driver's decks beside the model's pulses, which need nothing of them
+    with ThreadPoolExecutor(1) as pool:
+        driver_runs = pool.submit(run_parallel, [lambda n=n: driver_job(n) for n in decks])
+        climbed = climb_best_n(run_dir, ku, kd, ("chan6db", "chan9db"))
+        meas = {}
+        for values in driver_runs.result():
+            meas.update(values)
     try:
         driver = measure.driver_figures(meas, ku, kd, n_values)
     except ValueError as err:
@@ -459,7 +478,6 @@ def run_blocks(run_dir, corner):
         figure("deemph_error_db", e)
 
     # the model at the calibrated counts: 6 dB eye and best N, 9 dB statistical eye
-    climbed = climb_best_n(run_dir, ku, kd, ("chan6db", "chan9db"))
     for channel in ("chan6db", "chan9db"):
         t_s, pulses, zeros, eyes, best = climbed[channel]
         tag = "6db" if channel == "chan6db" else "9db"
@@ -596,11 +614,11 @@ def decision_deck(case, pwl_lines, strobes, t_cal_off_s):
     lines += pwl_lines
     # cal_on starts low, so calb is high and calt low: the guess that lets the first time point
     # converge at ss, 1.14 V, -40 C (the solver gave up on calb there without it)
-    # gear as in the cal_rep and cal_cmp decks; the default reltol, klu and a 1 ns largest step
-    # decide as reltol 1e-4 and 0.5 ns did (every decision alike, the rcal current within
-    # 0.01 %, at 0.42 of the CPU: Benches, CPU)
+    # gear as in the cal_cmp deck; the default reltol, klu and a 10 ns largest step decide as
+    # reltol 1e-4 and 0.5 ns did (every decision alike, the rcal current within 0.02 %, at 0.33
+    # of the CPU: Benches, CPU); the phases' and codes' edges still set the step where it matters
     lines += [".option method=gear klu", ".nodeset v(xrep.calb)={vdd} v(xrep.calt)=0",
-              f".tran 0.5n {t_stop * 1e9:.1f}n 0 1n"]
+              f".tran 0.5n {t_stop * 1e9:.1f}n 0 10n"]
     for j, (t, mode, count, _) in enumerate(strobes):
         lines.append(f".meas tran cal_dec_{j} find par('v(cmp) / v(vdd)') at={(t + STROBE_READ_S) * 1e9:.4f}n")
     lines.append(f".meas tran cal_rcal_v find v(rcal) at={(strobes[0][0] - 5e-9) * 1e9:.4f}n")
@@ -868,11 +886,12 @@ def din_sources(bits, t_first_capture_s, vdd, n_words):
 def run_lane(run_dir, corner):
     provided = subckts_in(env("SIGNOFF_NETLIST"))
     # the energy row holds at tt alone: there the rest of tx_logic in run state (at fixed counts,
-    # so it needs nothing of this run) is simulated from the start, beside the lane's own decks
+    # so it needs nothing of this run) is simulated in the background, on the first idle core, so
+    # that the lane's own chain of decks keeps the core that signoff gave the bench
     with ThreadPoolExecutor(1) as pool:
         logic_part = (pool.submit(in_slot, logic_energy.logic_energy,
                                   os.path.join(run_dir, "logic_energy"), header_lines(),
-                                  float(env("SIGNOFF_VDD")))
+                                  float(env("SIGNOFF_VDD")), background=True)
                       if corner == "tt" else None)
         run_lane_parts(run_dir, corner, provided, logic_part)
 

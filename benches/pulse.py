@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Far-end single-bit pulse responses of tx_driver on transistors, one driver for each N, and the
-link model's PRBS7 eye from them."""
+"""Far-end single-bit pulse response of tx_driver on transistors at Ku = Kd = 11, N = 2, and the
+link model's PRBS7 eye from it."""
 
 import os
 import sys
@@ -32,7 +32,9 @@ FINE_UI = (-0.25, 3.5)
 TRAN_STEP_S = 20e-12
 
 BENCH_CODES = (11, 11)
-BENCH_N = (0, 2)
+# the row's setting alone: the N = 0 pulse that the bench also simulated until 0ef11c4 fed no
+# row, and the blocks bench forms N = 0 at each corner's calibrated counts
+BENCH_N = 2
 BENCH_CHANNEL = "chan6db"
 
 
@@ -225,28 +227,21 @@ def main():
     corner = lane.env("SIGNOFF_CORNER")
     run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "pulse")
     ku, kd = BENCH_CODES
+    n = BENCH_N
     try:
-        # one driver a deck, side by side
-        runs = lane.run_parallel([lambda n=n: run_pulses(os.path.join(run_dir, f"n{n}"), "pulse", ku,
-                                                         kd, [n], BENCH_CHANNEL, lane.header_lines())
-                                  for n in BENCH_N])
-        t_s = runs[0][0][0]
-        pulses = {n: r[0][1][n] for n, r in zip(BENCH_N, runs)}
-        zeros = {n: r[0][2][n] for n, r in zip(BENCH_N, runs)}
-        cpu_s = sum(r[1] for r in runs)
-        eyes = {n: eye.prbs7_eye(t_s, pulses[n], zeros[n], UI_S) for n in BENCH_N}
-        cursors = {n: eye.cursors_v(t_s, pulses[n], UI_S, 1) for n in BENCH_N}
+        (t_s, pulses, zeros), cpu_s = run_pulses(os.path.join(run_dir, f"n{n}"), "pulse", ku, kd,
+                                                 [n], BENCH_CHANNEL, lane.header_lines())
+        height, width = eye.prbs7_eye(t_s, pulses[n], zeros[n], UI_S)
+        main, post = eye.cursors_v(t_s, pulses[n], UI_S, 1)[:2]
     except ValueError as err:
         fail(str(err))
-    figure("pulse_model_eye_mv", eyes[2][0] * 1e3)
-    figure("pulse_model_eye_n0_mv", eyes[0][0] * 1e3)
-    for n in BENCH_N:
-        figure(f"pulse_model_width_n{n}_ui", eyes[n][1])
-        figure(f"pulse_main_n{n}_mv", cursors[n][0] * 1e3)
-        figure(f"pulse_post_n{n}_mv", cursors[n][1] * 1e3)
+    figure("pulse_model_eye_mv", height * 1e3)
+    figure(f"pulse_model_width_n{n}_ui", width)
+    figure(f"pulse_main_n{n}_mv", main * 1e3)
+    figure(f"pulse_post_n{n}_mv", post * 1e3)
     figure("pulse_sim_cpu_s", cpu_s)
     lane.print_cpu("pulse")
-    say(f"{corner}: Ku {ku}, Kd {kd}, {BENCH_CHANNEL}; model eye from the transistor pulses, "
+    say(f"{corner}: Ku {ku}, Kd {kd}, {BENCH_CHANNEL}; model eye from the transistor pulse, "
         "bits 60 to 186 of the lane's PRBS7")
 
 

@@ -357,13 +357,13 @@ def test_decision_deck_reads_the_run_state_after_cal_on_falls():
     lines = lane.decision_deck("high", [], strobes, 300e-9)
     tran = next(l for l in lines if l.startswith(".tran"))
     run = [l for l in lines if "_run_ua" in l]
-    assert tran == ".tran 0.5n 500.0n 0 1n"                # fall + 100 ns settling + 100 ns window
+    assert tran == ".tran 0.5n 500.0n 0 10n"                # fall + 100 ns settling + 100 ns window
     assert run == [".meas tran cal_rep_run_ua avg par('-i(vvddr) * 1e6') from=400.0000n to=500.0000n",
                    ".meas tran cal_rcal_run_ua avg par('v(rcal) / 120 * 1e6') from=400.0000n to=500.0000n"]
     lines = lane.decision_deck("open", [], strobes, 300e-9)
     assert [l.split()[2] for l in lines if "_run_ua" in l] == ["cal_rep_run_ua"]
     lines = lane.decision_deck("nominal", [], [(145e-9, 0, 8, 1), (600e-9, 0, 4, 0)], 200e-9)
-    assert next(l for l in lines if l.startswith(".tran")) == ".tran 0.5n 605.0n 0 1n"
+    assert next(l for l in lines if l.startswith(".tran")) == ".tran 0.5n 605.0n 0 10n"
 
 
 def level(cal_on):

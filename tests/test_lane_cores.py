@@ -66,6 +66,29 @@ def test_runs_start_together_on_an_idle_machine(tmp_path, monkeypatch):
     assert lane._running[0] == 0
 
 
+def test_background_run_leaves_the_first_place_to_the_bench(tmp_path, monkeypatch):
+    # a busy machine: a background run waits for an idle core even as the bench's only run,
+    # and the bench's own first run starts at once beside it
+    busy = loadavg_file(tmp_path, lane.cores() + 1)
+    monkeypatch.setattr(lane, "LOADAVG", busy)
+    monkeypatch.setattr(lane, "IDLE_POLL_S", 0.05)
+    monkeypatch.setattr(lane, "PARALLEL_RUNS", None)
+    started = []
+    background = threading.Thread(target=lambda: lane.in_slot(started.append, "background",
+                                                              background=True))
+    background.start()
+    time.sleep(0.15)
+    assert started == []
+    with lane._slot_start():
+        started.append("own")
+    assert started == ["own"]
+    lane._slot_end()
+    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
+    background.join(timeout=5)
+    assert started == ["own", "background"]
+    assert lane._running[0] == 0 and lane._background[0] == 0
+
+
 def test_missing_loadavg_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "LOADAVG", str(tmp_path / "none"))
     lane._slot_start().__enter__()

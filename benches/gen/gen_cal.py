@@ -41,9 +41,6 @@ def rep_ports(prefix, eu, ed, half, cal_on, ical_up, ical_dn, irc, rcal, repup, 
 
 
 def cal_rep_deck():
-    step = 40.0           # ns a count
-    t_off = 17 * step + 20
-    t_end = t_off + 200
     L = ["cal_rep: replica drop against count, bench currents, rcal switch, idle currents",
          ".include spice/cal_rep.sp",
          ".include spice/cal_cmp.sp",
@@ -69,43 +66,43 @@ def cal_rep_deck():
          "Vsense_rc irc_s irc 0",
          "Rcal rcal vss 100   ; board resistor",
          "",
-         "* codes from tx_cal, counts 0 to 16, 40 ns a count",
-         f"Vcal_on cal_on_s vss {steps_pwl([1.0, t_off], ['0', '{vdd}', '0'])}",
-         "Rcal_on cal_on_s cal_on 1k   ; a small cell's output",
-         f"Vhalf half_s vss {steps_pwl([1.0], ['0', '{vdd}'])}",
+         "* codes from tx_cal as levels of the swept count k (k = 17: cal_on low), each through",
+         "* 1 kohm, a small cell's output: count k enables eu0..eu(k-1) and ed0..ed(k-1)",
+         "Vk k vss 0",
+         "Bcal_on cal_on_s vss V = v(k) < 16.5 ? vdd : 0",
+         "Rcal_on cal_on_s cal_on 1k",
+         "Vhalf half_s vss {vdd}",
          "Rhalf half_s half 1k"]
     for i in range(16):
-        t = (i + 1) * step
-        L.append(f"Veu{i} eu{i}_s vss {steps_pwl([t], ['0', '{vdd}'])}")
+        L.append(f"Beu{i} eu{i}_s vss V = v(k) > {i + 0.5} ? vdd : 0")
         L.append(f"Reu{i} eu{i}_s eu{i} 1k")
-        L.append(f"Ved{i} ed{i}_s vss {steps_pwl([t], ['0', '{vdd}'])}")
+        L.append(f"Bed{i} ed{i}_s vss V = v(k) > {i + 0.5} ? vdd : 0")
         L.append(f"Red{i} ed{i}_s ed{i} 1k")
     L += ["",
           "Xflop q qn vss cmp vddc vddc vss sg13g2_dfrbp_1   ; tx_cal's first flop",
           "Cw_cmp cmp vss 5f   ; wire"]
-    L += ["", "* gear, as in cal_cmp's deck; klu, the sparse solver; the default reltol moved the",
-          "* drops by 2.4 uV at most against 1e-4, for three quarters of the CPU (Benches, CPU)",
-          ".option method=gear klu",
-          f".tran 0.5n {ns(t_end)}", "", "* one settled reading a count, 1 ns before the next"]
+    L += ["", "* the settled drop at each count, an operating point a count: 30 against 100 CPU s for",
+          "* 40 ns a count in a transient, whose drop up at counts 3 and 4 had not settled (Benches,",
+          "* CPU); rshunt, 1 Tohm on every node, holds the floating nodes of the off switches, on which",
+          "* the matrix was singular; klu, the sparse solver",
+          ".option klu rshunt=1e12",
+          ".dc Vk 0 17 1", ""]
     for k in range(17):
-        t = (k + 1) * step - 1.0
-        L.append(f".meas tran cal_rep_drop_dn_k{k} find v(repdn) at={ns(t)}")
-        L.append(f".meas tran cal_rep_drop_up_k{k} find par('v(vddr) - v(repup)') at={ns(t)}")
-    t8 = 9 * step - 1.0
-    t16 = 17 * step - 1.0
-    L += [f".meas tran cal_rep_vrcal find v(rcal) at={ns(t16)}",
-          f".meas tran cal_rep_ircal_ma find par('v(rcal) / 100 * 1e3') at={ns(t16)}",
-          f".meas tran cal_rep_irc_ma find par('i(Vsense_rc) * 1e3') at={ns(t16)}",
-          f".meas tran cal_rep_virc find v(irc) at={ns(t16)}",
-          f".meas tran cal_rep_switch_drop_mv find par('(v(irc) - v(rcal)) * 1e3') at={ns(t16)}",
-          f".meas tran cal_rep_ical_dn_ma_k8 find par('i(Vsense_dn) * 1e3') at={ns(t8)}",
-          f".meas tran cal_rep_ical_up_ma_k8 find par('i(Vsense_up) * 1e3') at={ns(t8)}",
-          f".meas tran cal_rep_ical_dn_ma_k16 find par('i(Vsense_dn) * 1e3') at={ns(17 * step - 1.0)}",
-          f".meas tran cal_rep_ical_up_ma_k16 find par('i(Vsense_up) * 1e3') at={ns(17 * step - 1.0)}",
+        L.append(f".meas dc cal_rep_drop_dn_k{k} find v(repdn) at={k}")
+        L.append(f".meas dc cal_rep_drop_up_k{k} find par('v(vddr) - v(repup)') at={k}")
+    L += [".meas dc cal_rep_vrcal find v(rcal) at=16",
+          ".meas dc cal_rep_ircal_ma find par('v(rcal) / 100 * 1e3') at=16",
+          ".meas dc cal_rep_irc_ma find par('i(Vsense_rc) * 1e3') at=16",
+          ".meas dc cal_rep_virc find v(irc) at=16",
+          ".meas dc cal_rep_switch_drop_mv find par('(v(irc) - v(rcal)) * 1e3') at=16",
+          ".meas dc cal_rep_ical_dn_ma_k8 find par('i(Vsense_dn) * 1e3') at=8",
+          ".meas dc cal_rep_ical_up_ma_k8 find par('i(Vsense_up) * 1e3') at=8",
+          ".meas dc cal_rep_ical_dn_ma_k16 find par('i(Vsense_dn) * 1e3') at=16",
+          ".meas dc cal_rep_ical_up_ma_k16 find par('i(Vsense_up) * 1e3') at=16",
           "",
           "* cal_on low: current from vdd into cal_rep, and into the board's rcal",
-          f".meas tran cal_rep_idle_ua avg par('-i(VDDR) * 1e6') from={ns(t_end - 100)} to={ns(t_end)}",
-          f".meas tran cal_rep_ircal_run_ua avg par('v(rcal) / 100 * 1e6') from={ns(t_end - 100)} to={ns(t_end)}"]
+          ".meas dc cal_rep_idle_ua find par('-i(VDDR) * 1e6') at=17",
+          ".meas dc cal_rep_ircal_run_ua find par('v(rcal) / 100 * 1e6') at=17"]
     L.append(".end")
     return "\n".join(L) + "\n"
 
@@ -161,9 +158,10 @@ def cal_cmp_deck():
          "Bsettled settled vss V = 0.5 * (1 + tanh((abs(v(xc.d) - {0.5*vdd}) - {0.4*vdd}) / 0.005))",
          "",
          "* gear: with 0.5 ns steps the trapezoidal rule leaves a slow tail of some 50 uV on the summing",
-         "* node that 0.05 ns steps of either rule do not show; klu, the sparse solver",
+         "* node that 0.05 ns steps of either rule do not show; klu, the sparse solver; a 2 ns largest",
+         "* step decided alike with settling times within 0.15 ns of 0.5 ns, for 0.9 of the CPU",
          ".option method=gear reltol=1e-4 klu",
-         f".tran 0.5n {ns(t_end)}",
+         f".tran 0.5n {ns(t_end)} 0 2n",
          "",
          f".meas tran cal_cmp_phi1_ns param='{16 * T:.4f}'",
          f".meas tran cal_cmp_phi2_ns param='{24 * T:.4f}'",

@@ -59,7 +59,8 @@ def build():
     hmax = H0 + NX + 2
     tstop = half(hmax) + 700
     A(".options klu")
-    A(".tran 5p %.0fp" % tstop)
+    A("* a 20 ps largest step: latch and hand-off within 1 ps of 5 ps, for 0.5 of the CPU (Benches, CPU)")
+    A(".tran 5p %.0fp 0 20p" % tstop)
     A("")
 
     A("* ck: counted crossings, checked against the source edges; div5's reset phase")

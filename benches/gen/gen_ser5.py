@@ -198,7 +198,8 @@ def build():
         A("CLQB%s lqb%s vss 11f  ; as lq%s" % (c, c, c))
     tstop = src_edge(K0 + 2 * STEPS) + 300
     A(".options klu")
-    A(".tran 5p %.0fp" % tstop)
+    A("* a 20 ps largest step: the windows within 0.3 ps of 5 ps, for 0.6 of the CPU (Benches, CPU)")
+    A(".tran 5p %.0fp 0 20p" % tstop)
     A("")
 
     A("* clock edges: counted crossings, checked against the source edges; div5's reset phase")

@@ -271,6 +271,32 @@ corner they came from, from schematic simulations unless an entry says extracted
   settling times within 0.15 ns). Together about 1000 CPU s of CI, a twentieth. The flow bench
   with one OpenROAD thread took 804 CPU s and 812 s wall against 830 CPU s with four: the flow
   itself, not its threads, is the cost.
+- **Second round: the decks' steps, single decks of the CI run of 606a2e9 at tt** (run on
+  this machine beside each other, 4 to 8 at a time). Kept: a 20 ps largest step in the ser5,
+  div5 and rtm_mux decks (362, 128 and 60 CPU s against about 590, 178 and 120; every window
+  within 1 ps, the mux glitch 0.56 against 0.66 mV); the replica's drops at each count as an
+  operating point a count in place of 40 ns of transient a count (30 against 100 CPU s); a 2 ns
+  largest step in the comparator deck (72 CPU s, every decision alike, settling times within
+  0.15 ns); a 10 ns largest step in the five calibrations (132 against 167 CPU s, every decision
+  alike, the rcal current within 0.02 %). The replica's operating points first took 44 CPU s:
+  the matrix was singular on the floating nodes of its off switches and ngspice stepped gmin at
+  each count; 1 Tohm on every node (rshunt) took it to 30 s and moved no drop by more than 1
+  uV. The transient's drop up at counts 3 and 4 had not settled in its 40 ns (893.3 against
+  901.3 mV, 735.8 against 779.9 mV: the operating point is the settled value); both are far
+  from the threshold, so no decision and no count moved.
+- **Not kept in that round.** The lane deck with a 30 or 40 ps largest step: 5333 and 5180
+  time points against 5729, no CPU saved (1104 and 1086 s), and the eye 626.85 against 627.93
+  mV, outside its 1 mV tolerance. The lane's clock as a function of time that sets no
+  breakpoints (a B source of the same trapezoid), to spare ngspice its restart at each of the
+  clock's 440 corners: 4112 time points and 922 CPU s against 5729 and 1068, but the eye read
+  626.77 mV, 1.2 mV from 627.93, and the clock buffer's input is no longer the same waveform at
+  the corners that the steps skip. The word deck with a 50 or 100 ps largest step: the
+  same 400 bits, 8646 and 8606 time points against 11291, but 908 and 925 CPU s against 986,
+  too little to keep. The de-emphasis deck split into one driver a deck: the same figures to
+  seven digits and 28 CPU s a driver, 168 s for six against 187 in one deck, no gain. Pulse
+  decks under gear: 10.2 mV low without guides and 0.97 mV low with 10 ps guides (97 against
+  124 CPU s); resampling the records by cubic splines instead of straight lines moved those
+  eyes by 0.7 mV at most, so the error is the integration's, not the sampling's.
 - **Pulse decks without their step guides moved the model eye by 17 mV.** The pulse deck's dm
   source carries a corner every 5 ps through the edges, and ngspice restarts its step at each
   corner, so 1450 of a deck's 2180 time points fall in that window. With no guides (ngspice's
