@@ -191,8 +191,7 @@ class _Slot:
 
     def __enter__(self):
         with _slots:
-            while not ((_running[0] == _background[0] and not self.background)
-                       or self._may_start()):
+            while not (self.background or _running[0] == _background[0] or self._may_start()):
                 _slots.wait(IDLE_POLL_S)
             _running[0] += 1
             _background[0] += int(self.background)
@@ -213,7 +212,8 @@ class _Slot:
 def _slot_start(background=False):
     """Waits for a core: the bench's first ngspice starts at once (signoff gave the bench its
     core), each further one while a core is idle and the cap is not reached. A background run
-    only ever starts on an idle core, and does not count as the bench's first."""
+    starts at once beside them and is not the bench's first: it holds a place, so that the
+    bench's further runs wait for an idle core, but the bench's own chain never waits for it."""
     return _Slot(background)
 
 
@@ -886,8 +886,9 @@ def din_sources(bits, t_first_capture_s, vdd, n_words):
 def run_lane(run_dir, corner):
     provided = subckts_in(env("SIGNOFF_NETLIST"))
     # the energy row holds at tt alone: there the rest of tx_logic in run state (at fixed counts,
-    # so it needs nothing of this run) is simulated in the background, on the first idle core, so
-    # that the lane's own chain of decks keeps the core that signoff gave the bench
+    # so it needs nothing of this run) is simulated from the start in the background, beside the
+    # lane's own chain of decks, which keeps the core that signoff gave the bench. waiting for an
+    # idle core instead started it only when the chain was done, on a full machine (Benches, CPU)
     with ThreadPoolExecutor(1) as pool:
         logic_part = (pool.submit(in_slot, logic_energy.logic_energy,
                                   os.path.join(run_dir, "logic_energy"), header_lines(),

@@ -67,25 +67,37 @@ def test_runs_start_together_on_an_idle_machine(tmp_path, monkeypatch):
 
 
 def test_background_run_leaves_the_first_place_to_the_bench(tmp_path, monkeypatch):
-    # a busy machine: a background run waits for an idle core even as the bench's only run,
-    # and the bench's own first run starts at once beside it
+    # a busy machine: a background run starts at once and the bench's own first run starts at
+    # once beside it; a further run of the bench waits for an idle core
     busy = loadavg_file(tmp_path, lane.cores() + 1)
     monkeypatch.setattr(lane, "LOADAVG", busy)
     monkeypatch.setattr(lane, "IDLE_POLL_S", 0.05)
     monkeypatch.setattr(lane, "PARALLEL_RUNS", None)
     started = []
-    background = threading.Thread(target=lambda: lane.in_slot(started.append, "background",
-                                                              background=True))
+    release = threading.Event()
+
+    def background_job():
+        started.append("background")
+        release.wait(5)
+
+    background = threading.Thread(target=lambda: lane.in_slot(background_job, background=True))
     background.start()
-    time.sleep(0.15)
-    assert started == []
+    time.sleep(0.1)
+    assert started == ["background"]
     with lane._slot_start():
         started.append("own")
-    assert started == ["own"]
+    assert started == ["background", "own"]
+    further = threading.Thread(target=lambda: (lane._slot_start().__enter__(),
+                                               started.append("further"), lane._slot_end()))
+    further.start()
+    time.sleep(0.15)
+    assert started == ["background", "own"]
     lane._slot_end()
-    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
+    release.set()
     background.join(timeout=5)
-    assert started == ["own", "background"]
+    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
+    further.join(timeout=5)
+    assert started == ["background", "own", "further"]
     assert lane._running[0] == 0 and lane._background[0] == 0
 
 
