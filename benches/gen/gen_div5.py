@@ -81,8 +81,7 @@ for typ, tag, rport in (("div5_dff", "", "vdd"), ("div5_dffs", "s", "vss")):
             A(f"XF{g}{k} d{g}{k} ckc ckbc {rport} q{g}{k} vdd vss {typ}")
 A("""
 .options klu
-* a 20 ps largest step: the margin within 1 ps of 10 ps for 0.72 of the CPU (Benches, CPU)
-.tran 10p 9n 0 20p
+.tran 10p 9n
 
 * divider figures
 .meas tran t300a when v(ck300)='vdd/2' rise=1 td=3.5n

@@ -59,8 +59,9 @@ def build():
     hmax = H0 + NX + 2
     tstop = half(hmax) + 700
     A(".options klu")
-    A("* a 20 ps largest step: latch and hand-off within 1 ps of 5 ps, for 0.5 of the CPU (Benches, CPU)")
-    A(".tran 5p %.0fp 0 20p" % tstop)
+    A("* a 10 ps largest step: latch and hand-off within 0.3 ps of 5 ps at each corner; at 20 ps the")
+    A("* hand-off moved 1.8 ps at fast (Benches, CPU)")
+    A(".tran 5p %.0fp 0 10p" % tstop)
     A("")
 
     A("* ck: counted crossings, checked against the source edges; div5's reset phase")

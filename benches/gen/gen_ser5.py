@@ -198,8 +198,9 @@ def build():
         A("CLQB%s lqb%s vss 11f  ; as lq%s" % (c, c, c))
     tstop = src_edge(K0 + 2 * STEPS) + 300
     A(".options klu")
-    A("* a 20 ps largest step: the windows within 0.3 ps of 5 ps, for 0.6 of the CPU (Benches, CPU)")
-    A(".tran 5p %.0fp 0 20p" % tstop)
+    A("* a 10 ps largest step: the windows within 0.7 ps of 5 ps at each corner; at 20 ps they moved")
+    A("* 2.2 ps at fast (Benches, CPU)")
+    A(".tran 5p %.0fp 0 10p" % tstop)
     A("")
 
     A("* clock edges: counted crossings, checked against the source edges; div5's reset phase")

@@ -453,48 +453,60 @@ below.
 each. A bench script starts its first ngspice at once and each further one only while a core is
 idle (the running count of /proc/loadavg, less the reader, below the cores of the process's
 set), at most one a core, so a 2-core machine carries two ngspice runs, not six, and a machine
-with idle cores lends them to the benches still running. The flow bench gives OpenROAD four
-threads, or as many as the process has cores where that is fewer.
+with idle cores lends them to the benches still running. The one exception is the lane bench's
+logic-energy deck at tt, which needs nothing of the bench's other decks: it starts at once
+beside the bench's own chain (replica, search, pulses, lane deck) and holds a place, so that
+the chain's further decks wait for an idle core but the chain's first never waits for it. The
+blocks bench runs its leaf decks, and its driver decks, beside its calibration and model in the
+same way, as none needs another's result. The flow bench gives OpenROAD four threads, or as
+many as the process has cores where that is fewer.
 
 **Time-outs** are twice a bench's CPU on one core (signoff/lane.toml, signoff/sst_out.toml,
-written beside each, from the CPU of the CI run of 606a2e9 and its 2-core run): blocks 80
-minutes (2280 s of CPU at slow), lane 110 (3249 s at tt, where the logic's energy runs), cal 35,
-word 35, pulse 9, pad 5, wired 13, flow 40 (830 s). The commit that ran first had them from
-single-bench runs, some a few percent under twice the CPU that CI then measured (blocks 75, cal
-32, pulse 7, pad 4, wired 12); no bench came near them in either run.
+written beside each), from the CPU of the CI run of 606a2e9 and its 2-core run: lane 110
+minutes (3249 s at tt, where the logic's energy runs), word 35, pad 5, wired 13, flow 40 (830
+s); and, with a fifth more for a busy machine, from the CI run of 292a3b6 (stopped once those
+benches had run; below) for the benches that the second round trimmed: blocks 65 (1555 s at
+slow), cal 26 (650 s), pulse 6 (133 s). The commit that ran first had them from single-bench
+runs, some a few percent under twice the CPU that CI then measured (blocks 75, cal 32, pulse 7,
+pad 4, wired 12); no bench came near them in any run.
 
 **Where the CPU goes.** Before: the clean-clone CI run of 95855e6 on 8 cores (5773 s wall,
 about 569 CPU minutes in all), whose benches printed no CPU of their own; the column is the sum
 of ngspice's own elapsed time over each bench's runs, with 14 or more ngspice runs on the 8 cores
-at a time, so above their CPU (the lane deck at tt: 1585 s elapsed, 1010 CPU s). After: the
-clean-clone CI run of 606a2e9 on 8 cores (4317 s wall, 25608 CPU s in all, 426 CPU minutes), in
-which no more ngspice runs than cores ran at once, so elapsed and CPU agree within 6 %; the
-script's CPU is BENCH_cpu_s. Seconds, summed over the corners where a bench runs at more than
-one.
+at a time, so above their CPU (the lane deck at tt: 1585 s elapsed, 1010 CPU s). First round:
+the clean-clone CI run of 606a2e9 on 8 cores (4317 s wall, 25608 CPU s in all, 426 CPU
+minutes), in which no more ngspice runs than cores ran at once, so elapsed and CPU agree within
+6 %; the script's CPU is BENCH_cpu_s. Second round: the clean-clone CI run of 713d72d on 8
+cores (2837 s wall, 18790 CPU s in all, 313 CPU minutes), the script's CPU. Seconds, summed over
+the corners where a bench runs at more than one.
 
-| configuration, bench | corners | before: ngspice elapsed | after: ngspice elapsed | after: script CPU |
-|---|---|---|---|---|
-| lane, blocks | tt, slow, fast | 5958, 6098, 5516 | 2096, 2207, 2025 | 1990, 2095, 1926 |
-| lane, blocks, 8 mismatch samples | tt | 3851 | 2057 | 1993 |
-| lane, lane | tt, slow, fast | 5648, 3617, 3575 | 3205, 1459, 1686 | 3057, 1387, 1610 |
-| lane, cal | tt, slow, fast | 1936, 1749, 1785 | 1050, 966, 1042 | 1016, 939, 1021 |
-| lane, word | tt | 1435 | 1041 | 986 |
-| lane, pulse | tt, slow, fast | 424, 324, 281 | 195, 222, 269 | 190, 216, 250 |
-| lane, flow | (its own) | - | - | 830 |
-| lane, logic | (RTL) | - | - | 5 |
-| lane, fault cal_cmp_mode1_swapped (cal) | tt, slow, fast | 1812, 1758, 2057 | 1026, 949, 922 | 1003, 923, 922 |
-| lane, fault post_wrong_side (pulse) | tt, slow, fast | 236, 213, 274 | 239, 262, 205 | 235, 258, 202 |
-| sst_out, pad (a deck) | tt, slow, fast | 304, 305, 310 | 117, 117, 114 | - |
-| sst_out, wired | tt, slow, fast | 349, 246, 306 | 276, 260, 367 | 272, 257, 363 |
-| sst_out, wiring | tt, slow, fast | - | - | 53, 57, 59 |
-| cal_rep, wiring | tt, slow, fast | - | - | 172, 141, 192 |
-| all benches | | 50367 | 24373 | 24625 |
+| configuration, bench | corners | before: ngspice elapsed | first round: ngspice elapsed | first round: script CPU | second round: script CPU |
+|---|---|---|---|---|---|
+| lane, blocks | tt, slow, fast | 5958, 6098, 5516 | 2096, 2207, 2025 | 1990, 2095, 1926 | 1508, 1574, 1528 |
+| lane, blocks, 8 mismatch samples | tt | 3851 | 2057 | 1993 | 1320 |
+| lane, lane | tt, slow, fast | 5648, 3617, 3575 | 3205, 1459, 1686 | 3057, 1387, 1610 | 2822, 1255, 1472 |
+| lane, cal | tt, slow, fast | 1936, 1749, 1785 | 1050, 966, 1042 | 1016, 939, 1021 | 547, 488, 546 |
+| lane, word | tt | 1435 | 1041 | 986 | 876 |
+| lane, pulse | tt, slow, fast | 424, 324, 281 | 195, 222, 269 | 190, 216, 250 | 84, 105, 115 |
+| lane, flow | (its own) | - | - | 830 | 748 |
+| lane, logic | (RTL) | - | - | 5 | 5 |
+| lane, fault cal_cmp_mode1_swapped (cal) | tt, slow, fast | 1812, 1758, 2057 | 1026, 949, 922 | 1003, 923, 922 | 505, 503, 498 |
+| lane, fault post_wrong_side (pulse) | tt, slow, fast | 236, 213, 274 | 239, 262, 205 | 235, 258, 202 | 84, 101, 69 |
+| sst_out, pad (a deck) | tt, slow, fast | 304, 305, 310 | 117, 117, 114 | - | 96, 97, 98 (elapsed) |
+| sst_out, wired | tt, slow, fast | 349, 246, 306 | 276, 260, 367 | 272, 257, 363 | 198, 190, 233 |
+| sst_out, wiring | tt, slow, fast | - | - | 53, 57, 59 | 45, 55, 52 |
+| cal_rep, wiring | tt, slow, fast | - | - | 172, 141, 192 | 132, 118, 167 |
+| all benches | | 50367 | 24373 | 24625 | 17948 |
 
-The rest of CI's CPU is the set-up, the layouts and netlists, pytest (536 tests, 157 s wall) and
-signoff's own DRC, LVS and extraction. signoff's spec phase of signoff/lane.toml took 2912 s
-(3371 before) and its faults 608 s (1730); the lane bench at tt was the longest (50 minutes
-wall): its logic-energy deck holds the bench's first place from the start, so on a full machine
-its other decks waited for idle cores.
+The rest of CI's CPU is the set-up, the layouts and netlists, pytest (537 tests, 153 s wall in
+the second round) and signoff's own DRC, LVS and extraction. signoff's spec phase of
+signoff/lane.toml took 2912 s in the first round (3371 before) and 1942 s in the second, its
+faults 608 s (1730 before) and 301 s. In the first round the lane bench at tt was the longest
+(50 minutes wall): its logic-energy deck held the bench's first place from the start, so on a
+full machine its other decks waited for idle cores. In the second round the longest were the
+blocks benches (1667 to 1754 s wall) and the lane bench at tt and fast (1647 and 1655 s), the
+logic's energy beside the lane's own decks. The wired and pad benches were not changed: their
+figures there are this machine's spread between runs.
 
 What changed, each kept only where the bench's figures stayed within the stated tolerances of
 the run before (below):
@@ -534,6 +546,46 @@ f5248c8 (the count that calibration finds there), so its figures there differ by
 | energy per bit (0.2 %) | 6.42931 pJ, both | | |
 | div5, ser5, ld and rtm windows (2 ps) | the same | the same | the same |
 | current into rcal in run state | 4.85679 -> 4.85662 nA | 41.0487 -> 41.0489 nA | 1.06172 -> 1.06149 nA |
+
+Second round, each again kept only within the tolerances (single decks first, Design
+failures, CI run time; then the CI run of 713d72d):
+
+- The replica's drop at each count as an operating point (a .dc sweep of the count, the codes
+  as levels of the swept source, 1 Tohm on every node for the floating nodes of the off
+  switches) in place of 40 ns of transient a count: 30 against 100 CPU s, in every run of the
+  replica table (blocks, lane and cal benches, each mismatch sample, the cal fault's rerun).
+  Every count found alike; the transient's drop up at counts 3 and 4 had not settled, the
+  operating point is the settled value.
+- The comparator deck with a 2 ns largest step (72 CPU s, every decision alike, settling times
+  within 0.15 ns); the five calibrations with a 10 ns largest step (132 against 167 CPU s, every
+  decision alike, the rcal current within 0.02 %).
+- The ser5 and rtm_mux decks with a 10 ps largest step (5 ps before). The CI run of 713d72d had
+  20 ps in them and in the div5 deck, which moved the div5 and ser5 windows at fast by 2.5 and
+  2.2 ps, outside the 2 ps tolerance (table below); div5 is back at its 10 ps and ser5 and
+  rtm_mux at 10 ps since, checked by the blocks bench at each corner.
+- The pulse bench simulates its row's N = 2 alone; its N = 0 pulse fed no row.
+- The blocks bench runs its leaf decks and its driver decks beside its calibration and model,
+  and the lane bench its logic-energy deck beside its chain (Parallel runs, above).
+
+Figures with a tolerance, the CI run of 606a2e9 against that of 713d72d: every figure of the
+lane, cal, word, pulse, wired and wiring benches and of the blocks bench but its leaf decks'
+printed the same digits in both, the far-end and model eyes, zout, return loss, de-emphasis,
+energy, counts and decisions included, but the rcal current in run state (4.85662 -> 4.8571 nA
+at tt, within 0.01 %) and the replica's run-state current (4.640 -> 4.794 nA at tt, a leakage
+averaged over 100 ns that the calibrations' largest step moves). The leaf decks' windows and the
+mux glitch, with the final 10 ps steps checked by `signoff sim signoff/lane.toml blocks --corner
+C --samples 0` at each corner:
+
+| figure (tolerance) | tt: 606a2e9, 713d72d (20 ps), 10 ps | slow | fast |
+|---|---|---|---|
+| div5 window (2 ps) | 358.394, 357.476, 358.394 ps | 244.209, 243.534, 244.209 ps | 439.934, 437.396, 439.934 ps |
+| ser5 window (2 ps) | 365.933, 365.935, 365.699 ps | 237.446, 236.874, 237.338 ps | 451.069, 448.922, 450.417 ps |
+| ld window (2 ps) | 365.174, 364.911, 364.847 ps | 241.900, 242.138, 241.780 ps | 442.631, 442.143, 442.535 ps |
+| rtm latch clock-to-q (2 ps) | 102.662, 103.371, 102.857 ps | 142.667, 142.846, 142.714 ps | 73.679, 74.748, 73.943 ps |
+| rtm window (2 ps) | 229.994, 229.756, 229.848 ps | 188.810, 188.538, 188.743 ps | 259.127, 257.326, 258.836 ps |
+| mux glitch (no tolerance; limit 100 mV) | 0.661, 0.564, 0.633 mV | 0.514, 0.431, 0.472 mV | 0.817, 0.664, 0.567 mV |
+
+div5's deck is again as in 606a2e9 (10 ps, its own step), so its figures are those of that run.
 
 **Two cores.** `taskset -c 0,1 bash .ci/run` on a clean clone of 606a2e9 with an empty HOME,
 stopped unfinished at 120 minutes, CI's limit. By then: set-up, the layouts and pytest (536

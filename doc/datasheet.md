@@ -202,9 +202,11 @@ corners.
 
 ## Blocks and their figures
 
-From the leaf decks (the CI run's blocks bench for div5, ser5 and rtm_mux, `make leaf-figures`
-for clkbuf, predrv and sst_leg; each block loaded by its next stage, the lane's clock through 50
-ohm; sst_out's rows extracted, the rest schematic), and at the crossed corners
+From the leaf decks (for div5, ser5 and rtm_mux the blocks bench, `signoff sim
+signoff/lane.toml blocks --corner C --samples 0` at each corner with the 10 ps largest steps that
+Benches, CPU gives; `make leaf-figures` for clkbuf, predrv and sst_leg; each block loaded by its
+next stage, the lane's clock through 50 ohm; sst_out's rows extracted, the rest schematic), and
+at the crossed corners
 from make crossed before the layout (Crossed corners, Runs; schematic throughout):
 
 | block | figure | tt | slow | fast | slow_cold | fast_hot | budget |
@@ -217,15 +219,15 @@ from make crossed before the layout (Crossed corners, Runs; schematic throughout
 | div5 | clock-to-q, tightest flop | 186 ps | 260 ps | 134 ps | 226 ps | 169 ps | |
 | div5 | window margin (row div5_window) | 358 ps | 244 ps | 440 ps | 277 ps | 396 ps | >= 216.7 ps |
 | div5 | ld delay after ck300 rise | 1.94 ns | 1.92 ns | 1.96 ns | 1.94 ns | 1.94 ns | 2 ns (3 ck) |
-| ser5 | clock-to-q, set-up through sh | 104, 197 ps | 147, 283 ps | 75, 140 ps | 140, 294 ps | 96, 189 ps | |
-| ser5 | shift window margin (ser5_window) | 366 ps | 237 ps | 451 ps | 233 ps | 382 ps | >= 216.7 ps |
+| ser5 | clock-to-q, set-up through sh | 104, 197 ps | 147, 283 ps | 75, 141 ps | 140, 294 ps | 96, 189 ps | |
+| ser5 | shift window margin (ser5_window) | 366 ps | 237 ps | 450 ps | 233 ps | 382 ps | >= 216.7 ps |
 | ser5 | ld window margin (ld_window) | 365 ps | 242 ps | 443 ps | 222 ps | 380 ps | >= 216.7 ps |
 | rtm | latch clock-to-Q (rtm_latch) | 103 ps | 143 ps | 74 ps | 139 ps | 92 ps | <= 200 ps |
 | rtm | tightest latch window (rtm_window) | 230 ps | 189 ps | 259 ps | 192 ps | 241 ps | >= 0 |
-| mux2 | y/yb skew | 2.2 ps | 3.2 ps | 1.0 ps | 4.9 ps | 0.9 ps | <= 8 ps |
-| mux2 | main/post skew | 2.2 ps | 3.1 ps | 1.0 ps | 4.9 ps | 1.0 ps | <= 10 ps |
-| mux2 | 20-80 % edge into 32 pre-drivers | 33 ps | 46 ps | 25 ps | 40 ps | 33 ps | aim 60 ps |
-| mux2 | glitch at a ck edge (mux_glitch) | 0.66 mV | 0.51 mV | 0.82 mV | 0.56 mV | 0.63 mV | <= 100 mV |
+| mux2 | y/yb skew | 2.1 ps | 3.1 ps | 0.9 ps | 4.9 ps | 0.9 ps | <= 8 ps |
+| mux2 | main/post skew | 2.1 ps | 3.1 ps | 1.0 ps | 4.9 ps | 1.0 ps | <= 10 ps |
+| mux2 | 20-80 % edge into 32 pre-drivers | 34 ps | 46 ps | 26 ps | 40 ps | 33 ps | aim 60 ps |
+| mux2 | glitch at a ck edge (mux_glitch) | 0.63 mV | 0.47 mV | 0.57 mV | 0.56 mV | 0.63 mV | <= 100 mV |
 | predrv | 20-80 % edge into one leg | 40 ps | 54 ps | 32 ps | 46 ps | 43 ps | <= 60 ps |
 | predrv | main/post skew | 0.5 ps | 0.6 ps | 0.4 ps | 0.7 ps | 0.5 ps | leg skew 10 ps |
 | sst_out | leg, pulling up / down | 550 / 547 ohm | 621 / 622 ohm | 487 / 495 ohm | 603 / 595 ohm | 502 / 531 ohm | 550 ohm at tt |

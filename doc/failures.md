@@ -297,6 +297,31 @@ corner they came from, from schematic simulations unless an entry says extracted
   decks under gear: 10.2 mV low without guides and 0.97 mV low with 10 ps guides (97 against
   124 CPU s); resampling the records by cubic splines instead of straight lines moved those
   eyes by 0.7 mV at most, so the error is the integration's, not the sampling's.
+- **The calibrations' decks at a looser truncation tolerance were not kept.** trtol 20 and 50
+  (default 7) with the 10 ns largest step: every decision alike and the rcal current within
+  0.02 %, about a fifth less CPU, but the replica's run-state current read 8.86 and 7.74 nA
+  against 4.62: that reading, a leakage averaged over 100 ns, follows the steps, and design
+  review R25 makes it a row.
+- **The logic's energy waiting for an idle core ran after the lane's chain**, not beside it.
+  The CI run of 292a3b6 (stopped once the blocks, lane at slow and fast, cal, pulse, word and
+  flow benches had run, to mend this) started that deck, as a background run that waited for an
+  idle core, only when the lane's own chain at tt was done, because on the full machine no core
+  came free before, and the lane bench at tt would have taken its chain and the 25 minutes of
+  the deck one after the other. Fix: the background run starts at once, beside the chain, and
+  holds a place so that the bench's further decks wait for an idle core; the chain keeps the
+  core that signoff gave the bench.
+- **CI still took 47 minutes and 313 CPU minutes on 8 cores** after the second round
+  (clean-clone CI run of 713d72d: 2837 s wall, 18790 CPU s; every row met, the faults caught),
+  against 72 minutes and 426 CPU minutes in the first. Two things are left over 3 CPU hours: the
+  work that each row needs at each corner (the lane deck, 852 to 1074 CPU s a corner, whose
+  5729 time points come from its own edges, at 0.19 CPU s each for about 2900 devices; five
+  whole calibrations on the 1235 devices of the extracted replica, run twice with the cal
+  fault; three to four pulse decks a channel, whose accuracy needs about 1 ps steps through the
+  edges; 25 minutes of the logic's 1593 cells for the energy), and signoff's rerun of a faulted
+  bench at every corner. In that run the div5 and ser5 decks at a 20 ps largest step read their
+  windows at fast 2.5 and 2.2 ps below the run before, outside the 2 ps tolerance, though tt and
+  slow were within 0.9 ps: fast's edges are the sharpest. Fix: div5 back at its 10 ps, ser5 and
+  rtm_mux at 10 ps (Benches, CPU).
 - **Pulse decks without their step guides moved the model eye by 17 mV.** The pulse deck's dm
   source carries a corner every 5 ps through the edges, and ngspice restarts its step at each
   corner, so 1450 of a deck's 2180 time points fall in that window. With no guides (ngspice's
