@@ -464,9 +464,9 @@ many as the process has cores where that is fewer.
 **Time-outs** are twice a bench's CPU on one core (signoff/lane.toml, signoff/sst_out.toml,
 written beside each), from the CPU of the CI run of 606a2e9 and its 2-core run: lane 110
 minutes (3249 s at tt, where the logic's energy runs), word 35, pad 5, wired 13, flow 40 (830
-s); and, with a fifth more for a busy machine, from the CI run of 292a3b6 (stopped once those
-benches had run; below) for the benches that the second round trimmed: blocks 65 (1555 s at
-slow), cal 26 (650 s), pulse 6 (133 s). The commit that ran first had them from single-bench
+s); and, with a fifth more for a busy machine, from the CI run of 713d72d for the benches that
+the second round trimmed: blocks 70 (1574 s at slow, and about 100 s more with the leaf decks'
+10 ps steps), cal 26 (547 s), pulse 6 (115 s). The commit that ran first had them from single-bench
 runs, some a few percent under twice the CPU that CI then measured (blocks 75, cal 32, pulse 7,
 pad 4, wired 12); no bench came near them in any run.
 
