@@ -142,3 +142,45 @@ crossed: setup
 .PHONY: leaf-figures
 leaf-figures: setup netlist layout
 	signoff sim signoff/lane.toml clkbuf predrv sst_leg --corner tt,slow,fast --out build/leaf-figures
+
+# the dcc loop outside CI: 45, 50 and 55 % in at every corner and both ends of temperature and
+# supply, then at the crossed corners; a start from both extremes of the control; the settling
+# plot from the first run. signoff passes no options to a command bench: dcc.py reads
+# DCC_DUTIES and DCC_START. a failing run keeps its log, and the next still runs
+DCC_OUT ?= build/dcc-sweep
+
+.PHONY: dcc-sweep dcc-start dcc-plot
+dcc-sweep: setup netlist layout
+	@mkdir -p $(DCC_OUT)
+	-@$(call timed,DCC_DUTIES="0.45 0.5 0.55" signoff sim signoff/lane.toml dcc --corner tt,slow,fast --samples 0 --out $(DCC_OUT)/corners > $(DCC_OUT)/corners.log 2>&1)
+	-@$(call timed,DCC_DUTIES="0.45 0.5 0.55" $(PYTHON) benches/crossed.py run --bench dcc --summary dcc > $(DCC_OUT)/crossed.log 2>&1)
+	@grep -hE "^row dcc" $(DCC_OUT)/corners.log || echo "no rows: see $(DCC_OUT)/corners.log"
+	@tail -5 $(DCC_OUT)/crossed.log
+
+dcc-start: setup netlist layout
+	@mkdir -p $(DCC_OUT)
+	-@$(call timed,DCC_START=extremes signoff sim signoff/lane.toml dcc --corner tt,slow,fast --samples 0 --out $(DCC_OUT)/start > $(DCC_OUT)/start.log 2>&1)
+	@grep -hoE "dcc_start_[a-z]+_(residual_pct|settle_ns|rail)=[^,]*" $(DCC_OUT)/start.log || echo "no figures: see $(DCC_OUT)/start.log"
+
+dcc-plot: setup
+	$(PYTHON) benches/dcc_plot.py $(DCC_OUT)/corners/spec/dcc doc/dcc_settling.png --tag dcc_45
+
+# the lane at slow with a 45/55 % clock, dcc on and off, outside CI (make -j2 runs both at once).
+# signoff passes no options to a command bench, so lane.py reads them from LANE_CLOCK_DUTY and
+# LANE_DCC. signoff sim exits 1 on each, as the energy row, held at tt, has no figure at slow; a
+# failure of the bench itself is its FAILED line, which the summary prints with the eyes
+LANE_DUTY      ?= 0.45
+LANE_DUTY_OUT  ?= build/lane-duty
+LANE_DUTY_RUNS := lane-duty-on lane-duty-off
+
+.PHONY: lane-duty $(LANE_DUTY_RUNS)
+lane-duty: $(LANE_DUTY_RUNS)
+	@for dcc in on off; do \
+	  echo "lane at slow, clock duty $(LANE_DUTY), dcc $$dcc ($(LANE_DUTY_OUT)/dcc_$$dcc.log):"; \
+	  grep -hE '^(bit_errors|bits_compared|eye_height_mv|eye_width_ui|lane_dcc_[a-z_]+) = |FAILED' \
+	    $(LANE_DUTY_OUT)/dcc_$$dcc/spec/lane/slow/command.log || echo "no figures"; \
+	done
+
+$(LANE_DUTY_RUNS): lane-duty-%: setup netlist layout
+	@mkdir -p $(LANE_DUTY_OUT)
+	-@$(call timed,LANE_CLOCK_DUTY=$(LANE_DUTY) LANE_DCC=$* signoff sim signoff/lane.toml lane --corner slow --samples 0 --out $(LANE_DUTY_OUT)/dcc_$* > $(LANE_DUTY_OUT)/dcc_$*.log 2>&1)

@@ -1,5 +1,6 @@
 clkbuf bench: 1.5 GHz differential clock to ck/ckb into the whole clock load
 .include spice/clkbuf.sp
+.include spice/dcc.sp
 .include spice/div5.sp
 .include spice/ser5.sp
 .include spice/rtm.sp
@@ -9,6 +10,9 @@ clkbuf bench: 1.5 GHz differential clock to ck/ckb into the whole clock load
 * the supply rises over the first 1 ns so that the operating point is the unique all-off one: at
 * full supply the loads' latches and the pairs are bistable and the solver fails at fast
 VDD vdd 0 PWL(0 0 1n {vdd})
+* dcc on its own supply, as in tx_lane, there from the start: its midpoint and the held trim
+* lines take 25 ns to charge from a rising supply, longer than this run
+VDK vddk 0 {vdd}
 VSS vss 0 0
 
 * 50 % input
@@ -16,7 +20,8 @@ VCP sp 0 PULSE(0.7 1.1 100p 100p 100p 233.333p 666.667p)   ; ckin_p: 50 % duty a
 VCN sn 0 PULSE(1.1 0.7 100p 100p 100p 233.333p 666.667p)   ; ckin_n: complement
 RSP sp inp 50   ; source impedance
 RSN sn inn 50   ; source impedance
-X1 inp inn ck ckb vdd vss clkbuf
+X1 inp inn trim_p trim_n ck ckb vdd vss clkbuf
+XD1 ck ckb vss trim_p trim_n rail vddk vss dcc   ; dcc_en low: the trim at its midpoint, as with the mode off
 
 * whole clock load
 XL1DIV ck ckb vdd ck300_1 ld_1 vdd vss div5           ; divider, running (rstn high)
@@ -38,7 +43,8 @@ VDP dp 0 PULSE(0.7 1.1 100p 100p 100p 266.667p 666.667p)   ; ckin_p: high 366.7 
 VDN dn 0 PULSE(1.1 0.7 100p 100p 100p 266.667p 666.667p)   ; ckin_n: low 366.7 ps (its complement)
 RDP dp inp2 50   ; source impedance
 RDN dn inn2 50   ; source impedance
-X2 inp2 inn2 ck2 ckb2 vdd vss clkbuf
+X2 inp2 inn2 trim_p2 trim_n2 ck2 ckb2 vdd vss clkbuf
+XD2 ck2 ckb2 vss trim_p2 trim_n2 rail2 vddk vss dcc   ; dcc_en low: the trim at its midpoint, as with the mode off
 
 * whole clock load, as above
 XL2DIV ck2 ckb2 vdd ck300_2 ld_2 vdd vss div5

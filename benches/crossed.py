@@ -41,6 +41,8 @@ PAIRED_BENCHES = ["clkbuf", "div5", "ser5", "rtm_mux", "predrv", "sst_leg", "cal
 REST_MODE = "blocks_rest"
 ALONE_BENCHES = ["cal", REST_MODE]
 DEFAULT_BENCHES = PAIRED_BENCHES + ALONE_BENCHES
+# run on request only (make dcc-sweep), at both ends of temperature and supply as its rows ask
+ON_REQUEST = ["dcc"]
 PAIRED_RUNS = 2
 
 # figures of the benches that no row judges, kept in the summary
@@ -61,6 +63,8 @@ HEADLINE = {
     "cal": ["cal_nominal_found_down", "cal_nominal_found_up", "cal_nominal_fail",
             "cal_high_found_down", "cal_high_found_up", "cal_low_found_down", "cal_low_found_up",
             "cal_open_fail", "cal_shorted_fail", "cal_decisions_near", "cal_rep_run_ua"],
+    "dcc": ["dcc_residual_pct", "dcc_residual_se_pct", "dcc_settle_ns", "dcc_headroom_pct",
+            "dcc_ripple_mv", "dcc_rail", "dcc_supply_ua"],
     REST_MODE: ["cal_trip_mode0_mv", "cal_trip_mode1_mv", "cal_found_down", "cal_found_up",
                "cal_fail", "cal_ku", "cal_kd", "model_best_n_6db", "model_best_n_9db"],
 }
@@ -406,7 +410,7 @@ def main():
         if c not in known:
             raise SystemExit(f"crossed.py: {c} is not a crossed corner")
     for b in benches:
-        if b not in PAIRED_BENCHES + ALONE_BENCHES:
+        if b not in PAIRED_BENCHES + ALONE_BENCHES + ON_REQUEST:
             raise SystemExit(f"crossed.py: {b} is not one of the crossed benches")
     if args.jobs < 1:
         raise SystemExit("crossed.py: --jobs must be at least 1")

@@ -1,5 +1,7 @@
 """The lane's bench script under signoff, in its blocks, cal, word and lane modes."""
 
+import argparse
+import contextlib
 import os
 import re
 import resource
@@ -140,13 +142,15 @@ def run_ngspice_cpu(run_dir, name, deck_text, raw=False):
     if raw:
         cmd += ["-r", os.path.join(run_dir, f"{name}.raw")]
     log_path = os.path.join(run_dir, f"{name}.log")
+    held = getattr(_thread, "held", False)
     with open(log_path, "w") as f:
-        with _slot_start():
+        with contextlib.nullcontext() if held else _slot_start():
             proc = subprocess.Popen(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT)
         try:
             _, status, usage = os.wait4(proc.pid, 0)
         finally:
-            _slot_end()
+            if not held:
+                _slot_end()
     returncode = os.waitstatus_to_exitcode(status)
     with open(log_path) as f:
         log = f.read()
@@ -158,14 +162,17 @@ def run_ngspice_cpu(run_dir, name, deck_text, raw=False):
     cpu_s = usage.ru_utime + usage.ru_stime
     with _slots:
         NGSPICE_CPU_S[0] += cpu_s
+    _thread.cpu_s = getattr(_thread, "cpu_s", 0.0) + cpu_s
     return log, cpu_s
 
 
-# the bench's ngspice runs: their CPU seconds summed, and how many are running
+# the bench's ngspice runs: their CPU seconds summed, and how many are running; per thread, the
+# CPU of its own runs and whether in_slot holds its place
 NGSPICE_CPU_S = [0.0]
 _slots = threading.Condition()
 _running = [0]
 _background = [0]
+_thread = threading.local()
 
 
 def cores():
@@ -218,12 +225,15 @@ def _slot_start(background=False):
 
 
 def in_slot(function, *args, background=False):
-    """function(*args) holding one of the bench's ngspice places (for a run started elsewhere)."""
+    """function(*args) holding one of the bench's ngspice places (for a run started elsewhere);
+    the ngspice runs that function starts through run_ngspice take that place, one at a time."""
     with _slot_start(background):
         pass
+    _thread.held = True
     try:
         return function(*args)
     finally:
+        _thread.held = False
         _slot_end(background)
 
 
@@ -883,21 +893,37 @@ def din_sources(bits, t_first_capture_s, vdd, n_words):
     return lines
 
 
-def run_lane(run_dir, corner):
+def run_lane(run_dir, corner, clock_duty=None, dcc_on=True):
+    """The lane's chain of decks, then its whole transistor deck. clock_duty None keeps the deck's
+    own 50 % clock; dcc_on False holds dcc_en low (the trim at its midpoint)."""
     provided = subckts_in(env("SIGNOFF_NETLIST"))
+    vdd = float(env("SIGNOFF_VDD"))
     # the energy row holds at tt alone: there the rest of tx_logic in run state (at fixed counts,
     # so it needs nothing of this run) is simulated from the start in the background, beside the
     # lane's own chain of decks, which keeps the core that signoff gave the bench. waiting for an
-    # idle core instead started it only when the chain was done, on a full machine (Benches, CPU)
-    with ThreadPoolExecutor(1) as pool:
+    # idle core instead started it only when the chain was done, on a full machine (Benches, CPU).
+    # dcc's short run starts beside them in the same way: only the lane deck needs its trims
+    with ThreadPoolExecutor(2) as pool:
         logic_part = (pool.submit(in_slot, logic_energy.logic_energy,
-                                  os.path.join(run_dir, "logic_energy"), header_lines(),
-                                  float(env("SIGNOFF_VDD")), background=True)
+                                  os.path.join(run_dir, "logic_energy"), header_lines(), vdd,
+                                  background=True)
                       if corner == "tt" else None)
-        run_lane_parts(run_dir, corner, provided, logic_part)
+        dcc_part = (pool.submit(in_slot, dcc_start, run_dir, vdd,
+                                LANE_DUTY if clock_duty is None else clock_duty, background=True)
+                    if dcc_on else None)
+        run_lane_parts(run_dir, corner, provided, logic_part, dcc_part, clock_duty)
 
 
-def run_lane_parts(run_dir, corner, provided, logic_part):
+def dcc_start(run_dir, vdd, duty_frac):
+    """trim_p and trim_n at the end of dcc's own short run on the lane's clock at duty_frac
+    (benches/dcc.py), and that run's ngspice CPU seconds."""
+    import dcc      # dcc imports this module
+    before = getattr(_thread, "cpu_s", 0.0)
+    trims = dcc.settled_trims(run_dir, vdd, duty_frac)
+    return trims, _thread.cpu_s - before
+
+
+def run_lane_parts(run_dir, corner, provided, logic_part, dcc_part, clock_duty):
     # codes and the best N
     table = replica_table(run_dir, provided)
     found = search(run_dir, table, 0)
@@ -911,9 +937,15 @@ def run_lane_parts(run_dir, corner, provided, logic_part):
              f"the searches found Ku {ku}, Kd {kd} and the model's best N is {best}")
     figure("lane_n_post", n)
 
+    # dcc's start
+    trims = None
+    if dcc_part is not None:
+        trims, dcc_cpu_s = dcc_part.result()
+        figure("lane_dcc_settle_cpu_s", dcc_cpu_s)
+
     # slow and fast print the data path's part of the energy
     if logic_part is not None:
-        height_v, parts = run_lane_deck(run_dir, corner, codes, provided)
+        height_v, parts = run_lane_deck(run_dir, corner, codes, provided, trims, clock_duty)
         try:
             rest = logic_part.result()
         except (ValueError, RuntimeError, OSError) as err:
@@ -928,7 +960,7 @@ def run_lane_parts(run_dir, corner, provided, logic_part):
         figure("logic_energy_cpu_s", rest["cpu_s"])
         figure("energy_pj_per_bit", sum(parts.values()) + rest["energy_pj_per_bit"])
     else:
-        height_v, parts = run_lane_deck(run_dir, corner, codes, provided)
+        height_v, parts = run_lane_deck(run_dir, corner, codes, provided, trims, clock_duty)
         figure("energy_data_path_pj_per_bit", sum(parts.values()))
 
     model_height_v = eyes[n][0]
@@ -938,16 +970,21 @@ def run_lane_parts(run_dir, corner, provided, logic_part):
     if not height_v > 0:
         fail("the transistor eye is closed: no agreement to compute")
     figure("model_eye_error_pct", abs(model_height_v - height_v) / height_v * 100)
+    clock = "50 %" if clock_duty is None else f"{clock_duty * 100:g} %"
+    start = ("on, from the trims its own short run settled to" if trims is not None
+             else "off, the trim at its midpoint")
     say(f"lane at {corner}: Ku {ku}, Kd {kd}, N {n} from the logic's search on the model and the "
-        "model's best N; the data path's energy counts the gearbox cells, clock buffer, divider, "
-        "serialisers, retiming, muxes, pre-drivers and SST legs"
+        f"model's best N; clock at {clock}, dcc {start}; the data path's energy counts the "
+        "gearbox cells, clock buffer, dcc, divider, serialisers, retiming, muxes, pre-drivers and "
+        "SST legs"
         + ("; the total adds the rest of tx_logic in run state (16 ck300 cycles) with the "
            "calibration blocks idle" if corner == "tt" else ""))
 
 
-def run_lane_deck(run_dir, corner, codes, provided):
+def run_lane_deck(run_dir, corner, codes, provided, trims=None, clock_duty=None):
     """The corner's whole transistor deck at the slice map's outputs: bit comparison, eye and the
-    data path's energy. Returns (eye height in V, energy parts in pJ/bit)."""
+    data path's energy. trims None holds dcc_en low; clock_duty None keeps the deck's own clock.
+    Returns (eye height in V, energy parts in pJ/bit)."""
     vdd = float(env("SIGNOFF_VDD"))
     bits = measure.prbs7(N_WORDS * WORD_BITS)
     t_cap = first_wclk_rise_s()
@@ -957,12 +994,24 @@ def run_lane_deck(run_dir, corner, codes, provided):
     stim += din_sources(bits, t_cap, vdd, N_WORDS)
     stim.append(f"* slice map: Ku {codes['ku']}, Kd {codes['kd']}, N {codes['n_post']}")
     stim += slice_ties(codes)
+    try:
+        stim += dcc_lines(trims, vdd)
+    except ValueError as err:
+        fail(f"dcc's start: {err}")
     stim.append(f".tran {TRAN_STEP_S * 1e12:.0f}p {t_stop * 1e12:.0f}p")
     text = gearbox_deck(run_dir, "lane", f"sst-tx lane at {corner}", stim, provided)
-    cpu_s = run_ngspice_cpu(run_dir, "lane", text, raw=True)[1]
+    if clock_duty is not None:
+        try:
+            text = "\n".join(clock_at_duty(text.splitlines(), clock_duty)) + "\n"
+        except ValueError as err:
+            fail(f"the lane's clock: {err}")
+    log, cpu_s = run_ngspice_cpu(run_dir, "lane", text, raw=True)
+    try:
+        check_dcc_start(log, trims, vdd)
+    except ValueError as err:
+        fail(f"the lane deck's start: {err}")
     vec = read_raw(os.path.join(run_dir, "lane.raw"))
-    for key in ("time", "v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(wclk)",
-                "i(vddd)", "i(vddc)", "i(vddp)", "i(vddtx)"):
+    for key in ("time", "v(farp)", "v(farn)", "v(padp)", "v(padn)", "v(wclk)", TRIM_P, TRIM_N):
         if key not in vec:
             fail(f"lane.raw lacks {key}")
     t = vec["time"]
@@ -987,17 +1036,155 @@ def run_lane_deck(run_dir, corner, codes, provided):
     latency_ui = (t_first - t_cap) / UI_S - FIRST_COMPARED_BIT
     figure("lane_latency_ui", latency_ui)
 
-    # energy: the four supplies while the compared bits leave the pads
+    # energy: the five supplies while the compared bits leave the pads
     delay_s = channel_delay_s(t, v_near, v_far)
     t0 = t_first - delay_s
     t1 = t0 + COMPARED_BITS * UI_S
-    parts = {}
-    for part, src in (("gearbox", "i(vddd)"), ("clock_data", "i(vddc)"),
-                      ("predrivers", "i(vddp)"), ("driver", "i(vddtx)")):
-        parts[part] = measure.energy_pj_per_bit(t, -vdd * vec[src], t0, t1, COMPARED_BITS)
-        figure(f"energy_{part}_pj_per_bit", parts[part])
+    try:
+        parts = energy_parts(vec, vdd, t0, t1)
+        drift_v = trim_drift_v(vec, t0, t1)
+    except ValueError as err:
+        fail(f"lane.raw: {err}")
+    for part, value in parts.items():
+        figure(f"energy_{part}_pj_per_bit", value)
+    figure("lane_dcc_drift_mv", drift_v * 1e3)
     figure("lane_sim_cpu_s", cpu_s)
     return height_v, parts
+
+
+# the lane's supplies, one an energy part; dcc's is its own, vddk
+SUPPLY_PARTS = (("gearbox", "i(vddd)"), ("clock_data", "i(vddc)"), ("predrivers", "i(vddp)"),
+                ("driver", "i(vddtx)"), ("dcc", "i(vddk)"))
+SUPPLY_NODES = ("vddd", "vddc", "vddp", "vddtx", "vddk")
+TRIM_P = "v(xlane.trim_p)"
+TRIM_N = "v(xlane.trim_n)"
+# the lane's clock without a duty option: the deck's own, 233.33 ps flat tops between 100 ps edges
+LANE_DUTY = 0.5
+CLOCK_EDGE_S = 100e-12
+CLOCK_SOURCES = ("vckp", "vckn")
+# the .ic values are written to the microvolt; the start must hold them to 0.1 mV
+START_TOLERANCE_V = 1e-4
+# with dcc_en low both trim lines sit on dcc's midpoint through its switches
+MIDPOINT_TOLERANCE_V = 1e-3
+
+
+def energy_parts(vec, vdd, t0_s, t1_s):
+    """Each supply's energy per bit, in pJ, while the compared bits leave the pads (t0 to t1),
+    from the raw file's supply currents (negative where a source delivers)."""
+    if "time" not in vec:
+        raise ValueError("no time vector")
+    parts = {}
+    for part, current in SUPPLY_PARTS:
+        if current not in vec:
+            raise ValueError(f"no vector {current}")
+        parts[part] = measure.energy_pj_per_bit(vec["time"], -vdd * vec[current], t0_s, t1_s,
+                                                COMPARED_BITS)
+    return parts
+
+
+def trim_drift_v(vec, t0_s, t1_s):
+    """dcc's control, v(trim_p) - v(trim_n): its largest distance from its starting value while
+    the compared bits leave the pads (t0 to t1), the clock's ripple included."""
+    t = vec["time"]
+    if not (t[0] <= t0_s < t1_s <= t[-1]):
+        raise ValueError(f"[{t0_s:.4g}, {t1_s:.4g}] s falls outside the record")
+    control = vec[TRIM_P] - vec[TRIM_N]
+    inside = (t >= t0_s) & (t <= t1_s)
+    return float(np.max(np.abs(control[inside] - control[0])))
+
+
+def dcc_lines(trims, vdd):
+    """Stimulus lines of dcc: dcc_en from tx_logic through 1 kohm, high with the trims that its
+    short run settled to as the deck's start (.ic), or low with trims None."""
+    if trims is None:
+        return ["* dcc off: dcc_en low, the trim held at its midpoint", "rtdcc_en dcc_en 0 1k"]
+    if len(trims) != 2:
+        raise ValueError(f"two trims needed, not {trims!r}")
+    for name, v in zip(("trim_p", "trim_n"), trims):
+        if not (isinstance(v, (int, float)) and np.isfinite(v) and 0 < v < vdd):
+            raise ValueError(f"{name} {v!r} V is not a level between the rails")
+    return ["* dcc on from the trims that its own short run settled to",
+            "rtdcc_en dcc_en vddd 1k",
+            f".ic v(xlane.trim_p)={trims[0]:.6f} v(xlane.trim_n)={trims[1]:.6f}"]
+
+
+def initial_solution(log):
+    """Node voltages of ngspice's 'Initial Transient Solution' table in a log."""
+    lines = log.splitlines()
+    try:
+        start = next(i for i, l in enumerate(lines) if l.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise ValueError("no initial transient solution in the log") from None
+    nodes = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if nodes and not fields:
+            break
+        if len(fields) != 2 or fields[0] in ("Node", "----") or set(fields[0]) == {"-"}:
+            continue
+        try:
+            nodes[fields[0].lower()] = float(fields[1])
+        except ValueError:
+            continue
+    if not nodes:
+        raise ValueError("the initial transient solution lists no node")
+    return nodes
+
+
+def check_dcc_start(log, trims, vdd):
+    """The lane deck starts from an operating point at full supply: every supply at vdd, and the
+    trim lines at the .ic written from dcc's short run (trims), or with dcc off both on the
+    midpoint. Raises ValueError otherwise."""
+    if "transient op started" in log.lower():
+        raise ValueError("ngspice found no operating point and ramped the supplies")
+    nodes = initial_solution(log)
+    for node in SUPPLY_NODES:
+        if node not in nodes:
+            raise ValueError(f"no supply {node} in the initial solution")
+        if abs(nodes[node] - vdd) > START_TOLERANCE_V:
+            raise ValueError(f"{node} starts at {nodes[node]} V, not {vdd} V")
+    for node in ("xlane.trim_p", "xlane.trim_n"):
+        if node not in nodes:
+            raise ValueError(f"no node {node} in the initial solution")
+    start = (nodes["xlane.trim_p"], nodes["xlane.trim_n"])
+    if trims is None:
+        if abs(start[0] - start[1]) > MIDPOINT_TOLERANCE_V:
+            raise ValueError(f"dcc off, but the trims start "
+                             f"{1e3 * (start[0] - start[1]):.2f} mV apart")
+        return
+    for name, got, want in zip(("trim_p", "trim_n"), start, trims):
+        if abs(got - want) > START_TOLERANCE_V:
+            raise ValueError(f"{name} starts at {got} V, not at its .ic {want:.6f} V")
+
+
+def clock_top_s(duty_frac):
+    """The flat top of ckin_p's pulse that puts duty_frac of the period between the middles of
+    its 100 ps edges."""
+    top_s = duty_frac * T_CK_S - CLOCK_EDGE_S
+    if not 0 < top_s < T_CK_S - 3 * CLOCK_EDGE_S:
+        raise ValueError(f"a duty of {duty_frac} can't be made with "
+                         f"{CLOCK_EDGE_S * 1e12:.0f} ps edges")
+    return top_s
+
+
+def clock_at_duty(lines, duty_frac):
+    """The deck's lines with the clock sources' flat tops set so that ckin_p is above ckin_n for
+    duty_frac of the period, between the middles of their 100 ps edges (0.9 V)."""
+    top_s = clock_top_s(duty_frac)
+    out, seen = [], []
+    for line in lines:
+        m = re.match(r"^(\s*(\S+)\s+\S+\s+\S+\s+pulse\()([^)]*)(\).*)$", line, re.I)
+        if m and m.group(2).lower() in CLOCK_SOURCES:
+            args = m.group(3).split()
+            if len(args) != 7:
+                raise ValueError(f"{m.group(2)} is not a pulse of seven values: {line}")
+            args[5] = f"{top_s * 1e12:.2f}p"
+            line = m.group(1) + " ".join(args) + m.group(4)
+            seen.append(m.group(2).lower())
+        out.append(line)
+    if sorted(seen) != sorted(CLOCK_SOURCES):
+        raise ValueError(f"the clock sources found are {seen}, not {list(CLOCK_SOURCES)}")
+    return out
 
 
 def compared_bits():
@@ -1060,23 +1247,40 @@ def channel_delay_s(t, v_near, v_far):
     return float(lags[int(np.argmax(xc))]) * 1e-12
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "word", "cal"):
-        print("usage: python3 benches/lane.py blocks|lane|word|cal", file=sys.stderr)
-        sys.exit(2)
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["blocks", "lane", "word", "cal"])
+    parser.add_argument("--clock-duty", type=float,
+                        default=os.environ.get("LANE_CLOCK_DUTY") or None,
+                        help="lane mode: ckin_p's high time as a fraction of the period "
+                             "(default: the deck's own 50 %%; or $LANE_CLOCK_DUTY)")
+    parser.add_argument("--dcc", choices=["on", "off"], default=os.environ.get("LANE_DCC") or None,
+                        help="lane mode: dcc_en high from dcc's settled trims, or low "
+                             "(default on; or $LANE_DCC)")
+    args = parser.parse_args(argv)
+    if args.mode != "lane" and (args.clock_duty is not None or args.dcc is not None):
+        parser.error("--clock-duty and --dcc ($LANE_CLOCK_DUTY, $LANE_DCC) are options of the "
+                     "lane mode")
+    if args.dcc not in (None, "on", "off"):
+        parser.error(f"--dcc is on or off, not {args.dcc}")
+    if args.clock_duty is not None:
+        try:
+            clock_top_s(args.clock_duty)
+        except ValueError as err:
+            parser.error(str(err))
     corner = env("SIGNOFF_CORNER")
     if corner not in CORNERS:
         fail(f"unknown corner {corner}")
-    run_dir = os.path.join(env("SIGNOFF_DIR"), sys.argv[1])
-    if sys.argv[1] == "blocks":
+    run_dir = os.path.join(env("SIGNOFF_DIR"), args.mode)
+    if args.mode == "blocks":
         run_blocks(run_dir, corner)
-    elif sys.argv[1] == "word":
+    elif args.mode == "word":
         run_word(run_dir, corner, subckts_in(env("SIGNOFF_NETLIST")))
-    elif sys.argv[1] == "cal":
+    elif args.mode == "cal":
         run_cal(run_dir, corner)
     else:
-        run_lane(run_dir, corner)
-    print_cpu(sys.argv[1])
+        run_lane(run_dir, corner, args.clock_duty, args.dcc != "off")
+    print_cpu(args.mode)
 
 
 if __name__ == "__main__":

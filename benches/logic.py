@@ -30,6 +30,7 @@ V_RCAL_HIGH_V = 0.36
 V_RCAL_LOW_V = 0.24
 
 T_CK300_S = 1.0 / 300e6
+DCC_SETTLE_CYCLES = 128
 LEGS = 16
 CASE_TIMEOUT_S = 300
 TRACE_SIGNALS = ("phi1", "phi2", "strobe", "mode", "half", "cal_on")
@@ -142,6 +143,22 @@ def bench_cases(tables, run_dir):
         ("prbs31", ["+case=prbs", "+prbs=31"], None),
         ("reset", ["+case=reset"], None),
     ]
+
+    # dcc: the rail flag rises half a ck300 period after the edge rail_lead cycles before the
+    # read, so it passes the synchroniser in time at 3 and too late at 2
+    tt_railed = ["+case=calibrate", f"+decisions={files['tt']}", "+n_post=2", "+dcc"]
+    override = ["+override_up=12", "+override_down=10"]
+    cases += [
+        calibrate("dcc_tt", "tt", 2, ["+dcc"]),
+        calibrate("dcc_off_rail_high", "tt", 2, ["+rail_high"]),
+        ("dcc_railed", tt_railed + ["+rail_high"], None),
+        ("dcc_rail_in_time", tt_railed + ["+rail_lead=3"], None),
+        calibrate("dcc_rail_too_late", "tt", 2, ["+dcc", "+rail_lead=2"]),
+        ("dcc_override", ["+case=calibrate", "+n_post=3", "+dcc"] + override, None),
+        ("dcc_override_railed", ["+case=calibrate", "+n_post=3", "+dcc", "+rail_high"] + override,
+         None),
+        ("dcc_written", ["+case=dcc_written", f"+decisions={files['tt']}"], None),
+    ]
     return cases, cal_cases
 
 
@@ -157,6 +174,24 @@ def model_mismatches(name, figures, model):
     return 0
 
 
+def dcc_delay_mismatches(starts):
+    """The searches' start against cal_tt's: the same with dcc off, later by exactly the dcc
+    wait with it on; counted as failures."""
+    delays = {"dcc_off_rail_high": 0.0, "dcc_tt": DCC_SETTLE_CYCLES * T_CK300_S * 1e9,
+              "dcc_rail_too_late": DCC_SETTLE_CYCLES * T_CK300_S * 1e9}
+    if "cal_tt" not in starts:
+        raise BenchError("case cal_tt printed no cal_start_ns")
+    failures = 0
+    for name, delay_ns in delays.items():
+        if name not in starts:
+            raise BenchError(f"case {name} printed no cal_start_ns")
+        if abs(starts[name] - starts["cal_tt"] - delay_ns) > 0.01:
+            say(f"case {name}: the searches started {starts[name] - starts['cal_tt']:.3f} ns after "
+                f"cal_tt's, want {delay_ns:.3f}")
+            failures += 1
+    return failures
+
+
 def run_bench(tables, run_dir, rtl_dir=RTL_DIR):
     """All cases; returns the totals as figures."""
     for corner, path in tables.items():
@@ -167,6 +202,8 @@ def run_bench(tables, run_dir, rtl_dir=RTL_DIR):
     totals = {"failures": 0, "checks": 0, "strobes": 0, "prbs_bits_checked": 0}
     unknown_outputs = None
     cal_time_ns = []
+    dcc_settle_ns = []
+    cal_start_ns = {}
     for name, plusargs, model in cases:
         figures, _ = run_case(vvp, run_dir, name, plusargs)
         failures = int(figures["failures"])
@@ -174,6 +211,10 @@ def run_bench(tables, run_dir, rtl_dir=RTL_DIR):
             failures += model_mismatches(name, figures, model)
             if "cal_time_ns" in figures:
                 cal_time_ns.append(figures["cal_time_ns"])
+        if "dcc_settle_ns" in figures:
+            dcc_settle_ns.append(figures["dcc_settle_ns"])
+        if "cal_start_ns" in figures:
+            cal_start_ns[name] = figures["cal_start_ns"]
         if name == "reset":
             if "unknown_outputs" not in figures:
                 raise BenchError("the reset case printed no unknown_outputs")
@@ -185,10 +226,12 @@ def run_bench(tables, run_dir, rtl_dir=RTL_DIR):
         found = (f", found up {figures['found_up']:.0f} down {figures['found_down']:.0f}"
                  f" cal_fail {figures['cal_fail']:.0f}" if model is not None else "")
         say(f"case {name}: {failures} failures in {int(figures['checks'])} checks{found}")
+    totals["failures"] += dcc_delay_mismatches(cal_start_ns)
     totals["cal_cases"] = cal_cases
     totals["unknown_outputs"] = unknown_outputs
     totals["cases"] = len(cases)
     totals["cal_time_max_ns"] = max(cal_time_ns, default=0.0)
+    totals["dcc_settle_max_ns"] = max(dcc_settle_ns, default=0.0)
     return totals
 
 
@@ -226,6 +269,7 @@ def main(argv=None):
                  "prbs_bits_checked"):
         print(f"{name} = {totals[name]}")
     print(f"cal_time_max_ns = {totals['cal_time_max_ns']:.1f}")
+    print(f"dcc_settle_max_ns = {totals['dcc_settle_max_ns']:.1f}")
     print(f"bench_time_s = {time.monotonic() - start:.1f}")
     own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     print(f"logic_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")

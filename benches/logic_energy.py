@@ -87,8 +87,9 @@ SEQUENTIAL = re.compile(r"^sg13g2_(s?df|dl[hl]|s?lgcp)")
 # the run state's outputs
 OUTPUT_BUSES = {"eu": LEGS, "ed": LEGS, "en_up": LEGS, "en_dn": LEGS, "sel": LEGS,
                 "reg_read_data": 8}
-OUTPUT_BITS = ("half", "cal_on", "mode", "phi1", "phi2", "strobe")
-STATIC_INPUTS = {"rstn": 1, "reg_write": 1, "reg_address": 3, "reg_write_data": 8, "cmp": 1}
+OUTPUT_BITS = ("half", "cal_on", "mode", "phi1", "phi2", "strobe", "dcc_en")
+STATIC_INPUTS = {"rstn": 1, "reg_write": 1, "reg_address": 3, "reg_write_data": 8, "cmp": 1,
+                 "dcc_rail": 1}
 ADDRESS_STATUS = 5
 STATUS_RUNNING = 0x08
 
@@ -103,7 +104,7 @@ def say(text):
 
 def run_state_outputs(ku=COUNT, kd=COUNT, n_post=N_POST):
     """Slice map and calibration outputs in run: thermometer enables, the top n of the legs
-    enabled both ways as post legs, the calibration interface idle."""
+    enabled both ways as post legs, the calibration interface idle, dcc off."""
     both = min(ku, kd)
     n = min(n_post, (both - 1) // 2)
     want = {"en_up": sum(1 << i for i in range(ku)), "en_dn": sum(1 << i for i in range(kd)),
@@ -176,8 +177,9 @@ module tb_logic_run_state;
   logic [2:0]  reg_address = '0;
   logic [7:0]  reg_write_data = '0;
   logic        cmp = 1'b0;
+  logic        dcc_rail = 1'b0;
   logic [4:0]  dq_e, dq_o;
-  logic        wclk, half, cal_on, mode, phi1, phi2, strobe;
+  logic        wclk, half, cal_on, mode, phi1, phi2, strobe, dcc_en;
   logic [7:0]  reg_read_data;
   logic [15:0] eu, ed, en_up, en_dn, sel;
 
@@ -186,7 +188,8 @@ module tb_logic_run_state;
     .wclk (wclk), .reg_write (reg_write), .reg_address (reg_address),
     .reg_write_data (reg_write_data), .reg_read_data (reg_read_data), .cmp (cmp), .eu (eu),
     .ed (ed), .half (half), .cal_on (cal_on), .mode (mode), .phi1 (phi1), .phi2 (phi2),
-    .strobe (strobe), .en_up (en_up), .en_dn (en_dn), .sel (sel)
+    .strobe (strobe), .dcc_en (dcc_en), .dcc_rail (dcc_rail), .en_up (en_up), .en_dn (en_dn),
+    .sel (sel)
   );
 
   always #(T_HCLK_NS / 2) hclk = ~hclk;

@@ -11,7 +11,8 @@ vckn ckn_src 0 pulse(1.1 0.7 100p 100p 100p 233.33p 666.67p)
 rckn ckn_src ckin_n 50
 
 * data path as tx_lane wires it
-xclk ckin_p ckin_n ck ckb vdd 0 clkbuf
+xclk ckin_p ckin_n trim_p trim_n ck ckb vdd 0 clkbuf
+xdcc ck ckb 0 trim_p trim_n rail vdd 0 dcc   ; dcc_en low: the trim at its midpoint, as with the mode off
 xdiv ck ckb rstn ck300 ld vdd 0 div5
 xgbx ck300 rstn din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14
 + din15 din16 din17 din18 din19 dqe0 dqe1 dqe2 dqe3 dqe4 dqo0 dqo1 dqo2 dqo3 dqo4 wclk vddd 0
@@ -28,6 +29,9 @@ cw_ck ck 0 25f       ; wire: clock spine
 cw_ckb ckb 0 25f     ; wire: clock spine
 cw_ck300 ck300 0 20f ; wire: divider to the gearbox's clock root
 cw_ld ld 0 8f        ; wire: divider to both serialisers
+cw_trim_p trim_p 0 10f ; wire: dcc to clkbuf's trim converters
+cw_trim_n trim_n 0 10f ; wire: as cw_trim_p
+cw_rail rail 0 20f   ; wire: dcc to tx_logic's synchroniser
 cw_e e 0 4f          ; wire: ser5 E to rtm
 cw_o o 0 4f          ; wire: ser5 O to rtm
 cw_dqe0 dqe0 0 6f    ; wire: gearbox to ser5

@@ -10,9 +10,8 @@ finding has one row: the case that fails, its severity, the fix, the test or run
 it, and the latest result. Results of R1 to R14 are from schematic simulations, "CI" being
 ``signoff run signoff/lane.toml`` as ``.ci/run`` calls it in the run of commit 49bb238 on
 2026-12-20; "sim" is a single bench run with ``signoff sim CONFIG BENCH --corner CORNER``.
-R15 onwards name their runs in the row. R20, R21 and R25 to R28 are not yet covered (the
-duty-cycle loop, the rebalanced leg and the repairs to the wiring measurement come with later
-work) and have no row yet.
+R15 onwards name their runs in the row. R25 to R28 are not yet covered (the rebalanced leg and
+the repairs to the wiring measurement come with later work) and have no row yet.
 
 Severity: *high* breaks the link or a binding row at some corner; *medium* misstates a figure or
 leaves a failure unseen; *low* costs margin only.
@@ -248,16 +247,42 @@ leaves a failure unseen; *low* costs margin only.
        a deck over a shorter fine-step window; the model's best N found by climbing; the lane
        deck ends 21 UI after its last compared bit; the calibration decks at the default reltol
        and 1 ns steps; the leaf decks that no row reads moved to ``make leaf-figures``; a bench
-       starts a further ngspice only on an idle core; time-outs twice the one-core CPU. No row
-       left CI; every figure within its tolerance (Benches, CPU).
+       starts a further ngspice only on an idle core; time-outs twice the one-core CPU. Second
+       round: the replica's drops as an operating point a count, larger steps in the
+       comparator's, calibrations' and ser5 and rtm_mux decks, the pulse bench at its row's N
+       alone, independent decks of a bench side by side. No row left CI; every figure within
+       its tolerance (Benches, CPU).
      - CI prints each bench's CPU and its own total CPU and wall time; a whole run under
        ``taskset -c 0,1``.
-     - CI run of 606a2e9 on 8 cores: 4317 s wall, 25608 CPU s (426 minutes), against 5773 s and
-       about 569 CPU minutes in the CI run of 95855e6; the benches' ngspice time 24373 s against
-       50367 s. Still 2.4 times the 3-hour goal and over the 30-minute aim. Under ``taskset -c
-       0,1`` a clean-clone run of 606a2e9 was stopped at 120 minutes with about 11500 CPU s
-       left (some 215 minutes in all); every bench it ran stayed within its time-out. Open in
-       signoff/pending, a target a bench.
+     - CI run of 713d72d on 8 cores: 2837 s wall, 18790 CPU s (313 minutes), against 4317 s and
+       426 CPU minutes in the CI run of 606a2e9 and 5773 s and about 569 CPU minutes in that of
+       95855e6. Still 1.7 times the 3-hour goal and over the 30-minute aim. Under ``taskset -c
+       0,1`` (commit 1c029a4): 5465 s wall (91 minutes) and 9565 CPU s, within 100 minutes. Open
+       in signoff/pending, a target a bench.
+   * - R20
+     - The dcc's range was never checked where clkbuf needs it most: at slow and cold clkbuf
+       passes 1.64 % out per % in, so 40/60 % needs about 16.4 % of trim there.
+     - high
+     - The trim acts on both edges of both chains through converters whose currents run from 0
+       to twice the midpoint's, so the duty can be moved until a chain stops; the rows run at
+       every corner at both ends of temperature and supply (ss, 1.14 V, -40 C among them), with
+       40 and 60 % in; the trim's headroom is printed and held off the rail flag's 5 %.
+     - Rows dcc_residual, dcc_settle and dcc_headroom (dcc bench, twelve runs); dcc_phase_margin
+       (dcc_loop bench at slow and fast, both ends).
+     - R20_RESULT
+   * - R21
+     - tx_seq waited for a dcc that reported nothing: the settle step could only count cycles, a
+       railed loop left 55 ps of duty error with a clean status, and writing dcc_en while running
+       skipped the step.
+     - medium
+     - dcc's rail flag (a replica of each trim converter against a tenth of the midpoint
+       current) through a two-flop synchroniser; the settle step a fixed wait of
+       DCC_SETTLE_CYCLES = 128 ck300 cycles (427 ns), then the flag read; railed ends in FAIL with
+       step 5; dcc_en is control bit 2, taken at the start only.
+     - Logic bench cases dcc_tt, dcc_override, dcc_off_rail_high, dcc_railed,
+       dcc_override_railed, dcc_rail_in_time, dcc_rail_too_late, dcc_written; the fault
+       tests/faults/dcc_rail_ignored.patch on spec:logic_bench.
+     - R21_RESULT
    * - R24
      - Tests copied signoff's own checks (the committed gearbox netlist against a rebuild, the
        planted faults applied and expected to fail), tests/test_gearbox.py planted RTL bugs by

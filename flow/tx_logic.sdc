@@ -11,8 +11,8 @@ set_input_delay -clock ck300 -min 0.3 [get_ports {din[*]}]
 set_multicycle_path -setup 2 -from [get_ports {din[*]}]
 set_multicycle_path -hold 1 -from [get_ports {din[*]}]
 
-# ck300 outputs: serialiser words, slice controls, replica and comparator controls, wclk
-set ck300_outputs [get_ports {dq_e[*] dq_o[*] wclk eu[*] ed[*] half cal_on mode phi1 phi2 strobe en_up[*] en_dn[*] sel[*]}]
+# ck300 outputs: serialiser words, slice controls, replica and comparator controls, dcc, wclk
+set ck300_outputs [get_ports {dq_e[*] dq_o[*] wclk eu[*] ed[*] half cal_on mode phi1 phi2 strobe dcc_en en_up[*] en_dn[*] sel[*]}]
 set_output_delay -clock ck300 1.0 $ck300_outputs
 set_load 0.02 $ck300_outputs
 
@@ -22,6 +22,6 @@ set_output_delay -clock hclk 2.0 [get_ports {reg_read_data[*]}]
 set_load 0.02 [get_ports {reg_read_data[*]}]
 
 # asynchronous inputs, each taken through a synchroniser
-set_false_path -from [get_ports {rstn cmp}]
+set_false_path -from [get_ports {rstn cmp dcc_rail}]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs -no_clocks]

@@ -23,7 +23,7 @@ TOPS = {
         "subckt": "tx_logic_rest",
         "ports": ["ck300", "hclk", "rstn", "din", "reg_write", "reg_address", "reg_write_data",
                   "reg_read_data", "cmp", "eu", "ed", "half", "cal_on", "mode", "phi1", "phi2",
-                  "strobe", "en_up", "en_dn", "sel"],
+                  "strobe", "dcc_en", "dcc_rail", "en_up", "en_dn", "sel"],
         "blackbox": {"type": "tx_gearbox", "outputs": ["dq_e", "dq_o", "wclk"],
                      "inputs": ["din", "rstn", "ck300"]},
     },

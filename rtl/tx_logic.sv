@@ -26,6 +26,10 @@ module tx_logic (
   output logic        phi2,
   output logic        strobe,
 
+  // duty-cycle correction
+  output logic        dcc_en,
+  input  logic        dcc_rail,
+
   // slices
   output logic [15:0] en_up,
   output logic [15:0] en_dn,
@@ -50,13 +54,14 @@ module tx_logic (
   // registers, hclk
   logic       start;
   logic       override_enable;
+  logic       dcc_enable;
   logic [1:0] prbs_mode;
   logic [2:0] n_post;
   logic [4:0] override_up;
   logic [4:0] override_down;
   logic       no_clock;
   logic       status_valid;
-  logic [17:0] status_hclk;
+  logic [18:0] status_hclk;
 
   tx_regs u_regs (
     .hclk            (hclk),
@@ -67,6 +72,7 @@ module tx_logic (
     .reg_read_data   (reg_read_data),
     .start           (start),
     .override_enable (override_enable),
+    .dcc_en          (dcc_enable),
     .prbs_mode       (prbs_mode),
     .n_post          (n_post),
     .override_up     (override_up),
@@ -80,31 +86,44 @@ module tx_logic (
     .step            (status_hclk[7:5]),
     .found_up        (status_hclk[12:8]),
     .found_down      (status_hclk[17:13]),
+    .dcc_rail        (status_hclk[18]),
     .no_clock        (no_clock)
   );
 
   // settings to ck300
   logic        config_valid;
-  logic [16:0] config_ck300;
+  logic [17:0] config_ck300;
   logic        config_start;
   logic        config_override_enable;
+  logic        config_dcc_enable;
   logic [4:0]  config_override_up;
   logic [4:0]  config_override_down;
   logic [2:0]  config_n_post;
   logic [1:0]  config_prbs_mode;
 
-  tx_sync_bus #(.WIDTH(17)) u_config_sync (
+  tx_sync_bus #(.WIDTH(18)) u_config_sync (
     .source_clock      (hclk),
     .source_rstn       (rstn_hclk),
-    .source_data       ({prbs_mode, n_post, override_down, override_up, override_enable, start}),
+    .source_data       ({dcc_enable, prbs_mode, n_post, override_down, override_up, override_enable,
+                         start}),
     .destination_clock (ck300),
     .destination_rstn  (rstn_ck300),
     .destination_data  (config_ck300),
     .destination_valid (config_valid)
   );
 
-  assign {config_prbs_mode, config_n_post, config_override_down, config_override_up,
-          config_override_enable, config_start} = config_ck300;
+  assign {config_dcc_enable, config_prbs_mode, config_n_post, config_override_down,
+          config_override_up, config_override_enable, config_start} = config_ck300;
+
+  // dcc's rail flag
+  logic dcc_railed;
+
+  tx_sync_bit u_dcc_rail_sync (
+    .clock (ck300),
+    .rstn  (rstn_ck300),
+    .d     (dcc_rail),
+    .q     (dcc_railed)
+  );
 
   // sequencer and watchdog
   logic       down_done;
@@ -136,6 +155,8 @@ module tx_logic (
     .config_valid    (config_valid),
     .config_start    (config_start),
     .override_enable (config_override_enable),
+    .dcc_enable      (config_dcc_enable),
+    .dcc_railed      (dcc_railed),
     .override_up     (config_override_up),
     .override_down   (config_override_down),
     .down_done       (down_done),
@@ -148,6 +169,7 @@ module tx_logic (
     .start_down      (start_down),
     .start_up        (start_up),
     .deemph_on       (deemph_on),
+    .dcc_en          (dcc_en),
     .count_up        (count_up),
     .count_down      (count_down),
     .running         (running),
@@ -194,11 +216,11 @@ module tx_logic (
   );
 
   // status to hclk
-  tx_sync_bus #(.WIDTH(18)) u_status_sync (
+  tx_sync_bus #(.WIDTH(19)) u_status_sync (
     .source_clock      (ck300),
     .source_rstn       (rstn_ck300),
-    .source_data       ({found_down, found_up, step, failed, running, n_clamped, cal_fail,
-                         cal_done}),
+    .source_data       ({dcc_railed, found_down, found_up, step, failed, running, n_clamped,
+                         cal_fail, cal_done}),
     .destination_clock (hclk),
     .destination_rstn  (rstn_hclk),
     .destination_data  (status_hclk),

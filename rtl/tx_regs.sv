@@ -9,6 +9,7 @@ module tx_regs (
   // settings
   output logic       start,
   output logic       override_enable,
+  output logic       dcc_en,
   output logic [1:0] prbs_mode,
   output logic [2:0] n_post,
   output logic [4:0] override_up,
@@ -24,6 +25,7 @@ module tx_regs (
   input  logic [2:0] step,
   input  logic [4:0] found_up,
   input  logic [4:0] found_down,
+  input  logic       dcc_rail,
   input  logic       no_clock
 );
 
@@ -42,6 +44,7 @@ module tx_regs (
     if (!rstn) begin
       start           <= 1'b0;
       override_enable <= 1'b0;
+      dcc_en          <= 1'b0;
       prbs_mode       <= 2'd0;
       n_post          <= 3'd0;
       override_up     <= 5'd0;
@@ -51,6 +54,7 @@ module tx_regs (
         ADDRESS_CONTROL: begin
           start           <= reg_write_data[0];
           override_enable <= reg_write_data[1];
+          dcc_en          <= reg_write_data[2];
         end
         ADDRESS_PRBS:          prbs_mode     <= reg_write_data[1:0];
         ADDRESS_N_POST:        n_post        <= reg_write_data[2:0];
@@ -72,7 +76,8 @@ module tx_regs (
 
   always_comb begin
     case (reg_address)
-      ADDRESS_CONTROL:       reg_read_data = {6'd0, override_enable, start};
+      ADDRESS_CONTROL:       reg_read_data = {status_valid && dcc_rail, 4'd0, dcc_en,
+                                              override_enable, start};
       ADDRESS_PRBS:          reg_read_data = {6'd0, prbs_mode};
       ADDRESS_N_POST:        reg_read_data = {5'd0, n_post};
       ADDRESS_OVERRIDE_UP:   reg_read_data = {3'd0, override_up};

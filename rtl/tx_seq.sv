@@ -4,7 +4,9 @@ module tx_seq #(
   parameter int INDICATOR_BIT           = 4,     // ck300 / 32 seen from hclk
   parameter int CLOCK_SEEN_EDGES        = 4,
   parameter int WATCHDOG_TIMEOUT_CYCLES = 256,   // hclk: 2.56 us at 100 MHz, 10.24 us at 25 MHz
-  parameter int SEQUENCE_TIMEOUT_CYCLES = 2400,  // ck300: 8 us from clock seen to run
+  parameter int SEQUENCE_TIMEOUT_CYCLES = 2400,  // ck300: 8 us from the pull-down search to run
+  // dcc settles within 200 ns: twice that, and the two cycles of its rail flag's synchroniser
+  parameter int DCC_SETTLE_CYCLES       = 128,   // ck300: 427 ns
   parameter int COUNT_DEFAULT           = 11
 ) (
   input  logic       ck300,
@@ -20,6 +22,8 @@ module tx_seq #(
   input  logic       config_valid,
   input  logic       config_start,
   input  logic       override_enable,
+  input  logic       dcc_enable,
+  input  logic       dcc_railed,
   input  logic [4:0] override_up,
   input  logic [4:0] override_down,
   input  logic       down_done,
@@ -32,6 +36,7 @@ module tx_seq #(
   output logic       start_down,
   output logic       start_up,
   output logic       deemph_on,
+  output logic       dcc_en,
   output logic [4:0] count_up,
   output logic [4:0] count_down,
   output logic       running,
@@ -44,14 +49,16 @@ module tx_seq #(
   localparam logic [2:0] STEP_CAL_DOWN = 3'd2;
   localparam logic [2:0] STEP_CAL_UP   = 3'd3;
   localparam logic [2:0] STEP_DEEMPH   = 3'd4;
+  localparam logic [2:0] STEP_DCC      = 3'd5;
 
   localparam int CK300_MHZ  = 300;
   localparam int WATCH_BITS = $clog2(WATCHDOG_TIMEOUT_CYCLES);
   localparam int EDGE_BITS  = $clog2(CLOCK_SEEN_EDGES + 1);
-  localparam int TIMER_BITS = $clog2(SEQUENCE_TIMEOUT_CYCLES);
+  localparam int TIMER_BITS = $clog2((SEQUENCE_TIMEOUT_CYCLES > DCC_SETTLE_CYCLES)
+                                     ? SEQUENCE_TIMEOUT_CYCLES : DCC_SETTLE_CYCLES);
 
   typedef enum logic [2:0] {
-    S_RESET, S_CAL_DOWN, S_CAL_UP, S_DEEMPH, S_RUN, S_FAIL
+    S_RESET, S_DCC, S_CAL_DOWN, S_CAL_UP, S_DEEMPH, S_RUN, S_FAIL
   } state_t;
 
   typedef enum logic [1:0] {
@@ -136,10 +143,12 @@ module tx_seq #(
       start_down <= 1'b0;
       start_up   <= 1'b0;
       deemph_on  <= 1'b0;
+      dcc_en     <= 1'b0;
     end else begin
       start_down <= 1'b0;
       start_up   <= 1'b0;
-      if (state == S_CAL_DOWN || state == S_CAL_UP || state == S_DEEMPH) timer <= timer + 1'b1;
+      if (state == S_DCC || state == S_CAL_DOWN || state == S_CAL_UP || state == S_DEEMPH)
+        timer <= timer + 1'b1;
 
       case (state)
         S_RESET: begin
@@ -148,7 +157,29 @@ module tx_seq #(
             state <= S_FAIL;
             step  <= STEP_CLOCK;
           end else if (clock_seen_sync && config_valid && config_start) begin
-            if (override_enable) begin
+            // the control's dcc bit counts here only; dcc_en then holds until reset, in FAIL too
+            if (dcc_enable) begin
+              state  <= S_DCC;
+              dcc_en <= 1'b1;
+            end else if (override_enable) begin
+              state     <= S_RUN;
+              deemph_on <= 1'b1;
+            end else begin
+              state      <= S_CAL_DOWN;
+              cal_on     <= 1'b1;
+              start_down <= 1'b1;
+            end
+          end
+        end
+
+        // a fixed wait for the loop, then its rail flag
+        S_DCC: begin
+          if (timer == TIMER_BITS'(DCC_SETTLE_CYCLES - 1)) begin
+            timer <= '0;
+            if (dcc_railed) begin
+              state <= S_FAIL;
+              step  <= STEP_DCC;
+            end else if (override_enable) begin
               state     <= S_RUN;
               deemph_on <= 1'b1;
             end else begin

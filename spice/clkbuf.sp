@@ -1,4 +1,4 @@
-.subckt clkbuf ckin_p ckin_n ck ckb vdd vss
+.subckt clkbuf ckin_p ckin_n trim_p trim_n ck ckb vdd vss
 
 * ac coupling and self-bias
 * the rppd holds each first inverter's gate at its own threshold, so it slices at the middle of
@@ -22,11 +22,55 @@ XN2N bn an vss vss sg13_lv_nmos w=4u l=0.13u   ; as P side
 XP2N bn an vdd vdd sg13_lv_pmos w=8u l=0.13u   ; as P side
 XX2A bp bn vdd vss clkbuf_xc2                  ; weak pair, stage 2
 
+* duty trim, after stage 2's full swing
+* each chain's inverter is starved from above and below by mirrors of two converter currents,
+* Ip from trim_p and In from trim_n: the P chain rises on Ip and falls on In, the N chain the
+* other way round, so trim_p above trim_n lengthens tp's high half and shortens ck's, while tn
+* moves the opposite way and the chains stay in antiphase; with trim_p = trim_n (dcc_en low) both
+* edges see the same current at every corner
+XPTPS tp bp upp vdd sg13_lv_pmos w=4u l=0.13u     ; switch, wide enough that the source sets the current
+XPTPC upp xp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; 8x the converter's 1 um diode: 160 uA at tt
+XNTPS tp bp dnp vss sg13_lv_nmos w=2u l=0.13u     ; switch
+XNTPC dnp yn vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; 8x the 0.5 um diode
+XPTNS tn bn upn vdd sg13_lv_pmos w=4u l=0.13u     ; as P side
+XPTNC upn xn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; as P side, from the other converter
+XNTNS tn bn dnn vss sg13_lv_nmos w=2u l=0.13u     ; as P side
+XNTNC dnn yp vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; as P side, from the other converter
+CWTP tp vss 1f    ; wire: 5 um of Metal1
+CWTN tn vss 1f    ; wire: 5 um of Metal1
+
+* restoring inverter: full swing again for stage 3, and the chains' polarity kept
+XNRP rp tp vss vss sg13_lv_nmos w=2u l=0.13u      ; 6 fF on the trim stage, so its edges stay its own
+XPRP rp tp vdd vdd sg13_lv_pmos w=4u l=0.13u      ; ratio 2
+XNRN rn tn vss vss sg13_lv_nmos w=2u l=0.13u      ; as P side
+XPRN rn tn vdd vdd sg13_lv_pmos w=4u l=0.13u      ; as P side
+XXRA rp rn vdd vss clkbuf_xc1                     ; weak pair: the restored chains in antiphase
+CWRP rp vss 1f    ; wire: 5 um of Metal1
+CWRN rn vss 1f    ; wire: 5 um of Metal1
+
+* trim converters: I = (trim - Vgs)/Rs, 20 uA at the midpoint that dcc's replica of this converter
+* sets; Rs takes 0.45 V of it, so the current follows the trim nearly linearly and the midpoint
+* sits high enough for dcc's amplifier at every corner
+XNCP xp trim_p scp vss sg13_lv_nmos w=4u l=0.5u   ; follower, long for matching with dcc's replica
+XRCP scp vss vss rppd w=0.5u l=43.3u              ; Rs, 22.5 kohm
+XPDP xp xp vdd vdd sg13_lv_pmos w=1u l=0.13u      ; Ip's diode, gate of the P chain's pull-up source
+XPMP yp xp vdd vdd sg13_lv_pmos w=1u l=0.13u      ; Ip again, into the NMOS diode
+XNDP yp yp vss vss sg13_lv_nmos w=0.5u l=0.13u    ; Ip's NMOS diode, gate of the N chain's pull-down source
+XNCN xn trim_n scn vss sg13_lv_nmos w=4u l=0.5u   ; as for trim_p
+XRCN scn vss vss rppd w=0.5u l=43.3u              ; as for trim_p
+XPDN xn xn vdd vdd sg13_lv_pmos w=1u l=0.13u      ; In's diode, gate of the N chain's pull-up source
+XPMN yn xn vdd vdd sg13_lv_pmos w=1u l=0.13u      ; In again
+XNDN yn yn vss vss sg13_lv_nmos w=0.5u l=0.13u    ; In's NMOS diode, gate of the P chain's pull-down source
+XCXP xp vdd cap_cmim w=5u l=5u                    ; 37 fF: holds the gates through the sources' switching kicks
+XCXN xn vdd cap_cmim w=5u l=5u                    ; as XCXP
+XCYP yp vss cap_cmim w=5u l=5u                    ; as XCXP
+XCYN yn vss cap_cmim w=5u l=5u                    ; as XCXP
+
 * stage 3
-XN3P cp bp vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; fan-out 2
-XP3P cp bp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; ratio 2
-XN3N cn bn vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; as P side
-XP3N cn bn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; as P side
+XN3P cp rp vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; fan-out 2
+XP3P cp rp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; ratio 2
+XN3N cn rn vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; as P side
+XP3N cn rn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; as P side
 XX3A cp cn vdd vss clkbuf_xc3                  ; weak pair, stage 3
 
 * stage 4, into the clock load

@@ -20,6 +20,8 @@ module tb_tx_logic;
   localparam int  SEQUENCE_TIMEOUT_CYCLES = 2400;
   localparam int  WATCHDOG_TIMEOUT_CYCLES = 256;
   localparam int  QUIET_CYCLES      = 16;
+  localparam int  DCC_SETTLE_CYCLES = 128;
+  localparam int  RAIL_SYNC_CYCLES  = 2;
 
   // comparator: its latch regenerates for a while after strobe rises, then holds the bit
   localparam real CMP_UNKNOWN_NS    = 0.2;
@@ -36,11 +38,13 @@ module tb_tx_logic;
   localparam logic [2:0] ADDRESS_FOUND_DOWN    = 3'd7;
   localparam logic [7:0] CONTROL_START         = 8'h01;
   localparam logic [7:0] CONTROL_OVERRIDE      = 8'h02;
+  localparam logic [7:0] CONTROL_DCC           = 8'h04;
   localparam int         STEP_NONE             = 0;
   localparam int         STEP_CLOCK            = 1;
   localparam int         STEP_CAL_DOWN         = 2;
   localparam int         STEP_CAL_UP           = 3;
   localparam int         STEP_DEEMPH           = 4;
+  localparam int         STEP_DCC              = 5;
 
   logic        ck300 = 1'b0;
   logic        hclk  = 1'b0;
@@ -55,6 +59,8 @@ module tb_tx_logic;
   logic [7:0]  reg_read_data;
   logic [15:0] eu, ed, en_up, en_dn, sel;
   logic        half, cal_on, mode, phi1, phi2, strobe;
+  logic        dcc_en;
+  logic        dcc_rail = 1'b0;
 
   tx_logic dut (
     .ck300          (ck300),
@@ -77,6 +83,8 @@ module tb_tx_logic;
     .phi1           (phi1),
     .phi2           (phi2),
     .strobe         (strobe),
+    .dcc_en         (dcc_en),
+    .dcc_rail       (dcc_rail),
     .en_up          (en_up),
     .en_dn          (en_dn),
     .sel            (sel)
@@ -217,8 +225,8 @@ module tb_tx_logic;
   always @(negedge ck300) begin : phases
     bit want_phi1, want_phi2, want_strobe;
     if (monitor_on) begin
-      check(^{eu, ed, half, cal_on, mode, phi1, phi2, strobe, en_up, en_dn, sel, dq_e, dq_o,
-              wclk} !== 1'bx, "unknown output");
+      check(^{eu, ed, half, cal_on, mode, phi1, phi2, strobe, dcc_en, en_up, en_dn, sel, dq_e,
+              dq_o, wclk} !== 1'bx, "unknown output");
       if (phase_cycle < 0 && phi1 === 1'b1) begin
         phase_cycle   = 0;
         decision_eu   = eu;
@@ -269,6 +277,39 @@ module tb_tx_logic;
   end
 
   always @(negedge cal_on) cal_on_fall_ns = $realtime;
+
+  // dcc_en, and the end of its settle step: the search starts, or the sequencer runs or fails
+  int  dcc_en_rises    = 0;
+  int  dcc_en_falls    = 0;
+  real dcc_en_rise_ns  = 0.0;
+  real dcc_step_end_ns = 0.0;
+  bit  dcc_step_ended  = 1'b0;
+
+  always @(posedge dcc_en) begin
+    dcc_en_rises++;
+    dcc_en_rise_ns = $realtime;
+    dcc_step_ended = 1'b0;
+  end
+
+  always @(negedge dcc_en) if (rstn === 1'b1) dcc_en_falls++;
+
+  always @(posedge cal_on or posedge dut.u_seq.running or posedge dut.u_seq.failed) begin
+    if (dcc_en === 1'b1 && !dcc_step_ended) begin
+      dcc_step_ended  = 1'b1;
+      dcc_step_end_ns = $realtime;
+    end
+  end
+
+  // the rail flag rises half a ck300 period after the edge rail_lead cycles before the read
+  int rail_lead = -1;
+
+  always @(posedge dcc_en) begin
+    if (rail_lead > 0) begin
+      repeat (DCC_SETTLE_CYCLES - rail_lead) @(posedge ck300);
+      @(negedge ck300);
+      dcc_rail = 1'b1;
+    end
+  end
 
   // interface levels, written at the ck300 edge where they change
   logic [37:0] levels_last = 'x;
@@ -331,12 +372,14 @@ module tb_tx_logic;
 
   // nothing on the outputs moves in run but the word clock (din is held still)
   task automatic check_quiet(input string what);
-    logic [112:0] settled;
+    logic [113:0] settled;
     int           moved = 0;
-    settled = {eu, ed, half, cal_on, mode, phi1, phi2, strobe, en_up, en_dn, sel, dq_e, dq_o};
+    settled = {eu, ed, half, cal_on, mode, phi1, phi2, strobe, dcc_en, en_up, en_dn, sel, dq_e,
+               dq_o};
     repeat (QUIET_CYCLES) begin
       @(negedge ck300);
-      if ({eu, ed, half, cal_on, mode, phi1, phi2, strobe, en_up, en_dn, sel, dq_e, dq_o} !== settled)
+      if ({eu, ed, half, cal_on, mode, phi1, phi2, strobe, dcc_en, en_up, en_dn, sel, dq_e, dq_o}
+          !== settled)
         moved++;
     end
     check(moved == 0, $sformatf("%s: outputs moved in %0d of %0d run cycles", what, moved, QUIET_CYCLES));
@@ -361,10 +404,12 @@ module tb_tx_logic;
     end
   endtask
 
-  // one calibration from reset: searches (or the override), the results and the slices
-  int         found_down_want, found_up_want, ku_want, kd_want;
-  bit         fail_want;
-  logic [7:0] status_read, found_up_read, found_down_read;
+  // one calibration from reset: the dcc step if on, the searches (or the override), the results
+  // and the slices
+  int         found_down_want, found_up_want, ku_want, kd_want, decisions_before;
+  bit         fail_want, dcc_on, rail_high, railed_want;
+  real        dcc_settle_ns;
+  logic [7:0] status_read, found_up_read, found_down_read, control_read;
 
   task automatic calibrate(input int n_post, input bit override, input int override_up,
                            input int override_down);
@@ -377,7 +422,19 @@ module tb_tx_logic;
       ku_want = override_up;
       kd_want = override_down;
     end
+    // the synchroniser's second flop must hold the flag by the edge before the read
+    railed_want = dcc_on && (rail_high || rail_lead > RAIL_SYNC_CYCLES);
+    if (railed_want) begin
+      ku_want = override ? override_up : COUNT_DEFAULT;
+      kd_want = override ? override_down : COUNT_DEFAULT;
+    end
 
+    searches         = 0;
+    cal_on_rises     = 0;
+    dcc_en_rises     = 0;
+    dcc_en_falls     = 0;
+    decisions_before = n_decisions;
+    dcc_rail         = rail_high;
     power_up(1'b1);
     check(en_up === thermometer(COUNT_DEFAULT) && en_dn === thermometer(COUNT_DEFAULT)
           && sel === 16'h0, "slices not at the default count before calibration");
@@ -385,17 +442,44 @@ module tb_tx_logic;
     if (override) begin
       write_register(ADDRESS_OVERRIDE_UP, 8'(override_up));
       write_register(ADDRESS_OVERRIDE_DOWN, 8'(override_down));
-      write_register(ADDRESS_CONTROL, CONTROL_START | CONTROL_OVERRIDE);
-    end else begin
-      write_register(ADDRESS_CONTROL, CONTROL_START);
     end
+    write_register(ADDRESS_CONTROL, CONTROL_START | (override ? CONTROL_OVERRIDE : 8'h00)
+                                    | (dcc_on ? CONTROL_DCC : 8'h00));
     wait_for_end(12000.0, status_read);
     read_register(ADDRESS_FOUND_UP, found_up_read);
     read_register(ADDRESS_FOUND_DOWN, found_down_read);
+    read_register(ADDRESS_CONTROL, control_read);
     @(negedge ck300);
 
+    check(control_read === {dcc_rail, 4'b0000, dcc_on, override, 1'b1},
+          $sformatf("control reads %b with the rail flag at %b", control_read, dcc_rail));
+    check(dcc_en === dcc_on && dcc_en_rises == int'(dcc_on) && dcc_en_falls == 0,
+          $sformatf("dcc_en %b after %0d rises and %0d falls, want %0d from the step on",
+                    dcc_en, dcc_en_rises, dcc_en_falls, dcc_on));
+    if (dcc_on) begin
+      dcc_settle_ns = dcc_step_end_ns - dcc_en_rise_ns;
+      check(dcc_step_ended && dcc_settle_ns > (DCC_SETTLE_CYCLES - 0.5) * T_CK300_NS
+            && dcc_settle_ns < (DCC_SETTLE_CYCLES + 0.5) * T_CK300_NS,
+            $sformatf("the dcc step lasted %0.1f ns, want %0d ck300 cycles", dcc_settle_ns,
+                      DCC_SETTLE_CYCLES));
+      $display("dcc_settle_ns = %0.1f", dcc_settle_ns);
+    end
+
+    if (railed_want) begin
+      check(n_decisions == decisions_before && cal_on_rises == 0,
+            "railed dcc: a search started");
+      check_status(status_read, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, STEP_DCC);
+      check(found_up_read === 8'd0 && found_down_read === 8'd0,
+            "railed dcc: found counts not zero");
+      check(cal_on === 1'b0 && eu === 16'h0 && ed === 16'h0 && half === 1'b0,
+            "railed dcc: the replica is not off");
+      check_slices(ku_want, kd_want, 0, "after the dcc step failed");
+      check_quiet("after the dcc step failed");
+      return;
+    end
+
     if (override) begin
-      check(n_decisions == 0 && cal_on_rises == 0, "override: a search ran");
+      check(n_decisions == decisions_before && cal_on_rises == 0, "override: a search ran");
       check_status(status_read, 1'b0, 1'b0, n_post > n_limit(ku_want, kd_want), 1'b1, 1'b0,
                    STEP_NONE);
       check(found_up_read === 8'd0 && found_down_read === 8'd0, "override: found counts not zero");
@@ -501,21 +585,22 @@ module tb_tx_logic;
   endfunction
 
   // every output bit, counted once however often it is seen unknown
-  logic [141:0] ever_unknown = '0;
+  logic [142:0] ever_unknown = '0;
 
   task automatic sample_outputs(input string what);
-    logic [141:0] now;
-    now = {dq_e, dq_o, wclk, reg_read_data, eu, ed, half, cal_on, mode, phi1, phi2, strobe, en_up,
-           en_dn, sel};
+    logic [142:0] now;
+    now = {dq_e, dq_o, wclk, reg_read_data, eu, ed, half, cal_on, mode, phi1, phi2, strobe, dcc_en,
+           en_up, en_dn, sel};
     checks++;
-    for (int i = 0; i < 142; i++)
+    for (int i = 0; i < 143; i++)
       if (now[i] !== 1'b0 && now[i] !== 1'b1) ever_unknown[i] = 1'b1;
-    if (unknown_bits(256'(now), 142) > 0)
-      $display("unknown outputs %s: %0d bits", what, unknown_bits(256'(now), 142));
+    if (unknown_bits(256'(now), 143) > 0)
+      $display("unknown outputs %s: %0d bits", what, unknown_bits(256'(now), 143));
   endtask
 
   task automatic check_reset_values(input string what);
     check({eu, ed, half, cal_on, mode, phi1, phi2, strobe} === '0, $sformatf("%s: calibration outputs not cleared", what));
+    check(dcc_en === 1'b0, $sformatf("%s: dcc_en not cleared", what));
     check(en_up === thermometer(COUNT_DEFAULT) && en_dn === thermometer(COUNT_DEFAULT) && sel === 16'h0,
           $sformatf("%s: slices not at the default count", what));
     check({dq_e, dq_o, wclk} === 11'b0, $sformatf("%s: data outputs not cleared", what));
@@ -534,7 +619,10 @@ module tb_tx_logic;
     $display("found_down = %0d", found_down_read);
     $display("cal_fail = %0d", status_read[1]);
     $display("searches = %0d", searches);
-    if (!override) $display("cal_time_ns = %0.1f", cal_on_fall_ns - cal_on_rise_ns);
+    if (!override && cal_on_rises > 0) begin
+      $display("cal_time_ns = %0.1f", cal_on_fall_ns - cal_on_rise_ns);
+      $display("cal_start_ns = %0.3f", cal_on_rise_ns);
+    end
     if ($value$plusargs("result=%s", path)) write_result(path);
   endtask
 
@@ -658,7 +746,8 @@ module tb_tx_logic;
 
   // reset with ck300 still, at power-up and again from a running state
   task automatic case_reset();
-    din = 'x;
+    din      = 'x;
+    dcc_rail = 1'bx;
     #1 rstn = 1'b0;
     #10 sample_outputs("in reset");
     check_reset_values("power-up reset");
@@ -676,19 +765,23 @@ module tb_tx_logic;
     end
     check_reset_values("after reset, ck300 still");
 
-    // run with PRBS31 and overridden counts, then stop ck300 and reset again
-    din = '0;
+    // run with PRBS31, overridden counts and dcc, then stop ck300 and reset again
+    din      = '0;
+    dcc_rail = 1'b0;
     ck300_running = 1'b1;
     write_register(ADDRESS_N_POST, 8'd3);
     write_register(ADDRESS_OVERRIDE_UP, 8'd13);
     write_register(ADDRESS_OVERRIDE_DOWN, 8'd12);
     write_register(ADDRESS_PRBS, 8'd3);
-    write_register(ADDRESS_CONTROL, CONTROL_START | CONTROL_OVERRIDE);
+    write_register(ADDRESS_CONTROL, CONTROL_START | CONTROL_OVERRIDE | CONTROL_DCC);
     settle();
+    repeat (DCC_SETTLE_CYCLES) @(negedge ck300);
     check_slices(13, 12, 3, "running before the second reset");
+    check(dcc_en === 1'b1, "dcc_en low before the second reset");
     ck300_running = 1'b0;
     #20;
-    din = 'x;
+    din      = 'x;
+    dcc_rail = 1'bx;
     rstn = 1'b0;
     #10 sample_outputs("reset from run");
     check_reset_values("reset from run, ck300 still");
@@ -698,8 +791,45 @@ module tb_tx_logic;
       sample_outputs($sformatf("reset from run, register %0d", a));
       check(value === 8'd0, $sformatf("register %0d reads %h in reset", a, value));
     end
-    unknown_outputs = unknown_bits(256'(ever_unknown), 142);
+    unknown_outputs = unknown_bits(256'(ever_unknown), 143);
     $display("unknown_outputs = %0d", unknown_outputs);
+  endtask
+
+  // a dcc bit written in run waits for the next start, which follows a reset
+  task automatic case_dcc_written();
+    dcc_on = 1'b0;
+    calibrate(2, 1'b0, 0, 0);
+    check(!fail_want, "dcc_written needs a table where calibration succeeds");
+    write_register(ADDRESS_CONTROL, CONTROL_START | CONTROL_DCC);
+    settle();
+    repeat (2 * DCC_SETTLE_CYCLES) @(negedge ck300);
+    read_register(ADDRESS_CONTROL, control_read);
+    check(control_read === (CONTROL_START | CONTROL_DCC),
+          $sformatf("control reads %b", control_read));
+    check(dcc_en === 1'b0 && dcc_en_rises == 0, "dcc bit written in run reached dcc_en");
+    check(cal_on_rises == 1, "dcc bit written in run: a search started");
+    read_register(ADDRESS_STATUS, status_read);
+    check_status(status_read, 1'b1, 1'b0, 2 > n_limit(ku_want, kd_want), 1'b1, 1'b0, STEP_NONE);
+    check_slices(ku_want, kd_want, 2, "dcc bit written in run");
+    check_quiet("dcc bit written in run");
+
+    // the next start, with the bit written again after the reset
+    ck300_running = 1'b0;
+    #20;
+    dcc_on = 1'b1;
+    calibrate(2, 1'b0, 0, 0);
+
+    // the bit cleared in run leaves dcc_en high
+    write_register(ADDRESS_CONTROL, CONTROL_START);
+    settle();
+    repeat (2 * DCC_SETTLE_CYCLES) @(negedge ck300);
+    read_register(ADDRESS_CONTROL, control_read);
+    check(control_read === CONTROL_START, $sformatf("control reads %b", control_read));
+    check(dcc_en === 1'b1 && dcc_en_falls == 0, "dcc bit cleared in run reached dcc_en");
+    check(cal_on_rises == 1, "dcc bit cleared in run: a search started");
+    read_register(ADDRESS_STATUS, status_read);
+    check_status(status_read, 1'b1, 1'b0, 2 > n_limit(ku_want, kd_want), 1'b1, 1'b0, STEP_NONE);
+    check_quiet("dcc bit cleared in run");
   endtask
 
   // cases
@@ -712,6 +842,9 @@ module tb_tx_logic;
     override = $value$plusargs("override_up=%d", override_up);
     if (override && !$value$plusargs("override_down=%d", override_down)) override = 1'b0;
     if ($value$plusargs("decisions=%s", path)) load_decisions(path);
+    dcc_on    = $test$plusargs("dcc");
+    rail_high = $test$plusargs("rail_high");
+    if ($value$plusargs("rail_lead=%d", rail_lead)) ;
     if ($value$plusargs("trace=%s", path)) begin
       trace_file = $fopen(path, "w");
       if (trace_file == 0) fail($sformatf("cannot write %s", path));
@@ -725,6 +858,7 @@ module tb_tx_logic;
     else if (case_name == "no_clock") case_no_clock();
     else if (case_name == "prbs") case_prbs();
     else if (case_name == "reset") case_reset();
+    else if (case_name == "dcc_written") case_dcc_written();
     else fail($sformatf("unknown case '%s'", case_name));
 
     if (trace_file != 0) $fclose(trace_file);

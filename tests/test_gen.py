@@ -106,10 +106,10 @@ def test_no_count_of_ck_before_the_clock_has_settled():
             f(1)
 
 
-def test_shift_and_ld_grids_step_by_5_ps_where_the_results_lie():
+def test_shift_and_ld_grids_step_by_10_ps_where_the_results_lie():
     import gen_ser5
-    g = gen_ser5.grid(0, -80)
-    assert g[:3] == [40, 0, -5] and g[-4:] == [-80, -120, -250, -300]
+    g = gen_ser5.grid(220, 50)
+    assert g[:3] == [260, 220, 210] and g[-4:] == [50, 10, -250, -300]
     assert all(a > b for a, b in zip(g, g[1:]))
     grids = {"rise": [1, 2, 3, 4], "fall": [10, 20, 30, 40]}
     steps = gen_ser5.STEPS

@@ -517,3 +517,204 @@ def test_search_must_try_both_sides_of_its_answer():
         lane.check_both_sides(codes, seen - {(0, 11, 0)})
     with pytest.raises(ValueError, match="mode 0"):
         lane.check_both_sides({"found_down": 12, "found_up": 12}, seen)
+
+
+# dcc in the lane deck
+
+def test_dcc_lines_write_the_settled_trims_as_the_start_in_either_order():
+    for trims in ((0.717482, 0.719827), (0.719827, 0.717482)):
+        lines = lane.dcc_lines(trims, 1.2)
+        ic = [l for l in lines if l.startswith(".ic")]
+        assert ic == [f".ic v(xlane.trim_p)={trims[0]:.6f} v(xlane.trim_n)={trims[1]:.6f}"]
+        assert "rtdcc_en dcc_en vddd 1k" in lines              # high through 1 kohm
+
+
+def test_dcc_lines_off_hold_dcc_en_low_with_no_start():
+    lines = lane.dcc_lines(None, 1.2)
+    assert "rtdcc_en dcc_en 0 1k" in lines
+    assert not any(l.startswith(".ic") for l in lines)
+
+
+@pytest.mark.parametrize("trims", [(0.72,), (0.72, float("nan")), (-0.1, 0.72), (0.72, 1.3),
+                                   ("0.72", 0.72)])
+def test_dcc_lines_refuse_garbled_trims(trims):
+    with pytest.raises(ValueError):
+        lane.dcc_lines(trims, 1.2)
+
+
+def start_log(nodes, ramp=False):
+    lines = ["Circuit: sst-tx lane at tt", ""]
+    if ramp:
+        lines.append("Transient op started")
+    lines += ["Initial Transient Solution", "--------------------------", "",
+              "Node                                   Voltage",
+              "----                                   -------"]
+    lines += [f"{name:<38s}{value:>8g}" for name, value in nodes.items()]
+    lines += ["", "No. of Data Rows : 1234"]
+    return "\n".join(lines) + "\n"
+
+
+def start_nodes(trim_p=0.717482, trim_n=0.719827, vdd=1.2):
+    nodes = {node: vdd for node in lane.SUPPLY_NODES}
+    nodes.update({"xlane.xclk.xp": 0.588539, "xlane.trim_p": trim_p, "xlane.trim_n": trim_n,
+                  "vckp#branch": -0.0042})
+    return nodes
+
+
+def test_initial_solution_reads_the_table():
+    nodes = lane.initial_solution(start_log(start_nodes()))
+    assert nodes["xlane.trim_p"] == pytest.approx(0.717482)
+    assert nodes["vddk"] == pytest.approx(1.2)
+    with pytest.raises(ValueError):
+        lane.initial_solution("Circuit: x\nNo. of Data Rows : 12\n")
+
+
+def test_check_dcc_start_takes_the_ic_and_full_supply():
+    lane.check_dcc_start(start_log(start_nodes()), (0.717482, 0.719827), 1.2)
+    # swapped trims, a trim left where the op put it, a supply not at vdd
+    with pytest.raises(ValueError, match="trim_p"):
+        lane.check_dcc_start(start_log(start_nodes()), (0.719827, 0.717482), 1.2)
+    with pytest.raises(ValueError, match="trim_n"):
+        lane.check_dcc_start(start_log(start_nodes(trim_n=0.75)), (0.717482, 0.719827), 1.2)
+    nodes = start_nodes()
+    nodes["vddk"] = 0.6
+    with pytest.raises(ValueError, match="vddk"):
+        lane.check_dcc_start(start_log(nodes), (0.717482, 0.719827), 1.2)
+
+
+def test_check_dcc_start_fails_on_a_ramp_or_a_missing_node():
+    with pytest.raises(ValueError, match="ramped"):
+        lane.check_dcc_start(start_log(start_nodes(), ramp=True), (0.717482, 0.719827), 1.2)
+    nodes = start_nodes()
+    del nodes["xlane.trim_n"]
+    with pytest.raises(ValueError, match="trim_n"):
+        lane.check_dcc_start(start_log(nodes), (0.717482, 0.719827), 1.2)
+    del nodes["vddk"]
+    with pytest.raises(ValueError, match="vddk"):
+        lane.check_dcc_start(start_log(nodes), None, 1.2)
+
+
+def test_check_dcc_start_off_wants_both_trims_on_the_midpoint():
+    lane.check_dcc_start(start_log(start_nodes(0.7402, 0.7403)), None, 1.2)
+    with pytest.raises(ValueError, match="apart"):
+        lane.check_dcc_start(start_log(start_nodes(0.7402, 0.7452)), None, 1.2)
+
+
+def supply_vectors(currents_a, t_stop=60e-9, n=6001):
+    t = np.linspace(0, t_stop, n)
+    vec = {"time": t}
+    for name, amps in currents_a.items():
+        vec[name] = np.full_like(t, amps)
+    return vec
+
+
+CURRENTS_A = {"i(vddd)": -1e-3, "i(vddc)": -2e-3, "i(vddp)": -3e-3, "i(vddtx)": -4e-3,
+              "i(vddk)": -100e-6}
+
+
+def test_energy_parts_known_answer_dcc_apart():
+    # a source delivers negative current; the window is the 127 bits, so E/bit = vdd |I| UI
+    t0 = 10e-9
+    parts = lane.energy_parts(supply_vectors(CURRENTS_A), 1.2, t0, t0 + lane.COMPARED_BITS * UI)
+    assert list(parts) == ["gearbox", "clock_data", "predrivers", "driver", "dcc"]
+    assert parts["dcc"] == pytest.approx(1.2 * 100e-6 * UI * 1e12, rel=1e-6)       # 0.040 pJ
+    for part, amps in zip(parts, CURRENTS_A.values()):
+        assert parts[part] == pytest.approx(1.2 * -amps * UI * 1e12, rel=1e-6)
+
+
+def test_energy_parts_missing_or_wrong_sign_dcc_supply_fails():
+    t0 = 10e-9
+    vec = supply_vectors({k: v for k, v in CURRENTS_A.items() if k != "i(vddk)"})
+    with pytest.raises(ValueError, match="vddk"):
+        lane.energy_parts(vec, 1.2, t0, t0 + lane.COMPARED_BITS * UI)
+    vec = supply_vectors(dict(CURRENTS_A, **{"i(vddk)": 100e-6}))
+    with pytest.raises(ValueError):
+        lane.energy_parts(vec, 1.2, t0, t0 + lane.COMPARED_BITS * UI)
+
+
+def test_trim_drift_from_the_start_over_the_window_only():
+    t = np.linspace(0, 80e-9, 8001)
+    # a 40 mV kick that has decayed to 2 mV by the window, which starts at 30 ns
+    control = 0.040 * np.exp(-t / 8e-9) * (t > 1e-9) + 0.002 * np.sin(2 * np.pi * 1.5e9 * t)
+    vec = {"time": t, lane.TRIM_P: 0.72 + control / 2, lane.TRIM_N: 0.72 - control / 2}
+    drift = lane.trim_drift_v(vec, 30e-9, 72e-9)
+    assert drift == pytest.approx(0.040 * np.exp(-30 / 8) + 0.002, abs=2e-4)
+    with pytest.raises(ValueError):
+        lane.trim_drift_v(vec, 30e-9, 90e-9)
+
+
+def crossing_high_s(line):
+    """ckin_p's time above 0.9 V (the middle of its edges) from a pulse source line."""
+    args = line.split("(")[1].split(")")[0].split()
+    seconds = [float(a.rstrip("p")) * 1e-12 for a in args[2:]]
+    _, rise, fall, top, _ = seconds
+    return rise / 2 + top + fall / 2
+
+
+def lane_deck_lines():
+    with open(os.path.join(ROOT, "benches", "lane.sp")) as f:
+        return f.read().splitlines()
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_clock_at_duty_sets_the_high_time_at_the_crossings(duty):
+    lines = lane.clock_at_duty(lane_deck_lines(), duty)
+    vckp = [l for l in lines if l.startswith("vckp")][0]
+    vckn = [l for l in lines if l.startswith("vckn")][0]
+    assert crossing_high_s(vckp) == pytest.approx(duty * lane.T_CK_S, abs=0.01e-12)
+    assert crossing_high_s(vckn) == pytest.approx(duty * lane.T_CK_S, abs=0.01e-12)  # ckin_n low
+    assert "pulse(0.7 1.1 " in vckp and "pulse(1.1 0.7 " in vckn
+    assert len(lines) == len(lane_deck_lines())
+
+
+def test_the_deck_s_own_clock_is_the_50_percent_one():
+    own = [l for l in lane_deck_lines() if l.startswith("vck")]
+    assert [crossing_high_s(l) for l in own] == pytest.approx([lane.T_CK_S / 2] * 2, abs=0.01e-12)
+
+
+def test_clock_at_duty_refuses_an_impossible_duty_or_a_missing_source():
+    with pytest.raises(ValueError):
+        lane.clock_at_duty(lane_deck_lines(), 0.14)
+    with pytest.raises(ValueError):
+        lane.clock_at_duty(lane_deck_lines(), 0.86)
+    with pytest.raises(ValueError, match="vckn"):
+        lane.clock_at_duty([l for l in lane_deck_lines() if not l.startswith("vckn")], 0.45)
+
+
+def test_lane_options_reach_the_lane_mode_and_default_to_the_ci_path(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane, "run_lane", lambda *args: calls.append(args))
+    monkeypatch.setattr(lane, "print_cpu", lambda bench: None)
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("LANE_CLOCK_DUTY", raising=False)
+    monkeypatch.delenv("LANE_DCC", raising=False)
+    lane.main(["lane"])
+    lane.main(["lane", "--clock-duty", "0.45", "--dcc", "off"])
+    monkeypatch.setenv("LANE_CLOCK_DUTY", "0.55")
+    monkeypatch.setenv("LANE_DCC", "on")
+    lane.main(["lane"])
+    run_dir = str(tmp_path / "lane")
+    assert calls == [(run_dir, "slow", None, True), (run_dir, "slow", 0.45, False),
+                     (run_dir, "slow", 0.55, True)]
+
+
+def test_lane_options_belong_to_the_lane_mode(monkeypatch):
+    monkeypatch.delenv("LANE_CLOCK_DUTY", raising=False)
+    monkeypatch.delenv("LANE_DCC", raising=False)
+    with pytest.raises(SystemExit):
+        lane.main(["blocks", "--dcc", "off"])
+    monkeypatch.setenv("LANE_DCC", "off")
+    with pytest.raises(SystemExit):
+        lane.main(["word"])
+    with pytest.raises(SystemExit):
+        lane.main(["lane", "--dcc", "maybe"])
+    monkeypatch.setenv("LANE_DCC", "maybe")
+    with pytest.raises(SystemExit):
+        lane.main(["lane"])
+    monkeypatch.delenv("LANE_DCC")
+    with pytest.raises(SystemExit):
+        lane.main(["lane", "--clock-duty", "0.9"])
+    monkeypatch.setenv("LANE_CLOCK_DUTY", "45%")
+    with pytest.raises(SystemExit):
+        lane.main(["lane"])

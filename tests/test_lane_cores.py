@@ -160,3 +160,74 @@ def test_climb_stops_at_the_largest_n(monkeypatch):
     result, asked = climb(monkeypatch, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8], ku=9, kd=11)
     assert sorted(n for _, (n,) in asked) == [0, 1, 2, 3, 4]
     assert result["chan6db"][4] == 4
+
+
+class FakeProcess:
+    pid = 424242
+
+
+class Usage:
+    ru_utime = 1.5
+    ru_stime = 0.25
+
+
+def fake_ngspice(monkeypatch, started, run_s=0.3):
+    """run_ngspice without ngspice: Popen records the deck and the places taken, wait4 takes
+    run_s (the chain's deck five times it) and 1.75 CPU s."""
+    def popen(cmd, **kwargs):
+        started.append((os.path.basename(cmd[2]), lane._running[0]))
+        return FakeProcess()
+
+    def wait4(pid, options):
+        time.sleep(5 * run_s if started[-1][0] == "chain.sp" else run_s)
+        return pid, 0, Usage()
+
+    monkeypatch.setattr(lane.subprocess, "Popen", popen)
+    monkeypatch.setattr(lane.os, "wait4", wait4)
+
+
+def test_runs_inside_in_slot_take_its_place_not_a_further_one(tmp_path, monkeypatch):
+    # a busy machine: the chain's first run holds the bench's place; a background in_slot job
+    # whose two decks run through run_ngspice starts them at once, in the place it holds
+    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, lane.cores() + 1))
+    monkeypatch.setattr(lane, "IDLE_POLL_S", 0.05)
+    monkeypatch.setattr(lane, "PARALLEL_RUNS", None)
+    started = []
+    fake_ngspice(monkeypatch, started, run_s=0.2)
+    chain = threading.Thread(target=lambda: lane.run_ngspice(str(tmp_path / "a"), "chain", "x\n"))
+    chain.start()
+    time.sleep(0.1)
+
+    def two_decks():
+        lane.run_ngspice(str(tmp_path / "b"), "first", "x\n")
+        lane.run_ngspice(str(tmp_path / "b"), "second", "x\n")
+        return "done"
+
+    t0 = time.monotonic()
+    assert lane.in_slot(two_decks, background=True) == "done"
+    assert time.monotonic() - t0 < 0.9                      # neither waited for the chain's deck
+    chain.join(timeout=5)
+    # two places while both ran: the chain's and the one in_slot holds
+    assert started == [("chain.sp", 1), ("first.sp", 2), ("second.sp", 2)]
+    assert lane._running[0] == 0 and lane._background[0] == 0
+    assert not getattr(lane._thread, "held", False)
+
+
+def test_dcc_start_counts_its_own_runs_cpu_only(tmp_path, monkeypatch):
+    import dcc
+    started = []
+    fake_ngspice(monkeypatch, started, run_s=0.05)
+    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
+
+    def settled(run_dir, vdd, duty_frac):
+        lane.run_ngspice(run_dir, "dcc_settle", "x\n")
+        lane.run_ngspice(run_dir, "dcc_again", "x\n")
+        return (0.7175, 0.7198) if duty_frac == 0.5 else (0.70, 0.74)
+
+    monkeypatch.setattr(dcc, "settled_trims", settled)
+    lane.run_ngspice(str(tmp_path), "before", "x\n")          # another run of this thread
+    total = lane.NGSPICE_CPU_S[0]
+    trims, cpu_s = lane.dcc_start(str(tmp_path), 1.2, 0.45)
+    assert trims == (0.70, 0.74)
+    assert cpu_s == pytest.approx(2 * 1.75)
+    assert lane.NGSPICE_CPU_S[0] == pytest.approx(total + 2 * 1.75)

@@ -76,7 +76,7 @@ def test_rest_ports_and_supplies(built):
     text = re.sub(r"\n\+", " ", (built / "tx_logic_rest.sp").read_text())
     ports = re.search(r"^\.subckt tx_logic_rest (.*)$", text, re.M).group(1).split()
     for p in ["ck300", "hclk", "rstn", "din0", "din19", "cmp", "en_up15", "sel0", "cal_on",
-              "gearbox_din0", "gearbox_din19", "rstn_ck300"]:
+              "dcc_en", "dcc_rail", "gearbox_din0", "gearbox_din19", "rstn_ck300"]:
         assert p in ports
     assert ports[-2:] == ["vdd", "vss"]
     assert not any(p.startswith(("dq_e", "dq_o", "wclk")) for p in ports)
@@ -108,6 +108,7 @@ def test_run_state_from_icarus(built, tmp_path):
                          str(built / "tx_logic_rest_syn.v"))
     assert state["port"]["en_up"] == 0x7FF and state["port"]["en_dn"] == 0x7FF
     assert state["port"]["sel"] == 0x600 and state["port"]["cal_on"] == 0
+    assert state["port"]["dcc_en"] == 0 and state["port"]["dcc_rail"] == 0
     assert all(q == d for q, d in state["flop"].values())
     assert 0 < sum(q for q, _ in state["flop"].values()) < len(flops)
 
@@ -368,7 +369,8 @@ def test_deck_sets_every_flop_and_ties_the_inputs(built):
     flops = le.rest_cells(str(built / "tx_logic_rest_syn.json"))
     state = {"flop": {f[2]: (k % 2, k % 2) for k, f in enumerate(flops)},
              "port": {**{n: 0 for n in list(le.OUTPUT_BUSES) + list(le.OUTPUT_BITS)},
-                      "rstn": 1, "reg_write": 0, "reg_address": 5, "reg_write_data": 0, "cmp": 1}}
+                      "rstn": 1, "reg_write": 0, "reg_address": 5, "reg_write_data": 0, "cmp": 1,
+                      "dcc_rail": 0}}
     words = le.din_words(4)
     for cal in (None, [".include cal.sp"], []):        # absent, included, in the netlist
         text = le.deck_text([".include header.spice"], 1.2, state, flops, words, 1e-7, 20e-12,
@@ -383,6 +385,7 @@ def test_deck_sets_every_flop_and_ties_the_inputs(built):
         assert "rtie_rstn rstn vbench 1000" in lines
         assert "rtie_reg_address0 reg_address0 vbench 1000" in lines
         assert "rtie_reg_address1 reg_address1 0 1000" in lines
+        assert "rtie_dcc_rail dcc_rail 0 1000" in lines
         assert ("rtie_cmp cmp vbench 1000" in lines) == (cal is None)
         assert any(l.startswith("xcmp ") for l in lines) == (cal is not None)
         assert (".include cal.sp" in lines) == bool(cal)
@@ -394,7 +397,8 @@ def test_deck_s_replica_follows_cal_rep_s_ports(built):
     flops = le.rest_cells(str(built / "tx_logic_rest_syn.json"))
     state = {"flop": {f[2]: (0, 0) for f in flops},
              "port": {**{n: 0 for n in list(le.OUTPUT_BUSES) + list(le.OUTPUT_BITS)},
-                      "rstn": 1, "reg_write": 0, "reg_address": 5, "reg_write_data": 0, "cmp": 0}}
+                      "rstn": 1, "reg_write": 0, "reg_address": 5, "reg_write_data": 0, "cmp": 0,
+                      "dcc_rail": 0}}
     text = le.deck_text([".include header.spice"], 1.2, state, flops, le.din_words(4), 1e-7,
                         20e-12, 200e-12, [".include cal.sp"], str(built / "tx_logic_rest.sp"),
                         str(built / "tx_gearbox.sp"))

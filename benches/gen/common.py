@@ -67,6 +67,7 @@ def edge_checks(add, prefix, net, edges):
 # Supplies, the lane's clock, clkbuf with the lane's spine wire, and div5 released from reset;
 # ld carries the lane's wire to both serialisers.
 CLOCK_AND_DIVIDER = """.include spice/clkbuf.sp
+.include spice/dcc.sp
 .include spice/div5.sp
 .include spice/ser5.sp
 .include spice/rtm.sp
@@ -78,12 +79,15 @@ VSS vss 0 0
 
 * clock: the lane's, from the mid-level so clkbuf's ac-coupled input starts biased
 """ + "\n".join(lane_clock("", "ckin_p", "ckin_n")) + """
-XCLK ckin_p ckin_n ck ckb vdd vss clkbuf
+XCLK ckin_p ckin_n trim_p trim_n ck ckb vdd vss clkbuf
+XDCC ck ckb vss trim_p trim_n rail vdd vss dcc   ; dcc_en low: the trim at its midpoint, as with the mode off
 CWCK ck vss 25f    ; wire: the lane's clock spine estimate
 CWCKB ckb vss 25f  ; wire: the lane's clock spine estimate
 
-* divider: rstn rises 2.0-2.1 ns, more than 200 ps from a ck rising edge at every corner
-VRST rst_s 0 PWL(0 0 2.0n 0 2.1n {vdd})
+* divider: rstn rises 2.22-2.32 ns, 150 ps or more from a ck rising edge at every corner (clkbuf
+* 320 to 580 ps with its trim stage: ck rises at 1.80 to 2.06 ns and 2.47 to 2.73 ns), so that
+* the edge from the source's 2.15 ns takes it, as it did before the trim stage at 2.0-2.1 ns
+VRST rst_s 0 PWL(0 0 2.22n 0 2.32n {vdd})
 RRST rst_s rstn 50
 XDIV ck ckb rstn ck300 ld vdd vss div5
 CLCK300 ck300 vss 100f   ; the gearbox's clock tree stand-in (not on the paths measured here)

@@ -10,6 +10,7 @@ L = []
 A = L.append
 A("""div5 bench: divide-by-5 from a real clkbuf into its whole loads; reset phase; set-up margin
 .include spice/clkbuf.sp
+.include spice/dcc.sp
 .include spice/div5.sp
 .include spice/ser5.sp
 .include spice/rtm.sp
@@ -19,6 +20,9 @@ A("""div5 bench: divide-by-5 from a real clkbuf into its whole loads; reset phas
 * supply ramp
 * the supply rises over the first 1 ns so that the operating point is the unique all-off one
 VDD vdd 0 PWL(0 0 1n {vdd})
+* dcc on its own supply, as in tx_lane, there from the start: its midpoint and the held trim
+* lines take 25 ns to charge from a rising supply
+VDK vddk 0 {vdd}
 VSS vss 0 0
 
 * clock source and clkbuf
@@ -26,7 +30,8 @@ VCP sp 0 PULSE(0.7 1.1 100p 100p 100p 233.333p 666.667p)   ; ckin_p: 50 % duty a
 VCN sn 0 PULSE(1.1 0.7 100p 100p 100p 233.333p 666.667p)   ; ckin_n: complement
 RSP sp inp 50   ; source impedance
 RSN sn inn 50   ; source impedance
-XCB inp inn ck ckb vdd vss clkbuf
+XCB inp inn trim_p trim_n ck ckb vdd vss clkbuf
+XDCC ck ckb vss trim_p trim_n rail vddk vss dcc   ; dcc_en low: the trim at its midpoint, as with the mode off
 
 * the block
 XD ck ckb rstn ck300 ld vdd vss div5
@@ -81,7 +86,7 @@ for typ, tag, rport in (("div5_dff", "", "vdd"), ("div5_dffs", "s", "vss")):
             A(f"XF{g}{k} d{g}{k} ckc ckbc {rport} q{g}{k} vdd vss {typ}")
 A("""
 .options klu
-.tran 10p 9n
+.tran 10p 9.6n
 
 * divider figures
 .meas tran t300a when v(ck300)='vdd/2' rise=1 td=3.5n

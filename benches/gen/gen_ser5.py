@@ -14,18 +14,20 @@ O = [[((6-i) >> w) & 1 for w in range(3)] for i in range(5)]
 
 # set-up sweeps: step n launches at source time src_edge(K0 + 2n) + an offset (ps) and is
 # captured on the copies' clock edge of that source edge. rising and falling launches have
-# grids of their own, 5 ps steps where the results lie at every corner, a wider step on each
-# side and two steps with ample set-up (the clock-to-q references) at the end.
+# grids of their own, 10 ps steps where the results lie at every corner, a wider step on each
+# side and two steps with ample set-up (the clock-to-q references) at the end. clkbuf's trim
+# stage moved the capturing edge 138 to 217 ps later (fast to slow) and the results with it: the
+# fine steps, 5 ps over 80 ps before it, are 10 ps over 170 ps.
 K0 = 8
 
 
 def grid(fine_first, fine_last):
-    fine = list(range(fine_first, fine_last - 1, -5))
+    fine = list(range(fine_first, fine_last - 1, -10))
     return [fine_first + 40] + fine + [fine_last - 40, -250, -300]
 
 
-SHIFT_GRIDS = {"rise": grid(0, -80), "fall": grid(80, 0)}
-LD_GRIDS = {"rise": grid(-35, -115), "fall": grid(0, -80)}
+SHIFT_GRIDS = {"rise": grid(220, 50), "fall": grid(300, 130)}
+LD_GRIDS = {"rise": grid(190, 20), "fall": grid(220, 50)}
 STEPS = len(SHIFT_GRIDS["rise"])
 
 
@@ -151,7 +153,8 @@ def build():
 
     A("* copies' clock\n* a second clkbuf carries the copies' clock load, so that ck keeps the lane's")
     L.extend(lane_clock("C", "ckcin_p", "ckcin_n"))
-    A("XCLKC ckcin_p ckcin_n ckc ckbc vdd vss clkbuf")
+    A("XCLKC ckcin_p ckcin_n trim_pc trim_nc ckc ckbc vdd vss clkbuf")
+    A("XDCCC ckc ckbc vss trim_pc trim_nc railc vdd vss dcc   ; dcc_en low: the trim at its midpoint, as with the mode off")
     A("")
     A("* launch clocks, for copies starting low and high")
     for tag, grids in (("s", SHIFT_GRIDS), ("l", LD_GRIDS)):

@@ -19,7 +19,10 @@ alike; the lane carries PRBS7 through pads and the 6 dB channel at tt, slow and 
 counts and de-emphasis that the logic found; the link model (pulse responses from the
 transistor driver, peak-distortion and statistical eyes) agrees with the lane's eye within 4 %
 in height and 0.04 UI in width; the logic goes through the kit's stock OpenROAD flow with no
-violation and positive slack at its slow and fast corners. Open: sst_out's pad-node
+violation and positive slack at its slow and fast corners. A duty-cycle correction loop (dcc,
+the reference design's loop as a mode, control bit 2) trims clkbuf so that the clock's two
+halves match: with a 40 or 60 % clock it leaves at most 0.31 % of duty error at every corner and
+both ends of temperature and supply (schematic). Open: sst_out's pad-node
 capacitance, over its 150 fF budget at tt and fast since the leg was re-drawn for the kit's
 current densities (Design failures, sst_out layout). signoff/pending lists every open item.
 
@@ -29,8 +32,9 @@ current densities (Design failures, sst_out layout). signoff/pending lists every
  din[19:0] 150 MHz   hclk, register port (8 registers)      ckin_p/n 1.5 GHz (0.4 V a side, AC-coupled)
    |                   |                                           |
  [tx_logic, RTL -> kit cells, ck300 = 300 MHz]                  [clkbuf] --ck/ckb--+--> ser5 x2, rtm, mux2 x2
-   tx_gearbox 20:10, tx_prbs (PRBS7/15/31), tx_regs,              |               |
-   tx_seq (watchdog, sequence), tx_cal (searches), tx_slicemap    +--> [div5] --> ck300, ld
+   tx_gearbox 20:10, tx_prbs (PRBS7/15/31), tx_regs,           trim_p/n ^             |
+   tx_seq (watchdog, sequence), tx_cal (searches), tx_slicemap     [dcc] <-ck/ckb-----+--> [div5] --> ck300, ld
+   dcc_en ----------------------------------------------------->   |  rail --> tx_logic (synchroniser)
    | dq_e[4:0] dq_o[4:0]        | eu ed half mode phi1 phi2 strobe cal_on     ^ cmp
    v                            v                                             |
  [ser5 E] [ser5 O]  5:1       [cal_rep: 16 + 16 of sst_out's legs, half legs, switches] -> repup/repdn
@@ -51,14 +55,17 @@ current densities (Design failures, sst_out layout). signoff/pending lists every
 "Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
 and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
 signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
-estimated wire loads. "CI" is the CI run of commit 606a2e9 on 2026-12-21, on a clean clone with
-an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 536 pytest tests
+estimated wire loads. "CI" is the CI run of commit 713d72d on 2026-12-21, on a clean clone with
+an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 537 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-4317 s wall and 25608 CPU s on 8 cores. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS,
+2837 s wall and 18790 CPU s on 8 cores. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS,
 34 of 34 rows met and 3 of 3 faults caught; sst_out SIGNOFF OPEN, every row met but the pending
-pad capacitance. Against the CI run of 95855e6, before the benches were made to simulate only
-what their rows read, every figure below printed the same digits but the model's eyes (within
-0.05 mV, its error against the lane's within 0.01 %) and the CPU figures (Benches, CPU).
+pad capacitance. Against the CI run of 606a2e9 every figure below printed the same digits but
+the CPU figures and the run-state rcal current (within 0.01 %); against that of 95855e6, before
+the benches were made to simulate only what their rows read, the model's eyes moved by 0.05 mV
+at most. Its leaf decks ran at a 20 ps largest step, which moved the div5 and ser5 windows at
+fast by more than their 2 ps tolerance; the datasheet's leaf figures are of the 10 ps steps
+committed since (Benches, CPU).
 The counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep
 and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts.
@@ -83,7 +90,7 @@ counts.
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.17..50.55 ohm | - | - | extracted | CI, blocks bench |
 | output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.42..51.67 ohm (Ku = Kd = 11) | 49.91..50.64 ohm (13 / 13) | 49.38..50.56 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
 | the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | 48.91..49.24 ohm (12 / 12) | 48.63..51.61 ohm (13 / 14) | 47.98..51.49 ohm (10 / 11) | extracted with resistance | CI, wired bench |
-| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 13 minutes | 271 s | 256 s | 361 s | extracted with resistance | CI, wired bench |
+| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 13 minutes | 197 s | 189 s | 232 s | extracted with resistance | CI, wired bench |
 | driver less replica at the counts found, largest | <= 1 ohm | 0.089 ohm (0.196 at x 20/9) | 0.093 ohm (0.207) | 0.086 ohm (0.190) | extracted with resistance | CI, wired bench |
 | differential return loss at 1.5 GHz with the pad | >= 14 dB | 20.59 dB | 21.66 dB | 20.10 dB | extracted | CI, blocks bench |
 | largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 22.22 dB (N = 6 of 13) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |
@@ -101,8 +108,8 @@ counts.
 | cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | 0.043 uA, 0.005 uA | 0.336 uA, 0.040 uA | 0.034 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 1068 s | 893 s | 1136 s | extracted | CI, lane bench |
-| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 426 CPU minutes, 4317 s wall on 8 cores; the lane bench at tt 3057 CPU s | - | - | | CI (.ci/run's last lines) |
+| lane simulation, CPU time (design review R9) | printed | 1074 s | 852 s | 992 s | extracted | CI, lane bench |
+| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 313 CPU minutes, 2837 s wall on 8 cores; the lane bench at tt 2822 CPU s | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.354 ns (1.08 V, 125 C) | 1.709 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.142 ns | 0.111 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
@@ -145,10 +152,9 @@ Crossed corners; the design-review findings and their tests in the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 
-Run the lane at typical on transistors and print its figures (about 51 CPU minutes: the
+Run the lane at typical on transistors and print its figures (about 47 CPU minutes: the
 replica and three to four pulse decks, then the lane deck, 18 CPU minutes, and beside them the
-logic's energy, 25, side by side where cores are free; lane bench at tt in the CI run of
-606a2e9):
+logic's energy, 24; lane bench at tt in the CI run of 713d72d):
 
     make lane
 
@@ -159,13 +165,14 @@ pytest, then `signoff run` on every configuration in signoff/):
 
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
 `.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
-its last lines are its total CPU and wall time. On this machine's 8 cores it took 72 minutes
-(4317 s wall, 426 CPU minutes; the lane's rows 2912 s of it, the planted faults, which rerun
-the cal and pulse benches, 608 s), against 96 minutes and about 569 CPU minutes before the
-benches were trimmed (CI run of 95855e6). That is still over its 30-minute aim and the budget of
-3 CPU hours, 100 minutes on 2 cores (signoff/pending; Benches, CPU): under `taskset -c 0,1` a
-clean-clone run of 606a2e9 was stopped at 120 minutes with about 11500 of its CPU seconds left
-(some 215 minutes in all), every bench it had run within its time-out.
+its last lines are its total CPU and wall time. On this machine's 8 cores it took 47 minutes
+(CI run of 713d72d: 2837 s wall, 313 CPU minutes; the lane's rows 1942 s of it, the planted
+faults, which rerun the cal and pulse benches, 301 s), against 72 minutes and 426 CPU minutes
+in the CI run of 606a2e9 and 96 minutes and about 569 CPU minutes before the benches were
+trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) the same tree, commit 1c029a4,
+passed alike in 91 minutes (5465 s wall, 9565 CPU s: each ngspice ran about twice as fast a CPU
+second as beside seven others on 8 cores). The 8-core run is still over its 30-minute aim, and
+its CPU over the budget of 3 CPU hours (signoff/pending; Benches, CPU).
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
 the crossed corners, recorded in Crossed corners), the sweeps of sweeps.mk (`make

@@ -356,12 +356,12 @@ deck whose log shows that ramp ("Transient op started") fails the bench.
 
 ## lane
 
-The corner's whole transistor data path: tx_lane (clkbuf, div5, the gearbox's cells, two ser5,
-rtm, two mux2 and tx_driver with its 32 pre-drivers and sst_out) with the lane's clock and four
-supplies at the corner's vdd (gearbox cells; clocking and data path; pre-drivers; legs), one
-source each so that each part's energy is read. It holds no calibration blocks and no logic but
-the gearbox. tx_lane and tx_driver include none of their leaf cells: benches/lane.py provides
-them, and the deck includes tx_driver, tx_lane and the channel.
+The corner's whole transistor data path: tx_lane (clkbuf with dcc beside it, div5, the gearbox's
+cells, two ser5, rtm, two mux2 and tx_driver with its 32 pre-drivers and sst_out) with the lane's
+clock and five supplies at the corner's vdd (gearbox cells; clocking and data path; pre-drivers;
+legs; dcc), one source each so that each part's energy is read. It holds no calibration blocks
+and no logic but the gearbox. tx_lane and tx_driver include none of their leaf cells:
+benches/lane.py provides them, and the deck includes tx_driver, tx_lane and the channel.
 
 benches/lane.py writes the stimulus: rstn from 50 ohm with a 100 ps edge, released 3.95 ns after
 the clock starts, in a ck low phase; din0 to din19 from 50 ohm with 100 ps edges and 5 fF each,
@@ -374,13 +374,64 @@ carries 200 fF a pad and 100 ohm differential, the bench's receiver. ngspice's l
 corners, that bit's UI and the two UI that the label-free centre leaves out): the pipeline's
 fill, the compared bits and the channel's delay, no more.
 
+dcc runs as with the mode on: dcc_en is tied through 1 kohm to vddd, as tx_logic drives it in
+run, and dcc_rail carries 5 fF, its synchroniser's input. The deck does not simulate the loop's
+settling. Beside its chain of decks, benches/lane.py runs the short deck of benches/dcc.py
+(clkbuf and dcc on the lane's clock with the whole clock load, dcc_en rising at 25 ns, then 40 ns
+and 20 periods) and writes the trim_p and trim_n at its end into the stimulus as `.ic` on
+xlane.trim_p and xlane.trim_n. The bench fails unless the lane deck's log shows an operating
+point as its initial transient solution, with every supply at vdd and both trim lines at those
+values. The clock still starts at 0 s from levels that bias clkbuf's AC-coupled inputs for a
+still clock, so its first periods are distorted while the coupling settles, and the loop
+integrates that. Averaged over a period and read from the runs' lane.raw, trim_p - trim_n moved
+38 mV from its start by 10 ns in the lane bench's run at tt, and was 7.4 mV from it when the
+compared bits began to leave the pads (28.4 ns) and 2.0 mV at 35 ns; at slow with a 45 % clock
+(below) it moved 39 mV by 15 ns and was 17.7 mV off at 28.7 ns and 8.8 mV at 35 ns. In the dcc
+deck at tt with dcc_en high from 0 s and the same `.ic`, run once while designing, a 43 mV move
+took the duty of ck - ckb to 48.6 %. lane_dcc_drift_mv prints the largest distance over the
+compared bits.
+
 | figure | definition |
 |---|---|
 | bit_errors, bits_compared | the 127 bits after the three words that fill the pipeline, sampled from the far-end differential voltage at the eye's best phase and compared with those sent |
 | eye_height_mv, eye_width_ui | inner eye of the far-end differential voltage over those bits: at 64 phases across the UI, the lowest one less the highest zero; the height is the largest, the width the run of phases around it where it is positive |
 | lane_latency_ui | wclk's first capture edge to the first compared bit at the far end, in UI, less the 60 bits sent ahead of it |
 | lane_din_margin_ns | the least time between a din change and a wclk rising edge |
-| energy_gearbox_pj_per_bit, energy_clock_data_pj_per_bit, energy_predrivers_pj_per_bit, energy_driver_pj_per_bit | each supply's energy while the compared bits leave the pads, over 127 bits |
+| energy_gearbox_pj_per_bit, energy_clock_data_pj_per_bit, energy_predrivers_pj_per_bit, energy_driver_pj_per_bit, energy_dcc_pj_per_bit | each supply's energy while the compared bits leave the pads, over 127 bits; dcc's is its own supply, vddk (budget 0.15 pJ/bit) |
+| lane_dcc_drift_mv | the largest distance of v(trim_p) - v(trim_n) from its value at 0 s while the compared bits leave the pads, the 1.5 GHz ripple included |
+| lane_dcc_settle_cpu_s, lane_sim_cpu_s | the CPU of dcc's short run and of the lane deck, each ngspice's own |
+
+## Lane with a distorted clock
+
+`make lane-duty` runs the lane bench at slow with a 45 % clock (ckin_p above ckin_n for 300 ps
+of the 666.7 ps period, between the middles of the 100 ps edges; LANE_DUTY sets another duty),
+once with dcc on and once with it off. With dcc on, the lane deck starts from the trims that
+dcc's own short run settles to on that clock; with dcc off, dcc_en is low, dcc holds both trim
+lines at its midpoint and the deck has no `.ic`. lane.py takes the two settings as the options
+`--clock-duty` and `--dcc` of its lane mode, or from LANE_CLOCK_DUTY and LANE_DCC, which is how
+the target passes them through `signoff sim`; without them the lane bench runs as in CI. `make
+-j2 lane-duty` runs both at once. signoff sim exits 1 on each because the energy row, held at tt,
+has no figure at slow; a failure of the bench itself shows as its FAILED line in the summary.
+
+Far-end inner eye at slow (Ku = Kd = 13, N = 1 in every run), on the extracted output stage and
+replica as the lane bench uses them, every other block a schematic with estimated wire loads.
+The width is read in steps of 1/64 UI. "The uncommitted tree with dcc" is the working tree that
+added dcc to the lane, before its commit.
+
+| clock | dcc | eye height | eye width | bit errors | lane_dcc_drift_mv | run |
+|---|---|---|---|---|---|---|
+| 50 % | none (clkbuf without trim) | 584.9 mV | 0.906 UI | 0 of 127 | - | lane bench in the CI run of 713d72d |
+| 50 % | on | 584.8 mV | 0.906 UI | 0 of 127 | 21.1 | `signoff sim signoff/lane.toml lane --corner slow` on the uncommitted tree with dcc |
+| 45 % | on | 581.8 mV | 0.891 UI | 0 of 127 | 19.6 | `make lane-duty` on the uncommitted tree with dcc |
+| 45 % | off | 573.5 mV | 0.875 UI | 0 of 127 | 1.5 | `make lane-duty` on the uncommitted tree with dcc |
+
+With dcc on, the 45 % clock cost 3.0 mV and one step of width against the 50 % clock of the same
+tree; with dcc off it cost 11.3 mV and two steps. With dcc on at 45 % the control was still
+17.7 mV from the value its short run settled to when the compared bits began to leave the pads
+(the start-up of the deck's clock, lane above), so the first of those bits may still carry part
+of the input's duty error. Every run passed its bits without error. The energy of
+the data path read 5.249, 5.244 and 5.239 pJ/bit in the last three rows, dcc's part 0.032,
+0.033 and 0.026 pJ/bit (its bias and midpoint stay on with dcc_en low).
 
 ## word
 
@@ -397,6 +448,48 @@ all-zero word.
 |---|---|
 | word_bit_errors, word_bits_compared | dm - dmb sampled at the eye's centre, found without the bits, and compared with the 400 bits sent at the lag with the fewest errors (rows word_order and word_bits) |
 | word_latency_ui | that lag, in UI |
+
+## dcc (benches/dcc.py residual)
+
+clkbuf and dcc with the whole clock load of the clkbuf bench, from the lane's clock (0.7 to
+1.1 V a side, 100 ps edges, 50 ohm) at 40 and then 60 % duty at its 0.9 V crossings, one deck
+each. The supply rises over 1 ns (at full supply the loads' latches are bistable); dcc has a
+supply of its own, as in tx_lane, there from the start (its midpoint and held trim lines take
+25 ns to charge from a rising supply); dcc_en rises 8 ns after it, once clkbuf's input bias has
+settled, through 1 kohm as tx_logic drives it; rail carries 5 fF. Each deck
+runs 80 ns after dcc_en and 20 periods more; ngspice's largest step is 20 ps. The rows run at
+every corner at both ends of temperature and supply (the rows' `at`): twelve runs, two decks
+each. `make dcc-sweep` runs 45, 50 and 55 % at the same twelve and at the crossed corners;
+`make dcc-start` starts the control from both of its extremes (trim_p at 0 and trim_n at vdd,
+and the other way round, as .ic at dcc_en's rise) at 40 %.
+
+| figure | definition |
+|---|---|
+| dcc_residual_pct | the worst, over both decks, of \|duty - 50 %\| of ck - ckb over the last 20 periods: the crossings that the muxes switch on (row dcc_residual) |
+| dcc_residual_se_pct | the same of ck and of ckb alone, at vdd/2: printed |
+| dcc_settle_ns | from dcc_en's rise to the end of the last period more than 0.5 % off; a loop still off in the last 20 periods prints 1000 (row dcc_settle) |
+| dcc_headroom_pct | the trim converters' nearest distance to either end of their range (0 to twice the midpoint's current, read as v(scp) and v(scn) against dcc's replica's v(sm)), in per cent of it, over the last 20 periods (row dcc_headroom); the rail flag rises at 5 |
+| dcc_rail | the rail flag over the last 20 periods, 0 or 1 |
+| dcc_ripple_mv | the 1.5 GHz component of trim_p - trim_n over the last 20 periods |
+| dcc_supply_ua | dcc's supply current over the last 20 periods |
+| dcc_40_*, dcc_60_* | each deck's own figures |
+
+## dcc_loop (benches/dcc.py loop)
+
+The opened loop at slow and fast, at both ends of temperature and supply. Two open-loop decks of
+clkbuf on the lane's 50 % clock with the whole clock load, its trim lines forced 10 mV above and
+below dcc's midpoint (so trim_p - trim_n is +/-20 mV), give from 10 ns the duty per volt of
+trim, Kt, from the mean of the last 10 periods; an .ac of dcc with dcc_en high and clkbuf's
+converters at their operating point, ck and ckb from sources at vdd/2 carrying a unit ac
+difference, gives the detector's and amplifier's H (the trim difference) and the converters'
+gates' difference C. The loop gain is -2 vdd Kt H(f) T(f)/T(0), where T = C/H is the
+converters' response to the trim: ck's average moves by vdd per unit of duty and ckb's by -vdd.
+
+| figure | definition |
+|---|---|
+| dcc_kt_pct_per_v | Kt, in % of duty per volt of trim_p - trim_n |
+| dcc_loop_dc_gain | the loop gain at 1 kHz |
+| dcc_crossover_mhz, dcc_phase_margin_deg | where the loop gain falls through 1, and 180 degrees plus its phase there (row dcc_phase_margin) |
 
 ## Channel and pads
 
@@ -599,3 +692,26 @@ figures, so the whole would take about 215 minutes on 2 cores. Each bench ran wi
 time-out; their CPU was 0.3 to 21 % above the 8-core run's (the lane bench at fast 1846 against
 1610 s, a sample 307 against 253 s; single decks ran on the other six cores for the first 20
 minutes).
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of 1c029a4 (the second and third rounds) with an
+empty HOME, on 2026-12-21 while single decks and benches of other work ran on the other six
+cores: passed alike (cal_rep SIGNOFF PASS; lane SIGNOFF PASS, 34 of 34 rows, 3 of 3 faults;
+sst_out SIGNOFF OPEN on pad_cap alone) in 5465 s wall (91 minutes, within 100) and 9565 CPU s
+(159 minutes, within 3 hours); the lane's rows 3896 s, the faults 872 s. Each bench's CPU was
+about half the 8-core run's (lane_sim_cpu_s 503 / 441 / 565 s at tt / slow / fast against
+1074 / 852 / 992; the logic's energy 754 against 1449): two ngspice runs on two cores each ran
+about twice as fast a CPU second as eight on this machine's 8 cores.
+
+**dcc in the lane deck.** The lane deck of the uncommitted tree with dcc (clkbuf's trim stage
+and converters, dcc, its wires and supply) and that of 713d72d, both at tt, ran three times side
+by side, each ngspice alone on one of three cores while other work held the other five: 559.0
+against 568.5, 577.5 against 576.6 and 544.7 against 574.5 CPU s, so 0 to 5.5 % more (2.3 % over
+the three). The deck of 713d72d gave that CI run's eye to the digit. dcc's short run (78 ns of
+clkbuf and dcc with the whole clock load) took 52.4 CPU s beside the first pair and 59.9 to 73.1
+s (68.8 s on average) in eight runs beside the third, 9 to 13 % of the deck of 713d72d. The deck
+with its start therefore costs 11 to 18 % more than before, which misses the aim of at most
+10 %; the short run is most of it. In the lane bench's own run at tt on the uncommitted tree
+(`signoff sim signoff/lane.toml lane --corner tt --samples 0` on three cores, the two runs of
+`make lane-duty` beside it for most of its time) lane_sim_cpu_s read 497 s, lane_dcc_settle_cpu_s
+61 s and lane_cpu_s 1513 s, against 1074 s for the deck and 2822 s for the bench in the CI run of
+713d72d on its full 8 cores.

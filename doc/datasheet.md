@@ -30,7 +30,9 @@ Analog part (spice/tx_lane.sp with cal_rep and cal_cmp beside it):
 | irc | analog | the bench's 3 mA reference current, passed to rcal by a switch in cal_rep while cal_on is high; no current flows outside calibration |
 | rcal | analog | off-chip 100 ohm 1 % resistor to vss; its drop, sensed at this pin apart from the switch's current path, is the calibration's reference |
 | ical_up, ical_dn | analog | 6 mA bench currents into the pull-up replica and out of the pull-down replica (sources whose compliance ends at the rail), switched in cal_rep while cal_on is high |
-| vddd, vddc, vddp, vddtx | supply | 1.2 V: logic cells; clock buffer, divider, serialisers, retiming and muxes; pre-drivers; SST legs |
+| dcc_en | in | from tx_logic: starts the duty-cycle loop; low holds clkbuf's trim at its midpoint |
+| dcc_rail | out | to tx_logic's synchroniser: the loop out of trim (its detector still more than about 1 % of duty off) |
+| vddd, vddc, vddp, vddtx, vddk | supply | 1.2 V: logic cells; clock buffer, divider, serialisers, retiming and muxes; pre-drivers; SST legs; dcc |
 | vss | supply | ground |
 
 tx_lane.sp also carries the gearbox's cell netlist, so its din, wclk and slice-control pins are
@@ -51,6 +53,8 @@ Logic (rtl/tx_logic.sv, synthesised to the kit's standard cells):
 | en_up[15:0], en_dn[15:0], sel[15:0] | out | ck300 | slice controls: thermometer enables from leg 0, post-slice select |
 | eu[15:0], ed[15:0], half, mode, cal_on, phi1, phi2, strobe | out | ck300 | replica counts and the comparator's phases |
 | cmp | in | async | comparator decision, taken through two ck300 flops |
+| dcc_en | out | ck300 | starts dcc's loop; high from the start of the dcc settle step until reset, low in reset and with control bit 2 clear at the start |
+| dcc_rail | in | async | dcc's rail flag, high while the loop is out of trim (its detector more than about 1 % of duty off, the trim at an end of its range); taken through two ck300 flops |
 
 ## Modes
 
@@ -82,16 +86,29 @@ check does. With start, the sequencer goes from RESET to RUN once ck300 is seen,
 requested N and no search. Clearing the bit returns the counts found (in DEEMPH or RUN after
 searches that passed) or the default of 11 legs a side.
 
+Duty-cycle correction. Control bit 2, set at the start, runs the dcc settle step before the
+calibration, or before RUN under override. dcc_en rises at the start of the step and starts the
+analog loop, which trims clkbuf so that ck's high time is half the period. After a fixed wait of
+128 ck300 cycles (427 ns, twice the loop's settling time of 200 ns and the two cycles of the rail
+flag's synchroniser) the sequencer reads the synchronised rail flag. A railed loop ends the
+bring-up in FAIL with step 5. dcc_en then stays high, so that the loop keeps running and
+control bit 7 shows its flag. Otherwise the bring-up goes on as without dcc, and dcc_en stays
+high in RUN. The bit is taken at the start only: a write while running or after FAIL changes
+nothing until the next start, which follows a reset (Bring-up sequence). With the bit clear at
+the start dcc_en stays low, the trim holds its midpoint and the sequence is the one without dcc.
+
 ## Register map (hclk)
 
 Registers 0 to 4 are read and write; each is written whole, and the bits above its field are
-ignored and read 0. Registers 5 to 7 are read only; writes to them are ignored. Every register
-resets to 0.
+ignored and read 0, but for control bit 7, which is read only. Registers 5 to 7 are read only;
+writes to them are ignored. Every register resets to 0.
 
 | address | name | bits | field | reset | access | meaning |
 |---|---|---|---|---|---|---|
 | 0 | control | [0] | start | 0 | R/W | runs the bring-up; keep it at 1 until status reads running or failed |
 | 0 | control | [1] | override | 0 | R/W | the slices take registers 3 and 4 as Ku and Kd; no search runs (Modes) |
+| 0 | control | [2] | dcc_en | 0 | R/W | runs the dcc settle step at the start; taken at the start only (Modes) |
+| 0 | control | [7] | dcc_rail | 0 | R | dcc's rail flag as the ck300 side last synchronised it, with dcc on or off |
 | 1 | prbs | [1:0] | prbs | 0 | R/W | 0 din, 1 PRBS7, 2 PRBS15, 3 PRBS31 |
 | 2 | n_post | [2:0] | n_post | 0 | R/W | de-emphasis N requested; the slices apply it clamped (Modes) |
 | 3 | override_up | [4:0] | override_up | 0 | R/W | Ku under override |
@@ -101,41 +118,49 @@ resets to 0.
 | 5 | status | [2] | n_clamped | 0 | R | the N applied is less than the N requested |
 | 5 | status | [3] | running | 0 | R | the sequencer is in RUN |
 | 5 | status | [4] | failed | 0 | R | the sequencer is in FAIL, or the watchdog saw no ck300 |
-| 5 | status | [7:5] | step | 0 | R | the step that failed: 0 none or cal_fail, 1 clock, 2 pull-down search, 3 pull-up search, 4 de-emphasis |
+| 5 | status | [7:5] | step | 0 | R | the step that failed: 0 none or cal_fail, 1 clock, 2 pull-down search, 3 pull-up search, 4 de-emphasis, 5 dcc railed |
 | 6 | found_up | [4:0] | found_up | 0 | R | Ku found by the pull-up search, 0..17 (17: no count reached 50 ohm) |
 | 7 | found_down | [4:0] | found_down | 0 | R | Kd found by the pull-down search, 0..17 |
 
-Status and found counts read 0 until the ck300 side has sent its first value; with no ck300 the
-watchdog alone sets status to failed, step 1, with every other bit 0.
+Status, found counts and control bit 7 read 0 until the ck300 side has sent its first value;
+with no ck300 the watchdog alone sets status to failed, step 1, with every other bit 0.
 
 ## Bring-up sequence
 
 1. Reset: the driver holds 11 legs a side, N = 0; the replica is off (eu, ed, half, mode, cal_on
-   and the comparator's phases low); dq_e, dq_o and wclk are 0.
-2. The host writes N, the PRBS mode and, if wanted, the override counts, then sets start.
+   and the comparator's phases low); dcc_en is low; dq_e, dq_o and wclk are 0.
+2. The host writes N, the PRBS mode and, if wanted, the override counts, then sets start, with
+   control bit 2 in the same write if dcc is wanted.
 3. Clock seen: 4 edges of ck300 / 32 seen from hclk; a watchdog of 256 hclk cycles from start
    (2.56 us at 100 MHz, 10.24 us at 25 MHz) ends in FAIL, step 1, if none come. With override
-   set the sequencer now goes to RUN.
-4. Pull-down search, then pull-up search (tx_cal), with cal_on high: each decision is phi1 16
+   set and dcc off the sequencer now goes to RUN.
+4. dcc settle step, with control bit 2 set at the start: dcc_en rises, and after 128 ck300
+   cycles (427 ns) the sequencer reads the rail flag through its two-flop synchroniser. A
+   railed loop ends in FAIL with step 5; no search starts, the driver keeps 11 legs a side
+   (registers 3 and 4 under override) with N = 0, and dcc_en stays high. Otherwise the sequence
+   goes on to step 5, or with override set to RUN. dcc_en stays high until reset.
+5. Pull-down search, then pull-up search (tx_cal), with cal_on high: each decision is phi1 16
    ck300 cycles (the comparator zeroes on V(rcal)), a gap of 1, phi2 24 (it samples the replica's
    drop), strobe 1 and a gap of 1, 143 ns in all; a binary search over 0..17 takes four or five
    decisions.
    The result is the smallest count whose replica drop is below V(rcal) (a half leg on during
    the search rounds it to the nearest count); 17 or a count below 8 sets cal_fail, and the
    driver keeps 11 legs.
-5. De-emphasis: cal_on falls and the requested N, clamped, is applied on the counts found; when
+6. De-emphasis: cal_on falls and the requested N, clamped, is applied on the counts found; when
    the slice map confirms it the sequencer enters RUN. After searches that set cal_fail it goes
    on to FAIL with step 0, and the driver keeps 11 legs a side with the requested N, clamped.
 
-RUN and FAIL are left only through reset. cmp = 1 means the replica's drop exceeds V(rcal) (the
-count is still too small), in both modes.
+RUN and FAIL are left only through reset, which clears every register, so a new start, and
+with it a new value of control bit 2, follows a reset. cmp = 1 means the replica's drop exceeds
+V(rcal) (the count is still too small), in both modes.
 
-Time-outs. One timer covers steps 4 and 5: it counts ck300 cycles from the start of the
+Time-outs. One timer covers steps 5 and 6: it counts ck300 cycles from the start of the
 pull-down search through the pull-up search and the de-emphasis step and is not cleared between
 them. At 2400 cycles (8 us) the sequencer goes to FAIL, drops cal_on and reports the step it was
 in. The longest calibration in the logic bench, cal_on high to low, took 1446.7 ns (CI, logic
 bench). The watchdog of step 3 runs on hclk and is final until reset; if ck300 starts later, the
-sequencer goes to FAIL, step 1, as well.
+sequencer goes to FAIL, step 1, as well. The dcc step of step 4 is a fixed wait and ends by
+itself; its cycles are not counted against the 2400.
 
 Status at the end of the bring-up (register 5, n_clamped as N requires where N is applied):
 
@@ -148,10 +173,21 @@ Status at the end of the bring-up (register 5, n_clamped as N requires where N i
 | pull-down search timed out | 2 | 1 | 0 | 0 | 0 | 11 a side, N = 0 |
 | pull-up search timed out | 3 | 1 | 0 | 0 | 0 | 11 a side, N = 0 |
 | de-emphasis not confirmed in time | 4 | 1 | 0 | as found | 1 | 11 a side, N |
+| dcc railed at the end of its settle step | 5 | 1 | 0 | 0 | 0 | 11 a side, N = 0 |
 
 With the override bit set the slices carry registers 3 and 4 in every row. The logic bench runs
 each row as a case (24 cases, 63808 checks, 0 failed; logic bench in the CI runs of 8c92043 and
 of 46f6e3c, before and after the slice map gained its registers).
+
+With the dcc step the logic bench runs 32 cases, 80430 checks, 0 failed (a signoff sim of the
+logic bench on the uncommitted logic with the dcc step). Its dcc cases are dcc on with the flag
+low, with and without override; dcc off with the flag high; the flag high from the start, with
+and without override; the flag rising 2.5 ck300 cycles before the read (FAIL, step 5) and 1.5
+cycles before it (too late for the synchroniser: calibrated and running); and the dcc bit
+written while running, set and then cleared, each without effect until a reset and a new start.
+The dcc step lasted 426.7 ns wherever it ran. With dcc off and the flag high the searches started
+at the same instant as in the case without dcc at tt, and with dcc on exactly 128 ck300 cycles
+later.
 
 ## Timing at the logic's ports
 
@@ -165,6 +201,8 @@ two domains passes a synchroniser.
 | dq_e, dq_o | from flops: din[9:0] one clock-to-q after its capture edge (a latency of 0 ck300 cycles), din[19:10] from the next ck300 edge; the serialisers load them at div5's ld |
 | cmp | asynchronous; its first flop samples it at the ck300 edge on which strobe falls, so the comparator has one ck300 period, 3.33 ns less set-up, from strobe's rising edge to resolve |
 | eu, ed, half, mode, cal_on, phi1, phi2, strobe | from ck300 flops; a trial count is on eu or ed from the decision's first cycle, when phi1 rises, to its last |
+| dcc_en | from a ck300 flop; rises at the ck300 edge that starts the dcc settle step and falls only in reset |
+| dcc_rail | asynchronous; its first flop samples it on every ck300 edge, and the sequencer reads the second flop at the edge that ends the settle step, so the flag counts if it is high at the edge two ck300 cycles before that one |
 | en_up, en_dn, sel | from ck300 flops; they change only when a count or N changes |
 | reg_write, reg_address, reg_write_data | a write takes effect on the hclk rising edge at which reg_write is high |
 | reg_read_data | follows reg_address through logic alone; the host samples it at its next hclk edge |
@@ -211,11 +249,11 @@ from make crossed before the layout (Crossed corners, Runs; schematic throughout
 
 | block | figure | tt | slow | fast | slow_cold | fast_hot | budget |
 |---|---|---|---|---|---|---|---|
-| clkbuf | delay | 264 ps | 363 ps | 182 ps | 422 ps | 210 ps | printed |
-| clkbuf | ck/ckb skew | 2.5 ps | 3.1 ps | 1.1 ps | 5.5 ps | 0.03 ps | <= 10 ps |
-| clkbuf | duty error (50 % in) | 0.38 % | 0.47 % | 0.16 % | 1.47 % | 0.003 % | <= 3 % |
-| clkbuf | duty error (45/55 % in) | 1.1 % | 2.2 % | 0.4 % | 8.2 % | 0.7 % | printed |
-| clkbuf | 20-80 % edge into the clock load | 36 ps | 50 ps | 27 ps | 45 ps | 36 ps | <= 80 ps |
+| clkbuf | delay | 441 ps | 580 ps | 320 ps | 422 ps | 210 ps | printed |
+| clkbuf | ck/ckb skew | 4.2 ps | 5.0 ps | 4.6 ps | 5.5 ps | 0.03 ps | <= 10 ps |
+| clkbuf | duty error (50 % in) | 0.59 % | 0.64 % | 0.68 % | 1.47 % | 0.003 % | <= 3 % |
+| clkbuf | duty error (45/55 % in), dcc off | 0.56 % | 0.51 % | 1.68 % | 8.2 % | 0.7 % | printed |
+| clkbuf | 20-80 % edge into the clock load | 41 ps | 55 ps | 30 ps | 45 ps | 36 ps | <= 80 ps |
 | div5 | clock-to-q, tightest flop | 186 ps | 260 ps | 134 ps | 226 ps | 169 ps | |
 | div5 | window margin (row div5_window) | 358 ps | 244 ps | 440 ps | 277 ps | 396 ps | >= 216.7 ps |
 | div5 | ld delay after ck300 rise | 1.94 ns | 1.92 ns | 1.96 ns | 1.94 ns | 1.94 ns | 2 ns (3 ck) |
@@ -234,6 +272,30 @@ from make crossed before the layout (Crossed corners, Runs; schematic throughout
 | sst_out | rppd share of the leg, up / down | 86.1 / 86.5 % | 83.1 / 83.1 % | 89.1 / 87.6 % | 85.2 / 86.4 % | 86.2 / 82.2 % | >= 85 % at tt |
 | sst_out | count needed (leg / 50 ohm), up / down | 11.0 / 11.0 | 12.4 / 12.4 | 9.7 / 9.9 | 12.1 / 11.9 | 10.0 / 10.6 | 8..16 |
 | sst_out | pad-node capacitance, 11 legs on | 152 fF | 159 fF | 147 fF | 131 fF | 130 fF | <= 150 fF |
+
+clkbuf's tt, slow and fast figures are of clkbuf with its trim stage at the midpoint (dcc_en
+low): `signoff sim signoff/lane.toml clkbuf --corner tt,slow,fast` on the tree that added dcc
+(schematic); the trim stage and its restoring inverter added 177 / 217 / 138 ps of delay. The
+crossed-corner columns, and the other blocks' figures, are from before it.
+
+dcc (dcc bench, 40 and 60 % in, the worst of both, at both ends of temperature and supply:
+`signoff sim signoff/lane.toml dcc --corner tt,slow,fast` and the dcc_loop bench at slow and fast,
+on the same tree, schematic; each cell the range over the four ends of temperature and supply):
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| residual duty error of ck - ckb, last 20 periods | 0.06 to 0.11 % | 0.02 to 0.12 % | 0.12 to 0.31 % | <= 0.5 % (row dcc_residual) |
+| the same, ck and ckb alone at vdd/2 | 0.78 to 0.99 % | 1.07 to 1.36 % | 0.92 to 1.30 % | printed |
+| settling from dcc_en | 0 to 20 ns | 7 to 53 ns | 0 to 33 ns | <= 200 ns (row dcc_settle) |
+| trim headroom to the nearer end of its range | 46 to 50 % | 42 to 49 % | 40 to 49 % | >= 5 % (row dcc_headroom) |
+| trim range, trim_p - trim_n | 611 to 879 mV | 673 to 929 mV | 524 to 823 mV | printed (+/-) |
+| rail flag while settled | 0 to 0 | 0 to 0 | 0 to 0 | 0 |
+| 1.5 GHz ripple on trim_p - trim_n | 0.28 to 0.35 mV | 0.12 to 0.18 mV | 0.66 to 0.86 mV | <= 1 mV |
+| supply current, dcc on | 95 to 115 uA | 80 to 99 uA | 114 to 135 uA | <= 0.45 mW |
+| converters' gain Kt (slow, fast) | - | -77 to -35 %/V | -37 to -19 %/V | printed |
+| loop gain at 1 kHz | - | 18.8 to 68.1 | 9.9 to 30.1 | printed |
+| crossover | - | 7.1 to 14.2 MHz | 8.0 to 18.1 MHz | printed |
+| phase margin | - | 57.2 to 74.1 degrees | 58.3 to 78.9 degrees | >= 45 (row dcc_phase_margin) |
 
 The sst_out rows are of the first layout. With 9 legs on its pad-node capacitance is 201 fF at
 tt (sst_leg bench, extracted). The re-drawn leg reads 549.0 / 630.1 / 478.8 ohm pulling up and
@@ -323,32 +385,35 @@ on, read 166.4 fF). The row is open at tt and fast: the off legs' drain junction
 wiring that the current densities need take more than the budget (Design failures, sst_out
 layout).
 
-## Logic implementation (tx_logic, flow bench of the CI run of 46f6e3c)
+## Logic implementation (tx_logic, a signoff sim of the flow bench on the uncommitted logic with the dcc step)
 
 tx_logic goes through the kit's stock OpenROAD flow (flow/config.mk: Yosys with the slang
 front end, floorplan at 40 % utilisation, placement, clock-tree synthesis, repair at both
 corners, global and detailed routing, fill). The constraints (flow/tx_logic.sdc) set ck300 to
 3.333 ns and hclk to 10 ns, asynchronous to each other, with a 5 % derate (early 0.95, late
 1.05) and 50 ps of clock uncertainty; din has 2.0 ns of maximum and 0.3 ns of minimum input delay
-after ck300 and two ck300 periods for set-up; rstn and cmp are false paths. flow/timing.tcl
-times the routed design with the flow's extracted parasitics at the Liberty corners slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C).
+after ck300 and two ck300 periods for set-up; rstn, cmp and dcc_rail are false paths.
+flow/timing.tcl times the routed design with the flow's extracted parasitics at the Liberty
+corners slow (1.08 V, 125 C) and fast (1.32 V, -40 C).
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack | 0.3542 ns | 1.7087 ns | >= 0 |
-| worst hold slack | 0.1418 ns | 0.1112 ns | >= 0 |
+| worst setup slack | 0.2589 ns | 1.6755 ns | >= 0 |
+| worst hold slack | 0.3046 ns | 0.0996 ns | >= 0 |
 | detailed-route DRC, antenna nets, unrouted nets | 0, 0, 0 | | 0 |
 
 | figure | value |
 |---|---|
-| cells after synthesis (the flow's synthesis statistics) | 1941, 34244 um2, of which 375 flops |
-| standard-cell area after routing (the flow's final report) | 39714 um2, 47 % of the core |
-| die area (the flow's floorplan) | 107325 um2 |
-| flow run time | 4 minutes alone, 11 minutes beside CI's other benches |
+| cells after synthesis (the flow's synthesis statistics) | 1928, 34328 um2, of which 384 flops |
+| standard-cell area after routing (the flow's final report) | 40062 um2, 47 % of the core |
+| die area (the flow's floorplan) | 107558 um2 |
+| flow run time | 6 minutes on two cores beside other runs, 310.5 CPU s |
 
-The tightest setup path at slow runs inside tx_cal, from its trial count to the replica code
-eu (flow/timing.tcl's report at slow). The flow's finish report lists no slew, capacitance or
+Before the dcc step the flow bench of the CI run of 46f6e3c read setup slacks of 0.3542 ns (slow)
+and 1.7087 ns (fast), hold slacks of 0.1418 and 0.1112 ns, 1941 cells with 375 flops, and 4
+minutes alone (11 beside CI's other benches). The tightest setup path at slow now runs inside
+tx_slicemap, from its registered pull-up count to the clamped N (flow/timing.tcl's report at
+slow). The flow's finish report lists no slew, capacitance or
 fanout violations. The router's DRC, the antenna check and the count of unrouted nets are the
 only physical checks run on the routed logic; the kit's KLayout DRC and an LVS of it were not
 run. The lane benches use the logic's separate Yosys netlists on the typical Liberty (make

@@ -36,7 +36,51 @@ threshold, followed by cross-coupled inverters (clkbuf: 150 fF MIM and 10 kohm r
 stages with a quarter-size cross-coupled pair after each). Dropped: the CML driver with
 capacitive degeneration (the bench's clock is already a 0.4 V differential swing) and the
 duty-cycle calibration loop. In its place a duty budget of 3 % (20 ps) and a bench that feeds a
-45/55 % input: the output duty error is 1.1 / 2.2 / 0.4 % at tt / slow / fast (clkbuf bench).
+45/55 % input: the output duty error is 1.1 / 2.2 / 0.4 % at tt / slow / fast (clkbuf bench,
+before the trim stage). The loop returned as the dcc mode (architecture revision 4, design
+review R20 and R21), next.
+
+## Duty-cycle correction (sec. 2.2, the loop of Fig. 3)
+The reference's loop, kept in its shape: each clock's RC average, a differential amplifier, and
+delay cells whose charge and discharge currents it sets. Changed for this kit and rate:
+
+- **Where the trim acts.** A starved inverter after clkbuf's stage 2, then a restoring inverter,
+  in each chain. Each is fed from above and below by mirrors of two converter currents, Ip from
+  trim_p and In from trim_n: the P chain rises on Ip and falls on In, the N chain the other way
+  round, so one differential trim moves both edges of both chains apart and the chains stay in
+  antiphase. Starving stage 2 itself, on stage 1's partial swing, stopped the clock at slow and
+  cold (Design failures, dcc).
+- **The converters and the midpoint.** I = (trim - Vgs)/Rs, Rs = 22.5 kohm taking 0.45 V at the
+  midpoint's 20 uA: nearly linear, and its midpoint, vmid = Vgs + I0 Rs, sits near 0.75 V at
+  every corner, where the amplifier's outputs have room at 1.14 V. dcc holds a replica of the
+  converter at 4 I0 whose voltage is vmid; with dcc_en low both trim lines are switched to it,
+  so clkbuf runs at its midpoint with equal currents on both edges at every corner.
+- **Detector.** ck and ckb each through two RC sections of 10 kohm and 100 fF (kit rppd and
+  MIM). One 2 ns section left 3.5 mV of the clock on the control through the amplifier's
+  gate-drain capacitance; two leave 0.1 to 0.9 mV (dcc bench).
+- **Amplifier.** Fully differential, an NMOS pair of 12 um x 2 um in weak inversion on a 2.2 uA
+  tail, PMOS loads, common-mode feedback to vmid, integrating on 250 fF a side. Its inputs sit at
+  vdd/2: raised by a pull-up in the detector they left the pair without drain-source voltage at
+  fast and hot (a gain of 1 to 5).
+- **Loop gain and bandwidth.** The plant's gain Kt (duty per volt of trim) spreads four times
+  over the corners and ends, -19 %/V at fast and hot to -77 %/V at slow and cold, where the
+  clock's edges are slowest and a given current moves them most; the loop's gain at low
+  frequency is 10 to 68 (dcc_loop bench). The crossover is set where Kt is largest: 14 MHz at
+  slow and cold with 57 degrees of phase margin, falling to 8 MHz and 79 degrees at fast and hot.
+  A 3 uA tail read 24 MHz and 32 degrees there (39 with the pair halved to 12 um, which loads the
+  detector less), but in runs whose dcc supply rose with the clock's, so that Kt was read at
+  -99 to -120 %/V with the midpoint still rising; a 1.5 uA one left a loop gain of 5.6 at fast
+  and hot with 0.13 um hold switches, against 12 with 0.25 um ones and 2.2 uA.
+- **Range and rail.** The trim's range is the span the amplifier can drive trim_p - trim_n over,
+  +/-0.6 to 0.9 V (dcc bench); the loop settles within about a tenth of it. A first rail flag
+  compared replicas of the converters with a tenth of their midpoint current; with the detector's
+  inputs swapped (the planted fault) the amplifier's output ran to its own limit with the
+  converters still at 24 to 32 % of their range, and the flag stayed low. The flag now asks
+  whether the loop has lost its authority: two comparators on the detector's outputs, each pair
+  with one side twice the other's width, trip when they differ by nVt ln 2 (21 to 33 mV over
+  temperature, about 1 % of duty). Settled, the amplifier's gain of 11 or more leaves under
+  3 mV there; with the trim at an end the uncorrected error is left. It goes to tx_logic through
+  a two-flop synchroniser.
 
 ## Serialiser (architecture revision 2, design review R1, R2, R10)
 Half-rate throughout, as the reference design, with the retiming written edge by edge: em a

@@ -503,3 +503,55 @@ and checks that failed on the way, each run with `signoff run signoff/cal_rep.to
   from the drain column: at half the fingers each piece of a supply bar is 0.52 um wide, too
   narrow for TopVia1. Fix: a 1.7 um stack beside each bar's outer end, its cuts 0.3 um from the
   bar's own (a first try that overlapped them made arrays of more than 3 x 3, V1.b1 to V4.b1).
+
+## dcc and clkbuf's trim (spice/dcc.sp, spice/clkbuf.sp)
+Found in the design runs of the loop: decks of clkbuf and dcc with the whole clock load at the
+named corner and end, schematic, outside the project's benches.
+- **A starved stage 2 stopped the clock at slow and cold.** Stage 2 itself starved (its gate
+  driven by stage 1's partial swing) left bp between 0.31 and 1.14 V and cp at 0.67 V at most:
+  no clock at ss, 1.14 V, -40 C, whatever the trim. Fix: the trim stage after stage 2's full
+  swing, then a restoring inverter (two stages, so the chains keep their polarity).
+- **A differential pair as the trim's converter ran out of headroom.** Its tails sat in triode at
+  the bottom of the trim's range (s1 at 43 mV with the trim 0.4 V below the midpoint at tt), so
+  the pair's currents summed to 46 uA there against 71 at the top and the duty moved 8.6 % one
+  way and 3.4 % the other. Fix: one degenerated follower a trim line, with dcc's replica of it
+  setting the midpoint.
+- **One trim line against a fixed midpoint moved one edge only.** Strengthening a chain's edge
+  saturates at its switch while weakening it does not: +4.1 and -27 % at +/-0.2 V at tt. Fix: a
+  fully differential trim (dcc's amplifier with common-mode feedback to the midpoint), so each
+  chain's two edges move opposite ways (+/-15 % at +/-0.3 V at tt in that first version,
+  symmetric).
+- **Amplifier without gain at fast and hot.** With the detector pulled up so that the amplifier's
+  inputs sat at 0.75 vdd and then 0.55 vdd, the input pair kept 0.04 and 0.1 V between drain and
+  source at ff, 1.26 V, 125 C: a differential gain of 1 and 5, and the loop left 2.2 % of duty
+  error. Fix: the inputs at vdd/2 (no pull-up), the converters' Rs raised to 22.5 kohm so that the
+  midpoint (the amplifier's output level) sits near 0.75 V, and a 24 um input pair in weak
+  inversion: gain 21 there, 40 at slow and cold.
+- **A 4 ns detector rang at slow and cold.** The loop was still 1.3 % off 90 ns after dcc_en with
+  40 % in. Fix: 2 ns (settled in 49 ns). That left 3.5 mV of the 1.5 GHz clock on trim_p -
+  trim_n (budget 1 mV), through the input pair's gate-drain capacitance from 19 mV on dp. Fix: two
+  RC sections of 10 kohm and 100 fF: 3.8 mV on dp, 0.5 mV on the trim at tt.
+- **The held trim lines took 40 ns after power-up to reach the midpoint.** The replica at 2 I0
+  charged 0.6 pF of trim lines through transmission gates whose NMOS is nearly off at the
+  midpoint at slow and cold; until then the converters starved the clock (99.8 % duty there
+  before dcc_en). Fix: the replica at 4 I0 and transmission gates of 2 and 4 um, and the bench's
+  dcc_en 25 ns after the supply.
+- **Phase margin 32 degrees at slow and cold** (dcc_loop bench, ss, 1.14 V, -40 C): with a 3 uA
+  tail and a 24 um pair the loop crossed over at 24 MHz, where Kt is -120 %/V. Tried: the
+  integrating capacitors doubled to 500 fF (the held trim lines then took longer than the open
+  decks' 16 ns to reach the midpoint, so Kt read -130 to -161 %/V and one run lost periods: not
+  kept); a 1.5 uA tail (52 degrees, but with 40 % in at slow and cold the loop was still 0.62 %
+  off 80 ns after dcc_en, and the loop gain at fast and hot fell to 5.6, 0.45 % left there: not
+  kept); the pair halved to 12 um (39 degrees: less load on the detector). Fix: the 12 um pair, a
+  2.2 uA tail and hold switches 0.25 um long: 52 degrees at slow and cold, 61 to 80 elsewhere.
+  Those open-loop decks ran dcc from the clock's rising supply, and its midpoint was still
+  rising when Kt was read (16 ns): with dcc on its own supply from the start, as in tx_lane, Kt
+  at slow and cold reads -77 %/V against -99 to -120, and the margin 57 degrees.
+- **The rail flag stayed low with the loop run away** (dcc bench at tt under
+  tests/faults/dcc_detector_swapped.patch): the flag compared replicas of the trim converters
+  with a tenth of their midpoint current, but the amplifier's output reached its own limit
+  (trim_p - trim_n 388 mV at 125 C, 1.26 V) with the converters still at 24 to 32 % of their
+  range. Fix: the flag trips on the detector's own outputs, two offset comparators at about 1 %
+  of duty either way; under the same fault it rose in every run at slow (the uncorrected 10 to
+  50 % of duty). Their inputs first loaded the detector enough to take the phase margin at slow
+  and cold to 48 degrees; at a quarter of the width, 50.

@@ -1,9 +1,10 @@
 # sst-tx logic
 
 tx_logic is the lane's digital part: it takes the 20-bit words, feeds them to the two 5:1
-serialisers, runs the impedance calibration and drives the 16 slices of each side. It is written
-in synthesisable SystemVerilog, one module a file, and mapped to the kit's standard cells. The
-pins are listed in the sst-tx datasheet (Pins), the registers in its Register map section.
+serialisers, runs the impedance calibration, starts the duty-cycle correction loop (dcc) and drives
+the 16 slices of each side. It is written in synthesisable SystemVerilog, one module a file, and
+mapped to the kit's standard cells. The pins are listed in the sst-tx datasheet (Pins), the
+registers in its Register map section.
 
 ## Clocks and reset
 
@@ -18,16 +19,17 @@ lane rstn also resets div5, so ck300 is still while rstn is released and the ck3
 reset on the second ck300 edge that follows.
 
 In reset the slices hold the default count of 11 legs a side with no post legs, the replica is
-off (eu, ed, half, mode, cal_on and the comparator phases low), dq_e, dq_o and wclk are 0, and
-every register reads 0.
+off (eu, ed, half, mode, cal_on and the comparator phases low), dcc_en is low, dq_e, dq_o and
+wclk are 0, and every register reads 0.
 
 ## tx_logic
 
 tx_logic connects the modules below. The registers (tx_regs) sit in the hclk domain. Their
-settings (start, override, PRBS mode, N and the two override counts) cross to ck300 as one
-17-bit word through a tx_sync_bus, and the ck300 side acts on them only once the first word has
-arrived. The status (cal_done, cal_fail, n_clamped, running, failed, step and the two counts
-found) crosses back to hclk as one 18-bit word through a second tx_sync_bus.
+settings (start, override, dcc, PRBS mode, N and the two override counts) cross to ck300 as one
+18-bit word through a tx_sync_bus, and the ck300 side acts on them only once the first word has
+arrived. dcc's rail flag (dcc_rail, asynchronous) enters the ck300 domain through a tx_sync_bit.
+The status (cal_done, cal_fail, n_clamped, running, failed, step, the two counts found and the
+synchronised rail flag) crosses back to hclk as one 19-bit word through a second tx_sync_bus.
 
 The data path is tx_prbs and tx_gearbox. With the PRBS mode at 0 the gearbox takes din; with
 any other mode it takes tx_prbs's word, and din is ignored. The choice is a multiplexer in front
@@ -88,14 +90,17 @@ edge at which reg_write is high; each register is written whole, and bits above 
 ignored. A read has no strobe: reg_read_data follows reg_address through logic alone, and the
 host samples it at its next hclk edge. Every register resets to 0.
 
-The status register and the two counts found read 0 until the ck300 side has sent its first
-status word. The watchdog's no-clock flag overrides the status register: with no ck300 there is
-no status to cross, so the register reads failed with step 1 from the hclk side alone.
+The control register's bit 7 is read only: it shows dcc's rail flag as the ck300 side last
+synchronised it, whether or not dcc is on. The status register, the two counts found and that bit
+read 0 until the ck300 side has sent its first status word. The watchdog's no-clock flag overrides
+the status register: with no ck300 there is no status to cross, so the register reads failed with
+step 1 from the hclk side alone.
 
 ## tx_seq
 
 tx_seq runs the bring-up. It has two parts: a watchdog in the hclk domain that decides whether
-ck300 is running, and a sequencer in the ck300 domain that runs the calibration.
+ck300 is running, and a sequencer in the ck300 domain that settles dcc and runs the
+calibration.
 
 The watchdog waits for the start bit. It then counts hclk cycles and the edges of an indicator,
 bit 4 of a ck300 counter (ck300 / 32), seen through a tx_sync_bit. The counter runs once the
@@ -114,13 +119,35 @@ de-emphasis in DEEMPH; when the slice map confirms it, the sequencer enters RUN.
 With the override bit set it goes from RESET straight to RUN with the override counts and the
 de-emphasis applied, and no search runs. RUN and FAIL are left only through reset.
 
-The driver's counts follow one rule in every state: the override counts while the override bit
-is set, the counts found while the sequencer is in DEEMPH or RUN after searches that passed, and
-the default of 11 otherwise, which includes FAIL. N, the override bit and the override counts
+With the control register's dcc bit set at the start, the sequencer first goes from RESET to
+DCC and raises dcc_en, which starts the analog loop. DCC is a fixed wait of DCC_SETTLE_CYCLES,
+128 ck300 cycles or 427 ns: the loop settles within 200 ns, and the wait covers twice that
+plus the two cycles of the rail flag's synchroniser. At the ck300 edge that ends the wait the
+sequencer reads the synchronised rail flag. A railed loop (out of trim, its trim at an end of its range) ends
+in FAIL with step 5, no search started, and the driver at the default count (the override
+counts under override) with no post legs. Otherwise the sequence goes on as without dcc: to
+CAL_DOWN, or with the override bit set to RUN, so that the clock is settled before data leaves
+under override too. The override bit is read where the sequence branches, at the end of the
+wait. The flag is read once: it passes the synchroniser's two flops, so it counts if it is high
+at the first flop's edge two ck300 cycles before the end of the wait, and a later rise changes
+nothing in the sequence. It stays readable in the control register.
+
+The dcc bit is taken at the start only. dcc_en is high from the start of DCC until reset, in RUN
+and in FAIL alike (a railed loop keeps running, so that its flag can be read), and low with the
+bit clear. A change of the bit after the start takes effect at the next start. Because RUN and
+FAIL are left only through reset, which clears every register, the next start is the first
+after a reset, and the bit written with it is the one taken. With the bit clear at the start the
+sequence, its timing and its status are those without dcc.
+
+The driver's counts follow one rule in every state: the override counts while the override bit is
+set, the counts found while the sequencer is in DEEMPH or RUN after searches that passed, and the
+default of 11 otherwise, which includes DCC and FAIL. N, the override bit and the override counts
 take effect whenever they change, in RUN too.
 
 One time-out covers the whole calibration. A timer counts ck300 cycles in CAL_DOWN, CAL_UP and
 DEEMPH and is not cleared between them, so it measures from the start of the pull-down search.
+The same timer counts the dcc wait and is cleared at its end, so the calibration's time-out is
+the same with dcc and without.
 When it reaches SEQUENCE_TIMEOUT_CYCLES the sequencer goes to FAIL, drops cal_on and reports the
 step it was in. The two searches take at most about 1.45 us of the 8 us allowed. A calibration whose
 searches end with cal_fail goes through DEEMPH to FAIL with step 0: the driver keeps the default
@@ -133,6 +160,7 @@ count with the requested N, clamped.
 | 2 | pull-down search timed out |
 | 3 | pull-up search timed out |
 | 4 | de-emphasis not confirmed in time |
+| 5 | dcc railed at the end of its settle step |
 
 | parameter | default | what |
 |---|---|---|
@@ -141,6 +169,7 @@ count with the requested N, clamped.
 | CLOCK_SEEN_EDGES | 4 | indicator edges that mean ck300 runs |
 | WATCHDOG_TIMEOUT_CYCLES | 256 | hclk cycles from start to no_clock: 2.56 us at 100 MHz, 10.24 us at 25 MHz |
 | SEQUENCE_TIMEOUT_CYCLES | 2400 | ck300 cycles from the start of the pull-down search to FAIL: 8 us |
+| DCC_SETTLE_CYCLES | 128 | ck300 cycles of the dcc settle step, from dcc_en rising to the rail flag's read: 427 ns |
 | COUNT_DEFAULT | 11 | legs a side when no calibrated count applies |
 
 ## tx_cal
@@ -201,7 +230,7 @@ arrives. The first copy after reset is sent even if it is all zeros.
 ## tx_sync_bit
 
 tx_sync_bit is a two-flop synchroniser for a single level, reset to 0. It carries the
-watchdog's indicator and flags and the handshake lines of tx_sync_bus.
+watchdog's indicator and flags, dcc's rail flag and the handshake lines of tx_sync_bus.
 
 ## tx_reset_sync
 
