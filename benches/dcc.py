@@ -294,18 +294,43 @@ def loop_margin(f, loop):
     return float(fc), float(180.0 + np.degrees(phc))
 
 
-def kt_run(run_dir, dv, vdd):
-    name = "open_p" if dv > 0 else "open_n"
+def kt_run(run_dir, dv, vdd, name=None):
+    name = name or ("open_p" if dv > 0 else "open_n")
     lane.run_ngspice(os.path.join(run_dir, name), name, open_deck(dv), raw=True)
     d = read_raw(os.path.join(run_dir, name, f"{name}.raw"))
     keep = d["time"] >= KT_FROM_S
+    t1 = d["time"][-1]
+    high = duty.high_fraction_pct(d["time"], d["v(ck)"] - d["v(ckb)"], t1 - KT_PERIODS * T_CK_S, t1)
+    if name.startswith("span") and (high < 1.0 or high > 99.0):
+        return high          # the clock stopped: its duty is 0 or 100 %
     p = duty.period_duties(d["time"][keep], (d["v(ck)"] - d["v(ckb)"])[keep])
     if len(p) < KT_PERIODS:
         raise ValueError(f"{name}: {len(p)} periods")
     return float(np.mean([x for _, _, x in p[-KT_PERIODS:]]))
 
 
+def main_span(run_dir):
+    """The duty that the trim reaches at 90 % of its range either way, on the lane's 50 % clock
+    (make dcc-span): the trim's span."""
+    vdd = float(env("SIGNOFF_VDD"))
+    lo, hi = run_range(run_dir)
+    jobs = [lambda: kt_run(run_dir, 0.9 * lo, vdd, "span_lo"),
+            lambda: kt_run(run_dir, 0.9 * hi, vdd, "span_hi")]
+    try:
+        d_lo, d_hi = lane.run_parallel(jobs)
+    except ValueError as err:
+        fail(f"span: {err}")
+    figure("dcc_trim_low_mv", 1e3 * lo)
+    figure("dcc_trim_high_mv", 1e3 * hi)
+    figure("dcc_span_at_low_pct", d_lo)
+    figure("dcc_span_at_high_pct", d_hi)
+    figure("dcc_span_pct", min(abs(d_lo - 50.0), abs(d_hi - 50.0)))
+    lane.print_cpu("dcc_span")
+
+
 def main_loop(run_dir):
+    if os.environ.get("DCC_SPAN", "").strip() == "1":
+        return main_span(run_dir)
     vdd = float(env("SIGNOFF_VDD"))
     jobs = [lambda: kt_run(run_dir, KT_STEP_V, vdd), lambda: kt_run(run_dir, -KT_STEP_V, vdd),
             lambda: lane.run_ngspice(os.path.join(run_dir, "ac"), "ac", ac_deck())]
