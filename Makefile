@@ -145,26 +145,30 @@ leaf-figures: setup netlist layout
 
 # the dcc loop outside CI: 45, 50 and 55 % in at every corner and both ends of temperature and
 # supply, then at the crossed corners; a start from both extremes of the control; the duty at
-# 90 % of the trim's range either way (its span); the settling plot from the first run. signoff passes no options to a command bench: dcc.py reads
-# DCC_DUTIES and DCC_START. a failing run keeps its log, and the next still runs
+# 90 % of the trim's range either way (its span); the settling plot from the first run.
+# signoff passes no options to a command bench: dcc.py reads DCC_DUTIES, DCC_START and DCC_SPAN.
+# a failing run keeps its log, and the next still runs
 DCC_OUT ?= build/dcc-sweep
+# the corners, written with $(comma): make's call splits its arguments at commas
+comma := ,
+DCC_CORNERS := tt$(comma)slow$(comma)fast
 
 .PHONY: dcc-sweep dcc-start dcc-span dcc-plot
 dcc-sweep: setup netlist layout
 	@mkdir -p $(DCC_OUT)
-	-@$(call timed,DCC_DUTIES="0.45 0.5 0.55" signoff sim signoff/lane.toml dcc --corner tt,slow,fast --samples 0 --out $(DCC_OUT)/corners > $(DCC_OUT)/corners.log 2>&1)
+	-@$(call timed,DCC_DUTIES="0.45 0.5 0.55" signoff sim signoff/lane.toml dcc --corner $(DCC_CORNERS) --samples 0 --out $(DCC_OUT)/corners > $(DCC_OUT)/corners.log 2>&1)
 	-@$(call timed,DCC_DUTIES="0.45 0.5 0.55" $(PYTHON) benches/crossed.py run --bench dcc --summary dcc > $(DCC_OUT)/crossed.log 2>&1)
 	@grep -hE "^row dcc" $(DCC_OUT)/corners.log || echo "no rows: see $(DCC_OUT)/corners.log"
 	@tail -5 $(DCC_OUT)/crossed.log
 
 dcc-start: setup netlist layout
 	@mkdir -p $(DCC_OUT)
-	-@$(call timed,DCC_START=extremes signoff sim signoff/lane.toml dcc --corner tt,slow,fast --samples 0 --out $(DCC_OUT)/start > $(DCC_OUT)/start.log 2>&1)
+	-@$(call timed,DCC_START=extremes signoff sim signoff/lane.toml dcc --corner $(DCC_CORNERS) --samples 0 --out $(DCC_OUT)/start > $(DCC_OUT)/start.log 2>&1)
 	@grep -hoE "dcc_start_[a-z]+_(residual_pct|settle_ns|rail)=[^,]*" $(DCC_OUT)/start.log || echo "no figures: see $(DCC_OUT)/start.log"
 
 dcc-span: setup netlist layout
 	@mkdir -p $(DCC_OUT)
-	-@$(call timed,DCC_SPAN=1 signoff sim signoff/lane.toml dcc_loop --corner tt,slow,fast --samples 0 --out $(DCC_OUT)/span > $(DCC_OUT)/span.log 2>&1)
+	-@$(call timed,DCC_SPAN=1 signoff sim signoff/lane.toml dcc_loop --corner $(DCC_CORNERS) --samples 0 --out $(DCC_OUT)/span > $(DCC_OUT)/span.log 2>&1)
 	@grep -hoE "dcc_loop [a-z]+ temp=[^:]*:|dcc_span(_at_low|_at_high)?_pct=[^,]*" $(DCC_OUT)/span.log || echo "no figures: see $(DCC_OUT)/span.log"
 
 dcc-plot: setup

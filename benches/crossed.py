@@ -352,7 +352,7 @@ def run_all(corners, benches, name, paired_runs=PAIRED_RUNS):
     rows = base.get("spec", []) + extra_tables(base)[1]
     say(f"configuration {CONFIG} written and validated")
     jobs = [(c, b) for c in corners for b in benches if b in PAIRED_BENCHES]
-    alone = [(c, b) for b in benches if b in ALONE_BENCHES for c in corners]
+    alone = [(c, b) for b in benches if b in ALONE_BENCHES + ON_REQUEST for c in corners]
     state = tree_state()
     before = input_hashes()
     start = time.monotonic()

@@ -29,6 +29,8 @@ CI_DUTIES = (0.40, 0.60)
 TRAN_STEP_S = 20e-12
 # a loop that never settles in the window prints this, over the row's 200 ns
 UNSETTLED_NS = 1000.0
+# a clock that skips or splits periods among the last 20 prints this duty error
+BROKEN_PCT = 50.0
 
 LOAD = """* whole clock load, as the clkbuf bench
 XL1DIV ck ckb vdd ck300 ld vdd vss div5
@@ -140,11 +142,11 @@ def run_figures(raw_path, vdd, trim_range=None):
         if duty.regular(p, T_CK_S, N_PERIODS) and p[-N_PERIODS][0] >= t0 - T_CK_S:
             res[k] = duty.residual_pct(p, N_PERIODS)
         else:
-            # fewer periods than the window holds: a clock stopped high or low reads 0 or 100 %
-            # over it; one that runs but skips periods can't be judged by its duty
+            # a clock stopped high or low reads 0 or 100 % over the last 20 periods' time; one
+            # that still runs but skips or splits periods there is no clock: it counts as 50 %
             res[k] = abs(duty.high_fraction_pct(t, x[k], t0, t1) - 50.0)
             if res[k] < 45.0:
-                raise ValueError(f"{k} skips periods in the last {N_PERIODS} and runs")
+                res[k] = BROKEN_PCT
     control = d["v(trim_p)"] - d["v(trim_n)"]
     settle = None
     if duty.regular(periods["diff"], T_CK_S, N_PERIODS):

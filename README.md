@@ -55,17 +55,17 @@ current densities (Design failures, sst_out layout). signoff/pending lists every
 "Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
 and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
 signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
-estimated wire loads. "CI" is the CI run of commit 713d72d on 2026-12-21, on a clean clone with
-an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 537 pytest tests
+estimated wire loads. "CI" is the CI run of commit 2f0f7f0 on 2026-12-22, on a clean clone with
+an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 569 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-2837 s wall and 18790 CPU s on 8 cores. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS,
-34 of 34 rows met and 3 of 3 faults caught; sst_out SIGNOFF OPEN, every row met but the pending
-pad capacitance. Against the CI run of 606a2e9 every figure below printed the same digits but
-the CPU figures and the run-state rcal current (within 0.01 %); against that of 95855e6, before
-the benches were made to simulate only what their rows read, the model's eyes moved by 0.05 mV
-at most. Its leaf decks ran at a 20 ps largest step, which moved the div5 and ser5 windows at
-fast by more than their 2 ps tolerance; the datasheet's leaf figures are of the 10 ps steps
-committed since (Benches, CPU).
+CI_WALL_CPU. Its verdicts: cal_rep SIGNOFF PASS; lane LANE_VERDICT, 38 of 38 rows met and
+FAULTS_CAUGHT; sst_out SIGNOFF OPEN, every row met but the pending
+pad capacitance. Against the CI run of 713d72d, the figures that moved are the lane's (clkbuf's
+trim stage added 138 to 217 ps of clock delay and its converters' current: the eyes by 0.3 to
+1.7 mV and one step of width, the data path's energy by 0.13 to 0.19 pJ/bit), the flow's slack
+(nine more flops for the dcc step) and the CPU figures; the rest printed the same digits, and
+the dcc rows are new. Each bench's CPU read about half that of the CI run of 713d72d, whose
+machine ran its 8 cores full (the 2-core run of 1c029a4 read the same halves).
 The counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep
 and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts.
@@ -75,17 +75,18 @@ counts.
 | counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 13 / 13, N 1 | 10 / 10, N 0 | extracted + RTL | CI, lane bench |
 | PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | extracted | CI, lane bench |
 | bits compared | >= 127 | 127 | 127 | 127 | extracted | CI, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 627.9 mV | 584.9 mV | 645.7 mV | extracted | CI, lane bench |
-| far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.906 UI | 0.922 UI | extracted | CI, lane bench |
-| model eye height, error against the lane's | <= 20 % | 635.4 mV, 1.18 % | 606.8 mV, 3.74 % | 660.1 mV, 2.23 % | model on extracted pulses | CI, lane bench |
+| far-end inner eye height | >= 200 mV at slow | 628.2 mV | 583.2 mV | 646.3 mV | extracted | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.891 UI | 0.922 UI | extracted | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 635.4 mV, 1.14 % | 606.8 mV, 4.03 % | 660.1 mV, 2.15 % | model on extracted pulses | CI, lane bench |
 | model eye width beside the lane's | printed | 0.953 UI | 0.938 UI | 0.906 UI | model on extracted pulses | CI, lane bench |
-| energy per bit at tt (parts below) | <= 10 pJ/bit | 6.43 | - | - | extracted | CI, lane bench |
+| energy per bit at tt (parts below) | <= 10 pJ/bit | 6.61 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
-| - clock buffer, divider, serialisers, retiming, muxes (budget 1.0) | | 1.447 | | | extracted | CI, lane bench |
-| - pre-drivers (budget 1.33) | | 1.386 | | | extracted | CI, lane bench |
-| - SST legs, with the load current (budget 4.2) | | 2.692 | | | extracted | CI, lane bench |
-| - rest of tx_logic in run state, calibration blocks idle | | 0.797 | | | schematic + extracted cal_rep | CI, lane bench |
-| energy of the data path (all but the rest of the logic) | printed | 5.63 | 5.12 | 5.80 | extracted | CI, lane bench |
+| - clock buffer (with its trim stage), divider, serialisers, retiming, muxes (budget 1.0) | | 1.569 | | | extracted | CI, lane bench |
+| - pre-drivers (budget 1.33) | | 1.387 | | | extracted | CI, lane bench |
+| - SST legs, with the load current (budget 4.2) | | 2.690 | | | extracted | CI, lane bench |
+| - dcc, on (budget 0.15) | | 0.042 | 0.031 | 0.057 | schematic | CI, lane bench |
+| - rest of tx_logic in run state, calibration blocks idle | | 0.813 | | | schematic + extracted cal_rep | CI, lane bench |
+| energy of the data path (all but the rest of the logic) | printed | 5.80 | 5.25 | 5.99 | extracted | CI, lane bench |
 | output impedance at the counts found, each side high and low | 45..55 ohm | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | extracted | CI, blocks bench |
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.17..50.55 ohm | - | - | extracted | CI, blocks bench |
 | output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.42..51.67 ohm (Ku = Kd = 11) | 49.91..50.64 ohm (13 / 13) | 49.38..50.56 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
@@ -106,12 +107,17 @@ counts.
 | rcal open and shorted flagged by cal_fail | both | both | both | both | extracted + RTL | CI, cal bench |
 | current into rcal in run state, after calibration | <= 10 uA | 0.005 uA | 0.041 uA | 0.001 uA | extracted | CI, cal bench |
 | cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | 0.043 uA, 0.005 uA | 0.336 uA, 0.040 uA | 0.034 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
-| logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0, 9, 0 | - | - | RTL (Icarus) | CI, logic bench |
+| dcc: residual duty error of ck - ckb with 40 and 60 % in, worst of both ends of temperature and supply | <= 0.5 % | 0.11 % | 0.12 % | 0.31 % | schematic | CI, dcc bench |
+| dcc: settling from dcc_en, the same | <= 200 ns | 20 ns | 53 ns | 33 ns | schematic | CI, dcc bench |
+| dcc: trim's headroom to the nearer end of its range, the same | >= 5 % | 46 % | 42 % | 40 % | schematic | CI, dcc bench |
+| dcc: phase margin of the opened loop, both ends of temperature and supply | >= 45 degrees | - | 57.2 degrees | 58.3 degrees | schematic | CI, dcc_loop bench |
+| logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0 of 80430, 9 (32 cases, 8 of them dcc's), 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 1074 s | 852 s | 992 s | extracted | CI, lane bench |
+| lane simulation, CPU time (design review R9) | printed | 525 s | 460 s | 607 s | extracted | CI, lane bench |
+| dcc's short run before the lane deck, CPU time | printed | 42 s | 38 s | 49 s | schematic | CI, lane bench |
 | CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 313 CPU minutes, 2837 s wall on 8 cores; the lane bench at tt 2822 CPU s | - | - | | CI (.ci/run's last lines) |
-| logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.354 ns (1.08 V, 125 C) | 1.709 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
-| the same, worst hold slack | >= 0 | - | 0.142 ns | 0.111 ns | routed logic, flow's parasitics | CI, flow bench |
+| logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.259 ns (1.08 V, 125 C) | 1.676 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
+| the same, worst hold slack | >= 0 | - | 0.305 ns | 0.100 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
 | faults planted and caught | all | lane: 3 of 3 (post_wrong_side, cal_cmp_mode1_swapped, tx_cal_wrong_way); sst_out: 1 of 1 (strap_missing) | | | | CI, faults |
 

@@ -465,7 +465,7 @@ and the other way round, as .ic at dcc_en's rise) at 40 %.
 
 | figure | definition |
 |---|---|
-| dcc_residual_pct | the worst, over both decks, of \|duty - 50 %\| of ck - ckb over the last 20 periods: the crossings that the muxes switch on (row dcc_residual) |
+| dcc_residual_pct | the worst, over both decks, of \|duty - 50 %\| of ck - ckb over the last 20 periods: the crossings that the muxes switch on (rows dcc_residual at both ends of temperature and supply, dcc_residual_corner at the corner's own); a clock stopped high or low reads its duty over that time (0 or 100 %), one that still runs but skips or splits periods there reads 50 % |
 | dcc_residual_se_pct | the same of ck and of ckb alone, at vdd/2: printed |
 | dcc_settle_ns | from dcc_en's rise to the end of the last period more than 0.5 % off; a loop still off in the last 20 periods prints 1000 (row dcc_settle) |
 | dcc_headroom_pct | the trim converters' nearest distance to either end of their range (0 to twice the midpoint's current, read as v(scp) and v(scn) against dcc's replica's v(sm)), in per cent of it, over the last 20 periods (row dcc_headroom); the rail flag rises at 5 |

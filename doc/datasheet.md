@@ -429,3 +429,6 @@ netlist), not this routed one.
 - doc/training_trace.png: the two searches of tx_cal in the logic bench (RTL in Icarus) on the
   replica table of each corner, which make cal-tables writes from the cal_rep and cal_cmp decks,
   schematic (benches/training_plot.py, make training-plot).
+- doc/dcc_settling.png: the duty of ck - ckb against time from dcc_en with a 45 % clock, at every
+  corner and both ends of temperature and supply, dcc bench, schematic (benches/dcc_plot.py,
+  make dcc-plot on the runs of make dcc-sweep).
