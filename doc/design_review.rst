@@ -269,10 +269,11 @@ leaves a failure unseen; *low* costs margin only.
        40 and 60 % in; the trim's headroom is printed and held off the rail flag's 5 %.
      - Rows dcc_residual, dcc_settle and dcc_headroom (dcc bench, twelve runs); dcc_phase_margin
        (dcc_loop bench at slow and fast, both ends).
-     - CI run of 2f0f7f0, schematic: residual 0.02 to 0.31 % (0.12 % at ss, 1.14 V, -40 C), settled
+     - CI run of 49b1ca5, schematic: residual 0.02 to 0.31 % (0.12 % at ss, 1.14 V, -40 C), settled
        within 53 ns, the trim at least 40 % of its range from either end (42 % at slow and cold);
        phase margin 57 to 79 degrees. The fault tests/faults/dcc_detector_swapped.patch (the
-       loop's sign reversed) fails the residual row: FAULT_DCC. The trim's span: DCC_SPAN.
+       loop's sign reversed) fails dcc_residual_corner: 13.7 / 20.0 / 24.0 % at tt / slow / fast. The
+       trim's span and starts from both extremes of the control: Sweeps, Duty-cycle correction.
    * - R21
      - tx_seq waited for a dcc that reported nothing: the settle step could only count cycles, a
        railed loop left 55 ps of duty error with a clean status, and writing dcc_en while running
@@ -285,9 +286,9 @@ leaves a failure unseen; *low* costs margin only.
      - Logic bench cases dcc_tt, dcc_override, dcc_off_rail_high, dcc_railed,
        dcc_override_railed, dcc_rail_in_time, dcc_rail_too_late, dcc_written; the fault
        tests/faults/dcc_rail_ignored.patch on spec:logic_bench.
-     - CI run of 2f0f7f0: the logic bench 0 failures in 80430 checks over 32 cases, 8 of them
+     - CI run of 49b1ca5: the logic bench 0 failures in 80430 checks over 32 cases, 8 of them
        dcc's; the fault tests/faults/dcc_rail_ignored.patch (the flag not read at the end of the
-       wait) fails spec:logic_bench: FAULT_RAIL. With the loop's sign reversed, the rail flag
+       wait) fails spec:logic_bench with 10 failed checks. With the loop's sign reversed, the rail flag
        rose in every run at slow (dcc bench under that fault, Design failures, dcc).
    * - R24
      - Tests copied signoff's own checks (the committed gearbox netlist against a rebuild, the

@@ -55,11 +55,12 @@ current densities (Design failures, sst_out layout). signoff/pending lists every
 "Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
 and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
 signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
-estimated wire loads. "CI" is the CI run of commit 2f0f7f0 on 2026-12-22, on a clean clone with
+estimated wire loads. "CI" is the CI run of commit 49b1ca5 on 2026-12-22, on a clean clone with
 an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 569 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-CI_WALL_CPU. Its verdicts: cal_rep SIGNOFF PASS; lane LANE_VERDICT, 38 of 38 rows met and
-FAULTS_CAUGHT; sst_out SIGNOFF OPEN, every row met but the pending
+2410 s wall and 15618 CPU s on 8 cores, with two runs of dcc's make targets beside it on two to
+five of them for its last 25 minutes. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS, 39 of
+39 rows met and 5 of 5 faults caught; sst_out SIGNOFF OPEN, every row met but the pending
 pad capacitance. Against the CI run of 713d72d, the figures that moved are the lane's (clkbuf's
 trim stage added 138 to 217 ps of clock delay and its converters' current: the eyes by 0.3 to
 1.7 mV and one step of width, the data path's energy by 0.13 to 0.19 pJ/bit), the flow's slack
@@ -108,13 +109,14 @@ counts.
 | current into rcal in run state, after calibration | <= 10 uA | 0.005 uA | 0.041 uA | 0.001 uA | extracted | CI, cal bench |
 | cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | 0.043 uA, 0.005 uA | 0.336 uA, 0.040 uA | 0.034 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
 | dcc: residual duty error of ck - ckb with 40 and 60 % in, worst of both ends of temperature and supply | <= 0.5 % | 0.11 % | 0.12 % | 0.31 % | schematic | CI, dcc bench |
+| dcc: the same residual at each corner's own temperature and supply | <= 0.5 % | 0.11 % | 0.07 % | 0.18 % | schematic | CI, dcc bench |
 | dcc: settling from dcc_en, the same | <= 200 ns | 20 ns | 53 ns | 33 ns | schematic | CI, dcc bench |
 | dcc: trim's headroom to the nearer end of its range, the same | >= 5 % | 46 % | 42 % | 40 % | schematic | CI, dcc bench |
 | dcc: phase margin of the opened loop, both ends of temperature and supply | >= 45 degrees | - | 57.2 degrees | 58.3 degrees | schematic | CI, dcc_loop bench |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0 of 80430, 9 (32 cases, 8 of them dcc's), 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 525 s | 460 s | 607 s | extracted | CI, lane bench |
-| dcc's short run before the lane deck, CPU time | printed | 42 s | 38 s | 49 s | schematic | CI, lane bench |
+| lane simulation, CPU time (design review R9) | printed | 589 s | 533 s | 706 s | extracted | CI, lane bench (two decks of make dcc-sweep ran beside it) |
+| dcc's short run before the lane deck, CPU time | printed | 45 s | 38 s | 50 s | schematic | CI, lane bench |
 | CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 313 CPU minutes, 2837 s wall on 8 cores; the lane bench at tt 2822 CPU s | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.259 ns (1.08 V, 125 C) | 1.676 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.305 ns | 0.100 ns | routed logic, flow's parasitics | CI, flow bench |
@@ -171,21 +173,24 @@ pytest, then `signoff run` on every configuration in signoff/):
 
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
 `.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
-its last lines are its total CPU and wall time. On this machine's 8 cores it took 47 minutes
-(CI run of 713d72d: 2837 s wall, 313 CPU minutes; the lane's rows 1942 s of it, the planted
-faults, which rerun the cal and pulse benches, 301 s), against 72 minutes and 426 CPU minutes
-in the CI run of 606a2e9 and 96 minutes and about 569 CPU minutes before the benches were
-trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) the same tree, commit 1c029a4,
-passed alike in 91 minutes (5465 s wall, 9565 CPU s: each ngspice ran about twice as fast a CPU
-second as beside seven others on 8 cores). The 8-core run is still over its 30-minute aim, and
-its CPU over the budget of 3 CPU hours (signoff/pending; Benches, CPU).
+its last lines are its total CPU and wall time. On this machine's 8 cores it took 40 minutes
+(CI run of 49b1ca5: 2410 s wall, 260 CPU minutes, with dcc's sweeps beside it for its last 25
+minutes; the lane's rows 1715 s of it, the faults' reruns 333 s), against 47 minutes and 313 CPU
+minutes in the CI run of 713d72d, before dcc, on a machine whose 8 cores ran full, and 96 minutes
+before the benches were trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) commit
+1c029a4, before dcc, passed alike in 91 minutes (5465 s wall, 9565 CPU s). The 8-core run is
+still over its 30-minute aim, and its CPU over the budget of 3 CPU hours (signoff/pending;
+Benches, CPU); dcc added about 2300 CPU s of rows and three runs of its fault.
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
 the crossed corners, recorded in Crossed corners), the sweeps of sweeps.mk (`make
 sweep-deemphasis`, `sweep-rate`, `sweep-mismatch`, `sweep-bathtub`, recorded in Sweeps), `make
 cal-tables` (the logic bench's replica tables from the transistor decks), `make leaf-figures`
 (the clkbuf, predrv and sst_leg decks at every corner, whose figures the datasheet quotes and no
-row reads), and the plots' targets.
+row reads), `make dcc-sweep`, `dcc-start`, `dcc-span` and `dcc-plot` (the dcc loop at 45, 50 and
+55 % in, also at the crossed corners, from both extremes of its control, its trim's span, and the
+settling plot; recorded in Sweeps), `make lane-duty` (the lane at slow with a 45 % clock, dcc on
+and off; recorded in Benches), and the plots' targets.
 
 ## Tools the project needs
 - `signoff`, the machine's tested sign-off command (`signoff help`): it runs the benches at

@@ -702,6 +702,16 @@ about half the 8-core run's (lane_sim_cpu_s 503 / 441 / 565 s at tt / slow / fas
 1074 / 852 / 992; the logic's energy 754 against 1449): two ngspice runs on two cores each ran
 about twice as fast a CPU second as eight on this machine's 8 cores.
 
+**dcc.** The CI run of 2f0f7f0 on 8 cores (a clean clone, an empty HOME, on a quiet machine: the
+lane's rows in 1369 s, the faults' reruns in 1031 s, 2606 s wall and 14179 CPU s for the whole
+up to its failed faults check, which stopped it before signoff/sst_out.toml; Design failures, dcc)
+gives dcc's share: the dcc bench 142 to 189 CPU s a run, twelve runs (2002 s), the dcc_loop
+bench 30 to 42 s a run, eight runs (272 s), dcc's short run before each lane deck 38 to 49 s.
+The detector-swapped fault reran the twelve dcc runs one after another, most of the faults'
+1031 s; it now aims at a row of three runs (dcc_residual_corner), which the rows' bench runs add
+beside the lane's chain. The lane deck's own CPU, against the deck before dcc in paired runs on
+one core each: -0.2, +1.7 and +5.5 %; with the short run, 8 to 14 % (the aim was 10 %).
+
 **dcc in the lane deck.** The lane deck of the uncommitted tree with dcc (clkbuf's trim stage
 and converters, dcc, its wires and supply) and that of 713d72d, both at tt, ran three times side
 by side, each ngspice alone on one of three cores while other work held the other five: 559.0

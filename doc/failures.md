@@ -555,3 +555,17 @@ named corner and end, schematic, outside the project's benches.
   of duty either way; under the same fault it rose in every run at slow (the uncorrected 10 to
   50 % of duty). Their inputs first loaded the detector enough to take the phase margin at slow
   and cold to 48 degrees; at a quarter of the width, 50.
+- **The detector-swapped fault went uncaught in CI** (CI run of 2f0f7f0, SIGNOFF FAIL on the
+  faults check): under the fault one of the twelve runs (tt, -40 C, 1.26 V, 60 % in) ended with
+  the clock skipping periods but still running, which the bench took for an input it could not
+  judge and ended in an error; signoff counts an error as no failure, so no item of the row went
+  from pass to fail. Fix: such a clock counts as 50 % of duty error (a stopped one as its 0 or
+  100 %), and the fault aims at dcc_residual_corner, the same figure at each corner's own
+  temperature and supply, three runs instead of twelve (the fault's twelve ran one after another
+  for most of the faults check's 1031 s). A run of the fault at tt: 13.7 % on the new row, 10.9 to
+  50 % at the four ends.
+- **make dcc-sweep and dcc-start ran at tt alone**: make's `call` split `--corner tt,slow,fast`
+  at its commas, so the corner list and the `--out` after it were lost (the two targets then
+  collided on signoff's default folder). Fix: the corners as a variable written with
+  `$(comma)`. crossed.py took dcc and ran nothing (its runner lists only its own benches); it now
+  runs dcc alone at each crossed corner.

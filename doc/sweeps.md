@@ -377,10 +377,67 @@ benches/bathtub_plot.py (make sweep-bathtub). The 1e-12 widths are 0.805 and 0.7
 opens 0.55 UI before the main cursor and closes 0.25 UI after it, so the blocks bench's scan
 (dashed, +/- UI/2) cuts its early edge.
 
+## Duty-cycle correction
+
+Runs of 22 December 2026 on the tree of commit 49b1ca5 (schematic; each deck as the dcc bench
+writes it, Benches, dcc): the dcc bench at 45, 50 and 55 % in (`DCC_DUTIES="0.45 0.5 0.55"
+signoff sim signoff/lane.toml dcc --corner ...`, the first command of `make dcc-sweep`; tt on two
+cores with `-j 1` beside the CI run of 49b1ca5, slow and fast after it), a start from both
+extremes of the control (`DCC_START=extremes`, `make dcc-start`; tt on the tree of f8d6148,
+whose bench differs only in how it reads a broken clock), the trim's span (`DCC_SPAN=1` on the
+dcc_loop bench, `make dcc-span`) and the settling plot (`make dcc-plot`, doc/dcc_settling.png,
+from the 45 % decks). Residual and settling are the dcc bench's (ck - ckb over the last 20
+periods; from dcc_en's rise to the end of the last period more than 0.5 % off).
+
+Residual and settling against the input's duty, each corner at the four ends of temperature and
+supply and at its own ("own"; the rows' dcc_residual_corner case). tt at 125 C and 1.26 V was
+stopped unfinished to free the cores and is missing. Every residual is within 0.5 % and every
+settling within 31 ns:
+
+| corner | temp | vdd | dcc_45_residual_pct | dcc_45_settle_ns | dcc_50_residual_pct | dcc_50_settle_ns | dcc_55_residual_pct | dcc_55_settle_ns |
+|---|---|---|---|---|---|---|---|---|
+| fast | own | own | 0.10 | 9 | 0.03 | 0 | 0.12 | 11 |
+| fast | -40 | 1.14 | 0.09 | 0 | 0.04 | 0 | 0.09 | 0 |
+| fast | -40 | 1.26 | 0.10 | 9 | 0.03 | 0 | 0.12 | 11 |
+| fast | 125 | 1.14 | 0.13 | 16 | 0.07 | 0 | 0.07 | 16 |
+| fast | 125 | 1.26 | 0.15 | 23 | 0.02 | 0 | 0.14 | 21 |
+| slow | own | own | 0.07 | 24 | 0.01 | 0 | 0.07 | 17 |
+| slow | -40 | 1.14 | 0.03 | 31 | 0.01 | 0 | 0.04 | 30 |
+| slow | -40 | 1.26 | 0.09 | 19 | 0.01 | 0 | 0.08 | 17 |
+| slow | 125 | 1.14 | 0.07 | 24 | 0.01 | 0 | 0.07 | 17 |
+| slow | 125 | 1.26 | 0.03 | 0 | 0.01 | 0 | 0.04 | 0 |
+| tt | -40 | 1.14 | 0.05 | 14 | 0.01 | 0 | 0.04 | 11 |
+| tt | -40 | 1.26 | 0.03 | 0 | 0.04 | 0 | 0.02 | 0 |
+| tt | 125 | 1.14 | 0.02 | 0 | 0.01 | 0 | 0.02 | 0 |
+
+From both extremes of the control (trim_p at 0 and trim_n at vdd, "low", and the other way
+round, "high"), 40 % in. Every start settled, none latched. tt (on the tree of f8d6148):
+0.07 to 0.13 % after 9 to 30 ns at its four ends, rail low. slow and fast:
+
+| corner | temp | vdd | dcc_start_low_residual_pct | dcc_start_low_settle_ns | dcc_start_high_residual_pct | dcc_start_high_settle_ns | dcc_start_low_rail | dcc_start_high_rail |
+|---|---|---|---|---|---|---|---|---|
+| fast | -40 | 1.14 | 0.12 | 17 | 0.12 | 18 | 0 | 0 |
+| slow | -40 | 1.14 | 0.25 | 57 | 0.25 | 73 | 0 | 1 |
+| slow | -40 | 1.26 | 0.03 | 15 | 0.04 | 34 | 0 | 0 |
+| slow | 125 | 1.14 | 0.11 | 33 | 0.09 | 41 | 0 | 0 |
+| slow | 125 | 1.26 | 0.06 | 32 | 0.04 | 36 | 0 | 0 |
+
+Found: from the high extreme at slow, -40 C, 1.14 V the rail flag was still high over the last
+20 periods, with the loop settled to 0.25 % 73 ns after dcc_en. Its comparators run on 0.4 uA
+and had not let go of the start's large error by the run's end (80 ns after dcc_en and 20
+periods); the logic reads the flag 427 ns after dcc_en, which this run does not reach. From the
+midpoint, the bring-up's own start, the flag stayed low in every CI run. Left open: how long the
+flag takes to fall after a large error, against the settle step's wait.
+
+The crossed corners (`make dcc-sweep`'s second command, here at tt_wcs and tt_bcs with 45 and
+55 % in) and the trim's span (`make dcc-span`) were started at the end of the session; their
+results are not recorded here.
+
+
 ## Not run
 
 - The crossed corners: `make crossed` exists and its last run is recorded in Crossed corners;
-  it was not repeated here.
+  it was not repeated here, before or after clkbuf's trim stage.
 - Mismatch at slow and fast, and mismatch of the pulse and eye: the row and this sweep sample
   the impedance at tt alone.
 - The lane at rates other than 3 Gb/s: the rate sweep holds the driver and the channel alone.
