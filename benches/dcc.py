@@ -186,9 +186,11 @@ LANE_WINDOW_S = 20e-9
 def settled_trims(run_dir, vdd, duty_frac=0.5):
     """trim_p and trim_n at the end of a short run of clkbuf and dcc on the lane's clock and the
     whole clock load: the lane deck's starting point. Fails where the loop has not settled."""
-    r = run_duty(run_dir, duty_frac, vdd, LANE_WINDOW_S, "dcc_settle")
+    # a distorted clock (make lane-duty) takes up to 31 ns at slow: the bench's own window
+    window_s = LANE_WINDOW_S if duty_frac == 0.5 else SETTLE_WINDOW_S
+    r = run_duty(run_dir, duty_frac, vdd, window_s, "dcc_settle")
     if r["settle_ns"] >= UNSETTLED_NS:
-        fail(f"dcc did not settle within {LANE_WINDOW_S * 1e9:.0f} ns on the lane's clock")
+        fail(f"dcc did not settle within {window_s * 1e9:.0f} ns on the lane's clock")
     return r["trims"]
 
 

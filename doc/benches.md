@@ -416,7 +416,9 @@ has no figure at slow; a failure of the bench itself shows as its FAILED line in
 Far-end inner eye at slow (Ku = Kd = 13, N = 1 in every run), on the extracted output stage and
 replica as the lane bench uses them, every other block a schematic with estimated wire loads.
 The width is read in steps of 1/64 UI. "The uncommitted tree with dcc" is the working tree that
-added dcc to the lane, before its commit.
+added dcc to the lane, before its commit: its dcc had a 3 uA amplifier tail, a 24 um input pair,
+one detector section and the converter-replica rail flag (Design failures, dcc), and its leaf
+decks the reset and grids from before the trim stage; the lane deck and the clock are as committed.
 
 | clock | dcc | eye height | eye width | bit errors | lane_dcc_drift_mv | run |
 |---|---|---|---|---|---|---|

@@ -569,3 +569,7 @@ named corner and end, schematic, outside the project's benches.
   collided on signoff's default folder). Fix: the corners as a variable written with
   `$(comma)`. crossed.py took dcc and ran nothing (its runner lists only its own benches); it now
   runs dcc alone at each crossed corner.
+- **make lane-duty with dcc on stopped before the lane deck** (at slow, 45 % clock, on the tree
+  of c98c3fa): dcc's short run before the deck had the 20 ns window that the lane's 50 % clock
+  needs, and with the 45 % clock the loop takes up to 31 ns at slow (Sweeps, Duty-cycle
+  correction). Fix: a clock other than 50 % gets the dcc bench's own 80 ns window.
