@@ -426,9 +426,14 @@ decks the reset and grids from before the trim stage; the lane deck and the cloc
 | 50 % | on | 584.8 mV | 0.906 UI | 0 of 127 | 21.1 | `signoff sim signoff/lane.toml lane --corner slow` on the uncommitted tree with dcc |
 | 45 % | on | 581.8 mV | 0.891 UI | 0 of 127 | 19.6 | `make lane-duty` on the uncommitted tree with dcc |
 | 45 % | off | 573.5 mV | 0.875 UI | 0 of 127 | 1.5 | `make lane-duty` on the uncommitted tree with dcc |
+| 50 % | on | 583.2 mV | 0.891 UI | 0 of 127 | 18.1 | lane bench in the CI run of 49b1ca5 |
+| 45 % | on | 583.6 mV | 0.906 UI | 0 of 127 | 16.8 | `make lane-duty` on the tree of a27f2a8 |
+| 45 % | off | 573.7 mV | 0.891 UI | 0 of 127 | 0.2 | `make lane-duty` on the tree of a27f2a8 (the dcc-off run began on c98c3fa, whose lane path with dcc off is the same) |
 
 With dcc on, the 45 % clock cost 3.0 mV and one step of width against the 50 % clock of the same
-tree; with dcc off it cost 11.3 mV and two steps. With dcc on at 45 % the control was still
+tree; with dcc off it cost 11.3 mV and two steps. On the committed dcc (tree of a27f2a8) the
+45 % clock with dcc on read as the 50 % one of CI (583.6 against 583.2 mV, a step wider); with
+dcc off it cost 9.5 mV. With dcc on at 45 % the control was still
 17.7 mV from the value its short run settled to when the compared bits began to leave the pads
 (the start-up of the deck's clock, lane above), so the first of those bits may still carry part
 of the input's duty error. Every run passed its bits without error. The energy of
