@@ -26,9 +26,9 @@ XCDP dp1 vss cap_cmim w=8u l=8u                  ; 100 fF
 XRDP2 dp1 dp vss rppd w=0.5u l=19.2u             ; second section
 XCDP2 dp vss cap_cmim w=8u l=8u                  ; 100 fF
 XRDN ckb dn1 vss rppd w=0.5u l=19.2u             ; as XRDP
-XCDN dn1 vss cap_cmim w=8u l=8u
-XRDN2 dn1 dn vss rppd w=0.5u l=19.2u
-XCDN2 dn vss cap_cmim w=8u l=8u
+XCDN dn1 vss cap_cmim w=8u l=8u                  ; as XCDP
+XRDN2 dn1 dn vss rppd w=0.5u l=19.2u             ; as XRDP2
+XCDN2 dn vss cap_cmim w=8u l=8u                  ; as XCDP2
 
 * amplifier bias, off with dcc_en low
 XPE pe enb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; switch: no bias current with dcc_en low
@@ -59,9 +59,9 @@ XP12 cmg cmg vdd vdd sg13_lv_pmos w=4u l=2u      ; a high mean takes current fro
 * at vmid the NMOS is nearly off at slow and cold: the PMOS carries it; 0.25 um long for less
 * leakage off: at 0.13 um and with a 1.5 uA tail the loop's gain at fast and hot fell to 5.6 from 11
 XSPN trim_p enb vmid vss sg13_lv_nmos w=2u l=0.25u   ; transmission gate
-XSPP trim_p dcc_en vmid vdd sg13_lv_pmos w=4u l=0.25u
+XSPP trim_p dcc_en vmid vdd sg13_lv_pmos w=4u l=0.25u  ; twice the NMOS: it carries the midpoint
 XSNN trim_n enb vmid vss sg13_lv_nmos w=2u l=0.25u   ; transmission gate
-XSNP trim_n dcc_en vmid vdd sg13_lv_pmos w=4u l=0.25u
+XSNP trim_n dcc_en vmid vdd sg13_lv_pmos w=4u l=0.25u  ; as XSPP
 
 * rail: the loop out of trim. Once settled, the detector's inputs differ by under 3 mV (the
 * amplifier's gain is 12 or more); when the trim sits at an end of its range they differ by the
@@ -74,18 +74,18 @@ XPRA q1 g1 vdd vdd sg13_lv_pmos w=1u l=2u        ; mirror
 XPRB g1 g1 vdd vdd sg13_lv_pmos w=1u l=2u        ; mirror's diode
 XPRC q1 dcc_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; q1 high with dcc_en low
 XNRT2 tr2 nbo vss vss sg13_lv_nmos w=0.15u l=4u  ; as XNRT, the other way round
-XNRC q2 dn tr2 vss sg13_lv_nmos w=1u l=2u
-XNRD g2 dp tr2 vss sg13_lv_nmos w=2u l=2u
-XPRD q2 g2 vdd vdd sg13_lv_pmos w=1u l=2u
-XPRE g2 g2 vdd vdd sg13_lv_pmos w=1u l=2u
-XPRF q2 dcc_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNRC q2 dn tr2 vss sg13_lv_nmos w=1u l=2u        ; as XNRA, dn over dp
+XNRD g2 dp tr2 vss sg13_lv_nmos w=2u l=2u        ; as XNRB
+XPRD q2 g2 vdd vdd sg13_lv_pmos w=1u l=2u        ; as XPRA
+XPRE g2 g2 vdd vdd sg13_lv_pmos w=1u l=2u        ; as XPRB
+XPRF q2 dcc_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; as XPRC
 * rail = not (q1 and q2), buffered
-XOP1 ro q1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XOP2 ro q2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XON1 ro q1 o1 vss sg13_lv_nmos w=1u l=0.13u
-XON2 o1 q2 vss vss sg13_lv_nmos w=1u l=0.13u
-XOI rb ro vss vss sg13_lv_nmos w=0.5u l=0.13u
-XOIP rb ro vdd vdd sg13_lv_pmos w=1u l=0.13u
-XOJ rail rb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XOJP rail rb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XOP1 ro q1 vdd vdd sg13_lv_pmos w=1u l=0.13u     ; nand: a static flag, minimum-size logic
+XOP2 ro q2 vdd vdd sg13_lv_pmos w=1u l=0.13u     ; as XOP1
+XON1 ro q1 o1 vss sg13_lv_nmos w=1u l=0.13u      ; stacked pair, twice the inverter's NMOS
+XON2 o1 q2 vss vss sg13_lv_nmos w=1u l=0.13u      ; as XON1
+XOI rb ro vss vss sg13_lv_nmos w=0.5u l=0.13u     ; buffer, minimum size
+XOIP rb ro vdd vdd sg13_lv_pmos w=1u l=0.13u      ; ratio 2
+XOJ rail rb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; drives 5 fF and 100 um of wire to tx_logic
+XOJP rail rb vdd vdd sg13_lv_pmos w=1u l=0.13u    ; ratio 2
 .ends dcc
