@@ -143,6 +143,11 @@ crossed: setup
 leaf-figures: setup netlist layout
 	signoff sim signoff/lane.toml clkbuf predrv sst_leg --corner tt,slow,fast --out build/leaf-figures
 
+# the leg's rppd share against its spread, linearity and capacitances, at every corner
+.PHONY: leg-share
+leg-share: setup
+	signoff sim signoff/lane.toml leg_share --corner tt,slow,fast --out build/leg-share
+
 # the dcc loop outside CI: 45, 50 and 55 % in at every corner and both ends of temperature and
 # supply, then at the crossed corners; a start from both extremes of the control; the duty at
 # 90 % of the trim's range either way (its span); the settling plot from the first run.

@@ -97,7 +97,7 @@ set e [dict get $h e]
 set dxp $leg::dxp
 set st $leg::stack
 set hx $leg::headx
-set ptop [expr {$cyr + $e + $hx - 0.2}]   ;# top of a pad stack
+set ptop [expr {$cyr + $e + $leg::headp - 0.2}]   ;# top of a pad stack
 set bx [expr {$dxp - 2 * $st - 2.35}]     ;# 1.75 of TopMetal1 between its pad stack and the first rppd's
 set hw [expr {$leg::rppd_w / 2.0 + 0.2}]
 foreach side {dn up} {
@@ -105,12 +105,12 @@ foreach side {dn up} {
     set leg::ox $xh
     place $rppd [expr {$xh + $bx}] $cyr
     # heads as the leg draws its own
-    foreach s {-1 1} {
-        set y1 [expr {$cyr + $s * ($e + 0.095)}]; set y2 [expr {$cyr + $s * ($e + $hx)}]
+    foreach s {-1 1} x [list $hx $leg::headp] {
+        set y1 [expr {$cyr + $s * ($e + 0.095)}]; set y2 [expr {$cyr + $s * ($e + $x)}]
         leg::rect metal1 [expr {$bx - $hw}] $y1 [expr {$bx + $hw}] $y2
-        set y1 [expr {$cyr + $s * ($e + 0.055)}]; set y2 [expr {$cyr + $s * ($e + $hx - 0.2)}]
+        set y1 [expr {$cyr + $s * ($e + 0.055)}]; set y2 [expr {$cyr + $s * ($e + $x - 0.2)}]
         leg::rect metal2 [expr {$bx - $hw + 0.2}] $y1 [expr {$bx + $hw - 0.2}] $y2
-        set y1 [expr {$cyr + $s * ($e + 0.5)}]; set y2 [expr {$cyr + $s * ($e + $hx - 0.25)}]
+        set y1 [expr {$cyr + $s * ($e + 0.56)}]; set y2 [expr {$cyr + $s * ($e + $x - 0.25)}]
         leg::vias via1 [expr {$bx - $hw + 0.25}] [expr {min($y1, $y2)}] [expr {$bx + $hw - 0.25}] [expr {max($y1, $y2)}]
     }
     leg::layers 2 6 [expr {$bx - $st}] [expr {$cyr + $e + 0.055}] [expr {$bx + $st}] $ptop
@@ -122,9 +122,10 @@ foreach side {dn up} {
     leg::vias via2 [expr {$bx - $hw + 0.25}] [expr {$y1 + 0.05}] [expr {$bx + $hw - 0.25}] [expr {$y2 - 0.05}]
     leg::rect metal3 [expr {$dxp - 3.0}] $y1 [expr {$dxp - $st + 0.4}] $ptop
     # at half the fingers the supply bars' pieces beside the drain column are too short for
-    # TopVia1: a stack of 1.7 um beside their left end reaches the stripes
+    # TopVia1: a stack of up to 1.7 um beside their left end reaches the stripes, 0.24 clear of the
+    # last leg's pmos gate lane
     foreach y0 [list [dict get $h vss0] [dict get $h vdd0]] r [list [expr {$leg::nmos_nf * 0.255 + 0.59}] [expr {$dxp + $leg::pmos_nf * 0.255 + 0.59}]] {
-        stack 1 6 [expr {-$r - 2.0}] $y0 [expr {-$r - 0.3}] [expr {$y0 + $leg::hb}]
+        stack 1 6 [expr {max(-$r - 2.0, 0.34 - $p / 2.0)}] $y0 [expr {-$r - 0.3}] [expr {$y0 + $leg::hb}]
         leg::rect metal1 [expr {-$r - 0.4}] $y0 [expr {-$r + 0.1}] [expr {$y0 + $leg::hb}]
     }
 }
@@ -141,7 +142,7 @@ set bm [expr {($b1 + $b2) / 2.0}]
 set bxh [expr {$xh + $bx + $st + 0.27}]
 foreach side {dn up} {
     frame $side
-    leg::rect metal6 0 0.5 $xr $s2
+    leg::rect metal6 0 $s1 $xr $s2
     leg::rect metal6 3.64 [expr {$s2 + 1.64}] [expr {$xr - 3.64}] $d2
     leg::rect metal6 $bx1 $b1 $bx2 $b2
     leg::rect metal6 $bx2 $b1 $bxh $b2
@@ -345,13 +346,13 @@ leg::rect metal3 150.85 [Y 25.45] 151.35 [Y 31.0]
 # the half input to both half legs, on Metal4 beside the right supply straps
 lassign [lane ng_dh] x1 - x2 -
 leg::rect metal2 $x1 -2.0 $x2 0
-leg::rect metal2 $x1 -2.0 152.8 -1.6
-stack 2 4 152.2 -2.1 152.8 -1.5
+leg::rect metal2 $x1 -2.0 153.1 -1.6
+stack 2 4 152.5 -2.1 153.1 -1.5
 lassign [dict get $inputs h] xc g1 g2
 set ym [expr {($g1 + $g2) / 2.0}]
-leg::rect metal4 152.3 -2.0 152.7 [expr {$ym + 0.3}]
-stack 3 4 152.2 [expr {$ym - 0.3}] 152.8 [expr {$ym + 0.3}]
-leg::rect metal3 [expr {$xc - 0.2}] [expr {$ym - 0.2}] 152.8 [expr {$ym + 0.2}]
+leg::rect metal4 152.6 -2.0 153.0 [expr {$ym + 0.3}]
+stack 3 4 152.5 [expr {$ym - 0.3}] 153.1 [expr {$ym + 0.3}]
+leg::rect metal3 [expr {$xc - 0.2}] [expr {$ym - 0.2}] 153.1 [expr {$ym + 0.2}]
 leg::rect via2 [expr {$xc - 0.1}] [expr {$ym - 0.1}] [expr {$xc + 0.1}] [expr {$ym + 0.1}]
 
 # ports in the schematic's order, then names of inner nets

@@ -41,7 +41,7 @@ lassign [leg::span pad] p1 p2
 set bx1 [expr {$x0 + $p1}]
 set bx2 [expr {$x0 + 15 * $leg::pitch + $p2}]
 foreach y0 [list 0 [expr {2 * $ymid}]] m {1 -1} {
-    rect metal6 0 [expr {$y0 + $m * 0.5}] $xr [expr {$y0 + $m * $s2}]
+    rect metal6 0 [expr {$y0 + $m * $s1}] $xr [expr {$y0 + $m * $s2}]
     rect metal6 3.64 [expr {$y0 + $m * ($s2 + 1.64)}] [expr {$xr - 3.64}] [expr {$y0 + $m * $d2}]
     rect metal6 $bx1 [expr {$y0 + $m * $b1}] $bx2 [expr {$y0 + $m * $b2}]
 }

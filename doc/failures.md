@@ -445,7 +445,7 @@ fast), then pad capacitance again (pad bench, rc extraction). Each layout passed
   549.0 / 630.1 / 478.8 ohm up and 549.4 / 635.4 / 488.6 down at tt / slow / fast, rppd 86.0 % at
   tt (sst_leg bench, extracted). A leg pitch of 8.2 um (about 1 fF of bus) broke NBL.b, wells
   1.16 um apart against 1.5; the pitch stays 8.8 um.
-- **Open: pad node at 186.9 / 166.4 / 208.6 fF at tt / slow / fast** against 150 (pad bench,
+- **Open with that leg: pad node at 186.9 / 166.4 / 208.6 fF at tt / slow / fast** against 150 (pad bench,
   extracted with resistance). The slow figure had 12 legs on; with the 13 that calibration finds
   there since the redraw it is 139.2 fF (sim of 95855e6), so tt and fast stay open. The devices alone give 110.9 at tt (the first redraw's netlist
   without its wiring capacitors, a scratch run). Of the rest, the
@@ -454,6 +454,73 @@ fast), then pad capacitance again (pad bench, rc extraction). Each layout passed
   5 fF at the pad: the Metal1 drain strips beside the source strips (about 3 fF a leg, set by
   two contacts a strip) and the strap where it crosses the supply bars' Metal1 are most of the
   8.1 fF.
+
+The leg rebalanced toward its transistors (14 nmos fingers of 0.44 um, 12 pmos fingers of
+1.31 um, rppd 2.8 x 4.26 um at 76 % of the leg) was drawn three times. Each layout was checked with
+`signoff run signoff/sst_out.toml --only drc,lvs`, its pad node with the pad bench (`signoff sim`,
+rc extraction) at tt / slow / fast with 11 / 13 / 10 legs on, and its wiring with the wiring
+bench (`signoff sim`), whose figures now reduce signoff's rc netlist and so hold both rppd heads'
+contacts, about 3.2 ohm. The extracted rppd carries postsim=1, with which the kit's model leaves
+those contacts to the extraction, so they are wiring in series with the leg as simulated; the
+earlier network of the project's own left them out, and the committed layout before the
+rebalance reads 13.94 ohm the same way (wiring bench at tt, scratch run). Drain and pad-node wiring per leg come from capacitance-only Magic
+extractions of the GDS (scratch runs).
+- **First draw at the new sizes: DRC failed**, 232 M1.d (a 0.44 um finger's drain strip, 0.26 x
+  0.3 um of Metal1, is 0.078 um2 against 0.09) and 62 M2.e (the pmos gate lane, 0.2 um wide, 0.21
+  um from the vss stacks' Metal2 along 1.6 um, where 0.24 is needed). On cal_rep the half leg's
+  seventh finger, a drain at the plate's end, was left off the plate (LVS) and the half input's
+  Metal4 riser came 0.075 um from the half leg's vss stack (M4.b). Fix: the drain strips' Metal1
+  0.35 um long, the stacks 0.24 um short of the lane, the plate to the last strip at odd
+  fingers, the riser 0.3 um to the right.
+- **Layout 1: 153.7 / 127.5 / 165.4 fF**; leg wiring 15.41 ohm (n0 down, 12.20 of it outside the rppd heads),
+  match 0.56, common path 0.645 ohm (the vdd stripe), electromigration 0.896 (an nmos drain
+  contact at 0.27 mA), wiring bench at fast. The pmos gate lane runs midway between two legs with
+  the vss bar's stacks 0.24 um short of it, and the nmos plate reaches down over its gate bar near
+  the strap, where it gathers three strips' 0.84 mA. Drain wiring 7.75 fF a leg (3.3 to vss and
+  the substrate, 3.0 to vdd, 1.0 to the gates), padp 39.9 fF. Scratch runs of the tt pad deck:
+  the devices as drawn give 76.6 fF, the pad nets' capacitors 30.2 fF more and the drains' 42.8
+  fF more, so each fF of drain wiring costs about 5.5 fF at the pad. Cause: with two pmos
+  contacts in the middle of each finger, drain and source Metal1 ran side by side for 0.73 um (1.2
+  fF a leg to vdd); the pad stack had one row of three TopVia1 and three rows of Via2 to Via4.
+- **Layout 2: 148.0 / 123.3 / 158.8 fF** (107.2 at slow with 14 legs on); leg wiring 14.55 ohm
+  (11.34 outside the rppd heads), match 0.56, common path 0.645, electromigration 0.898 at fast. The pmos
+  drains are contacted on the lower part of each finger and the sources on its upper part (the
+  generator's middle contact and one more drawn on each strip), so that their Metal1 run side by
+  side for 0.23 um, with one Via1 a drain strip (0.33 mA); the pad end's Metal1 reaches 1.85 um
+  beyond the head for three rows of Via1, four of Via2 to Via4 and two of TopVia1 (0.86 ohm less,
+  1.3 fF more on the pad node). Drain wiring 6.5 fF a leg. Cause of what was left: the strap
+  crossed both supply bars (0.5 fF over the vss bar) and the nmos plate faced the vss stack's
+  Metal2 0.39 um away along 6.5 um; the vdd stripe, 2.2 um wide, gave the common path of 0.645 ohm
+  (the pin's node is its label on the left strap).
+- **Layout 3, as drawn: 144.2 / 120.6 / 154.4 fF** (105.3 at slow with 14 legs on); leg wiring
+  14.11 ohm (n0 down, 10.90 outside the rppd heads), match 0.49, common path 0.42, electromigration 0.899
+  at fast (an nmos drain contact at 0.27 mA; a pmos source strip and drain Via1 at 0.33 mA); wired
+  zout 51.71..52.49 / 51.55..54.05 / 48.37..50.35 ohm at 11 / 13 / 10 legs (at x 20/9:
+  49.08..49.94 / 49.31..51.71 / 50.40..52.60 ohm at 12 / 14 / 10), replica tracking within 0.098
+  ohm; sst_out 6247.6 um2 (signoff run of signoff/sst_out.toml: 151 s wall, 660 CPU s). The vss bar
+  lies below the nmos and the nmos gate bar above it beside the pmos gate bar, so that the strap
+  crosses only the vdd bar and is 1.9 um shorter; the nmos gate reaches its pin on a Metal3 lane
+  past the vss bar's single stack; the nmos sits 1 um above that stack; the two stripes meet over
+  the gate bars, and the vdd stripe reaches over the lower head (3.7 um wide). Drain wiring 5.7 fF
+  a leg. Leg: 547.8 / 643.5 / 466.7 ohm up and 548.2 / 658.1 / 480.7 down at tt / slow / fast,
+  rppd 76.4 % at tt (sst_leg bench of signoff/lane.toml, extracted).
+- **Open: pad node 154.4 fF at fast** against 150, met at tt and slow. At fast the devices as
+  drawn give 82.9 fF, the pad nets' wiring 32.4 fF more (the TopMetal1 bus about 13 fF, mostly
+  its edges' fringe along 135 um, and sixteen pad ends of about 1.2 fF: the upper head's Metal1
+  and the pad stack), the drains' wiring 35.1 fF more (5.7 fF a leg: nmos strips, plate and foot
+  2.2, pmos 1.5, strap over the vdd bar 0.7, lower head 1.0) and their interaction 4 fF (scratch
+  runs of the fast pad deck without each set of capacitors). The 4.4 fF missing is 0.7 fF a
+  drain, as much as the whole strap over the vdd bar; the cheaper steps left (the vdd stacks 1.5
+  um from the strap, a slot in the vdd bar under it) give about 0.1 fF each, and shorter head
+  Metal1 or fewer pad cuts cost the wiring row.
+- **Open: leg wiring 14.11 ohm** against 11 as the wiring bench now reads it (design review
+  R27), of which 3.2 ohm are the rppd heads' eight contacts each, 2.4 ohm on each of drain and
+  source the nmos's single contact a strip, and 1.3 ohm its drain Via1. The leg before the
+  rebalance read 13.94 ohm in the same reduction, so the 11 ohm budget was never met once the
+  heads' contacts are counted. Closing it needs two contacts a nmos strip (0.64 um fingers, a
+  larger nmos and drain, against pad_cap and the rppd's 75 to 80 % share) or more head contacts
+  (a wider rppd, also against pad_cap). Calibration absorbs the wiring: the wired impedance is
+  48.37 to 54.05 ohm, and 49.08 to 52.60 at the bound of the kit's maximum via resistance.
 
 ## Logic through the OpenROAD flow (flow/)
 - **First flow run: worst setup slack -0.81 ns at slow** (1.08 V, 125 C, 5 % derate), on
