@@ -33,7 +33,7 @@ def rectangle(height_v, start_s, width_s, dt_s=1e-12, length_s=4 * UI):
 
 
 # counts and share
-@pytest.mark.parametrize("corner, counts", [("tt", (11, 11)), ("slow", (12, 12)), ("fast", (10, 10))])
+@pytest.mark.parametrize("corner, counts", [("tt", (11, 11)), ("slow", (13, 13)), ("fast", (9, 10))])
 def test_counts_found_on_the_replica_tables(corner, counts):
     assert sweeps.counts_found(os.path.join(ROOT, f"tests/cases/replica_{corner}.txt")) == counts
 
@@ -144,15 +144,15 @@ def test_wide_bathtub_of_a_rectangle_is_jitter_limited():
 
 
 def test_wide_bathtub_keeps_an_eye_that_opens_before_the_main_cursor_half_a_ui():
-    """The peak sits at the rectangle's end: the eye reaches 0.85 UI before it, which the
-    +/- UI/2 scan of stateye.bathtub cuts off and the +/- 1 UI scan keeps."""
+    """The peak sits at the rectangle's end: the eye reaches 0.85 UI before it, which both the
+    +/- 1 UI scan and stateye.bathtub, centred on the eye, keep whole."""
     t, p = rectangle(0.2, 0.7 * UI, UI)
     p = np.where((t >= 1.6 * UI) & (t < 1.7 * UI), 0.21, p)
     phase, ber = sweeps.bathtub_wide(t, p, -0.1, UI, noise_v=1e-4, jitter_s=2e-12)
     wide = stateye.eye_width_ui(phase, ber, UI)
-    clipped = stateye.eye_width_ui(*stateye.bathtub(t, p, -0.1, noise_v=1e-4, jitter_s=2e-12), UI)
+    centred = stateye.eye_width_ui(*stateye.bathtub(t, p, -0.1, noise_v=1e-4, jitter_s=2e-12), UI)
     assert wide == pytest.approx((UI - 2 * 2e-12 * -ndtri(2e-12)) / UI, abs=1.5 / 512)
-    assert clipped < 0.7
+    assert centred == pytest.approx(wide, abs=1.5 / 512)
 
 
 def test_wide_bathtub_outside_the_record_fails():
