@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Resistance and current density of a drawn output stage's wiring, read from its GDS."""
+"""Wiring of a drawn output stage: its resistance reduced from signoff's rc extraction, its current
+density at the electromigration case from the drawn geometry."""
 
 import argparse
 import os
 import re
-import struct
 import sys
 import time
 
+import klayout.db as db
 import numpy as np
 import scipy.ndimage as ndimage
 import scipy.sparse as sparse
@@ -27,7 +28,10 @@ SHEET_OHM = {"Metal1": (0.110, 0.135), "Metal2": (0.088, 0.103), "Metal3": (0.08
              "TopMetal2": (0.011, 0.0145)}
 CUT_OHM = {"Cont": (17.0, 22.0), "Via1": (9.0, 20.0), "Via2": (9.0, 20.0), "Via3": (9.0, 20.0),
            "Via4": (9.0, 20.0), "TopVia1": (2.2, 4.0), "TopVia2": (1.1, 2.2)}
-LEVELS = ("target", "max")
+
+# the rc extraction is at the target figures. Every resistor scaled by the largest maximum over
+# target of any layer (Via1 to Via4, 20 / 9) bounds the maximum wiring from above.
+MAX_OVER_TARGET = max(maximum / target for target, maximum in [*SHEET_OHM.values(), *CUT_OHM.values()])
 
 # the same, 2.15 Maximum Current Densities (11 years at 105 C) and 2.8 Rppd
 CUT_LIMIT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4,
@@ -37,6 +41,10 @@ WIRE_LIMIT = {"Metal1": (1.0, 0.36, 0.36), "Metal2": (2.0, 0.3, 0.6), "Metal3": 
               "Metal4": (2.0, 0.3, 0.6), "Metal5": (2.0, 0.3, 0.6), "TopMetal1": (15.0, 0.0, 0.0),
               "TopMetal2": (16.0, 0.0, 0.0)}
 RPPD_LIMIT_MA_PER_UM = 1.2
+
+# the kit's rppd model at postsim=1 takes this over the width (ohm um, its rqrc) off each head,
+# for the head's contacts that an extraction adds
+RPPD_POSTSIM_OHM_UM = 4.5
 
 # the kit's GDS layers
 METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67),
@@ -49,8 +57,7 @@ ACTIV, GATPOLY, PSD, NSD, POLYRES, SALBLOCK = 1, 5, 14, 7, 128, 28
 DRAWING, PIN = 0, 2
 LABEL_DATATYPES = (0, 1, 2, 25)
 
-# longest side of a metal tile; the layout's own edges and cuts set the rest of the grid. On
-# sst_out a leg read 0.05 ohm lower at half this size: a coarser grid reads high.
+# longest side of a metal tile; the layout's own edges and cuts set the rest of the grid
 MAX_TILE_UM = 0.25
 
 # the electromigration case: a held bit, every leg on, one post leg pulling against the rest
@@ -73,12 +80,6 @@ REPLICA_PORTS = ([f"eu{i}" for i in range(16)] + [f"ed{i}" for i in range(16)]
 REPLICA_THROUGH = (("ical_dn", "repdn", REPLICA_AMPS), ("repup", "ical_up", REPLICA_AMPS),
                    ("irc", "rcal", RCAL_AMPS))
 
-# GDS record types
-HEADER, BGNLIB, LIBNAME, UNITS, ENDLIB, BGNSTR, STRNAME, ENDSTR = range(8)
-BOUNDARY, PATH, SREF, AREF, TEXT, LAYER, DATATYPE, WIDTH, XY, ENDEL, SNAME, COLROW = range(8, 20)
-NODE, TEXTTYPE, STRING, STRANS, MAG, ANGLE, PATHTYPE, BOX, BOXTYPE = (
-    0x15, 0x16, 0x19, 0x1A, 0x1B, 0x1C, 0x21, 0x2D, 0x2E)
-
 
 class LayoutError(Exception):
     pass
@@ -92,136 +93,37 @@ def say(text):
     print(f"wiring.py: {text}".replace("=", ":"), file=sys.stderr)
 
 
-# gds
+# layout
 
-def gds_real(data):
-    sign = -1.0 if data[0] & 0x80 else 1.0
-    return sign * int.from_bytes(data[1:8], "big") / 2.0 ** 56 * 16.0 ** ((data[0] & 0x7F) - 64)
-
-
-def gds_records(path):
-    with open(path, "rb") as f:
-        data = f.read()
-    position = 0
-    while position + 4 <= len(data):
-        length, kind, data_type = struct.unpack(">HBB", data[position:position + 4])
-        if length < 4 or position + length > len(data):
-            break
-        body = data[position + 4:position + length]
-        if data_type == 2:
-            value = np.frombuffer(body, ">i2").astype(np.int64)
-        elif data_type == 3:
-            value = np.frombuffer(body, ">i4").astype(np.int64)
-        elif data_type == 5:
-            value = [gds_real(body[i:i + 8]) for i in range(0, len(body), 8)]
-        elif data_type == 6:
-            value = body.rstrip(b"\0").decode("ascii", "replace")
-        elif data_type == 1:
-            value = int.from_bytes(body[:2], "big")
-        else:
-            value = None
-        yield kind, value
-        if kind == ENDLIB:
-            return
-        position += length
-    raise LayoutError(f"{path}: not a GDS file, or cut short (no end of library)")
-
-
-def read_gds(path):
-    """The cells of a GDS file, {name: [element]}, each element a dict of its records, and the
-    database unit in um."""
+def read_layout(path):
+    """Every shape of the layout's one top cell and of the cells below it as polygons in database
+    units, {(layer, datatype): [points]}, the top cell's own texts (layer, datatype, text, x, y),
+    the top cell's name and the database unit in um."""
     if not os.path.isfile(path):
         raise LayoutError(f"{path}: no such file")
-    cells, current, element, dbu_um = {}, None, None, None
-    for kind, value in gds_records(path):
-        if kind == UNITS:
-            dbu_um = value[1] * 1e6
-        elif kind == STRNAME:
-            current = cells.setdefault(value, [])
-        elif kind in (BOUNDARY, PATH, SREF, AREF, TEXT, BOX, NODE):
-            element = {"kind": kind}
-        elif kind == ENDEL and element is not None:
-            if current is None:
-                raise LayoutError(f"{path}: an element outside any cell")
-            current.append(element)
-            element = None
-        elif element is not None:
-            element[kind] = value
-    if dbu_um is None or not cells:
-        raise LayoutError(f"{path}: no units or no cells")
-    return cells, dbu_um
-
-
-def placement(element):
-    """The 2x2 matrix of a reference: reflection about x first, then magnification and angle."""
-    flags = element.get(STRANS, 0)
-    magnification = element.get(MAG, [1.0])[0]
-    angle = np.radians(element.get(ANGLE, [0.0])[0])
-    cos, sin = np.round(np.cos(angle), 12), np.round(np.sin(angle), 12)
-    matrix = magnification * np.array([[cos, -sin], [sin, cos]])
-    if flags & 0x8000:
-        matrix = matrix @ np.array([[1.0, 0.0], [0.0, -1.0]])
-    return matrix
-
-
-def path_boxes(element):
-    points = element[XY].reshape(-1, 2)
-    half = int(element.get(WIDTH, [0])[0]) // 2
-    extend = half if element.get(PATHTYPE, [0])[0] in (1, 2) else 0
-    boxes = []
-    for (xa, ya), (xb, yb) in zip(points[:-1], points[1:]):
-        if xa != xb and ya != yb:
-            raise LayoutError(f"a path segment from ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
-        if ya == yb:
-            x1, x2 = min(xa, xb) - extend, max(xa, xb) + extend
-            boxes.append(np.array([[x1, ya - half], [x2, ya - half], [x2, ya + half], [x1, ya + half]]))
-        else:
-            y1, y2 = min(ya, yb) - extend, max(ya, yb) + extend
-            boxes.append(np.array([[xa - half, y1], [xa + half, y1], [xa + half, y2], [xa - half, y2]]))
-    return boxes
-
-
-def flatten(cells):
-    """Every polygon of the top cell and its children, {(layer, datatype): [points in dbu]}, and
-    the top cell's own texts: (layer, datatype, name, x, y)."""
-    referenced = {e[SNAME] for elements in cells.values() for e in elements
-                  if e["kind"] in (SREF, AREF)}
-    tops = [name for name in cells if name not in referenced]
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as err:
+        raise LayoutError(f"{path}: not a layout that klayout.db reads ({str(err).splitlines()[0]})")
+    tops = layout.top_cells()
     if len(tops) != 1:
-        raise LayoutError(f"the GDS has {len(tops)} top cells ({', '.join(tops[:5])})")
+        raise LayoutError(f"{path}: {len(tops)} top cells ({', '.join(c.name for c in tops[:5])})")
+    top = tops[0]
     shapes, texts = {}, []
-
-    def walk(name, matrix, offset, depth):
-        if name not in cells:
-            raise LayoutError(f"cell {name} is referenced but not in the GDS")
-        if depth > 32:
-            raise LayoutError(f"cell {name} is nested too deep (a loop of references?)")
-        for e in cells[name]:
-            kind = e["kind"]
-            if kind in (BOUNDARY, BOX, PATH):
-                key = (int(e[LAYER][0]), int(e.get(DATATYPE, e.get(BOXTYPE, [0]))[0]))
-                polygons = path_boxes(e) if kind == PATH else [e[XY].reshape(-1, 2)[:-1]]
-                for points in polygons:
-                    placed = np.rint(points @ matrix.T + offset).astype(np.int64)
-                    shapes.setdefault(key, []).append(placed)
-            elif kind == TEXT and depth == 0:
-                x, y = e[XY][:2]
-                texts.append((int(e[LAYER][0]), int(e.get(TEXTTYPE, [0])[0]), e.get(STRING, ""),
-                              int(x), int(y)))
-            elif kind == SREF:
-                inner = placement(e)
-                walk(e[SNAME], matrix @ inner, offset + matrix @ e[XY][:2], depth + 1)
-            elif kind == AREF:
-                inner = placement(e)
-                columns, rows = (int(v) for v in e[COLROW][:2])
-                origin, column_end, row_end = e[XY].reshape(3, 2).astype(float)
-                for i in range(columns):
-                    for j in range(rows):
-                        at = origin + (column_end - origin) * i / columns + (row_end - origin) * j / rows
-                        walk(e[SNAME], matrix @ inner, offset + matrix @ at, depth + 1)
-
-    walk(tops[0], np.eye(2), np.zeros(2), 0)
-    return tops[0], shapes, texts
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        key = (info.layer, info.datatype)
+        found = shapes.setdefault(key, [])
+        for polygon in db.Region(top.begin_shapes_rec(index)).each():
+            if polygon.holes():
+                polygon = polygon.resolved_holes()
+            found.append(np.array([(p.x, p.y) for p in polygon.each_point_hull()], np.int64))
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                at = shape.text.trans.disp
+                texts.append((info.layer, info.datatype, shape.text.string, at.x, at.y))
+    return shapes, texts, top.name, layout.dbu
 
 
 # rasters on grids of the layout's own edges
@@ -391,8 +293,7 @@ class Network:
 
     def __init__(self, path, max_tile_um=MAX_TILE_UM):
         started = time.process_time()
-        cells, self.dbu_um = read_gds(path)
-        self.top, shapes, texts = flatten(cells)
+        shapes, texts, self.top, self.dbu_um = read_layout(path)
         self.path = path
         if not any((number, DRAWING) in shapes for _, number in METALS):
             raise LayoutError(f"{path}: no metal drawn")
@@ -563,11 +464,10 @@ class Network:
             self.pins.setdefault(text, set()).add(node)
             self.net_names.setdefault(int(self.net[node]), set()).add(text)
         self._factors = {}
-        self.conductance = {}
-        for column, level in enumerate(LEVELS):
-            ohm_of_layer = np.array([SHEET_OHM[name][column] for name, _ in METALS]
-                                    + [CUT_OHM[name][column] for name, _, _, _ in CUTS])
-            self.conductance[level] = 1.0 / (self.resistor_squares * ohm_of_layer[self.resistor_layer])
+        # the target figures share the current out among parallel paths
+        ohm_of_layer = np.array([SHEET_OHM[name][0] for name, _ in METALS]
+                                + [CUT_OHM[name][0] for name, _, _, _ in CUTS])
+        self.conductance = 1.0 / (self.resistor_squares * ohm_of_layer[self.resistor_layer])
 
     def node(self, raw):
         return int(self.merged[raw])
@@ -622,10 +522,10 @@ class Network:
 
     # solving
 
-    def laplacian(self, level):
-        key = ("laplacian", level)
+    def laplacian(self):
+        key = "laplacian"
         if key not in self._factors:
-            g = self.conductance[level]
+            g = self.conductance
             a, b = self.resistor_a, self.resistor_b
             keep = a != b
             a, b, g = a[keep], b[keep], g[keep]
@@ -636,7 +536,7 @@ class Network:
             self._factors[key] = matrix
         return self._factors[key]
 
-    def solve(self, level, grounds, injections):
+    def solve(self, grounds, injections):
         """Node voltages for currents injected (A, one column a case) with the ground nodes at
         0 V. Every injection must reach a ground through the network."""
         grounds = sorted(set(int(g) for g in grounds))
@@ -652,11 +552,11 @@ class Network:
         if len(off):
             raise LayoutError(f"current injected at {len(off)} nodes with no path to the ground "
                               f"(an open in the wiring, or a layer missing)")
-        key = ("factor", level, tuple(grounds))
+        key = ("factor", tuple(grounds))
         if key not in self._factors:
             members = np.nonzero(self.net == net)[0]
             free = np.setdiff1d(members, grounds)
-            matrix = self.laplacian(level)[free][:, free].tocsc()
+            matrix = self.laplacian()[free][:, free].tocsc()
             self._factors[key] = (free, sparse_linalg.splu(matrix) if len(free) else None)
         free, factor = self._factors[key]
         voltages = np.zeros((self.node_count, injections.shape[1]))
@@ -675,19 +575,6 @@ def point_in_polygon(points, x, y):
         (x0, y0), (x1, y1) = points.min(axis=0), points.max(axis=0)
         inside = is_box(points) and x0 <= x <= x1 and y0 <= y <= y1
     return inside
-
-
-def unit_injection(count, nodes_and_weights):
-    column = np.zeros(count)
-    total = sum(w for _, w in nodes_and_weights)
-    for node, weight in nodes_and_weights:
-        column[node] += weight / total
-    return column
-
-
-def mean_voltage(voltages, nodes_and_weights):
-    total = sum(w for _, w in nodes_and_weights)
-    return sum(voltages[node] * w for node, w in nodes_and_weights) / total
 
 
 # legs
@@ -779,130 +666,12 @@ def natural_key(name):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
 
 
-def bus_nodes(network, pin):
-    """Nodes of the metal polygon that holds the pin."""
-    network.pin_nodes(pin)
-    on_bus = np.zeros(network.node_count, bool)
-    for patch in network.label_patches[pin]:
-        on_bus[network.merged[patch.nodes[patch.mask]]] = True
-    return on_bus
-
-
-def landing(network, level, voltages, on_bus):
-    """The voltage at which current enters the bus through cuts, weighted by each cut's inflow
-    (one column of voltages in; None where no cut carries current in)."""
-    first = network.first_cut
-    g = network.conductance[level][first:]
-    a, b = network.resistor_a[first:], network.resistor_b[first:]
-    into_b = on_bus[b] & ~on_bus[a]
-    into_a = on_bus[a] & ~on_bus[b]
-    inflow = (np.where(into_b, g * (voltages[a] - voltages[b]), 0.0)
-              + np.where(into_a, g * (voltages[b] - voltages[a]), 0.0))
-    weights = np.maximum(inflow, 0.0)
-    if weights.sum() <= 0:
-        return None
-    return float((weights * np.where(into_b, voltages[b], voltages[a])).sum() / weights.sum())
-
-
-def resistance_between(network, level, pin, ground_pin):
-    """Resistance from one labelled pin to another, ohm."""
-    voltages = network.solve(level, network.pin_nodes(ground_pin),
-                             unit_injection(network.node_count, [(network.pin_nodes(pin)[0], 1.0)]))
-    return float(voltages[network.pin_nodes(pin)[0], 0])
-
-
-def shared(transfer):
-    """The largest transfer resistance between two different legs: the part of their paths that
-    they share (0 with one leg)."""
-    transfer = np.array(transfer, float)
-    if len(transfer) < 2:
-        return 0.0
-    return float((transfer + np.diag(np.full(len(transfer), -np.inf))).max())
-
-
-def leg_resistances(network, legs, level):
-    """Per leg: pad end (head to pin), the joints of a chain of rppds (head to head), and for each
-    direction the supply (sources to the supply pin) and drain side (drains to the rppd's head),
-    each at 1 A spread over the pieces by their
-    channel width. Per side, for the pad and each supply: the common path (from the pin to the
-    farthest leg's landing on the pin's metal polygon) and the most that two legs share (their
-    transfer resistance). Ohm."""
-    results = {leg["name"]: {} for leg in legs}
-    common, shared_paths = {}, {}
-    n = network.node_count
-    for pad in sorted({leg["pad"] for leg in legs}):
-        group = [leg for leg in legs if leg["pad"] == pad]
-        columns = np.stack([unit_injection(n, [(leg["pad_head"], 1.0)]) for leg in group], axis=1)
-        voltages = network.solve(level, network.pin_nodes(pad), columns)
-        heads = [leg["pad_head"] for leg in group]
-        bus = bus_nodes(network, pad)
-        for k, leg in enumerate(group):
-            results[leg["name"]]["pad"] = voltages[leg["pad_head"], k]
-        own = [voltages[head, k] for k, head in enumerate(heads)]
-        common[f"{pad} pad"] = max(farthest(network, level, voltages, bus, own))
-        shared_paths[f"{pad} pad"] = shared(voltages[heads, :])
-    for leg in legs:
-        for direction, path in leg["paths"].items():
-            voltages = network.solve(level, [leg["drain_head"]], unit_injection(n, path["drain"]))
-            results[leg["name"]][f"{direction}_drain"] = mean_voltage(voltages[:, 0], path["drain"])
-    for pad in sorted({leg["pad"] for leg in legs}):
-        for direction in ("up", "down"):
-            group = [leg for leg in legs if leg["pad"] == pad and direction in leg["paths"]]
-            if not group:
-                continue
-            supply = group[0]["paths"][direction]["supply"]
-            sources = [leg["paths"][direction]["source"] for leg in group]
-            nets = {int(network.net[s[0][0]]) for s in sources}
-            if len(nets) != 1 or any(leg["paths"][direction]["supply"] != supply for leg in group):
-                raise LayoutError(f"the {direction} legs of {pad} are fed from more than one supply net")
-            grounds = [g for g in network.pin_nodes(supply) if network.net[g] in nets]
-            columns = np.stack([unit_injection(n, s) for s in sources], axis=1)
-            voltages = network.solve(level, grounds, columns)
-            transfer = [[mean_voltage(voltages[:, j], s) for j in range(len(group))] for s in sources]
-            for k, leg in enumerate(group):
-                results[leg["name"]][f"{direction}_supply"] = transfer[k][k]
-            own = [transfer[k][k] for k in range(len(group))]
-            common[f"{pad} {direction}_supply"] = max(farthest(network, level, voltages,
-                                                               bus_nodes(network, supply), own))
-            shared_paths[f"{pad} {direction}_supply"] = shared(transfer)
-    for leg in legs:
-        r = results[leg["name"]]
-        if leg["joints"]:
-            r["joint"] = sum(mean_voltage(network.solve(level, [near], unit_injection(n, [(far, 1.0)]))[:, 0],
-                                          [(far, 1.0)]) for near, far in leg["joints"])
-        for direction in leg["paths"]:
-            r[direction] = r[f"{direction}_supply"] + r[f"{direction}_drain"] + r["pad"] + r.get("joint", 0.0)
-    return results, common, shared_paths
-
-
-def farthest(network, level, voltages, bus, own):
-    """Each column's landing voltage on the bus, or its own voltage where it lands through no cut."""
-    found = []
-    for k in range(voltages.shape[1]):
-        value = landing(network, level, voltages[:, k], bus)
-        found.append(own[k] if value is None else value)
-    return found
-
-
 def largest(values):
     """(name, value) of the largest of {name: value}; the first name on a tie."""
     if not values:
         raise ValueError("nothing to pick the largest of")
     name = max(values, key=lambda k: (values[k], -list(values).index(k)))
     return name, values[name]
-
-
-def spread(values):
-    values = list(values)
-    return max(values) - min(values) if values else 0.0
-
-
-def leg_summary(results):
-    """Largest series resistance of any leg and direction, and the spread between legs in each
-    direction (largest less smallest), the worse of the two. Ohm."""
-    totals = {f"{name} {d}": r[d] for name, r in results.items() for d in ("up", "down") if d in r}
-    spreads = {d: spread(r[d] for r in results.values() if d in r) for d in ("up", "down")}
-    return largest(totals), spreads, max(spreads.values())
 
 
 # current density
@@ -938,7 +707,7 @@ def wire_densities(network, voltages):
     its ratio to the kit's limit, at the target figures: {figure: value}, {layer: ratio} and
     where each worst is."""
     figures, ratios, places = {}, {}, []
-    g = network.conductance["target"]
+    g = network.conductance
     currents = np.abs(g * (voltages[network.resistor_a] - voltages[network.resistor_b]))
     cut_layers = network.resistor_layer[network.first_cut:]
     cut_currents = currents[network.first_cut:]
@@ -1047,13 +816,37 @@ def em_voltages(network, legs, device_currents):
         for near, far in leg["joints"]:
             add([near], far, rppd_amps)
     for grounds, column in columns.items():
-        voltages += network.solve("target", list(grounds), column)[:, 0]
+        voltages += network.solve(list(grounds), column)[:, 0]
     return voltages
 
 
 def spread_over(nodes_and_weights):
     total = sum(w for _, w in nodes_and_weights)
     return [(node, w / total) for node, w in nodes_and_weights]
+
+
+def through_voltages(network, first, second, amps):
+    """Node voltages of the two nets of the transistors between pins first and second with amps
+    entering at first and leaving at second, spread over the transistors' pieces on each net by
+    their channel width."""
+    nets = [{int(network.net[node]) for node in network.pin_nodes(pin)} for pin in (first, second)]
+    if any(len(n) != 1 for n in nets):
+        raise LayoutError(f"pin {first} or {second} is in pieces")
+    nets = [n.pop() for n in nets]
+    devices = [t for t in network.transistors
+               if all(any(network.net[node] == net for node, _ in t["pieces"]) for net in nets)]
+    if not devices:
+        raise LayoutError(f"no transistor between {first} and {second}")
+    n = network.node_count
+    voltages = np.zeros(n)
+    for pin, net, sign in ((first, nets[0], -1.0), (second, nets[1], 1.0)):
+        pieces = [(node, w) for t in devices for node, w in t["pieces"] if network.net[node] == net]
+        column = np.zeros(n)
+        for node, weight in spread_over(pieces):
+            column[node] += sign * amps * weight
+        grounds = [g for g in network.pin_nodes(pin) if network.net[g] == net]
+        voltages += network.solve(grounds, column)[:, 0]
+    return voltages
 
 
 # rc netlist
@@ -1087,9 +880,10 @@ def netlist_lines(path, cell):
     return lines[starts[0]:ends[0] + 1]
 
 
-def read_rc_netlist(path, cell=None):
-    """Resistors, rppds and transistors of an extracted netlist: ([(a, b, ohm)], [(a, b)],
-    [(model, drain, gate, source)])."""
+def read_rc_netlist(path, cell):
+    """Resistors, rppds and transistors of an extracted netlist within .subckt cell:
+    ([(a, b, ohm)], [(a, b, width in um, postsim)], [(model, drain, gate, source, channel width in
+    um)])."""
     resistors, rppds, transistors = [], [], []
     for number, line in netlist_lines(path, cell):
         words = line.split()
@@ -1099,19 +893,24 @@ def read_rc_netlist(path, cell=None):
         try:
             if head == "r":
                 ohm = spice_number(words[3])
-                if ohm <= 0:
+                if not ohm > 0:
                     raise ValueError(words[3])
                 resistors.append((words[1], words[2], ohm))
             elif head in "xm":
                 plain = [w for w in words[1:] if "=" not in w]
+                values = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
                 model = plain[-1].lower()
                 if model == "rppd":
-                    rppds.append((plain[0], plain[1]))
+                    rppds.append((plain[0], plain[1], spice_number(values["w"]) * 1e6,
+                                  spice_number(values.get("postsim", "0")) > 0))
                 elif "mos" in model:
-                    transistors.append((model, plain[0], plain[1], plain[2]))
+                    width_um = spice_number(values["w"]) * spice_number(values.get("m", "1")) * 1e6
+                    if not width_um > 0:
+                        raise ValueError(values["w"])
+                    transistors.append((model, plain[0], plain[1], plain[2], width_um))
             elif head == "c":
                 spice_number(words[3])
-        except (IndexError, ValueError):
+        except (IndexError, KeyError, ValueError):
             raise NetlistError(f"{path}, line {number}: not a device line that can be read: {line[:80]}")
     if not resistors or not rppds or not transistors:
         raise NetlistError(f"{path}: {len(resistors)} resistors, {len(rppds)} rppd, "
@@ -1123,67 +922,156 @@ def net_of(node):
     return node.split("__")[0]
 
 
-def rc_leg_resistances(path, pads, supplies, cell=None):
-    """The same parts of each leg as leg_resistances, from an rc-extracted netlist: its pin
-    nodes are the nodes named as the pins."""
-    resistors, rppds, transistors = read_rc_netlist(path, cell)
-    names = sorted({n for a, b, _ in resistors for n in (a, b)}
-                   | {n for r in rppds for n in r} | {n for t in transistors for n in t[1:]})
-    index = {name: i for i, name in enumerate(names)}
-    n = len(names)
-    a = np.array([index[r[0]] for r in resistors])
-    b = np.array([index[r[1]] for r in resistors])
-    g = np.array([1.0 / r[2] for r in resistors])
-    matrix = sparse.coo_matrix((np.concatenate([g, g, -g, -g]),
-                                (np.concatenate([a, b, a, b]), np.concatenate([a, b, b, a]))),
-                               shape=(n, n)).tocsr()
-    _, component = csgraph.connected_components(matrix, directed=False)
+class RcNetwork:
+    """The wiring resistors of an rc-extracted cell. Magic names a port's node after the port and
+    every other node of a net after the net with a suffix after '__'; no resistor joins two nets."""
 
-    def resistance(sources, ground):
-        if ground not in index:
-            raise NetlistError(f"{path}: no node {ground}")
-        ground = index[ground]
-        nodes = [index[s] for s in sources]
-        if any(component[s] != component[ground] for s in nodes):
-            raise NetlistError(f"{path}: no path from {sources[0]} to {names[ground]}")
-        members = np.nonzero(component == component[ground])[0]
-        free = members[members != ground]
-        if not len(free):
-            return 0.0
-        injection = np.zeros(n)
-        for s in nodes:
-            injection[s] += 1.0 / len(nodes)
-        voltages = np.zeros(n)
-        voltages[free] = sparse_linalg.spsolve(matrix[free][:, free].tocsc(), injection[free])
-        return float(np.mean(voltages[nodes]))
+    def __init__(self, path, cell):
+        resistors, self.rppds, self.transistors = read_rc_netlist(path, cell)
+        self.path = path
+        names = sorted({n for a, b, _ in resistors for n in (a, b)} | {n for r in self.rppds for n in r[:2]}
+                       | {n for t in self.transistors for n in t[1:4]})
+        self.names = names
+        self.index = {name: i for i, name in enumerate(names)}
+        a = np.array([self.index[r[0]] for r in resistors])
+        b = np.array([self.index[r[1]] for r in resistors])
+        g = np.array([1.0 / r[2] for r in resistors])
+        self.resistor_count = len(resistors)
+        n = len(names)
+        self.matrix = sparse.coo_matrix((np.concatenate([g, g, -g, -g]),
+                                         (np.concatenate([a, b, a, b]), np.concatenate([a, b, b, a]))),
+                                        shape=(n, n)).tocsr()
+        _, self.component = csgraph.connected_components(self.matrix, directed=False)
+        self._factors = {}
 
-    results = {}
-    for first, second in rppds:
+    def node(self, name):
+        if name not in self.index:
+            raise NetlistError(f"{self.path}: no node {name}")
+        return self.index[name]
+
+    def transfer(self, ground, groups):
+        """Transfer resistances among groups of (node, weight), ohm: entry [j, k] is group j's
+        voltage, the weighted mean over its nodes, with 1 A entering through group k (spread by
+        weight) and leaving at the node ground."""
+        root = self.node(ground)
+        if root not in self._factors:
+            members = np.nonzero(self.component == self.component[root])[0]
+            free = members[members != root]
+            factor = sparse_linalg.splu(self.matrix[free][:, free].tocsc()) if len(free) else None
+            self._factors[root] = ({int(m): k for k, m in enumerate(free)}, factor)
+        place, factor = self._factors[root]
+        weights = np.zeros((len(place), len(groups)))
+        for k, group in enumerate(groups):
+            total = sum(w for _, w in group)
+            if not group or not total > 0:
+                raise NetlistError(f"{self.path}: an empty group of nodes to {ground}")
+            for name, w in group:
+                node = self.node(name)
+                if node == root:
+                    continue
+                if node not in place:
+                    raise NetlistError(f"{self.path}: no path from {name} to {ground}")
+                weights[place[node], k] += w / total
+        voltages = factor.solve(weights) if factor is not None else weights
+        return weights.T @ voltages
+
+
+def rc_legs(network, pads, supplies):
+    """Each rppd with one end on a pad and the transistors on its other end's net, {name: leg},
+    each with its pad, pad head, drain head, and for up (pmos) and down (nmos) its drains and
+    sources as (node, channel width) and its supply. A leg's name comes from its gates' nets
+    other than the supplies."""
+    legs = {}
+    for first, second, width_um, postsim in network.rppds:
+        if net_of(first) in pads and net_of(second) in pads:
+            raise NetlistError(f"{network.path}: an rppd between {first} and {second} joins two pads")
         if net_of(first) in pads:
             pad_head, drain_head = first, second
         elif net_of(second) in pads:
             pad_head, drain_head = second, first
         else:
-            raise NetlistError(f"{path}: an rppd between {first} and {second} reaches no pad")
+            raise NetlistError(f"{network.path}: an rppd between {first} and {second} reaches no pad")
         drain_net = net_of(drain_head)
-        r, labels = {"pad": resistance([pad_head], net_of(pad_head))}, set()
+        leg = {"pad": net_of(pad_head), "pad_head": pad_head, "drain_head": drain_head, "paths": {},
+               "head_credit": 2 * RPPD_POSTSIM_OHM_UM / width_um if postsim else 0.0}
+        labels = set()
         for direction, kind in (("up", "pmos"), ("down", "nmos")):
-            fingers = [t for t in transistors if kind in t[0] and drain_net in (net_of(t[1]), net_of(t[3]))]
+            fingers = [t for t in network.transistors
+                       if kind in t[0] and drain_net in (net_of(t[1]), net_of(t[3]))]
             if not fingers:
-                continue
-            drains = [t[1] if net_of(t[1]) == drain_net else t[3] for t in fingers]
-            sources = [t[3] if net_of(t[1]) == drain_net else t[1] for t in fingers]
-            supply = {net_of(s) for s in sources}
+                raise NetlistError(f"{network.path}: no {kind} on {drain_net}, the rppd's other end")
+            drains = [(t[1], t[4]) if net_of(t[1]) == drain_net else (t[3], t[4]) for t in fingers]
+            sources = [(t[3], t[4]) if net_of(t[1]) == drain_net else (t[1], t[4]) for t in fingers]
+            supply = {net_of(s) for s, _ in sources}
             if len(supply) != 1 or not supply <= set(supplies):
-                raise NetlistError(f"{path}: the {direction} fingers on {drain_net} have sources on "
-                                   f"{sorted(supply)}")
-            r[f"{direction}_drain"] = resistance(drains, drain_head)
-            r[f"{direction}_supply"] = resistance(sources, supply.pop())
-            r[direction] = r[f"{direction}_drain"] + r[f"{direction}_supply"] + r["pad"]
-            labels |= {net_of(t[2]) for t in fingers}
-        keys = sorted({leg_key(label) for label in labels})
-        results["_".join(keys) if keys else drain_net] = r
-    return results
+                raise NetlistError(f"{network.path}: the {direction} fingers on {drain_net} have sources on "
+                                   f"{sorted(supply)}, not on one of {', '.join(supplies)}")
+            leg["paths"][direction] = {"drain": drains, "source": sources, "supply": supply.pop()}
+            labels |= {net_of(t[2]) for t in fingers} - set(supplies)
+        name = "_".join(sorted({leg_key(label) for label in labels})) or drain_net
+        if name in legs:
+            raise NetlistError(f"{network.path}: two legs named {name}")
+        legs[name] = leg
+    return {name: legs[name] for name in sorted(legs, key=natural_key)}
+
+
+def leg_resistances(network, legs):
+    """Per leg: the pad end (pad head to the pad's pin node) and for each direction the drain side
+    (drains to the rppd's drain head) and the supply (sources to the supply's pin node), the
+    transistors' ends weighted by channel width, and their sum. Per side, for the pad and each
+    supply: the common path, the largest transfer resistance between two of its legs. Ohm."""
+    results = {name: {} for name in legs}
+    common = {}
+    for pad in sorted({leg["pad"] for leg in legs.values()}):
+        group = [name for name, leg in legs.items() if leg["pad"] == pad]
+        transfer = network.transfer(pad, [[(legs[name]["pad_head"], 1.0)] for name in group])
+        for k, name in enumerate(group):
+            results[name]["pad"] = float(transfer[k, k])
+        common[f"{pad} pad"] = shared(transfer)
+        for direction in ("up", "down"):
+            members = [name for name in group if direction in legs[name]["paths"]]
+            if not members:
+                continue
+            supplies = {legs[name]["paths"][direction]["supply"] for name in members}
+            if len(supplies) != 1:
+                raise NetlistError(f"{network.path}: the {direction} legs of {pad} are fed from "
+                                   f"{', '.join(sorted(supplies))}")
+            supply = supplies.pop()
+            transfer = network.transfer(supply, [legs[name]["paths"][direction]["source"] for name in members])
+            for k, name in enumerate(members):
+                results[name][f"{direction}_supply"] = float(transfer[k, k])
+            common[f"{pad} {direction}_supply"] = shared(transfer)
+    for name, leg in legs.items():
+        r = results[name]
+        for direction, path in leg["paths"].items():
+            r[f"{direction}_drain"] = float(network.transfer(leg["drain_head"], [path["drain"]])[0, 0])
+            r[direction] = r[f"{direction}_supply"] + r[f"{direction}_drain"] + r["pad"]
+    return results, common
+
+
+def shared(transfer):
+    """The largest transfer resistance between two different legs: the path from the pin that
+    the farthest leg shares with the leg next to it, ohm."""
+    transfer = np.asarray(transfer, float)
+    if len(transfer) < 2:
+        raise NetlistError("one leg on a pin or supply: no path shared between legs to measure")
+    return float(transfer[~np.eye(len(transfer), dtype=bool)].max())
+
+
+def spread(values):
+    values = list(values)
+    if len(values) < 2:
+        raise NetlistError("fewer than two legs: no spread between legs to measure")
+    return max(values) - min(values)
+
+
+def leg_summary(results):
+    """Largest series resistance of any leg and direction, and the spread between legs in each
+    direction (largest less smallest), the worse of the two. Ohm."""
+    totals = {f"{name} {d}": r[d] for name, r in results.items() for d in ("up", "down") if d in r}
+    spreads = {d: spread(r[d] for r in results.values() if d in r)
+               for d in ("up", "down") if any(d in r for r in results.values())}
+    return largest(totals), spreads, largest(spreads)[1]
 
 
 # the electromigration case's operating point
@@ -1333,112 +1221,92 @@ def simulated_replica_currents(run_dir, supplies, cell):
     return currents
 
 
-def through_voltages(network, first, second, amps):
-    """Node voltages of the two nets of the transistors between pins first and second with amps
-    entering at first and leaving at second, spread over the transistors' pieces on each net by
-    their channel width."""
-    nets = [{int(network.net[node]) for node in network.pin_nodes(pin)} for pin in (first, second)]
-    if any(len(n) != 1 for n in nets):
-        raise LayoutError(f"pin {first} or {second} is in pieces")
-    nets = [n.pop() for n in nets]
-    devices = [t for t in network.transistors
-               if all(any(network.net[node] == net for node, _ in t["pieces"]) for net in nets)]
-    if not devices:
-        raise LayoutError(f"no transistor between {first} and {second}")
-    n = network.node_count
-    voltages = np.zeros(n)
-    for pin, net, sign in ((first, nets[0], -1.0), (second, nets[1], 1.0)):
-        pieces = [(node, w) for t in devices for node, w in t["pieces"] if network.net[node] == net]
-        column = np.zeros(n)
-        for node, weight in spread_over(pieces):
-            column[node] += sign * amps * weight
-        grounds = [g for g in network.pin_nodes(pin) if network.net[g] == net]
-        voltages += network.solve("target", grounds, column)[:, 0]
-    return voltages
-
-
 # report
 
-def print_resistances(network, legs, rc):
-    for level in LEVELS:
-        results, commons, shared_paths = leg_resistances(network, legs, level)
-        for leg in legs:
-            r = results[leg["name"]]
-            for part in ("up_supply", "up_drain", "down_supply", "down_drain", "pad", "joint", "up", "down"):
-                if part in r:
-                    lane.figure(f"leg_{leg['name']}_{part}_{level}_ohm", r[part])
-        (where, worst), spreads, worst_spread = leg_summary(results)
-        lane.figure(f"leg_largest_{level}_ohm", worst)
-        for direction, value in spreads.items():
-            lane.figure(f"leg_{direction}_spread_{level}_ohm", value)
-        lane.figure(f"leg_spread_{level}_ohm", worst_spread)
-        say(f"{level}: largest leg {where}")
-        for name, value in commons.items():
-            pad, part = name.split()
-            lane.figure(f"common_{pad}_{part}_{level}_ohm", value)
-            lane.figure(f"shared_{pad}_{part}_{level}_ohm", shared_paths[name])
-        where, value = largest(commons)
-        lane.figure(f"common_largest_{level}_ohm", value)
-        say(f"{level}: largest common path {where}")
-        if level == "target":
-            target = results
-    if rc is None:
-        return
+def print_resistances(legs, results, common):
+    for name, r in results.items():
+        for part in ("up_supply", "up_drain", "down_supply", "down_drain", "pad", "up", "down"):
+            if part in r:
+                lane.figure(f"leg_{name}_{part}_target_ohm", r[part])
+    (where, worst), spreads, worst_spread = leg_summary(results)
+    lane.figure("leg_largest_target_ohm", worst)
+    for direction, value in spreads.items():
+        lane.figure(f"leg_{direction}_spread_target_ohm", value)
+    lane.figure("leg_spread_target_ohm", worst_spread)
+    for name, value in common.items():
+        pad, part = name.split()
+        lane.figure(f"common_{pad}_{part}_target_ohm", value)
+    common_where, common_worst = largest(common)
+    lane.figure("common_largest_target_ohm", common_worst)
+    lane.figure("leg_largest_max_ohm", worst * MAX_OVER_TARGET)
+    lane.figure("leg_spread_max_ohm", worst_spread * MAX_OVER_TARGET)
+    lane.figure("common_largest_max_ohm", common_worst * MAX_OVER_TARGET)
+    say(f"largest leg {where}, largest common path {common_where}")
+    say("each side's common path is the largest transfer resistance between two of its legs: the bus or "
+        "stripe from the pin to where the farthest leg leaves the path of the leg next to it")
+    heads = max(leg["head_credit"] for leg in legs.values())
+    say(f"each leg's figures run to its rppd's terminal nodes, so they hold the rppd heads' contacts as "
+        f"extracted: with postsim on, as the netlist sets it, the kit's rppd model leaves them to the "
+        f"extraction ({RPPD_POSTSIM_OHM_UM} ohm um over the width a head, {heads:.2f} ohm for a leg's two "
+        f"heads), so they are wiring in series with the leg as simulated and the figures keep them")
+    say(f"resistance from the rc netlist, the kit's target figures; each pin's node is the one that "
+        f"the netlist names after the pin. _max_ figures are the target ones times "
+        f"{MAX_OVER_TARGET:.4f} (20 / 9, Via1 to Via4's maximum over target, the largest of any layer), "
+        f"a bound above the kit's maximum wiring")
+
+
+def print_densities(network, legs, currents, replica):
+    leg_currents = {leg["name"]: currents.get((leg["name"], "up"), 0.0)
+                    - currents.get((leg["name"], "down"), 0.0) for leg in legs}
     for leg in legs:
-        if leg["name"] not in rc:
-            raise NetlistError(f"leg {leg['name']} is not in the rc netlist")
-    differences = {}
-    for leg in legs:
-        for part, value in rc[leg["name"]].items():
-            lane.figure(f"rc_leg_{leg['name']}_{part}_ohm", value)
-            differences.setdefault(part, []).append(value - target[leg["name"]][part])
-    say("note: rc_ figures come from the rc netlist, Magic's resistance at its default style (the "
-        "kit's target cut figures), each path ending at the port node at its label. Magic counts the "
-        "contacts on the rppd heads, which the rppd's model already holds and leg_ figures leave out "
-        "(drain side and pad end), and the pad end stops at the label's point where leg_ figures take "
-        "the whole pin shape. Mean of rc less leg_ at target, by part: "
-        + ", ".join(f"{part} {np.mean(d):+.2f} ohm" for part, d in sorted(differences.items())))
+        say(f"leg {leg['name']}: {leg_currents[leg['name']] * 1e3:+.3f} mA into the pad")
+    lane.figure("em_leg_current_largest_ma", max(abs(v) for v in leg_currents.values()) * 1e3)
+    voltages = em_voltages(network, legs, currents)
+    if replica:
+        for first, second, amps in REPLICA_THROUGH:
+            voltages += through_voltages(network, first, second, amps)
+    figures, places = current_densities(network, legs, voltages, leg_currents)
+    for name, value in figures.items():
+        lane.figure(name, value)
+    for place in places:
+        say(place)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wiring resistance and current density of a drawn block")
-    parser.add_argument("gds")
+    parser.add_argument("--cell", required=True, help="the drawn block's subcircuit and top cell")
     parser.add_argument("--pads", nargs="+", required=True)
     parser.add_argument("--supplies", nargs="+", required=True)
-    parser.add_argument("--rc", help="an rc-extracted netlist of the same cell, to compare")
-    parser.add_argument("--em", action="store_true",
-                        help="current density at the legs' DC currents (under signoff)")
+    parser.add_argument("--rc", metavar="NETLIST", help="its rc-extracted netlist: the legs' wiring resistance")
+    parser.add_argument("--em", metavar="GDS",
+                        help="its layout: current density at the legs' DC currents (under signoff)")
     parser.add_argument("--replica", action="store_true",
                         help="with --em, the replica's case: bench currents at count 8 with the half leg")
     args = parser.parse_args(argv)
+    if not (args.rc or args.em) or (args.replica and not args.em):
+        parser.error("give --rc, --em or both (--replica goes with --em)")
     started = time.process_time()
     try:
-        network = Network(args.gds)
-        legs = find_legs(network, args.pads, args.supplies)
-        say(f"{len(legs)} legs: {' '.join(leg['name'] for leg in legs)}")
-        rc = (rc_leg_resistances(os.path.expandvars(args.rc), args.pads, args.supplies, network.top)
-              if args.rc else None)
-        print_resistances(network, legs, rc)
+        if args.rc:
+            rc = RcNetwork(os.path.expandvars(args.rc), args.cell)
+            rc_leg_set = rc_legs(rc, args.pads, args.supplies)
+            say(f"{args.rc}: {rc.resistor_count} resistors, {len(rc_leg_set)} legs: {' '.join(rc_leg_set)}")
+            print_resistances(rc_leg_set, *leg_resistances(rc, rc_leg_set))
         if args.em:
+            network = Network(args.em)
+            if network.top != args.cell:
+                raise LayoutError(f"{args.em}: top cell {network.top}, not {args.cell}")
+            legs = find_legs(network, args.pads, args.supplies)
+            say(f"{len(legs)} legs drawn: {' '.join(leg['name'] for leg in legs)}")
+            if args.rc and [leg["name"] for leg in legs] != list(rc_leg_set):
+                raise LayoutError(f"the layout's legs ({', '.join(leg['name'] for leg in legs)}) are not "
+                                  f"the rc netlist's ({', '.join(rc_leg_set)})")
             run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "wiring")
             if args.replica:
-                currents = simulated_replica_currents(run_dir, args.supplies, network.top)
+                currents = simulated_replica_currents(run_dir, args.supplies, args.cell)
             else:
-                currents = simulated_currents(run_dir, args.supplies, network.top)
-            leg_currents = {leg["name"]: currents.get((leg["name"], "up"), 0.0)
-                            - currents.get((leg["name"], "down"), 0.0) for leg in legs}
-            for leg in legs:
-                say(f"leg {leg['name']}: {leg_currents[leg['name']] * 1e3:+.3f} mA into the pad")
-            lane.figure("em_leg_current_largest_ma", max(abs(v) for v in leg_currents.values()) * 1e3)
-            voltages = em_voltages(network, legs, currents)
-            if args.replica:
-                for first, second, amps in REPLICA_THROUGH:
-                    voltages += through_voltages(network, first, second, amps)
-            figures, places = current_densities(network, legs, voltages, leg_currents)
-            for name, value in figures.items():
-                lane.figure(name, value)
-            for place in places:
-                say(place)
+                currents = simulated_currents(run_dir, args.supplies, args.cell)
+            print_densities(network, legs, currents, args.replica)
     except (LayoutError, NetlistError) as err:
         say(f"FAILED: {err}")
         return 1
