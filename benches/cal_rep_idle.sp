@@ -1,4 +1,4 @@
-cal_rep_idle: cal_rep's supply current and the current into the board's rcal with cal_on low
+cal_rep_idle: cal_rep's supply and bench pin currents and the current into the board's rcal with cal_on low
 .include spice/cal_rep.sp
 .include benches/cal_sources.sp
 
@@ -10,7 +10,12 @@ VDDB vddb 0 {vdd}   ; bench currents, left running
 Xrep eu0 eu1 eu2 eu3 eu4 eu5 eu6 eu7 eu8 eu9 eu10 eu11 eu12 eu13 eu14 eu15
 + ed0 ed1 ed2 ed3 ed4 ed5 ed6 ed7 ed8 ed9 ed10 ed11 ed12 ed13 ed14 ed15
 + half cal_on ical_up ical_dn irc rcal repup repdn vddr vss cal_rep
-Xsrc irc ical_up ical_dn vddb vss cal_sources
+Xsrc irc_source ical_up_source ical_dn_source vddb vss cal_sources
+* the bench pins, each positive as a calibration drives it: the pull-down switch left on
+* passes the bench's 6 mA from VDDB through ical_dn to vss, which VDDR does not see
+Vsense_up ical_up ical_up_source 0   ; out of ical_up into the sink
+Vsense_dn ical_dn_source ical_dn 0   ; into ical_dn
+Vsense_rc irc_source irc 0   ; into irc
 Rcal rcal vss 100   ; board resistor
 Rcal_on vss cal_on 1k   ; a small cell's output
 Reu0 vddr eu0 1k
@@ -49,8 +54,26 @@ Rhalf vddr half 1k
 
 .control
 op
-let cal_rep_idle_ua = -i(VDDR) * 1e6
+let cal_rep_idle_supply_ua = -i(VDDR) * 1e6
+let cal_rep_idle_ical_up_ua = i(Vsense_up) * 1e6
+let cal_rep_idle_ical_dn_ua = i(Vsense_dn) * 1e6
+let cal_rep_idle_irc_ua = i(Vsense_rc) * 1e6
 let cal_rep_rcal_ua = v(rcal) / 100 * 1e6
+
+* the largest magnitude of the four, max(x, y) = (x + y + |x - y|) / 2; no one-letter
+* names, because ngspice reads an undefined c as the speed of light
+let supply_part = abs(cal_rep_idle_supply_ua)
+let up_part = abs(cal_rep_idle_ical_up_ua)
+let down_part = abs(cal_rep_idle_ical_dn_ua)
+let irc_part = abs(cal_rep_idle_irc_ua)
+let supply_or_up = (supply_part + up_part + abs(supply_part - up_part)) / 2
+let down_or_irc = (down_part + irc_part + abs(down_part - irc_part)) / 2
+let cal_rep_idle_ua = (supply_or_up + down_or_irc + abs(supply_or_up - down_or_irc)) / 2
+
+print cal_rep_idle_supply_ua
+print cal_rep_idle_ical_up_ua
+print cal_rep_idle_ical_dn_ua
+print cal_rep_idle_irc_ua
 print cal_rep_idle_ua
 print cal_rep_rcal_ua
 .endc

@@ -1,6 +1,8 @@
 """The driver's near-end decks at the counts a run calibrated to: impedance, return loss and
-de-emphasis. Each function returns the text of a plain ngspice deck; benches/lane.py writes it into
-the run's folder behind the corner's models and cells."""
+de-emphasis. Each deck function returns the text of a plain ngspice deck; benches/lane.py writes it
+into the run's folder behind the corner's models and cells."""
+
+import measure
 
 DRIVER_INCLUDES = [".include spice/predrv.sp", ".include spice/sst_out.sp",
                    ".include spice/tx_driver.sp", ".include benches/channel.sp"]
@@ -72,6 +74,74 @@ def zout_deck(ku, kd, prefix=()):
             lines.append(f".meas tran driver_zout_v_{tag}_{step} find v({node}) at={t}n")
             lines.append(f".meas tran driver_zout_i_{tag}_{step} find i({sense}) at={t}n")
     return "\n".join(lines + [".end"]) + "\n"
+
+
+# pad levels of the swing deck in steps of vdd / 24: vdd / 4, vdd / 2 and 3 vdd / 4, each read one
+# step either side (50 mV at 1.2 V, 1 mA in a 50 ohm side, as the operating point's step)
+SWING_STEPS = 24
+SWING_LEVELS = {"v25": 6, "v50": 12, "v75": 18}
+# the driver of each data state, and the state of each side in it
+SWING_DRIVERS = {"hi": {"p": "high", "n": "low"}, "lo": {"p": "low", "n": "high"}}
+
+
+def zout_swing_deck(ku, kd):
+    """Zout per side with its pad held at each level of SWING_LEVELS, driving high and driving
+    low, N = 0: one driver with dm high and one with dm low, every pad held by the bench at the
+    swept level through a 0 V source from its pad pin, so that the current read is the driver's
+    own branch current. driver_swing_v_<side>_<state>_<level>_<plus|minus> and driver_swing_i_...
+    are the pad's voltage and that current one step above and below the level."""
+    lines = [f"driver_zout_swing: impedance per side over the pad's swing at Ku {ku}, Kd {kd}, N 0",
+             *DRIVER_INCLUDES, "", "* supplies", *SUPPLIES, "",
+             f"* pad level, in steps of vdd / {SWING_STEPS}", "vlevel level 0 0"]
+    for tag, states in SWING_DRIVERS.items():
+        d, db = ("{vdd}", "0") if states["p"] == "high" else ("0", "{vdd}")
+        lines += ["", f"* dm {'high' if states['p'] == 'high' else 'low'}",
+                  f"vdm{tag} sdm{tag} 0 {d}", f"vdmb{tag} sdmb{tag} 0 {db}",
+                  f"vdp{tag} sdp{tag} 0 {d}", f"vdpb{tag} sdpb{tag} 0 {db}",
+                  f"rdm{tag} sdm{tag} dm{tag} 200     ; mux2's output resistance",
+                  f"rdmb{tag} sdmb{tag} dmb{tag} 200", f"rdp{tag} sdp{tag} dp{tag} 200",
+                  f"rdpb{tag} sdpb{tag} dpb{tag} 200",
+                  *driver_instance(f"xdrv{tag}", [f"dm{tag}", f"dmb{tag}", f"dp{tag}", f"dpb{tag}"],
+                                   [f"padp{tag}_pin", f"padn{tag}_pin"], ku, kd, 0)]
+        for side in ("p", "n"):
+            lines += [f"vsense_{side}{tag} pad{side}{tag}_pin pad{side}{tag} 0",
+                      f"ehold_{side}{tag} pad{side}{tag} 0 level 0 {{vdd/{SWING_STEPS}}}"]
+    low, high = min(SWING_LEVELS.values()) - 1, max(SWING_LEVELS.values()) + 1
+    # reltol 1e-4: at the default 1e-3 a stand-in's sweep points stopped 5.5 uA from their
+    # answer, 0.3 % of the 2 mA between a level's two readings
+    lines += ["", ".options klu reltol=1e-4", f".dc vlevel {low} {high} 1", ""]
+    for tag, states in SWING_DRIVERS.items():
+        for side, state in states.items():
+            for level, x in SWING_LEVELS.items():
+                for step, at in (("plus", x + 1), ("minus", x - 1)):
+                    name = f"{side}_{state}_{level}_{step}"
+                    lines += [f".meas dc driver_swing_v_{name} find v(pad{side}{tag}) at={at}",
+                              f".meas dc driver_swing_i_{name} find i(vsense_{side}{tag}) at={at}"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def zout_swing_figures(meas):
+    """{zout_swing_<side>_<state>_<level>_ohm: Zout} from the swing deck's readings, each
+    measure.zout_ohm of the readings one step above and below its level, in the order P high,
+    P low, N high, N low and the levels in turn. Raises ValueError on a missing or garbled
+    reading or a slope of the wrong sign."""
+    if not isinstance(meas, dict):
+        raise ValueError("meas must be a dict of figure name -> value")
+    low = {str(k).lower(): v for k, v in meas.items()}
+
+    def reading(name):
+        if name not in low:
+            raise ValueError(f"figure {name} is missing")
+        return low[name]
+
+    out = {}
+    for side, state in (("p", "high"), ("p", "low"), ("n", "high"), ("n", "low")):
+        for level in SWING_LEVELS:
+            tag = f"{side}_{state}_{level}"
+            out[f"zout_swing_{tag}_ohm"] = measure.zout_ohm(
+                reading(f"driver_swing_v_{tag}_plus"), reading(f"driver_swing_i_{tag}_plus"),
+                reading(f"driver_swing_v_{tag}_minus"), reading(f"driver_swing_i_{tag}_minus"))
+    return out
 
 
 def rl_deck(ku, kd):

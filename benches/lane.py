@@ -459,6 +459,7 @@ def run_blocks_driver(run_dir, corner, provided):
 
     # the driver at the calibrated counts
     decks = {"driver_zout": driver_decks.zout_deck(ku, kd),
+             "driver_zout_swing": driver_decks.zout_swing_deck(ku, kd),
              "driver_rl": driver_decks.rl_deck(ku, kd),
              "driver_deemph": driver_decks.deemph_deck(ku, kd, n_values)}
 
@@ -466,22 +467,30 @@ def run_blocks_driver(run_dir, corner, provided):
         text = decks[name]
         lines = text.splitlines()
         text = "\n".join([lines[0]] + header_lines() + driver_body(lines[1:], provided)) + "\n"
-        log = run_ngspice(os.path.join(run_dir, name), name, text)
-        return parse_meas(log, meas_names(lines), name)
+        log, cpu_s = run_ngspice_cpu(os.path.join(run_dir, name), name, text)
+        return parse_meas(log, meas_names(lines), name), cpu_s
 
     # the driver's decks beside the model's pulses, which need nothing of them
     with ThreadPoolExecutor(1) as pool:
         driver_runs = pool.submit(run_parallel, [lambda n=n: driver_job(n) for n in decks])
         climbed = climb_best_n(run_dir, ku, kd, ("chan6db", "chan9db"))
-        meas = {}
-        for values in driver_runs.result():
+        meas, deck_cpu_s = {}, {}
+        for name, (values, cpu_s) in zip(decks, driver_runs.result()):
             meas.update(values)
+            deck_cpu_s[name] = cpu_s
     try:
         driver = measure.driver_figures(meas, ku, kd, n_values)
     except ValueError as err:
         fail(f"driver figures: {err}")
     for z in driver["zout_ohm"]:
         figure("zout_ohm", z)
+    try:
+        swing = driver_decks.zout_swing_figures(meas)
+    except ValueError as err:
+        fail(f"zout over the pad's swing: {err}")
+    for name, z in swing.items():
+        figure(name, z)
+    figure("zout_swing_ngspice_cpu_s", deck_cpu_s["driver_zout_swing"])
     figure("return_loss_db", driver["return_loss_db"])
     figure("deemph_max_db", driver["deemph_max_db"])
     for e in driver["deemph_error_db"]:
@@ -499,12 +508,27 @@ def run_blocks_driver(run_dir, corner, provided):
             figure("model_eye_width_ui", eyes[best][1])
         else:
             try:
-                width = stateye.statistical_eye_width_ui(t_s, pulses[best], zeros[best], UI_S)
+                widths = {n: stateye.statistical_eye_width_ui(t_s, pulses[n], zeros[n], UI_S)
+                          for n in sorted(eyes)}
+                stretch = statistical_width_figures(eyes, widths, best, tag)
             except ValueError as err:
                 fail(f"statistical eye: {err}")
-            figure("model_eye_width_1e12_ui", width)
+            for name, value in stretch:
+                figure(name, value)
     say(f"blocks at {corner}: counts found on the model by tx_cal in Icarus, Ku {ku}, Kd {kd}; "
         "the 1e-12 width is an estimate (2 ps rms jitter, 2 mV rms noise, Gaussian tails)")
+
+
+def statistical_width_figures(eyes, widths, best, tag):
+    """The 1e-12 width beside the PRBS7 width at each N, then the stretch row's figure, the
+    1e-12 width at the best N, beside the PRBS7 width there. eyes[N] is (height_v, width_ui),
+    widths[N] the 1e-12 width; raises ValueError where the two differ in N or lack the best."""
+    if sorted(eyes) != sorted(widths) or best not in eyes:
+        raise ValueError(f"eyes at N {sorted(eyes)}, 1e-12 widths at {sorted(widths)}, best N {best}")
+    out = []
+    for n in sorted(eyes):
+        out += [(f"model_eye_n{n}_{tag}_ui", eyes[n][1]), (f"model_eye_1e12_n{n}_{tag}_ui", widths[n])]
+    return out + [("model_eye_width_1e12_ui", widths[best]), (f"model_eye_width_{tag}_ui", eyes[best][1])]
 
 
 def driver_body(lines, provided):
@@ -571,6 +595,10 @@ OFFSET_BUDGET_V = 2e-3
 # the replica's floating nodes still move tens of nA in or out of its supply 30 ns after the fall
 RUN_SETTLE_S = 100e-9
 RUN_WINDOW_S = 100e-9
+# the bench pins in run state, each through a 0 V source that reads positive as a calibration
+# drives the pin: the pull-down switch left on passes the bench's 6 mA from vddb through
+# ical_dn to vss, which vddr does not see
+RUN_PINS = {"ical_up": "vsense_up", "ical_dn": "vsense_dn", "irc": "vsense_rc"}
 
 
 def case_table(table_path, case, vdd, run_dir):
@@ -618,7 +646,10 @@ def decision_deck(case, pwl_lines, strobes, t_cal_off_s):
              "xcmp rcal repup repdn mode phi1 phi2 strobe cmp vdd 0 cal_cmp",
              "xflop q qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1   ; tx_cal's first flop",
              "cw_cmp cmp 0 5f   ; wire",
-             "xsrc irc ical_up ical_dn vddb 0 cal_sources"]
+             "xsrc irc_source ical_up_source ical_dn_source vddb 0 cal_sources",
+             "vsense_up ical_up ical_up_source 0   ; out of ical_up into the sink",
+             "vsense_dn ical_dn_source ical_dn 0   ; into ical_dn",
+             "vsense_rc irc_source irc 0   ; into irc"]
     if ohm is not None:
         lines.append(f"rcal rcal 0 {ohm:g}   ; the board's resistor")
     lines += pwl_lines
@@ -634,6 +665,8 @@ def decision_deck(case, pwl_lines, strobes, t_cal_off_s):
     lines.append(f".meas tran cal_rcal_v find v(rcal) at={(strobes[0][0] - 5e-9) * 1e9:.4f}n")
     window = f"from={t_run * 1e9:.4f}n to={(t_run + RUN_WINDOW_S) * 1e9:.4f}n"
     lines.append(f".meas tran cal_rep_run_ua avg par('-i(vvddr) * 1e6') {window}")
+    for pin, source in RUN_PINS.items():
+        lines.append(f".meas tran cal_rep_run_{pin}_ua avg par('i({source}) * 1e6') {window}")
     if ohm is not None:
         lines.append(f".meas tran cal_rcal_run_ua avg par('v(rcal) / {ohm:g} * 1e6') {window}")
     return lines
@@ -687,6 +720,37 @@ def cal_totals(results):
             "rcal_run_ua": max(rcal_run)}
 
 
+def run_currents(log):
+    """The run-state currents of one calibration's deck from its log, uA: the replica's supply
+    (cal_rep_run_ua) and each bench pin of RUN_PINS, signed as the deck reads them. Raises
+    ValueError on a missing or garbled figure."""
+    figures = cal.read_figures(log)
+    currents = {"supply": cal.figure(figures, "cal_rep_run_ua")}
+    for pin in RUN_PINS:
+        currents[pin] = cal.figure(figures, f"cal_rep_run_{pin}_ua")
+    return currents
+
+
+def run_current_totals(runs):
+    """Over the calibrations' run-state currents (run_currents of each): each part's value of
+    the largest magnitude, sign kept, and the largest magnitude of them all,
+
+        I_run = max over cases of max(|I_supply|, |I_ical_up|, |I_ical_dn|, |I_irc|)
+
+    Raises ValueError on no calibration or a part missing from one."""
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no calibration's run-state currents")
+    parts = ["supply"] + list(RUN_PINS)
+    totals = {}
+    for part in parts:
+        if any(part not in r for r in runs):
+            raise ValueError(f"a calibration lacks its run-state {part} current")
+        totals[part] = max((r[part] for r in runs), key=abs)
+    totals["largest"] = max(abs(totals[part]) for part in parts)
+    return totals
+
+
 def check_both_sides(codes, seen):
     """The search must have tried its answer (cmp 0) and the count below it (cmp 1) in each
     mode; raises ValueError where it did not."""
@@ -722,6 +786,7 @@ def run_cal_case(run_dir, case, table_path, vdd, provided):
     drop = calibration.read_replica_table(path)["drop_v"]
     try:
         result = judge_case(log, strobes, drop, v_rcal, RCAL_CASES[case] is not None)
+        result["run"] = run_currents(log)
     except ValueError as err:
         fail(f"rcal {case}: {err}")
     result.update({"codes": codes, "v_rcal_model": v_rcal})
@@ -752,6 +817,7 @@ def run_cal(run_dir, corner):
         fail(f"nominal rcal: {err}")
     try:
         totals = cal_totals(results)
+        run = run_current_totals(r["run"] for r in results.values())
     except ValueError as err:
         fail(f"calibration cases: {err}")
     figure("cal_decisions", totals["decisions"])
@@ -760,6 +826,9 @@ def run_cal(run_dir, corner):
     figure("cal_unflagged", totals["unflagged"])
     figure("cal_rcal_run_ua", totals["rcal_run_ua"])
     figure("cal_rep_run_ua", totals["rep_run_ua"])
+    for pin in RUN_PINS:
+        figure(f"cal_rep_run_{pin}_ua", run[pin])
+    figure("cal_rep_run_largest_ua", run["largest"])
     say(f"cal at {corner}: {totals['decisions']} decisions of cal_cmp on cal_rep, each against the "
         f"model's; run-state currents after cal_on falls")
 

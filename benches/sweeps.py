@@ -183,7 +183,7 @@ def prbs7_eye_centred(t_s, pulse_v, v_zero_v, ui_s):
 def bathtub_wide(t_s, pulse_v, v_zero_v, ui_s, scan_ui=SCAN_UI, phases_per_ui=PHASES_PER_UI,
                  noise_v=stateye.NOISE_V, jitter_s=stateye.JITTER_S):
     """Bit error ratio against sampling phase over the main cursor +/- scan_ui, as
-    stateye.bathtub computes it over +/- UI/2:
+    stateye.bathtub computes it before it keeps the UI centred on the eye's middle:
 
         BER(phi) = BER_J of bit_error_ratio(v0, c0(phi), isi_distribution(c_j(phi)), sigma)
 
@@ -622,7 +622,7 @@ def read_corner(run_dir, corner, channel):
 def deemphasis_rows(runs, channel):
     """One channel's eyes at each corner and N: the model's PRBS7 height and width as the blocks
     bench computes them (the scan centred on the eye), the width with the scan started at each of
-    SCAN_SHIFTS_UI, and the 1e-12 width from stateye (scan of +/- UI/2) and from the +/- 1 UI scan. The
+    SCAN_SHIFTS_UI, and the 1e-12 width from stateye (one UI centred on the eye) and from the +/- 1 UI scan. The
     best N is the blocks bench's, the largest height."""
     rows = []
     for corner, run_dir in runs.items():
@@ -834,7 +834,7 @@ def main():
             for channel, name in CHANNELS.items():
                 print(f"{name} channel\n")
                 print(markdown(["corner", "Ku / Kd", "N", "slice ratio dB", "height mV",
-                                "width UI", "width UI, scan on the eye", "1e-12 width UI, scan +/- UI/2",
+                                "width UI", "width UI, scan on the eye", "1e-12 width UI, scan centred on the eye",
                                 "1e-12 width UI, scan +/- 1 UI"], deemphasis_rows(runs, channel)))
                 print()
         elif args.what == "formation":

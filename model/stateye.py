@@ -18,6 +18,7 @@ BER_TARGET = 1e-12
 PHASES_PER_UI = 512
 BIN_V = 0.1e-3
 JITTER_SPAN = 8.0           # the jitter kernel reaches +/- 8 sigma
+SCAN_UI = 1.0               # the eye's middle is sought this far either side of the peak
 
 
 def _positive(name, x):
@@ -117,14 +118,56 @@ def jittered_ber(phase_s, ber, jitter_s=JITTER_S):
     return phase[reach:phase.size - reach], np.convolve(b, weight, mode="valid")
 
 
+def decision_ber(t_s, pulse_v, v_zero_v, phase_s, ui_s=UI_S, noise_v=NOISE_V, bin_v=BIN_V):
+    """Bit error ratio of a decision at each sampling phase, without jitter:
+
+        BER(phi) = bit_error_ratio(v0, c0(phi), isi_distribution(c_j(phi)), sigma)
+
+    c_j(phi) from decision_cursors_v, phase measured from the bit's leading edge at the source.
+    Returns the BER at each phase of phase_s."""
+    t, p = eye._pulse(t_s, pulse_v)
+    phase = measure._vector("phase_s", phase_s)
+    ui = _positive("ui_s", ui_s)
+    ber = np.empty(phase.size)
+    for k, phi in enumerate(phase):
+        c0, others = decision_cursors_v(t, p, phi, ui)
+        y, probability = isi_distribution(others, bin_v)
+        ber[k] = bit_error_ratio(v_zero_v, c0, y, probability, noise_v)
+    return ber
+
+
+def eye_centre_phase_s(phase_s, ber, ber_target=BER_TARGET):
+    """Middle of the eye on a bathtub: the middle of the widest run of consecutive phases at the
+    eye's lowest level,
+
+        open(phi) = BER(phi) <= max(target, min BER) (1 + 1e-6)
+
+    which is the eye at the target where it reaches the target, else the phases at its lowest
+    BER (the factor keeps a flat floor's rounding in the run). The run is found as the PRBS7
+    eye's is (eye.widest_open_run), and its middle rounded up to a whole step. s."""
+    phase = measure._vector("phase_s", phase_s)
+    b = measure._vector("ber", ber)
+    target = _positive("ber_target", ber_target)
+    if b.size != phase.size:
+        raise ValueError(f"phase_s has {phase.size} values, ber {b.size}")
+    if np.any(b < 0) or np.any(b > 1) or np.any(np.diff(phase) <= 0):
+        raise ValueError("ber must lie in 0..1 and phase_s increase")
+    level = max(target, float(b.min())) * (1.0 + 1e-6)
+    first, length = eye.widest_open_run(np.where(b <= level, 1.0, -1.0))
+    return float(phase[first + length // 2])
+
+
 def bathtub(t_s, pulse_v, v_zero_v, ui_s=UI_S, noise_v=NOISE_V, jitter_s=JITTER_S,
-            phases_per_ui=PHASES_PER_UI, bin_v=BIN_V):
-    """Bit error ratio against sampling phase across one UI centred on the main cursor:
+            phases_per_ui=PHASES_PER_UI, bin_v=BIN_V, ber_target=BER_TARGET):
+    """Bit error ratio against sampling phase across one UI centred on the eye's middle:
 
-        BER(phi) = BER_J of bit_error_ratio(v0, c0(phi), isi_distribution(c_j(phi)), sigma)
+        BER(phi) = BER_J of decision_ber(phi),  phi_c - UI/2 <= phi <= phi_c + UI/2
 
-    phi from t_main - UI/2 to t_main + UI/2 in steps of UI / phases_per_ui, phase measured from
-    the bit's leading edge at the source. Returns (phase_s, ber)."""
+    in steps of UI / phases_per_ui, phase measured from the bit's leading edge at the source.
+    phi_c is eye_centre_phase_s of BER_J over t_main +/- SCAN_UI (the part of it inside the
+    pulse's record), never the main cursor t_main itself: over a lossy channel the eye opens well
+    before the pulse's peak. Returns (phase_s, ber); raises ValueError where the UI about phi_c
+    leaves the record."""
     t, p = eye._pulse(t_s, pulse_v)
     ui = _positive("ui_s", ui_s)
     sigma_t = _positive("jitter_s", jitter_s)
@@ -132,13 +175,15 @@ def bathtub(t_s, pulse_v, v_zero_v, ui_s=UI_S, noise_v=NOISE_V, jitter_s=JITTER_
     dt = ui / steps
     reach = int(np.ceil(JITTER_SPAN * sigma_t / dt))
     half = steps // 2
-    phase = eye.main_cursor_time_s(t, p) + np.arange(-half - reach, half + reach + 1) * dt
-    ber = np.empty(phase.size)
-    for k, phi in enumerate(phase):
-        c0, others = decision_cursors_v(t, p, phi, ui)
-        y, probability = isi_distribution(others, bin_v)
-        ber[k] = bit_error_ratio(v_zero_v, c0, y, probability, noise_v)
-    return jittered_ber(phase, ber, sigma_t)
+    scan = int(round(SCAN_UI * steps))
+    phase = eye.main_cursor_time_s(t, p) + np.arange(-scan - reach, scan + reach + 1) * dt
+    phase = phase[(phase >= t[0]) & (phase <= t[-1])]
+    ber = decision_ber(t, p, v_zero_v, phase, ui, noise_v, bin_v)
+    phase, ber = jittered_ber(phase, ber, sigma_t)
+    centre = int(np.flatnonzero(phase == eye_centre_phase_s(phase, ber, ber_target))[0])
+    if centre < half or centre + half >= phase.size:
+        raise ValueError("the UI about the eye's middle leaves the pulse's record")
+    return phase[centre - half:centre + half + 1], ber[centre - half:centre + half + 1]
 
 
 def eye_width_ui(phase_s, ber, ui_s=UI_S, ber_target=BER_TARGET):
@@ -187,5 +232,5 @@ def statistical_eye_width_ui(t_s, pulse_v, v_zero_v, ui_s=UI_S, noise_v=NOISE_V,
         main/post skew are not in a single pulse response);
       - the Gaussian tails extrapolated to 1e-12, far below anything a transistor run can count.
     """
-    phase, ber = bathtub(t_s, pulse_v, v_zero_v, ui_s, noise_v, jitter_s)
+    phase, ber = bathtub(t_s, pulse_v, v_zero_v, ui_s, noise_v, jitter_s, ber_target=ber_target)
     return eye_width_ui(phase, ber, ui_s, ber_target)

@@ -273,3 +273,90 @@ def test_replica_ports_and_the_cal_rep_deck():
     assert instance_nodes(deck, "xsrc ", "cal_sources")[0] == "irc_s"
     assert subckt_ports(os.path.join(ROOT, "benches", "cal_sources.sp"), "cal_sources")[0] == "irc"
     assert "Rcal rcal vss 100   ; board resistor" in deck
+
+
+# the idle bench on a stand-in whose supply and bench pins draw known currents
+
+IDLE_VDD = 1.2
+PIN_OHM = 1000          # each bench source stands in as its rail behind this resistor
+
+
+def idle_stand_ins(tmp_path, supply_ohm=1.2e6, up_ohm=12e6, down_ohm=6e6, rc_ohm=3e6,
+                   down_volts=0.0):
+    """A TEST STAND-IN for cal_rep and one for the bench sources, never the product: cal_rep's
+    supply draws vdd / supply_ohm, ical_up is fed from an inner 1.2 V through up_ohm (a pull-up
+    switch left on, which its supply does not see), ical_dn goes to an inner down_volts through
+    down_ohm and irc to rcal through rc_ohm; the sources are their rails behind PIN_OHM."""
+    ports = (" ".join(f"eu{i}" for i in range(16)) + " " + " ".join(f"ed{i}" for i in range(16))
+             + " half cal_on ical_up ical_dn irc rcal repup repdn vdd vss")
+    replica = tmp_path / "stand_in_cal_rep.sp"
+    replica.write_text("\n".join([
+        f".subckt cal_rep {ports}",
+        f"Rsupply vdd vss {supply_ohm:g}",
+        f"Vinner_up inner_up vss {IDLE_VDD:g}",
+        f"Rup inner_up ical_up {up_ohm:g}",
+        f"Vinner_down inner_down vss {down_volts:g}",
+        f"Rdown ical_dn inner_down {down_ohm:g}",
+        f"Rrc irc rcal {rc_ohm:g}",
+        ".ends cal_rep", ""]))
+    sources = tmp_path / "stand_in_cal_sources.sp"
+    sources.write_text("\n".join([
+        ".subckt cal_sources irc ical_up ical_dn vdd vss",
+        f"Rirc vdd irc {PIN_OHM}", f"Rdn vdd ical_dn {PIN_OHM}", f"Rup ical_up vss {PIN_OHM}",
+        ".ends cal_sources", ""]))
+    return {"spice/cal_rep.sp": replica, "benches/cal_sources.sp": sources}
+
+
+def run_idle_deck(tmp_path, stand_ins, drop=None):
+    """benches/cal_rep_idle.sp on the stand-ins (a line starting with drop left out); returns
+    the `name = value` lines that ngspice printed, and its log."""
+    lines = open(os.path.join(ROOT, "benches", "cal_rep_idle.sp")).read().splitlines()
+    out = [lines[0], f".param vdd={IDLE_VDD}"]
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)", line)
+        if match:
+            line = f".include {stand_ins[match[1]]}"
+        if drop and line.startswith(drop):
+            continue
+        out.append(line)
+    (tmp_path / "idle.sp").write_text("\n".join(out) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "idle.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)  # measured 0.03 s
+    log = run.stdout + run.stderr
+    return cal.read_figures(log), log
+
+
+def idle_answer(supply_ohm=1.2e6, up_ohm=12e6, down_ohm=6e6, rc_ohm=3e6, down_volts=0.0):
+    return {"cal_rep_idle_supply_ua": IDLE_VDD / supply_ohm * 1e6,
+            "cal_rep_idle_ical_up_ua": IDLE_VDD / (up_ohm + PIN_OHM) * 1e6,
+            "cal_rep_idle_ical_dn_ua": (IDLE_VDD - down_volts) / (down_ohm + PIN_OHM) * 1e6,
+            "cal_rep_idle_irc_ua": IDLE_VDD / (rc_ohm + PIN_OHM + 100) * 1e6,
+            "cal_rep_rcal_ua": IDLE_VDD / (rc_ohm + PIN_OHM + 100) * 1e6}
+
+
+@pytest.mark.parametrize("left_on", [None, "up", "down", "rc"])
+def test_idle_figure_is_the_largest_of_the_supply_and_each_bench_pin(tmp_path, left_on):
+    """Off: the supply's 1 uA is the largest, the pins reading 0.1, 0.2 and 0.4 uA. One path
+    left on at a time: that pin's current is the largest and the supply does not see it."""
+    ohm = {"up": {"up_ohm": 500.0}, "down": {"down_ohm": 200.0}, "rc": {"rc_ohm": 400.0}}
+    values = ohm.get(left_on, {})
+    figures, log = run_idle_deck(tmp_path, idle_stand_ins(tmp_path, **values))
+    answer = idle_answer(**values)
+    for name, value in answer.items():
+        assert cal.figure(figures, name) == pytest.approx(value, rel=1e-6), log[-2000:]
+    largest = {None: 1.0, "up": 800.0, "down": 1000.0, "rc": 1.2 / 1.5e3 * 1e6}[left_on]
+    assert cal.figure(figures, "cal_rep_idle_ua") == pytest.approx(largest, rel=1e-6)
+
+
+def test_idle_figure_takes_a_pin_current_that_flows_backwards_by_its_magnitude(tmp_path):
+    """ical_dn driven from an inner 2.4 V through 500 ohm: 800 uA out of the pin, read as -800."""
+    figures, _ = run_idle_deck(tmp_path, idle_stand_ins(tmp_path, down_ohm=500.0, down_volts=2.4))
+    assert cal.figure(figures, "cal_rep_idle_ical_dn_ua") == pytest.approx(-800.0, rel=1e-6)
+    assert cal.figure(figures, "cal_rep_idle_ua") == pytest.approx(800.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("drop", ["Vsense_up", "Vsense_dn", "Vsense_rc", "VDDR"])
+def test_idle_figure_with_a_sense_source_missing_is_not_printed(tmp_path, drop):
+    figures, log = run_idle_deck(tmp_path, idle_stand_ins(tmp_path), drop=drop)
+    assert "cal_rep_idle_ua" not in figures, log[-2000:]

@@ -348,7 +348,8 @@ def test_replica_instances_follow_cal_rep_s_ports(lines):
     rcal = instance(lines, "xcmp")[0]
     assert at["rcal"] == rcal and at["irc"] != rcal       # cal_cmp senses the pin, not the source
     if "xsrc" in " ".join(lines):
-        assert instance(lines, "xsrc")[0] == at["irc"] == "irc"
+        assert at["irc"] == "irc"                           # the source through its sense
+        assert instance(lines, "vsense_rc")[:3] == [instance(lines, "xsrc")[0], "irc", "0"]
         assert at["vdd"] == "vddr"                          # the replica's own supply
 
 
@@ -517,6 +518,92 @@ def test_search_must_try_both_sides_of_its_answer():
         lane.check_both_sides(codes, seen - {(0, 11, 0)})
     with pytest.raises(ValueError, match="mode 0"):
         lane.check_both_sides({"found_down": 12, "found_up": 12}, seen)
+
+
+# the bench pins' currents in run state
+
+def test_decision_deck_senses_each_bench_pin_as_a_calibration_drives_it():
+    """The sink pulls current out of ical_up, the sources push it into ical_dn and irc: each
+    0 V source reads that direction as positive, between the source's node and the replica's
+    pin, and its mean is read in the run window of the replica's supply current."""
+    lines = lane.decision_deck("high", [], [(145e-9, 0, 8, 1), (288e-9, 0, 4, 0)], 300e-9)
+    up, down, rc = instance(lines, "xsrc")[1], instance(lines, "xsrc")[2], instance(lines, "xsrc")[0]
+    at = dict(zip(cal_rep_ports(), instance(lines, "xrep")))
+    assert instance(lines, "vsense_up")[:3] == [at["ical_up"], up, "0"]
+    assert instance(lines, "vsense_dn")[:3] == [down, at["ical_dn"], "0"]
+    assert instance(lines, "vsense_rc")[:3] == [rc, at["irc"], "0"]
+    assert len({up, down, rc, at["ical_up"], at["ical_dn"], at["irc"]}) == 6
+    window = "from=400.0000n to=500.0000n"
+    for pin, source in (("ical_up", "vsense_up"), ("ical_dn", "vsense_dn"), ("irc", "vsense_rc")):
+        assert f".meas tran cal_rep_run_{pin}_ua avg par('i({source}) * 1e6') {window}" in lines
+    lines = lane.decision_deck("open", [], [(145e-9, 0, 8, 1)], 300e-9)
+    assert sum(l.startswith(".meas tran cal_rep_run_") for l in lines) == 4
+
+
+def run_log(supply=0.35, ical_up=0.012, ical_dn=-0.021, irc=0.004):
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
+    for name, value in (("cal_rep_run_ua", supply), ("cal_rep_run_ical_up_ua", ical_up),
+                        ("cal_rep_run_ical_dn_ua", ical_dn), ("cal_rep_run_irc_ua", irc)):
+        lines.append(f"{name:<20}=  {value:.6e} from=  3.3e-07 to=  3.5e-07")
+    return "\n".join(lines) + "\n"
+
+
+def test_run_currents_known_answer_each_part_apart():
+    r = lane.run_currents(run_log())
+    assert r == pytest.approx({"supply": 0.35, "ical_up": 0.012, "ical_dn": -0.021, "irc": 0.004})
+
+
+def test_run_currents_missing_or_garbled_figure_fails():
+    with pytest.raises(ValueError, match="cal_rep_run_ical_dn_ua is missing"):
+        lane.run_currents(run_log().replace("cal_rep_run_ical_dn_ua", "cal_rep_run_ical_dx_ua"))
+    with pytest.raises(ValueError, match="cal_rep_run_irc_ua is not a number"):
+        lane.run_currents(run_log().replace("4.000000e-03", "4.0000x0e-03"))
+    with pytest.raises(ValueError, match="cal_rep_run_ua is missing"):
+        lane.run_currents("")
+
+
+@pytest.mark.parametrize("worst", [0, 4])
+@pytest.mark.parametrize("part, value", [("supply", 0.9), ("ical_up", 5992.0),
+                                         ("ical_dn", 6004.0), ("irc", -2.5)])
+def test_run_current_totals_take_the_largest_magnitude_in_either_order(worst, part, value):
+    """One case, first or last, with one part far above the rest: that part's total and the
+    largest are its value; a part that flows backwards keeps its sign and counts by magnitude."""
+    runs = [{"supply": 0.3, "ical_up": 0.01, "ical_dn": 0.02, "irc": -0.004} for _ in range(5)]
+    runs[worst] = dict(runs[worst], **{part: value})
+    t = lane.run_current_totals(runs)
+    assert t[part] == pytest.approx(value)
+    assert t["largest"] == pytest.approx(abs(value))
+    for other in {"supply", "ical_up", "ical_dn", "irc"} - {part}:
+        assert t[other] == pytest.approx(runs[1 if worst == 0 else 0][other])
+
+
+def test_run_current_totals_of_nothing_or_a_part_missing_fails():
+    with pytest.raises(ValueError, match="no calibration"):
+        lane.run_current_totals([])
+    with pytest.raises(ValueError, match="irc"):
+        lane.run_current_totals([{"supply": 0.3, "ical_up": 0.01, "ical_dn": 0.02}])
+
+
+# the stretch row's figure beside the PRBS7 width
+
+@pytest.mark.parametrize("best", [0, 2])
+def test_statistical_width_figures_print_each_n_and_the_best_n_s_beside_its_prbs7_width(best):
+    eyes = {0: (0.60, 0.91), 1: (0.64, 0.94), 2: (0.55, 0.88)}
+    widths = {0: 0.71, 1: 0.78, 2: 0.83}
+    figures = lane.statistical_width_figures(eyes, widths, best, "9db")
+    assert figures[:6] == [("model_eye_n0_9db_ui", 0.91), ("model_eye_1e12_n0_9db_ui", 0.71),
+                           ("model_eye_n1_9db_ui", 0.94), ("model_eye_1e12_n1_9db_ui", 0.78),
+                           ("model_eye_n2_9db_ui", 0.88), ("model_eye_1e12_n2_9db_ui", 0.83)]
+    assert figures[6:] == [("model_eye_width_1e12_ui", widths[best]),
+                           ("model_eye_width_9db_ui", eyes[best][1])]
+
+
+def test_statistical_width_figures_refuse_unmatched_settings():
+    eyes = {0: (0.60, 0.91), 1: (0.64, 0.94)}
+    with pytest.raises(ValueError):
+        lane.statistical_width_figures(eyes, {0: 0.71}, 0, "9db")
+    with pytest.raises(ValueError):
+        lane.statistical_width_figures(eyes, {0: 0.71, 1: 0.78}, 2, "9db")
 
 
 # dcc in the lane deck

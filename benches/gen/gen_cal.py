@@ -100,8 +100,15 @@ def cal_rep_deck():
           ".meas dc cal_rep_ical_dn_ma_k16 find par('i(Vsense_dn) * 1e3') at=16",
           ".meas dc cal_rep_ical_up_ma_k16 find par('i(Vsense_up) * 1e3') at=16",
           "",
-          "* cal_on low: current from vdd into cal_rep, and into the board's rcal",
-          ".meas dc cal_rep_idle_ua find par('-i(VDDR) * 1e6') at=17",
+          "* cal_on low: current from vdd into cal_rep, through each bench pin (a pull-down switch",
+          "* left on passes the bench's 6 mA from VDDB, which VDDR does not see), the largest",
+          "* magnitude of the four, and the current into the board's rcal",
+          ".meas dc cal_rep_idle_supply_ua find par('-i(VDDR) * 1e6') at=17",
+          ".meas dc cal_rep_idle_ical_up_ua find par('i(Vsense_up) * 1e6') at=17",
+          ".meas dc cal_rep_idle_ical_dn_ua find par('i(Vsense_dn) * 1e6') at=17",
+          ".meas dc cal_rep_idle_irc_ua find par('i(Vsense_rc) * 1e6') at=17",
+          ".meas dc cal_rep_idle_ua param='max(max(abs(cal_rep_idle_supply_ua), abs(cal_rep_idle_ical_up_ua)), "
+          "max(abs(cal_rep_idle_ical_dn_ua), abs(cal_rep_idle_irc_ua)))'",
           ".meas dc cal_rep_ircal_run_ua find par('v(rcal) / 100 * 1e6') at=17"]
     L.append(".end")
     return "\n".join(L) + "\n"
