@@ -30,16 +30,16 @@ XMNX1 x db vss vss sg13_lv_nmos w=1.0u l=0.13u   ; about as strong as the series
 XMNX2 x enub vss vss sg13_lv_nmos w=0.5u l=0.13u   ; holds x low for a disabled slice
 
 * pull-down gate, y = !(!d & en_dn)
-XMPY1 y db vdd vdd sg13_lv_pmos w=1.0u l=0.13u   ; y rise into the ng inverter
+XMPY1 y db vdd vdd sg13_lv_pmos w=1.3u l=0.13u   ; y rise into the ng inverter
 XMPY2 y en_dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; holds y high for a disabled slice
-XMNY2 y db ny1 vss sg13_lv_nmos w=1.0u l=0.13u ng=2   ; series pair acts as 0.5 um, data device at the output
-XMNY1 ny1 en_dn vss vss sg13_lv_nmos w=1.0u l=0.13u ng=2   ; static enable at the rail, as XMNY2
+XMNY2 y db ny1 vss sg13_lv_nmos w=1.3u l=0.13u ng=2   ; series pair acts as 0.65 um, data device at the output
+XMNY1 ny1 en_dn vss vss sg13_lv_nmos w=1.3u l=0.13u ng=2   ; static enable at the rail, as XMNY2
 
 * leg gate drivers
 XMPG_P pg x vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=4  ; 24 fF of leg gate: 52 ps edges at slow
 XMPG_N pg x vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2  ; half the PMOS
-XMNG_P ng y vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2   ; 10 fF of leg gate
-XMNG_N ng y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2   ; half the PMOS
+XMNG_P ng y vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=2   ; 15 fF of leg gate and its lane
+XMNG_N ng y vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2   ; half the PMOS
 Cw_pg pg vss 3f   ; wire: about 15 um of Metal2 to the leg's PMOS gate
 Cw_ng ng vss 3f   ; wire: about 15 um of Metal2 to the leg's NMOS gate
 .ends predrv

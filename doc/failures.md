@@ -60,6 +60,12 @@ corner they came from, from schematic simulations unless an entry says extracted
   capacitance seen through their rppd dominates. Fix: a 1 um rppd and transistors no wider than
   the 15 % share needs; still 165 to 175 fF with 9 legs on (budget 150), 125 to 135 fF with
   11 on. Open: see the datasheet, Driver.
+- **Pre-driver resized for the rebalanced leg: ng's edges 61 ps at slow.** The final inverters
+  were scaled to the schematic leg's gates (pg 6/3 um for 24 fF, ng 3/1.5 um for 10 fF), which
+  gave 52 ps at slow with the schematic sst_out; the drawn leg's NMOS gate reaches its pin on a
+  Metal3 lane and loads ng with about 15 fF, and the predrv bench on the extracted sst_out read
+  61.2 / 57.3 ps (ng falling / rising) against 60 (make leaf-figures on 7e7c267). Fix: the ng
+  inverter 4/2 um and the y stage 1.3 um: 52.6 ps at slow (signoff sim of the predrv bench).
 - **Measurement deck traps.** With a .dc and an .ac in one batch deck only the last analysis's
   .meas ran; ir()/ii() of a source failed; .ac measures needed .save all. Fix: one .tran for
   every figure, vr()/vi() of the branch.
