@@ -10,8 +10,7 @@ finding has one row: the case that fails, its severity, the fix, the test or run
 it, and the latest result. Results of R1 to R14 are from schematic simulations, "CI" being
 ``signoff run signoff/lane.toml`` as ``.ci/run`` calls it in the run of commit 49bb238 on
 2026-12-20; "sim" is a single bench run with ``signoff sim CONFIG BENCH --corner CORNER``.
-R15 onwards name their runs in the row. R25 to R28 are not yet covered (the rebalanced leg and
-the repairs to the wiring measurement come with later work) and have no row yet.
+R15 onwards name their runs in the row.
 
 Severity: *high* breaks the link or a binding row at some corner; *medium* misstates a figure or
 leaves a failure unseen; *low* costs margin only.
@@ -313,6 +312,69 @@ leaves a failure unseen; *low* costs margin only.
        inverter test had passed the clock's flipped sign. bathtub_slow.png was not redrawn
        (its sweep's records were not at hand): its generator draws the footer, the committed
        plot names its generator and source commit only.
+   * - R25
+     - cal_rep's run-state row read only the replica's supply: with the pull-down switch XMSD
+       left on, the bench's 6 mA ran from the bench supply through ical_dn and the on legs to
+       vss (9498 uA against 3500 in the bench supply at tt) while cal_rep_idle_ua read 0.045 uA
+       and passed; 7.2 mW in run state that no energy row sees.
+     - medium
+     - 0 V sense sources in the bench pins ical_up, ical_dn and irc, in the idle bench of
+       signoff/cal_rep.toml and in the cal bench's run window; idle_current is the largest of
+       the replica's supply and the three pins, and the new row cal_replica_off in
+       signoff/lane.toml the same over the five calibrations; the fault
+       tests/faults/cal_rep_switch_dn_on.patch ties XMSD's gate to vdd in the drawn cell and its
+       schematic alike, so that LVS matches and only the row can see it.
+     - signoff/cal_rep.toml (idle bench, fault switch_dn_on); cal bench of signoff/lane.toml
+       (cal_replica_off); tests/test_cal.py and tests/test_lane.py on the decks and their readers.
+     - CI run of 7e7c267: idle_current 0.033 / 0.253 / 0.021 uA at tt / slow / fast, the fault
+       caught (5997 / 5996 / 6000 uA through ical_dn, single runs on a patched copy);
+       cal_replica_off 0.038 to 0.132 uA. XMSU and XMSR forced on (schematic runs on a copy):
+       about 5990 and 2999 uA, both caught.
+   * - R26
+     - The wiring and wired measurements were untested where rows read them: 10 of 39
+       mutations passed every test (the common path at the nearest leg, the worst over legs
+       taken as the least, FORCE_A halved, the maximum-to-target scale inverted, sides, counts
+       and directions swapped against stand-ins equal on every side, one leg's spread 0 by
+       construction).
+     - medium
+     - Test structures of two to three legs a side at unequal distances from the tap (a hand-
+       solvable rc netlist and GDS written with klayout.db); the worst over legs picked from
+       unequal values in both orders; stand-in drivers and replicas whose pull-up and pull-down,
+       sides and counts differ and whose resistance falls with the count; FORCE_A traced from
+       the mirrors of benches/cal_sources.sp and the 20/9 scale checked against the kit's cut
+       figures; a side with one leg fails instead of reading 0.
+     - tests/test_wiring.py (67 tests), tests/test_wired.py (36), tests/test_driver_decks.py.
+     - Mutations on copies outside the repository: 28 of wiring.py and 14 of wired.py, each
+       failing at least one test (pytest, 7e7c267).
+   * - R27
+     - wiring.py extracted the layout a second time, on a raster network of its own (a GDS
+       record reader among its 1,450 lines), and the rows took its figures, not those of
+       signoff's rc netlist of the same GDS.
+     - medium
+     - The leg, match and common-path rows are reduced from signoff's rc netlist of sst_out;
+       the common path is the largest transfer resistance between two legs of a side. The
+       script keeps only the current per cut and per um of wire and rppd at the
+       electromigration case, with the GDS read by klayout.db (pinned in requirements.txt).
+       Counted this way each leg holds the rppd heads' contacts (postsim=1 on the extracted
+       rppd leaves them to the extraction), which the network of its own had left out: the
+       layout before the rebalance reads 13.94 ohm, against its 9.84.
+     - wiring bench of signoff/sst_out.toml at every corner; tests/test_wiring.py.
+     - CI run of 7e7c267: leg_wiring 14.11 ohm against 11 (open in signoff/pending, three
+       layouts recorded), leg_match 0.49 ohm, common_path 0.42 ohm, electromigration 0.631 to
+       0.899.
+   * - R28
+     - The statistical eye's bathtub was scanned from the main cursor - UI/2 to + UI/2, about the
+       pulse's peak, where the eye over the 9 dB channel opens before the peak: the stretch
+       row's 1e-12 width was cut.
+     - low
+     - model/stateye.py finds the eye's middle (the widest run of phases at the lowest BER, as
+       the PRBS7 scan does) over +/- 1 UI and keeps the UI centred on it; the blocks bench prints
+       the 1e-12 width for each N beside the PRBS7 width.
+     - tests/test_model_stateye.py (an open lobe 0.35 UI before and after the peak: 0.816 UI,
+       against 0.559 with the old span); stretch row in the blocks bench.
+     - CI run of 7e7c267, 9 dB channel at the best N by eye height: 1e-12 width 0.773 / 0.789 /
+       0.794 UI at tt / slow / fast beside PRBS7 widths of 0.891 / 0.953 / 0.906 UI; by the
+       1e-12 width alone N 2 is best at tt (0.838 UI).
    * - R29
      - The wired bench's replica decks hit a singular matrix under KLU (a gate fragment of the
        extracted legs), gmin and source stepping failed and ngspice fell back to a transient

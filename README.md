@@ -13,18 +13,20 @@ State: every block is on transistors or in synthesisable RTL. The output stage s
 replica cal_rep are drawn (Magic, from the kit's device generators) from one leg, drawn once, so
 that the replica carries exactly the driver's leg and via stacks; both are DRC-clean,
 LVS-matched and extracted back into every bench that carries them; the other blocks are
-schematics. The calibration (replica cal_rep, comparator cal_cmp, the search in tx_cal) finds the
-slice counts at each corner, also with the drawn wiring's resistance in replica and driver
-alike; the lane carries PRBS7 through pads and the 6 dB channel at tt, slow and fast on the
-counts and de-emphasis that the logic found; the link model (pulse responses from the
-transistor driver, peak-distortion and statistical eyes) agrees with the lane's eye within 4 %
-in height and 0.04 UI in width; the logic goes through the kit's stock OpenROAD flow with no
-violation and positive slack at its slow and fast corners. A duty-cycle correction loop (dcc,
-the reference design's loop as a mode, control bit 2) trims clkbuf so that the clock's two
-halves match: with a 40 or 60 % clock it leaves at most 0.31 % of duty error at every corner and
-both ends of temperature and supply (schematic). Open: sst_out's pad-node
-capacitance, over its 150 fF budget at tt and fast since the leg was re-drawn for the kit's
-current densities (Design failures, sst_out layout). signoff/pending lists every open item.
+schematics. The leg puts 76 % of its 548 ohm in its rppd and the rest in its transistors, which
+keeps its off legs' drains and its gates small. The calibration (replica cal_rep, comparator
+cal_cmp, the search in tx_cal) finds the slice counts at each corner, also with the drawn wiring's
+resistance in replica and driver alike; the lane carries PRBS7 through pads and the 6 dB channel
+at tt, slow and fast on the counts and de-emphasis that the logic found; the link model (pulse
+responses from the transistor driver, peak-distortion and statistical eyes) agrees with the
+lane's eye within 4.1 % in height and 0.05 UI in width; the logic goes through the kit's stock
+OpenROAD flow with no violation and positive slack at its slow and fast corners. A duty-cycle
+correction loop (dcc, the reference design's loop as a mode, control bit 2) trims clkbuf so that
+the clock's two halves match: with a 40 or 60 % clock it leaves at most 0.31 % of duty error at
+every corner and both ends of temperature and supply (schematic). Open: sst_out's pad-node
+capacitance at fast (154.4 fF against 150) and its leg wiring (14.11 ohm against 11, counted
+with the rppd heads' contacts since the wiring rows read signoff's rc extraction). signoff/pending
+lists every open item.
 
 ## Block diagram
 
@@ -55,90 +57,97 @@ current densities (Design failures, sst_out layout). signoff/pending lists every
 "Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
 and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
 signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
-estimated wire loads. "CI" is the CI run of commit 49b1ca5 on 2026-12-22, on a clean clone with
-an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 569 pytest tests
+estimated wire loads. "CI" is the CI run of commit 7e7c267 on 2026-12-22, on a clean clone with
+an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 658 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-2410 s wall and 15618 CPU s on 8 cores, with two runs of dcc's make targets beside it on two to
-five of them for its last 25 minutes. Its verdicts: cal_rep SIGNOFF PASS; lane SIGNOFF PASS, 39 of
-39 rows met and 5 of 5 faults caught; sst_out SIGNOFF OPEN, every row met but the pending
-pad capacitance. Against the CI run of 713d72d, the figures that moved are the lane's (clkbuf's
-trim stage added 138 to 217 ps of clock delay and its converters' current: the eyes by 0.3 to
-1.7 mV and one step of width, the data path's energy by 0.13 to 0.19 pJ/bit), the flow's slack
-(nine more flops for the dcc step) and the CPU figures; the rest printed the same digits, and
-the dcc rows are new. Each bench's CPU read about half that of the CI run of 713d72d, whose
-machine ran its 8 cores full (the 2-core run of 1c029a4 read the same halves).
+2247 s wall and 14767 CPU s on 8 cores. Its verdicts: cal_rep SIGNOFF PASS (its fault caught);
+lane SIGNOFF PASS, 40 of 40 rows met and 5 of 5 faults caught; sst_out SIGNOFF OPEN, every row
+met but the two pending ones, the pad capacitance at fast and the leg wiring. The wiring rows
+are reduced by benches/wiring.py from the rc netlist that signoff extracts from the drawn
+sst_out, at the kit's target figures (their 20/9 figures are the same times 20/9). Signoff
+gives no current-density figure, so the electromigration rows of sst_out and cal_rep come from
+the project's own script, which reads the GDS with klayout.db and spreads each leg's simulated
+DC current over the drawn wires and cuts. The kit gives its current-density limits for 11 years
+at 105 C with no derating, so the IP's 125 C end is not covered by them.
 The counts are those that tx_cal found in Icarus on the replica table of the corner's cal_rep
 and cal_cmp decks; N is the de-emphasis that gave the model's largest 6 dB inner eye at those
 counts.
 
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 13 / 13, N 1 | 10 / 10, N 0 | extracted + RTL | CI, lane bench |
+| counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 13 / 13, N 1 | 9 / 10, N 0 | extracted + RTL | CI, lane bench |
+| counts found at the crossed corners and in the mismatch samples | 8..16 | 11 / 11 in all 8 samples | see Crossed corners | | extracted + RTL | CI, blocks bench; make crossed |
 | PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | extracted | CI, lane bench |
 | bits compared | >= 127 | 127 | 127 | 127 | extracted | CI, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 628.2 mV | 583.2 mV | 646.3 mV | extracted | CI, lane bench |
-| far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.891 UI | 0.922 UI | extracted | CI, lane bench |
-| model eye height, error against the lane's | <= 20 % | 635.4 mV, 1.14 % | 606.8 mV, 4.03 % | 660.1 mV, 2.15 % | model on extracted pulses | CI, lane bench |
-| model eye width beside the lane's | printed | 0.953 UI | 0.938 UI | 0.906 UI | model on extracted pulses | CI, lane bench |
-| energy per bit at tt (parts below) | <= 10 pJ/bit | 6.61 | - | - | extracted | CI, lane bench |
+| far-end inner eye height | >= 200 mV at slow | 632.4 mV | 578.6 mV | 641.3 mV | extracted | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.906 UI | 0.922 UI | extracted | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 641.5 mV, 1.44 % | 602.0 mV, 4.03 % | 655.3 mV, 2.18 % | model on extracted pulses | CI, lane bench |
+| model eye width beside the lane's | printed | 0.969 UI | 0.953 UI | 0.922 UI | model on extracted pulses | CI, lane bench |
+| energy per bit at tt (parts below) | <= 10 pJ/bit | 5.90 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
-| - clock buffer (with its trim stage), divider, serialisers, retiming, muxes (budget 1.0) | | 1.569 | | | extracted | CI, lane bench |
-| - pre-drivers (budget 1.33) | | 1.387 | | | extracted | CI, lane bench |
-| - SST legs, with the load current (budget 4.2) | | 2.690 | | | extracted | CI, lane bench |
+| - clock buffer (with its trim stage), divider, serialisers, retiming, muxes (budget 1.0) | | 1.523 | | | extracted | CI, lane bench |
+| - pre-drivers (budget 1.33) | | 0.911 | | | extracted | CI, lane bench |
+| - SST legs, with the load current (budget 4.2) | | 2.505 | | | extracted | CI, lane bench |
 | - dcc, on (budget 0.15) | | 0.042 | 0.031 | 0.057 | schematic | CI, lane bench |
 | - rest of tx_logic in run state, calibration blocks idle | | 0.813 | | | schematic + extracted cal_rep | CI, lane bench |
-| energy of the data path (all but the rest of the logic) | printed | 5.80 | 5.25 | 5.99 | extracted | CI, lane bench |
-| output impedance at the counts found, each side high and low | 45..55 ohm | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | extracted | CI, blocks bench |
-| the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.17..50.55 ohm | - | - | extracted | CI, blocks bench |
-| output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.42..51.67 ohm (Ku = Kd = 11) | 49.91..50.64 ohm (13 / 13) | 49.38..50.56 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
-| the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | 48.91..49.24 ohm (12 / 12) | 48.63..51.61 ohm (13 / 14) | 47.98..51.49 ohm (10 / 11) | extracted with resistance | CI, wired bench |
-| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 13 minutes | 197 s | 189 s | 232 s | extracted with resistance | CI, wired bench |
-| driver less replica at the counts found, largest | <= 1 ohm | 0.089 ohm (0.196 at x 20/9) | 0.093 ohm (0.207) | 0.086 ohm (0.190) | extracted with resistance | CI, wired bench |
-| differential return loss at 1.5 GHz with the pad | >= 14 dB | 20.59 dB | 21.66 dB | 20.10 dB | extracted | CI, blocks bench |
-| largest de-emphasis | >= 6 dB | 20.79 dB (N = 5 of 11) | 22.22 dB (N = 6 of 13) | 13.96 dB (N = 4 of 10) | extracted | CI, blocks bench |
-| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.039 dB | 0.068 dB | 0.022 dB | extracted | CI, blocks bench |
-| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 635.4 mV, 0.953 UI (N 1) | 606.8 mV, 0.938 UI (N 1) | 660.1 mV, 0.906 UI (N 0) | model on extracted pulses | CI, blocks bench |
-| model 1e-12 eye width, 9 dB channel (stretch) | >= 0.3 UI | 0.756 UI | 0.777 UI | 0.749 UI | model on extracted pulses | CI, blocks bench |
-| leg wiring, largest; spread between legs; common path (sst_out) | <= 11, 1, 0.5 ohm | 9.84, 0.33, 0.39 ohm (17.61, 0.39, 0.45 at the kit's maximum figures) | the same | the same | extracted layout (own network) | CI, wiring bench of sst_out.toml |
-| electromigration, worst ratio to the kit's limit (sst_out; post leg current) | <= 1 | 0.712 (post leg 1.71 mA) | 0.616 (1.48 mA) | 0.820 (1.97 mA) | extracted layout at the simulated currents | CI, wiring bench |
-| electromigration, worst ratio (cal_rep: 6 mA and 3 mA paths) | <= 1 | 0.338 | 0.338 | 0.338 | extracted layout | CI, cal_rep.toml |
-| sst_out pad-node capacitance, worse side, calibrated count on (open) | <= 150 fF | 186.9 fF (11 on) | 139.2 fF (13 on; 166.4 with 12 on in CI) | 208.6 fF (10 on) | extracted with resistance | CI, pad bench of sst_out.toml; slow with 13 on: sim of 95855e6 |
-| sst_out, cal_rep: DRC errors, LVS, area | 0, match | 0, match (both); sst_out 6690 um2, cal_rep 10508 um2 | | | layout | CI, sst_out.toml, cal_rep.toml |
-| calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 41 (1 within 2 mV, not judged) | 0 of 43 (1 within 2 mV) | extracted + RTL | CI, cal bench |
+| energy of the data path (all but the rest of the logic) | printed | 5.09 | 4.50 | 5.17 | extracted | CI, lane bench |
+| output impedance at the counts found, each side high and low | 45..55 ohm | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | extracted | CI, blocks bench |
+| the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.42..51.33 ohm | - | - | extracted | CI, blocks bench |
+| output impedance over the pad's voltage, driving high at VDD/4, VDD/2, 3 VDD/4 (either side) | printed | 56.1, 52.5, 50.5 ohm | 60.9, 54.0, 50.5 ohm | 55.2, 53.5, 52.3 ohm | extracted | CI, blocks bench |
+| the same, driving low | printed | 51.1, 56.1, 69.0 ohm | 52.7, 64.4, 100.5 ohm | 48.9, 51.6, 57.1 ohm | extracted | CI, blocks bench |
+| output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.71..52.49 ohm (Ku = Kd = 11) | 51.55..54.05 ohm (13 / 13) | 48.37..50.35 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
+| the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | 49.08..49.94 ohm (12 / 12) | 49.31..51.71 ohm (14 / 14) | 50.40..52.60 ohm (10 / 10) | extracted with resistance | CI, wired bench |
+| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 13 minutes | 140 s | 142 s | 164 s | extracted with resistance | CI, wired bench |
+| driver less replica at the counts found, largest | <= 1 ohm | 0.091 ohm | 0.098 ohm | 0.085 ohm | extracted with resistance | CI, wired bench |
+| differential return loss at 1.5 GHz with the pad | >= 14 dB | 21.39 dB | 21.76 dB | 20.95 dB | extracted | CI, blocks bench |
+| largest de-emphasis | >= 6 dB | 20.68 dB (N = 5 of 11) | 21.99 dB (N = 6 of 13) | 16.07 dB (N = 4, Ku 9) | extracted | CI, blocks bench |
+| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.143 dB | 0.287 dB | 0.092 dB | extracted | CI, blocks bench |
+| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 641.5 mV, 0.969 UI (N 1) | 602.0 mV, 0.953 UI (N 1) | 655.3 mV, 0.922 UI (N 0) | model on extracted pulses | CI, blocks bench |
+| model 1e-12 eye width, 9 dB channel (stretch; bathtub centred on the eye) | >= 0.3 UI | 0.773 UI (N 1) | 0.789 UI (N 2) | 0.794 UI (N 1) | model on extracted pulses | CI, blocks bench |
+| model PRBS7 eye width beside it, 9 dB channel | printed | 0.891 UI | 0.953 UI | 0.906 UI | model on extracted pulses | CI, blocks bench |
+| leg wiring, largest (open); spread between legs; common path (sst_out) | <= 11, 1, 0.5 ohm | 14.11, 0.49, 0.42 ohm (31.36, 1.10, 0.93 at 20/9) | the same | the same | signoff's rc extraction, reduced by benches/wiring.py | CI, wiring bench of sst_out.toml |
+| electromigration, worst ratio to the kit's limit (sst_out; post leg current) | <= 1 | 0.774 (post leg 1.69 mA) | 0.631 (1.43 mA) | 0.899 (1.99 mA) | drawn geometry at the simulated currents (project's script) | CI, wiring bench |
+| electromigration, worst ratio (cal_rep: 6 mA and 3 mA paths) | <= 1 | 0.338 | 0.338 | 0.339 | drawn geometry (project's script) | CI, cal_rep.toml |
+| sst_out pad-node capacitance, worse side, calibrated count on (open at fast) | <= 150 fF | 144.2 fF (11 on) | 120.6 fF (13 on) | 154.4 fF (10 on) | extracted with resistance | CI, pad bench of sst_out.toml |
+| sst_out, cal_rep: DRC errors, LVS, area | 0, match | 0, match (both); sst_out 6248 um2, cal_rep 10041 um2 | | | layout | CI, sst_out.toml, cal_rep.toml |
+| calibrations on transistors: decisions against the replica's sign, wrong | 0 | 0 of 44 | 0 of 42 | 0 of 44 | extracted + RTL | CI, cal bench |
 | rcal open and shorted flagged by cal_fail | both | both | both | both | extracted + RTL | CI, cal bench |
 | current into rcal in run state, after calibration | <= 10 uA | 0.005 uA | 0.041 uA | 0.001 uA | extracted | CI, cal bench |
-| cal_rep's supply and rcal currents with cal_on low | <= 10 uA each | 0.043 uA, 0.005 uA | 0.336 uA, 0.040 uA | 0.034 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
+| replica's run state after calibration: largest of its supply and the bench pins ical_up, ical_dn, irc (design review R25) | <= 10 uA | 0.062 uA | 0.132 uA | 0.038 uA | extracted | CI, cal bench |
+| cal_rep with cal_on low: largest of its supply and bench pins; rcal current | <= 10 uA each | 0.033 uA, 0.005 uA | 0.253 uA, 0.040 uA | 0.021 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
 | dcc: residual duty error of ck - ckb with 40 and 60 % in, worst of both ends of temperature and supply | <= 0.5 % | 0.11 % | 0.12 % | 0.31 % | schematic | CI, dcc bench |
 | dcc: the same residual at each corner's own temperature and supply | <= 0.5 % | 0.11 % | 0.07 % | 0.18 % | schematic | CI, dcc bench |
-| dcc: settling from dcc_en, the same | <= 200 ns | 20 ns | 53 ns | 33 ns | schematic | CI, dcc bench |
-| dcc: trim's headroom to the nearer end of its range, the same | >= 5 % | 46 % | 42 % | 40 % | schematic | CI, dcc bench |
+| dcc: settling from dcc_en, worst of both ends | <= 200 ns | 20 ns | 53 ns | 33 ns | schematic | CI, dcc bench |
+| dcc: trim's headroom to the nearer end of its range, worst of both ends | >= 5 % | 46 % | 42 % | 40 % | schematic | CI, dcc bench |
 | dcc: phase margin of the opened loop, both ends of temperature and supply | >= 45 degrees | - | 57.2 degrees | 58.3 degrees | schematic | CI, dcc_loop bench |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0 of 80430, 9 (32 cases, 8 of them dcc's), 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 589 s | 533 s | 706 s | extracted | CI, lane bench (two decks of make dcc-sweep ran beside it) |
-| dcc's short run before the lane deck, CPU time | printed | 45 s | 38 s | 50 s | schematic | CI, lane bench |
-| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 313 CPU minutes, 2837 s wall on 8 cores; the lane bench at tt 2822 CPU s | - | - | | CI (.ci/run's last lines) |
+| lane simulation, CPU time (design review R9) | printed | 556 s | 470 s | 638 s | extracted | CI, lane bench |
+| dcc's short run before the lane deck, CPU time | printed | 35 s | 30 s | 36 s | schematic | CI, lane bench |
+| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 246 CPU minutes, 2247 s wall on 8 cores; the lane bench at tt 1668 CPU s | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.259 ns (1.08 V, 125 C) | 1.676 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.305 ns | 0.100 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
-| faults planted and caught | all | lane: 3 of 3 (post_wrong_side, cal_cmp_mode1_swapped, tx_cal_wrong_way); sst_out: 1 of 1 (strap_missing) | | | | CI, faults |
+| faults planted and caught | all | lane: 5 of 5 (post_wrong_side, cal_cmp_mode1_swapped, tx_cal_wrong_way, dcc_rail_ignored, dcc_detector_swapped); sst_out: 1 of 1 (strap_missing); cal_rep: 1 of 1 (switch_dn_on) | | | | CI, faults |
 
-What the output stage and replica drawn for resistance and current density moved, against the
-layout before them (the CI run of 46f6e3c, whose replica was a schematic):
+What the rebalanced leg moved, against the leg with 86 % in its rppd (the CI run of 49b1ca5):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| counts found | 11 -> 11 | 12 -> 13 | 10 -> 10 |
-| far-end inner eye height | 629.1 -> 627.9 mV | 574.9 -> 584.9 mV | 643.3 -> 645.7 mV |
-| far-end inner eye width | 0.953 -> 0.938 UI | 0.922 -> 0.906 UI | 0.922 -> 0.922 UI |
-| output impedance (capacitance-only extraction) | 50.07..50.21 -> 50.12..50.28 ohm | 52.14..52.36 -> 48.76..49.39 ohm | 48.85..49.73 -> 48.00..49.08 ohm |
-| differential return loss at 1.5 GHz | 21.74 -> 20.59 dB | 21.78 -> 21.66 dB | 21.27 -> 20.10 dB |
-| pad-node capacitance at the calibrated count | 151.9 -> 186.9 fF | 133.6 -> 139.2 fF (13 on) | 171.6 -> 208.6 fF |
-| energy per bit at tt | 6.452 -> 6.429 pJ | | |
+| counts found Ku / Kd | 11 / 11 -> 11 / 11 | 13 / 13 -> 13 / 13 | 10 / 10 -> 9 / 10 |
+| far-end inner eye height | 628.2 -> 632.4 mV | 583.2 -> 578.6 mV | 646.3 -> 641.3 mV |
+| far-end inner eye width | 0.953 -> 0.953 UI | 0.891 -> 0.906 UI | 0.922 -> 0.922 UI |
+| output impedance (capacitance-only extraction) | 50.12..50.28 -> 50.46..51.04 ohm | 48.76..49.39 -> 50.43..52.74 ohm | 48.00..49.08 -> 48.78..52.35 ohm |
+| largest de-emphasis error | 0.039 -> 0.143 dB | 0.068 -> 0.287 dB | 0.022 -> 0.092 dB |
+| differential return loss at 1.5 GHz | 20.59 -> 21.39 dB | 21.66 -> 21.76 dB | 20.10 -> 20.95 dB |
+| pad-node capacitance at the calibrated count | 186.9 -> 144.2 fF | 139.2 -> 120.6 fF | 208.6 -> 154.4 fF |
+| energy per bit at tt, pre-drivers' part | 6.61 -> 5.90, 1.387 -> 0.911 pJ | | |
 
-At slow the leg reads 630 / 635 ohm (it read 621), so the search takes 13 legs, which brings the
-impedance down from 52.4 to 49.4 ohm. The output impedance in lane.toml is still measured on a
-capacitance-only extraction; the wired rows of sst_out.toml carry the resistance.
+The transistors now carry 24 % of the leg, so the leg is less linear: driving low, each side's
+impedance rises from 51 ohm at VDD/4 (its operating point) to 69 ohm at 3 VDD/4 at tt and to 100
+ohm at slow, and the de-emphasis error grows to 0.29 dB at slow, inside its 0.5 dB. The pad node
+falls by 43 to 54 fF and the pre-drivers' energy by a third; the Design notes (Driver) give the
+trade against the rppd's share.
 
 The energy counts every supply of the IP in run state, through the compared bits: the gearbox's
 cells, the clock buffer and data path, the pre-drivers, the legs with their share of the load's
@@ -160,9 +169,9 @@ Crossed corners; the design-review findings and their tests in the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 
-Run the lane at typical on transistors and print its figures (about 47 CPU minutes: the
-replica and three to four pulse decks, then the lane deck, 18 CPU minutes, and beside them the
-logic's energy, 24; lane bench at tt in the CI run of 713d72d):
+Run the lane at typical on transistors and print its figures (about 28 CPU minutes: the
+replica and the pulse decks, then the lane deck, 9 CPU minutes, and beside them the logic's
+energy, 14; lane bench at tt in the CI run of 7e7c267):
 
     make lane
 
@@ -171,23 +180,22 @@ pytest, then `signoff run` on every configuration in signoff/):
 
     make test
 
-Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest from requirements.txt). CI is
-`.ci/run`, which installs what it uses, calls `make test` and prints signoff/pending at the end;
-its last lines are its total CPU and wall time. On this machine's 8 cores it took 40 minutes
-(CI run of 49b1ca5: 2410 s wall, 260 CPU minutes, with dcc's sweeps beside it for its last 25
-minutes; the lane's rows 1715 s of it, the faults' reruns 333 s), against 47 minutes and 313 CPU
-minutes in the CI run of 713d72d, before dcc, on a machine whose 8 cores ran full, and 96 minutes
-before the benches were trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) commit
-1c029a4, before dcc, passed alike in 91 minutes (5465 s wall, 9565 CPU s). The 8-core run is
-still over its 30-minute aim, and its CPU over the budget of 3 CPU hours (signoff/pending;
-Benches, CPU); dcc added about 2300 CPU s of rows and three runs of its fault.
+Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest and klayout from
+requirements.txt). CI is `.ci/run`, which installs what it uses, calls `make test` and prints
+signoff/pending at the end; its last lines are its total CPU and wall time. On this machine's 8
+cores it took 37 minutes (CI run of 7e7c267: 2247 s wall, 246 CPU minutes), against 40 minutes
+and 260 CPU minutes in the CI run of 49b1ca5, with dcc's sweeps beside it, and 96 minutes before
+the benches were trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) commit 1c029a4,
+before dcc, passed alike in 91 minutes (5465 s wall, 9565 CPU s); the present tree has not been
+run on 2 cores. The 8-core run is still over its 30-minute aim, and its CPU over the budget of 3
+CPU hours (signoff/pending; Benches, CPU).
 
 Longer runs, outside CI, whose results are recorded: `make crossed` (every block's bench at
 the crossed corners, recorded in Crossed corners), the sweeps of sweeps.mk (`make
 sweep-deemphasis`, `sweep-rate`, `sweep-mismatch`, `sweep-bathtub`, recorded in Sweeps), `make
 cal-tables` (the logic bench's replica tables from the transistor decks), `make leaf-figures`
 (the clkbuf, predrv and sst_leg decks at every corner, whose figures the datasheet quotes and no
-row reads), `make dcc-sweep`, `dcc-start`, `dcc-span` and `dcc-plot` (the dcc loop at 45, 50 and
+row reads), `make leg-share` (the leg's trade against its rppd's share, recorded in Design notes), `make dcc-sweep`, `dcc-start`, `dcc-span` and `dcc-plot` (the dcc loop at 45, 50 and
 55 % in, also at the crossed corners, from both extremes of its control, its trim's span, and the
 settling plot; recorded in Sweeps), `make lane-duty` (the lane at slow with a 45 % clock, dcc on
 and off; recorded in Benches), and the plots' targets.
@@ -209,8 +217,9 @@ and off; recorded in Benches), and the plots' targets.
   map, synchronisers) and their synthesis.
 - benches/: the leaf benches, the calibration decks, the driver's near-end decks (generated by
   driver_decks.py), the lane and word decks, the channel, the bench script lane.py, the logic
-  bench logic.py, the measurement code measure.py, the drawn wiring's network (wiring.py) and
-  the calibration with that wiring (wired.py); benches/gen/ generates the longer decks.
+  bench logic.py, the measurement code measure.py, the drawn wiring's resistance from signoff's
+  rc netlist and its current density from the GDS (wiring.py) and the calibration with that wiring
+  (wired.py); benches/gen/ generates the longer decks.
 - flow/: tx_logic through the kit's stock OpenROAD flow (config.mk, the SDC, the run script and
   the routed timing at each corner); `make flow` runs it in about 5 minutes.
 - layout/: the leg drawn once (leg.tcl), the layout scripts of sst_out and cal_rep that place it

@@ -18,17 +18,43 @@ Kept: the slice-split SST driver whose one array gives both the impedance (the n
 enabled slices) and the 2-tap de-emphasis (main/post split). Changed: 16 slices a side, not 32,
 and separate pull-up and pull-down counts (Ku, Kd), because at 1.2 V the PMOS and NMOS move
 apart over corners; the slice-ratio value is then -20 lg(1 - N/Ku - N/Kd) (design review R4).
-- Leg: rppd w = 1 um, l = 1.57 um (473 ohm at tt, of which 70 ohm are the two contact heads),
-  NMOS 9.6 um (8 fingers), PMOS 26.4 um (12 fingers), 550 ohm a leg at tt with 86 % in the
-  rppd (sst_leg bench, tt). The 1 um rppd is the one the replica copies, so its width error
-  cancels in calibration; a wider one adds about 0.7 fF a leg on the pad.
-- Counts the calibration needs (sst_leg bench, leg resistance / 50 ohm): 11.0 at tt, 12.4
-  at slow, 9.8 at fast; the search finds 11, 12 and 10 (blocks bench). The architecture
-  estimated about 14 at slow and 9 at fast; the rppd carries more of the leg here (86 % at tt),
-  so the counts spread less. All stay inside 8..16.
+- Leg: rppd 2.8 x 4.26 um (419 ohm at tt with its two heads), NMOS 6.16 um (14 fingers of
+  0.44 um), PMOS 15.72 um (12 fingers of 1.31 um): 548 ohm a leg at tt, pull-up and pull-down
+  matched at the operating point (the pad at 3 VDD/4 and VDD/4), with 76 % in the rppd. The
+  rppd is the one the replica copies, so its width error cancels in calibration.
+- Why 76 %. The leg was first sized with 86 % in the rppd, which kept the counts' spread small
+  (11 / 12.7 / 9.8 needed at tt / slow / fast) but made the transistors wide: their drains on
+  the off legs were most of the pad node and their gates the pre-drivers' load. The leg was
+  rebalanced toward its transistors. The trade, on schematic legs matched at 548 ohm at tt
+  (`make leg-share`, run of 7e7c267; leg_share bench, three corners), with an off leg's capacitance
+  at the pad and its gates' at 1.5 GHz at tt:
+
+  | rppd share at tt | NMOS / PMOS | pull-down counts needed tt / slow / fast | pull-down at VDD/2 over VDD/4, tt / slow | off leg at the pad | PMOS / NMOS gate |
+  |---|---|---|---|---|---|
+  | 86.0 % (before) | 12 x 0.80 / 12 x 2.20 um | 11.0 / 12.7 / 9.8 | +0.8 / +1.6 % | 20.5 fF | 52.4 / 20.0 fF |
+  | 78.6 % | 14 x 0.48 / 12 x 1.44 um | 11.0 / 13.0 / 9.7 | +2.5 / +4.9 % | 14.3 fF | 29.2 / 11.9 fF |
+  | 77.6 % | 14 x 0.46 / 12 x 1.37 um | 11.0 / 13.1 / 9.6 | +2.8 / +5.5 % | 13.7 fF | 27.4 / 11.3 fF |
+  | 76.4 % (chosen) | 14 x 0.44 / 12 x 1.31 um | 11.0 / 13.1 / 9.6 | +3.2 / +6.3 % | 13.2 fF | 25.7 / 10.6 fF |
+  | 75.1 % | 14 x 0.42 / 12 x 1.24 um | 11.0 / 13.2 / 9.6 | +3.7 / +7.3 % | 12.6 fF | 23.9 / 10.0 fF |
+  | 73.7 % | 14 x 0.40 / 12 x 1.17 um | 11.0 / 13.2 / 9.6 | +4.3 / +8.4 % | 12.0 fF | 22.2 / 9.3 fF |
+
+  The counts stay inside 8..16 with margin at every share, so the choice is set by the pad node
+  against linearity and by the kit's current densities. Fourteen NMOS fingers are the fewest
+  at which a strip with one contact stays under 0.3 mA at the largest leg current (about 1.9 mA,
+  two fingers' share, 0.27 mA), and fingers under 0.64 um hold only one contact, so the NMOS is
+  14 x 0.44 um; 76 % is where it lands. The drawn leg (extracted) reads 547.8 / 643.5 / 466.7
+  ohm pulling up and 548.2 / 658.1 / 480.7 ohm pulling down at tt / slow / fast (sst_leg bench),
+  and its off legs give 21.1 fF a leg at the pad with their wiring and share of the bus, against
+  30.5 fF before (leg_share bench, the block's own leg 0, extracted). The calibration finds
+  11 / 11, 13 / 13 and 9 / 10 (Ku / Kd) on the replica tables at tt / slow / fast (make
+  cal-tables); the price is the pull-down's nonlinearity, printed by the blocks bench as each
+  side's impedance at VDD/4, VDD/2 and 3 VDD/4.
 - Pre-driver: d = sel ? !post : main by two equal tri-state inverters (m and pb), then NOR2 and
-  NAND2 with the enables, then inverters of 10/5 um (pg) and 4.8/2.4 um (ng); main/post skew
-  0.5 ps (predrv bench).
+  NAND2 with the enables, then inverters of 6/3 um (pg) and 4/2 um (ng), resized with the leg:
+  53 / 38 / 29 ps edges at slow / tt / fast into the drawn leg's gates, main/post skew 0.3 ps,
+  3.8 fF on m (predrv bench with the extracted sst_out, signoff sim at each corner). The ng
+  inverter first had 3/1.5 um, sized on the schematic leg's 10 fF of NMOS gate: the drawn leg's
+  NMOS gate reaches its pin on a Metal3 lane, 15 fF in all, and ng's edges read 61 ps at slow.
 
 ## Clock path (sec. 2.1, 2.2)
 Kept: the AC-coupled CMOS input with a feedback resistor that biases the first inverter at its
@@ -96,37 +122,34 @@ to 159 fF a side with 11 legs on (sst_leg bench), and the near-end return loss i
 21.3 dB at tt / slow / fast at the counts the calibration found, 11 / 12 / 10 (CI run of
 8c92043, blocks bench, extracted), against the 14 dB limit.
 
-## Output stage layout (layout/sst_out.tcl)
-sst_out is drawn by one Magic script from the kit's device generators; `make layout` builds it
-from source (build/gds, not committed) and layout/extblock.py adds the EXTBlock that Magic
-leaves out of rppd. Plot: doc/sst_out_layout.png.
-- Floorplan: 16 legs a side in one row at an 8.8 um pitch (the PMOS in its ntap ring is
-  8.06 um wide, neighbouring nwells 0.74 um apart). A leg is a column: the NMOS in its ptap
-  ring at the bottom, the PMOS in its ntap ring above, the rppd above that, then the pad bus.
-  Side n is side p mirrored about the gap between the two buses, so both sides carry the same
-  wiring. The block is 146.8 x 39.0 um, 5725 um2 (signoff's area figure).
-- Matching: the 32 legs are one generated NMOS, one PMOS and one rppd placed 32 times in one
-  orientation with the same wiring, so legs differ only by their place along the row and the
-  two row ends. The rppd has the replica's size (1 x 1.57 um), so the replica's and the legs'
-  resistors share their systematic width error; cal_rep itself is not drawn.
-- Wiring: each source strip reaches Metal2 at one end of its finger and each drain strip at
-  the other, so no source and drain pieces of Metal2 run side by side; Metal3 bars join them
-  (a vss and a vdd bar along each row, a drain bar on each device); a Metal4 strap joins the
-  two drain bars to the rppd's lower head, and the upper head rises through Via2 to Via4 to
-  the Metal5 pad bus (1.5 by 133 um). The supplies are TopMetal1 stripes of 1.8 um over the
-  rows (vss over the NMOS, vdd over the PMOS), fed down to the bars at every ring tap and
-  joined by the straps at the left (vss) and right (vdd) edges that carry the pins. Gate pins
-  are Metal2 at the outer edge beside their leg (side p at the bottom, side n at the top).
-- Resistance is not extracted (signoff extracts capacitance only). By hand from the kit's
-  sheet resistances: the pad bus is 7.8 ohm end to end, about 0.7 ohm in series with a side's
-  50 ohm if the pad joins the bus at its middle and the on legs spread along it; the supply
-  stripes 1.6 ohm end to end. Electromigration is not checked; the pad bus carries up to about
-  6 mA, reversing with the data.
-- Pad-node capacitance: the off legs' drain junctions dominate it, and each drain adds about
-  6 fF of wiring on the extracted layout against the 1 fF the schematic had estimated. The
-  150 fF budget a side is met at slow, missed by 2 fF at tt and by 22 fF at fast (six legs
-  off); Design failures, sst_out layout, records the three layouts and why the rest is out of
-  reach within the leg's other budgets.
+## Output stage layout (layout/sst_out.tcl, layout/leg.tcl, layout/cal_rep.tcl)
+sst_out and cal_rep are drawn by short Magic scripts from the kit's device generators, both from
+the one leg that layout/leg.tcl draws, so that the replica carries exactly the driver's leg, via
+stacks and pad end. `make layout` builds them from source (build/gds, not committed);
+layout/extblock.py adds the EXTBlock that Magic leaves out of rppd. Plots:
+doc/sst_out_layout.png, doc/cal_rep_layout.png.
+- Floorplan: 16 legs a side in one row at an 8.8 um pitch; side n is side p mirrored about the
+  gap between the two pad buses. A leg is a column: its gate pins (Metal2) on the outer edge,
+  the vss bar, the NMOS, the gate bars, the PMOS, the vdd bar, the rppd, then the pad end's
+  stack up to the TopMetal1 pad bus. The PMOS gate lane runs midway between two legs and the
+  NMOS gate reaches its pin on a Metal3 lane. sst_out is 6247.6 um2 and cal_rep 10041 um2
+  (signoff's area figures).
+- Current density at the largest DC leg current (N = 1, a held bit, 1.26 V, about 1.9 mA):
+  one contact on every NMOS strip (0.27 mA against 0.3), two on every PMOS strip, the rppd's
+  eight head contacts (0.25 mA), via arrays of 8 to 30 cuts a level, 0.40 um source strips.
+  The worst ratio to the kit's limit is 0.899 at fast, an NMOS drain contact (wiring bench).
+- Wiring resistance comes from signoff's rc extraction of the block, reduced by the wiring
+  bench; the supplies are TopMetal1 stripes over the rows (the vdd stripe 3.7 um wide) joined
+  by straps at both ends, and each pad bus has one tap in its middle. Each leg carries 14.11
+  ohm at the most (pulling down, the rppd heads' contacts included), legs within 0.49 ohm, and
+  0.42 ohm of path shared by a side's legs; the 11 ohm budget a leg is open (signoff/pending).
+  Calibration absorbs the wiring because the replica carries the same: the wired impedance is
+  within 45..55 ohm also with every wiring resistor at 20/9 of the kit's target.
+- Pad-node capacitance: the off legs' drains dominate it. On the rebalanced leg the pad node is
+  144.2 / 120.6 / 154.4 fF at tt / slow / fast with the calibrated count on; at fast the devices
+  give 82.9 fF, the pad nets' wiring 32.4 fF and the six off drains' wiring 35.1 fF. The
+  150 fF budget is met at tt and slow and open at fast; Design failures, sst_out layout,
+  records every layout and what the rest would cost.
 
 ## Channel (bench model)
 Each side a 50 ohm odd-mode RLGC ladder of 8 ps sections with skin (four R-L cells) and
