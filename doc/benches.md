@@ -260,12 +260,15 @@ integration (reltol 1e-4, 0.5 ns steps), as the cal_cmp deck.
 | cal_rep_drop_up_k0 ... k16 | vdd - V(repup), likewise |
 | cal_rep_vrcal, cal_rep_ircal_ma | V(rcal) and its current, V(rcal) / 100 ohm |
 | cal_rep_ical_dn_ma_k8, _k16, cal_rep_ical_up_ma_k8, _k16 | the bench currents at counts 8 and 16 |
-| cal_rep_idle_ua | mean current from cal_rep's supply over the last 100 ns, cal_on low |
+| cal_rep_idle_supply_ua, cal_rep_idle_ical_up_ua, cal_rep_idle_ical_dn_ua, cal_rep_idle_irc_ua | mean current from cal_rep's supply and through each bench pin (0 V sources, positive as a calibration drives it) over the last 100 ns, cal_on low |
+| cal_rep_idle_ua | the largest magnitude of those four (design review R25: the pull-down switch left on passes its 6 mA through ical_dn, never through vdd) |
 
 The cal bench (benches/lane.py, cal mode) also reads the run state after each calibration's
 cal_on falls: the mean current into rcal (cal_rcal_run_ua, the largest over the four cases with a
-resistor; row cal_rcal_off) and from cal_rep's supply (cal_rep_run_ua), 100 to 200 ns after the
-fall, when the replica's floating nodes have settled.
+resistor; row cal_rcal_off), from cal_rep's supply (cal_rep_run_ua) and through the bench pins
+ical_up, ical_dn and irc (cal_rep_run_PIN_ua, 0 V sources), 100 to 200 ns after the fall, when the
+replica's floating nodes have settled; cal_rep_run_largest_ua is the largest magnitude of them
+over the calibrations (row cal_replica_off).
 
 ## cal_cmp
 
@@ -300,26 +303,29 @@ benches/cal.py reads the log and prints the comparator's figures from these:
 
 ## wiring (signoff/sst_out.toml)
 
-benches/wiring.py reads the built GDS of sst_out and solves its wiring as a resistor network:
-each metal polygon is cut into tiles of at most 0.25 um along its own edges and its cuts'
-edges, tiles are joined by the layer's sheet resistance, and each cut is one resistor. The
-figures are the kit's (SG13G2 Process Specification, sections 2.13 to 2.15), at target and at
-maximum. Transistors are found as Activ under GatPoly, rppd as PolyRes under pSD and SalBlock,
-legs by connectivity, and they are named from their gate pins. A transistor's source and drain
-contacts carry the contact resistance; an rppd's head contacts are ideal terminals, because the
-rppd's model holds its heads. A pin is its whole labelled shape.
+benches/wiring.py reduces the rc netlist that signoff extracts from the drawn sst_out
+($SIGNOFF_NETLIST with parasitics = "rc": Magic's resistance at the kit's target figures) for
+the wiring rows. Each leg is found by connectivity from its rppd (the end on a pad net is the
+pad end) and named from its gate pins; its parts run from the rppd's terminal nodes to the
+pin nodes, the fingers of a transistor in parallel weighted by their width. The rppd carries
+postsim=1, so the heads' contacts are the extraction's and are part of the leg's wiring. A
+pin's node is the one that the netlist names after the pin, one a net. The current density
+has no figure of signoff's: the script reads the GDS with klayout.db, cuts each metal polygon
+into tiles of at most 0.25 um, joins them by the layer's sheet resistance and each cut by one
+resistor (the kit's figures, SG13G2 Process Specification, sections 2.13 to 2.15), and spreads
+the legs' simulated currents over that network.
 
 | figure | definition |
 |---|---|
-| leg_NAME_PART_LEVEL_ohm | one leg's wiring: supply and drain side of the pull-up and pull-down paths, pad end, and the sums up and down; LEVEL is target or max |
-| leg_largest_LEVEL_ohm | the largest leg sum (row leg_wiring at target) |
-| leg_spread_LEVEL_ohm | largest less smallest leg of a side and direction (row leg_match at target) |
-| common_PAD_PART_LEVEL_ohm, common_largest_LEVEL_ohm | the path that a side's legs share, from the pad pin and from the supply pins to the farthest leg (row common_path at target) |
-| rc_leg_NAME_PART_ohm | the same leg paths in signoff's rc netlist (Magic's resistance at the kit's target figures), for comparison |
+| leg_NAME_PART_target_ohm | one leg's wiring from the rc netlist: supply and drain side of the pull-up and pull-down paths, pad end, and the sums up and down |
+| leg_largest_target_ohm | the largest leg sum (row leg_wiring) |
+| leg_spread_target_ohm | largest less smallest leg sum of a direction over both sides (row leg_match) |
+| common_PAD_PART_target_ohm, common_largest_target_ohm | the path that a side's legs share: the largest transfer resistance between two legs of the side, to the pad pin or to a supply pin (row common_path) |
+| leg_largest_max_ohm, leg_spread_max_ohm, common_largest_max_ohm | the same times 20/9, the kit's maximum over target Via1 to Via4 resistance, a bound above its maximum wiring |
 | em_leg_current_largest_ma | the largest leg current in the electromigration case |
 | em_LAYER_ma_per_cut, em_LAYER_ma_per_um, em_LAYER_narrow_ma, em_LAYER_ratio | worst current per cut, per um of metal, or in a line narrower than the kit's width for the per-um figure, and its ratio to the kit's limit |
 | em_cont_head_ratio, em_rppd_ratio | the rppd heads' contacts (the leg current shared equally) and the rppd's current per um of width |
-| em_worst_ratio | the largest of all ratios (row electromigration) |
+| em_worst_ratio | the largest of all ratios (row electromigration); the kit's limits are for 11 years at 105 C with no derating, so the IP's 125 C end is not covered by them |
 
 The electromigration case is the largest DC leg current: N = 1, a held bit, every leg on
 (Ku = Kd = 16), VDD at 1.26 V at the corner's process and temperature, into 100 ohm with the
@@ -339,9 +345,9 @@ deck forces the replica's 6 mA into each pad pin to read the driver's resistance
 operating point of the replica with the half leg off gives its side of that comparison. All of it runs twice: on the rc netlist (the kit's target via resistance) and
 on a copy with every wiring resistor scaled by 20/9, the ratio of the kit's maximum Via1 to
 Via4 resistance to its target; every other layer's maximum is closer to its target, so that
-copy bounds the maximum from above. Magic's rc extraction also counts the rppd head contacts,
-which the rppd's model holds, so both levels read about 5 ohm a leg high in replica and driver
-alike. The replica's decks run KLU with a 1 Tohm shunt on every node (`rshunt`), which lets
+copy bounds the maximum from above. Magic's rc extraction counts the rppd heads' contacts and
+writes each rppd with postsim=1, with which the kit's model leaves them out of its heads, so they
+are counted once. The replica's decks run KLU with a 1 Tohm shunt on every node (`rshunt`), which lets
 dynamic gmin stepping find each operating point; without the shunt KLU found the extracted
 replica singular and ngspice fell back to a transient ramp that took over 24 minutes a corner. A
 deck whose log shows that ramp ("Transient op started") fails the bench.
@@ -400,6 +406,15 @@ compared bits.
 | energy_gearbox_pj_per_bit, energy_clock_data_pj_per_bit, energy_predrivers_pj_per_bit, energy_driver_pj_per_bit, energy_dcc_pj_per_bit | each supply's energy while the compared bits leave the pads, over 127 bits; dcc's is its own supply, vddk (budget 0.15 pJ/bit) |
 | lane_dcc_drift_mv | the largest distance of v(trim_p) - v(trim_n) from its value at 0 s while the compared bits leave the pads, the 1.5 GHz ripple included |
 | lane_dcc_settle_cpu_s, lane_sim_cpu_s | the CPU of dcc's short run and of the lane deck, each ngspice's own |
+
+The blocks bench (the same script in its blocks mode) also prints, beside the rows' figures:
+zout_swing_SIDE_DIRECTION_vNN_ohm, each side's impedance driving high and low with the pad held
+at VDD/4, VDD/2 and 3 VDD/4 (a DC deck of two drivers at the counts found, dV/dI of the driver's
+own branch current over +/-VDD/24 about each point, reltol 1e-4; zout_swing_ngspice_cpu_s its
+CPU); model_eye_nN_9db_ui and model_eye_1e12_nN_9db_ui, the model's PRBS7 width and its 1e-12
+width over the 9 dB channel at each N, and model_eye_width_9db_ui beside the stretch row's
+model_eye_width_1e12_ui at the best N. The bathtub scans +/-1 UI about the main cursor and keeps
+the UI centred on the eye's middle, the widest run of phases at its lowest bit error ratio.
 
 ## Lane with a distorted clock
 
