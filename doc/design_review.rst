@@ -326,7 +326,7 @@ leaves a failure unseen; *low* costs margin only.
        schematic alike, so that LVS matches and only the row can see it.
      - signoff/cal_rep.toml (idle bench, fault switch_dn_on); cal bench of signoff/lane.toml
        (cal_replica_off); tests/test_cal.py and tests/test_lane.py on the decks and their readers.
-     - CI run of 7e7c267: idle_current 0.033 / 0.253 / 0.021 uA at tt / slow / fast, the fault
+     - CI runs of 7e7c267 and 0d3aafa: idle_current 0.033 / 0.253 / 0.021 uA at tt / slow / fast, the fault
        caught (5997 / 5996 / 6000 uA through ical_dn, single runs on a patched copy);
        cal_replica_off 0.038 to 0.132 uA. XMSU and XMSR forced on (schematic runs on a copy):
        about 5990 and 2999 uA, both caught.
@@ -359,7 +359,7 @@ leaves a failure unseen; *low* costs margin only.
        rppd leaves them to the extraction), which the network of its own had left out: the
        layout before the rebalance reads 13.94 ohm, against its 9.84.
      - wiring bench of signoff/sst_out.toml at every corner; tests/test_wiring.py.
-     - CI run of 7e7c267: leg_wiring 14.11 ohm against 11 (open in signoff/pending, three
+     - CI runs of 7e7c267 and 0d3aafa: leg_wiring 14.11 ohm against 11 (open in signoff/pending, three
        layouts recorded), leg_match 0.49 ohm, common_path 0.42 ohm, electromigration 0.631 to
        0.899.
    * - R28
@@ -372,9 +372,9 @@ leaves a failure unseen; *low* costs margin only.
        the 1e-12 width for each N beside the PRBS7 width.
      - tests/test_model_stateye.py (an open lobe 0.35 UI before and after the peak: 0.816 UI,
        against 0.559 with the old span); stretch row in the blocks bench.
-     - CI run of 7e7c267, 9 dB channel at the best N by eye height: 1e-12 width 0.773 / 0.789 /
-       0.794 UI at tt / slow / fast beside PRBS7 widths of 0.891 / 0.953 / 0.906 UI; by the
-       1e-12 width alone N 2 is best at tt (0.838 UI).
+     - CI run of 0d3aafa, 9 dB channel at the best N by eye height: 1e-12 width 0.771 / 0.774 /
+       0.793 UI at tt / slow / fast beside PRBS7 widths of 0.906 / 0.953 / 0.906 UI; by the
+       1e-12 width alone N 2 is best at tt (0.836 UI).
    * - R29
      - The wired bench's replica decks hit a singular matrix under KLU (a gate fragment of the
        extracted legs), gmin and source stepping failed and ngspice fell back to a transient
@@ -390,4 +390,7 @@ leaves a failure unseen; *low* costs margin only.
        208 / 223 s wall at slow / tt / fast, 12-minute time-out, every row met (the whole
        configuration 15.7 minutes); CI of 95855e6 on 8 cores: wired_sim_cpu_s 318 / 210 / 287 at
        tt / slow / fast, wired zout 49.38 to 51.67 ohm, 47.98 to 51.61 at the bound, tracking
-       within 0.093 ohm.
+       within 0.093 ohm. CI run of 0d3aafa, the rebalanced leg on 8 cores: wired_sim_cpu_s 136 /
+       134 / 154 at tt / slow / fast against the 13-minute time-out, wired zout 48.37 to 54.05
+       ohm, 49.08 to 52.60 at the bound, tracking within 0.098 ohm; no deck fell back to the
+       transient ramp.

@@ -19,7 +19,7 @@ cal_cmp, the search in tx_cal) finds the slice counts at each corner, also with 
 resistance in replica and driver alike; the lane carries PRBS7 through pads and the 6 dB channel
 at tt, slow and fast on the counts and de-emphasis that the logic found; the link model (pulse
 responses from the transistor driver, peak-distortion and statistical eyes) agrees with the
-lane's eye within 4.1 % in height and 0.05 UI in width; the logic goes through the kit's stock
+lane's eye within 4.6 % in height and 0.05 UI in width; the logic goes through the kit's stock
 OpenROAD flow with no violation and positive slack at its slow and fast corners. A duty-cycle
 correction loop (dcc, the reference design's loop as a mode, control bit 2) trims clkbuf so that
 the clock's two halves match: with a 40 or 60 % clock it leaves at most 0.31 % of duty error at
@@ -57,10 +57,10 @@ lists every open item.
 "Extracted" marks a figure simulated with the extracted netlists of the drawn blocks (sst_out
 and cal_rep; Magic, capacitance only in signoff/lane.toml, with the wiring's resistance too in
 signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schematic with
-estimated wire loads. "CI" is the CI run of commit 7e7c267 on 2026-12-22, on a clean clone with
+estimated wire loads. "CI" is the CI run of commit 0d3aafa on 2026-12-22, on a clean clone with
 an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 658 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-2247 s wall and 14767 CPU s on 8 cores. Its verdicts: cal_rep SIGNOFF PASS (its fault caught);
+2447 s wall and 14563 CPU s on 8 cores, with `make crossed` running beside it on two of them. Its verdicts: cal_rep SIGNOFF PASS (its fault caught);
 lane SIGNOFF PASS, 40 of 40 rows met and 5 of 5 faults caught; sst_out SIGNOFF OPEN, every row
 met but the two pending ones, the pad capacitance at fast and the leg wiring. The wiring rows
 are reduced by benches/wiring.py from the rc netlist that signoff extracts from the drawn
@@ -76,35 +76,35 @@ counts.
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
 | counts found Ku / Kd, de-emphasis N | Ku, Kd in 8..16 | 11 / 11, N 1 | 13 / 13, N 1 | 9 / 10, N 0 | extracted + RTL | CI, lane bench |
-| counts found at the crossed corners and in the mismatch samples | 8..16 | 11 / 11 in all 8 samples | see Crossed corners | | extracted + RTL | CI, blocks bench; make crossed |
+| counts found Ku / Kd in the mismatch samples (tt) and at the crossed corners | 8..16 | 11 / 11 in all 8 samples | slow_cold 12 / 12, tt_wcs 12 / 12 | fast_hot 10 / 11, tt_bcs 10 / 10 | extracted + RTL | CI, blocks bench; make crossed on 7e7c267 (Crossed corners) |
 | PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | extracted | CI, lane bench |
 | bits compared | >= 127 | 127 | 127 | 127 | extracted | CI, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 632.4 mV | 578.6 mV | 641.3 mV | extracted | CI, lane bench |
-| far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.906 UI | 0.922 UI | extracted | CI, lane bench |
-| model eye height, error against the lane's | <= 20 % | 641.5 mV, 1.44 % | 602.0 mV, 4.03 % | 655.3 mV, 2.18 % | model on extracted pulses | CI, lane bench |
-| model eye width beside the lane's | printed | 0.969 UI | 0.953 UI | 0.922 UI | model on extracted pulses | CI, lane bench |
-| energy per bit at tt (parts below) | <= 10 pJ/bit | 5.90 | - | - | extracted | CI, lane bench |
+| far-end inner eye height | >= 200 mV at slow | 632.2 mV | 576.4 mV | 641.9 mV | extracted | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.891 UI | 0.922 UI | extracted | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 641.8 mV, 1.52 % | 602.9 mV, 4.60 % | 655.5 mV, 2.12 % | model on extracted pulses | CI, lane bench |
+| model eye width beside the lane's | printed | 0.953 UI | 0.953 UI | 0.906 UI | model on extracted pulses | CI, lane bench |
+| energy per bit at tt (parts below) | <= 10 pJ/bit | 5.96 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
 | - clock buffer (with its trim stage), divider, serialisers, retiming, muxes (budget 1.0) | | 1.523 | | | extracted | CI, lane bench |
-| - pre-drivers (budget 1.33) | | 0.911 | | | extracted | CI, lane bench |
-| - SST legs, with the load current (budget 4.2) | | 2.505 | | | extracted | CI, lane bench |
+| - pre-drivers (budget 1.33) | | 0.958 | | | extracted | CI, lane bench |
+| - SST legs, with the load current (budget 4.2) | | 2.512 | | | extracted | CI, lane bench |
 | - dcc, on (budget 0.15) | | 0.042 | 0.031 | 0.057 | schematic | CI, lane bench |
 | - rest of tx_logic in run state, calibration blocks idle | | 0.813 | | | schematic + extracted cal_rep | CI, lane bench |
-| energy of the data path (all but the rest of the logic) | printed | 5.09 | 4.50 | 5.17 | extracted | CI, lane bench |
+| energy of the data path (all but the rest of the logic) | printed | 5.14 | 4.56 | 5.23 | extracted | CI, lane bench |
 | output impedance at the counts found, each side high and low | 45..55 ohm | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | extracted | CI, blocks bench |
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.42..51.33 ohm | - | - | extracted | CI, blocks bench |
 | output impedance over the pad's voltage, driving high at VDD/4, VDD/2, 3 VDD/4 (either side) | printed | 56.1, 52.5, 50.5 ohm | 60.9, 54.0, 50.5 ohm | 55.2, 53.5, 52.3 ohm | extracted | CI, blocks bench |
 | the same, driving low | printed | 51.1, 56.1, 69.0 ohm | 52.7, 64.4, 100.5 ohm | 48.9, 51.6, 57.1 ohm | extracted | CI, blocks bench |
 | output impedance with the drawn wiring's resistance in replica and driver | 45..55 ohm | 51.71..52.49 ohm (Ku = Kd = 11) | 51.55..54.05 ohm (13 / 13) | 48.37..50.35 ohm (10 / 10) | extracted with resistance | CI, wired bench of sst_out.toml |
 | the same, every wiring resistor x 20/9 (above the kit's maximum) | 45..55 ohm | 49.08..49.94 ohm (12 / 12) | 49.31..51.71 ohm (14 / 14) | 50.40..52.60 ohm (10 / 10) | extracted with resistance | CI, wired bench |
-| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 13 minutes | 140 s | 142 s | 164 s | extracted with resistance | CI, wired bench |
+| wired bench's ngspice CPU, both levels (design review R29) | printed; time-out 13 minutes | 136 s | 134 s | 154 s | extracted with resistance | CI, wired bench |
 | driver less replica at the counts found, largest | <= 1 ohm | 0.091 ohm | 0.098 ohm | 0.085 ohm | extracted with resistance | CI, wired bench |
-| differential return loss at 1.5 GHz with the pad | >= 14 dB | 21.39 dB | 21.76 dB | 20.95 dB | extracted | CI, blocks bench |
-| largest de-emphasis | >= 6 dB | 20.68 dB (N = 5 of 11) | 21.99 dB (N = 6 of 13) | 16.07 dB (N = 4, Ku 9) | extracted | CI, blocks bench |
-| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.143 dB | 0.287 dB | 0.092 dB | extracted | CI, blocks bench |
-| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 641.5 mV, 0.969 UI (N 1) | 602.0 mV, 0.953 UI (N 1) | 655.3 mV, 0.922 UI (N 0) | model on extracted pulses | CI, blocks bench |
-| model 1e-12 eye width, 9 dB channel (stretch; bathtub centred on the eye) | >= 0.3 UI | 0.773 UI (N 1) | 0.789 UI (N 2) | 0.794 UI (N 1) | model on extracted pulses | CI, blocks bench |
-| model PRBS7 eye width beside it, 9 dB channel | printed | 0.891 UI | 0.953 UI | 0.906 UI | model on extracted pulses | CI, blocks bench |
+| differential return loss at 1.5 GHz with the pad | >= 14 dB | 21.40 dB | 21.77 dB | 20.95 dB | extracted | CI, blocks bench |
+| largest de-emphasis | >= 6 dB | 20.69 dB (N = 5 of 11) | 21.99 dB (N = 6 of 13) | 16.07 dB (N = 4, Ku 9) | extracted | CI, blocks bench |
+| largest |de-emphasis - slice-ratio value| | <= 0.5 dB | 0.140 dB | 0.289 dB | 0.092 dB | extracted | CI, blocks bench |
+| model eye at the counts found, 6 dB channel: height, width | >= 200 mV, >= 0.6 UI | 641.8 mV, 0.953 UI (N 1) | 602.9 mV, 0.953 UI (N 1) | 655.5 mV, 0.906 UI (N 0) | model on extracted pulses | CI, blocks bench |
+| model 1e-12 eye width, 9 dB channel (stretch; bathtub centred on the eye) | >= 0.3 UI | 0.771 UI (N 1) | 0.774 UI (N 2) | 0.793 UI (N 1) | model on extracted pulses | CI, blocks bench |
+| model PRBS7 eye width beside it, 9 dB channel | printed | 0.906 UI | 0.953 UI | 0.906 UI | model on extracted pulses | CI, blocks bench |
 | leg wiring, largest (open); spread between legs; common path (sst_out) | <= 11, 1, 0.5 ohm | 14.11, 0.49, 0.42 ohm (31.36, 1.10, 0.93 at 20/9) | the same | the same | signoff's rc extraction, reduced by benches/wiring.py | CI, wiring bench of sst_out.toml |
 | electromigration, worst ratio to the kit's limit (sst_out; post leg current) | <= 1 | 0.774 (post leg 1.69 mA) | 0.631 (1.43 mA) | 0.899 (1.99 mA) | drawn geometry at the simulated currents (project's script) | CI, wiring bench |
 | electromigration, worst ratio (cal_rep: 6 mA and 3 mA paths) | <= 1 | 0.338 | 0.338 | 0.339 | drawn geometry (project's script) | CI, cal_rep.toml |
@@ -122,9 +122,9 @@ counts.
 | dcc: phase margin of the opened loop, both ends of temperature and supply | >= 45 degrees | - | 57.2 degrees | 58.3 degrees | schematic | CI, dcc_loop bench |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0 of 80430, 9 (32 cases, 8 of them dcc's), 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
-| lane simulation, CPU time (design review R9) | printed | 556 s | 470 s | 638 s | extracted | CI, lane bench |
-| dcc's short run before the lane deck, CPU time | printed | 35 s | 30 s | 36 s | schematic | CI, lane bench |
-| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 246 CPU minutes, 2247 s wall on 8 cores; the lane bench at tt 1668 CPU s | - | - | | CI (.ci/run's last lines) |
+| lane simulation, CPU time (design review R9) | printed | 549 s | 465 s | 619 s | extracted | CI, lane bench |
+| dcc's short run before the lane deck, CPU time | printed | 33 s | 31 s | 37 s | schematic | CI, lane bench |
+| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 243 CPU minutes, 2447 s wall on 8 cores, make crossed beside it on two; the lane bench at tt 1584 CPU s | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.259 ns (1.08 V, 125 C) | 1.676 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.305 ns | 0.100 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
@@ -135,18 +135,18 @@ What the rebalanced leg moved, against the leg with 86 % in its rppd (the CI run
 | figure | tt | slow | fast |
 |---|---|---|---|
 | counts found Ku / Kd | 11 / 11 -> 11 / 11 | 13 / 13 -> 13 / 13 | 10 / 10 -> 9 / 10 |
-| far-end inner eye height | 628.2 -> 632.4 mV | 583.2 -> 578.6 mV | 646.3 -> 641.3 mV |
-| far-end inner eye width | 0.953 -> 0.953 UI | 0.891 -> 0.906 UI | 0.922 -> 0.922 UI |
+| far-end inner eye height | 628.2 -> 632.2 mV | 583.2 -> 576.4 mV | 646.3 -> 641.9 mV |
+| far-end inner eye width | 0.953 -> 0.938 UI | 0.891 -> 0.891 UI | 0.922 -> 0.922 UI |
 | output impedance (capacitance-only extraction) | 50.12..50.28 -> 50.46..51.04 ohm | 48.76..49.39 -> 50.43..52.74 ohm | 48.00..49.08 -> 48.78..52.35 ohm |
-| largest de-emphasis error | 0.039 -> 0.143 dB | 0.068 -> 0.287 dB | 0.022 -> 0.092 dB |
-| differential return loss at 1.5 GHz | 20.59 -> 21.39 dB | 21.66 -> 21.76 dB | 20.10 -> 20.95 dB |
+| largest de-emphasis error | 0.039 -> 0.140 dB | 0.068 -> 0.289 dB | 0.022 -> 0.092 dB |
+| differential return loss at 1.5 GHz | 20.59 -> 21.40 dB | 21.66 -> 21.77 dB | 20.10 -> 20.95 dB |
 | pad-node capacitance at the calibrated count | 186.9 -> 144.2 fF | 139.2 -> 120.6 fF | 208.6 -> 154.4 fF |
-| energy per bit at tt, pre-drivers' part | 6.61 -> 5.90, 1.387 -> 0.911 pJ | | |
+| energy per bit at tt, pre-drivers' part | 6.61 -> 5.96, 1.387 -> 0.958 pJ | | |
 
 The transistors now carry 24 % of the leg, so the leg is less linear: driving low, each side's
 impedance rises from 51 ohm at VDD/4 (its operating point) to 69 ohm at 3 VDD/4 at tt and to 100
 ohm at slow, and the de-emphasis error grows to 0.29 dB at slow, inside its 0.5 dB. The pad node
-falls by 43 to 54 fF and the pre-drivers' energy by a third; the Design notes (Driver) give the
+falls by 19 to 54 fF and the pre-drivers' energy by a third; the Design notes (Driver) give the
 trade against the rppd's share.
 
 The energy counts every supply of the IP in run state, through the compared bits: the gearbox's
@@ -156,8 +156,8 @@ with the calibration blocks idle. No reference current flows in run state: cal_r
 bench's 6 mA currents and the 3 mA into rcal off with cal_on (0.005 uA into rcal at tt, above).
 It leaves out the bench's own bias references (the mirrors' 1 mA diode currents of
 benches/cal_sources.sp), which lie outside the IP, and the channel and receiver. The budgets of
-the parts are the architecture's; the clocking and data-path part is over its 1.0 pJ/bit and the
-pre-drivers a little over theirs, while the total is within the limit. Eye plots (extracted):
+the parts are the architecture's; the clocking and data-path part is over its 1.0 pJ/bit, the
+pre-drivers are within theirs since the leg's rebalance, and the total is within the limit. Eye plots (extracted):
 doc/eye_tt.png, doc/eye_slow.png and doc/eye_fast.png (`make eye-plots` on the lane records of
 the CI run of 95855e6, whose eyes the CI run of 606a2e9 repeated to the digit); the bathtub of
 the statistical eye at slow (model): doc/bathtub_slow.png (`make bathtub-plot`); the layouts:
@@ -169,9 +169,9 @@ Crossed corners; the design-review findings and their tests in the review table.
 
 ## Two commands (each does all of its own set-up on a fresh machine)
 
-Run the lane at typical on transistors and print its figures (about 28 CPU minutes: the
+Run the lane at typical on transistors and print its figures (about 27 CPU minutes: the
 replica and the pulse decks, then the lane deck, 9 CPU minutes, and beside them the logic's
-energy, 14; lane bench at tt in the CI run of 7e7c267):
+energy, 14; lane bench at tt in the CI run of 0d3aafa):
 
     make lane
 
@@ -183,7 +183,8 @@ pytest, then `signoff run` on every configuration in signoff/):
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest and klayout from
 requirements.txt). CI is `.ci/run`, which installs what it uses, calls `make test` and prints
 signoff/pending at the end; its last lines are its total CPU and wall time. On this machine's 8
-cores it took 37 minutes (CI run of 7e7c267: 2247 s wall, 246 CPU minutes), against 40 minutes
+cores it took 41 minutes (CI run of 0d3aafa: 2447 s wall, 243 CPU minutes, with make crossed
+beside it on two cores; 2247 s and 246 CPU minutes alone in that of 7e7c267), against 40 minutes
 and 260 CPU minutes in the CI run of 49b1ca5, with dcc's sweeps beside it, and 96 minutes before
 the benches were trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) commit 1c029a4,
 before dcc, passed alike in 91 minutes (5465 s wall, 9565 CPU s); the present tree has not been

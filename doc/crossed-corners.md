@@ -68,6 +68,39 @@ Every row that the configuration copies onto these benches was met at all four c
 | rcal 120 ohm: counts found (down / up) | 10 / 10 | 9 / 8 | 10 / 10 | 8 / 8 |
 | rcal 80 ohm: counts found (down / up) | 15 / 15 | 13 / 13 | 15 / 15 | 13 / 13 |
 
+## Run of the rebalanced leg
+
+make crossed on 2026-12-22 from a clean clone of commit 7e7c267 (the leg with 76 % in its rppd,
+its pre-driver's first resizing): 44 runs, 3565 s wall, 5947 CPU s, beside a CI run. predrv and
+sst_leg were run again at the four corners on the tree of 0d3aafa, with the pre-driver's final
+ng inverter (`benches/crossed.py run --bench predrv,sst_leg`, 8 runs, 551 s wall). sst_out is
+extracted in sst_leg and the driver's decks (capacitance only); everything else is schematic.
+
+| figure | slow_cold | fast_hot | tt_wcs | tt_bcs |
+|---|---|---|---|---|
+| counts found Kd / Ku, nominal rcal (cal bench) | 12 / 12 | 11 / 10 | 12 / 12 | 10 / 10 |
+| the same, rcal 120 ohm / 80 ohm | 10 / 10, 15 / 15 | 9 / 8, 14 / 13 | 10 / 10, 15 / 15 | 9 / 9, 13 / 13 |
+| zout at the counts found | not run (below) | 50.80..50.96 ohm | 49.43..49.86 ohm | 51.72..52.54 ohm |
+| return loss; largest de-emphasis; its largest error | not run | 21.09 dB; 12.38 dB; 0.153 dB | 21.95 dB; 15.44 dB; 0.119 dB | 20.67 dB; 13.80 dB; 0.176 dB |
+| model eye 6 dB, height and width; 1e-12 width 9 dB | not run | 605.0 mV, 0.969 UI; 0.783 UI | 649.0 mV, 0.953 UI; 0.838 UI | 628.4 mV, 0.969 UI; 0.781 UI |
+| leg pulling up / down (sst_leg), rppd share | 607 / 606 ohm, 75.1 % | 500 / 548 ohm, 70.4 % | 587 / 587 ohm, 78.0 % | 509 / 509 ohm, 74.5 % |
+| pre-driver edge, main/post skew (0d3aafa) | 46.7 ps, 0.38 ps | 39.0 ps, 0.55 ps | 38.6 ps, 0.30 ps | 38.1 ps, 0.30 ps |
+| calibrations: wrong decisions; open and shorted flagged | 0 of 44; both | 0 of 42; both | 0 of 43; both | 0 of 45; both |
+| run state: rcal current; replica, largest of supply and pins | 0.000004; 0.0009 uA | 1.22; 4.11 uA | 0.005; 0.062 uA | 0.005; 0.062 uA |
+| pulse_model_eye | 486.4 mV | 505.8 mV | 514.1 mV | 537.9 mV |
+| div5_window; ser5_window; ld_window | not measured; 275.8; 234.1 ps | 389.8; 400.1; 374.6 ps | 374.5; 385.8; 368.7 ps | 353.8; 374.6; 365.0 ps |
+| rtm_latch; rtm_window | 147.0; 187.2 ps | 99.1; 234.6 ps | 108.6; 225.0 ps | 107.6; 226.3 ps |
+| mux2 glitch at a ck edge; y/yb skew | 66.8 mV; 7.2 ps | 0.33 mV; 2.4 ps | 0.35 mV; 3.7 ps | 0.35 mV; 3.5 ps |
+
+Every count lies inside 8..16 and every row met where it was measured. Three runs failed at
+slow_cold, none in a block that the leg's rebalance touched: the div5 deck (its measure t300b
+found no ck300 edge in its window), the cal_cmp deck (ngspice stopped at 2.65 us with "timestep
+too small" on phi1) and, through the same cal_cmp deck, the rest of the blocks bench, so the
+driver's figures at slow_cold were not measured. The mux2 glitch there is 66.8 mV against the
+row's 100 mV (0.56 mV in the run of 2026-12-20) and its y/yb skew 7.2 ps against 8. These
+decks carry clkbuf with its trim stage at the midpoint since dcc was added, which is slowest at
+slow_cold (design review R31); the causes are not yet found and stand in signoff/pending.
+
 ## What the crossings show
 - slow_cold is the tightest corner for the serialiser: the ld path keeps 5 ps over its row
   (222.0 against 216.7 ps), the shift path 16 ps; the locked slow corner keeps more (237 and

@@ -12,11 +12,9 @@ drawn block takes part, RTL for the logic in Icarus. "CI" is the CI run of commi
 2026-12-20, the first with the extracted output stage; the CI run of 46f6e3c repeated every
 analog figure to the digits printed and adds the logic's flow and its energy after the slice
 map's added registers. The driver, the lane, the output stage's layout and the replica's are
-from the CI run of 95855e6 on 2026-12-21, after sst_out was re-drawn for its wiring's
-resistance and current density and cal_rep drawn from the same leg (README, Results); the CI run
-of 606a2e9, which simulates only what the rows read (Benches, CPU), repeated them to the digits
-printed but the model's eyes, within 0.05 mV. Since then clkbuf, predrv and sst_leg run in `make
-leaf-figures`, whose run at 606a2e9 printed the figures of the CI run of 95855e6. "sim" is one
+from the CI run of 0d3aafa on 2026-12-22, after the leg was rebalanced toward its transistors
+(76 % in its rppd) and both cells redrawn from it (README, Results). clkbuf, predrv and sst_leg
+run in `make leaf-figures`. "sim" is one
 bench at one corner with `signoff sim CONFIG BENCH --corner C`.
 
 ## Pins
@@ -216,24 +214,25 @@ value always arrives.
 
 The search ends on whole counts, so the impedance after calibration sits within half a count
 step of 50 ohm plus the comparator's offset and the replica's match to the legs (CI run of
-95855e6, blocks and cal benches: cal_rep and sst_out extracted, the comparator a schematic, the
+0d3aafa, blocks and cal benches: cal_rep and sst_out extracted, the comparator a schematic, the
 search in Icarus):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | V(rcal), 3 mA into 100 ohm | 299.9 mV | 299.8 mV | 300.0 mV | |
 | comparator trip point, mode 0 / mode 1 (staircase of 0.5 mV steps) | -0.25 / -0.25 mV | -0.25 / -0.25 mV | -0.75 / -0.75 mV | within 2 mV |
-| counts found, Kd / Ku | 11 / 11 | 13 / 13 | 10 / 10 | 8..16 |
-| output impedance at those counts, each side high and low | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | 45..55 ohm |
-| 8 mismatch samples, each calibrating itself (seeds 1..8) | 50.17..50.55 ohm, all at 11 / 11 | - | - | 45..55 ohm |
+| counts found, Kd / Ku | 11 / 11 | 13 / 13 | 10 / 9 | 8..16 |
+| output impedance at those counts, each side high and low | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | 45..55 ohm |
+| 8 mismatch samples, each calibrating itself (seeds 1..8) | 50.42..51.33 ohm, all at 11 / 11 | - | - | 45..55 ohm |
 | rcal 120 / 80 ohm: counts found | 9 / 14 | 11 / 16 | 8 / 12 | |
 | rcal open, shorted (1 ohm) | cal_fail | cal_fail | cal_fail | flagged |
-| decisions of cal_cmp on cal_rep against the replica's sign, wrong | 0 of 44 | 0 of 41 (1 within 2 mV, not judged) | 0 of 43 (1 within 2 mV) | 0 |
+| decisions of cal_cmp on cal_rep against the replica's sign, wrong | 0 of 44 | 0 of 42 | 0 of 44 | 0 |
 | current into rcal in run state (cal_on low) | 0.005 uA | 0.041 uA | 0.001 uA | 10 uA |
+| replica in run state, largest of its supply and the bench pins | 0.062 uA | 0.132 uA | 0.038 uA | 10 uA |
 
 The impedance with the wiring's resistance in replica and driver is in Output stage and replica
-layout, below. The mismatch samples read 50.17 to 50.55 ohm against the nominal's 50.12 to
-50.28, and every sample's mean lies above the nominal's: the kit's rppd mismatch model draws its
+layout, below. The mismatch samples read 50.42 to 51.33 ohm against the nominal's 50.46 to
+51.04, and every sample's mean lies above the nominal's: the kit's rppd mismatch model draws its
 multipliers with a mean of one standard deviation (design notes, Calibration), a fifth of a
 count step at 11 legs, which whole counts do not take up. The crossed corners are in Crossed
 corners.
@@ -245,7 +244,8 @@ signoff/lane.toml blocks --corner C --samples 0` at each corner with the 10 ps l
 Benches, CPU gives; `make leaf-figures` for clkbuf, predrv and sst_leg; each block loaded by its
 next stage, the lane's clock through 50 ohm; sst_out's rows extracted, the rest schematic), and
 at the crossed corners
-from make crossed before the layout (Crossed corners, Runs; schematic throughout):
+from make crossed before the layout (Crossed corners, Runs; schematic throughout), but for the
+predrv and sst_out rows, which are of the rebalanced leg (below the table):
 
 | block | figure | tt | slow | fast | slow_cold | fast_hot | budget |
 |---|---|---|---|---|---|---|---|
@@ -266,12 +266,12 @@ from make crossed before the layout (Crossed corners, Runs; schematic throughout
 | mux2 | main/post skew | 2.1 ps | 3.1 ps | 1.0 ps | 4.9 ps | 1.0 ps | <= 10 ps |
 | mux2 | 20-80 % edge into 32 pre-drivers | 34 ps | 46 ps | 26 ps | 40 ps | 33 ps | aim 60 ps |
 | mux2 | glitch at a ck edge (mux_glitch) | 0.63 mV | 0.47 mV | 0.57 mV | 0.56 mV | 0.63 mV | <= 100 mV |
-| predrv | 20-80 % edge into one leg | 40 ps | 54 ps | 32 ps | 46 ps | 43 ps | <= 60 ps |
-| predrv | main/post skew | 0.5 ps | 0.6 ps | 0.4 ps | 0.7 ps | 0.5 ps | leg skew 10 ps |
-| sst_out | leg, pulling up / down | 550 / 547 ohm | 621 / 622 ohm | 487 / 495 ohm | 603 / 595 ohm | 502 / 531 ohm | 550 ohm at tt |
-| sst_out | rppd share of the leg, up / down | 86.1 / 86.5 % | 83.1 / 83.1 % | 89.1 / 87.6 % | 85.2 / 86.4 % | 86.2 / 82.2 % | >= 85 % at tt |
-| sst_out | count needed (leg / 50 ohm), up / down | 11.0 / 11.0 | 12.4 / 12.4 | 9.7 / 9.9 | 12.1 / 11.9 | 10.0 / 10.6 | 8..16 |
-| sst_out | pad-node capacitance, 11 legs on | 152 fF | 159 fF | 147 fF | 131 fF | 130 fF | <= 150 fF |
+| predrv | 20-80 % edge into one leg | 38 ps | 53 ps | 29 ps | 47 ps | 39 ps | <= 60 ps |
+| predrv | main/post skew | 0.3 ps | 0.3 ps | 0.2 ps | 0.4 ps | 0.5 ps | leg skew 10 ps |
+| sst_out | leg, pulling up / down | 548 / 548 ohm | 643 / 658 ohm | 467 / 481 ohm | 607 / 606 ohm | 500 / 548 ohm | 550 ohm at tt |
+| sst_out | rppd share of the leg, up / down (crossed: the lower) | 76.5 / 76.4 % | 72.2 / 70.6 % | 80.9 / 78.6 % | 75.1 % | 70.4 % | 75 to 80 % at tt |
+| sst_out | count needed (leg / 50 ohm), up / down | 11.0 / 11.0 | 12.9 / 13.2 | 9.3 / 9.6 | 12.1 / 12.1 | 10.0 / 11.0 | 8..16 |
+| sst_out | pad-node capacitance, 11 legs on (capacitance-only extraction) | 155 fF | 163 fF | 149 fF | 158 fF | 159 fF | printed |
 
 clkbuf's tt, slow and fast figures are of clkbuf with its trim stage at the midpoint (dcc_en
 low): `signoff sim signoff/lane.toml clkbuf --corner tt,slow,fast` on the tree that added dcc
@@ -297,49 +297,56 @@ on the same tree, schematic; each cell the range over the four ends of temperatu
 | crossover | - | 7.1 to 14.2 MHz | 8.0 to 18.1 MHz | printed |
 | phase margin | - | 57.2 to 74.1 degrees | 58.3 to 78.9 degrees | >= 45 (row dcc_phase_margin) |
 
-The sst_out rows are of the first layout. With 9 legs on its pad-node capacitance is 201 fF at
-tt (sst_leg bench, extracted). The re-drawn leg reads 549.0 / 630.1 / 478.8 ohm pulling up and
-549.4 / 635.4 / 488.6 ohm pulling down at tt / slow / fast, rppd 86.0 % at tt (sst_leg bench,
-extracted, a sim of 9f3bee0), so slow needs 13 legs. Its pad node at the calibrated count is in
-Output stage layout, below.
+The predrv and sst_out rows are of the rebalanced leg, drawn and extracted with capacitance only
+(`make leaf-figures` on 0d3aafa at tt, slow and fast; `benches/crossed.py run --bench
+predrv,sst_leg` on the same tree at the crossed corners). The pad-node capacitance that the
+budget judges is in Output stage layout, below, with the count that calibration finds on and
+the wiring's resistance extracted.
 
 ## Driver at the counts found (blocks bench, near-end pad into 100 ohm with 200 fF pads, extracted)
 
-Blocks bench of the CI run of 95855e6, at the counts that tx_cal found at each corner. Its
+Blocks bench of the CI run of 0d3aafa, at the counts that tx_cal found at each corner. Its
 output stage is extracted with capacitance only; the impedance with the wiring's resistance is
 in Output stage layout, below.
 
-| figure | tt (11 / 11) | slow (13 / 13) | fast (10 / 10) | limit |
+| figure | tt (11 / 11) | slow (13 / 13) | fast (Ku 9 / Kd 10) | limit |
 |---|---|---|---|---|
-| output impedance, P and N side, driving high and low | 50.12..50.28 ohm | 48.76..49.39 ohm | 48.00..49.08 ohm | 45..55 ohm |
-| differential return loss at 1.5 GHz | 20.59 dB | 21.66 dB | 20.10 dB | >= 14 dB |
-| de-emphasis at the largest N (clamp) | 20.79 dB (N 5) | 22.22 dB (N 6) | 13.96 dB (N 4) | span >= 6 dB |
-| largest |error| against the slice-ratio value, N = 0 to the clamp | 0.039 dB | 0.068 dB | 0.022 dB | <= 0.5 dB |
-| model PRBS7 eye through 6 dB at N = 0, 1, 2 | 619.4, 635.4, 515.2 mV | 584.3, 606.8, 523.5 mV | 660.1, 659.7, 527.3 mV | |
+| output impedance, P and N side, driving high and low | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | 45..55 ohm |
+| the same with the pad at VDD/4, VDD/2, 3 VDD/4, driving high | 56.1, 52.5, 50.5 ohm | 60.9, 54.0, 50.5 ohm | 55.2, 53.5, 52.3 ohm | printed |
+| the same, driving low | 51.1, 56.1, 69.0 ohm | 52.7, 64.4, 100.5 ohm | 48.9, 51.6, 57.1 ohm | printed |
+| differential return loss at 1.5 GHz | 21.40 dB | 21.77 dB | 20.95 dB | >= 14 dB |
+| de-emphasis at the largest N (clamp) | 20.69 dB (N 5) | 21.99 dB (N 6) | 16.07 dB (N 4) | span >= 6 dB |
+| largest |error| against the slice-ratio value, N = 0 to the clamp | 0.140 dB | 0.289 dB | 0.092 dB | <= 0.5 dB |
+| model PRBS7 eye through 6 dB at N = 0, 1, 2 | 622.8, 641.8, 524.1 mV | 580.6, 602.9, 532.5 mV | 655.5, 650.5, 513.6 mV | |
 | best N through 6 dB / 9 dB (model) | 1 / 1 | 1 / 2 | 0 / 1 | |
-| model eye at the best N, 6 dB: height, width | 635.4 mV, 0.953 UI | 606.8 mV, 0.938 UI | 660.1 mV, 0.906 UI | >= 200 mV, >= 0.6 UI |
-| model eye width at 1e-12 through 9 dB (estimate) | 0.756 UI | 0.777 UI | 0.749 UI | >= 0.3 UI (stretch) |
+| model eye at the best N, 6 dB: height, width | 641.8 mV, 0.953 UI | 602.9 mV, 0.953 UI | 655.5 mV, 0.906 UI | >= 200 mV, >= 0.6 UI |
+| model eye width at 1e-12 through 9 dB (estimate), at the best N | 0.771 UI | 0.774 UI | 0.793 UI | >= 0.3 UI (stretch) |
+| model PRBS7 eye width through 9 dB beside it | 0.906 UI | 0.953 UI | 0.906 UI | |
 
-The 1e-12 width is an estimate from the statistical eye with 2 ps rms jitter and 2 mV rms
-noise, both Gaussian; the transistor runs compare 127 bits and prove no error rate.
+The impedance at the operating point is that of the pad at 3 VDD/4 driving high and VDD/4
+driving low; the transistors' 24 % share of the leg makes the pull-down climb toward the
+opposite rail. The 1e-12 width is an estimate from the statistical eye with 2 ps rms jitter and
+2 mV rms noise, both Gaussian, its bathtub centred on the eye's middle; the transistor runs
+compare 127 bits and prove no error rate.
 
-## Lane (lane bench of the CI run of 95855e6: PRBS7 through pads and the 6 dB channel, extracted)
+## Lane (lane bench of the CI run of 0d3aafa: PRBS7 through pads and the 6 dB channel, extracted)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | bit errors in 127 compared | 0 | 0 | 0 | 0 |
-| inner eye height, width | 627.9 mV, 0.938 UI | 584.9 mV, 0.906 UI | 645.7 mV, 0.922 UI | >= 200 mV, 0.6 UI at slow |
-| model eye width beside it (the scan centred on the eye) | 0.953 UI | 0.938 UI | 0.906 UI | |
-| bench din changes, nearest wclk rising edge | 2.67 ns | 2.42 ns | 2.85 ns | |
-| latency, wclk capture to the far-end pad (channel included) | 13.1 UI | 13.9 UI | 12.6 UI | |
-| energy per bit: gearbox, clocking and data path, pre-drivers, legs | 0.107, 1.447, 1.386, 2.692 pJ | 0.095, 1.251, 1.376, 2.397 pJ | 0.122, 1.687, 1.483, 2.505 pJ | |
-| rest of tx_logic in run state (the kit's cells, calibration blocks idle) | 0.797 pJ | - | - | |
-| total | 6.429 pJ/bit | 5.119 (data path) | 5.797 (data path) | <= 10 pJ/bit at tt |
+| inner eye height, width | 632.2 mV, 0.938 UI | 576.4 mV, 0.891 UI | 641.9 mV, 0.922 UI | >= 200 mV, 0.6 UI at slow |
+| model eye width beside it (the scan centred on the eye) | 0.953 UI | 0.953 UI | 0.906 UI | |
+| bench din changes, nearest wclk rising edge | 2.48 ns | 2.19 ns | 2.72 ns | |
+| latency, wclk capture to the far-end pad (channel included) | 13.7 UI | 14.6 UI | 13.0 UI | |
+| energy per bit: gearbox, clocking and data path, pre-drivers, legs, dcc | 0.107, 1.523, 0.958, 2.512, 0.042 pJ | 0.095, 1.311, 0.949, 2.170, 0.031 pJ | 0.121, 1.781, 0.977, 2.296, 0.057 pJ | |
+| rest of tx_logic in run state (the kit's cells, calibration blocks idle) | 0.813 pJ | - | - | |
+| total | 5.955 pJ/bit | 4.557 (data path) | 5.232 (data path) | <= 10 pJ/bit at tt |
 
 The energy counts every supply of the IP in run state. No reference current flows then: cal_rep
 switches the bench's 6 mA currents and the 3 mA into rcal off with cal_on (0.005 / 0.041 /
-0.001 uA into rcal at tt / slow / fast, cal bench). The bench's own bias references, which lie
-outside the IP, are not counted.
+0.001 uA into rcal at tt / slow / fast, and at most 0.062 / 0.132 / 0.038 uA from its supply
+and bench pins, cal bench). The bench's own bias references, which lie outside the IP, are not
+counted.
 
 The lane bench releases rstn 3.95 ns after the clock starts. At ss, 1.14 V, -40 C clkbuf drops
 the first rising edge after the clock starts while its AC-coupled input settles, and runs
@@ -349,41 +356,45 @@ steadily from the third (crossed corners); rstn should be released after the clo
 
 One leg is drawn once (layout/leg.tcl) and placed by both layout/sst_out.tcl and
 layout/cal_rep.tcl (Magic, the kit's device generators), with via arrays on every path that
-carries a leg's current. signoff/sst_out.toml and signoff/cal_rep.toml in the CI run of 95855e6:
-DRC 0 errors for both (the kit's KLayout deck; antenna and density rules not run), LVS matched
-(netgen: sst_out 164 devices and 100 nets, cal_rep 186 devices and 95 nets), extraction with
-the wiring's resistance.
+carries a leg's current. The leg puts 76 % of its resistance in its rppd (2.8 x 4.26 um) and the
+rest in a 14 x 0.44 um NMOS and a 12 x 1.31 um PMOS. signoff/sst_out.toml and
+signoff/cal_rep.toml in the CI run of 0d3aafa: DRC 0 errors for both (the kit's KLayout deck;
+antenna and density rules not run), LVS matched (netgen: sst_out 164 devices and 100 nets,
+cal_rep 186 devices and 95 nets), extraction with the wiring's resistance.
 
 | figure | sst_out | cal_rep |
 |---|---|---|
-| size, area | 150.4 x 44.5 um, 6690 um2 | 158.9 x 66.1 um, 10508 um2 |
+| size, area | 150.4 x 41.5 um, 6248 um2 | 158.9 x 63.2 um, 10041 um2 |
 | legs | 16 a side in one row, 8.8 um pitch; side n the mirror of side p | 32 of sst_out's legs, 16 a row on its pitch, and a half leg at the end of each row |
 | pad connection | one tap at the middle of each TopMetal1 pad bus (padp, padn) | force and sense meet at the tap's place on each bus (repup, repdn) |
 | supplies | TopMetal1 stripes over the nmos and pmos rows, fed from both ends | the same |
 
+The wiring's resistance is reduced from signoff's rc netlist of sst_out (wiring bench); the
+current density comes from the project's script on the drawn geometry at the simulated currents,
+against the kit's limits for 11 years at 105 C, which do not cover the IP's 125 C end.
+
 | figure (wiring bench, kit's target figures) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| largest leg wiring; spread between legs; common path | 9.84, 0.33, 0.39 ohm | the same | the same | 11, 1, 0.5 ohm |
-| the same at the kit's maximum figures | 17.61, 0.39, 0.45 ohm | the same | the same | |
-| largest DC leg current (N = 1, a held bit, 1.26 V) | 1.71 mA | 1.48 mA | 1.97 mA | |
-| worst current over the kit's limit, sst_out; cal_rep | 0.712; 0.338 | 0.616; 0.338 | 0.820; 0.338 | 1 |
+| largest leg wiring (open); spread between legs; common path | 14.11, 0.49, 0.42 ohm | the same | the same | 11, 1, 0.5 ohm |
+| the same times 20/9, a bound above the kit's maximum figures | 31.36, 1.10, 0.93 ohm | the same | the same | |
+| largest DC leg current (N = 1, a held bit, 1.26 V) | 1.69 mA | 1.43 mA | 1.99 mA | |
+| worst current over the kit's limit, sst_out; cal_rep | 0.774; 0.338 | 0.631; 0.338 | 0.899; 0.339 | 1 |
 
 | figure (wired bench, rc extraction of both cells) | tt | slow | fast | limit |
 |---|---|---|---|---|
 | counts found on the wired replica | 11 / 11 | 13 / 13 | 10 / 10 | 8..16 |
-| output impedance, each side high and low | 51.42..51.67 ohm | 49.91..50.64 ohm | 49.38..50.56 ohm | 45..55 ohm |
-| the same with every wiring resistor x 20/9 (counts) | 48.91..49.24 ohm (12 / 12) | 48.63..51.61 ohm (13 / 14) | 47.98..51.49 ohm (10 / 11) | 45..55 ohm |
-| driver less replica at the counts found, largest | 0.089 ohm | 0.093 ohm | 0.086 ohm | 1 ohm |
+| output impedance, each side high and low | 51.71..52.49 ohm | 51.55..54.05 ohm | 48.37..50.35 ohm | 45..55 ohm |
+| the same with every wiring resistor x 20/9 (counts) | 49.08..49.94 ohm (12 / 12) | 49.31..51.71 ohm (14 / 14) | 50.40..52.60 ohm (10 / 10) | 45..55 ohm |
+| driver less replica at the counts found, largest | 0.091 ohm | 0.098 ohm | 0.085 ohm | 1 ohm |
 
 | pad-node capacitance, worse side, calibrated count on (pad bench) | tt (11 on) | slow (13 on) | fast (10 on) | limit |
 |---|---|---|---|---|
-| extracted with resistance | 186.9 fF | 139.2 fF | 208.6 fF | <= 150 fF |
+| extracted with resistance | 144.2 fF | 120.6 fF | 154.4 fF | <= 150 fF |
 
-The pad-node capacitance at tt and fast is from the CI run of 95855e6; at slow from a sim of
-the pad bench with 13 legs on, the count that calibration now finds there (the CI run, with 12
-on, read 166.4 fF). The row is open at tt and fast: the off legs' drain junctions and the
-wiring that the current densities need take more than the budget (Design failures, sst_out
-layout).
+The pad-node capacitance row is open at fast, and the leg wiring row at every corner (Design
+failures, sst_out layout, and signoff/pending). The leg wiring counts the rppd heads' contacts,
+which the extracted rppd (postsim=1) leaves to the extraction; calibration absorbs the wiring, as
+the wired impedance shows.
 
 ## Logic implementation (tx_logic, a signoff sim of the flow bench on the uncommitted logic with the dcc step)
 

@@ -117,10 +117,11 @@ before the selecting edge charge its inner stack node, which moved the edge by u
 the bit history (Design failures, ser5, rtm, mux2).
 
 ## Termination and pad (sec. 4)
-Dropped: the T-coil. The pad-node capacitance is held instead: the extracted sst_out adds 147
-to 159 fF a side with 11 legs on (sst_leg bench), and the near-end return loss is 21.7 / 21.8 /
-21.3 dB at tt / slow / fast at the counts the calibration found, 11 / 12 / 10 (CI run of
-8c92043, blocks bench, extracted), against the 14 dB limit.
+Dropped: the T-coil. The pad-node capacitance is held instead: the extracted sst_out adds 144.2 /
+120.6 / 154.4 fF a side at tt / slow / fast with the calibrated count on (pad bench, rc
+extraction), and the near-end return loss is 21.4 / 21.8 / 21.0 dB at the counts the
+calibration found, 11 / 13 / 9 and 10 (CI run of 0d3aafa, blocks bench, extracted), against the
+14 dB limit.
 
 ## Output stage layout (layout/sst_out.tcl, layout/leg.tcl, layout/cal_rep.tcl)
 sst_out and cal_rep are drawn by short Magic scripts from the kit's device generators, both from
