@@ -185,7 +185,7 @@ def bathtub_wide(t_s, pulse_v, v_zero_v, ui_s, scan_ui=SCAN_UI, phases_per_ui=PH
     """Bit error ratio against sampling phase over the main cursor +/- scan_ui, as
     stateye.bathtub computes it before it keeps the UI centred on the eye's middle:
 
-        BER(phi) = BER_J of bit_error_ratio(v0, c0(phi), isi_distribution(c_j(phi)), sigma)
+        BER(phi) = BER_J of stateye.decision_ber(phi)
 
     Returns (phase_s, ber), phase measured from the bit's leading edge at the source."""
     t, (p,) = _grid(t_s, ("pulse_v", pulse_v))
@@ -201,11 +201,7 @@ def bathtub_wide(t_s, pulse_v, v_zero_v, ui_s, scan_ui=SCAN_UI, phases_per_ui=PH
     phase = eye.main_cursor_time_s(t, p) + np.arange(-half - reach, half + reach + 1) * dt
     if phase[0] < t[0] or phase[-1] > t[-1]:
         raise ValueError("the scan reaches outside the pulse's record")
-    ber = np.empty(phase.size)
-    for k, phi in enumerate(phase):
-        c0, others = stateye.decision_cursors_v(t, p, phi, ui)
-        y, probability = stateye.isi_distribution(others)
-        ber[k] = stateye.bit_error_ratio(v_zero_v, c0, y, probability, noise_v)
+    ber = stateye.decision_ber(t, p, v_zero_v, phase, ui, noise_v)
     return stateye.jittered_ber(phase, ber, sigma_t)
 
 

@@ -13,12 +13,7 @@ import cal  # noqa: E402
 import driver_decks  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
-
-# SG13G2 Process Specification, Contact and Via Resistances: Via1 to Via4 9 ohm a cut at target,
-# 20 at most. The rc extraction is at the target figures; every other layer's maximum lies closer
-# to its target (TopVia1 4 / 2.2, contact 22 / 17, metals at most 135 / 110), so scaling every
-# wiring resistor by 20 / 9 bounds the maximum from above.
-MAX_OVER_TARGET = 20.0 / 9.0
+from wiring import MAX_OVER_TARGET  # noqa: E402  the kit's largest maximum over target, 20 / 9
 
 FORCE_A = 6e-3                  # the replica's bench current, 2I
 COUNTS = range(17)

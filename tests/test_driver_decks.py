@@ -3,8 +3,6 @@ side, direction, count and pad voltage, and the figures read from it."""
 import itertools
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 import pytest
@@ -13,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import driver_decks  # noqa: E402
+import deck_run  # noqa: E402
 
 STAND_IN = os.path.join(ROOT, "tests", "cases", "sided_tx_driver.sp")
 LEAVES = ("spice/predrv.sp", "spice/sst_out.sp")
@@ -50,26 +49,8 @@ def stand_in_deck(text):
 
 
 def run_deck(name, text, tmp_path):
-    """The deck on the stand-in in plain ngspice; its .meas figures. A missing ngspice, an error
-    or a missing figure fails."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH: the deck tests cannot run"
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / f"{name}.sp").write_text(stand_in_deck(text))
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=60)  # measured 0.05 s
-    log = proc.stdout + proc.stderr
-    assert proc.returncode == 0, log[-2000:]
-    assert not re.search(r"^\s*(error|fatal)\b|failed", log, re.I | re.M), log[-2000:]
-    names = [mt.group(1).lower() for mt in
-             re.finditer(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.I | re.M)]
-    values = {}
-    for line in log.splitlines():
-        mt = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if mt and mt.group(1).lower() in names:
-            values[mt.group(1).lower()] = float(mt.group(2))
-    missing = sorted(set(names) - set(values))
-    assert not missing, f"{name}: no value for {missing}\n{log[-2000:]}"
-    return values
+    """The deck on the stand-in in plain ngspice; its .meas figures."""
+    return deck_run.meas_values(name, stand_in_deck(text), tmp_path)  # measured 0.05 s
 
 
 def test_stand_in_answers_differ_everywhere():

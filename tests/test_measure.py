@@ -3,8 +3,6 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -15,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure as m  # noqa: E402
 import driver_decks  # noqa: E402
+import deck_run  # noqa: E402
 
 UI = 1.0 / 3e9
 NAN = float("nan")
@@ -533,28 +532,8 @@ def stand_in_deck(text):
 
 
 def run_deck(name, deck_text, tmp_path):
-    """Runs a generated deck on the stand-in in plain ngspice; returns its .meas figures. A
-    missing ngspice, an error or a failed or missing .meas fails the test."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH: the deck tests cannot run"
-    text = stand_in_deck(deck_text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / f"{name}.sp").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)  # measured 0.02 to 0.3 s
-    log = proc.stdout + proc.stderr
-    assert proc.returncode == 0, log[-2000:]
-    assert not re.search(r"^\s*(error|fatal)\b|failed", log, re.I | re.M), log[-2000:]
-    names = [mt.group(1).lower() for mt in
-             re.finditer(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.I | re.M)]
-    assert names, f"{name} has no .meas"
-    values = {}
-    for line in log.splitlines():
-        mt = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if mt and mt.group(1).lower() in names:
-            values[mt.group(1).lower()] = float(mt.group(2))
-    missing = sorted(set(names) - set(values))
-    assert not missing, f"{name}: no value for {missing}"
-    return values
+    """Runs a generated deck on the stand-in in plain ngspice; returns its .meas figures."""
+    return deck_run.meas_values(name, stand_in_deck(deck_text), tmp_path)  # measured 0.02 to 0.3 s
 
 
 def test_zout_deck_on_stand_in_reads_50_ohm_not_37_5(tmp_path):

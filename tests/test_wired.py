@@ -1,11 +1,8 @@
 """The wired impedance bench's measurement code and its decks, on ideal stand-ins with known
 answers."""
-import ast
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 import pytest
@@ -16,6 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
 import wired  # noqa: E402
+import wiring  # noqa: E402
+import deck_run  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 STAND_INS = {"spice/tx_driver.sp": os.path.join(CASES, "sided_tx_driver.sp"),
@@ -82,21 +81,8 @@ def test_scaled_netlist_needs_a_positive_factor():
 
 # the maximum level
 
-def wiring_cut_ohm():
-    """CUT_OHM as benches/wiring.py states it, read from its text: importing wiring.py would
-    import this bench back and klayout with it."""
-    with open(os.path.join(ROOT, "benches", "wiring.py")) as f:
-        tree = ast.parse(f.read())
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and [getattr(t, "id", None) for t in node.targets] == ["CUT_OHM"]:
-            return ast.literal_eval(node.value)
-    raise AssertionError("benches/wiring.py states no CUT_OHM")
-
-
 def via_target_ohm():
-    cut = wiring_cut_ohm()
-    targets = {cut[name] if isinstance(cut[name], float) else cut[name][0]
-               for name in ("Via1", "Via2", "Via3", "Via4")}
+    targets = {wiring.CUT_OHM[name][0] for name in ("Via1", "Via2", "Via3", "Via4")}
     assert len(targets) == 1, f"Via1 to Via4 differ in wiring.py: {targets}"
     return targets.pop()
 
@@ -326,23 +312,7 @@ def stand_in_deck(text, cal_rep):
 
 
 def run_deck(name, text, tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH: the deck tests cannot run"
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / f"{name}.sp").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=60)  # measured 0.02 s
-    log = proc.stdout + proc.stderr
-    assert proc.returncode == 0, log[-2000:]
-    names = [mt.group(1).lower() for mt in
-             re.finditer(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.I | re.M)]
-    values = {}
-    for line in log.splitlines():
-        mt = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if mt and mt.group(1).lower() in names:
-            values[mt.group(1).lower()] = float(mt.group(2))
-    missing = sorted(set(names) - set(values))
-    assert not missing, f"{name}: no value for {missing}\n{log[-2000:]}"
-    return values
+    return deck_run.meas_values(name, text, tmp_path)  # measured 0.02 s
 
 
 def test_replica_deck_on_stand_in_reads_each_direction(tmp_path):
