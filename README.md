@@ -60,7 +60,9 @@ signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schema
 estimated wire loads. "CI" is the CI run of commit 0d3aafa on 2026-12-22, on a clean clone with
 an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 658 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-2447 s wall and 14563 CPU s on 8 cores, with `make crossed` running beside it on two of them. Its verdicts: cal_rep SIGNOFF PASS (its fault caught);
+2447 s wall and 14563 CPU s on 8 cores, with `make crossed` running beside it on two of them. The CI run of
+bb2e992 (tests and tools only changed since) printed the same figures alone in 2146 s wall and
+14336 CPU s. Its verdicts: cal_rep SIGNOFF PASS (its fault caught);
 lane SIGNOFF PASS, 40 of 40 rows met and 5 of 5 faults caught; sst_out SIGNOFF OPEN, every row
 met but the two pending ones, the pad capacitance at fast and the leg wiring. The wiring rows
 are reduced by benches/wiring.py from the rc netlist that signoff extracts from the drawn
@@ -124,7 +126,7 @@ counts.
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
 | lane simulation, CPU time (design review R9) | printed | 549 s | 465 s | 619 s | extracted | CI, lane bench |
 | dcc's short run before the lane deck, CPU time | printed | 33 s | 31 s | 37 s | schematic | CI, lane bench |
-| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 243 CPU minutes, 2447 s wall on 8 cores, make crossed beside it on two; the lane bench at tt 1584 CPU s | - | - | | CI (.ci/run's last lines) |
+| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 239 CPU minutes, 2146 s wall on 8 cores (CI run of bb2e992); the lane bench at tt 1584 CPU s (0d3aafa) | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.259 ns (1.08 V, 125 C) | 1.676 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.305 ns | 0.100 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
@@ -183,8 +185,8 @@ pytest, then `signoff run` on every configuration in signoff/):
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest and klayout from
 requirements.txt). CI is `.ci/run`, which installs what it uses, calls `make test` and prints
 signoff/pending at the end; its last lines are its total CPU and wall time. On this machine's 8
-cores it took 41 minutes (CI run of 0d3aafa: 2447 s wall, 243 CPU minutes, with make crossed
-beside it on two cores; 2247 s and 246 CPU minutes alone in that of 7e7c267), against 40 minutes
+cores it took 36 minutes (CI run of bb2e992: 2146 s wall, 239 CPU minutes; 2447 s with make
+crossed beside it on two cores in that of 0d3aafa), against 40 minutes
 and 260 CPU minutes in the CI run of 49b1ca5, with dcc's sweeps beside it, and 96 minutes before
 the benches were trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) commit 1c029a4,
 before dcc, passed alike in 91 minutes (5465 s wall, 9565 CPU s); the present tree has not been
