@@ -13,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import duty  # noqa: E402
-import lane  # noqa: E402
-from lane import env, figure, fail  # noqa: E402
+from runner import (env, fail, figure, header_lines, print_cpu, run_ngspice,  # noqa: E402
+                    run_parallel)
 from spice_raw import read_raw  # noqa: E402
 
 T_CK_S = 2.0 / 3e9
@@ -61,7 +61,7 @@ def clock_source(duty_frac):
 
 def loop_deck(duty_frac, stop_s, enable_s=ENABLE_S, ic=None):
     """clkbuf and dcc, dcc_en from a 1 kohm source, the whole clock load."""
-    lines = ["sst-tx dcc deck"] + lane.header_lines() + [
+    lines = ["sst-tx dcc deck"] + header_lines() + [
         "* the supply rises over 1 ns, so that the operating point is the all-off one (at full supply",
         "* the loads' latches are bistable); dcc's own supply, as in tx_lane, is there from the start,",
         "* since its midpoint and held trim lines take 25 ns to charge from a rising supply",
@@ -85,7 +85,7 @@ def loop_deck(duty_frac, stop_s, enable_s=ENABLE_S, ic=None):
 def range_deck():
     """dcc with dcc_en high and clkbuf's converters, the detector's inputs 0.2 V apart either way
     round: the amplifier drives the trim to each end of its range."""
-    lines = ["sst-tx dcc range deck"] + lane.header_lines() + [
+    lines = ["sst-tx dcc range deck"] + header_lines() + [
         "VDD vdd 0 {vdd}", "VSS vss 0 0", "VIP ckin_p 0 0.9", "VIN ckin_n 0 0.9",
         "XBUF ckin_p ckin_n trim_p trim_n ckx ckbx vdd vss clkbuf",
         "VD dd 0 0",
@@ -112,7 +112,7 @@ def read_range(log):
 
 
 def run_range(run_dir):
-    log = lane.run_ngspice(os.path.join(run_dir, "range"), "range", range_deck())
+    log = run_ngspice(os.path.join(run_dir, "range"), "range", range_deck())
     try:
         return read_range(log)
     except ValueError as err:
@@ -172,7 +172,7 @@ def run_figures(raw_path, vdd, trim_range=None):
 def run_duty(run_dir, duty_frac, vdd, window_s=SETTLE_WINDOW_S, name=None, trim_range=None):
     name = name or f"dcc_{round(duty_frac * 100)}"
     stop_s = ENABLE_S + window_s + N_PERIODS * T_CK_S
-    lane.run_ngspice(os.path.join(run_dir, name), name, loop_deck(duty_frac, stop_s), raw=True)
+    run_ngspice(os.path.join(run_dir, name), name, loop_deck(duty_frac, stop_s), raw=True)
     try:
         return run_figures(os.path.join(run_dir, name, f"{name}.raw"), vdd, trim_range)
     except ValueError as err:
@@ -197,7 +197,7 @@ def settled_trims(run_dir, vdd, duty_frac=0.5):
 def main_residual(run_dir, duties):
     vdd = float(env("SIGNOFF_VDD"))
     trim_range = run_range(run_dir)
-    results = lane.run_parallel([lambda f=f: run_duty(run_dir, f, vdd, trim_range=trim_range)
+    results = run_parallel([lambda f=f: run_duty(run_dir, f, vdd, trim_range=trim_range)
                                  for f in duties])
     figure("dcc_trim_low_mv", 1e3 * trim_range[0])
     figure("dcc_trim_high_mv", 1e3 * trim_range[1])
@@ -214,7 +214,7 @@ def main_residual(run_dir, duties):
     figure("dcc_ripple_mv", duty.worst([r["ripple_mv"] for r in results]))
     figure("dcc_rail", duty.worst([r["rail"] for r in results]))
     figure("dcc_supply_ua", duty.worst([r["supply_ua"] for r in results]))
-    lane.print_cpu("dcc")
+    print_cpu("dcc")
 
 
 # the opened loop: the trim converters' gain from two open-loop runs, the rest from an .ac
@@ -227,7 +227,7 @@ KT_FROM_S = 10e-9            # clkbuf's input bias and the clock have settled by
 def open_deck(dv):
     """clkbuf on the lane's 50 % clock with the whole clock load, its trims forced dv/2 either
     side of dcc's midpoint (dcc_en low, its own trim lines apart)."""
-    lines = ["sst-tx dcc open-loop deck"] + lane.header_lines() + [
+    lines = ["sst-tx dcc open-loop deck"] + header_lines() + [
         "VDD vdd 0 PWL(0 0 1n {vdd})", "VDC vddk 0 {vdd}", "VSS vss 0 0", clock_source(0.5),
         "XBUF ckin_p ckin_n trim_p trim_n ck ckb vdd vss clkbuf",
         "XDCC ck ckb vss tp_dcc tn_dcc rail vddk vss dcc",
@@ -241,7 +241,7 @@ def open_deck(dv):
 def ac_deck():
     """dcc with dcc_en high and clkbuf's converters at their operating point; ck and ckb from
     sources at vdd/2 whose difference carries a unit ac signal."""
-    lines = ["sst-tx dcc loop ac deck"] + lane.header_lines() + [
+    lines = ["sst-tx dcc loop ac deck"] + header_lines() + [
         "VDD vdd 0 {vdd}", "VSS vss 0 0",
         "VIP ckin_p 0 0.9", "VIN ckin_n 0 0.9",
         "XBUF ckin_p ckin_n trim_p trim_n ckx ckbx vdd vss clkbuf",
@@ -300,7 +300,7 @@ def loop_margin(f, loop):
 
 def kt_run(run_dir, dv, vdd, name=None):
     name = name or ("open_p" if dv > 0 else "open_n")
-    lane.run_ngspice(os.path.join(run_dir, name), name, open_deck(dv), raw=True)
+    run_ngspice(os.path.join(run_dir, name), name, open_deck(dv), raw=True)
     d = read_raw(os.path.join(run_dir, name, f"{name}.raw"))
     keep = d["time"] >= KT_FROM_S
     t1 = d["time"][-1]
@@ -321,7 +321,7 @@ def main_span(run_dir):
     jobs = [lambda: kt_run(run_dir, 0.9 * lo, vdd, "span_lo"),
             lambda: kt_run(run_dir, 0.9 * hi, vdd, "span_hi")]
     try:
-        d_lo, d_hi = lane.run_parallel(jobs)
+        d_lo, d_hi = run_parallel(jobs)
     except ValueError as err:
         fail(f"span: {err}")
     figure("dcc_trim_low_mv", 1e3 * lo)
@@ -329,7 +329,7 @@ def main_span(run_dir):
     figure("dcc_span_at_low_pct", d_lo)
     figure("dcc_span_at_high_pct", d_hi)
     figure("dcc_span_pct", min(abs(d_lo - 50.0), abs(d_hi - 50.0)))
-    lane.print_cpu("dcc_span")
+    print_cpu("dcc_span")
 
 
 def main_loop(run_dir):
@@ -337,9 +337,9 @@ def main_loop(run_dir):
         return main_span(run_dir)
     vdd = float(env("SIGNOFF_VDD"))
     jobs = [lambda: kt_run(run_dir, KT_STEP_V, vdd), lambda: kt_run(run_dir, -KT_STEP_V, vdd),
-            lambda: lane.run_ngspice(os.path.join(run_dir, "ac"), "ac", ac_deck())]
+            lambda: run_ngspice(os.path.join(run_dir, "ac"), "ac", ac_deck())]
     try:
-        d_hi, d_lo, log = lane.run_parallel(jobs)
+        d_hi, d_lo, log = run_parallel(jobs)
         f, h, c = read_ac(log)
         kt = (d_hi - d_lo) / 100.0 / (2 * KT_STEP_V)      # duty (fraction) per volt of trim
         # ck's average moves by vdd per unit of duty and ckb's by -vdd: 2 vdd on ck - ckb; the
@@ -352,7 +352,7 @@ def main_loop(run_dir):
     figure("dcc_loop_dc_gain", float(abs(loop[0])))
     figure("dcc_crossover_mhz", fc / 1e6)
     figure("dcc_phase_margin_deg", pm)
-    lane.print_cpu("dcc_loop")
+    print_cpu("dcc_loop")
 
 
 def main_start(run_dir, duty_frac):
@@ -365,16 +365,16 @@ def main_start(run_dir, duty_frac):
     def one(tag):
         name = f"dcc_start_{tag}"
         text = loop_deck(duty_frac, STOP_S, ic=starts[tag])
-        lane.run_ngspice(os.path.join(run_dir, name), name, text, raw=True)
+        run_ngspice(os.path.join(run_dir, name), name, text, raw=True)
         try:
             return run_figures(os.path.join(run_dir, name, f"{name}.raw"), vdd, trim_range)
         except ValueError as err:
             fail(f"{name}: {err}")
-    results = lane.run_parallel([lambda t=t: one(t) for t in starts])
+    results = run_parallel([lambda t=t: one(t) for t in starts])
     for tag, r in zip(starts, results):
         for key in ("residual_pct", "settle_ns", "headroom_pct", "rail"):
             figure(f"dcc_start_{tag}_{key}", r[key])
-    lane.print_cpu("dcc_start")
+    print_cpu("dcc_start")
 
 
 def duties_from_env():

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lane  # noqa: E402
+import runner  # noqa: E402
 
 # (nmos fingers, nmos finger um, pmos fingers, pmos finger um, rppd length um); rppd 2.8 um wide.
 # s86 is the leg before the rebalance; the others keep 14 nmos fingers (one contact a strip) and
@@ -94,13 +94,13 @@ NAMES = ([f"{d}_{v}" for v in (25, 50, 75) for d in ("down", "up", "rppd_down", 
 
 
 def main():
-    header, netlist = lane.env("SIGNOFF_HEADER"), lane.env("SIGNOFF_NETLIST")
-    run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "leg_share")
+    header, netlist = runner.env("SIGNOFF_HEADER"), runner.env("SIGNOFF_NETLIST")
+    run_dir = os.path.join(runner.env("SIGNOFF_DIR"), "leg_share")
     for tag in ("block",) + tuple(LEGS):
-        log = lane.run_ngspice(run_dir, tag, leg_deck(tag, header, netlist))
-        for name, value in leg_figures(lane.parse_meas(log, NAMES, tag)).items():
-            lane.figure(f"leg_{tag}_{name}", value)
-    lane.print_cpu("leg_share")
+        log = runner.run_ngspice(run_dir, tag, leg_deck(tag, header, netlist))
+        for name, value in leg_figures(runner.parse_meas(log, NAMES, tag)).items():
+            runner.figure(f"leg_{tag}_{name}", value)
+    runner.print_cpu("leg_share")
     return 0
 
 

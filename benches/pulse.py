@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
-import lane  # noqa: E402
+from runner import env, header_lines, print_cpu, run_ngspice_cpu  # noqa: E402
 from spice_raw import read_raw  # noqa: E402
 from model import eye  # noqa: E402
 
@@ -209,7 +209,7 @@ def read_pulses(vectors, n_values, channel):
 def run_pulses(run_dir, name, ku, kd, n_values, channel, header):
     """Runs the pulse deck in run_dir; returns read_pulses' result and the CPU seconds."""
     text = pulse_deck(ku, kd, n_values, channel, header)
-    cpu_s = lane.run_ngspice_cpu(run_dir, name, text, raw=True)[1]
+    cpu_s = run_ngspice_cpu(run_dir, name, text, raw=True)[1]
     vectors = read_raw(os.path.join(run_dir, f"{name}.raw"))
     return read_pulses(vectors, n_values, channel), cpu_s
 
@@ -224,13 +224,13 @@ def main():
     if len(sys.argv) != 1:
         print("usage: python3 benches/pulse.py", file=sys.stderr)
         sys.exit(2)
-    corner = lane.env("SIGNOFF_CORNER")
-    run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "pulse")
+    corner = env("SIGNOFF_CORNER")
+    run_dir = os.path.join(env("SIGNOFF_DIR"), "pulse")
     ku, kd = BENCH_CODES
     n = BENCH_N
     try:
         (t_s, pulses, zeros), cpu_s = run_pulses(os.path.join(run_dir, f"n{n}"), "pulse", ku, kd,
-                                                 [n], BENCH_CHANNEL, lane.header_lines())
+                                                 [n], BENCH_CHANNEL, header_lines())
         height, width = eye.prbs7_eye(t_s, pulses[n], zeros[n], UI_S)
         main, post = eye.cursors_v(t_s, pulses[n], UI_S, 1)[:2]
     except ValueError as err:
@@ -240,7 +240,7 @@ def main():
     figure(f"pulse_main_n{n}_mv", main * 1e3)
     figure(f"pulse_post_n{n}_mv", post * 1e3)
     figure("pulse_sim_cpu_s", cpu_s)
-    lane.print_cpu("pulse")
+    print_cpu("pulse")
     say(f"{corner}: Ku {ku}, Kd {kd}, {BENCH_CHANNEL}; model eye from the transistor pulse, "
         "bits 60 to 186 of the lane's PRBS7")
 

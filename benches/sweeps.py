@@ -19,6 +19,7 @@ sys.path.insert(0, ROOT)
 import lane  # noqa: E402
 import measure  # noqa: E402
 import pulse  # noqa: E402
+import runner  # noqa: E402
 from model import calibration  # noqa: E402
 from model import eye  # noqa: E402
 from model import stateye  # noqa: E402
@@ -421,16 +422,16 @@ def run_bench(jobs):
     """The pulse_sweep bench at one corner (run under signoff): the counts of the calibration
     model on the corner's replica table, the far-end pulse responses at N = 0 up to the clamp
     and the edge responses at N = 0, on both channels; each saved in $SIGNOFF_DIR/sweep."""
-    corner = lane.env("SIGNOFF_CORNER")
-    run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "sweep")
+    corner = runner.env("SIGNOFF_CORNER")
+    run_dir = os.path.join(runner.env("SIGNOFF_DIR"), "sweep")
     os.makedirs(run_dir, exist_ok=True)
     try:
         ku, kd = counts_found(os.path.join(ROOT, REPLICA_TABLE.format(corner=corner)))
     except (OSError, ValueError) as err:
         fail(f"counts at {corner}: {err}")
     n_values = list(range(lane.clamp_n(ku, kd) + 1))
-    header = lane.header_lines()
-    lane.PARALLEL_RUNS = jobs
+    header = runner.header_lines()
+    runner.PARALLEL_RUNS = jobs
     tree = tree_state()
 
     def pulse_job(channel, group):
@@ -443,7 +444,7 @@ def run_bench(jobs):
     def edge_job(channel):
         folder = os.path.join(run_dir, f"edge_{channel}")
         text = edge_deck(ku, kd, channel, header)
-        cpu_s = lane.run_ngspice_cpu(folder, "edge", text, raw=True)[1]
+        cpu_s = runner.run_ngspice_cpu(folder, "edge", text, raw=True)[1]
         try:
             return read_edges(read_raw(os.path.join(folder, "edge.raw")), channel), cpu_s
         except ValueError as err:
@@ -451,7 +452,7 @@ def run_bench(jobs):
 
     groups = [n_values[i:i + DRIVERS_PER_DECK] for i in range(0, len(n_values), DRIVERS_PER_DECK)]
     jobs_list = [(ch, g) for ch in CHANNELS for g in groups]
-    results = lane.run_parallel([lambda j=j: pulse_job(*j) for j in jobs_list]
+    results = runner.run_parallel([lambda j=j: pulse_job(*j) for j in jobs_list]
                                 + [lambda ch=ch: edge_job(ch) for ch in CHANNELS])
     cpu_s = 0.0
     for channel in CHANNELS:
@@ -474,13 +475,13 @@ def run_bench(jobs):
                  tree=tree)
         for n in n_values:
             height, width = eye.prbs7_eye(grid, pulses[n], zeros[n], UI_S)
-            lane.figure(f"sweep_eye_n{n}_{tag}_mv", height * 1e3)
-            lane.figure(f"sweep_width_n{n}_{tag}_ui", width)
+            runner.figure(f"sweep_eye_n{n}_{tag}_mv", height * 1e3)
+            runner.figure(f"sweep_width_n{n}_{tag}_ui", width)
         formed = pulse_from_edges_v(t_e, rise, fall, UI_S)
-        lane.figure(f"sweep_edge_pulse_error_{tag}_mv", float(np.max(np.abs(formed - pulses[0]))) * 1e3)
-    lane.figure("sweep_ku", ku)
-    lane.figure("sweep_kd", kd)
-    lane.figure("sweep_sim_cpu_s", cpu_s)
+        runner.figure(f"sweep_edge_pulse_error_{tag}_mv", float(np.max(np.abs(formed - pulses[0]))) * 1e3)
+    runner.figure("sweep_ku", ku)
+    runner.figure("sweep_kd", kd)
+    runner.figure("sweep_sim_cpu_s", cpu_s)
     say(f"{corner}: Ku {ku}, Kd {kd} from the calibration model on {REPLICA_TABLE.format(corner=corner)}; "
         f"pulses at N {n_values[0]} to {n_values[-1]} and edges at N 0, chan6db and chan9db")
 
@@ -518,15 +519,15 @@ def run_rate_bench(jobs):
     each rate of RATES_GBPS, N = 0, the counts of the calibration model, both channels;
     each saved in $SIGNOFF_DIR/sweep. The decks are written and read one at a time, as pulse_rate
     changes pulse.py's UI."""
-    corner = lane.env("SIGNOFF_CORNER")
-    run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "sweep")
+    corner = runner.env("SIGNOFF_CORNER")
+    run_dir = os.path.join(runner.env("SIGNOFF_DIR"), "sweep")
     os.makedirs(run_dir, exist_ok=True)
     try:
         ku, kd = counts_found(os.path.join(ROOT, REPLICA_TABLE.format(corner=corner)))
     except (OSError, ValueError) as err:
         fail(f"counts at {corner}: {err}")
-    header = lane.header_lines()
-    lane.PARALLEL_RUNS = jobs
+    header = runner.header_lines()
+    runner.PARALLEL_RUNS = jobs
     tree = tree_state()
     cases = [(channel, rate) for channel in CHANNELS for rate in RATES_GBPS]
     texts = {}
@@ -537,7 +538,7 @@ def run_rate_bench(jobs):
     def folder(channel, rate):
         return os.path.join(run_dir, f"rate_{channel}_{rate_tag(rate)}")
 
-    cpu = lane.run_parallel([lambda c=c: lane.run_ngspice_cpu(folder(*c), "pulse", texts[c], raw=True)[1]
+    cpu = runner.run_parallel([lambda c=c: runner.run_ngspice_cpu(folder(*c), "pulse", texts[c], raw=True)[1]
                              for c in cases])
     errors = []
     for channel, rate in cases:
@@ -551,8 +552,8 @@ def run_rate_bench(jobs):
         save_run(os.path.join(run_dir, f"rate_{channel}_{rate_tag(rate)}.npz"), corner=corner,
                  channel=channel, ku=ku, kd=kd, rate_gbps=rate, t_s=t_s, pulse_v=pulses[0],
                  v_zero_v=zeros[0], tree=tree)
-        lane.figure(f"rate_main_{rate_tag(rate)}_{channel[4:]}_mv", float(np.max(pulses[0])) * 1e3)
-    lane.figure("rate_sim_cpu_s", sum(cpu))
+        runner.figure(f"rate_main_{rate_tag(rate)}_{channel[4:]}_mv", float(np.max(pulses[0])) * 1e3)
+    runner.figure("rate_sim_cpu_s", sum(cpu))
     if errors:
         fail("the pulse at " + "; ".join(errors))
     rates = ", ".join(f"{r:g}" for r in RATES_GBPS)

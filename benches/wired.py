@@ -2,7 +2,6 @@
 the wired replica, then the wired driver at the counts it found."""
 
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +12,7 @@ import cal  # noqa: E402
 import driver_decks  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
+import runner  # noqa: E402
 from wiring import MAX_OVER_TARGET  # noqa: E402  the kit's largest maximum over target, 20 / 9
 
 FORCE_A = 6e-3                  # the replica's bench current, 2I
@@ -202,17 +202,17 @@ def worst_magnitude(values):
 def run_decks(run_dir, netlist_path, provided):
     """The replica sweeps, the search, the zout deck and the DC comparison on one netlist.
     Returns a dict of the level's results, with the CPU seconds of its ngspice runs."""
-    header = [f".include {lane.env('SIGNOFF_HEADER')}", f".include {netlist_path}"]
+    header = [f".include {runner.env('SIGNOFF_HEADER')}", f".include {netlist_path}"]
     cpu_s = []
 
     def deck_job(name, text):
         lines = text.splitlines()
         full = "\n".join([lines[0]] + header + lane.driver_body(lines[1:], provided)) + "\n"
-        log, cpu = lane.run_ngspice_cpu(os.path.join(run_dir, name), name, full)
+        log, cpu = runner.run_ngspice_cpu(os.path.join(run_dir, name), name, full)
         cpu_s.append(cpu)
         if fell_back_to_transient(log):
-            lane.fail(f"{name}: no operating point converged; ngspice fell back to a transient ramp")
-        return lane.parse_meas(log, lane.meas_names(lines), name)
+            runner.fail(f"{name}: no operating point converged; ngspice fell back to a transient ramp")
+        return runner.parse_meas(log, runner.meas_names(lines), name)
 
     on = deck_job("replica", replica_deck())
     rows_on = replica_rows(on)
@@ -223,7 +223,7 @@ def run_decks(run_dir, netlist_path, provided):
                     "benches/wired.py from this run's wired replica, an ideal comparator")
     codes = lane.search(run_dir, table_path, 0)
     if codes["cal_fail"]:
-        lane.fail(f"the search on the wired replica failed (found up {codes['found_up']}, "
+        runner.fail(f"the search on the wired replica failed (found up {codes['found_up']}, "
                   f"down {codes['found_down']})")
     ku, kd = codes["ku"], codes["kd"]
     zout_meas = deck_job("driver_zout", driver_decks.zout_deck(ku, kd))
@@ -233,47 +233,47 @@ def run_decks(run_dir, netlist_path, provided):
         zout = measure.zout_figures(zout_meas)
         diff = replica_driver_difference_ohm(*replica_point_ohm(point), drv_meas)
     except ValueError as err:
-        lane.fail(f"figures: {err}")
+        runner.fail(f"figures: {err}")
     return {"ku": ku, "kd": kd, "zout": zout, "diff": diff, "v_rcal": on["wired_rep_vrcal"],
             "cpu_s": sum(cpu_s)}
 
 
 def main():
-    corner = lane.env("SIGNOFF_CORNER")
-    run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "wired")
+    corner = runner.env("SIGNOFF_CORNER")
+    run_dir = os.path.join(runner.env("SIGNOFF_DIR"), "wired")
     os.makedirs(run_dir, exist_ok=True)
-    netlist = lane.env("SIGNOFF_NETLIST")
+    netlist = runner.env("SIGNOFF_NETLIST")
     provided = lane.subckts_in(netlist)
     for cell in ("sst_out", "cal_rep"):
         if cell not in provided:
-            lane.fail(f"the netlist lacks {cell}")
+            runner.fail(f"the netlist lacks {cell}")
     with open(netlist) as f:
         text = f.read()
     try:
         scaled, n = scaled_netlist(text, MAX_OVER_TARGET)
     except ValueError as err:
-        lane.fail(f"{netlist}: {err}")
+        runner.fail(f"{netlist}: {err}")
     if n == 0:
-        lane.fail(f"{netlist} has no wiring resistors: the cells were not extracted with resistance")
+        runner.fail(f"{netlist} has no wiring resistors: the cells were not extracted with resistance")
     max_path = os.path.join(run_dir, "netlist_max.spice")
     with open(max_path, "w") as f:
         f.write(scaled)
 
     levels = {"target": netlist, "max": max_path}
     # the two levels side by side, each running its decks one after another: two ngspice at once
-    results = dict(zip(levels, lane.run_parallel(
+    results = dict(zip(levels, runner.run_parallel(
         [lambda lv=lv: run_decks(os.path.join(run_dir, lv), levels[lv], provided) for lv in levels])))
     for level, r in results.items():
         tag = "" if level == "target" else "_max"
-        lane.figure(f"wired_ku{tag}", r["ku"])
-        lane.figure(f"wired_kd{tag}", r["kd"])
+        runner.figure(f"wired_ku{tag}", r["ku"])
+        runner.figure(f"wired_kd{tag}", r["kd"])
         for z in r["zout"]:
-            lane.figure(f"wired_zout{tag}_ohm", z)
+            runner.figure(f"wired_zout{tag}_ohm", z)
         for name, d in zip(("p_high", "p_low", "n_high", "n_low"), r["diff"]):
-            lane.figure(f"wired_diff_{name}{tag}_ohm", d)
-        lane.figure(f"wired_replica_diff{tag}_ohm", worst_magnitude(r["diff"]))
-    lane.figure("wired_sim_cpu_s", sum(r["cpu_s"] for r in results.values()))
-    lane.print_cpu("wired")
+            runner.figure(f"wired_diff_{name}{tag}_ohm", d)
+        runner.figure(f"wired_replica_diff{tag}_ohm", worst_magnitude(r["diff"]))
+    runner.figure("wired_sim_cpu_s", sum(r["cpu_s"] for r in results.values()))
+    runner.print_cpu("wired")
     say(f"{corner}: {n} wiring resistors of the rc extraction; max scales each by "
         f"{MAX_OVER_TARGET:.3f}, a bound above the kit's maximum; the search runs on an ideal "
         "comparator (the sign of the replica's drop less V(rcal))")

@@ -20,6 +20,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import driver_decks  # noqa: E402
 import lane  # noqa: E402
+import runner  # noqa: E402
 
 # SG13G2 Process Specification, 2.13 Resistances and 2.14 Contact and Via Resistances:
 # target and maximum, ohm a square and ohm a cut
@@ -1146,7 +1147,7 @@ def em_deck(netlist_copy, senses, provided):
     body = lane.driver_body(driver_decks.DRIVER_INCLUDES, provided)
     vdd = f"{EM_VDD_V:g}"
     lines = [f"wiring: leg currents at Ku {EM_LEGS}, Kd {EM_LEGS}, N {EM_POST}, a held one, {vdd} V",
-             f".include {lane.env('SIGNOFF_HEADER')}", f".include {netlist_copy}", *body, "",
+             f".include {runner.env('SIGNOFF_HEADER')}", f".include {netlist_copy}", *body, "",
              "* supplies", f"vvddp vddp 0 {vdd}", f"vvddtx vddtx 0 {vdd}", "",
              "* a run of ones held",
              f"vdm sdm 0 {vdd}", "vdmb sdmb 0 0", f"vdp sdp 0 {vdd}", "vdpb sdpb 0 0",
@@ -1166,11 +1167,11 @@ def simulated_currents(run_dir, supplies, cell):
     """{(leg, up|down): A} from one operating point of the driver with the extracted sst_out."""
     os.makedirs(run_dir, exist_ok=True)
     copy = os.path.join(run_dir, "sensed.spice")
-    senses = sensed_netlist(lane.env("SIGNOFF_NETLIST"), copy, supplies, cell)
+    senses = sensed_netlist(runner.env("SIGNOFF_NETLIST"), copy, supplies, cell)
     provided = lane.subckts_in(copy)
-    log, cpu_s = lane.run_ngspice_cpu(run_dir, "wiring_op", em_deck(copy, senses, provided))
+    log, cpu_s = runner.run_ngspice_cpu(run_dir, "wiring_op", em_deck(copy, senses, provided))
     names = [f"i_{name}" for name in senses] + ["v_padp", "v_padn"]
-    values = lane.parse_meas(log, names, "wiring_op")
+    values = runner.parse_meas(log, names, "wiring_op")
     currents = {}
     for name, key in senses.items():
         currents[key] = currents.get(key, 0.0) + values[f"i_{name}"]
@@ -1186,7 +1187,7 @@ def replica_deck(netlist_copy, senses, cell):
     vdd = f"{EM_VDD_V:g}"
     on = lambda i: vdd if i < REPLICA_LEGS else "0"  # noqa: E731
     lines = [f"wiring: replica currents at count {REPLICA_LEGS} with the half leg, {vdd} V",
-             f".include {lane.env('SIGNOFF_HEADER')}", f".include {netlist_copy}", "",
+             f".include {runner.env('SIGNOFF_HEADER')}", f".include {netlist_copy}", "",
              f"vvdd vdd 0 {vdd}",
              f"{REPLICA_INSTANCE} {' '.join(REPLICA_PORTS)} vdd 0 {cell}"]
     lines += [f"veu{i} eu{i} 0 {on(i)}" for i in range(16)]
@@ -1208,11 +1209,11 @@ def simulated_replica_currents(run_dir, supplies, cell):
     """{(leg, up|down): A} from one operating point of the extracted replica."""
     os.makedirs(run_dir, exist_ok=True)
     copy = os.path.join(run_dir, "sensed.spice")
-    senses = sensed_netlist(lane.env("SIGNOFF_NETLIST"), copy, supplies, cell)
-    log, cpu_s = lane.run_ngspice_cpu(run_dir, "wiring_replica_op", replica_deck(copy, senses, cell))
+    senses = sensed_netlist(runner.env("SIGNOFF_NETLIST"), copy, supplies, cell)
+    log, cpu_s = runner.run_ngspice_cpu(run_dir, "wiring_replica_op", replica_deck(copy, senses, cell))
     nodes = ["repdn", "repup", "ical_dn", "ical_up", "irc", "rcal"]
     names = [f"i_{name}" for name in senses] + [f"v_{node}" for node in nodes]
-    values = lane.parse_meas(log, names, "wiring_replica_op")
+    values = runner.parse_meas(log, names, "wiring_replica_op")
     currents = {}
     for name, key in senses.items():
         currents[key] = currents.get(key, 0.0) + values[f"i_{name}"]
@@ -1227,20 +1228,20 @@ def print_resistances(legs, results, common):
     for name, r in results.items():
         for part in ("up_supply", "up_drain", "down_supply", "down_drain", "pad", "up", "down"):
             if part in r:
-                lane.figure(f"leg_{name}_{part}_target_ohm", r[part])
+                runner.figure(f"leg_{name}_{part}_target_ohm", r[part])
     (where, worst), spreads, worst_spread = leg_summary(results)
-    lane.figure("leg_largest_target_ohm", worst)
+    runner.figure("leg_largest_target_ohm", worst)
     for direction, value in spreads.items():
-        lane.figure(f"leg_{direction}_spread_target_ohm", value)
-    lane.figure("leg_spread_target_ohm", worst_spread)
+        runner.figure(f"leg_{direction}_spread_target_ohm", value)
+    runner.figure("leg_spread_target_ohm", worst_spread)
     for name, value in common.items():
         pad, part = name.split()
-        lane.figure(f"common_{pad}_{part}_target_ohm", value)
+        runner.figure(f"common_{pad}_{part}_target_ohm", value)
     common_where, common_worst = largest(common)
-    lane.figure("common_largest_target_ohm", common_worst)
-    lane.figure("leg_largest_max_ohm", worst * MAX_OVER_TARGET)
-    lane.figure("leg_spread_max_ohm", worst_spread * MAX_OVER_TARGET)
-    lane.figure("common_largest_max_ohm", common_worst * MAX_OVER_TARGET)
+    runner.figure("common_largest_target_ohm", common_worst)
+    runner.figure("leg_largest_max_ohm", worst * MAX_OVER_TARGET)
+    runner.figure("leg_spread_max_ohm", worst_spread * MAX_OVER_TARGET)
+    runner.figure("common_largest_max_ohm", common_worst * MAX_OVER_TARGET)
     say(f"largest leg {where}, largest common path {common_where}")
     say("each side's common path is the largest transfer resistance between two of its legs: the bus or "
         "stripe from the pin to where the farthest leg leaves the path of the leg next to it")
@@ -1260,14 +1261,14 @@ def print_densities(network, legs, currents, replica):
                     - currents.get((leg["name"], "down"), 0.0) for leg in legs}
     for leg in legs:
         say(f"leg {leg['name']}: {leg_currents[leg['name']] * 1e3:+.3f} mA into the pad")
-    lane.figure("em_leg_current_largest_ma", max(abs(v) for v in leg_currents.values()) * 1e3)
+    runner.figure("em_leg_current_largest_ma", max(abs(v) for v in leg_currents.values()) * 1e3)
     voltages = em_voltages(network, legs, currents)
     if replica:
         for first, second, amps in REPLICA_THROUGH:
             voltages += through_voltages(network, first, second, amps)
     figures, places = current_densities(network, legs, voltages, leg_currents)
     for name, value in figures.items():
-        lane.figure(name, value)
+        runner.figure(name, value)
     for place in places:
         say(place)
 
@@ -1301,7 +1302,7 @@ def main(argv=None):
             if args.rc and [leg["name"] for leg in legs] != list(rc_leg_set):
                 raise LayoutError(f"the layout's legs ({', '.join(leg['name'] for leg in legs)}) are not "
                                   f"the rc netlist's ({', '.join(rc_leg_set)})")
-            run_dir = os.path.join(lane.env("SIGNOFF_DIR"), "wiring")
+            run_dir = os.path.join(runner.env("SIGNOFF_DIR"), "wiring")
             if args.replica:
                 currents = simulated_replica_currents(run_dir, args.supplies, args.cell)
             else:
@@ -1311,7 +1312,7 @@ def main(argv=None):
         say(f"FAILED: {err}")
         return 1
     say(f"{time.process_time() - started:.1f} CPU s in this script")
-    lane.print_cpu("wiring")
+    runner.print_cpu("wiring")
     return 0
 
 

@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
+import runner  # noqa: E402
 from spice_raw import read_raw  # noqa: E402
 
 UI = lane.UI_S
@@ -165,22 +166,22 @@ def test_parse_meas_known_answer():
     log = ("clkbuf_skew_ps      =  2.630000e+00\n"
            "clkbuf_edge_ps      =  3.610000e+01 from=  1.0e-09 to=  2.0e-09\n"
            "note: clkbuf_delay_ps is not this\n")
-    v = lane.parse_meas(log, ["clkbuf_skew_ps", "clkbuf_edge_ps"], "clkbuf")
+    v = runner.parse_meas(log, ["clkbuf_skew_ps", "clkbuf_edge_ps"], "clkbuf")
     assert v == {"clkbuf_skew_ps": pytest.approx(2.63), "clkbuf_edge_ps": pytest.approx(36.1)}
 
 
 def test_parse_meas_missing_or_failed_fails():
     log = "clkbuf_skew_ps      =  2.630000e+00\nmeasure clkbuf_edge_ps failed!\n"
     with pytest.raises(SystemExit):
-        lane.parse_meas(log, ["clkbuf_skew_ps", "clkbuf_edge_ps"], "clkbuf")
+        runner.parse_meas(log, ["clkbuf_skew_ps", "clkbuf_edge_ps"], "clkbuf")
     with pytest.raises(SystemExit):
-        lane.parse_meas("", ["clkbuf_skew_ps"], "clkbuf")
+        runner.parse_meas("", ["clkbuf_skew_ps"], "clkbuf")
 
 
 def test_meas_names_from_a_deck():
     lines = [".meas tran clkbuf_skew_ps param='abs(a-b)*1e12'", "* .meas tran not_this x",
              ".MEASURE ac driver_rl_zre_ohm find vr(x) at=1.5g"]
-    assert lane.meas_names(lines) == ["clkbuf_skew_ps", "driver_rl_zre_ohm"]
+    assert runner.meas_names(lines) == ["clkbuf_skew_ps", "driver_rl_zre_ohm"]
 
 
 # slice controls and the word test's pattern
@@ -291,18 +292,18 @@ def test_gearbox_deck_order_of_includes(tmp_path, monkeypatch):
 def test_run_parallel_keeps_the_order_of_its_jobs():
     import time
     jobs = [lambda: (time.sleep(0.2), "slow")[1], lambda: "fast", lambda: "third"]
-    assert lane.run_parallel(jobs) == ["slow", "fast", "third"]
+    assert runner.run_parallel(jobs) == ["slow", "fast", "third"]
 
 
 def test_run_parallel_of_no_jobs_is_empty():
-    assert lane.run_parallel([]) == []
+    assert runner.run_parallel([]) == []
 
 
 def test_run_parallel_fails_when_one_job_fails():
     def bad():
-        lane.fail("a deck failed")
+        runner.fail("a deck failed")
     with pytest.raises(SystemExit):
-        lane.run_parallel([lambda: 1, bad, lambda: 3])
+        runner.run_parallel([lambda: 1, bad, lambda: 3])
 
 
 # calibration decision decks
@@ -771,7 +772,7 @@ def test_clock_at_duty_refuses_an_impossible_duty_or_a_missing_source():
 def test_lane_options_reach_the_lane_mode_and_default_to_the_ci_path(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(lane, "run_lane", lambda *args: calls.append(args))
-    monkeypatch.setattr(lane, "print_cpu", lambda bench: None)
+    monkeypatch.setattr(runner, "print_cpu", lambda bench: None)
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("LANE_CLOCK_DUTY", raising=False)

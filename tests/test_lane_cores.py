@@ -8,19 +8,20 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import lane  # noqa: E402
+import runner  # noqa: E402
 
 
 def test_idle_cores_counts_the_reader_out():
-    assert lane.idle_cores("0.50 0.40 0.30 1/456 1234", 8) == 8
-    assert lane.idle_cores("0.50 0.40 0.30 3/456 1234", 8) == 6
-    assert lane.idle_cores("7.9 7.0 6.0 9/456 1234", 8) == 0
-    assert lane.idle_cores("2.0 2.0 2.0 4/120 99", 2) == -1
+    assert runner.idle_cores("0.50 0.40 0.30 1/456 1234", 8) == 8
+    assert runner.idle_cores("0.50 0.40 0.30 3/456 1234", 8) == 6
+    assert runner.idle_cores("7.9 7.0 6.0 9/456 1234", 8) == 0
+    assert runner.idle_cores("2.0 2.0 2.0 4/120 99", 2) == -1
 
 
 @pytest.mark.parametrize("text", ["", "0.5 0.4 0.3", "0.5 0.4 0.3 x 12", "0.5 0.4 0.3 0/4 12"])
 def test_idle_cores_garbled_fails(text):
     with pytest.raises(ValueError):
-        lane.idle_cores(text, 8)
+        runner.idle_cores(text, 8)
 
 
 def loadavg_file(tmp_path, running):
@@ -31,17 +32,17 @@ def loadavg_file(tmp_path, running):
 
 def test_second_run_waits_for_an_idle_core(tmp_path, monkeypatch):
     # a busy machine: the first run starts, the second waits until a core is idle
-    busy = loadavg_file(tmp_path, lane.cores() + 1)
-    monkeypatch.setattr(lane, "LOADAVG", busy)
-    monkeypatch.setattr(lane, "IDLE_POLL_S", 0.05)
-    monkeypatch.setattr(lane, "PARALLEL_RUNS", None)
+    busy = loadavg_file(tmp_path, runner.cores() + 1)
+    monkeypatch.setattr(runner, "LOADAVG", busy)
+    monkeypatch.setattr(runner, "IDLE_POLL_S", 0.05)
+    monkeypatch.setattr(runner, "PARALLEL_RUNS", None)
     started = []
 
     def run(tag):
-        with lane._slot_start():
+        with runner._slot_start():
             started.append(tag)
         time.sleep(0.3 if tag == "first" else 0.0)
-        lane._slot_end()
+        runner._slot_end()
 
     first = threading.Thread(target=run, args=("first",))
     first.start()
@@ -56,23 +57,23 @@ def test_second_run_waits_for_an_idle_core(tmp_path, monkeypatch):
 
 
 def test_runs_start_together_on_an_idle_machine(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
-    monkeypatch.setattr(lane, "PARALLEL_RUNS", 2)
+    monkeypatch.setattr(runner, "LOADAVG", loadavg_file(tmp_path, 1))
+    monkeypatch.setattr(runner, "PARALLEL_RUNS", 2)
     for _ in range(2):
-        lane._slot_start().__enter__()
-    assert lane._running[0] == 2
+        runner._slot_start().__enter__()
+    assert runner._running[0] == 2
     for _ in range(2):
-        lane._slot_end()
-    assert lane._running[0] == 0
+        runner._slot_end()
+    assert runner._running[0] == 0
 
 
 def test_background_run_leaves_the_first_place_to_the_bench(tmp_path, monkeypatch):
     # a busy machine: a background run starts at once and the bench's own first run starts at
     # once beside it; a further run of the bench waits for an idle core
-    busy = loadavg_file(tmp_path, lane.cores() + 1)
-    monkeypatch.setattr(lane, "LOADAVG", busy)
-    monkeypatch.setattr(lane, "IDLE_POLL_S", 0.05)
-    monkeypatch.setattr(lane, "PARALLEL_RUNS", None)
+    busy = loadavg_file(tmp_path, runner.cores() + 1)
+    monkeypatch.setattr(runner, "LOADAVG", busy)
+    monkeypatch.setattr(runner, "IDLE_POLL_S", 0.05)
+    monkeypatch.setattr(runner, "PARALLEL_RUNS", None)
     started = []
     release = threading.Event()
 
@@ -80,35 +81,35 @@ def test_background_run_leaves_the_first_place_to_the_bench(tmp_path, monkeypatc
         started.append("background")
         release.wait(5)
 
-    background = threading.Thread(target=lambda: lane.in_slot(background_job, background=True))
+    background = threading.Thread(target=lambda: runner.in_slot(background_job, background=True))
     background.start()
     time.sleep(0.1)
     assert started == ["background"]
-    with lane._slot_start():
+    with runner._slot_start():
         started.append("own")
     assert started == ["background", "own"]
-    further = threading.Thread(target=lambda: (lane._slot_start().__enter__(),
-                                               started.append("further"), lane._slot_end()))
+    further = threading.Thread(target=lambda: (runner._slot_start().__enter__(),
+                                               started.append("further"), runner._slot_end()))
     further.start()
     time.sleep(0.15)
     assert started == ["background", "own"]
-    lane._slot_end()
+    runner._slot_end()
     release.set()
     background.join(timeout=5)
-    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
+    monkeypatch.setattr(runner, "LOADAVG", loadavg_file(tmp_path, 1))
     further.join(timeout=5)
     assert started == ["background", "own", "further"]
-    assert lane._running[0] == 0 and lane._background[0] == 0
+    assert runner._running[0] == 0 and runner._background[0] == 0
 
 
 def test_missing_loadavg_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane, "LOADAVG", str(tmp_path / "none"))
-    lane._slot_start().__enter__()
+    monkeypatch.setattr(runner, "LOADAVG", str(tmp_path / "none"))
+    runner._slot_start().__enter__()
     try:
         with pytest.raises(OSError):
-            lane._slot_start().__enter__()
+            runner._slot_start().__enter__()
     finally:
-        lane._slot_end()
+        runner._slot_end()
 
 
 def climb(monkeypatch, heights, ku=11, kd=11, channels=("chan6db",)):
@@ -175,59 +176,59 @@ def fake_ngspice(monkeypatch, started, run_s=0.3):
     """run_ngspice without ngspice: Popen records the deck and the places taken, wait4 takes
     run_s (the chain's deck five times it) and 1.75 CPU s."""
     def popen(cmd, **kwargs):
-        started.append((os.path.basename(cmd[2]), lane._running[0]))
+        started.append((os.path.basename(cmd[2]), runner._running[0]))
         return FakeProcess()
 
     def wait4(pid, options):
         time.sleep(5 * run_s if started[-1][0] == "chain.sp" else run_s)
         return pid, 0, Usage()
 
-    monkeypatch.setattr(lane.subprocess, "Popen", popen)
-    monkeypatch.setattr(lane.os, "wait4", wait4)
+    monkeypatch.setattr(runner.subprocess, "Popen", popen)
+    monkeypatch.setattr(runner.os, "wait4", wait4)
 
 
 def test_runs_inside_in_slot_take_its_place_not_a_further_one(tmp_path, monkeypatch):
     # a busy machine: the chain's first run holds the bench's place; a background in_slot job
     # whose two decks run through run_ngspice starts them at once, in the place it holds
-    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, lane.cores() + 1))
-    monkeypatch.setattr(lane, "IDLE_POLL_S", 0.05)
-    monkeypatch.setattr(lane, "PARALLEL_RUNS", None)
+    monkeypatch.setattr(runner, "LOADAVG", loadavg_file(tmp_path, runner.cores() + 1))
+    monkeypatch.setattr(runner, "IDLE_POLL_S", 0.05)
+    monkeypatch.setattr(runner, "PARALLEL_RUNS", None)
     started = []
     fake_ngspice(monkeypatch, started, run_s=0.2)
-    chain = threading.Thread(target=lambda: lane.run_ngspice(str(tmp_path / "a"), "chain", "x\n"))
+    chain = threading.Thread(target=lambda: runner.run_ngspice(str(tmp_path / "a"), "chain", "x\n"))
     chain.start()
     time.sleep(0.1)
 
     def two_decks():
-        lane.run_ngspice(str(tmp_path / "b"), "first", "x\n")
-        lane.run_ngspice(str(tmp_path / "b"), "second", "x\n")
+        runner.run_ngspice(str(tmp_path / "b"), "first", "x\n")
+        runner.run_ngspice(str(tmp_path / "b"), "second", "x\n")
         return "done"
 
     t0 = time.monotonic()
-    assert lane.in_slot(two_decks, background=True) == "done"
+    assert runner.in_slot(two_decks, background=True) == "done"
     assert time.monotonic() - t0 < 0.9                      # neither waited for the chain's deck
     chain.join(timeout=5)
     # two places while both ran: the chain's and the one in_slot holds
     assert started == [("chain.sp", 1), ("first.sp", 2), ("second.sp", 2)]
-    assert lane._running[0] == 0 and lane._background[0] == 0
-    assert not getattr(lane._thread, "held", False)
+    assert runner._running[0] == 0 and runner._background[0] == 0
+    assert not getattr(runner._thread, "held", False)
 
 
 def test_dcc_start_counts_its_own_runs_cpu_only(tmp_path, monkeypatch):
     import dcc
     started = []
     fake_ngspice(monkeypatch, started, run_s=0.05)
-    monkeypatch.setattr(lane, "LOADAVG", loadavg_file(tmp_path, 1))
+    monkeypatch.setattr(runner, "LOADAVG", loadavg_file(tmp_path, 1))
 
     def settled(run_dir, vdd, duty_frac):
-        lane.run_ngspice(run_dir, "dcc_settle", "x\n")
-        lane.run_ngspice(run_dir, "dcc_again", "x\n")
+        runner.run_ngspice(run_dir, "dcc_settle", "x\n")
+        runner.run_ngspice(run_dir, "dcc_again", "x\n")
         return (0.7175, 0.7198) if duty_frac == 0.5 else (0.70, 0.74)
 
     monkeypatch.setattr(dcc, "settled_trims", settled)
-    lane.run_ngspice(str(tmp_path), "before", "x\n")          # another run of this thread
-    total = lane.NGSPICE_CPU_S[0]
+    runner.run_ngspice(str(tmp_path), "before", "x\n")          # another run of this thread
+    total = runner.NGSPICE_CPU_S[0]
     trims, cpu_s = lane.dcc_start(str(tmp_path), 1.2, 0.45)
     assert trims == (0.70, 0.74)
     assert cpu_s == pytest.approx(2 * 1.75)
-    assert lane.NGSPICE_CPU_S[0] == pytest.approx(total + 2 * 1.75)
+    assert runner.NGSPICE_CPU_S[0] == pytest.approx(total + 2 * 1.75)

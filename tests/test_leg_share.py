@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import lane  # noqa: E402
+import runner  # noqa: E402
 import leg_share  # noqa: E402
 
 
@@ -53,4 +54,4 @@ def test_block_deck_drives_leg_zero_and_reads_its_drain():
 def test_missing_value_fails():
     log = "down_25 = 5.5e+02\nup_25 = 5.6e+02\n"
     with pytest.raises(SystemExit):
-        lane.parse_meas(log, leg_share.NAMES, "s76")
+        runner.parse_meas(log, leg_share.NAMES, "s76")

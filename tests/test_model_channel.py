@@ -11,6 +11,7 @@ sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(REPO / "benches"))
 
 import lane  # noqa: E402
+import runner  # noqa: E402
 from channel_plot import read_ascii_raw  # noqa: E402
 from model import channel  # noqa: E402
 
@@ -25,7 +26,7 @@ def ngspice_sdd21(name, folder):
     ngspice with the kit's start-up file as benches/lane.py writes it."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
-    (folder / ".spiceinit").write_text(lane.SPICEINIT)
+    (folder / ".spiceinit").write_text(runner.SPICEINIT)
     deck = f"""{name}: differential S21 through 50 ohm a side
 .include {REPO / 'benches' / 'channel.sp'}
 vp sp 0 dc 0 ac 0.5
