@@ -158,7 +158,7 @@ DCC_OUT ?= build/dcc-sweep
 comma := ,
 DCC_CORNERS := tt$(comma)slow$(comma)fast
 
-.PHONY: dcc-sweep dcc-start dcc-span dcc-plot
+.PHONY: dcc-sweep dcc-start dcc-samples dcc-span dcc-plot
 dcc-sweep: setup netlist layout
 	@mkdir -p $(DCC_OUT)
 	-@$(call timed,DCC_DUTIES="0.45 0.5 0.55" signoff sim signoff/lane.toml dcc --corner $(DCC_CORNERS) --samples 0 --out $(DCC_OUT)/corners > $(DCC_OUT)/corners.log 2>&1)
@@ -166,10 +166,20 @@ dcc-sweep: setup netlist layout
 	@grep -hE "^row dcc" $(DCC_OUT)/corners.log || echo "no rows: see $(DCC_OUT)/corners.log"
 	@tail -5 $(DCC_OUT)/crossed.log
 
+# where the loop is slowest and the rail comparators weakest; DCC_START_AT="--corner tt,slow,fast"
+# with $(comma) for every corner and end
+DCC_START_AT ?= --corner slow --at temp=-40 --at vdd=1.14
 dcc-start: setup netlist layout
 	@mkdir -p $(DCC_OUT)
-	-@$(call timed,DCC_START=extremes signoff sim signoff/lane.toml dcc --corner $(DCC_CORNERS) --samples 0 --out $(DCC_OUT)/start > $(DCC_OUT)/start.log 2>&1)
-	@grep -hoE "dcc_start_[a-z]+_(residual_pct|settle_ns|rail)=[^,]*" $(DCC_OUT)/start.log || echo "no figures: see $(DCC_OUT)/start.log"
+	-@$(call timed,DCC_START=extremes signoff sim signoff/lane.toml dcc $(DCC_START_AT) --samples 0 --out $(DCC_OUT)/start > $(DCC_OUT)/start.log 2>&1)
+	@grep -hoE "dcc_start_[a-z]+_(residual_pct|settle_ns|rail|rail_fall_ns)=[^,]*" $(DCC_OUT)/start.log || echo "no figures: see $(DCC_OUT)/start.log"
+
+# the dcc rows' eight mismatch samples at tt's own temperature and supply (CI runs them at slow,
+# -40 C, 1.14 V)
+dcc-samples: setup netlist layout
+	@mkdir -p $(DCC_OUT)
+	-@$(call timed,signoff sim signoff/lane.toml dcc --corner tt --at temp=25 --at vdd=1.2 --samples 8 --out $(DCC_OUT)/samples > $(DCC_OUT)/samples.log 2>&1)
+	@grep -hE "^row dcc|mismatch:" $(DCC_OUT)/samples.log || echo "no rows: see $(DCC_OUT)/samples.log"
 
 dcc-span: setup netlist layout
 	@mkdir -p $(DCC_OUT)

@@ -21,9 +21,18 @@ T_CK_S = 2.0 / 3e9
 F_CK_HZ = 1.0 / T_CK_S
 EDGE_S = 100e-12                # the lane's clock source, 0.7 to 1.1 V through 50 ohm
 ENABLE_S = 8e-9                 # clkbuf's input bias has settled by then
-SETTLE_WINDOW_S = 80e-9         # from dcc_en: the loop settled within 55 ns at every corner and end
+# the settle row's limit: the residual is read over the 20 periods that follow it, so that a loop
+# read there has settled by the row's own measure, however long it took inside it
+SETTLE_WINDOW_S = 200e-9
 N_PERIODS = 20                  # the residual is the worst of the last 20 periods
 STOP_S = ENABLE_S + SETTLE_WINDOW_S + N_PERIODS * T_CK_S
+# clkbuf at mid trim: the whole periods before dcc_en, with the trim held at dcc's midpoint
+MID_PERIODS = 3
+# clkbuf's stage 2 and trim stage outputs of both chains: their edges at mid trim
+STAGE_NODES = {"stage2": ("v(xbuf.bp)", "v(xbuf.bn)"), "trim": ("v(xbuf.tp)", "v(xbuf.tn)")}
+EDGE_LEVELS = (0.2, 0.8)        # 20-80 % of the supply
+# an edge whose swing falls short of 20 or 80 % of the supply prints this
+SHORT_SWING_PS = 1000.0
 LIMIT_PCT = 0.5
 CI_DUTIES = (0.40, 0.60)
 TRAN_STEP_S = 20e-12
@@ -77,7 +86,8 @@ def loop_deck(duty_frac, stop_s, enable_s=ENABLE_S, ic=None):
     if ic:
         lines.append(f".ic v(trim_p)={ic[0]:.6f} v(trim_n)={ic[1]:.6f}")
     lines += [".options klu",
-              ".save v(ck) v(ckb) v(trim_p) v(trim_n) v(rail) v(dcc_en) i(VDC)",
+              ".save v(ck) v(ckb) v(trim_p) v(trim_n) v(rail) v(dcc_en) i(VDC) "
+              + " ".join(n for pair in STAGE_NODES.values() for n in pair),
               f".tran {TRAN_STEP_S:.3e} {stop_s:.6e}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -123,7 +133,7 @@ def run_figures(raw_path, vdd, trim_range=None):
     """Figures of one duty's run from its raw file."""
     d = read_raw(raw_path)
     for name in ("time", "v(ck)", "v(ckb)", "v(trim_p)", "v(trim_n)", "v(rail)", "v(dcc_en)",
-                 "i(vdc)"):
+                 "i(vdc)") + tuple(n for pair in STAGE_NODES.values() for n in pair):
         if name not in d:
             raise ValueError(f"{raw_path}: no vector {name}")
     t = d["time"]
@@ -153,6 +163,9 @@ def run_figures(raw_path, vdd, trim_range=None):
         settle = duty.settle_s(periods["diff"], t_en, LIMIT_PCT, N_PERIODS)
     heads = [float("nan")] if trim_range is None else [
         duty.headroom_pct(v, *trim_range) for v in control[tail]]
+    mid = mid_trim(t, x["diff"], t_en)
+    edges = {k: stage_edge_ps(t, [d[n] for n in nodes], vdd, t_en) for k, nodes in STAGE_NODES.items()}
+    supply_ua = -1e6 * float(np.mean(d["i(vdc)"][tail]))
     return {
         "residual_pct": res["diff"],
         "residual_ck_pct": res["ck"],
@@ -163,10 +176,57 @@ def run_figures(raw_path, vdd, trim_range=None):
         "ripple_mv": 1e3 * duty.tone_amplitude(t, control, F_CK_HZ, t0, t1),
         "ripple_pp_mv": 1e3 * float(np.ptp(control[tail])),
         "rail": float(np.max(d["v(rail)"][tail]) > vdd / 2),
-        "supply_ua": -1e6 * float(np.mean(d["i(vdc)"][tail])),
+        "rail_fall_ns": rail_fall_ns(t, d["v(rail)"] - vdd / 2, t_en),
+        "supply_ua": supply_ua,
+        "power_uw": supply_ua * vdd,
+        "mid_duty_pct": mid,
+        "stage2_edge_ps": edges["stage2"],
+        "trim_edge_ps": edges["trim"],
+        "overshoot_pct": overshoot_pct(periods["diff"], t_en, mid),
         # the last period's mean, without the clock's ripple
         "trims": tuple(float(np.mean(d[n][t >= t1 - T_CK_S])) for n in ("v(trim_p)", "v(trim_n)")),
     }
+
+
+def mid_trim(t, x, t_en):
+    """The mean duty of the last MID_PERIODS whole periods before dcc_en: clkbuf at mid trim."""
+    p = [r for r in duty.period_duties(t[t <= t_en], x[t <= t_en], check=False) if r[1] <= t_en]
+    if len(p) < MID_PERIODS or not duty.regular(p, T_CK_S, MID_PERIODS):
+        raise ValueError(f"no {MID_PERIODS} whole periods before dcc_en")
+    return float(np.mean([dd for _, _, dd in p[-MID_PERIODS:]]))
+
+
+def stage_edge_ps(t, chains, vdd, t_en):
+    """The slowest 20-80 % edge, rising or falling, of the chains' node over the MID_PERIODS
+    periods before dcc_en; SHORT_SWING_PS where one falls short of a level."""
+    lo, hi = (f * vdd for f in EDGE_LEVELS)
+    slowest = 0.0
+    for v in chains:
+        for e in duty.edge_times(t, v, lo, hi, t_en - MID_PERIODS * T_CK_S, t_en):
+            if e is None:
+                return SHORT_SWING_PS
+            slowest = max(slowest, e * 1e12)
+    return slowest
+
+
+def overshoot_pct(periods, t_en, mid_pct):
+    """How far past 50 % the duty went after dcc_en, on the side away from clkbuf's mid-trim
+    duty (the error the loop starts from); 0 if it never crossed."""
+    side = 1.0 if mid_pct >= 50.0 else -1.0
+    past = [side * (50.0 - dd) for a, _, dd in periods if a >= t_en and np.isfinite(dd)]
+    if not past:
+        raise ValueError("no whole period after dcc_en")
+    return max(0.0, max(past))
+
+
+def rail_fall_ns(t, x, t_en):
+    """From dcc_en to the rail flag's last fall, where it ends low: 0 if it never rose after
+    dcc_en, UNSETTLED_NS if it ends high."""
+    if x[-1] > 0:
+        return UNSETTLED_NS
+    tc, rising = duty.crossings(t[t >= t_en], x[t >= t_en])
+    falls = tc[~rising]
+    return 1e9 * (falls[-1] - t_en) if falls.size else 0.0
 
 
 def run_duty(run_dir, duty_frac, vdd, window_s=SETTLE_WINDOW_S, name=None, trim_range=None):
@@ -203,8 +263,9 @@ def main_residual(run_dir, duties):
     figure("dcc_trim_high_mv", 1e3 * trim_range[1])
     for f, r in zip(duties, results):
         tag = round(f * 100)
-        for key in ("residual_pct", "residual_ck_pct", "residual_ckb_pct", "settle_ns",
-                    "headroom_pct", "trim_mv", "ripple_mv", "supply_ua"):
+        for key in ("mid_duty_pct", "residual_pct", "residual_ck_pct", "residual_ckb_pct",
+                    "settle_ns", "overshoot_pct", "headroom_pct", "trim_mv", "ripple_mv",
+                    "supply_ua", "stage2_edge_ps", "trim_edge_ps"):
             figure(f"dcc_{tag}_{key}", r[key])
     figure("dcc_residual_pct", duty.worst([r["residual_pct"] for r in results]))
     figure("dcc_residual_se_pct", duty.worst([max(r["residual_ck_pct"], r["residual_ckb_pct"])
@@ -214,6 +275,11 @@ def main_residual(run_dir, duties):
     figure("dcc_ripple_mv", duty.worst([r["ripple_mv"] for r in results]))
     figure("dcc_rail", duty.worst([r["rail"] for r in results]))
     figure("dcc_supply_ua", duty.worst([r["supply_ua"] for r in results]))
+    figure("dcc_power_uw", duty.worst([r["power_uw"] for r in results]))
+    figure("dcc_overshoot_pct", duty.worst([r["overshoot_pct"] for r in results]))
+    figure("dcc_mid_error_pct", duty.worst([abs(r["mid_duty_pct"] - 50.0) for r in results]))
+    figure("dcc_stage2_edge_ps", duty.worst([r["stage2_edge_ps"] for r in results]))
+    figure("dcc_trim_edge_ps", duty.worst([r["trim_edge_ps"] for r in results]))
     print_cpu("dcc")
 
 
@@ -372,7 +438,7 @@ def main_start(run_dir, duty_frac):
             fail(f"{name}: {err}")
     results = run_parallel([lambda t=t: one(t) for t in starts])
     for tag, r in zip(starts, results):
-        for key in ("residual_pct", "settle_ns", "headroom_pct", "rail"):
+        for key in ("residual_pct", "settle_ns", "headroom_pct", "rail", "rail_fall_ns"):
             figure(f"dcc_start_{tag}_{key}", r[key])
     print_cpu("dcc_start")
 

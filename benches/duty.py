@@ -125,3 +125,39 @@ def headroom_pct(trim_v, lowest_v, highest_v):
     if hi <= lo:
         raise ValueError(f"range {lo} to {hi} V is empty")
     return 100.0 * min(v - lo, hi - v) / (hi - lo)
+
+
+def edge_times(t_s, v, lo_v, hi_v, t0_s, t1_s):
+    """The slowest rise and the slowest fall of v between lo_v and hi_v within [t0_s, t1_s], in
+    seconds: (rise, fall). A transition that leaves one level and turns back before the other
+    (a swing short of hi_v or lo_v) makes that edge None."""
+    t = _vector("t_s", t_s, 2)
+    y = _vector("v", v, 2)
+    lo = _scalar("lo_v", lo_v)
+    hi = _scalar("hi_v", hi_v)
+    t0 = _scalar("t0_s", t0_s)
+    t1 = _scalar("t1_s", t1_s)
+    if t.size != y.size:
+        raise ValueError(f"t_s has {t.size} points and v {y.size}")
+    if not lo < hi:
+        raise ValueError(f"levels {lo} and {hi} V: the low one must be below")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:.4g} to {t1:.4g} s is outside the record")
+    events = []
+    for level, name in ((lo, "lo"), (hi, "hi")):
+        tc, up = crossings(t, y - level)
+        events += [(tx, name, bool(u)) for tx, u in zip(tc, up) if t0 <= tx <= t1]
+    events.sort()
+    rises, falls = [], []
+    complete = {"rise": True, "fall": True}
+    for (ta, na, ua), (tb, nb, ub) in zip(events[:-1], events[1:]):
+        if na == "lo" and ua and nb == "hi" and ub:
+            rises.append(tb - ta)
+        elif na == "hi" and not ua and nb == "lo" and not ub:
+            falls.append(tb - ta)
+        elif na == nb == "lo" and ua and not ub:
+            complete["rise"] = False      # rose through lo and fell back short of hi
+        elif na == nb == "hi" and not ua and ub:
+            complete["fall"] = False      # fell through hi and rose back short of lo
+    return (max(rises) if rises and complete["rise"] else None,
+            max(falls) if falls and complete["fall"] else None)

@@ -404,6 +404,41 @@ module tb_tx_logic;
     end
   endtask
 
+  // control bit 7 is the rail flag as ck300's synchroniser passed it to hclk: the flag moved
+  // just after a ck300 edge still reads old two edges on, where the status has not crossed yet,
+  // and new once it has; the status takes it from the synchroniser's second edge, not before
+  task automatic check_rail_read(input string what);
+    logic       old_rail;
+    logic [7:0] control;
+    old_rail = dcc_rail;
+    @(negedge hclk);
+    reg_address = ADDRESS_CONTROL;
+    @(negedge ck300);
+    dcc_rail = !old_rail;
+    #0.1;
+    check(reg_read_data[7] === old_rail,
+          $sformatf("%s: control bit 7 follows the rail flag at once", what));
+    for (int k = 1; k <= RAIL_SYNC_CYCLES; k++) begin
+      @(posedge ck300);
+      #0.1;
+      check(reg_read_data[7] === old_rail,
+            $sformatf("%s: control bit 7 reads the rail flag's new value %0d ck300 edges after it moved",
+                      what, k));
+      check(dut.u_status_sync.source_data[18] === ((k == RAIL_SYNC_CYCLES) ? !old_rail : old_rail),
+            $sformatf("%s: %0d ck300 edges after the rail flag moved to %b the status takes %b", what,
+                      k, !old_rail, dut.u_status_sync.source_data[18]));
+    end
+    repeat (12) @(posedge hclk);
+    read_register(ADDRESS_CONTROL, control);
+    check(control[7] === !old_rail,
+          $sformatf("%s: control bit 7 still %b after the rail flag's move crossed", what, control[7]));
+    dcc_rail = old_rail;
+    repeat (12) @(posedge hclk);
+    read_register(ADDRESS_CONTROL, control);
+    check(control[7] === old_rail,
+          $sformatf("%s: control bit 7 still %b after the rail flag moved back", what, control[7]));
+  endtask
+
   // one calibration from reset: the dcc step if on, the searches (or the override), the results
   // and the slices
   int         found_down_want, found_up_want, ku_want, kd_want, decisions_before;
@@ -475,6 +510,7 @@ module tb_tx_logic;
             "railed dcc: the replica is not off");
       check_slices(ku_want, kd_want, 0, "after the dcc step failed");
       check_quiet("after the dcc step failed");
+      check_rail_read("after the dcc step failed");
       return;
     end
 
@@ -504,6 +540,7 @@ module tb_tx_logic;
     end
     check_slices(ku_want, kd_want, n_post, "after calibration");
     check_quiet("after calibration");
+    check_rail_read("after calibration");
   endtask
 
   task automatic write_result(input string path);

@@ -122,3 +122,67 @@ def test_regular_and_split_periods():
     # a period with no single fall counts as off while settling
     after = split + [(i * T, (i + 1) * T, 50.1) for i in range(6, 9)]
     assert duty.settle_s(after, 0.0, 0.5, 3) == pytest.approx(6 * T)
+
+
+def pwl(points, step=1e-12):
+    """A piecewise-linear waveform through (time, volts) points."""
+    tp, vp = zip(*points)
+    t = np.arange(tp[0], tp[-1] + step / 2, step)
+    return t, np.interp(t, tp, vp)
+
+
+# 0 to 1.2 V; whole edges 100, 200, 100 ps up and 150, 75 ps down: 20-80 % takes 0.6 of each
+EDGES = [(0.0, 0.0), (0.2e-9, 0.0), (0.3e-9, 1.2), (0.6e-9, 1.2), (0.75e-9, 0.0), (1.0e-9, 0.0),
+         (1.2e-9, 1.2), (1.5e-9, 1.2), (1.575e-9, 0.0), (1.8e-9, 0.0), (1.9e-9, 1.2),
+         (2.3e-9, 1.2)]
+
+
+def test_edge_times_slowest_rise_and_fall():
+    t, v = pwl(EDGES)
+    rise, fall = duty.edge_times(t, v, 0.24, 0.96, 0.0, t[-1])
+    assert rise == pytest.approx(120e-12, abs=1e-15)
+    assert fall == pytest.approx(90e-12, abs=1e-15)
+    # the inverse: its rises are the falls
+    rise, fall = duty.edge_times(t, 1.2 - v, 0.24, 0.96, 0.0, t[-1])
+    assert (rise, fall) == (pytest.approx(90e-12, abs=1e-15), pytest.approx(120e-12, abs=1e-15))
+
+
+def test_edge_times_reads_its_window_only():
+    # from 1.4 ns: the 45 ps fall and the 60 ps rise; an edge cut by the window's start is none
+    t, v = pwl(EDGES)
+    rise, fall = duty.edge_times(t, v, 0.24, 0.96, 1.4e-9, t[-1])
+    assert rise == pytest.approx(60e-12, abs=1e-15)
+    assert fall == pytest.approx(45e-12, abs=1e-15)
+    rise, fall = duty.edge_times(t, v, 0.24, 0.96, 1.1e-9, t[-1])
+    assert rise == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_edge_times_short_swing_is_none():
+    # a pulse to 0.7 V, short of 0.96: no whole rise; the falls are whole
+    t, v = pwl(EDGES[:6] + [(1.1e-9, 0.7), (1.2e-9, 0.0), (1.4e-9, 0.0), (1.5e-9, 1.2),
+                            (1.8e-9, 1.2)])
+    rise, fall = duty.edge_times(t, v, 0.24, 0.96, 0.0, t[-1])
+    assert rise is None
+    assert fall == pytest.approx(90e-12, abs=1e-15)
+    # a dip to 0.5 V, short of 0.24: no whole fall
+    t, v = pwl(EDGES[:4] + [(0.7e-9, 0.5), (0.8e-9, 1.2), (1.0e-9, 1.2), (1.1e-9, 0.0),
+                            (1.3e-9, 0.0)])
+    rise, fall = duty.edge_times(t, v, 0.24, 0.96, 0.0, t[-1])
+    assert rise == pytest.approx(60e-12, abs=1e-15)
+    assert fall is None
+    # no edge at all
+    assert duty.edge_times(t, np.full_like(t, 0.6), 0.24, 0.96, 0.0, t[-1]) == (None, None)
+
+
+def test_edge_times_garbled_input_fails():
+    t, v = pwl(EDGES)
+    with pytest.raises(ValueError):
+        duty.edge_times(t, v, 0.24, 0.96, 0.0, t[-1] + 1e-9)      # window past the record
+    with pytest.raises(ValueError):
+        duty.edge_times(t, v, 0.24, 0.96, 1e-9, 0.5e-9)            # window backwards
+    with pytest.raises(ValueError):
+        duty.edge_times(t, v, 0.96, 0.24, 0.0, t[-1])              # levels swapped
+    with pytest.raises(ValueError):
+        duty.edge_times(t, v[:-1], 0.24, 0.96, 0.0, t[-2])          # lengths differ
+    with pytest.raises(ValueError):
+        duty.edge_times(t, np.where(t > 1e-9, np.nan, v), 0.24, 0.96, 0.0, t[-1])

@@ -1,4 +1,6 @@
 import os
+import resource
+import subprocess
 import sys
 import threading
 import time
@@ -103,6 +105,9 @@ def test_background_run_leaves_the_first_place_to_the_bench(tmp_path, monkeypatc
 
 
 def test_missing_loadavg_fails(tmp_path, monkeypatch):
+    # cores of its own: on a one-core set the second run would wait for the cap, not read
+    monkeypatch.setattr(runner, "cores", lambda: 8)
+    monkeypatch.setattr(runner, "PARALLEL_RUNS", None)
     monkeypatch.setattr(runner, "LOADAVG", str(tmp_path / "none"))
     runner._slot_start().__enter__()
     try:
@@ -232,3 +237,62 @@ def test_dcc_start_counts_its_own_runs_cpu_only(tmp_path, monkeypatch):
     assert trims == (0.70, 0.74)
     assert cpu_s == pytest.approx(2 * 1.75)
     assert runner.NGSPICE_CPU_S[0] == pytest.approx(total + 2 * 1.75)
+
+
+@pytest.mark.parametrize("n_cores, parallel_runs, cap", [(1, None, 1), (2, None, 2), (8, 3, 3)])
+def test_run_parallel_takes_a_core_a_job(monkeypatch, n_cores, parallel_runs, cap):
+    # six jobs on a set of n_cores: at most one a core, or PARALLEL_RUNS where a sweep sets it
+    monkeypatch.setattr(runner, "cores", lambda: n_cores)
+    monkeypatch.setattr(runner, "PARALLEL_RUNS", parallel_runs)
+    lock = threading.Lock()
+    now, peak = [0], [0]
+
+    def job(k):
+        with lock:
+            now[0] += 1
+            peak[0] = max(peak[0], now[0])
+        time.sleep(0.1)
+        with lock:
+            now[0] -= 1
+        return k
+
+    assert runner.run_parallel([lambda k=k: job(k) for k in range(6)]) == list(range(6))
+    assert peak[0] == cap
+
+
+def test_ngspice_runs_wait_for_the_cores_of_the_set(tmp_path, monkeypatch):
+    # an idle machine and a set of 2 cores: five decks asked for at once run two at a time
+    monkeypatch.setattr(runner, "cores", lambda: 2)
+    monkeypatch.setattr(runner, "PARALLEL_RUNS", None)
+    monkeypatch.setattr(runner, "LOADAVG", loadavg_file(tmp_path, 1))
+    monkeypatch.setattr(runner, "IDLE_POLL_S", 0.05)
+    started = []
+    fake_ngspice(monkeypatch, started, run_s=0.15)
+    threads = [threading.Thread(target=runner.run_ngspice,
+                                args=(str(tmp_path / f"r{k}"), f"d{k}", "x\n")) for k in range(5)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join(timeout=10)
+    assert sorted(name for name, _ in started) == [f"d{k}.sp" for k in range(5)]
+    assert max(running for _, running in started) == 2
+    assert runner._running[0] == 0
+
+
+BUSY = "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.5:\n    pass\n"
+
+
+def test_print_cpu_counts_the_processes_it_waited_for(monkeypatch):
+    # a child that burns 0.5 CPU s: the bench's whole CPU holds it beside the script's own
+    printed = {}
+    monkeypatch.setattr(runner, "figure", lambda name, value: printed.__setitem__(name, value))
+    subprocess.run([sys.executable, "-c", BUSY], check=True)
+    runner.print_cpu("bench")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own_s = own.ru_utime + own.ru_stime
+    children_s = children.ru_utime + children.ru_stime
+    assert children_s >= 0.5
+    assert printed["bench_cpu_s"] >= own_s - 0.05 + 0.5
+    assert printed["bench_cpu_s"] <= own_s + children_s
+    assert printed["bench_ngspice_cpu_s"] == runner.NGSPICE_CPU_S[0]

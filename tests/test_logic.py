@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -151,3 +152,24 @@ def test_trace_pwl_garbled_raises(tmp_path, change):
 def test_trace_pwl_missing_raises(tmp_path):
     with pytest.raises(OSError):
         logic.trace_pwl(tmp_path / "absent.txt", 1.2, 200.0, 40e-12)
+
+
+@pytest.mark.parametrize("unsynchronised", [
+    ("    .dcc_rail        (status_hclk[18]),", "    .dcc_rail        (dcc_rail),"),
+    ("    .dcc_rail        (status_hclk[18]),", "    .dcc_rail        (u_dcc_rail_sync.meta),"),
+    ("    .source_data       ({dcc_railed, found_down",
+     "    .source_data       ({u_dcc_rail_sync.meta, found_down"),
+])
+def test_logic_bench_catches_an_unsynchronised_rail_read(tmp_path, tables, unsynchronised):
+    # control bit 7 from the raw rail flag or the synchroniser's first flop, or the status
+    # taking the first flop: the rail bit reads new before its status has crossed
+    rtl = tmp_path / "rtl"
+    shutil.copytree(REPO / "rtl", rtl)
+    text = (rtl / "tx_logic.sv").read_text()
+    assert text.count(unsynchronised[0]) == 1
+    (rtl / "tx_logic.sv").write_text(text.replace(*unsynchronised))
+    res, figures = run_bench(tmp_path, tables, ["--rtl", str(rtl)])
+    assert res.returncode == 0, res.stderr[-4000:]
+    assert figures["failures"] > 0
+    logs = "".join(p.read_text() for p in (tmp_path / "run").glob("*.log"))
+    assert re.search(r"FAIL at .*(control bit 7 (follows|reads)|the status takes)", logs)
