@@ -24,8 +24,9 @@ lane: setup netlist layout
 # the README's test command
 test: setup netlist layout pytest signoff
 
+# on one core of the process's set, so that no test waits for a second one
 pytest: setup netlist
-	.venv/bin/pytest -q tests
+	taskset -c $$(python3 -c 'import os; print(min(os.sched_getaffinity(0)))') .venv/bin/pytest -q tests
 
 signoff: setup netlist layout
 	@set -e; for cfg in signoff/*.toml; do \
