@@ -20,7 +20,9 @@ from spice_raw import read_raw  # noqa: E402
 T_CK_S = 2.0 / 3e9
 F_CK_HZ = 1.0 / T_CK_S
 EDGE_S = 100e-12                # the lane's clock source, 0.7 to 1.1 V through 50 ohm
-ENABLE_S = 8e-9                 # clkbuf's input bias has settled by then
+# clkbuf's input bias has settled by then: at ss, -40 C, 1.14 V with mismatch the clock began as
+# late as 6.7 ns, which left no three whole periods at mid trim before an enable at 8 ns
+ENABLE_S = 12e-9
 # the settle row's limit: the residual is read over the 20 periods that follow it, so that a loop
 # read there has settled by the row's own measure, however long it took inside it
 SETTLE_WINDOW_S = 200e-9

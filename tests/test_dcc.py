@@ -185,8 +185,9 @@ def test_run_figures_known_run(tmp_path):
     assert r["residual_ck_pct"] == pytest.approx(0.3, abs=1e-6)
     # ckb's periods run from ck's fall to ck's next: 49.7 % of 99.7 % of T
     assert r["residual_ckb_pct"] == pytest.approx(50.0 - 100 * 0.497 / 0.997, abs=1e-6)
-    # the last period more than 0.5 % off, the third after dcc_en at 50.8 %, ends at 10.3 ns
-    assert r["settle_ns"] == pytest.approx((starts[15] - T_EN) * 1e9, abs=1e-6)
+    # the last period more than 0.5 % off, the third after dcc_en at 50.8 %, ends 2.25 ns after it
+    third = np.nonzero(starts >= T_EN)[0][0] + 2
+    assert r["settle_ns"] == pytest.approx((starts[third + 1] - T_EN) * 1e9, abs=1e-6)
     assert r["settle_ns"] == pytest.approx(2.25, abs=1e-6)
     assert r["mid_duty_pct"] == pytest.approx(42.0, abs=1e-6)
     # from below 50 %: past it by the 50.8 % period
@@ -603,16 +604,17 @@ def test_main_span_stopped_clock_at_an_end_reads_100_pct(tmp_path, monkeypatch, 
 
 
 def test_rail_fall_from_dcc_en():
-    t = np.arange(0.0, 30e-9, 10e-12)
+    t = np.arange(0.0, T_EN + 20e-9, 10e-12)
 
     def flag(*pulses):
         return sum((bump(t, c, VDD) for c in pulses), np.zeros_like(t)) - VDD / 2
 
-    # pulses at 12 and 20 ns, 100 ps wide with 20 ps edges: the last falls through vdd/2 at 20.06 ns
-    assert dcc.rail_fall_ns(t, flag(12e-9, 20e-9), T_EN) == pytest.approx(20.06 - 8.05, abs=1e-6)
+    # pulses 4 and 12 ns after dcc_en, 100 ps wide with 20 ps edges: the last falls through vdd/2
+    # 60 ps after its centre
+    assert dcc.rail_fall_ns(t, flag(T_EN + 4e-9, T_EN + 12e-9), T_EN) == pytest.approx(12.06, abs=1e-6)
     # a pulse before dcc_en does not count
-    assert dcc.rail_fall_ns(t, flag(5e-9), T_EN) == 0.0
-    assert dcc.rail_fall_ns(t, np.where(t > 25e-9, VDD / 2, -VDD / 2), T_EN) == dcc.UNSETTLED_NS
+    assert dcc.rail_fall_ns(t, flag(T_EN - 3e-9), T_EN) == 0.0
+    assert dcc.rail_fall_ns(t, np.where(t > T_EN + 13e-9, VDD / 2, -VDD / 2), T_EN) == dcc.UNSETTLED_NS
 
 
 def test_entry_points_on_garbled_runs_fail(tmp_path, monkeypatch, capsys):
