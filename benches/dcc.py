@@ -167,6 +167,7 @@ def run_figures(raw_path, vdd, trim_range=None):
         duty.headroom_pct(v, *trim_range) for v in control[tail]]
     mid = mid_trim(t, x["diff"], t_en)
     edges = {k: stage_edge_ps(t, [d[n] for n in nodes], vdd, t_en) for k, nodes in STAGE_NODES.items()}
+    swings = {k: stage_swing_pct(t, [d[n] for n in nodes], vdd, t_en) for k, nodes in STAGE_NODES.items()}
     supply_ua = -1e6 * float(np.mean(d["i(vdc)"][tail]))
     return {
         "residual_pct": res["diff"],
@@ -184,6 +185,8 @@ def run_figures(raw_path, vdd, trim_range=None):
         "mid_duty_pct": mid,
         "stage2_edge_ps": edges["stage2"],
         "trim_edge_ps": edges["trim"],
+        "stage2_swing_pct": swings["stage2"],
+        "trim_swing_pct": swings["trim"],
         "overshoot_pct": overshoot_pct(periods["diff"], t_en, mid),
         # the last period's mean, without the clock's ripple
         "trims": tuple(float(np.mean(d[n][t >= t1 - T_CK_S])) for n in ("v(trim_p)", "v(trim_n)")),
@@ -209,6 +212,15 @@ def stage_edge_ps(t, chains, vdd, t_en):
                 return SHORT_SWING_PS
             slowest = max(slowest, e * 1e12)
     return slowest
+
+
+def stage_swing_pct(t, chains, vdd, t_en):
+    """The smaller of the chains' node swings over the MID_PERIODS periods before dcc_en, in per
+    cent of the supply: what a short-swing edge reached."""
+    keep = (t >= t_en - MID_PERIODS * T_CK_S) & (t <= t_en)
+    if not keep.any():
+        raise ValueError("no points at mid trim")
+    return min(100.0 * float(np.ptp(v[keep])) / vdd for v in chains)
 
 
 def overshoot_pct(periods, t_en, mid_pct):
@@ -267,7 +279,8 @@ def main_residual(run_dir, duties):
         tag = round(f * 100)
         for key in ("mid_duty_pct", "residual_pct", "residual_ck_pct", "residual_ckb_pct",
                     "settle_ns", "overshoot_pct", "headroom_pct", "trim_mv", "ripple_mv",
-                    "supply_ua", "stage2_edge_ps", "trim_edge_ps"):
+                    "supply_ua", "stage2_edge_ps", "trim_edge_ps", "stage2_swing_pct",
+                    "trim_swing_pct"):
             figure(f"dcc_{tag}_{key}", r[key])
     figure("dcc_residual_pct", duty.worst([r["residual_pct"] for r in results]))
     figure("dcc_residual_se_pct", duty.worst([max(r["residual_ck_pct"], r["residual_ckb_pct"])

@@ -28,14 +28,14 @@ XX2A bp bn vdd vss clkbuf_xc2                  ; weak pair, stage 2
 * other way round, so trim_p above trim_n lengthens tp's high half and shortens ck's, while tn
 * moves the opposite way and the chains stay in antiphase; with trim_p = trim_n (dcc_en low) both
 * edges see the same current at every corner
-XPTPS tp bp upp vdd sg13_lv_pmos w=4u l=0.13u     ; switch, wide enough that the source sets the current
-XPTPC upp xp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; 8x the converter's 1 um diode: 160 uA at tt
-XNTPS tp bp dnp vss sg13_lv_nmos w=2u l=0.13u     ; switch
-XNTPC dnp yn vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; 8x the 0.5 um diode
+XPTPS tp bp upp vdd sg13_lv_pmos w=4u l=0.13u     ; switch: 8 um slowed tp's edges by a fifth with its drain and loaded bp
+XPTPC upp xp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; 10x the converter's 1 um diode, 180 uA at tt: 16x kept tp's edges with bp's but cut the trim's gain, and the loop missed at slow and cold with mismatch; 8x let one mismatched chain stop at mid trim
+XNTPS tp bp dnp vss sg13_lv_nmos w=2u l=0.13u     ; switch, as XPTPS
+XNTPC dnp yn vss vss sg13_lv_nmos w=5u l=0.13u ng=2  ; 10x the 0.5 um diode
 XPTNS tn bn upn vdd sg13_lv_pmos w=4u l=0.13u     ; as P side
-XPTNC upn xn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; as P side, from the other converter
+XPTNC upn xn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; as P side, from the other converter
 XNTNS tn bn dnn vss sg13_lv_nmos w=2u l=0.13u     ; as P side
-XNTNC dnn yp vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; as P side, from the other converter
+XNTNC dnn yp vss vss sg13_lv_nmos w=5u l=0.13u ng=2  ; as P side, from the other converter
 CWTP tp vss 1f    ; wire: 5 um of Metal1
 CWTN tn vss 1f    ; wire: 5 um of Metal1
 
@@ -48,9 +48,11 @@ XXRA rp rn vdd vss clkbuf_xc1                     ; weak pair: the restored chai
 CWRP rp vss 1f    ; wire: 5 um of Metal1
 CWRN rn vss 1f    ; wire: 5 um of Metal1
 
-* trim converters: I = (trim - Vgs)/Rs, 20 uA at the midpoint that dcc's replica of this converter
-* sets; Rs takes 0.45 V of it, so the current follows the trim nearly linearly and the midpoint
-* sits high enough for dcc's amplifier at every corner
+* trim converters: I = (trim - Vgs)/Rs; at the midpoint that dcc's replica of this converter sets
+* it is dcc's I0, which follows a replica of stage 2's nmos (18 uA at tt, 0.64 to 1.46 of that over
+* the corners and ends), so the trim stage's edges follow stage 2's; Rs of 22.5 kohm keeps the
+* midpoint high enough for the amplifier's gain at fast and hot (16 kohm left the loop a gain of
+* 1.6 there), and the follower 0.13 V of drain-source voltage at fast and cold (vmid 0.91 V)
 XNCP xp trim_p scp vss sg13_lv_nmos w=4u l=0.5u   ; follower, long for matching with dcc's replica
 XRCP scp vss vss rppd w=0.5u l=43.3u              ; Rs, 22.5 kohm
 XPDP xp xp vdd vdd sg13_lv_pmos w=1u l=0.13u      ; Ip's diode, gate of the P chain's pull-up source

@@ -6,12 +6,15 @@
 XIEN enb dcc_en vss vss sg13_lv_nmos w=0.5u l=0.13u   ; dcc_en's inverse for the switches
 XIEP enb dcc_en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; ratio 2
 
-* bias: I0 = (vdd - Vsg)/Rb, 20 uA at tt, always on: clkbuf's converters need the midpoint
-XPR pr pr vdd vdd sg13_lv_pmos w=2u l=0.5u       ; I0's diode; long, so that its mirrors match
-XRBI pr vss vss rppd w=0.5u l=57.7u              ; Rb, 30 kohm
+* bias: I0 a quarter of the saturation current of a replica of clkbuf's stage-2 nmos at full gate
+* drive, 18 uA at tt (12 at slow and cold, 11 at slow and hot, 26 at fast and cold), always on:
+* clkbuf's converters need the midpoint, and their current, mirrored 10x into the trim stage,
+* then follows stage 2's drive over process, supply and temperature
+XREP pr vdd vss vss sg13_lv_nmos w=0.15u l=0.13u   ; the replica, narrowest and short as stage 2's: 4 I0; a resistor's I0 fell to 0.64 of tt's at slow and cold
+XPR pr pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4   ; its diode, wide so that the replica keeps 0.4 V or more across it; long, so that its mirrors match
 * midpoint: clkbuf's converter at 4 I0 in a device four times as wide, so vmid = Vgs + I0 Rs as
 * there; at 2 I0 the 0.6 pF of trim lines it holds took 40 ns of power-up to settle
-XPM vmid pr vdd vdd sg13_lv_pmos w=8u l=0.5u     ; 4 I0
+XPM vmid pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; 4 I0
 XNM vmid vmid sm vss sg13_lv_nmos w=16u l=0.5u   ; four times clkbuf's 4 um follower
 XRM sm vss vss rppd w=2u l=43.3u                 ; Rs/4 at four times the width
 
@@ -32,15 +35,15 @@ XCDN2 dn vss cap_cmim w=8u l=8u                  ; as XCDP2
 
 * amplifier bias, off with dcc_en low
 XPE pe enb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; switch: no bias current with dcc_en low
-XPB1 nbo pr pe vdd sg13_lv_pmos w=2u l=0.5u      ; I0 mirrored
+XPB1 nbo pr pe vdd sg13_lv_pmos w=4u l=0.5u      ; I0 mirrored
 XNBO nbo nbo vss vss sg13_lv_nmos w=2u l=1u      ; I0's NMOS diode for the tails
 
 * error amplifier, fully differential, integrating on two MIM capacitors
-* weak inversion: inputs at vdd/2, outputs at vmid (about 0.75 V); with its inputs raised to
+* weak inversion: inputs at vdd/2, outputs at vmid (up to 0.91 V, at fast and cold); with its inputs raised to
 * 0.55 vdd by a pull-up in the detector, the pair kept 0.1 V at fast and hot and a gain of 5
 XNT tl nbo vss vss sg13_lv_nmos w=0.22u l=1u     ; tail, 2.2 uA: 3 uA gave 24 MHz and 32 to 39 degrees at slow and cold (read with dcc's midpoint still rising)
-XN1 trim_n dp tl vss sg13_lv_nmos w=12u l=2u     ; weak inversion leaves the tail its 0.1 V at slow and cold; 24 um loaded the detector, 7 degrees less margin
-XN2 trim_p dn tl vss sg13_lv_nmos w=12u l=2u     ; as XN1: ck's average up pulls trim_n down and trim_p up
+XN1 trim_n dp tl vss sg13_lv_nmos w=12u l=8u     ; weak inversion leaves the tail its 0.1 V at slow and cold; 8 um long for the gain (its output conductance sets it): 2 um missed 0.5 % with mismatch at slow and cold; 24 um wide loaded the detector, 7 degrees less margin
+XN2 trim_p dn tl vss sg13_lv_nmos w=12u l=8u     ; as XN1: ck's average up pulls trim_n down and trim_p up
 XP3 trim_n cmg vdd vdd sg13_lv_pmos w=1.5u l=2u  ; load, half the tail: 1.1 uA
 XP4 trim_p cmg vdd vdd sg13_lv_pmos w=1.5u l=2u  ; as XP3
 XCIP trim_p vss cap_cmim w=13u l=13u             ; 250 fF: gm/C puts the crossover at 7 to 18 MHz

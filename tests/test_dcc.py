@@ -266,6 +266,9 @@ def test_run_figures_short_stage_swing_prints_1000_ps(tmp_path):
     r = dcc.run_figures(str(path), VDD, TRIM_RANGE)
     assert r["trim_edge_ps"] == dcc.SHORT_SWING_PS
     assert r["stage2_edge_ps"] == pytest.approx(120.0, abs=0.01)
+    # the smaller swing of the two chains, in per cent of the supply
+    assert r["trim_swing_pct"] == pytest.approx(70.0, abs=0.01)
+    assert r["stage2_swing_pct"] == pytest.approx(100.0, abs=0.01)
 
 
 def test_run_figures_garbled_run_fails(tmp_path):
@@ -433,7 +436,8 @@ def result(**changes):
     r = dict(mid_duty_pct=45.0, residual_pct=0.1, residual_ck_pct=0.1, residual_ckb_pct=0.1,
              settle_ns=20.0, overshoot_pct=0.1, headroom_pct=40.0, trim_mv=10.0, ripple_mv=1.0,
              ripple_pp_mv=2.0, rail=0.0, rail_fall_ns=0.0, supply_ua=40.0, power_uw=48.0,
-             stage2_edge_ps=50.0, trim_edge_ps=50.0, trims=(0.72, 0.70))
+             stage2_edge_ps=50.0, trim_edge_ps=50.0, stage2_swing_pct=100.0, trim_swing_pct=100.0,
+             trims=(0.72, 0.70))
     r.update(changes)
     return r
 

@@ -646,3 +646,46 @@ named corner and end, schematic, outside the project's benches.
   of c98c3fa): dcc's short run before the deck had the 20 ns window that the lane's 50 % clock
   needs, and with the 45 % clock the loop takes up to 31 ns at slow (Sweeps, Duty-cycle
   correction). Fix: a clock other than 50 % gets the dcc bench's own 80 ns window.
+
+### The trim stage's bias and the loop's gain (design runs of the replica bias)
+Runs of the dcc bench with its 200 ns window (`signoff sim signoff/lane.toml dcc`, schematic) at
+ss, -40 C, 1.14 V with the 8 mismatch samples and at ff, 125 C, 1.26 V, on trees outside the
+project's, and scratch decks of clkbuf at mid trim.
+- **The starved trim stage amplified the duty error at slow and cold** (40 % in read 61.6 %
+  at mid trim, one sample 72 %, two samples gave no clock before dcc_en): its bias,
+  (vddk - Vsg) / Rb, fell to 0.64 of tt's there and its edges (142 / 118 ps at tp) were two to
+  three times stage 2's. Fix: I0 a quarter of the saturation current of a replica of stage 2's
+  nmos at full gate drive (0.64 to 1.46 of tt's over the corners and ends, as stage 2's drive).
+  The replica alone did not raise the current at slow and cold (12 uA against the resistor's
+  12.8): the stage's speed there comes from its mirror ratio.
+- **16 times the converter current starved the loop of gain**: tp's edges kept pace with bp's
+  (78 / 62 ps against 77 / 108 at slow and cold, 56 / 45 against 43 / 52 at tt), but the trim's
+  gain Kt fell as 1 / (ratio I0^2 Rs): at ff, 125 C, 1.26 V from -19 to -6.6 %/V, a loop gain of
+  3.6 to 4.6, and 0.591 % left there; at slow and cold sample 1 read 0.589 %, unsettled. With the
+  amplifier's 2 um pair the loop gain is 2 vdd Kt A with A = gm / gds about 38 at slow and cold and
+  21 at fast and hot (an operating point of the pair: its output conductance is 0.9 of its current
+  a volt, a 1.1 V Early voltage in weak inversion, and 2.5 times the load's).
+- **Rs of 16 kohm** (for a lower midpoint with the replica's spread): vmid fell to 0.54 V at slow
+  and hot and the loop gain at fast and hot to 1.6. Back to 22.5 kohm.
+- **Wider trim switches** (8 / 4 um): tp's edges 69 / 53 ps against 56 / 44 with 4 / 2 um at tt,
+  and bp's duty at slow and cold 57.2 against 56.0 %. Kept 4 / 2 um.
+- **A narrower converter follower for a higher midpoint** (1.5 um, dcc's replica 6 um; with the
+  pair 4 um long): A 28 at fast and hot and 46 at slow and cold, but the converter's gain fell with
+  its gm; sample 1 read 0.651 % (12x) and 1.391 % (16x). Not kept.
+- **Mirror ratio and pair length** (each with the 8 samples at slow and cold): 8x with a 4 um pair
+  met every residual (0.48 % at most) but two mismatched samples read 90 and 99 % at mid trim with
+  40 % in and two gave no whole periods before dcc_en, so the bench could not read them; 12x with a
+  4 um pair left sample 1 at 0.563 %, with an 8 um pair at 0.532 %, unsettled. Kept: 10x with the
+  8 um pair, every sample met (0.438 % at most, settled within 193 ns).
+- **An adaptive tail for slew** (a PMOS pair comparing the amplifier's tail node with a replica
+  tail on an rhigh divider, up to 10 uA into the tail and half of it into each load): settled, the
+  tail node sat 18 mV below the replica, so the adaptive half never turned on; with trim_p -
+  trim_n above about 0.2 V the weak-inversion common-mode pairs (linear to about +/-60 mV a line)
+  lost the common mode, which drifted from 636 to 710 mV, and the residual read 0.85 %. Not kept. A
+  flipped-voltage-follower class-AB pair and a strong-inversion pair leave no headroom at 1.14 V
+  with the inputs at vdd/2 and ss, -40 C thresholds; a dead-zone slew booster (sense pair, its
+  currents compared one against two, the excess mirrored into the outputs) was sized on paper: in
+  its band its gm is about five times the pair's, which puts the crossover past the detector's
+  poles. Not built (signoff/pending, dcc:class-ab).
+- **The bench's mid-trim read at 8 ns** failed at slow and cold with mismatch: the clock began as
+  late as 6.7 ns, leaving no three whole periods before dcc_en. Fix: dcc_en at 12 ns.
