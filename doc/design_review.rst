@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
 a second review whose case 1 held), and the first lane was reviewed once by reading its netlists
 and running four short decks (R12 to R14). The complete lane was reviewed once (R15 to R18), the
 architecture's revision 4 once by reading (R19 to R22), the tests once (R23, R24), and the drawn
-replica and wiring once (R25 to R29). Each
+replica and wiring once (R25 to R29), and the dcc loop with a test audit once (R30 to R32; R35
+from the review of revision 6). Each
 finding has one row: the case that fails, its severity, the fix, the test or run that covers
 it, and the latest result. Results of R1 to R14 are from schematic simulations, "CI" being
 ``signoff run signoff/lane.toml`` as ``.ci/run`` calls it in the run of commit 49bb238 on
@@ -394,3 +395,52 @@ leaves a failure unseen; *low* costs margin only.
        134 / 154 at tt / slow / fast against the 13-minute time-out, wired zout 48.37 to 54.05
        ohm, 49.08 to 52.60 at the bound, tracking within 0.098 ohm; no deck fell back to the
        transient ramp.
+   * - R30
+     - The dcc bench read its residual 88 to 101 ns after dcc_en, a window that assumed the loop
+       had settled, and no row ran dcc with mismatch: at ss, -40 C, 1.14 V, 40 % in, two
+       mismatch samples read 0.837 and 1.220 % there, still settling.
+     - high
+     - The run lasts 200 ns after dcc_en (the settle row's limit) and 20 periods, and the
+       residual is read over those 20 periods; a loop still off there prints 1000 ns. Rows
+       dcc_residual_mismatch, dcc_settle_mismatch and dcc_headroom_mismatch run 8 fixed-seed
+       samples at ss, -40 C, 1.14 V with 40 and 60 % in; make dcc-samples runs them at tt.
+     - dcc bench (signoff/lane.toml), its three mismatch rows; CI prints every sample's figures;
+       make dcc-samples.
+     - Single runs of the kept circuit (schematic, ``signoff sim signoff/lane.toml dcc --corner
+       slow --at temp=-40 --at vdd=1.14 --samples 8`` on the tree of 0b580b8): every sample met,
+       residual 0.023 to 0.438 %, settled 78 to 193 ns, headroom 29.3 % at least; CI: see the
+       README's table.
+   * - R31 / R35
+     - At slow and cold the starved trim stage amplified the clock's duty error at mid trim (40 %
+       in read 61.6 %, one mismatch sample 72 %), its bias (vddk - Vsg) / Rb at 0.64 of tt's;
+       the amplifier slewed at about 3 mV/ns; a constant-gm bias would fall to about 0.57.
+     - medium
+     - I0 a quarter of the saturation current of an always-on replica of stage 2's nmos at full
+       gate drive (0.64 to 1.46 of tt's over the corners and ends, as stage 2's drive), mirrored
+       10x (was 8x) into the trim stage; the amplifier's pair 8 um long for its gain, which the
+       faster stage's smaller trim gain needs (Design failures, dcc). The class-AB output is not
+       built: one adaptive-tail attempt failed and a dead-zone booster was ruled out on its
+       in-band gm (signoff/pending, dcc:class-ab).
+     - dcc bench: clkbuf's duty at mid trim with 40 and 60 % in, both stages' edges and swings,
+       dcc's power and the overshoot at every corner and end; dcc_loop bench (dcc_phase_margin at
+       slow and fast, both ends).
+     - Single runs on the tree of 0b580b8 (schematic): at ss, -40 C, 1.14 V 40 % in reads 59.2 %
+       at mid trim (61.6 before), the samples 56.7 to 72.3 %; the trim stage's slowest edge 119 ps
+       there, stage 2's short of 80 % of the supply; phase margin 46.3 to 71.0 degrees; overshoot
+       up to 1.9 % in the samples. The amplification with mismatch is smaller, not gone
+       (signoff/pending, dcc:mid-trim).
+   * - R32
+     - 16 of 43 mutations of the dcc bench, the CPU table and the scheduling passed every test;
+       test_missing_loadavg_fails waited forever on one core.
+     - medium
+     - Known-answer tests through run_figures, main_residual, main_loop, main_span and
+       settled_trims on fake raw files and logs, both orders wherever a worst is taken; the
+       ngspice cap with cores() made small; print_cpu with a child burning CPU; cpu_table's log
+       depth and total on a fake tree; the control register's rail bit read before its status
+       crossed, in the logic bench; the loadavg test with its own core count; make pytest runs
+       on one core of the set.
+     - tests/test_dcc.py, tests/test_duty.py, tests/test_lane_cores.py, tests/test_cpu_table.py,
+       tests/tb_tx_logic.sv and tests/test_logic.py; CI's make pytest under taskset.
+     - Each listed mutation was applied to a scratch copy and failed a test (one more, the
+       length check of duty.edge_times, is equivalent: crossings raises on the same input); 713
+       tests passed in 140 s on all cores and in 83 s under ``taskset -c 0``.

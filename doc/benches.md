@@ -477,24 +477,36 @@ clkbuf and dcc with the whole clock load of the clkbuf bench, from the lane's cl
 1.1 V a side, 100 ps edges, 50 ohm) at 40 and then 60 % duty at its 0.9 V crossings, one deck
 each. The supply rises over 1 ns (at full supply the loads' latches are bistable); dcc has a
 supply of its own, as in tx_lane, there from the start (its midpoint and held trim lines take
-25 ns to charge from a rising supply); dcc_en rises 8 ns after it, once clkbuf's input bias has
-settled, through 1 kohm as tx_logic drives it; rail carries 5 fF. Each deck
-runs 80 ns after dcc_en and 20 periods more; ngspice's largest step is 20 ps. The rows run at
-every corner at both ends of temperature and supply (the rows' `at`): twelve runs, two decks
-each. `make dcc-sweep` runs 45, 50 and 55 % at the same twelve and at the crossed corners;
-`make dcc-start` starts the control from both of its extremes (trim_p at 0 and trim_n at vdd,
-and the other way round, as .ic at dcc_en's rise) at 40 %.
+25 ns to charge from a rising supply); dcc_en rises 12 ns after it, once clkbuf's input bias has
+settled (at ss, -40 C, 1.14 V with mismatch the clock began as late as 6.7 ns), through 1 kohm as
+tx_logic drives it; rail carries 5 fF. Each deck runs 200 ns after dcc_en, the settling row's
+own limit, and 20 periods more: the residual is read over those 20 periods, so a loop that
+settles anywhere inside the row's limit is read settled and one that has not is read as it is,
+never in a window that assumes it has settled. The three whole periods before dcc_en are clkbuf
+at mid trim (the trim held at dcc's midpoint). ngspice's largest step is 20 ps (40 ps moved the
+residual at tt from 0.105 to 0.224 %: not kept). The rows run at every corner at both ends of
+temperature and supply (the rows' `at`): twelve runs, two decks each, and the three corners' own;
+and with 8 fixed-seed mismatch samples at ss, -40 C, 1.14 V (rows dcc_*_mismatch), where the
+loop is slowest and clkbuf's error at mid trim largest. `make dcc-samples` runs the 8 samples at
+tt's own temperature and supply, `make dcc-sweep` 45, 50 and 55 % at the twelve and at the
+crossed corners; `make dcc-start` starts the control from both of its extremes (trim_p at 0 and
+trim_n at vdd, and the other way round, as .ic at dcc_en's rise) at 40 % at ss, -40 C, 1.14 V.
+CI prints each run's dcc figures, the samples' included.
 
 | figure | definition |
 |---|---|
-| dcc_residual_pct | the worst, over both decks, of \|duty - 50 %\| of ck - ckb over the last 20 periods: the crossings that the muxes switch on (rows dcc_residual at both ends of temperature and supply, dcc_residual_corner at the corner's own); a clock stopped high or low reads its duty over that time (0 or 100 %), one that still runs but skips or splits periods there reads 50 % |
+| dcc_residual_pct | the worst, over both decks, of \|duty - 50 %\| of ck - ckb over the 20 periods that follow dcc_en + 200 ns: the crossings that the muxes switch on (rows dcc_residual at both ends of temperature and supply, dcc_residual_corner at the corner's own, dcc_residual_mismatch in each sample); a clock stopped high or low reads its duty over that time (0 or 100 %), one that still runs but skips or splits periods there reads 50 % |
 | dcc_residual_se_pct | the same of ck and of ckb alone, at vdd/2: printed |
-| dcc_settle_ns | from dcc_en's rise to the end of the last period more than 0.5 % off; a loop still off in the last 20 periods prints 1000 (row dcc_settle) |
-| dcc_headroom_pct | the trim converters' nearest distance to either end of their range (0 to twice the midpoint's current, read as v(scp) and v(scn) against dcc's replica's v(sm)), in per cent of it, over the last 20 periods (row dcc_headroom); the rail flag rises at 5 |
+| dcc_settle_ns | from dcc_en's rise to the end of the last period more than 0.5 % off; a loop still off in the last 20 periods prints 1000 (rows dcc_settle, dcc_settle_mismatch) |
+| dcc_headroom_pct | the trim's nearest distance to either end of the span the amplifier drives it over (a DC run with the detector 0.2 V off either way), in per cent of that span, over the last 20 periods (rows dcc_headroom, dcc_headroom_mismatch); the rail flag rises at 5 |
+| dcc_40_mid_duty_pct, dcc_60_mid_duty_pct, dcc_mid_error_pct | clkbuf's output duty at mid trim (the mean of the three whole periods before dcc_en) with 40 and 60 % in, and the larger \|duty - 50 %\| of the two: the error the loop starts from |
+| dcc_overshoot_pct | how far past 50 % the duty went after dcc_en, on the side away from the mid-trim duty; the worst of both decks |
+| dcc_stage2_edge_ps, dcc_trim_edge_ps | the slowest 20-80 % (of the supply) edge, rising or falling, of either chain's stage 2 output (bp, bn) and trim stage output (tp, tn) over the three periods at mid trim; 1000 where a swing falls short of 20 or 80 % of the supply |
 | dcc_rail | the rail flag over the last 20 periods, 0 or 1 |
 | dcc_ripple_mv | the 1.5 GHz component of trim_p - trim_n over the last 20 periods |
-| dcc_supply_ua | dcc's supply current over the last 20 periods |
+| dcc_supply_ua, dcc_power_uw | dcc's supply current over the last 20 periods, and that times its supply |
 | dcc_40_*, dcc_60_* | each deck's own figures |
+| dcc_start_*_rail_fall_ns | make dcc-start: from dcc_en to the rail flag's last fall; 1000 where it is still high at the end |
 
 ## dcc_loop (benches/dcc.py loop)
 

@@ -76,16 +76,31 @@ delay cells whose charge and discharge currents it sets. Changed for this kit an
   round, so one differential trim moves both edges of both chains apart and the chains stay in
   antiphase. Starving stage 2 itself, on stage 1's partial swing, stopped the clock at slow and
   cold (Design failures, dcc).
-- **The converters and the midpoint.** I = (trim - Vgs)/Rs, Rs = 22.5 kohm taking 0.45 V at the
-  midpoint's 20 uA: nearly linear, and its midpoint, vmid = Vgs + I0 Rs, sits near 0.75 V at
-  every corner, where the amplifier's outputs have room at 1.14 V. dcc holds a replica of the
+- **The converters and the midpoint.** I = (trim - Vgs)/Rs, Rs = 22.5 kohm taking about 0.4 V at
+  the midpoint's I0: nearly linear, and its midpoint, vmid = Vgs + I0 Rs, sits at 0.72 to 0.91 V
+  over the corners and ends, where the amplifier's outputs have room at 1.14 V.
+- **The trim stage's bias.** I0 is a quarter of the saturation current of an always-on replica of
+  stage 2's nmos at full gate drive (0.15 um wide, 0.13 um long): 18 uA at tt, 12 at slow and
+  cold, 11 at slow and hot, 26 at fast and cold, so the trim stage's current, 10 I0, follows
+  stage 2's drive over process, supply and temperature. The resistor bias it replaces, (vddk -
+  Vsg)/Rb, fell to 0.64 of tt's at slow and cold, and a constant-gm cell, whose current goes as
+  1/(mu R^2), would fall to about 0.57; no reference current flows in run. The replica alone
+  gives slow and cold about the resistor's current: what makes the stage faster is its ratio.
+  The ratio trades the stage's edges against the loop's gain: the duty moves by about 2 t_e
+  dI/I0 for an edge time t_e, so the trim's gain Kt goes as 1/(ratio I0^2 Rs). 16x kept tp's
+  edges with stage 2's (78 / 62 ps against 77 / 108 at slow and cold) but left the loop a gain of
+  3.6 at fast and hot and one mismatch sample at slow and cold unsettled; 8x let two samples
+  stop at mid trim (90 and 99 % with 40 % in); 10x with the amplifier's pair 8 um long meets every
+  row and sample (Design failures, dcc). dcc holds a replica of the
   converter at 4 I0 whose voltage is vmid; with dcc_en low both trim lines are switched to it,
   so clkbuf runs at its midpoint with equal currents on both edges at every corner.
 - **Detector.** ck and ckb each through two RC sections of 10 kohm and 100 fF (kit rppd and
   MIM). One 2 ns section left 3.5 mV of the clock on the control through the amplifier's
   gate-drain capacitance; two leave 0.1 to 0.9 mV (dcc bench).
-- **Amplifier.** Fully differential, an NMOS pair of 12 um x 2 um in weak inversion on a 2.2 uA
-  tail, PMOS loads, common-mode feedback to vmid, integrating on 250 fF a side. Its inputs sit at
+- **Amplifier.** Fully differential, an NMOS pair of 12 um x 8 um in weak inversion on a 2 uA
+  tail (its output conductance, 0.9 of its current a volt at 2 um, sets the gain, 38 at slow and
+  cold and 21 at fast and hot at 2 um, 47 and 30 at 6 um, operating points of the pair), PMOS
+  loads, common-mode feedback to vmid, integrating on 250 fF a side. Its inputs sit at
   vdd/2: raised by a pull-up in the detector they left the pair without drain-source voltage at
   fast and hot (a gain of 1 to 5).
 - **Loop gain and bandwidth.** The plant's gain Kt (duty per volt of trim) spreads four times
