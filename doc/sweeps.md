@@ -434,6 +434,39 @@ The crossed corners (`make dcc-sweep`'s second command, here at tt_wcs and tt_bc
 results are not recorded here.
 
 
+### The replica bias (tree of 0b580b8)
+
+Runs of 23 December 2026 on the tree of commit 0b580b8 (schematic), with the bench's 200 ns
+window: `signoff sim signoff/lane.toml dcc --corner tt,slow,fast --samples 0` and the same at ss,
+-40 C, 1.14 V with `--samples 8` on a copy of the tree with the same spice files;
+`make dcc-samples`, `make dcc-start` and `DCC_SPAN=1 ... dcc_loop` (make dcc-span's command).
+
+clkbuf's duty at mid trim (the three periods before dcc_en) with 40 / 60 % in, each end:
+
+| corner | -40 C, 1.14 V | -40 C, 1.26 V | 125 C, 1.14 V | 125 C, 1.26 V | own |
+|---|---|---|---|---|---|
+| tt | 52.2 / 47.8 | 50.5 / 49.5 | 49.6 / 50.4 | 48.9 / 51.1 | 50.3 / 49.7 |
+| slow | 59.2 / 40.8 | 52.7 / 47.3 | 52.4 / 47.6 | 50.5 / 49.5 | as 125 C, 1.14 V |
+| fast | 49.8 / 50.2 | 48.4 / 51.6 | 47.9 / 52.1 | 47.4 / 52.7 | as -40 C, 1.26 V |
+
+Before the replica bias (the CI tree of bb2e992, the review's runs): 61.6 / 38.4 % at slow,
+-40 C, 1.14 V. The 8 mismatch samples there read 56.7 to 72.3 % with 40 % in and 39.0 to 48.1 %
+with 60 %; every residual 0.023 to 0.438 %, each sample's settling 120 to 193 ns, headroom 29.3 %
+at least. At tt's own temperature and supply (make dcc-samples): residual 0.080 to 0.221 %,
+settled within 59 ns, headroom 40.7 % at least. Residual at the twelve ends and tt's own: 0.013
+to 0.227 %, settled within 119 ns (slow, -40 C, 1.14 V), overshoot up to 0.76 %.
+
+From both extremes of the control at ss, -40 C, 1.14 V with 40 % in (make dcc-start, 151 s wall,
+295 CPU s): settled to 0.060 / 0.023 % in 105 / 123 ns from the low / high extreme, and the rail
+flag fell 97 / 117 ns after dcc_en, against the sequencer's read at 427 ns.
+
+The trim's span (duty at 90 % of its range either way, 50 % clock): 50 % (the clock stops at the
+ends) at tt, -40 C, 1.14 V and at slow's three ends but 125 C, 1.26 V (29.7 %); tt's others 14.6
+to 23.9 %; fast's 8.9 to 23.3 %, against the +/-17 % budget (signoff/pending, dcc:span).
+Phase margin at slow and fast, four ends each: 46.3 to 71.0 degrees (dcc_loop bench).
+The lane's own 50 % clock: 50.0 % at mid trim at each corner's own temperature and supply, and
+within 0.033 % 20 ns after dcc_en, the lane's short run's window.
+
 ## Not run
 
 - The crossed corners: `make crossed` exists and its last run is recorded in Crossed corners;
