@@ -84,8 +84,8 @@ XDCC ck ckb vss trim_p trim_n rail vdd vss dcc   ; dcc_en low: the trim at its m
 CWCK ck vss 25f    ; wire: the lane's clock spine estimate
 CWCKB ckb vss 25f  ; wire: the lane's clock spine estimate
 
-* divider: rstn rises 2.22-2.32 ns, 150 ps or more from a ck rising edge at every corner (clkbuf
-* 320 to 580 ps with its trim stage: ck rises at 1.80 to 2.06 ns and 2.47 to 2.73 ns), so that
+* divider: rstn rises 2.22-2.32 ns, 116 ps or more from a ck rising edge at every corner (clkbuf
+* 286 to 553 ps with its trim stage: ck rises at 1.77 to 2.04 ns and 2.44 to 2.70 ns), so that
 * the edge from the source's 2.15 ns takes it, as it did before the trim stage at 2.0-2.1 ns
 VRST rst_s 0 PWL(0 0 2.22n 0 2.32n {vdd})
 RRST rst_s rstn 50

@@ -137,8 +137,9 @@ def build():
     A(".meas tran rtm_mux_order_ok param='rtm_mux_edges_ok && %s ? 1 : 0'" % ok["dm"])
     A(".meas tran rtm_mux_dp_delay_ok param='rtm_mux_order_ok && %s ? 1 : 0'" % ok["dp"])
 
-    # ck's half period h starts 320 to 580 ps after half(h) (clkbuf with its trim stage, fast to
-    # slow) and lasts 333 ps; the window ends before the next one of its level
+    # ck's half period h starts 286 to 553 ps after half(h) (clkbuf with its replica-biased trim
+    # stage, fast to slow; 320 to 580 with the resistor bias) and lasts 333 ps; the window holds
+    # it for 263 to 583 ps and ends before the next one of its level
     A("* glitches: ck's own half period, gated out of a window that holds it at every corner")
     gl = []
     for net, value in (("dm", lambda h: bit(h - H0)), ("dp", lambda h: bit(h - H0 - 1))):
@@ -147,7 +148,7 @@ def build():
                 continue
             gate = "v(ck) %s 0.5*vdd" % (">" if h % 2 == 0 else "<")
             nm = "rtm_mux_g%s%d" % (net, h - H0)
-            span = "from=%.1fp to=%.1fp" % (half(h) + 280, half(h) + 960)
+            span = "from=%.1fp to=%.1fp" % (half(h) + 250, half(h) + 930)
             if value(h):
                 A(".meas tran %s min par('%s ? v(%s) : vdd') %s" % (nm, gate, net, span))
                 gl.append("(vdd - %s)" % nm)

@@ -689,3 +689,14 @@ project's, and scratch decks of clkbuf at mid trim.
   poles. Not built (signoff/pending, dcc:class-ab).
 - **The bench's mid-trim read at 8 ns** failed at slow and cold with mismatch: the clock began as
   late as 6.7 ns, leaving no three whole periods before dcc_en. Fix: dcc_en at 12 ns.
+- **The mux glitch row read 1259.9 mV at fast** (CI run of c9bc366, stopped after its spec
+  phase): the replica-biased trim stage made clkbuf 36 ps faster at fast (286 ps from the source's
+  crossing to ck's, 320 before), and the rtm_mux deck's glitch windows, fixed in time, held ck's
+  half period only for delays of 293 to 613 ps, so the next half period of the same level, with
+  its bit's transition, fell inside. Fix: windows from 250 to 930 ps after the source's crossing
+  (263 to 583 ps of delay; clkbuf reads 286 / 406 / 553 ps at fast / tt / slow); 0.38 / 0.35 /
+  0.24 mV (`signoff sim signoff/lane.toml rtm_mux --corner tt,slow,fast`).
+- **The dcc runs held CI's spec phase 15 minutes past the rest** (same run): signoff takes the
+  benches in the configuration's order, and the 21 dcc runs of about 6 CPU minutes came last,
+  after every other bench had finished. Fix: the dcc benches listed after the lane bench, so that
+  they run beside the long lane and blocks runs.
