@@ -85,12 +85,12 @@ counts.
 | far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.891 UI | 0.922 UI | extracted | CI, lane bench |
 | model eye height, error against the lane's | <= 20 % | 641.8 mV, 1.52 % | 602.9 mV, 4.60 % | 655.5 mV, 2.12 % | model on extracted pulses | CI, lane bench |
 | model eye width beside the lane's | printed | 0.953 UI | 0.953 UI | 0.906 UI | model on extracted pulses | CI, lane bench |
-| energy per bit at tt (parts below) | <= 10 pJ/bit | 5.96 | - | - | extracted | CI, lane bench |
+| energy per bit at tt (parts below) | <= 10 pJ/bit | 5.99 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
-| - clock buffer (with its trim stage), divider, serialisers, retiming, muxes (budget 1.0) | | 1.523 | | | extracted | CI, lane bench |
+| - clock buffer (with its trim stage), divider, serialisers, retiming, muxes (budget 1.0) | | 1.526 | | | extracted | CI, lane bench |
 | - pre-drivers (budget 1.33) | | 0.958 | | | extracted | CI, lane bench |
 | - SST legs, with the load current (budget 4.2) | | 2.512 | | | extracted | CI, lane bench |
-| - dcc, on (budget 0.15) | | 0.042 | 0.031 | 0.057 | schematic | CI, lane bench |
+| - dcc, on (budget 0.15) | | 0.066 | 0.040 | 0.102 | schematic | CI, lane bench |
 | - rest of tx_logic in run state, calibration blocks idle | | 0.813 | | | schematic + extracted cal_rep | CI, lane bench |
 | energy of the data path (all but the rest of the logic) | printed | 5.14 | 4.56 | 5.23 | extracted | CI, lane bench |
 | output impedance at the counts found, each side high and low | 45..55 ohm | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | extracted | CI, blocks bench |
@@ -117,15 +117,21 @@ counts.
 | current into rcal in run state, after calibration | <= 10 uA | 0.005 uA | 0.041 uA | 0.001 uA | extracted | CI, cal bench |
 | replica's run state after calibration: largest of its supply and the bench pins ical_up, ical_dn, irc (design review R25) | <= 10 uA | 0.062 uA | 0.132 uA | 0.038 uA | extracted | CI, cal bench |
 | cal_rep with cal_on low: largest of its supply and bench pins; rcal current | <= 10 uA each | 0.033 uA, 0.005 uA | 0.253 uA, 0.040 uA | 0.021 uA, 0.001 uA | extracted with resistance | CI, cal_rep.toml |
-| dcc: residual duty error of ck - ckb with 40 and 60 % in, worst of both ends of temperature and supply | <= 0.5 % | 0.11 % | 0.12 % | 0.31 % | schematic | CI, dcc bench |
-| dcc: the same residual at each corner's own temperature and supply | <= 0.5 % | 0.11 % | 0.07 % | 0.18 % | schematic | CI, dcc bench |
-| dcc: settling from dcc_en, worst of both ends | <= 200 ns | 20 ns | 53 ns | 33 ns | schematic | CI, dcc bench |
-| dcc: trim's headroom to the nearer end of its range, worst of both ends | >= 5 % | 46 % | 42 % | 40 % | schematic | CI, dcc bench |
-| dcc: phase margin of the opened loop, both ends of temperature and supply | >= 45 degrees | - | 57.2 degrees | 58.3 degrees | schematic | CI, dcc_loop bench |
+| dcc: residual duty error of ck - ckb with 40 and 60 % in, over the 20 periods after dcc_en + 200 ns, worst of both ends of temperature and supply | <= 0.5 % | 0.095 % | 0.108 % | 0.227 % | schematic | CI, dcc bench |
+| dcc: the same residual at tt's own temperature and supply | <= 0.5 % | 0.087 % | - | - | schematic | CI, dcc bench |
+| dcc: the same, 8 fixed-seed mismatch samples at ss, -40 C, 1.14 V (design review R30) | <= 0.5 % | 0.080..0.221 % (make dcc-samples, tt's own) | 0.043..0.438 % | - | schematic | CI, dcc bench |
+| dcc: settling from dcc_en, worst of both ends; the samples | <= 200 ns | 56 ns; 27..59 ns | 119 ns; 120..193 ns | 72 ns | schematic | CI, dcc bench |
+| dcc: trim's headroom to the nearer end of its range, worst of both ends; the samples | >= 5 % | 45.7 %; 40.7 % | 40.6 %; 29.3 % | 35.7 % | schematic | CI, dcc bench |
+| dcc: clkbuf's duty at mid trim with 40 / 60 % in at -40 C, 1.14 V (own at tt); the samples with 40 % | printed | 50.3 / 49.7 % | 59.2 / 40.8 %; 56.7..72.4 % | 49.8 / 50.2 % | schematic | CI, dcc bench |
+| dcc: slowest 20-80 % edge at mid trim, stage 2 and trim stage, over the ends | printed | 47..65, 77..100 ps | 60..109, 99..129 ps | 36..46, 64..82 ps | schematic | CI, dcc bench |
+| dcc: overshoot past 50 % after dcc_en, worst of the ends; the samples | printed | 0.44 %; - | 0.76 %; 0.84..1.93 % | 0.22 % | schematic | CI, dcc bench |
+| dcc: 1.5 GHz ripple on the control, worst of the ends (open: dcc:ripple) | <= 1 mV | 1.27 mV | 0.68 mV | 2.12 mV | schematic | CI, dcc bench |
+| dcc: supply current, dcc on, over the ends | <= 0.45 mW | 138..196 uA | 105..151 uA | 171..243 uA | schematic | CI, dcc bench |
+| dcc: phase margin of the opened loop, both ends of temperature and supply | >= 45 degrees | - | 46.3..60.5 degrees | 51.0..71.0 degrees | schematic | CI, dcc_loop bench |
 | logic bench: failed checks, calibration cases, unknown outputs after reset | 0, >= 4, 0 | 0 of 80430, 9 (32 cases, 8 of them dcc's), 0 | - | - | RTL (Icarus) | CI, logic bench |
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
 | lane simulation, CPU time (design review R9) | printed | 549 s | 465 s | 619 s | extracted | CI, lane bench |
-| dcc's short run before the lane deck, CPU time | printed | 33 s | 31 s | 37 s | schematic | CI, lane bench |
+| dcc's short run before the lane deck, CPU time | printed | 38 s | 36 s | 42 s | schematic | CI, lane bench |
 | CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 239 CPU minutes, 2146 s wall on 8 cores (CI run of bb2e992); the lane bench at tt 1584 CPU s (0d3aafa) | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.259 ns (1.08 V, 125 C) | 1.676 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.305 ns | 0.100 ns | routed logic, flow's parasitics | CI, flow bench |

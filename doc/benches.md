@@ -491,7 +491,10 @@ loop is slowest and clkbuf's error at mid trim largest. `make dcc-samples` runs 
 tt's own temperature and supply, `make dcc-sweep` 45, 50 and 55 % at the twelve and at the
 crossed corners; `make dcc-start` starts the control from both of its extremes (trim_p at 0 and
 trim_n at vdd, and the other way round, as .ic at dcc_en's rise) at 40 % at ss, -40 C, 1.14 V.
-CI prints each run's dcc figures, the samples' included.
+CI prints each run's dcc figures, the samples' included. CPU (dcc_cpu_s, CI run of c9bc366 on 8
+cores): 321 to 432 s a run at the twelve ends and tt's own, against 129 to 194 s with the 80 ns
+window (CI run of bb2e992); the 8 samples 350 to 374 s each, about 2900 s together; the
+detector-swapped fault reruns tt's own point alone. The bench's time-out is 15 minutes.
 
 | figure | definition |
 |---|---|

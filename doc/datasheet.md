@@ -278,24 +278,34 @@ low): `signoff sim signoff/lane.toml clkbuf --corner tt,slow,fast` on the tree t
 (schematic); the trim stage and its restoring inverter added 177 / 217 / 138 ps of delay. The
 crossed-corner columns, and the other blocks' figures, are from before it.
 
-dcc (dcc bench, 40 and 60 % in, the worst of both, at both ends of temperature and supply:
-`signoff sim signoff/lane.toml dcc --corner tt,slow,fast` and the dcc_loop bench at slow and fast,
-on the same tree, schematic; each cell the range over the four ends of temperature and supply):
+dcc (dcc bench, 40 and 60 % in, the worst of both, at both ends of temperature and supply, the
+residual over the 20 periods after dcc_en + 200 ns; the dcc_loop bench at slow and fast; CI run
+of c9bc366, whose circuits are those of 4516e09, schematic; each cell the range over the four
+ends of temperature and supply; the samples are the rows' 8 fixed-seed mismatch samples at ss,
+-40 C, 1.14 V, and at tt's own temperature and supply from make dcc-samples):
 
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| residual duty error of ck - ckb, last 20 periods | 0.06 to 0.11 % | 0.02 to 0.12 % | 0.12 to 0.31 % | <= 0.5 % (row dcc_residual) |
-| the same, ck and ckb alone at vdd/2 | 0.78 to 0.99 % | 1.07 to 1.36 % | 0.92 to 1.30 % | printed |
-| settling from dcc_en | 0 to 20 ns | 7 to 53 ns | 0 to 33 ns | <= 200 ns (row dcc_settle) |
-| trim headroom to the nearer end of its range | 46 to 50 % | 42 to 49 % | 40 to 49 % | >= 5 % (row dcc_headroom) |
-| trim range, trim_p - trim_n | 611 to 879 mV | 673 to 929 mV | 524 to 823 mV | printed (+/-) |
-| rail flag while settled | 0 to 0 | 0 to 0 | 0 to 0 | 0 |
-| 1.5 GHz ripple on trim_p - trim_n | 0.28 to 0.35 mV | 0.12 to 0.18 mV | 0.66 to 0.86 mV | <= 1 mV |
-| supply current, dcc on | 95 to 115 uA | 80 to 99 uA | 114 to 135 uA | <= 0.45 mW |
-| converters' gain Kt (slow, fast) | - | -77 to -35 %/V | -37 to -19 %/V | printed |
-| loop gain at 1 kHz | - | 18.8 to 68.1 | 9.9 to 30.1 | printed |
-| crossover | - | 7.1 to 14.2 MHz | 8.0 to 18.1 MHz | printed |
-| phase margin | - | 57.2 to 74.1 degrees | 58.3 to 78.9 degrees | >= 45 (row dcc_phase_margin) |
+| figure | tt | slow | fast | samples, ss -40 C 1.14 V | limit |
+|---|---|---|---|---|---|
+| residual duty error of ck - ckb | 0.05 to 0.10 % | 0.03 to 0.11 % | 0.05 to 0.23 % | 0.04 to 0.44 % (tt's: 0.08 to 0.22 %) | <= 0.5 % (rows dcc_residual, dcc_residual_mismatch) |
+| settling from dcc_en | 0 to 56 ns | 26 to 119 ns | 0 to 72 ns | 120 to 193 ns (tt's: 27 to 59 ns) | <= 200 ns (rows dcc_settle, dcc_settle_mismatch) |
+| trim headroom to the nearer end of its range | 46 to 49 % | 41 to 49 % | 36 to 49 % | 29 to 42 % | >= 5 % (rows dcc_headroom, dcc_headroom_mismatch) |
+| clkbuf's duty at mid trim, 40 % in | 48.9 to 52.2 % | 50.5 to 59.2 % | 47.3 to 49.8 % | 56.7 to 72.4 % | printed |
+| overshoot past 50 % after dcc_en | 0 to 0.44 % | 0.11 to 0.76 % | 0 to 0.22 % | 0.84 to 1.93 % | printed |
+| slowest 20-80 % edge at mid trim: stage 2, trim stage | 47 to 65, 77 to 100 ps | 60 to 109, 99 to 129 ps | 36 to 46, 64 to 82 ps | 108 to 115, 121 to 145 ps | printed |
+| trim range, trim_p - trim_n | 658 to 898 mV | 696 to 934 mV | 621 to 860 mV | 638 to 877 mV | printed (+/-) |
+| 1.5 GHz ripple on trim_p - trim_n | 1.00 to 1.27 mV | 0.57 to 0.68 mV | 1.76 to 2.12 mV | 0.54 to 0.67 mV | <= 1 mV (open: dcc:ripple) |
+| supply current, dcc on | 138 to 196 uA | 105 to 151 uA | 171 to 243 uA | 97 to 122 uA | <= 0.45 mW |
+| converters' gain Kt (slow, fast) | - | -51 to -28 %/V | -19 to -11 %/V | - | printed |
+| loop gain at 1 kHz | - | 21.7 to 58.8 | 9.6 to 21.3 | - | printed |
+| crossover | - | 4.0 to 7.2 MHz | 3.5 to 7.3 MHz | - | printed |
+| phase margin | - | 46.3 to 60.5 degrees | 51.0 to 71.0 degrees | - | >= 45 (row dcc_phase_margin) |
+
+dcc's bias is a replica of clkbuf's stage-2 nmos at full gate drive (I0 a quarter of its current,
+18 uA at tt, 12 at slow and cold, 26 at fast and cold), mirrored 10x into clkbuf's trim stage
+(Design notes, Duty-cycle correction). From both extremes of the control at ss, -40 C, 1.14 V the
+loop settled in 105 and 123 ns and the rail flag fell 97 and 117 ns after dcc_en, against the
+settle step's 427 ns (make dcc-start). The trim's span on a 50 % clock is 8.9 to 23.3 % at fast's
+ends, below the 17 % budget (open: dcc:span).
 
 The predrv and sst_out rows are of the rebalanced leg, drawn and extracted with capacitance only
 (`make leaf-figures` on 0d3aafa at tt, slow and fast; `benches/crossed.py run --bench
