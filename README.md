@@ -60,10 +60,12 @@ signoff/sst_out.toml and signoff/cal_rep.toml) and every other block as a schema
 estimated wire loads. "CI" is the CI run of commit 0d3aafa on 2026-12-22, on a clean clone with
 an empty HOME (`.ci/run`, that is `make test`: both layouts built from source, 658 pytest tests
 passed, then `signoff run` on signoff/cal_rep.toml, signoff/lane.toml and signoff/sst_out.toml),
-2447 s wall and 14563 CPU s on 8 cores, with `make crossed` running beside it on two of them. The CI run of
-bb2e992 (tests and tools only changed since) printed the same figures alone in 2146 s wall and
-14336 CPU s. Its verdicts: cal_rep SIGNOFF PASS (its fault caught);
-lane SIGNOFF PASS, 40 of 40 rows met and 5 of 5 faults caught; sst_out SIGNOFF OPEN, every row
+2447 s wall and 14563 CPU s on 8 cores, with `make crossed` running beside it on two of them,
+for every figure that the dcc change of 23 December left alone; the CI run of 4516e09 on
+2026-12-23 (clean clone, empty HOME, 709 pytest tests on one core, 2540 s wall and 17527 CPU s on
+8 cores) for the dcc, clkbuf, lane-eye and energy figures, which it moved (Sweeps, The replica
+bias). Its verdicts: cal_rep SIGNOFF PASS (its fault caught);
+lane SIGNOFF PASS, 43 of 43 rows met and 5 of 5 faults caught; sst_out SIGNOFF OPEN, every row
 met but the two pending ones, the pad capacitance at fast and the leg wiring. The wiring rows
 are reduced by benches/wiring.py from the rc netlist that signoff extracts from the drawn
 sst_out, at the kit's target figures (their 20/9 figures are the same times 20/9). Signoff
@@ -81,9 +83,9 @@ counts.
 | counts found Ku / Kd in the mismatch samples (tt) and at the crossed corners | 8..16 | 11 / 11 in all 8 samples | slow_cold 12 / 12, tt_wcs 12 / 12 | fast_hot 10 / 11, tt_bcs 10 / 10 | extracted + RTL | CI, blocks bench; make crossed on 7e7c267 (Crossed corners) |
 | PRBS7 bit errors at the far-end pad | 0 | 0 | 0 | 0 | extracted | CI, lane bench |
 | bits compared | >= 127 | 127 | 127 | 127 | extracted | CI, lane bench |
-| far-end inner eye height | >= 200 mV at slow | 632.2 mV | 576.4 mV | 641.9 mV | extracted | CI, lane bench |
-| far-end inner eye width | >= 0.6 UI at slow | 0.938 UI | 0.891 UI | 0.922 UI | extracted | CI, lane bench |
-| model eye height, error against the lane's | <= 20 % | 641.8 mV, 1.52 % | 602.9 mV, 4.60 % | 655.5 mV, 2.12 % | model on extracted pulses | CI, lane bench |
+| far-end inner eye height | >= 200 mV at slow | 632.5 mV | 579.9 mV | 643.2 mV | extracted | CI, lane bench |
+| far-end inner eye width | >= 0.6 UI at slow | 0.953 UI | 0.906 UI | 0.922 UI | extracted | CI, lane bench |
+| model eye height, error against the lane's | <= 20 % | 641.8 mV, 1.47 % | 602.9 mV, 3.96 % | 655.5 mV, 1.91 % | model on extracted pulses | CI, lane bench |
 | model eye width beside the lane's | printed | 0.953 UI | 0.953 UI | 0.906 UI | model on extracted pulses | CI, lane bench |
 | energy per bit at tt (parts below) | <= 10 pJ/bit | 5.99 | - | - | extracted | CI, lane bench |
 | - gearbox cells (budget 0.17) | | 0.107 | | | extracted | CI, lane bench |
@@ -92,7 +94,7 @@ counts.
 | - SST legs, with the load current (budget 4.2) | | 2.512 | | | extracted | CI, lane bench |
 | - dcc, on (budget 0.15) | | 0.066 | 0.040 | 0.102 | schematic | CI, lane bench |
 | - rest of tx_logic in run state, calibration blocks idle | | 0.813 | | | schematic + extracted cal_rep | CI, lane bench |
-| energy of the data path (all but the rest of the logic) | printed | 5.14 | 4.56 | 5.23 | extracted | CI, lane bench |
+| energy of the data path (all but the rest of the logic) | printed | 5.17 | 4.56 | 5.29 | extracted | CI, lane bench |
 | output impedance at the counts found, each side high and low | 45..55 ohm | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | extracted | CI, blocks bench |
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.42..51.33 ohm | - | - | extracted | CI, blocks bench |
 | output impedance over the pad's voltage, driving high at VDD/4, VDD/2, 3 VDD/4 (either side) | printed | 56.1, 52.5, 50.5 ohm | 60.9, 54.0, 50.5 ohm | 55.2, 53.5, 52.3 ohm | extracted | CI, blocks bench |
@@ -132,7 +134,7 @@ counts.
 | word test: walking one, din to dm (design review R1) | 0 of 400 out of place | 0 of 400 | - | - | extracted | CI, word bench |
 | lane simulation, CPU time (design review R9) | printed | 549 s | 465 s | 619 s | extracted | CI, lane bench |
 | dcc's short run before the lane deck, CPU time | printed | 38 s | 36 s | 42 s | schematic | CI, lane bench |
-| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 239 CPU minutes, 2146 s wall on 8 cores (CI run of bb2e992); the lane bench at tt 1584 CPU s (0d3aafa) | - | - | | CI (.ci/run's last lines) |
+| CPU of CI and of its longest bench (design review R19) | 3 CPU hours; 100 minutes on 2 cores, 30 on 8 | 292 CPU minutes, 2540 s wall on 8 cores (CI run of 4516e09); the lane bench at tt 1634 CPU s | - | - | | CI (.ci/run's last lines) |
 | logic through the stock OpenROAD flow: worst setup slack | >= 0 (5 % derate) | - | 0.259 ns (1.08 V, 125 C) | 1.676 ns (1.32 V, -40 C) | routed logic, flow's parasitics | CI, flow bench |
 | the same, worst hold slack | >= 0 | - | 0.305 ns | 0.100 ns | routed logic, flow's parasitics | CI, flow bench |
 | detailed-route DRC, antenna nets, unrouted nets | 0 | 0, 0, 0 | | | routed logic | CI, flow bench |
@@ -191,8 +193,9 @@ pytest, then `signoff run` on every configuration in signoff/):
 Both create `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest and klayout from
 requirements.txt). CI is `.ci/run`, which installs what it uses, calls `make test` and prints
 signoff/pending at the end; its last lines are its total CPU and wall time. On this machine's 8
-cores it took 36 minutes (CI run of bb2e992: 2146 s wall, 239 CPU minutes; 2447 s with make
-crossed beside it on two cores in that of 0d3aafa), against 40 minutes
+cores it took 42 minutes (CI run of 4516e09: 2540 s wall, 292 CPU minutes, the dcc bench's 200 ns
+window and its 8 mismatch samples added; 36 minutes and 239 CPU minutes in that of bb2e992 before
+them), against 40 minutes
 and 260 CPU minutes in the CI run of 49b1ca5, with dcc's sweeps beside it, and 96 minutes before
 the benches were trimmed (CI run of 95855e6). Under `taskset -c 0,1` (2 cores) commit 1c029a4,
 before dcc, passed alike in 91 minutes (5465 s wall, 9565 CPU s); the present tree has not been

@@ -696,7 +696,9 @@ project's, and scratch decks of clkbuf at mid trim.
   its bit's transition, fell inside. Fix: windows from 250 to 930 ps after the source's crossing
   (263 to 583 ps of delay; clkbuf reads 286 / 406 / 553 ps at fast / tt / slow); 0.38 / 0.35 /
   0.24 mV (`signoff sim signoff/lane.toml rtm_mux --corner tt,slow,fast`).
-- **The dcc runs held CI's spec phase 15 minutes past the rest** (same run): signoff takes the
-  benches in the configuration's order, and the 21 dcc runs of about 6 CPU minutes came last,
-  after every other bench had finished. Fix: the dcc benches listed after the lane bench, so that
-  they run beside the long lane and blocks runs.
+- **The dcc runs held CI's spec phase about 15 minutes past the rest** (same run): the 21 dcc
+  runs of about 6 CPU minutes started last, after the cal bench, once every other bench had
+  finished. Tried: the dcc benches listed after the lane bench in signoff/lane.toml; in the CI run
+  of 4516e09 signoff still started them after the word, logic, flow, pulse and cal benches, so its
+  order is not that of the [[bench]] tables; the tables stay where that run had them. Open in
+  signoff/pending (budget:dcc).
