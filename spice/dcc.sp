@@ -41,12 +41,12 @@ XNBO nbo nbo vss vss sg13_lv_nmos w=2u l=1u      ; I0's NMOS diode for the tails
 * error amplifier, fully differential, integrating on two MIM capacitors
 * weak inversion: inputs at vdd/2, outputs at vmid (up to 0.91 V, at fast and cold); with its inputs raised to
 * 0.55 vdd by a pull-up in the detector, the pair kept 0.1 V at fast and hot and a gain of 5
-XNT tl nbo vss vss sg13_lv_nmos w=0.22u l=1u     ; tail, 2.2 uA: 3 uA gave 24 MHz and 32 to 39 degrees at slow and cold (read with dcc's midpoint still rising)
+XNT tl nbo vss vss sg13_lv_nmos w=0.22u l=1u     ; tail, 2.0 uA at tt (0.11 I0): 3 uA gave 24 MHz and 32 to 39 degrees at slow and cold (read with dcc's midpoint still rising)
 XN1 trim_n dp tl vss sg13_lv_nmos w=12u l=8u     ; weak inversion leaves the tail its 0.1 V at slow and cold; 8 um long for the gain (its output conductance sets it): 2 um missed 0.5 % with mismatch at slow and cold; 24 um wide loaded the detector, 7 degrees less margin
 XN2 trim_p dn tl vss sg13_lv_nmos w=12u l=8u     ; as XN1: ck's average up pulls trim_n down and trim_p up
-XP3 trim_n cmg vdd vdd sg13_lv_pmos w=1.5u l=2u  ; load, half the tail: 1.1 uA
+XP3 trim_n cmg vdd vdd sg13_lv_pmos w=1.5u l=2u  ; load, half the tail: 1.0 uA at tt
 XP4 trim_p cmg vdd vdd sg13_lv_pmos w=1.5u l=2u  ; as XP3
-XCIP trim_p vss cap_cmim w=13u l=13u             ; 250 fF: gm/C puts the crossover at 7 to 18 MHz
+XCIP trim_p vss cap_cmim w=13u l=13u             ; 250 fF: gm/C puts the crossover at 3.5 to 7.3 MHz at slow and fast
 XCIN trim_n vss cap_cmim w=13u l=13u             ; as XCIP
 
 * common-mode feedback: the mean of trim_p and trim_n held at vmid

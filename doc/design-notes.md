@@ -103,12 +103,13 @@ delay cells whose charge and discharge currents it sets. Changed for this kit an
   loads, common-mode feedback to vmid, integrating on 250 fF a side. Its inputs sit at
   vdd/2: raised by a pull-up in the detector they left the pair without drain-source voltage at
   fast and hot (a gain of 1 to 5).
-- **Loop gain and bandwidth.** The plant's gain Kt (duty per volt of trim) spreads four times
-  over the corners and ends, -19 %/V at fast and hot to -77 %/V at slow and cold, where the
-  clock's edges are slowest and a given current moves them most; the loop's gain at low
-  frequency is 10 to 68 (dcc_loop bench). The crossover is set where Kt is largest: 14 MHz at
-  slow and cold with 57 degrees of phase margin, falling to 8 MHz and 79 degrees at fast and hot.
-  A 3 uA tail read 24 MHz and 32 degrees there (39 with the pair halved to 12 um, which loads the
+- **Loop gain and bandwidth.** The plant's gain Kt (duty per volt of trim) spreads about five
+  times over the corners and ends, -11 %/V at fast to -51 %/V at slow and cold, where the clock's
+  edges are slowest and a given current moves them most; the loop's gain at low frequency is 9.6
+  to 58.8 (dcc_loop bench, CI run of 4516e09; -19 to -77 %/V and 10 to 68 with the 8x
+  resistor-biased stage and the 2 um pair). The crossover is set where Kt is largest: 7.2 MHz at
+  slow and cold with 46.3 degrees of phase margin, falling to 3.5 MHz and 71 degrees at fast and
+  hot (14 MHz and 57 degrees, 8 MHz and 79 degrees before). A 3 uA tail read 24 MHz and 32 degrees there (39 with the pair halved to 12 um, which loads the
   detector less), but in runs whose dcc supply rose with the clock's, so that Kt was read at
   -99 to -120 %/V with the midpoint still rising; a 1.5 uA one left a loop gain of 5.6 at fast
   and hot with 0.13 um hold switches, against 12 with 0.25 um ones and 2.2 uA.
