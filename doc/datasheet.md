@@ -24,7 +24,7 @@ Analog part (spice/tx_lane.sp with cal_rep and cal_cmp beside it):
 | pin | dir | what |
 |---|---|---|
 | ckin_p, ckin_n | in | differential 1.5 GHz half-rate clock, AC-coupled inside (0.4 V peak-to-peak a side in the benches) |
-| padp, padn | out | differential pad, 50 ohm a side at the calibrated counts |
+| padp, padn | out | differential pad, 50 ohm a side at the counts found at the present temperature and supply |
 | irc | analog | the bench's 3 mA reference current, passed to rcal by a switch in cal_rep while cal_on is high; no current flows outside calibration |
 | rcal | analog | off-chip 100 ohm 1 % resistor to vss; its drop, sensed at this pin apart from the switch's current path, is the calibration's reference |
 | ical_up, ical_dn | analog | 6 mA bench currents into the pull-up replica and out of the pull-down replica (sources whose compliance ends at the rail), switched in cal_rep while cal_on is high |
@@ -149,8 +149,12 @@ with no ck300 the watchdog alone sets status to failed, step 1, with every other
    on to FAIL with step 0, and the driver keeps 11 legs a side with the requested N, clamped.
 
 RUN and FAIL are left only through reset, which clears every register, so a new start, and
-with it a new value of control bit 2, follows a reset. cmp = 1 means the replica's drop exceeds
-V(rcal) (the count is still too small), in both modes.
+with it a new value of control bit 2, follows a reset. The counts found are held until the next
+reset and do not follow temperature or supply. They set 45 to 55 ohm at the temperature and
+supply of the bring-up. Counts found at -40 C and held while the die heats to 125 C fail that
+range, so a system whose die moves across the temperature range after bring-up must reset and
+start again to recalibrate. cmp = 1 means the replica's drop exceeds V(rcal) (the count is
+still too small), in both modes.
 
 Time-outs. One timer covers steps 5 and 6: it counts ck300 cycles from the start of the
 pull-down search through the pull-up search and the de-emphasis step and is not cleared between
@@ -212,10 +216,10 @@ value always arrives.
 
 ## Calibration accuracy
 
-The search ends on whole counts, so the impedance after calibration sits within half a count
-step of 50 ohm plus the comparator's offset and the replica's match to the legs (CI run of
-0d3aafa, blocks and cal benches: cal_rep and sst_out extracted, the comparator a schematic, the
-search in Icarus):
+The search ends on whole counts, so the impedance after calibration (counts found at that
+corner's own temperature and supply) sits within half a count step of 50 ohm plus the
+comparator's offset and the replica's match to the legs (CI run of 0d3aafa, blocks and cal
+benches: cal_rep and sst_out extracted, the comparator a schematic, the search in Icarus):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
