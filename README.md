@@ -95,7 +95,7 @@ counts.
 | - dcc, on (budget 0.15) | | 0.066 | 0.040 | 0.102 | schematic | CI, lane bench |
 | - rest of tx_logic in run state, calibration blocks idle | | 0.813 | | | schematic + extracted cal_rep | CI, lane bench |
 | energy of the data path (all but the rest of the logic) | printed | 5.17 | 4.56 | 5.29 | extracted | CI, lane bench |
-| output impedance at the counts found (counts found at that corner's own temperature and supply), each side high and low | 45..55 ohm | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | extracted | CI, blocks bench |
+| output impedance at the counts found at that corner's own temperature and supply, each side high and low | 45..55 ohm | 50.46..51.04 ohm | 50.43..52.74 ohm | 48.78..52.35 ohm | extracted | CI, blocks bench |
 | the same, 8 fixed-seed mismatch samples, each calibrating itself | 45..55 ohm | 50.42..51.33 ohm | - | - | extracted | CI, blocks bench |
 | output impedance over the pad's voltage, driving high at VDD/4, VDD/2, 3 VDD/4 (either side) | printed | 56.1, 52.5, 50.5 ohm | 60.9, 54.0, 50.5 ohm | 55.2, 53.5, 52.3 ohm | extracted | CI, blocks bench |
 | the same, driving low | printed | 51.1, 56.1, 69.0 ohm | 52.7, 64.4, 100.5 ohm | 48.9, 51.6, 57.1 ohm | extracted | CI, blocks bench |
